@@ -1,0 +1,197 @@
+#!/usr/bin/env python3
+"""Write bench/channel/channel.sp, the coupled five-line RLGC ladder of the bench channel."""
+import argparse
+import pathlib
+
+import numpy as np
+
+# Line order and geometry
+LINES = ["a1", "dq", "a2", "dqst", "dqsc"]
+SECTIONS = 20
+Z0 = 40.0                 # ohm, at LOSS_FREQUENCY
+DELAY = 200e-12           # s, at LOSS_FREQUENCY
+R_DC = 3.0                # ohm, whole line
+
+# Loss
+# The skin resistance is not given. It is solved so that one line loses LOSS_DB between
+# 40 ohm ends, on top of the dielectric loss of TAN_DELTA.
+LOSS_DB = 6.0
+LOSS_FREQUENCY = 4e9
+TAN_DELTA = 0.02
+SKIN_CORNERS = np.geomspace(10e6, 100e9, 7)
+DIELECTRIC_CORNERS = np.geomspace(30e6, 100e9, 5)
+FIT_BAND = np.geomspace(30e6, 30e9, 200)
+
+# Neighbour coupling (Lm/L and Cm/C of adjacent lines)
+INDUCTIVE_COUPLING = 0.045
+CAPACITIVE_COUPLING = 0.03
+
+OUTPUT = pathlib.Path(__file__).resolve().parent / "channel.sp"
+
+
+def staircase(corners, target, frequencies):
+    """Step heights at the given corners whose sum of x^2/(1+x^2) steps follows target(f)."""
+    x = frequencies[:, None] / corners[None, :]
+    basis = x**2 / (1 + x**2)
+    weight = 1 / target(frequencies)
+    heights, *_ = np.linalg.lstsq(basis * weight[:, None], np.ones_like(frequencies), rcond=None)
+    if np.any(heights <= 0):
+        raise ValueError("staircase fit gave a non-positive branch; move the corners")
+    error = np.max(np.abs(basis @ heights * weight - 1))
+    return heights, error
+
+
+def section_values(skin_at_loss):
+    """Element values of one section, for a whole-line skin resistance at LOSS_FREQUENCY."""
+    band = FIT_BAND
+
+    # Skin effect: series R||L branches, R rising as sqrt(f)
+    skin_shape, skin_error = staircase(
+        SKIN_CORNERS, lambda f: np.sqrt(f / LOSS_FREQUENCY), band)
+    skin_r = skin_at_loss * skin_shape
+    skin_l = skin_r / (2 * np.pi * SKIN_CORNERS)
+
+    # Dielectric loss: shunt R-C branches, G rising as f
+    capacitance = DELAY / Z0
+    dielectric_g, dielectric_error = staircase(
+        DIELECTRIC_CORNERS, lambda f: 2 * np.pi * f * capacitance * TAN_DELTA, band)
+    dielectric_c = dielectric_g / (2 * np.pi * DIELECTRIC_CORNERS)
+
+    # The branches add inductance and capacitance below their corners. We take that off the
+    # plain L and C so that the line still has Z0 and DELAY at LOSS_FREQUENCY.
+    skin_reactive_l = np.sum(skin_l / (1 + (LOSS_FREQUENCY / SKIN_CORNERS) ** 2))
+    dielectric_reactive_c = np.sum(dielectric_c / (1 + (LOSS_FREQUENCY / DIELECTRIC_CORNERS) ** 2))
+    inductance = Z0 * DELAY - skin_reactive_l
+    capacitance_plain = capacitance - dielectric_reactive_c
+    if inductance <= 0 or capacitance_plain <= 0:
+        raise ValueError("loss branches exceed the line's own L or C")
+
+    return {
+        "r": R_DC / SECTIONS,
+        "l": inductance / SECTIONS,
+        "c": capacitance_plain / SECTIONS,
+        "skin_r": skin_r / SECTIONS,
+        "skin_l": skin_l / SECTIONS,
+        "dielectric_r": 1 / (dielectric_g / SECTIONS),
+        "dielectric_c": dielectric_c / SECTIONS,
+        "fit_error": max(skin_error, dielectric_error),
+    }
+
+
+def line_s21(values, frequencies, reference=Z0):
+    """S21 of one uncoupled line of the ladder between reference ends, by ABCD matrices."""
+    s = 2j * np.pi * frequencies
+    series = (values["r"] + s * values["l"]
+              + np.sum(s[:, None] * values["skin_l"] * values["skin_r"]
+                       / (values["skin_r"] + s[:, None] * values["skin_l"]), axis=1))
+    shunt = s * values["c"] + np.sum(
+        s[:, None] * values["dielectric_c"]
+        / (1 + s[:, None] * values["dielectric_c"] * values["dielectric_r"]), axis=1)
+
+    def shunt_matrix(y):
+        return np.array([[np.ones_like(y), 0 * y], [y, np.ones_like(y)]]).transpose(2, 0, 1)
+
+    series_matrix = np.array([[np.ones_like(series), series],
+                              [0 * series, np.ones_like(series)]]).transpose(2, 0, 1)
+    total = shunt_matrix(shunt / 2)
+    for index in range(SECTIONS):
+        total = total @ series_matrix
+        total = total @ shunt_matrix(shunt if index < SECTIONS - 1 else shunt / 2)
+    a, b, c, d = total[:, 0, 0], total[:, 0, 1], total[:, 1, 0], total[:, 1, 1]
+    return 2 / (a + b / reference + c * reference + d)
+
+
+def solve_skin():
+    """Skin resistance at LOSS_FREQUENCY that gives LOSS_DB on a single line."""
+    def loss(skin):
+        s21 = line_s21(section_values(skin), np.array([LOSS_FREQUENCY]))
+        return -20 * np.log10(abs(s21[0]))
+
+    low, high = 1e-3, 200.0
+    if not loss(low) < LOSS_DB < loss(high):
+        raise ValueError("LOSS_DB is out of reach of the skin resistance alone")
+    for _ in range(60):
+        middle = (low + high) / 2
+        low, high = (middle, high) if loss(middle) < LOSS_DB else (low, middle)
+    return (low + high) / 2
+
+
+def netlist(values, skin, command):
+    out = [
+        "* Generated by bench/channel/gen_channel.py; do not edit by hand.",
+        f"* Regenerate with: {command}",
+        f"* Per line: {Z0:g} ohm and {DELAY * 1e12:g} ps at {LOSS_FREQUENCY / 1e9:g} GHz, "
+        f"{R_DC:g} ohm DC, {LOSS_DB:g} dB at {LOSS_FREQUENCY / 1e9:g} GHz "
+        f"(skin {skin:.2f} ohm, tan delta {TAN_DELTA:g}), {SECTIONS} sections",
+        f"* Adjacent lines: Lm/L {INDUCTIVE_COUPLING:g}, Cm/C {CAPACITIVE_COUPLING:g}",
+        "",
+        ".subckt channel " + " ".join(f"n{line}" for line in LINES) + " "
+        + " ".join(f"f{line}" for line in LINES) + " vss",
+    ]
+
+    # Self and mutual capacitance of one node, halved at the two ends
+    self_c = values["c"]
+    mutual_c = CAPACITIVE_COUPLING * self_c
+
+    def node(line, index):
+        if index == 0:
+            return f"n{line}"
+        if index == SECTIONS:
+            return f"f{line}"
+        return f"{line}_{index}"
+
+    for line_index, line in enumerate(LINES):
+        out.append("")
+        out.append(f"* {line}")
+        neighbours = (line_index > 0) + (line_index < len(LINES) - 1)
+        ground_c = self_c - neighbours * mutual_c
+        for index in range(SECTIONS):
+            start, end = node(line, index), node(line, index + 1)
+            out.append(f"R{line}_{index} {start} {line}_{index}r {values['r']:.6g}")
+            previous = f"{line}_{index}r"
+            for branch, (r, l) in enumerate(zip(values["skin_r"], values["skin_l"])):
+                following = f"{line}_{index}s{branch}"
+                out.append(f"Rskin{line}_{index}_{branch} {previous} {following} {r:.6g}")
+                out.append(f"Lskin{line}_{index}_{branch} {previous} {following} {l:.6g}")
+                previous = following
+            out.append(f"L{line}_{index} {previous} {end} {values['l']:.6g}")
+        for index in range(SECTIONS + 1):
+            share = 0.5 if index in (0, SECTIONS) else 1.0
+            here = node(line, index)
+            out.append(f"C{line}_{index} {here} vss {ground_c * share:.6g}")
+            for branch, (r, c) in enumerate(zip(values["dielectric_r"], values["dielectric_c"])):
+                out.append(f"Rdiel{line}_{index}_{branch} {here} {line}_{index}d{branch} {r / share:.6g}")
+                out.append(f"Cdiel{line}_{index}_{branch} {line}_{index}d{branch} vss {c * share:.6g}")
+
+    # Coupling to the neighbour on each side
+    for first, second in zip(LINES, LINES[1:]):
+        out.append("")
+        out.append(f"* {first} to {second}")
+        for index in range(SECTIONS + 1):
+            share = 0.5 if index in (0, SECTIONS) else 1.0
+            out.append(f"Cm{first}_{second}_{index} {node(first, index)} {node(second, index)} "
+                       f"{mutual_c * share:.6g}")
+        for index in range(SECTIONS):
+            out.append(f"K{first}_{second}_{index} L{first}_{index} L{second}_{index} "
+                       f"{INDUCTIVE_COUPLING:g}")
+
+    out += ["", ".ends channel", ""]
+    return "\n".join(out)
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--output", type=pathlib.Path, default=OUTPUT)
+    args = parser.parse_args()
+
+    skin = solve_skin()
+    values = section_values(skin)
+    if values["fit_error"] > 0.1:
+        raise SystemExit(f"loss branch fit is off by {values['fit_error']:.1%}")
+    args.output.write_text(netlist(values, skin, "python3 bench/channel/gen_channel.py"))
+    print(f"wrote {args.output} (skin {skin:.2f} ohm at {LOSS_FREQUENCY / 1e9:g} GHz, "
+          f"branch fit within {values['fit_error']:.1%})")
+
+
+if __name__ == "__main__":
+    main()

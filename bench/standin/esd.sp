@@ -1,0 +1,5 @@
+* esd stand-in, pad capacitance only
+
+.subckt esd pad vddq vss
+Cpad pad vss 200f
+.ends esd

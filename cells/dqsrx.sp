@@ -1,0 +1,77 @@
+* dqsrx: DQS receiver and preamble detector
+
+.subckt dqsrx dqs_t dqs_c en ibias arm outp outn vdd vss
+.param fa=0.918e-15 fp=0.122e-6
+
+* enable and local NMOS bias
+Nenb enb en vss vss nmos_lvt l=20n nfin=2 nf=1 asej={2*fa} adej={2*fa} psej={2*fp} pdej={2*fp} $ minimum inverter
+Npenb enb en vdd vdd pmos_lvt l=20n nfin=2 nf=1 asej={2*fa} adej={2*fa} psej={2*fp} pdej={2*fp} $ minimum inverter
+Nnb_pass ibias en nb vss nmos_lvt l=20n nfin=2 nf=1 asej={2*fa} adej={2*fa} psej={2*fp} pdej={2*fp} $ gate charge only
+Npnb_pass ibias enb nb vdd pmos_lvt l=20n nfin=2 nf=1 asej={2*fa} adej={2*fa} psej={2*fp} pdej={2*fp} $ gate charge only
+Nnb_off nb enb vss vss nmos_lvt l=20n nfin=2 nf=1 asej={2*fa} adej={2*fa} psej={2*fp} pdej={2*fp} $ gate charge only
+
+* PMOS bias, 100 uA through one ibias unit
+Npb_mirror pb nb vss vss nmos_lvt l=20n nfin=4 nf=2 asej={8*fa} adej={8*fa} psej={8*fp} pdej={8*fp} $ copy of the 8-fin reference
+Nppb_diode pb pb vdd vdd pmos_lvt l=20n nfin=4 nf=4 asej={16*fa} adej={16*fa} psej={16*fp} pdej={16*fp} $ same as the tail
+Nppb_off pb en vdd vdd pmos_lvt l=20n nfin=2 nf=1 asej={2*fa} adej={2*fa} psej={2*fp} pdej={2*fp} $ tails off while en is low
+
+* cascode gate, one diode drop plus 150 mV for the sinks
+Npcas_source vcas pb vdd vdd pmos_lvt l=20n nfin=4 nf=1 asej={4*fa} adej={4*fa} psej={4*fp} pdej={4*fp} $ 25 uA
+Ncas_diode vcas vcas vcas_low vss nmos_lvt l=20n nfin=2 nf=1 asej={2*fa} adej={2*fa} psej={2*fp} pdej={2*fp} $ density of the cascodes
+Rcas vcas_low vss {6k*rscale}
+Cw_enb enb vss {cwire}
+Cw_nb nb vss {cwire}
+Cw_pb pb vss {cwire}
+Cw_vcas vcas vss {cwire}
+Cw_vcas_low vcas_low vss {cwire}
+
+* PMOS input pair, folded onto NMOS cascodes with resistor loads at vdd
+Nptail tail pb vdd vdd pmos_lvt l=20n nfin=4 nf=6 asej={24*fa} adej={24*fa} psej={24*fp} pdej={24*fp} $ 100 uA
+Npin_t fold_t dqs_t tail vdd pmos_lvt l=20n nfin=4 nf=16 asej={64*fa} adej={64*fa} psej={64*fp} pdej={64*fp} $ 64 fins a side, 3.5 mV offset sigma
+Npin_c fold_c dqs_c tail vdd pmos_lvt l=20n nfin=4 nf=16 asej={64*fa} adej={64*fa} psej={64*fp} pdej={64*fp} $ 64 fins a side, 3.5 mV offset sigma
+Nsink_t fold_t nb vss vss nmos_lvt l=20n nfin=4 nf=3 asej={12*fa} adej={12*fa} psej={12*fp} pdej={12*fp} $ above the tail at low Vds
+Nsink_c fold_c nb vss vss nmos_lvt l=20n nfin=4 nf=3 asej={12*fa} adej={12*fa} psej={12*fp} pdej={12*fp} $ above the tail at low Vds
+Ncas_t outn vcas fold_t vss nmos_lvt l=20n nfin=4 nf=2 asej={8*fa} adej={8*fa} psej={8*fp} pdej={8*fp} $ 100 uA at 12.5 uA a fin
+Ncas_c outp vcas fold_c vss nmos_lvt l=20n nfin=4 nf=2 asej={8*fa} adej={8*fa} psej={8*fp} pdej={8*fp} $ 100 uA at 12.5 uA a fin
+Rload_n vdd outn {3k*rscale}
+Rload_p vdd outp {3k*rscale}
+Cw_tail tail vss {cwire}
+Cw_fold_t fold_t vss {cwire}
+Cw_fold_c fold_c vss {cwire}
+Cw_outp outp vss {cwire}
+Cw_outn outn vss {cwire}
+
+* preamble detector, first stage
+* The 20:8 mirror takes the 30 mV offset, so dqs_c must exceed dqs_t by it before det_x falls.
+Npdet_tail det_tail pb vdd vdd pmos_lvt l=20n nfin=4 nf=1 asej={4*fa} adej={4*fa} psej={4*fp} pdej={4*fp} $ 25 uA
+Npdet_c det_x dqs_c det_tail vdd pmos_lvt l=20n nfin=4 nf=8 asej={32*fa} adej={32*fa} psej={32*fp} pdej={32*fp} $ 5 mV offset sigma for the pair
+Npdet_t det_m dqs_t det_tail vdd pmos_lvt l=20n nfin=4 nf=8 asej={32*fa} adej={32*fa} psej={32*fp} pdej={32*fp} $ 5 mV offset sigma for the pair
+Ndet_diode det_m det_m vss vss nmos_lvt l=20n nfin=4 nf=5 asej={20*fa} adej={20*fa} psej={20*fp} pdej={20*fp} $ offset ratio
+Ndet_mirror det_x det_m vss vss nmos_lvt l=20n nfin=4 nf=2 asej={8*fa} adej={8*fa} psej={8*fp} pdej={8*fp} $ offset ratio
+
+* second stage to a full swing, high to set
+Ndet_gain det_y det_x vss vss nmos_lvt l=20n nfin=4 nf=4 asej={16*fa} adej={16*fa} psej={16*fp} pdej={16*fp} $ twice the load current at balance
+Npdet_load det_y pb vdd vdd pmos_lvt l=20n nfin=1 nf=1 asej={1*fa} adej={1*fa} psej={1*fp} pdej={1*fp} $ 6 uA
+Ndet_off det_y enb vss vss nmos_lvt l=20n nfin=2 nf=1 asej={2*fa} adej={2*fa} psej={2*fp} pdej={2*fp} $ no set while en is low
+Nset_b set_b det_y vss vss nmos_lvt l=20n nfin=2 nf=1 asej={2*fa} adej={2*fa} psej={2*fp} pdej={2*fp} $ minimum inverter
+Npset_b set_b det_y vdd vdd pmos_lvt l=20n nfin=2 nf=1 asej={2*fa} adej={2*fa} psej={2*fp} pdej={2*fp} $ minimum inverter
+Cw_det_tail det_tail vss {cwire}
+Cw_det_x det_x vss {cwire}
+Cw_det_m det_m vss {cwire}
+Cw_det_y det_y vss {cwire}
+Cw_set_b set_b vss {cwire}
+
+* arm latch, set by set_b low, cleared while en is low
+Nparm_set arm set_b vdd vdd pmos_lvt l=20n nfin=2 nf=1 asej={2*fa} adej={2*fa} psej={2*fp} pdej={2*fp} $ minimum NAND
+Nparm_hold arm arm_b vdd vdd pmos_lvt l=20n nfin=2 nf=1 asej={2*fa} adej={2*fa} psej={2*fp} pdej={2*fp} $ minimum NAND
+Narm_set arm set_b arm_stack vss nmos_lvt l=20n nfin=2 nf=1 asej={2*fa} adej={2*fa} psej={2*fp} pdej={2*fp} $ minimum NAND
+Narm_hold arm_stack arm_b vss vss nmos_lvt l=20n nfin=2 nf=1 asej={2*fa} adej={2*fa} psej={2*fp} pdej={2*fp} $ minimum NAND
+Nparmb_en arm_b en vdd vdd pmos_lvt l=20n nfin=2 nf=1 asej={2*fa} adej={2*fa} psej={2*fp} pdej={2*fp} $ minimum NAND
+Nparmb_hold arm_b arm vdd vdd pmos_lvt l=20n nfin=2 nf=1 asej={2*fa} adej={2*fa} psej={2*fp} pdej={2*fp} $ minimum NAND
+Narmb_en arm_b en armb_stack vss nmos_lvt l=20n nfin=2 nf=1 asej={2*fa} adej={2*fa} psej={2*fp} pdej={2*fp} $ minimum NAND
+Narmb_hold armb_stack arm vss vss nmos_lvt l=20n nfin=2 nf=1 asej={2*fa} adej={2*fa} psej={2*fp} pdej={2*fp} $ minimum NAND
+Cw_arm arm vss {cwire}
+Cw_arm_b arm_b vss {cwire}
+Cw_arm_stack arm_stack vss {cwire}
+Cw_armb_stack armb_stack vss {cwire}
+.ends dqsrx

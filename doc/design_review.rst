@@ -1,0 +1,109 @@
+Design review
+=============
+
+The plan was reviewed before any design work, and again later by reading alone. Each finding below
+gives the failing case, its severity, the fix, and the test or run that covers it. Where the part that
+would carry the test is not built yet, the finding says so and its entry stands in signoff/pending.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - A built-in offset in the DQS receiver moves rising crossings late and falling ones early by 5 to
+       15 ps at ss, so the four sampler phases are no longer 125 ps apart and one delay code can't
+       centre all four samplers.
+     - serious
+     - dqsrx has no built-in offset. A separate preamble detector with a 30 mV offset arms div4, so an
+       undriven pair still never clocks the divider.
+     - The lane prints each sampler's left and right margin. dqsrx_tb shows arm stays low with an
+       undriven pair. The strobe bench's phase spacings are not a sign-off bench yet.
+   * - R2
+     - A 2 UI static preamble and a strobe that stops with the last bit lose bits at both ends of a read
+       burst, so fewer than 254 bits can be compared.
+     - serious
+     - The DRAM model sends a 4 UI toggling preamble and keeps DQS and data running 16 UI after the last
+       compared bit. Writes are padded the same way.
+     - prbs_bits and prbs_typical in the lane.
+   * - R3
+     - At ss and -40 C the follower needs 40 to 90 mV more Vgs than at 105 C, so VPU runs into VDD and
+       the high level falls to 136 to 166 mV.
+     - serious
+     - The follower and its replica are sized at ss and -40 C with VPU at least 40 mV under VDD there,
+       and Rs is at most 5 ohm.
+     - driver_tb at ss and -40 C prints the VPU headroom. The high_level row is not a sign-off bench yet.
+   * - R4
+     - VPU droops under the gate charge of a write burst, costing about 19 mV of write eye at ss.
+     - serious
+     - repamp integrates, and its reservoir holds VPU within 3 mV over any write pattern, the first 16
+       bits after idle included.
+     - The lane prints the VPU excursion over the write burst that starts from read mode. driver_tb
+       starts a burst from idle.
+   * - R5
+     - With a 6-bit code the ss corner needs code 62 of 63, and one swapped search passes the end of the
+       range or times out.
+     - serious
+     - A 7-bit code with every corner's nominal code between 32 and 96, 320 word clocks a search,
+       ZQ_RANGE at code 127 and ZQ_TIMEOUT only for an open resistor.
+     - The lane's ZQ search (bench/zqcode.py) prints both codes at every corner. The time-outs come
+       with the logic.
+   * - R6
+     - The mean of the two swapped codes leaves an error of (dR)^2/Rn, which always lowers the
+       resistance.
+     - serious
+     - The two codes are combined as resistances, 2 cA cB / (cA + cB), and zqcmp's pair is sized for
+       2 mV sigma or less.
+     - bench/zqcode.py combines the codes this way. zq_pulldown_mismatch comes with the mismatch benches.
+   * - R7
+     - The channel's DC resistance and the replica's offsets were left out of the high-level budget.
+     - serious
+     - The replica's series resistor is 16 (Rs + 3 ohm), copying the channel model's 3 ohm, and the
+       repamp pair is sized for 2.5 mV sigma or less.
+     - replica.sp (txout with rch=3). high_level and high_level_mismatch come with the driver bench.
+   * - R8
+     - A ground-terminated line can't be driven below 0 V, so the tap must pull repeated bits toward
+       the middle, which puts repeated ones under 180 mV unless the replica knows about the tap.
+     - serious
+     - A segmented tap that follows the inverse of the previous bit, and a 1/16 copy of the tap
+       pull-down in the replica, switched with tap_en. The DQS pads run with the tap off.
+     - The lane writes with the tap on and prints the level of repeated ones and the eye height.
+   * - R9
+     - A four-entry Gray-pointer FIFO sees itself full at full rate and drops about one byte in three,
+       and rclk-side flops with a synchronous reset stay unknown because rclk is stopped in reset.
+     - serious
+     - Eight entries, a write side that never stalls, and an asynchronous reset on the rclk side.
+     - Comes with the logic and its Icarus reset test (not built yet).
+   * - m1
+     - Two word clocks of settle per sweep point are shorter than the read pipeline, which biases each
+       sweep by one point.
+     - minor
+     - Six word clocks of settle per point.
+     - Comes with the logic (training_time and the logic bench).
+   * - m2
+     - The write energy left out the follower gate charge, the hold capacitors and the tap current.
+     - minor
+     - The energy table includes them, and the DQS tap is off.
+     - write_energy in the lane.
+   * - m3
+     - With the tap mux, each ser8to4 output must hold across two select windows, not one.
+     - minor
+     - q_i is retimed on the phase that makes it stable through W_i and W_(i+1).
+     - ser8to4_tb, and the lane's write with the tap on.
+   * - m4
+     - The CI budget did not add up.
+     - minor
+     - Recomputed.
+     - The CI run time is recorded in the README.
+
+Second review
+-------------
+
+SECOND
