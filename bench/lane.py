@@ -4,6 +4,7 @@ import argparse
 import json
 import os
 import pathlib
+import re
 import sys
 import time
 
@@ -14,6 +15,7 @@ sys.path.insert(0, str(ROOT / "bench"))
 import numpy as np  # noqa: E402
 
 import ngrun  # noqa: E402
+import zqcode  # noqa: E402
 from meas import edges, energy, eye, prbs, strobe, wave  # noqa: E402
 
 LEAVES = ["ckbuf", "ser8to4", "mux4", "predrv", "txout", "pdleg", "esd", "repamp", "vref",
@@ -82,9 +84,11 @@ def aggressor_bits(offset, n):
 
 
 def sources(codes):
+    # Supplies ramp from zero and the run starts with every node at 0 V (uic), because the
+    # operating point of the whole slice does not converge reliably.
     lines = ["* supplies",
-             "vsup_vdd vdd 0 {vdd}",
-             "vsup_vddq vddq 0 {vddq}",
+             "vsup_vdd vdd 0 pwl(0 0 100p {vdd})",
+             "vsup_vddq vddq 0 pwl(0 0 100p {vddq})",
              "", "* bench phases"]
     for k, name in enumerate(["ck0", "ck90", "ck180", "ck270"]):
         start = k * UI
@@ -153,7 +157,7 @@ PROBES = ["v(far_dq)", "v(dq)", "v(xs.rxp)", "v(xs.rxn)", "v(xs.ph0)", "v(xs.ph9
           "v(xs.vpu)", "i(vsup_vdd)", "i(vsup_vddq)"]
 
 
-def deck(codes, includes):
+def deck(codes, includes, stop=None, probes=None, state=None):
     slice_ports = ("d0 d1 d2 d3 d4 d5 d6 d7 ck0 ck90 ck180 ck270 rst_n wr_en odt_en tap_en rd_en pwr_en "
                    "zq0 zq1 zq2 zq3 zq4 zq5 zq6 vc0 vc1 vc2 vc3 vc4 vc5 sc0 sc1 sc2 sc3 sc4 sc5 sc6 "
                    "zq_swap zq_clk zq_cmp zqpad dq dqs_t dqs_c rd0 rd1 rd2 rd3 rd4 rd5 rd6 rd7 rclk clk1g clkw "
@@ -165,10 +169,12 @@ def deck(codes, includes):
               "", "* logic loads",
               *[f"cld_rd{k} rd{k} 0 1f" for k in range(8)],
               "cld_rclk rclk 0 1f", "cld_clk1g clk1g 0 1f", "cld_clkw clkw 0 1f", "cld_cmp zq_cmp 0 1f",
+              "", "* idle state of the slow bias blocks",
+              *[f".ic v({node})={value:.6g}" for node, value in sorted((state or {}).items())],
               "", ".options method=gear maxord=2",
-              f".tran 1p {SIM_END * 1e12:.0f}p",
-              ".control", "set wr_singlescale", "set wr_vecnames", "run",
-              f"wrdata lane.txt {' '.join(PROBES)}", ".endc", ".end"]
+              f".tran 1p {(stop or SIM_END) * 1e12:.0f}p uic",
+              ".control", "set wr_singlescale", "set wr_vecnames", "run", "linearize",
+              f"wrdata lane.txt {' '.join(probes or PROBES)}", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -275,6 +281,142 @@ def measure(data, vdd, aperture):
     return figures
 
 
+def block_figures(bench, includes, folder):
+    """Run a block bench at this corner and return the figures it prints."""
+    folder.mkdir(parents=True, exist_ok=True)
+    ngrun.write_spiceinit(folder)
+    title, *body = (ROOT / "bench" / "blocks" / bench).read_text().splitlines()
+    (folder / "deck.sp").write_text("\n".join([title, *[f".include {path}" for path in includes], *body]) + "\n")
+    text = ngrun.run("deck.sp", folder)
+    figures = {}
+    for line in text.splitlines():
+        match = re.match(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)\s*$", line)
+        if match:
+            figures[match.group(1)] = float(match.group(2))
+    return figures
+
+
+def aperture_delay(includes, folder):
+    """The sampler's aperture delay from its own block run, mean of rising and falling data."""
+    figures = block_figures("sampler_tb.sp", includes, folder)
+    missing = {"aperture_rise_ps", "aperture_fall_ps"} - set(figures)
+    if missing:
+        raise ValueError(f"sampler_tb printed no {', '.join(sorted(missing))}")
+    return 0.5 * (figures["aperture_rise_ps"] + figures["aperture_fall_ps"]) * 1e-12
+
+
+BIAS_DECK = """pumdq lane: idle operating point of the slow bias blocks
+{includes}
+vsup_vdd vdd 0 {{vdd}}
+vsup_vddq vddq 0 {{vddq}}
+{codes}
+xvref vc0 vc1 vc2 vc3 vc4 vc5 vref vref_oh vref_zq vddq 0 vref
+xrep vref_oh vdd vdd zq0 zq1 zq2 zq3 zq4 zq5 zq6 vpu vdd vddq 0 replica
+xbias vdd ibias vddq vdd 0 bias
+.options klu
+.control
+op
+print all
+.endc
+.end
+"""
+
+
+def bias_state(codes, includes, folder):
+    """Initial conditions for the lane: VPU, the VREF ladder and the CML bias settled in idle.
+
+    The lane starts from zero (uic) because the whole slice has no DC solution that ngspice
+    finds, but the replica's reservoir and the ladder's filters would take about 100 ns to
+    charge from zero, so their idle operating point, from this small run, is where they start.
+    """
+    folder.mkdir(parents=True, exist_ok=True)
+    ngrun.write_spiceinit(folder)
+    bits = []
+    for prefix, code, width in (("zq", codes["zq"], 7), ("vc", codes["vref"], 6)):
+        bits += [f"vlg_{prefix}{bit} {prefix}{bit} 0 {{{(code >> bit) & 1}*vdd}}" for bit in range(width)]
+    (folder / "bias.sp").write_text(BIAS_DECK.format(
+        includes="\n".join(f".include {path}" for path in includes), codes="\n".join(bits)))
+    text = ngrun.run("bias.sp", folder)
+    state = {}
+    for line in text.splitlines():
+        match = re.match(r"^\s*([\w.#]+)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)\s*$", line)
+        if not match or "#" in match.group(1):
+            continue
+        node, value = match.group(1), float(match.group(2))
+        if node.startswith(("xvref.", "xrep.", "xbias.")):
+            state[f"xs.{node}"] = value
+        elif node in ("vpu", "vref", "vref_oh", "vref_zq", "ibias"):
+            state[f"xs.{node}"] = value
+    if "xs.vpu" not in state:
+        raise ValueError(f"the idle operating point in {folder} gave no VPU")
+    return state
+
+
+PRE_PROBES = ["v(dq)", "v(xs.rxp)", "v(xs.rxn)", "v(xs.ph0)", "v(xs.ph90)", "v(xs.ph180)", "v(xs.ph270)"]
+PRE_BITS = 40
+
+
+def read_prerun(codes, includes, folder, vdd, aperture, state):
+    """Short read at the given strobe code: eye centre and strobe instants at the sampler inputs."""
+    folder.mkdir(parents=True, exist_ok=True)
+    ngrun.write_spiceinit(folder)
+    stop = READ_DATA + (READ_LEAD + PRE_BITS + 4) * UI
+    (folder / "lane.sp").write_text(deck(codes, includes, stop, PRE_PROBES, state))
+    ngrun.run("lane.sp", folder)
+    data = wave.load(folder / "lane.txt")
+    t = data["time"]
+    first = READ_DATA + READ_LEAD * UI
+    last = first + PRE_BITS * UI
+    vdiff = data["v(xs.rxp)"] - data["v(xs.rxn)"]
+    centre = (centre_phase(t, vdiff, 0.0, first, last) + UI / 2) % UI
+    instants = []
+    for phase in ("ph0", "ph90", "ph180", "ph270"):
+        rising = edges.crossings(t, data[f"v(xs.{phase})"], vdd / 2, +1) + aperture
+        rising = rising[rising > TOGGLE_START]
+        if not len(rising):
+            raise ValueError(f"{phase} never rises in the read window at strobe code {codes['strobe']}")
+        instants.append(rising[0])
+    pick = (t > first) & (t < last)
+    levels = np.sort(data["v(dq)"][pick])
+    middle = 0.5 * (levels[int(0.05 * len(levels))] + levels[int(0.95 * len(levels))])
+    return {"centre": centre, "instants": instants, "dq_middle": middle}
+
+
+def strobe_shift(pre):
+    """Delay (0..UI) to add so that the mean strobe instant of the four samplers sits mid-eye."""
+    offsets = [(pre["centre"] - instant) % UI for instant in pre["instants"]]
+    angle = np.angle(np.mean(np.exp(2j * np.pi * np.array(offsets) / UI)))
+    return (angle / (2 * np.pi) * UI) % UI
+
+
+def vref_code(level, vddq):
+    """Code whose ladder tap is nearest level: 25 to 175 mV in 64 steps at VDDQ 0.5 V, ratiometric."""
+    code = round((level / vddq - 0.05) / (0.30 / 63))
+    return int(min(63, max(0, code)))
+
+
+def derive_codes(zq, includes, folder, vdd, vddq, aperture, log):
+    """Strobe and VREF codes from short read runs: the rule stands in for the training logic."""
+    codes = {"zq": zq, "vref": 31, "strobe": 0}
+    state = bias_state(codes, includes, folder / "idle0")
+    base = read_prerun(codes, includes, folder / "pre0", vdd, aperture, state)
+    codes["vref"] = vref_code(base["dq_middle"], vddq)
+    state = bias_state(codes, includes, folder / "idle")
+    top = read_prerun({**codes, "strobe": 127}, includes, folder / "pre127", vdd, aperture, state)
+    per_code = (top["instants"][0] - base["instants"][0]) / 127
+    if per_code <= 0:
+        raise ValueError(f"the strobe delay does not grow with its code ({per_code * 1e12:.3f} ps a code)")
+    need = strobe_shift(base)
+    codes["strobe"] = int(min(127, round(need / per_code)))
+    check = read_prerun(codes, includes, folder / "precheck", vdd, aperture, state)
+    residual = ((strobe_shift(check) + UI / 2) % UI) - UI / 2
+    codes["strobe"] = int(min(127, max(0, codes["strobe"] + round(residual / per_code))))
+    log(f"strobe: {per_code * 1e12:.3f} ps a code, shift {need * 1e12:.1f} ps, residual "
+        f"{residual * 1e12:.1f} ps, code {codes['strobe']}; vref: dq middle {base['dq_middle'] * 1e3:.1f} mV, "
+        f"code {codes['vref']}")
+    return codes
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
@@ -282,9 +424,10 @@ def main():
     parser.add_argument("--zq", type=int, default=64)
     parser.add_argument("--vref", type=int, default=31)
     parser.add_argument("--strobe", type=int, default=0)
-    parser.add_argument("--aperture-ps", type=float, default=10.0)
+    parser.add_argument("--aperture-ps", type=float, help="default: from the sampler's block run")
     parser.add_argument("--run", help="run folder")
     parser.add_argument("--measure-only", action="store_true", help="measure the last run again")
+    parser.add_argument("--fixed-codes", action="store_true", help="take --zq, --vref and --strobe as given")
     args = parser.parse_args()
 
     standins = set(LEAVES) if args.standin == "all" else set(filter(None, args.standin.split(",")))
@@ -299,19 +442,41 @@ def main():
     vdd = float(os.environ.get("SIGNOFF_VDD") or ngrun.corner_values(args.corner)["vdd"])
     vddq = float(os.environ.get("SIGNOFF_VDDQ") or ngrun.corner_values(args.corner)["vddq"])
 
-    codes = {"zq": args.zq, "vref": args.vref, "strobe": args.strobe}
-    (folder / "lane.sp").write_text(deck(codes, includes_for(standins, header, netlist)))
+    includes = includes_for(standins, header, netlist)
+    if args.aperture_ps is None:
+        aperture = aperture_delay([header, netlist or ROOT / "cells" / "sampler.sp"], folder / "sampler")
+    else:
+        aperture = args.aperture_ps * 1e-12
+    zq_result = {}
+    if args.fixed_codes:
+        codes = {"zq": args.zq, "vref": args.vref, "strobe": args.strobe}
+    else:
+        zq_cells = [netlist] if netlist else [ROOT / "cells" / f"{name}.sp" for name in ("pdleg", "zqcmp", "vref")]
+        zq_result = zqcode.find_code(header, zq_cells + [parent_file("zqcal")], folder / "zq")
+        print(f"zq: codes {zq_result['code_a']} and {zq_result['code_b']}, combined {zq_result['code']}",
+              file=sys.stderr)
+        codes = derive_codes(zq_result["code"], includes, folder, vdd, vddq, aperture,
+                             lambda text: print(text, file=sys.stderr))
+    state = bias_state(codes, includes, folder / "idle")
+    (folder / "lane.sp").write_text(deck(codes, includes, state=state))
     started = time.process_time()
     if not args.measure_only:
         ngrun.run_timed("lane.sp", folder)
     cpu = ngrun.child_seconds(folder)
     data = wave.load(folder / "lane.txt")
     data["vddq"] = vddq
-    figures = measure(data, vdd, args.aperture_ps * 1e-12)
+    figures = measure(data, vdd, aperture)
     figures["cpu_seconds_per_bit"] = cpu / (2 * PERIOD)
     for key, value in codes.items():
         figures[f"{key}_code"] = value
+    figures["aperture_ps"] = aperture * 1e12
+    for key in ("code_a", "code_b"):
+        if key in zq_result:
+            figures[f"zq_{key}"] = zq_result[key]
     figures["corner"] = args.corner
+    figures["netlist"] = ("transistor schematic" if not standins
+                          else "stand-ins for " + ", ".join(sorted(standins)) if standins != set(LEAVES)
+                          else "behavioural stand-ins")
     (folder / "figures.json").write_text(json.dumps(figures, indent=1))
     for name, value in figures.items():
         if isinstance(value, str):

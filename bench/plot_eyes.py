@@ -48,7 +48,7 @@ def main():
         axis.set_xlim(-125, 125)
         axis.grid(alpha=0.3)
         axis.tick_params(labelsize=8)
-    fig.suptitle(f"Lane eyes, transistor schematic, corner {figures.get('corner', '?')} ({folder.name})",
+    fig.suptitle(f"Lane eyes, {figures.get('netlist', '?')}, corner {figures.get('corner', '?')}",
                  fontsize=9)
     fig.tight_layout()
     output.parent.mkdir(parents=True, exist_ok=True)

@@ -2,9 +2,9 @@
 .subckt dline inp inn code0 code1 code2 code3 code4 code5 code6 ibias outp outn vdd vss
 .param fa=0.918e-15 fp=0.122e-6
 
-* code complements
-Npinv0 code0b code0 vdd vdd pmos_lvt l=20n nfin=1 nf=1 asej={1*fa} adej={1*fa} psej={1*fp} pdej={1*fp} $ static
-Nninv0 code0b code0 vss vss nmos_lvt l=20n nfin=1 nf=1 asej={1*fa} adej={1*fa} psej={1*fp} pdej={1*fp} $ static
+* code complements, minimum size because the codes are static
+Npinv0 code0b code0 vdd vdd pmos_lvt l=20n nfin=1 nf=1 asej={1*fa} adej={1*fa} psej={1*fp} pdej={1*fp}
+Nninv0 code0b code0 vss vss nmos_lvt l=20n nfin=1 nf=1 asej={1*fa} adej={1*fa} psej={1*fp} pdej={1*fp}
 Npinv1 code1b code1 vdd vdd pmos_lvt l=20n nfin=1 nf=1 asej={1*fa} adej={1*fa} psej={1*fp} pdej={1*fp}
 Nninv1 code1b code1 vss vss nmos_lvt l=20n nfin=1 nf=1 asej={1*fa} adej={1*fa} psej={1*fp} pdej={1*fp}
 Npinv2 code2b code2 vdd vdd pmos_lvt l=20n nfin=1 nf=1 asej={1*fa} adej={1*fa} psej={1*fp} pdej={1*fp}
@@ -115,9 +115,10 @@ Nwaeven2 weven2 code3b off2 vss nmos_lvt l=20n nfin=1 nf=1 asej={1*fa} adej={1*f
 Nwaodd2 weven2 code3 on2 vss nmos_lvt l=20n nfin=1 nf=1 asej={1*fa} adej={1*fa} psej={1*fp} pdej={1*fp}
 
 * coarse chain, 12.5 uA a stage
+* The 6-fin pairs and 24k loads set about 14 ps a tap at tt. Pair offset is 12 mV sigma.
 Rtap0p vdd tap0p {24k*rscale}
 Rtap0n vdd tap0n {24k*rscale}
-Nchain0a tap0n inp ctail0 vss nmos_lvt l=20n nfin=2 nf=3 asej={6*fa} adej={6*fa} psej={6*fp} pdej={6*fp} $ sets the tap step with the load, 12 mV pair offset sigma
+Nchain0a tap0n inp ctail0 vss nmos_lvt l=20n nfin=2 nf=3 asej={6*fa} adej={6*fa} psej={6*fp} pdej={6*fp}
 Nchain0b tap0p inn ctail0 vss nmos_lvt l=20n nfin=2 nf=3 asej={6*fa} adej={6*fa} psej={6*fp} pdej={6*fp}
 Nchain0t ctail0 ibias vss vss nmos_lvt l=20n nfin=1 nf=1 asej={1*fa} adej={1*fa} psej={1*fp} pdej={1*fp} $ 1/8 of the reference
 
@@ -220,7 +221,7 @@ Nchain16t ctail16 ibias vss vss nmos_lvt l=20n nfin=1 nf=1 asej={1*fa} adej={1*f
 * even tap multiplexer, 25 uA
 Revenp vdd evenp {12k*rscale}
 Revenn vdd evenn {12k*rscale}
-Neven0a evenn tap0p mtail0 vss nmos_lvt l=20n nfin=2 nf=2 asej={4*fa} adej={4*fa} psej={4*fp} pdej={4*fp} $ light tap load
+Neven0a evenn tap0p mtail0 vss nmos_lvt l=20n nfin=2 nf=2 asej={4*fa} adej={4*fa} psej={4*fp} pdej={4*fp} $ light tap load, 14 mV offset sigma
 Neven0b evenp tap0n mtail0 vss nmos_lvt l=20n nfin=2 nf=2 asej={4*fa} adej={4*fa} psej={4*fp} pdej={4*fp}
 Neven0hi mtail0 sel0 vss vss nmos_lvt l=20n nfin=2 nf=1 asej={2*fa} adej={2*fa} psej={2*fp} pdej={2*fp} $ on for coarse = tap
 Neven2a evenn tap2p mtail2 vss nmos_lvt l=20n nfin=2 nf=2 asej={4*fa} adej={4*fa} psej={4*fp} pdej={4*fp}
@@ -258,7 +259,7 @@ Neven16lo mtail16 sel15 vss vss nmos_lvt l=20n nfin=2 nf=1 asej={2*fa} adej={2*f
 * odd tap multiplexer, 25 uA
 Roddp vdd oddp {12k*rscale}
 Roddn vdd oddn {12k*rscale}
-Nodd1a oddn tap1p mtail1 vss nmos_lvt l=20n nfin=2 nf=2 asej={4*fa} adej={4*fa} psej={4*fp} pdej={4*fp} $ light tap load
+Nodd1a oddn tap1p mtail1 vss nmos_lvt l=20n nfin=2 nf=2 asej={4*fa} adej={4*fa} psej={4*fp} pdej={4*fp} $ light tap load, 14 mV offset sigma
 Nodd1b oddp tap1n mtail1 vss nmos_lvt l=20n nfin=2 nf=2 asej={4*fa} adej={4*fa} psej={4*fp} pdej={4*fp}
 Nodd1lo mtail1 sel0 vss vss nmos_lvt l=20n nfin=2 nf=1 asej={2*fa} adej={2*fa} psej={2*fp} pdej={2*fp} $ 1/4 of the reference, on for coarse = tap - 1
 Nodd1hi mtail1 sel1 vss vss nmos_lvt l=20n nfin=2 nf=1 asej={2*fa} adej={2*fa} psej={2*fp} pdej={2*fp} $ on for coarse = tap
@@ -297,12 +298,14 @@ Nodddummyb oddp tap16n mtaildummy vss nmos_lvt l=20n nfin=2 nf=2 asej={4*fa} ade
 Nodddummyt mtaildummy vss vss vss nmos_lvt l=20n nfin=2 nf=1 asej={2*fa} adej={2*fa} psej={2*fp} pdej={2*fp} $ always off
 
 * phase interpolator, eight units of 12.5 uA
+* The pairs are large so that they switch hard. Smaller pairs bunch the fine steps and leave
+* the step into the next tap twice the average.
 Rmixp vdd mixp {3k*rscale}
 Rmixn vdd mixn {3k*rscale}
-Nmixevena mixn evenp etail vss nmos_lvt l=20n nfin=2 nf=2 asej={4*fa} adej={4*fa} psej={4*fp} pdej={4*fp} $ carries up to 100 uA
-Nmixevenb mixp evenn etail vss nmos_lvt l=20n nfin=2 nf=2 asej={4*fa} adej={4*fa} psej={4*fp} pdej={4*fp}
-Nmixodda mixn oddp otail vss nmos_lvt l=20n nfin=2 nf=2 asej={4*fa} adej={4*fa} psej={4*fp} pdej={4*fp}
-Nmixoddb mixp oddn otail vss nmos_lvt l=20n nfin=2 nf=2 asej={4*fa} adej={4*fa} psej={4*fp} pdej={4*fp}
+Nmixevena mixn evenp etail vss nmos_lvt l=20n nfin=2 nf=6 asej={12*fa} adej={12*fa} psej={12*fp} pdej={12*fp}
+Nmixevenb mixp evenn etail vss nmos_lvt l=20n nfin=2 nf=6 asej={12*fa} adej={12*fa} psej={12*fp} pdej={12*fp}
+Nmixodda mixn oddp otail vss nmos_lvt l=20n nfin=2 nf=6 asej={12*fa} adej={12*fa} psej={12*fp} pdej={12*fp}
+Nmixoddb mixp oddn otail vss nmos_lvt l=20n nfin=2 nf=6 asej={12*fa} adej={12*fa} psej={12*fp} pdej={12*fp}
 Nweven0 etail weven0 vss vss nmos_lvt l=20n nfin=1 nf=1 asej={1*fa} adej={1*fa} psej={1*fp} pdej={1*fp} $ weight 1
 Nwodd0 otail wodd0 vss vss nmos_lvt l=20n nfin=1 nf=1 asej={1*fa} adej={1*fa} psej={1*fp} pdej={1*fp} $ weight 1
 Nweven1 etail weven1 vss vss nmos_lvt l=20n nfin=2 nf=1 asej={2*fa} adej={2*fa} psej={2*fp} pdej={2*fp} $ weight 2

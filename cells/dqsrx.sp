@@ -12,7 +12,7 @@ Nnb_off nb enb vss vss nmos_lvt l=20n nfin=2 nf=1 asej={2*fa} adej={2*fa} psej={
 
 * PMOS bias, 100 uA through one ibias unit
 Npb_mirror pb nb vss vss nmos_lvt l=20n nfin=4 nf=2 asej={8*fa} adej={8*fa} psej={8*fp} pdej={8*fp} $ copy of the 8-fin reference
-Nppb_diode pb pb vdd vdd pmos_lvt l=20n nfin=4 nf=4 asej={16*fa} adej={16*fa} psej={16*fp} pdej={16*fp} $ same as the tail
+Nppb_diode pb pb vdd vdd pmos_lvt l=20n nfin=4 nf=4 asej={16*fa} adej={16*fa} psej={16*fp} pdej={16*fp} $ reference for every PMOS tail
 Nppb_off pb en vdd vdd pmos_lvt l=20n nfin=2 nf=1 asej={2*fa} adej={2*fa} psej={2*fp} pdej={2*fp} $ tails off while en is low
 
 * cascode gate, one diode drop plus 150 mV for the sinks
@@ -26,7 +26,7 @@ Cw_vcas vcas vss {cwire}
 Cw_vcas_low vcas_low vss {cwire}
 
 * PMOS input pair, folded onto NMOS cascodes with resistor loads at vdd
-Nptail tail pb vdd vdd pmos_lvt l=20n nfin=4 nf=6 asej={24*fa} adej={24*fa} psej={24*fp} pdej={24*fp} $ 100 uA
+Nptail tail pb vdd vdd pmos_lvt l=20n nfin=4 nf=6 asej={24*fa} adej={24*fa} psej={24*fp} pdej={24*fp} $ 95 uA at tt, 0.28 V swing into 3k
 Npin_t fold_t dqs_t tail vdd pmos_lvt l=20n nfin=4 nf=16 asej={64*fa} adej={64*fa} psej={64*fp} pdej={64*fp} $ 64 fins a side, 3.5 mV offset sigma
 Npin_c fold_c dqs_c tail vdd pmos_lvt l=20n nfin=4 nf=16 asej={64*fa} adej={64*fa} psej={64*fp} pdej={64*fp} $ 64 fins a side, 3.5 mV offset sigma
 Nsink_t fold_t nb vss vss nmos_lvt l=20n nfin=4 nf=3 asej={12*fa} adej={12*fa} psej={12*fp} pdej={12*fp} $ above the tail at low Vds
@@ -42,15 +42,16 @@ Cw_outp outp vss {cwire}
 Cw_outn outn vss {cwire}
 
 * preamble detector, first stage
-* The 20:8 mirror takes the 30 mV offset, so dqs_c must exceed dqs_t by it before det_x falls.
+* The 20:12 mirror sets the built-in offset: det_x falls only once dqs_c is about 30 mV above dqs_t.
 Npdet_tail det_tail pb vdd vdd pmos_lvt l=20n nfin=4 nf=1 asej={4*fa} adej={4*fa} psej={4*fp} pdej={4*fp} $ 25 uA
 Npdet_c det_x dqs_c det_tail vdd pmos_lvt l=20n nfin=4 nf=8 asej={32*fa} adej={32*fa} psej={32*fp} pdej={32*fp} $ 5 mV offset sigma for the pair
 Npdet_t det_m dqs_t det_tail vdd pmos_lvt l=20n nfin=4 nf=8 asej={32*fa} adej={32*fa} psej={32*fp} pdej={32*fp} $ 5 mV offset sigma for the pair
 Ndet_diode det_m det_m vss vss nmos_lvt l=20n nfin=4 nf=5 asej={20*fa} adej={20*fa} psej={20*fp} pdej={20*fp} $ offset ratio
-Ndet_mirror det_x det_m vss vss nmos_lvt l=20n nfin=4 nf=2 asej={8*fa} adej={8*fa} psej={8*fp} pdej={8*fp} $ offset ratio
+Ndet_mirror det_x det_m vss vss nmos_lvt l=20n nfin=4 nf=3 asej={12*fa} adej={12*fa} psej={12*fp} pdej={12*fp} $ offset ratio
+Npdet_x_off det_x en vdd vdd pmos_lvt l=20n nfin=2 nf=1 asej={2*fa} adej={2*fa} psej={2*fp} pdej={2*fp} $ starts det_x high at power-up
 
 * second stage to a full swing, high to set
-Ndet_gain det_y det_x vss vss nmos_lvt l=20n nfin=4 nf=4 asej={16*fa} adej={16*fa} psej={16*fp} pdej={16*fp} $ twice the load current at balance
+Ndet_gain det_y det_x vss vss nmos_lvt l=20n nfin=2 nf=5 asej={10*fa} adej={10*fa} psej={10*fp} pdej={10*fp} $ load current at balance
 Npdet_load det_y pb vdd vdd pmos_lvt l=20n nfin=1 nf=1 asej={1*fa} adej={1*fa} psej={1*fp} pdej={1*fp} $ 6 uA
 Ndet_off det_y enb vss vss nmos_lvt l=20n nfin=2 nf=1 asej={2*fa} adej={2*fa} psej={2*fp} pdej={2*fp} $ no set while en is low
 Nset_b set_b det_y vss vss nmos_lvt l=20n nfin=2 nf=1 asej={2*fa} adej={2*fa} psej={2*fp} pdej={2*fp} $ minimum inverter

@@ -1,8 +1,11 @@
-* vref: 64-tap ladder from vddq with a binary NMOS tree, and the fixed vref_oh and vref_zq taps
+* vref: 64-tap ladder from vddq with a binary NMOS tree, plus fixed vref_oh and vref_zq taps
 
 .subckt vref code0 code1 code2 code3 code4 code5 vref vref_oh vref_zq vddq vss
 
-* code buffers
+* code inverters, 2 fins for static codes
+* The cell has no vdd pin, so the complements swing to vddq only. Their switches get
+* 1.5 times the fins of the true side, so the gate charge of the two edges nearly
+* cancels on the ladder taps.
 Npinv0 codeb0 code0 vddq vddq pmos_lvt l=20n nfin=2 nf=1 asej={2*0.918e-15} adej={2*0.918e-15} psej={2*0.122e-6} pdej={2*0.122e-6}
 Nninv0 codeb0 code0 vss vss nmos_lvt l=20n nfin=2 nf=1 asej={2*0.918e-15} adej={2*0.918e-15} psej={2*0.122e-6} pdej={2*0.122e-6}
 Npinv1 codeb1 code1 vddq vddq pmos_lvt l=20n nfin=2 nf=1 asej={2*0.918e-15} adej={2*0.918e-15} psej={2*0.122e-6} pdej={2*0.122e-6}
@@ -16,7 +19,8 @@ Nninv4 codeb4 code4 vss vss nmos_lvt l=20n nfin=2 nf=1 asej={2*0.918e-15} adej={
 Npinv5 codeb5 code5 vddq vddq pmos_lvt l=20n nfin=2 nf=1 asej={2*0.918e-15} adej={2*0.918e-15} psej={2*0.122e-6} pdej={2*0.122e-6}
 Nninv5 codeb5 code5 vss vss nmos_lvt l=20n nfin=2 nf=1 asej={2*0.918e-15} adej={2*0.918e-15} psej={2*0.122e-6} pdej={2*0.122e-6}
 
-* main ladder
+* main ladder, 160 ohm a step
+* 25 to 175 mV at vddq 0.5 V, 15 uA
 Rmtop vddq t63 {136.5*160*rscale}
 Rm63 t63 t62 {160*rscale}
 Rm62 t62 t61 {160*rscale}
@@ -83,147 +87,149 @@ Rm2 t2 t1 {160*rscale}
 Rm1 t1 t0 {160*rscale}
 Rmbot t0 vss {10.5*160*rscale}
 
-* tree level 1, code0
-Ns0_0 a0 codeb0 t0 vss nmos_lvt l=20n nfin=4 nf=2 asej={8*0.918e-15} adej={8*0.918e-15} psej={8*0.122e-6} pdej={8*0.122e-6}
+* tree level 1, code0 (4 and 6 fins)
+Ns0_0 a0 codeb0 t0 vss nmos_lvt l=20n nfin=3 nf=2 asej={6*0.918e-15} adej={6*0.918e-15} psej={6*0.122e-6} pdej={6*0.122e-6}
 Ns0_1 a0 code0 t1 vss nmos_lvt l=20n nfin=4 nf=1 asej={4*0.918e-15} adej={4*0.918e-15} psej={4*0.122e-6} pdej={4*0.122e-6}
-Ns0_2 a1 codeb0 t2 vss nmos_lvt l=20n nfin=4 nf=2 asej={8*0.918e-15} adej={8*0.918e-15} psej={8*0.122e-6} pdej={8*0.122e-6}
+Ns0_2 a1 codeb0 t2 vss nmos_lvt l=20n nfin=3 nf=2 asej={6*0.918e-15} adej={6*0.918e-15} psej={6*0.122e-6} pdej={6*0.122e-6}
 Ns0_3 a1 code0 t3 vss nmos_lvt l=20n nfin=4 nf=1 asej={4*0.918e-15} adej={4*0.918e-15} psej={4*0.122e-6} pdej={4*0.122e-6}
-Ns0_4 a2 codeb0 t4 vss nmos_lvt l=20n nfin=4 nf=2 asej={8*0.918e-15} adej={8*0.918e-15} psej={8*0.122e-6} pdej={8*0.122e-6}
+Ns0_4 a2 codeb0 t4 vss nmos_lvt l=20n nfin=3 nf=2 asej={6*0.918e-15} adej={6*0.918e-15} psej={6*0.122e-6} pdej={6*0.122e-6}
 Ns0_5 a2 code0 t5 vss nmos_lvt l=20n nfin=4 nf=1 asej={4*0.918e-15} adej={4*0.918e-15} psej={4*0.122e-6} pdej={4*0.122e-6}
-Ns0_6 a3 codeb0 t6 vss nmos_lvt l=20n nfin=4 nf=2 asej={8*0.918e-15} adej={8*0.918e-15} psej={8*0.122e-6} pdej={8*0.122e-6}
+Ns0_6 a3 codeb0 t6 vss nmos_lvt l=20n nfin=3 nf=2 asej={6*0.918e-15} adej={6*0.918e-15} psej={6*0.122e-6} pdej={6*0.122e-6}
 Ns0_7 a3 code0 t7 vss nmos_lvt l=20n nfin=4 nf=1 asej={4*0.918e-15} adej={4*0.918e-15} psej={4*0.122e-6} pdej={4*0.122e-6}
-Ns0_8 a4 codeb0 t8 vss nmos_lvt l=20n nfin=4 nf=2 asej={8*0.918e-15} adej={8*0.918e-15} psej={8*0.122e-6} pdej={8*0.122e-6}
+Ns0_8 a4 codeb0 t8 vss nmos_lvt l=20n nfin=3 nf=2 asej={6*0.918e-15} adej={6*0.918e-15} psej={6*0.122e-6} pdej={6*0.122e-6}
 Ns0_9 a4 code0 t9 vss nmos_lvt l=20n nfin=4 nf=1 asej={4*0.918e-15} adej={4*0.918e-15} psej={4*0.122e-6} pdej={4*0.122e-6}
-Ns0_10 a5 codeb0 t10 vss nmos_lvt l=20n nfin=4 nf=2 asej={8*0.918e-15} adej={8*0.918e-15} psej={8*0.122e-6} pdej={8*0.122e-6}
+Ns0_10 a5 codeb0 t10 vss nmos_lvt l=20n nfin=3 nf=2 asej={6*0.918e-15} adej={6*0.918e-15} psej={6*0.122e-6} pdej={6*0.122e-6}
 Ns0_11 a5 code0 t11 vss nmos_lvt l=20n nfin=4 nf=1 asej={4*0.918e-15} adej={4*0.918e-15} psej={4*0.122e-6} pdej={4*0.122e-6}
-Ns0_12 a6 codeb0 t12 vss nmos_lvt l=20n nfin=4 nf=2 asej={8*0.918e-15} adej={8*0.918e-15} psej={8*0.122e-6} pdej={8*0.122e-6}
+Ns0_12 a6 codeb0 t12 vss nmos_lvt l=20n nfin=3 nf=2 asej={6*0.918e-15} adej={6*0.918e-15} psej={6*0.122e-6} pdej={6*0.122e-6}
 Ns0_13 a6 code0 t13 vss nmos_lvt l=20n nfin=4 nf=1 asej={4*0.918e-15} adej={4*0.918e-15} psej={4*0.122e-6} pdej={4*0.122e-6}
-Ns0_14 a7 codeb0 t14 vss nmos_lvt l=20n nfin=4 nf=2 asej={8*0.918e-15} adej={8*0.918e-15} psej={8*0.122e-6} pdej={8*0.122e-6}
+Ns0_14 a7 codeb0 t14 vss nmos_lvt l=20n nfin=3 nf=2 asej={6*0.918e-15} adej={6*0.918e-15} psej={6*0.122e-6} pdej={6*0.122e-6}
 Ns0_15 a7 code0 t15 vss nmos_lvt l=20n nfin=4 nf=1 asej={4*0.918e-15} adej={4*0.918e-15} psej={4*0.122e-6} pdej={4*0.122e-6}
-Ns0_16 a8 codeb0 t16 vss nmos_lvt l=20n nfin=4 nf=2 asej={8*0.918e-15} adej={8*0.918e-15} psej={8*0.122e-6} pdej={8*0.122e-6}
+Ns0_16 a8 codeb0 t16 vss nmos_lvt l=20n nfin=3 nf=2 asej={6*0.918e-15} adej={6*0.918e-15} psej={6*0.122e-6} pdej={6*0.122e-6}
 Ns0_17 a8 code0 t17 vss nmos_lvt l=20n nfin=4 nf=1 asej={4*0.918e-15} adej={4*0.918e-15} psej={4*0.122e-6} pdej={4*0.122e-6}
-Ns0_18 a9 codeb0 t18 vss nmos_lvt l=20n nfin=4 nf=2 asej={8*0.918e-15} adej={8*0.918e-15} psej={8*0.122e-6} pdej={8*0.122e-6}
+Ns0_18 a9 codeb0 t18 vss nmos_lvt l=20n nfin=3 nf=2 asej={6*0.918e-15} adej={6*0.918e-15} psej={6*0.122e-6} pdej={6*0.122e-6}
 Ns0_19 a9 code0 t19 vss nmos_lvt l=20n nfin=4 nf=1 asej={4*0.918e-15} adej={4*0.918e-15} psej={4*0.122e-6} pdej={4*0.122e-6}
-Ns0_20 a10 codeb0 t20 vss nmos_lvt l=20n nfin=4 nf=2 asej={8*0.918e-15} adej={8*0.918e-15} psej={8*0.122e-6} pdej={8*0.122e-6}
+Ns0_20 a10 codeb0 t20 vss nmos_lvt l=20n nfin=3 nf=2 asej={6*0.918e-15} adej={6*0.918e-15} psej={6*0.122e-6} pdej={6*0.122e-6}
 Ns0_21 a10 code0 t21 vss nmos_lvt l=20n nfin=4 nf=1 asej={4*0.918e-15} adej={4*0.918e-15} psej={4*0.122e-6} pdej={4*0.122e-6}
-Ns0_22 a11 codeb0 t22 vss nmos_lvt l=20n nfin=4 nf=2 asej={8*0.918e-15} adej={8*0.918e-15} psej={8*0.122e-6} pdej={8*0.122e-6}
+Ns0_22 a11 codeb0 t22 vss nmos_lvt l=20n nfin=3 nf=2 asej={6*0.918e-15} adej={6*0.918e-15} psej={6*0.122e-6} pdej={6*0.122e-6}
 Ns0_23 a11 code0 t23 vss nmos_lvt l=20n nfin=4 nf=1 asej={4*0.918e-15} adej={4*0.918e-15} psej={4*0.122e-6} pdej={4*0.122e-6}
-Ns0_24 a12 codeb0 t24 vss nmos_lvt l=20n nfin=4 nf=2 asej={8*0.918e-15} adej={8*0.918e-15} psej={8*0.122e-6} pdej={8*0.122e-6}
+Ns0_24 a12 codeb0 t24 vss nmos_lvt l=20n nfin=3 nf=2 asej={6*0.918e-15} adej={6*0.918e-15} psej={6*0.122e-6} pdej={6*0.122e-6}
 Ns0_25 a12 code0 t25 vss nmos_lvt l=20n nfin=4 nf=1 asej={4*0.918e-15} adej={4*0.918e-15} psej={4*0.122e-6} pdej={4*0.122e-6}
-Ns0_26 a13 codeb0 t26 vss nmos_lvt l=20n nfin=4 nf=2 asej={8*0.918e-15} adej={8*0.918e-15} psej={8*0.122e-6} pdej={8*0.122e-6}
+Ns0_26 a13 codeb0 t26 vss nmos_lvt l=20n nfin=3 nf=2 asej={6*0.918e-15} adej={6*0.918e-15} psej={6*0.122e-6} pdej={6*0.122e-6}
 Ns0_27 a13 code0 t27 vss nmos_lvt l=20n nfin=4 nf=1 asej={4*0.918e-15} adej={4*0.918e-15} psej={4*0.122e-6} pdej={4*0.122e-6}
-Ns0_28 a14 codeb0 t28 vss nmos_lvt l=20n nfin=4 nf=2 asej={8*0.918e-15} adej={8*0.918e-15} psej={8*0.122e-6} pdej={8*0.122e-6}
+Ns0_28 a14 codeb0 t28 vss nmos_lvt l=20n nfin=3 nf=2 asej={6*0.918e-15} adej={6*0.918e-15} psej={6*0.122e-6} pdej={6*0.122e-6}
 Ns0_29 a14 code0 t29 vss nmos_lvt l=20n nfin=4 nf=1 asej={4*0.918e-15} adej={4*0.918e-15} psej={4*0.122e-6} pdej={4*0.122e-6}
-Ns0_30 a15 codeb0 t30 vss nmos_lvt l=20n nfin=4 nf=2 asej={8*0.918e-15} adej={8*0.918e-15} psej={8*0.122e-6} pdej={8*0.122e-6}
+Ns0_30 a15 codeb0 t30 vss nmos_lvt l=20n nfin=3 nf=2 asej={6*0.918e-15} adej={6*0.918e-15} psej={6*0.122e-6} pdej={6*0.122e-6}
 Ns0_31 a15 code0 t31 vss nmos_lvt l=20n nfin=4 nf=1 asej={4*0.918e-15} adej={4*0.918e-15} psej={4*0.122e-6} pdej={4*0.122e-6}
-Ns0_32 a16 codeb0 t32 vss nmos_lvt l=20n nfin=4 nf=2 asej={8*0.918e-15} adej={8*0.918e-15} psej={8*0.122e-6} pdej={8*0.122e-6}
+Ns0_32 a16 codeb0 t32 vss nmos_lvt l=20n nfin=3 nf=2 asej={6*0.918e-15} adej={6*0.918e-15} psej={6*0.122e-6} pdej={6*0.122e-6}
 Ns0_33 a16 code0 t33 vss nmos_lvt l=20n nfin=4 nf=1 asej={4*0.918e-15} adej={4*0.918e-15} psej={4*0.122e-6} pdej={4*0.122e-6}
-Ns0_34 a17 codeb0 t34 vss nmos_lvt l=20n nfin=4 nf=2 asej={8*0.918e-15} adej={8*0.918e-15} psej={8*0.122e-6} pdej={8*0.122e-6}
+Ns0_34 a17 codeb0 t34 vss nmos_lvt l=20n nfin=3 nf=2 asej={6*0.918e-15} adej={6*0.918e-15} psej={6*0.122e-6} pdej={6*0.122e-6}
 Ns0_35 a17 code0 t35 vss nmos_lvt l=20n nfin=4 nf=1 asej={4*0.918e-15} adej={4*0.918e-15} psej={4*0.122e-6} pdej={4*0.122e-6}
-Ns0_36 a18 codeb0 t36 vss nmos_lvt l=20n nfin=4 nf=2 asej={8*0.918e-15} adej={8*0.918e-15} psej={8*0.122e-6} pdej={8*0.122e-6}
+Ns0_36 a18 codeb0 t36 vss nmos_lvt l=20n nfin=3 nf=2 asej={6*0.918e-15} adej={6*0.918e-15} psej={6*0.122e-6} pdej={6*0.122e-6}
 Ns0_37 a18 code0 t37 vss nmos_lvt l=20n nfin=4 nf=1 asej={4*0.918e-15} adej={4*0.918e-15} psej={4*0.122e-6} pdej={4*0.122e-6}
-Ns0_38 a19 codeb0 t38 vss nmos_lvt l=20n nfin=4 nf=2 asej={8*0.918e-15} adej={8*0.918e-15} psej={8*0.122e-6} pdej={8*0.122e-6}
+Ns0_38 a19 codeb0 t38 vss nmos_lvt l=20n nfin=3 nf=2 asej={6*0.918e-15} adej={6*0.918e-15} psej={6*0.122e-6} pdej={6*0.122e-6}
 Ns0_39 a19 code0 t39 vss nmos_lvt l=20n nfin=4 nf=1 asej={4*0.918e-15} adej={4*0.918e-15} psej={4*0.122e-6} pdej={4*0.122e-6}
-Ns0_40 a20 codeb0 t40 vss nmos_lvt l=20n nfin=4 nf=2 asej={8*0.918e-15} adej={8*0.918e-15} psej={8*0.122e-6} pdej={8*0.122e-6}
+Ns0_40 a20 codeb0 t40 vss nmos_lvt l=20n nfin=3 nf=2 asej={6*0.918e-15} adej={6*0.918e-15} psej={6*0.122e-6} pdej={6*0.122e-6}
 Ns0_41 a20 code0 t41 vss nmos_lvt l=20n nfin=4 nf=1 asej={4*0.918e-15} adej={4*0.918e-15} psej={4*0.122e-6} pdej={4*0.122e-6}
-Ns0_42 a21 codeb0 t42 vss nmos_lvt l=20n nfin=4 nf=2 asej={8*0.918e-15} adej={8*0.918e-15} psej={8*0.122e-6} pdej={8*0.122e-6}
+Ns0_42 a21 codeb0 t42 vss nmos_lvt l=20n nfin=3 nf=2 asej={6*0.918e-15} adej={6*0.918e-15} psej={6*0.122e-6} pdej={6*0.122e-6}
 Ns0_43 a21 code0 t43 vss nmos_lvt l=20n nfin=4 nf=1 asej={4*0.918e-15} adej={4*0.918e-15} psej={4*0.122e-6} pdej={4*0.122e-6}
-Ns0_44 a22 codeb0 t44 vss nmos_lvt l=20n nfin=4 nf=2 asej={8*0.918e-15} adej={8*0.918e-15} psej={8*0.122e-6} pdej={8*0.122e-6}
+Ns0_44 a22 codeb0 t44 vss nmos_lvt l=20n nfin=3 nf=2 asej={6*0.918e-15} adej={6*0.918e-15} psej={6*0.122e-6} pdej={6*0.122e-6}
 Ns0_45 a22 code0 t45 vss nmos_lvt l=20n nfin=4 nf=1 asej={4*0.918e-15} adej={4*0.918e-15} psej={4*0.122e-6} pdej={4*0.122e-6}
-Ns0_46 a23 codeb0 t46 vss nmos_lvt l=20n nfin=4 nf=2 asej={8*0.918e-15} adej={8*0.918e-15} psej={8*0.122e-6} pdej={8*0.122e-6}
+Ns0_46 a23 codeb0 t46 vss nmos_lvt l=20n nfin=3 nf=2 asej={6*0.918e-15} adej={6*0.918e-15} psej={6*0.122e-6} pdej={6*0.122e-6}
 Ns0_47 a23 code0 t47 vss nmos_lvt l=20n nfin=4 nf=1 asej={4*0.918e-15} adej={4*0.918e-15} psej={4*0.122e-6} pdej={4*0.122e-6}
-Ns0_48 a24 codeb0 t48 vss nmos_lvt l=20n nfin=4 nf=2 asej={8*0.918e-15} adej={8*0.918e-15} psej={8*0.122e-6} pdej={8*0.122e-6}
+Ns0_48 a24 codeb0 t48 vss nmos_lvt l=20n nfin=3 nf=2 asej={6*0.918e-15} adej={6*0.918e-15} psej={6*0.122e-6} pdej={6*0.122e-6}
 Ns0_49 a24 code0 t49 vss nmos_lvt l=20n nfin=4 nf=1 asej={4*0.918e-15} adej={4*0.918e-15} psej={4*0.122e-6} pdej={4*0.122e-6}
-Ns0_50 a25 codeb0 t50 vss nmos_lvt l=20n nfin=4 nf=2 asej={8*0.918e-15} adej={8*0.918e-15} psej={8*0.122e-6} pdej={8*0.122e-6}
+Ns0_50 a25 codeb0 t50 vss nmos_lvt l=20n nfin=3 nf=2 asej={6*0.918e-15} adej={6*0.918e-15} psej={6*0.122e-6} pdej={6*0.122e-6}
 Ns0_51 a25 code0 t51 vss nmos_lvt l=20n nfin=4 nf=1 asej={4*0.918e-15} adej={4*0.918e-15} psej={4*0.122e-6} pdej={4*0.122e-6}
-Ns0_52 a26 codeb0 t52 vss nmos_lvt l=20n nfin=4 nf=2 asej={8*0.918e-15} adej={8*0.918e-15} psej={8*0.122e-6} pdej={8*0.122e-6}
+Ns0_52 a26 codeb0 t52 vss nmos_lvt l=20n nfin=3 nf=2 asej={6*0.918e-15} adej={6*0.918e-15} psej={6*0.122e-6} pdej={6*0.122e-6}
 Ns0_53 a26 code0 t53 vss nmos_lvt l=20n nfin=4 nf=1 asej={4*0.918e-15} adej={4*0.918e-15} psej={4*0.122e-6} pdej={4*0.122e-6}
-Ns0_54 a27 codeb0 t54 vss nmos_lvt l=20n nfin=4 nf=2 asej={8*0.918e-15} adej={8*0.918e-15} psej={8*0.122e-6} pdej={8*0.122e-6}
+Ns0_54 a27 codeb0 t54 vss nmos_lvt l=20n nfin=3 nf=2 asej={6*0.918e-15} adej={6*0.918e-15} psej={6*0.122e-6} pdej={6*0.122e-6}
 Ns0_55 a27 code0 t55 vss nmos_lvt l=20n nfin=4 nf=1 asej={4*0.918e-15} adej={4*0.918e-15} psej={4*0.122e-6} pdej={4*0.122e-6}
-Ns0_56 a28 codeb0 t56 vss nmos_lvt l=20n nfin=4 nf=2 asej={8*0.918e-15} adej={8*0.918e-15} psej={8*0.122e-6} pdej={8*0.122e-6}
+Ns0_56 a28 codeb0 t56 vss nmos_lvt l=20n nfin=3 nf=2 asej={6*0.918e-15} adej={6*0.918e-15} psej={6*0.122e-6} pdej={6*0.122e-6}
 Ns0_57 a28 code0 t57 vss nmos_lvt l=20n nfin=4 nf=1 asej={4*0.918e-15} adej={4*0.918e-15} psej={4*0.122e-6} pdej={4*0.122e-6}
-Ns0_58 a29 codeb0 t58 vss nmos_lvt l=20n nfin=4 nf=2 asej={8*0.918e-15} adej={8*0.918e-15} psej={8*0.122e-6} pdej={8*0.122e-6}
+Ns0_58 a29 codeb0 t58 vss nmos_lvt l=20n nfin=3 nf=2 asej={6*0.918e-15} adej={6*0.918e-15} psej={6*0.122e-6} pdej={6*0.122e-6}
 Ns0_59 a29 code0 t59 vss nmos_lvt l=20n nfin=4 nf=1 asej={4*0.918e-15} adej={4*0.918e-15} psej={4*0.122e-6} pdej={4*0.122e-6}
-Ns0_60 a30 codeb0 t60 vss nmos_lvt l=20n nfin=4 nf=2 asej={8*0.918e-15} adej={8*0.918e-15} psej={8*0.122e-6} pdej={8*0.122e-6}
+Ns0_60 a30 codeb0 t60 vss nmos_lvt l=20n nfin=3 nf=2 asej={6*0.918e-15} adej={6*0.918e-15} psej={6*0.122e-6} pdej={6*0.122e-6}
 Ns0_61 a30 code0 t61 vss nmos_lvt l=20n nfin=4 nf=1 asej={4*0.918e-15} adej={4*0.918e-15} psej={4*0.122e-6} pdej={4*0.122e-6}
-Ns0_62 a31 codeb0 t62 vss nmos_lvt l=20n nfin=4 nf=2 asej={8*0.918e-15} adej={8*0.918e-15} psej={8*0.122e-6} pdej={8*0.122e-6}
+Ns0_62 a31 codeb0 t62 vss nmos_lvt l=20n nfin=3 nf=2 asej={6*0.918e-15} adej={6*0.918e-15} psej={6*0.122e-6} pdej={6*0.122e-6}
 Ns0_63 a31 code0 t63 vss nmos_lvt l=20n nfin=4 nf=1 asej={4*0.918e-15} adej={4*0.918e-15} psej={4*0.122e-6} pdej={4*0.122e-6}
 
-* tree level 2, code1
-Ns1_0 b0 codeb1 a0 vss nmos_lvt l=20n nfin=4 nf=2 asej={8*0.918e-15} adej={8*0.918e-15} psej={8*0.122e-6} pdej={8*0.122e-6}
+* tree level 2, code1 (4 and 6 fins)
+Ns1_0 b0 codeb1 a0 vss nmos_lvt l=20n nfin=3 nf=2 asej={6*0.918e-15} adej={6*0.918e-15} psej={6*0.122e-6} pdej={6*0.122e-6}
 Ns1_1 b0 code1 a1 vss nmos_lvt l=20n nfin=4 nf=1 asej={4*0.918e-15} adej={4*0.918e-15} psej={4*0.122e-6} pdej={4*0.122e-6}
-Ns1_2 b1 codeb1 a2 vss nmos_lvt l=20n nfin=4 nf=2 asej={8*0.918e-15} adej={8*0.918e-15} psej={8*0.122e-6} pdej={8*0.122e-6}
+Ns1_2 b1 codeb1 a2 vss nmos_lvt l=20n nfin=3 nf=2 asej={6*0.918e-15} adej={6*0.918e-15} psej={6*0.122e-6} pdej={6*0.122e-6}
 Ns1_3 b1 code1 a3 vss nmos_lvt l=20n nfin=4 nf=1 asej={4*0.918e-15} adej={4*0.918e-15} psej={4*0.122e-6} pdej={4*0.122e-6}
-Ns1_4 b2 codeb1 a4 vss nmos_lvt l=20n nfin=4 nf=2 asej={8*0.918e-15} adej={8*0.918e-15} psej={8*0.122e-6} pdej={8*0.122e-6}
+Ns1_4 b2 codeb1 a4 vss nmos_lvt l=20n nfin=3 nf=2 asej={6*0.918e-15} adej={6*0.918e-15} psej={6*0.122e-6} pdej={6*0.122e-6}
 Ns1_5 b2 code1 a5 vss nmos_lvt l=20n nfin=4 nf=1 asej={4*0.918e-15} adej={4*0.918e-15} psej={4*0.122e-6} pdej={4*0.122e-6}
-Ns1_6 b3 codeb1 a6 vss nmos_lvt l=20n nfin=4 nf=2 asej={8*0.918e-15} adej={8*0.918e-15} psej={8*0.122e-6} pdej={8*0.122e-6}
+Ns1_6 b3 codeb1 a6 vss nmos_lvt l=20n nfin=3 nf=2 asej={6*0.918e-15} adej={6*0.918e-15} psej={6*0.122e-6} pdej={6*0.122e-6}
 Ns1_7 b3 code1 a7 vss nmos_lvt l=20n nfin=4 nf=1 asej={4*0.918e-15} adej={4*0.918e-15} psej={4*0.122e-6} pdej={4*0.122e-6}
-Ns1_8 b4 codeb1 a8 vss nmos_lvt l=20n nfin=4 nf=2 asej={8*0.918e-15} adej={8*0.918e-15} psej={8*0.122e-6} pdej={8*0.122e-6}
+Ns1_8 b4 codeb1 a8 vss nmos_lvt l=20n nfin=3 nf=2 asej={6*0.918e-15} adej={6*0.918e-15} psej={6*0.122e-6} pdej={6*0.122e-6}
 Ns1_9 b4 code1 a9 vss nmos_lvt l=20n nfin=4 nf=1 asej={4*0.918e-15} adej={4*0.918e-15} psej={4*0.122e-6} pdej={4*0.122e-6}
-Ns1_10 b5 codeb1 a10 vss nmos_lvt l=20n nfin=4 nf=2 asej={8*0.918e-15} adej={8*0.918e-15} psej={8*0.122e-6} pdej={8*0.122e-6}
+Ns1_10 b5 codeb1 a10 vss nmos_lvt l=20n nfin=3 nf=2 asej={6*0.918e-15} adej={6*0.918e-15} psej={6*0.122e-6} pdej={6*0.122e-6}
 Ns1_11 b5 code1 a11 vss nmos_lvt l=20n nfin=4 nf=1 asej={4*0.918e-15} adej={4*0.918e-15} psej={4*0.122e-6} pdej={4*0.122e-6}
-Ns1_12 b6 codeb1 a12 vss nmos_lvt l=20n nfin=4 nf=2 asej={8*0.918e-15} adej={8*0.918e-15} psej={8*0.122e-6} pdej={8*0.122e-6}
+Ns1_12 b6 codeb1 a12 vss nmos_lvt l=20n nfin=3 nf=2 asej={6*0.918e-15} adej={6*0.918e-15} psej={6*0.122e-6} pdej={6*0.122e-6}
 Ns1_13 b6 code1 a13 vss nmos_lvt l=20n nfin=4 nf=1 asej={4*0.918e-15} adej={4*0.918e-15} psej={4*0.122e-6} pdej={4*0.122e-6}
-Ns1_14 b7 codeb1 a14 vss nmos_lvt l=20n nfin=4 nf=2 asej={8*0.918e-15} adej={8*0.918e-15} psej={8*0.122e-6} pdej={8*0.122e-6}
+Ns1_14 b7 codeb1 a14 vss nmos_lvt l=20n nfin=3 nf=2 asej={6*0.918e-15} adej={6*0.918e-15} psej={6*0.122e-6} pdej={6*0.122e-6}
 Ns1_15 b7 code1 a15 vss nmos_lvt l=20n nfin=4 nf=1 asej={4*0.918e-15} adej={4*0.918e-15} psej={4*0.122e-6} pdej={4*0.122e-6}
-Ns1_16 b8 codeb1 a16 vss nmos_lvt l=20n nfin=4 nf=2 asej={8*0.918e-15} adej={8*0.918e-15} psej={8*0.122e-6} pdej={8*0.122e-6}
+Ns1_16 b8 codeb1 a16 vss nmos_lvt l=20n nfin=3 nf=2 asej={6*0.918e-15} adej={6*0.918e-15} psej={6*0.122e-6} pdej={6*0.122e-6}
 Ns1_17 b8 code1 a17 vss nmos_lvt l=20n nfin=4 nf=1 asej={4*0.918e-15} adej={4*0.918e-15} psej={4*0.122e-6} pdej={4*0.122e-6}
-Ns1_18 b9 codeb1 a18 vss nmos_lvt l=20n nfin=4 nf=2 asej={8*0.918e-15} adej={8*0.918e-15} psej={8*0.122e-6} pdej={8*0.122e-6}
+Ns1_18 b9 codeb1 a18 vss nmos_lvt l=20n nfin=3 nf=2 asej={6*0.918e-15} adej={6*0.918e-15} psej={6*0.122e-6} pdej={6*0.122e-6}
 Ns1_19 b9 code1 a19 vss nmos_lvt l=20n nfin=4 nf=1 asej={4*0.918e-15} adej={4*0.918e-15} psej={4*0.122e-6} pdej={4*0.122e-6}
-Ns1_20 b10 codeb1 a20 vss nmos_lvt l=20n nfin=4 nf=2 asej={8*0.918e-15} adej={8*0.918e-15} psej={8*0.122e-6} pdej={8*0.122e-6}
+Ns1_20 b10 codeb1 a20 vss nmos_lvt l=20n nfin=3 nf=2 asej={6*0.918e-15} adej={6*0.918e-15} psej={6*0.122e-6} pdej={6*0.122e-6}
 Ns1_21 b10 code1 a21 vss nmos_lvt l=20n nfin=4 nf=1 asej={4*0.918e-15} adej={4*0.918e-15} psej={4*0.122e-6} pdej={4*0.122e-6}
-Ns1_22 b11 codeb1 a22 vss nmos_lvt l=20n nfin=4 nf=2 asej={8*0.918e-15} adej={8*0.918e-15} psej={8*0.122e-6} pdej={8*0.122e-6}
+Ns1_22 b11 codeb1 a22 vss nmos_lvt l=20n nfin=3 nf=2 asej={6*0.918e-15} adej={6*0.918e-15} psej={6*0.122e-6} pdej={6*0.122e-6}
 Ns1_23 b11 code1 a23 vss nmos_lvt l=20n nfin=4 nf=1 asej={4*0.918e-15} adej={4*0.918e-15} psej={4*0.122e-6} pdej={4*0.122e-6}
-Ns1_24 b12 codeb1 a24 vss nmos_lvt l=20n nfin=4 nf=2 asej={8*0.918e-15} adej={8*0.918e-15} psej={8*0.122e-6} pdej={8*0.122e-6}
+Ns1_24 b12 codeb1 a24 vss nmos_lvt l=20n nfin=3 nf=2 asej={6*0.918e-15} adej={6*0.918e-15} psej={6*0.122e-6} pdej={6*0.122e-6}
 Ns1_25 b12 code1 a25 vss nmos_lvt l=20n nfin=4 nf=1 asej={4*0.918e-15} adej={4*0.918e-15} psej={4*0.122e-6} pdej={4*0.122e-6}
-Ns1_26 b13 codeb1 a26 vss nmos_lvt l=20n nfin=4 nf=2 asej={8*0.918e-15} adej={8*0.918e-15} psej={8*0.122e-6} pdej={8*0.122e-6}
+Ns1_26 b13 codeb1 a26 vss nmos_lvt l=20n nfin=3 nf=2 asej={6*0.918e-15} adej={6*0.918e-15} psej={6*0.122e-6} pdej={6*0.122e-6}
 Ns1_27 b13 code1 a27 vss nmos_lvt l=20n nfin=4 nf=1 asej={4*0.918e-15} adej={4*0.918e-15} psej={4*0.122e-6} pdej={4*0.122e-6}
-Ns1_28 b14 codeb1 a28 vss nmos_lvt l=20n nfin=4 nf=2 asej={8*0.918e-15} adej={8*0.918e-15} psej={8*0.122e-6} pdej={8*0.122e-6}
+Ns1_28 b14 codeb1 a28 vss nmos_lvt l=20n nfin=3 nf=2 asej={6*0.918e-15} adej={6*0.918e-15} psej={6*0.122e-6} pdej={6*0.122e-6}
 Ns1_29 b14 code1 a29 vss nmos_lvt l=20n nfin=4 nf=1 asej={4*0.918e-15} adej={4*0.918e-15} psej={4*0.122e-6} pdej={4*0.122e-6}
-Ns1_30 b15 codeb1 a30 vss nmos_lvt l=20n nfin=4 nf=2 asej={8*0.918e-15} adej={8*0.918e-15} psej={8*0.122e-6} pdej={8*0.122e-6}
+Ns1_30 b15 codeb1 a30 vss nmos_lvt l=20n nfin=3 nf=2 asej={6*0.918e-15} adej={6*0.918e-15} psej={6*0.122e-6} pdej={6*0.122e-6}
 Ns1_31 b15 code1 a31 vss nmos_lvt l=20n nfin=4 nf=1 asej={4*0.918e-15} adej={4*0.918e-15} psej={4*0.122e-6} pdej={4*0.122e-6}
 
-* tree level 3, code2
-Ns2_0 c0 codeb2 b0 vss nmos_lvt l=20n nfin=4 nf=2 asej={8*0.918e-15} adej={8*0.918e-15} psej={8*0.122e-6} pdej={8*0.122e-6}
+* tree level 3, code2 (4 and 6 fins)
+Ns2_0 c0 codeb2 b0 vss nmos_lvt l=20n nfin=3 nf=2 asej={6*0.918e-15} adej={6*0.918e-15} psej={6*0.122e-6} pdej={6*0.122e-6}
 Ns2_1 c0 code2 b1 vss nmos_lvt l=20n nfin=4 nf=1 asej={4*0.918e-15} adej={4*0.918e-15} psej={4*0.122e-6} pdej={4*0.122e-6}
-Ns2_2 c1 codeb2 b2 vss nmos_lvt l=20n nfin=4 nf=2 asej={8*0.918e-15} adej={8*0.918e-15} psej={8*0.122e-6} pdej={8*0.122e-6}
+Ns2_2 c1 codeb2 b2 vss nmos_lvt l=20n nfin=3 nf=2 asej={6*0.918e-15} adej={6*0.918e-15} psej={6*0.122e-6} pdej={6*0.122e-6}
 Ns2_3 c1 code2 b3 vss nmos_lvt l=20n nfin=4 nf=1 asej={4*0.918e-15} adej={4*0.918e-15} psej={4*0.122e-6} pdej={4*0.122e-6}
-Ns2_4 c2 codeb2 b4 vss nmos_lvt l=20n nfin=4 nf=2 asej={8*0.918e-15} adej={8*0.918e-15} psej={8*0.122e-6} pdej={8*0.122e-6}
+Ns2_4 c2 codeb2 b4 vss nmos_lvt l=20n nfin=3 nf=2 asej={6*0.918e-15} adej={6*0.918e-15} psej={6*0.122e-6} pdej={6*0.122e-6}
 Ns2_5 c2 code2 b5 vss nmos_lvt l=20n nfin=4 nf=1 asej={4*0.918e-15} adej={4*0.918e-15} psej={4*0.122e-6} pdej={4*0.122e-6}
-Ns2_6 c3 codeb2 b6 vss nmos_lvt l=20n nfin=4 nf=2 asej={8*0.918e-15} adej={8*0.918e-15} psej={8*0.122e-6} pdej={8*0.122e-6}
+Ns2_6 c3 codeb2 b6 vss nmos_lvt l=20n nfin=3 nf=2 asej={6*0.918e-15} adej={6*0.918e-15} psej={6*0.122e-6} pdej={6*0.122e-6}
 Ns2_7 c3 code2 b7 vss nmos_lvt l=20n nfin=4 nf=1 asej={4*0.918e-15} adej={4*0.918e-15} psej={4*0.122e-6} pdej={4*0.122e-6}
-Ns2_8 c4 codeb2 b8 vss nmos_lvt l=20n nfin=4 nf=2 asej={8*0.918e-15} adej={8*0.918e-15} psej={8*0.122e-6} pdej={8*0.122e-6}
+Ns2_8 c4 codeb2 b8 vss nmos_lvt l=20n nfin=3 nf=2 asej={6*0.918e-15} adej={6*0.918e-15} psej={6*0.122e-6} pdej={6*0.122e-6}
 Ns2_9 c4 code2 b9 vss nmos_lvt l=20n nfin=4 nf=1 asej={4*0.918e-15} adej={4*0.918e-15} psej={4*0.122e-6} pdej={4*0.122e-6}
-Ns2_10 c5 codeb2 b10 vss nmos_lvt l=20n nfin=4 nf=2 asej={8*0.918e-15} adej={8*0.918e-15} psej={8*0.122e-6} pdej={8*0.122e-6}
+Ns2_10 c5 codeb2 b10 vss nmos_lvt l=20n nfin=3 nf=2 asej={6*0.918e-15} adej={6*0.918e-15} psej={6*0.122e-6} pdej={6*0.122e-6}
 Ns2_11 c5 code2 b11 vss nmos_lvt l=20n nfin=4 nf=1 asej={4*0.918e-15} adej={4*0.918e-15} psej={4*0.122e-6} pdej={4*0.122e-6}
-Ns2_12 c6 codeb2 b12 vss nmos_lvt l=20n nfin=4 nf=2 asej={8*0.918e-15} adej={8*0.918e-15} psej={8*0.122e-6} pdej={8*0.122e-6}
+Ns2_12 c6 codeb2 b12 vss nmos_lvt l=20n nfin=3 nf=2 asej={6*0.918e-15} adej={6*0.918e-15} psej={6*0.122e-6} pdej={6*0.122e-6}
 Ns2_13 c6 code2 b13 vss nmos_lvt l=20n nfin=4 nf=1 asej={4*0.918e-15} adej={4*0.918e-15} psej={4*0.122e-6} pdej={4*0.122e-6}
-Ns2_14 c7 codeb2 b14 vss nmos_lvt l=20n nfin=4 nf=2 asej={8*0.918e-15} adej={8*0.918e-15} psej={8*0.122e-6} pdej={8*0.122e-6}
+Ns2_14 c7 codeb2 b14 vss nmos_lvt l=20n nfin=3 nf=2 asej={6*0.918e-15} adej={6*0.918e-15} psej={6*0.122e-6} pdej={6*0.122e-6}
 Ns2_15 c7 code2 b15 vss nmos_lvt l=20n nfin=4 nf=1 asej={4*0.918e-15} adej={4*0.918e-15} psej={4*0.122e-6} pdej={4*0.122e-6}
 
-* tree level 4, code3
-Ns3_0 e0 codeb3 c0 vss nmos_lvt l=20n nfin=4 nf=2 asej={8*0.918e-15} adej={8*0.918e-15} psej={8*0.122e-6} pdej={8*0.122e-6}
-Ns3_1 e0 code3 c1 vss nmos_lvt l=20n nfin=4 nf=1 asej={4*0.918e-15} adej={4*0.918e-15} psej={4*0.122e-6} pdej={4*0.122e-6}
-Ns3_2 e1 codeb3 c2 vss nmos_lvt l=20n nfin=4 nf=2 asej={8*0.918e-15} adej={8*0.918e-15} psej={8*0.122e-6} pdej={8*0.122e-6}
-Ns3_3 e1 code3 c3 vss nmos_lvt l=20n nfin=4 nf=1 asej={4*0.918e-15} adej={4*0.918e-15} psej={4*0.122e-6} pdej={4*0.122e-6}
-Ns3_4 e2 codeb3 c4 vss nmos_lvt l=20n nfin=4 nf=2 asej={8*0.918e-15} adej={8*0.918e-15} psej={8*0.122e-6} pdej={8*0.122e-6}
-Ns3_5 e2 code3 c5 vss nmos_lvt l=20n nfin=4 nf=1 asej={4*0.918e-15} adej={4*0.918e-15} psej={4*0.122e-6} pdej={4*0.122e-6}
-Ns3_6 e3 codeb3 c6 vss nmos_lvt l=20n nfin=4 nf=2 asej={8*0.918e-15} adej={8*0.918e-15} psej={8*0.122e-6} pdej={8*0.122e-6}
-Ns3_7 e3 code3 c7 vss nmos_lvt l=20n nfin=4 nf=1 asej={4*0.918e-15} adej={4*0.918e-15} psej={4*0.122e-6} pdej={4*0.122e-6}
+* tree level 4, code3 (8 and 12 fins, few devices and on every path)
+Ns3_0 e0 codeb3 c0 vss nmos_lvt l=20n nfin=3 nf=4 asej={12*0.918e-15} adej={12*0.918e-15} psej={12*0.122e-6} pdej={12*0.122e-6}
+Ns3_1 e0 code3 c1 vss nmos_lvt l=20n nfin=4 nf=2 asej={8*0.918e-15} adej={8*0.918e-15} psej={8*0.122e-6} pdej={8*0.122e-6}
+Ns3_2 e1 codeb3 c2 vss nmos_lvt l=20n nfin=3 nf=4 asej={12*0.918e-15} adej={12*0.918e-15} psej={12*0.122e-6} pdej={12*0.122e-6}
+Ns3_3 e1 code3 c3 vss nmos_lvt l=20n nfin=4 nf=2 asej={8*0.918e-15} adej={8*0.918e-15} psej={8*0.122e-6} pdej={8*0.122e-6}
+Ns3_4 e2 codeb3 c4 vss nmos_lvt l=20n nfin=3 nf=4 asej={12*0.918e-15} adej={12*0.918e-15} psej={12*0.122e-6} pdej={12*0.122e-6}
+Ns3_5 e2 code3 c5 vss nmos_lvt l=20n nfin=4 nf=2 asej={8*0.918e-15} adej={8*0.918e-15} psej={8*0.122e-6} pdej={8*0.122e-6}
+Ns3_6 e3 codeb3 c6 vss nmos_lvt l=20n nfin=3 nf=4 asej={12*0.918e-15} adej={12*0.918e-15} psej={12*0.122e-6} pdej={12*0.122e-6}
+Ns3_7 e3 code3 c7 vss nmos_lvt l=20n nfin=4 nf=2 asej={8*0.918e-15} adej={8*0.918e-15} psej={8*0.122e-6} pdej={8*0.122e-6}
 
-* tree level 5, code4
-Ns4_0 f0 codeb4 e0 vss nmos_lvt l=20n nfin=4 nf=2 asej={8*0.918e-15} adej={8*0.918e-15} psej={8*0.122e-6} pdej={8*0.122e-6}
-Ns4_1 f0 code4 e1 vss nmos_lvt l=20n nfin=4 nf=1 asej={4*0.918e-15} adej={4*0.918e-15} psej={4*0.122e-6} pdej={4*0.122e-6}
-Ns4_2 f1 codeb4 e2 vss nmos_lvt l=20n nfin=4 nf=2 asej={8*0.918e-15} adej={8*0.918e-15} psej={8*0.122e-6} pdej={8*0.122e-6}
-Ns4_3 f1 code4 e3 vss nmos_lvt l=20n nfin=4 nf=1 asej={4*0.918e-15} adej={4*0.918e-15} psej={4*0.122e-6} pdej={4*0.122e-6}
+* tree level 5, code4 (8 and 12 fins, few devices and on every path)
+Ns4_0 f0 codeb4 e0 vss nmos_lvt l=20n nfin=3 nf=4 asej={12*0.918e-15} adej={12*0.918e-15} psej={12*0.122e-6} pdej={12*0.122e-6}
+Ns4_1 f0 code4 e1 vss nmos_lvt l=20n nfin=4 nf=2 asej={8*0.918e-15} adej={8*0.918e-15} psej={8*0.122e-6} pdej={8*0.122e-6}
+Ns4_2 f1 codeb4 e2 vss nmos_lvt l=20n nfin=3 nf=4 asej={12*0.918e-15} adej={12*0.918e-15} psej={12*0.122e-6} pdej={12*0.122e-6}
+Ns4_3 f1 code4 e3 vss nmos_lvt l=20n nfin=4 nf=2 asej={8*0.918e-15} adej={8*0.918e-15} psej={8*0.122e-6} pdej={8*0.122e-6}
 
-* tree level 6, code5
-Ns5_0 vref codeb5 f0 vss nmos_lvt l=20n nfin=4 nf=2 asej={8*0.918e-15} adej={8*0.918e-15} psej={8*0.122e-6} pdej={8*0.122e-6}
-Ns5_1 vref code5 f1 vss nmos_lvt l=20n nfin=4 nf=1 asej={4*0.918e-15} adej={4*0.918e-15} psej={4*0.122e-6} pdej={4*0.122e-6}
+* tree level 6, code5 (8 and 12 fins, few devices and on every path)
+Ns5_0 vref codeb5 f0 vss nmos_lvt l=20n nfin=3 nf=4 asej={12*0.918e-15} adej={12*0.918e-15} psej={12*0.122e-6} pdej={12*0.122e-6}
+Ns5_1 vref code5 f1 vss nmos_lvt l=20n nfin=4 nf=2 asej={8*0.918e-15} adej={8*0.918e-15} psej={8*0.122e-6} pdej={8*0.122e-6}
 
-Cvref vref vss {50f*cscale}
+* Kept small because a code jump shares this charge with the ladder taps, which
+* then take several ns to recover.
+Cvref vref vss {20f*cscale}
 
-* fixed taps
+* fixed taps, 1 kohm units (57, 18, 20), 5 uA
 Rotop vddq vref_oh {57k*rscale}
 Romid vref_oh vref_zq {18k*rscale}
 Rzbot vref_zq vss {20k*rscale}

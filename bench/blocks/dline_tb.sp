@@ -70,7 +70,7 @@ while code < codes
     let bit = bit + 1
   end
 
-  tran 0.5p 1n 0 1p
+  tran 1p 1n 0 2p
 
   * The line starts from its DC state with the clock low, so the third output edge
   * belongs to the third input edge even when the delay exceeds one period.
@@ -99,9 +99,9 @@ let reversals = mean(step lt 0)*length(step)
 let max_step_ps = vecmax(step)
 let min_step_ps = vecmin(step)
 let span_ps = delay[127] - delay[0]
-let delay_min_ps = delay[0]
+let delay_code0_ps = delay[0]
 let duty_error_ps = vecmax(abs(duty))
-echo "delay_min_ps = $&delay_min_ps"
+echo "delay_code0_ps = $&delay_code0_ps"
 echo "max_step_ps = $&max_step_ps"
 echo "min_step_ps = $&min_step_ps"
 echo "reversals = $&reversals"

@@ -46,10 +46,10 @@ Xrep vref_oh tap_en en zq0 zq1 zq2 zq3 zq4 zq5 zq6 vpu vdd vddq 0 replica
 .model flop1 d_dff(clk_delay=5p set_delay=5p reset_delay=5p rise_delay=5p fall_delay=5p ic=1)
 .model xor d_xor(rise_delay=1p fall_delay=1p)
 .model and d_and(rise_delay=1p fall_delay=1p)
-.model inv d_inverter(rise_delay=1p fall_delay=1p)
 Vclk clka 0 pulse(0 {vdd} {ui/2} 10p 10p {ui/2-10p} {ui})
 Vwr wra 0 pwl(0 0 {tw-10p} 0 {tw} {vdd})
-Aclk [clka wra] [clk wr] adc
+Aclk [clka wra] [clk wrin] adc
+Awr wrin clk null null wr nwr flop
 Afb [q5 q6] fb xor
 Aq0 fb clk null null q0 nq0 flop1
 Aq1 q0 clk null null q1 nq1 flop
@@ -72,10 +72,10 @@ Apdc [wr qs] pdc and
 Adac [pu pd tu td put pdt puc pdc q0 q1] [pua pda tua tda puta pdta puca pdca da dpa] dac
 
 * bench gate drivers; the pull-up and tap pull-up stages run from vpu
-.subckt benchgate in out rail vdd vss n=4
+.subckt benchgate in out rail vdd vss n=4 n1=2
 Rin in x 150
-Np1 y x vdd vdd pmos_lvt l=20n nfin=4 nf=4 asej={16*0.918e-15} adej={16*0.918e-15} psej={16*0.122e-6} pdej={16*0.122e-6}
-Nn1 y x vss vss nmos_lvt l=20n nfin=4 nf=3 asej={12*0.918e-15} adej={12*0.918e-15} psej={12*0.122e-6} pdej={12*0.122e-6}
+Np1 y x vdd vdd pmos_lvt l=20n nfin=4 nf={n1} asej={4*n1*0.918e-15} adej={4*n1*0.918e-15} psej={4*n1*0.122e-6} pdej={4*n1*0.122e-6}
+Nn1 y x vss vss nmos_lvt l=20n nfin=4 nf={n1} asej={4*n1*0.918e-15} adej={4*n1*0.918e-15} psej={4*n1*0.122e-6} pdej={4*n1*0.122e-6}
 Np2 out y rail rail pmos_lvt l=20n nfin=4 nf={n} asej={4*n*0.918e-15} adej={4*n*0.918e-15} psej={4*n*0.122e-6} pdej={4*n*0.122e-6}
 Nn2 out y vss vss nmos_lvt l=20n nfin=4 nf={n} asej={4*n*0.918e-15} adej={4*n*0.918e-15} psej={4*n*0.122e-6} pdej={4*n*0.122e-6}
 Cw_x x vss {cwire}
@@ -94,7 +94,7 @@ Bzr6 zr6 0 V = {vdd*bit6}
 
 * one driver with its gate stages, pad, channel DC resistance and DRAM termination
 .subckt benchlane pu pd tu td pad term vpu zr0 zr1 zr2 zr3 zr4 zr5 zr6 vdd vddq vss
-Xgpu pu g_pu vpu vdd vss benchgate n=20
+Xgpu pu g_pu vpu vdd vss benchgate n=48 n1=12
 Xgtu tu g_tu vpu vdd vss benchgate n=2
 Xgtd td g_td vdd vdd vss benchgate n=2
 Xg0 pd g_pd0 zr0 vdd vss benchgate n=1
@@ -102,8 +102,8 @@ Xg1 pd g_pd1 zr1 vdd vss benchgate n=1
 Xg2 pd g_pd2 zr2 vdd vss benchgate n=1
 Xg3 pd g_pd3 zr3 vdd vss benchgate n=2
 Xg4 pd g_pd4 zr4 vdd vss benchgate n=4
-Xg5 pd g_pd5 zr5 vdd vss benchgate n=8
-Xg6 pd g_pd6 zr6 vdd vss benchgate n=16
+Xg5 pd g_pd5 zr5 vdd vss benchgate n=8 n1=2
+Xg6 pd g_pd6 zr6 vdd vss benchgate n=16 n1=4
 Xdrv g_pu g_tu g_td g_pd0 g_pd1 g_pd2 g_pd3 g_pd4 g_pd5 g_pd6 pad vddq vss txdrv
 Xesd pad vddq vss esd
 Rch pad term 3
@@ -116,6 +116,9 @@ Xdq pua pda tua tda pad term vpu zr0 zr1 zr2 zr3 zr4 zr5 zr6 vdd vddq 0 benchlan
 Xdqst puta pdta 0 0 padt termt vpu zr0 zr1 zr2 zr3 zr4 zr5 zr6 vdd vddq 0 benchlane
 Xdqsc puca pdca 0 0 padc termc vpu zr0 zr1 zr2 zr3 zr4 zr5 zr6 vdd vddq 0 benchlane
 
+* Go straight to gmin stepping for the operating point. A first plain Newton
+* step at ff hits a singular matrix in the stacked mirrors before it recovers.
+.option noopiter
 .tran 1p {tstop} 0 2p
 
 .control
@@ -143,7 +146,6 @@ linearize v(term) v(da) v(dpa)
 let nb = 128
 let step = time[1]-time[0]
 let n = 0
-let count1 = 0
 let sum11 = 0
 let sum01 = 0
 let sum00 = 0
@@ -154,9 +156,10 @@ let n00 = 0
 let n10 = 0
 let lo = 1
 let hi = 0
+let first11 = -1
 while n < nb
-  let tbit = 4n + 0.5*125p + n*125p
-  let ib = floor((tbit + 30p)/step)
+  let tbit = 4n + 67.5p + n*125p
+  let ib = floor((tbit + 40p)/step)
   let ip = floor((tbit + 15p + tran1.latency + 0.75*125p)/step)
   let dd = v(da)[ib]
   let dp = v(dpa)[ib]
@@ -168,6 +171,9 @@ while n < nb
     if dp > 0.35
       let sum11 = sum11 + level
       let n11 = n11 + 1
+      if first11 < 0
+        let first11 = n
+      end
       if level < lo
         let lo = level
       end
@@ -211,6 +217,7 @@ echo "high_level_mv = $&worst"
 echo "high_level_min_mv = $&lo_mv"
 echo "high_level_max_mv = $&hi_mv"
 echo "repeated_ones = $&n11"
+echo "first_repeated_one_bit = $&first11"
 echo "level_11_mv = $&rep1_mv"
 echo "level_01_mv = $&tr1_mv"
 echo "level_00_mv = $&rep0_mv"

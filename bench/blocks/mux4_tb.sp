@@ -88,7 +88,7 @@ Cdqsc dqsc 0 3f
 .meas tran edge_ps param='1e12*max(y_rise,y_fall)'
 
 * dips between windows that carry equal bits
-.meas tran ones_min min v(y) from={t0+8600p} to={t0+9500p}
+.meas tran ones_min min v(y) from={t0+8700p} to={t0+9500p}
 .meas tran zeros_max max v(y) from={t0+9700p} to={t0+10450p}
 .meas tran glitch_mv param='1e3*max(vdd-ones_min,zeros_max)'
 

@@ -1,9 +1,11 @@
 rxamp unit testbench
-.param vrefdc=100m dqdc=100m enable=1
+.param vrefdc=100m dqdc=100m
+* KLU, because Sparse 1.3 meets a zero pivot with dq exactly at vref
+.options klu
 
 * supplies, enable
 Vdd vdd 0 {vdd}
-Ven ens 0 {enable*vdd}
+Ven ens 0 pwl(0 {vdd} 1.3n {vdd} 1.32n 0)
 Ren ens en 150
 
 * DQ from the pad, vref from the ladder, each through its source resistance
@@ -18,9 +20,6 @@ Xdut dq vref en outp outn vdd 0 rxamp
 Cp outp 0 19.8f
 Cn outn 0 19.8f
 
-Eod outd 0 outp outn 1
-Eid ind 0 dq vref 1
-
 .control
 set noaskquit
 
@@ -28,15 +27,18 @@ set noaskquit
 let gains = vector(3)
 let bands = vector(3)
 let index = 0
-foreach level 25m 100m 175m
-  alterparam vrefdc=$level
-  alterparam dqdc=$level
+foreach level 25 100 175
+  alterparam vrefdc={$level}m
+  alterparam dqdc={$level}m
   reset
   ac dec 20 10meg 100g
-  let gain = mag(v(outd)/v(ind))
+  let gain = mag((v(outp) - v(outn))/(v(dq) - v(vref)))
   meas ac gdc find gain at=10meg
   let edge = gdc/sqrt(2)
   meas ac f3db when gain=$&edge fall=1
+  let bandwidth = f3db/1e9
+  echo "gain_vref{$level} = $&gdc"
+  echo "bandwidth_vref{$level}_ghz = $&bandwidth"
   let gains[index] = gdc
   let bands[index] = f3db
   let index = index + 1
@@ -45,34 +47,44 @@ let gain_min = vecmin(gains)
 let bandwidth_min_ghz = vecmin(bands)/1e9
 echo "gain_min = $&gain_min"
 echo "bandwidth_min_ghz = $&bandwidth_min_ghz"
-print gains bands
 
-* output levels and supply current in a short pattern at vref 100 mV
+* output levels, supply current and delay at vref 100 mV, then en low
 alterparam vrefdc=100m
 alterparam dqdc=100m
 reset
-tran 1p 1.2n
-meas tran outp_high find v(outp) at=400p
-meas tran outn_low find v(outn) at=400p
-meas tran swing_high find v(outd) at=700p
-meas tran swing_low find v(outd) at=400p
+tran 1p 2.5n
+let outd = v(outp) - v(outn)
 meas tran idd avg i(Vdd) from=100p to=1.2n
-let common_mode_mv = 500*(v(outp)[0] + v(outn)[0])
 let power_uw = -idd*v(vdd)[0]*1e6
-echo "common_mode_mv = $&common_mode_mv"
 echo "power_uw = $&power_uw"
-meas tran trise when v(outd)=0 rise=1 from=450p
+meas tran outp_bal find v(outp) at=150p
+meas tran outn_bal find v(outn) at=150p
+let common_mode_mv = 500*(outp_bal + outn_bal)
+echo "common_mode_mv = $&common_mode_mv"
+meas tran swing_low find outd at=400p
+meas tran swing_high find outd at=700p
+let swing_low_mv = swing_low*1e3
+let swing_high_mv = swing_high*1e3
+echo "swing_low_mv = $&swing_low_mv"
+echo "swing_high_mv = $&swing_high_mv"
+meas tran trise when outd=0 rise=1 from=450p
 meas tran tdqrise when v(dq)=0.1 rise=1 from=450p
-let delay_ps = (trise - tdqrise)*1e12
+meas tran tfall when outd=0 fall=1 from=700p
+meas tran tdqfall when v(dq)=0.1 fall=1 from=700p
+let delays = vector(2)
+let delays[0] = trise - tdqrise
+let delays[1] = tfall - tdqfall
+let delay_ps = vecmax(delays)*1e12
 echo "delay_ps = $&delay_ps"
-
-* disabled
-alterparam enable=0
-reset
-op
-let off_current_na = -i(Vdd)*1e9
-let off_out_mv = v(outp)*1e3
+meas tran ioff find i(Vdd) at=2.45n
+meas tran off_outp find v(outp) at=2.45n
+meas tran off_outn find v(outn) at=2.45n
+let off_current_na = -ioff*1e9
+let off_output_mv = off_outp*1e3
+if off_outn gt off_outp
+  let off_output_mv = off_outn*1e3
+end
 echo "off_current_na = $&off_current_na"
-echo "off_out_mv = $&off_out_mv"
+echo "off_output_mv = $&off_output_mv"
 .endc
 .end

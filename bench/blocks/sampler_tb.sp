@@ -9,7 +9,7 @@ Vck cks 0 pulse(0 {vdd} 237.5p 25p 25p 225p 500p)
 Rck cks ckm 150
 Vckm ckm clk 0
 
-* resolve pattern, 1 mV alternating in sign at every clock fall
+* resolve pattern, 1 mV in sign + - + - -, changing at clock falls
 Vres res 0 pwl(0 {ares} 490p {ares} 510p {0-ares} 990p {0-ares} 1010p {ares} 1490p {ares} 1510p {0-ares})
 
 * aperture step, fast edge placed toff after the second clock rise
@@ -35,7 +35,7 @@ Cqb qb 0 0.15f
 set noaskquit
 
 * resolve 1 mV
-tran 0.5p 2.3n
+tran 0.5p 2.6n
 let half = 0.5*v(vdd)[0]
 set vh = "$&half"
 meas tran tck2 when v(clk)=$vh rise=2
@@ -50,6 +50,19 @@ let delays[1] = tq3 - tck3
 let delays[2] = tq4 - tck4
 let resolve_1mv_ps = vecmax(delays)*1e12
 echo "resolve_1mv_ps = $&resolve_1mv_ps"
+
+* the fifth decision repeats the fourth, so q and qb must not move
+meas tran qpeak max v(q) from=1.95n to=2.6n
+meas tran qbdip min v(qb) from=1.95n to=2.6n
+let repeat_glitch_mv = qpeak*1e3
+if (v(vdd)[0] - qbdip) gt qpeak
+  let repeat_glitch_mv = (v(vdd)[0] - qbdip)*1e3
+end
+echo "repeat_glitch_mv = $&repeat_glitch_mv"
+
+* offset estimate from the input pair, 16 fins a side
+let offset_sigma_mv = sqrt(2)*20/sqrt(16)
+echo "offset_sigma_mv = $&offset_sigma_mv"
 
 * clock input charge over a rising and a falling edge
 meas tran qrise integ i(Vckm) from=720p to=850p
@@ -67,8 +80,6 @@ foreach dir 1 -1
   alterparam polarity=$dir
   set lo = -40e-12
   set hi = 60e-12
-  let count = 0
-  set iter = 0
   repeat 10
     let midpoint = 0.5*($lo + $hi)
     set mid = "$&midpoint"
@@ -86,6 +97,10 @@ foreach dir 1 -1
     else
       set hi = $mid
     end
+  end
+  let pinned = ($lo lt -39e-12) or ($hi gt 59e-12)
+  if pinned
+    echo "Error: aperture outside the search window"
   end
   meas tran tckap when v(clk)=$vh rise=2
   meas tran tdat when v(diff)=0 cross=1 from=600p

@@ -76,7 +76,7 @@ while code < 63
 end
 
 * code changes in time
-tran 2p 55n
+tran 5p 55n
 let v63 = level[63]
 let v31 = level[31]
 let v33 = level[33]

@@ -1,7 +1,7 @@
 * dline stand-in (behavioural, never used in cells/)
 
 .subckt dline inp inn code0 code1 code2 code3 code4 code5 code6 ibias outp outn vdd vss
-.param tau={16p*rscale} gain=4 swing={0.3*vddq/0.5} rload={3k*rscale}
+.param tau={18p*rscale} gain=4 swing={0.3*vddq/0.5} rload={3k*rscale}
 
 * code decode
 Bcoarse coarse vss V = 8*u(v(code6)-v(vdd)/2) + 4*u(v(code5)-v(vdd)/2)
@@ -79,11 +79,14 @@ Bmix vss mix I = (1-v(fine)/8)*(
 + + (v(coarse)>14.5)*v(x16))
 Rmix mix vss 1
 Cmix mix vss {tau}
+Bbuf vss buf I = tanh(gain*v(mix))
+Rbuf buf vss 1
+Cbuf buf vss {tau}
 
 * CML output stage, off while ibias is low
 Bon on vss V = u(v(ibias)-0.15)
-Bp outp vss I = v(on)*swing/rload*(1-tanh(gain*v(mix)))/2
-Bn outn vss I = v(on)*swing/rload*(1+tanh(gain*v(mix)))/2
+Bp outp vss I = v(on)*swing/rload*(1-tanh(gain*v(buf)))/2
+Bn outn vss I = v(on)*swing/rload*(1+tanh(gain*v(buf)))/2
 Rp vdd outp {rload}
 Rn vdd outn {rload}
 Cw_outp outp vss {cwire}

@@ -5,14 +5,14 @@
 
 * main and tap followers on the source node
 Bmain vddq src I = {scale}*0.5*ov(V(g_pu,src))**2
-Btap vddq src I = {scale}*0.05*ov(V(g_tu,src))**2
-Chold g_pu src {scale*200f}
-Cgate_pu g_pu vss {scale*150f}
-Cgate_tu g_tu vss {scale*15f}
+Btap vddq src I = {scale}*0.02*ov(V(g_tu,src))**2
+Chold g_pu src {scale*40f}
+Cgate_pu g_pu vss {scale*100f}
+Cgate_tu g_tu vss {scale*5f}
 
-* tap pull-down, about 60 ohm when on
-Btd src vss I = {scale}*V(src,vss)/60*0.5*(1+tanh(40*(V(g_td,vss)/vdd-0.5)))
-Cgate_td g_td vss {scale*40f}
+* tap pull-down, about 55 ohm when on
+Btd src vss I = {scale}*V(src,vss)/55*0.5*(1+tanh(40*(V(g_td,vss)/vdd-0.5)))
+Cgate_td g_td vss {scale*10f}
 
 Rs src pad {(4+rch)*rscale/scale}
 Csrc src vss {scale*100f}
