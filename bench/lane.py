@@ -83,7 +83,7 @@ def aggressor_bits(offset, n):
     return prbs.prbs7(n + offset)[offset:]
 
 
-def sources(codes):
+def sources(codes, clocks=True):
     # Supplies ramp from zero and the run starts with every node at 0 V (uic), because the
     # operating point of the whole slice does not converge reliably.
     lines = ["* supplies",
@@ -92,6 +92,10 @@ def sources(codes):
              "", "* bench phases"]
     for k, name in enumerate(["ck0", "ck90", "ck180", "ck270"]):
         start = k * UI
+        if not clocks:
+            lines.append(f"vph_{name} {name}_s 0 0")
+            lines.append(f"rph_{name} {name}_s {name} {CLOCK_OHM}")
+            continue
         lines.append(f"vph_{name} {name}_s 0 pulse(0 {{vdd}} {start * 1e12:.1f}p {BENCH_EDGE * 1e12:.0f}p "
                      f"{BENCH_EDGE * 1e12:.0f}p {(250e-12 - BENCH_EDGE) * 1e12:.0f}p 500p)")
         lines.append(f"rph_{name} {name}_s {name} {CLOCK_OHM}")
@@ -157,14 +161,14 @@ PROBES = ["v(far_dq)", "v(dq)", "v(xs.rxp)", "v(xs.rxn)", "v(xs.ph0)", "v(xs.ph9
           "v(xs.vpu)", "i(vsup_vdd)", "i(vsup_vddq)"]
 
 
-def deck(codes, includes, stop=None, probes=None, state=None):
+def deck(codes, includes, stop=None, probes=None, state=None, clocks=True):
     slice_ports = ("d0 d1 d2 d3 d4 d5 d6 d7 ck0 ck90 ck180 ck270 rst_n wr_en odt_en tap_en rd_en pwr_en "
                    "zq0 zq1 zq2 zq3 zq4 zq5 zq6 vc0 vc1 vc2 vc3 vc4 vc5 sc0 sc1 sc2 sc3 sc4 sc5 sc6 "
                    "zq_swap zq_clk zq_cmp zqpad dq dqs_t dqs_c rd0 rd1 rd2 rd3 rd4 rd5 rd6 rd7 rclk clk1g clkw "
                    "vdd vddq 0")
     lines = ["pumdq lane: one PRBS7 period read and one written"]
     lines += [f".include {path}" for path in includes]
-    lines += sources(codes)
+    lines += sources(codes, clocks)
     lines += ["", "* slice", f"xs {slice_ports} slice",
               "", "* logic loads",
               *[f"cld_rd{k} rd{k} 0 1f" for k in range(8)],
@@ -237,6 +241,15 @@ def measure(data, vdd, aperture):
         figures[f"sampler{k}_right_ps"] = right * 1e12
         margins.append(strobe.margin(left, right))
     figures["read_strobe_margin_ps"] = min(margins) * 1e12
+
+    # phase spacings of the divider, ph0 to ph90 and so on, and ph270 to the next ph0
+    rising = [edges.crossings(t, data[f"v(xs.{phase})"], vdd / 2, +1)
+              for phase in ("ph0", "ph90", "ph180", "ph270")]
+    rising = [edge[(edge > first) & (edge < last)] for edge in rising]
+    for k in range(4):
+        later = rising[(k + 1) % 4]
+        gaps = [later[later > edge][0] - edge for edge in rising[k] if np.any(later > edge)]
+        figures[f"phase_spacing{k}_ps"] = float(np.median(gaps)) * 1e12
     figures["read_centre_ps"] = ((centre_phase(t, vdiff, 0.0, first, last) + UI / 2) % UI) * 1e12
 
     # write: DRAM pad, bits at the eye centre
@@ -352,7 +365,8 @@ def bias_state(codes, includes, folder):
     return state
 
 
-PRE_PROBES = ["v(dq)", "v(xs.rxp)", "v(xs.rxn)", "v(xs.ph0)", "v(xs.ph90)", "v(xs.ph180)", "v(xs.ph270)"]
+PRE_PROBES = ["v(dq)", "v(xs.rxp)", "v(xs.rxn)", "v(xs.ph0)", "v(xs.ph90)", "v(xs.ph180)", "v(xs.ph270)",
+              "v(xs.stp)", "v(xs.stn)", "v(xs.dlp)", "v(xs.dln)"]
 PRE_BITS = 40
 
 
@@ -361,7 +375,8 @@ def read_prerun(codes, includes, folder, vdd, aperture, state):
     folder.mkdir(parents=True, exist_ok=True)
     ngrun.write_spiceinit(folder)
     stop = READ_DATA + (READ_LEAD + PRE_BITS + 4) * UI
-    (folder / "lane.sp").write_text(deck(codes, includes, stop, PRE_PROBES, state))
+    # The write path idles in a read, so its clocks are held to save time.
+    (folder / "lane.sp").write_text(deck(codes, includes, stop, PRE_PROBES, state, clocks=False))
     ngrun.run("lane.sp", folder)
     data = wave.load(folder / "lane.txt")
     t = data["time"]
@@ -372,14 +387,22 @@ def read_prerun(codes, includes, folder, vdd, aperture, state):
     instants = []
     for phase in ("ph0", "ph90", "ph180", "ph270"):
         rising = edges.crossings(t, data[f"v(xs.{phase})"], vdd / 2, +1) + aperture
-        rising = rising[rising > TOGGLE_START]
+        rising = rising[rising > first]
         if not len(rising):
             raise ValueError(f"{phase} never rises in the read window at strobe code {codes['strobe']}")
         instants.append(rising[0])
+    # The strobe is static before its toggling preamble, so the first edge in and the first
+    # edge out of the delay line belong together whatever the delay.
+    toggling = t > TOGGLE_START - 100e-12
+    before = edges.crossings(t[toggling], data["v(xs.stp)"][toggling] - data["v(xs.stn)"][toggling], 0.0, +1)
+    after = edges.crossings(t[toggling], data["v(xs.dlp)"][toggling] - data["v(xs.dln)"][toggling], 0.0, +1)
+    if not len(before) or not len(after):
+        raise ValueError(f"the delay line passes no strobe at code {codes['strobe']}")
+    delay = after[0] - before[0]
     pick = (t > first) & (t < last)
     levels = np.sort(data["v(dq)"][pick])
     middle = 0.5 * (levels[int(0.05 * len(levels))] + levels[int(0.95 * len(levels))])
-    return {"centre": centre, "instants": instants, "dq_middle": middle}
+    return {"centre": centre, "instants": instants, "dq_middle": middle, "line_delay": delay}
 
 
 def strobe_shift(pre):
@@ -403,7 +426,7 @@ def derive_codes(zq, includes, folder, vdd, vddq, aperture, log):
     codes["vref"] = vref_code(base["dq_middle"], vddq)
     state = bias_state(codes, includes, folder / "idle")
     top = read_prerun({**codes, "strobe": 127}, includes, folder / "pre127", vdd, aperture, state)
-    per_code = (top["instants"][0] - base["instants"][0]) / 127
+    per_code = (top["line_delay"] - base["line_delay"]) / 127
     if per_code <= 0:
         raise ValueError(f"the strobe delay does not grow with its code ({per_code * 1e12:.3f} ps a code)")
     need = strobe_shift(base)

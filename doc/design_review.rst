@@ -106,4 +106,55 @@ First review
 Second review
 -------------
 
-SECOND
+A second reading of the plan, with no simulation, found five more cases. Each held for the plan as
+written.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - S1
+     - div4 starts on the first preamble edge, so which sampler takes the first bit depends on how far
+       the strobe lags DQ. At slow the trained centre can fall one UI later than at fast, which shifts
+       every 16-bit word by one bit. A self-synchronising PRBS checker passes at any shift.
+     - serious
+     - pumdq_gear gets a bit-slip, set after strobe training from a known word that is not PRBS, and the
+       logic bench compares whole 16-bit words with strobe lags on both sides of a UI boundary.
+     - Comes with the logic (signoff/pending, read_word_alignment). The lane already compares bits with a
+       search over the alignment, so it does not show this case.
+   * - S2
+     - rclk stops between read bursts while clk_ser runs, so read pointers reset four apart drift by
+       the gap, and the last bytes of a burst stay in the FIFO until the next one.
+     - serious
+     - Both pointers are reset before each burst, the read side starts from a synchronised first-write
+       flag and drains the burst's byte count.
+     - Comes with the logic: two bursts with several gaps (signoff/pending, read_fifo_bursts).
+   * - S3
+     - div4, once armed, is never disarmed while read mode stays on. After a burst the terminated DQS
+       pair sits at 0 V, and noise on an offset-free receiver can clock the divider, which gives false
+       rclk edges and can start the next burst in the other divider state.
+     - serious
+     - Not fixed yet. The arm latch is cleared only by rd_en low. The planned fix clears arm and resets
+       div4 after the burst's known number of strobe cycles.
+     - Open (signoff/pending, div4_disarm). A two-burst bench with an undriven pair and injected noise
+       between them will cover it.
+   * - S4
+     - No block made the 500 MHz word clock, so its phase against the 1 GHz serialiser clock after reset
+       was undefined, and transfers timed for 1 ns could get 500 ps.
+     - serious
+     - ser8to4 divides clk1g by two into clkw, from the same divider chain, and the slice supplies it as
+       the logic's word clock. Its constraint as a generated clock comes with the flow script.
+     - ser8to4_tb shows clkw rising on a fixed clk1g edge after reset. The generated-clock constraint comes
+       with the flow (signoff/pending, flow rows).
+   * - S5
+     - A sweep point that checks 64 bits sees only half of the PRBS7 period, so an edge-setting pattern
+       is missed about half the time and an eye edge can be placed 10 ps too far out.
+     - serious
+     - Check 128 bits at each point, which brings training to 3872 word clocks against 4096, and repeat
+       training from several PRBS phases in the logic bench.
+     - Comes with the logic (training_time and the logic bench; signoff/pending, training_window).

@@ -1,9 +1,8 @@
 ckbuf unit testbench
-* Four bench phases through ckbuf into the four mux4 of the lane (DQ, DQ tap,
-* DQS_t, DQS_c). The ser8to4 phase input is a 4-fin inverter, taken as 2 fF.
 .param tedge=20p rsrc=150
 .param t0=210p
 
+* bench phases, each into its own ckbuf
 Vdd vdd 0 {vdd}
 Vck0 src0 0 PULSE(0 {vdd} {t0-10p} {tedge} {tedge} {250p-tedge} 500p)
 Vck90 src90 0 PULSE(0 {vdd} {t0+115p} {tedge} {tedge} {250p-tedge} 500p)
@@ -17,12 +16,14 @@ Xbuf0 ckin0 ck0 vdd 0 ckbuf
 Xbuf90 ckin90 ck90 vdd 0 ckbuf
 Xbuf180 ckin180 ck180 vdd 0 ckbuf
 Xbuf270 ckin270 ck270 vdd 0 ckbuf
+* ser8to4 phase input, a 4-fin inverter
 Cser0 ck0 0 2f
 Cser90 ck90 0 2f
 Cser180 ck180 0 2f
 Cser270 ck270 0 2f
 
-* mux4 loads, fixed data so that every window gate switches
+* the four mux4 of the lane (DQ, DQ tap, DQS_t, DQS_c), with fixed data so
+* that every window gate switches
 Xm1 vdd 0 vdd 0 ck0 ck90 ck180 ck270 y1 vdd 0 mux4
 Xm2 0 vdd 0 vdd ck0 ck90 ck180 ck270 y2 vdd 0 mux4
 Xm3 vdd 0 vdd 0 ck0 ck90 ck180 ck270 y3 vdd 0 mux4

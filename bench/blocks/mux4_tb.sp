@@ -1,11 +1,11 @@
 mux4 unit testbench
-* Bench phases through ckbuf, as in the lane. Every ckbuf output drives the
-* DQ, DQ tap, DQS_t and DQS_c mux4 and a 2 fF stand-in for the ser8to4 input.
 .param tedge=20p rsrc=150
 .param t0=210p
 .func ts(k,n) {t0-75p+500p*n+125p*k}
 
 * supplies and bench phases
+* Every ckbuf output drives the four mux4 of the lane and 2 fF for the
+* ser8to4 phase input, a 4-fin inverter.
 Vdd vdd 0 {vdd}
 Vck0 src0 0 PULSE(0 {vdd} {t0-10p} {tedge} {tedge} {250p-tedge} 500p)
 Vck90 src90 0 PULSE(0 {vdd} {t0+115p} {tedge} {tedge} {250p-tedge} 500p)
@@ -25,8 +25,8 @@ Cser180 ck180 0 2f
 Cser270 ck270 0 2f
 
 * data, changing where ser8to4 would change it (period n, input k)
-* periods 0-3 send 1010 and 4-7 send 0101; 8-16 hold a lone one in each
-* window between zero periods; 17-18 are all ones, then zeros
+* Periods 0-3 send 1010 and 4-7 send 0101. Periods 8-16 hold a lone one in
+* each window, between zero periods. Periods 17-18 are all ones, then zeros.
 Vd0 src_d0 0 PWL(0 {vdd} {ts(0,4)} {vdd} {ts(0,4)+tedge} 0 {ts(0,9)} 0 {ts(0,9)+tedge} {vdd}
 + {ts(0,10)} {vdd} {ts(0,10)+tedge} 0 {ts(0,17)} 0 {ts(0,17)+tedge} {vdd} {ts(0,19)} {vdd} {ts(0,19)+tedge} 0)
 Vd1 src_d1 0 PWL(0 0 {ts(1,4)} 0 {ts(1,4)+tedge} {vdd} {ts(1,8)} {vdd} {ts(1,8)+tedge} 0

@@ -1,7 +1,4 @@
 ser8to4 unit testbench
-* Bench phases through ckbuf. The q outputs drive the DQ mux4 and its tap
-* mux4, whose outputs are checked bit by bit. The logic is a set of sources
-* that launch two words in turn, 120 ps after each rising edge of clk1g.
 .param tedge=20p rsrc=150
 .param t0=210p
 * first ck0 edge after reset, and the first launch
@@ -13,6 +10,8 @@ ser8to4 unit testbench
 Vdd vdd 0 PWL(0 0 50p {vdd})
 * e1 as a node voltage, for the checks in .control
 Vtimebase timebase 0 {e1}
+
+* bench phases through ckbuf
 Vck0 src0 0 PULSE(0 {vdd} {t0-10p} {tedge} {tedge} {250p-tedge} 500p)
 Vck90 src90 0 PULSE(0 {vdd} {t0+115p} {tedge} {tedge} {250p-tedge} 500p)
 Vck180 src180 0 PULSE({vdd} 0 {t0-10p} {tedge} {tedge} {250p-tedge} 500p)
@@ -30,7 +29,8 @@ Xbuf270 ckin270 ck270 vdd 0 ckbuf
 Vrst src_rst 0 PWL(0 0 {e1-250p} 0 {e1-250p+tedge} {vdd})
 Rrst src_rst rst_n {rsrc}
 
-* words A = 10110010 and B = 01001101 (d0 first), A launched first
+* The logic is a set of sources that launch words A = 10110010 and
+* B = 01001101 (d0 first) in turn, 120 ps after each rising edge of clk1g.
 .param hold={1n-tedge}
 Vd0 src_d0 0 PULSE(0 {vdd} {launch} {tedge} {tedge} {hold} 2n)
 Vd1 src_d1 0 PULSE({vdd} 0 {launch} {tedge} {tedge} {hold} 2n)
@@ -54,7 +54,8 @@ Xser d0 d1 d2 d3 d4 d5 d6 d7 ck0 ck90 ck180 ck270 rst_n q0 q1 q2 q3 clk1g clkw v
 Cclk1g clk1g 0 5f
 Cclkw clkw 0 5f
 
-* the lane's four mux4, each y into one predrv input
+* the lane's four mux4, each y into one predrv input, with y and yprev
+* checked bit by bit
 Xdq q0 q1 q2 q3 ck0 ck90 ck180 ck270 y vdd 0 mux4
 Xtap q3 q0 q1 q2 ck0 ck90 ck180 ck270 yprev vdd 0 mux4
 Xdqst vdd 0 vdd 0 ck0 ck90 ck180 ck270 dqst vdd 0 mux4
@@ -79,13 +80,11 @@ Cdqsc dqsc 0 3f
 
 .control
 run
+* uniform 2 ps steps, so that a sample time is an index
 linearize v(timebase) v(vdd) v(ck0) v(ck90) v(ck180) v(ck270) v(q0) v(q1) v(q2) v(q3) v(y) v(yprev)
 
-* A q changes one phase step before the first window that reads it opens
-* and one step after the second closes, so its margins are 125 ps less and
-* more than its delay. Both must be 30 ps or more (310 ps of every 500).
 let e1 = v(timebase)[0]
-let half = v(vdd)[0]/2
+let half = vecmax(v(vdd))/2
 
 * q delay from the loading phase, one edge of each sense for every output
 let td = e1 + 1345e-12
@@ -104,14 +103,26 @@ let td = e1 + 1720e-12
 meas tran q3_fall trig v(ck180) val=$&half rise=1 td=$&td targ v(q3) val=$&half fall=1 td=$&td
 let td = e1 + 2720e-12
 meas tran q3_rise trig v(ck180) val=$&half rise=1 td=$&td targ v(q3) val=$&half rise=1 td=$&td
-compose delays values $&q0_fall $&q0_rise $&q1_fall $&q1_rise $&q2_fall $&q2_rise $&q3_fall $&q3_rise
+let delays = vector(8)
+let delays[0] = q0_fall
+let delays[1] = q0_rise
+let delays[2] = q1_fall
+let delays[3] = q1_rise
+let delays[4] = q2_fall
+let delays[5] = q2_rise
+let delays[6] = q3_fall
+let delays[7] = q3_rise
 let q_delay_max_ps = 1e12*vecmax(delays)
 let q_delay_min_ps = 1e12*vecmin(delays)
+
+* A q changes one phase step before the first window that reads it opens
+* and one step after the second closes, so its margins are 125 ps less and
+* more than its delay. Both must be 30 ps or more (310 ps of every 500).
 let setup_margin_ps = 125 - q_delay_max_ps
 let hold_margin_ps = 125 + q_delay_min_ps
 print q_delay_max_ps q_delay_min_ps setup_margin_ps hold_margin_ps
 
-* A then B from E3, the ck0 edge one period after the first capture
+* words A then B, from the ck0 edge one period after the first capture
 let first = e1 + 1000e-12
 compose expected values 1 0 1 1 0 0 1 0 0 1 0 0 1 1 0 1
 let bit_errors = 0

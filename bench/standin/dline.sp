@@ -79,14 +79,11 @@ Bmix vss mix I = (1-v(fine)/8)*(
 + + (v(coarse)>14.5)*v(x16))
 Rmix mix vss 1
 Cmix mix vss {tau}
-Bbuf vss buf I = tanh(gain*v(mix))
-Rbuf buf vss 1
-Cbuf buf vss {tau}
 
 * CML output stage, off while ibias is low
 Bon on vss V = u(v(ibias)-0.15)
-Bp outp vss I = v(on)*swing/rload*(1-tanh(gain*v(buf)))/2
-Bn outn vss I = v(on)*swing/rload*(1+tanh(gain*v(buf)))/2
+Bp outp vss I = v(on)*swing/rload*(1-tanh(gain*v(mix)))/2
+Bn outn vss I = v(on)*swing/rload*(1+tanh(gain*v(mix)))/2
 Rp vdd outp {rload}
 Rn vdd outn {rload}
 Cw_outp outp vss {cwire}

@@ -7,7 +7,7 @@
 Bselect pick vss V = V(vdd,vss)*(s(V(ck0,vss))*(s(V(ck90,vss))*s(V(d1,vss)) + (1-s(V(ck90,vss)))*s(V(d0,vss)))
 + + (1-s(V(ck0,vss)))*(s(V(ck90,vss))*s(V(d2,vss)) + (1-s(V(ck90,vss)))*s(V(d3,vss))))
 Rdelay pick slow 1k
-Cdelay slow vss 20f
+Cdelay slow vss 60f
 By y vss V = V(vdd,vss)*0.5*(1+tanh(12*(V(slow,vss)/V(vdd,vss)-0.5)))
 Cck0 ck0 vss 5f
 Cck90 ck90 vss 5f

@@ -4,7 +4,7 @@
 .func on(x) {0.5*(1+tanh(40*(x/vdd-0.5)))}
 
 * integrator, parked when en is low
-Bint vss vpu I = 2m*on(V(en,vss))*tanh((V(vref_oh,vss)-V(vrep,vss))/0.05)
+Bint vss vpu I = 5m*on(V(en,vss))*tanh((V(vref_oh,vss)-V(vrep,vss))/0.05)
 + *(V(vpu,vss) < V(vdd,vss)-0.01 ? 1 : 0.01)
 Cres vpu vss 750p
 Cw_vpu vpu vss {cwire}

@@ -23,10 +23,10 @@ Ain [n_ck0 n_ck90 n_ck180 n_ck270 n_rst n_d0 n_d1 n_d2 n_d3 n_d4 n_d5 n_d6 n_d7]
 * divider: clk1g toggles on ck0, clkw toggles when clk1g rises
 Ab0n b0 b0b inv
 Ab0d [b0b rst] b0_next and2
-Ab0 b0_next k0 NULL NULL b0 NULL flop
+Ab0 b0_next k0 NULL NULL b0 NULL divflop
 Ab1x [b1 b0] b1_same xnor2
 Ab1d [b1_same rst] b1_next and2
-Ab1 b1_next k0 NULL NULL b1 NULL flop
+Ab1 b1_next k0 NULL NULL b1 NULL divflop
 
 * capture on clk1g falling, upper half again on clk1g rising
 Ak1n b0 b0_fall inv
@@ -62,7 +62,9 @@ Aq1 m1 k0 NULL NULL dq1 NULL flop
 Aq2 m2 k90 NULL NULL dq2 NULL flop
 Aq3 m3 k180 NULL NULL dq3 NULL flop
 
-.model flop d_dff(clk_delay=1p set_delay=1p reset_delay=1p rise_delay=25p fall_delay=25p ic=0)
+.model flop d_dff(clk_delay=1p set_delay=1p reset_delay=1p rise_delay=35p fall_delay=35p ic=0)
+* the divider flops carry the delay of the clk1g buffer as well
+.model divflop d_dff(clk_delay=1p set_delay=1p reset_delay=1p rise_delay=65p fall_delay=65p ic=0)
 .model inv d_inverter(rise_delay=5p fall_delay=5p)
 .model and2 d_and(rise_delay=5p fall_delay=5p)
 .model or2 d_or(rise_delay=5p fall_delay=5p)
