@@ -35,8 +35,9 @@ SOURCE_OHM = 200               # logic inputs from the bench
 CLOCK_OHM = 100                # bench phases
 
 RESET_END = 1.0e-9
-STATIC_PREAMBLE = 2.0e-9
-TOGGLE_START = 4.0e-9
+READ_ENABLE = 0.2e-9           # the read path is enabled with the DQS pair undriven, which clears arm
+STATIC_PREAMBLE = 8.0e-9       # the CML bias takes up to 8.3 ns to start (ss, -40 C)
+TOGGLE_START = 10.0e-9
 READ_DATA = TOGGLE_START + 4 * UI
 READ_END = READ_DATA + (READ_LEAD + PERIOD + READ_TRAIL + 16) * UI
 TURNAROUND = READ_END + 0.5e-9
@@ -107,7 +108,7 @@ def sources(codes, clocks=True):
     lines += ["", "* modes and codes"]
     logic("rst_n", steps(0, [(RESET_END, 1)], BENCH_EDGE))
     logic("pwr_en", [(0, 1)])
-    logic("rd_en", steps(1, [(READ_END, 0)], BENCH_EDGE))
+    logic("rd_en", steps(0, [(READ_ENABLE, 1), (READ_END, 0)], BENCH_EDGE))
     logic("odt_en", steps(1, [(TURNAROUND, 0)], BENCH_EDGE))
     logic("wr_en", steps(0, [(WRITE_START, 1)], BENCH_EDGE))
     logic("tap_en", [(0, 1)])
@@ -325,7 +326,6 @@ vsup_vddq vddq 0 {{vddq}}
 {codes}
 xvref vc0 vc1 vc2 vc3 vc4 vc5 vref vref_oh vref_zq vddq 0 vref
 xrep vref_oh vdd vdd zq0 zq1 zq2 zq3 zq4 zq5 zq6 vpu vdd vddq 0 replica
-xbias vdd ibias vddq vdd 0 bias
 .options klu
 .control
 op
@@ -336,7 +336,7 @@ print all
 
 
 def bias_state(codes, includes, folder):
-    """Initial conditions for the lane: VPU, the VREF ladder and the CML bias settled in idle.
+    """Initial conditions for the lane: VPU and the VREF ladder settled in idle.
 
     The lane starts from zero (uic) because the whole slice has no DC solution that ngspice
     finds, but the replica's reservoir and the ladder's filters would take about 100 ns to
@@ -356,9 +356,9 @@ def bias_state(codes, includes, folder):
         if not match or "#" in match.group(1):
             continue
         node, value = match.group(1), float(match.group(2))
-        if node.startswith(("xvref.", "xrep.", "xbias.")):
+        if node.startswith(("xvref.", "xrep.")):
             state[f"xs.{node}"] = value
-        elif node in ("vpu", "vref", "vref_oh", "vref_zq", "ibias"):
+        elif node in ("vpu", "vref", "vref_oh", "vref_zq"):
             state[f"xs.{node}"] = value
     if "xs.vpu" not in state:
         raise ValueError(f"the idle operating point in {folder} gave no VPU")
@@ -375,8 +375,10 @@ def read_prerun(codes, includes, folder, vdd, aperture, state):
     folder.mkdir(parents=True, exist_ok=True)
     ngrun.write_spiceinit(folder)
     stop = READ_DATA + (READ_LEAD + PRE_BITS + 4) * UI
-    # The write path idles in a read, so its clocks are held to save time.
-    (folder / "lane.sp").write_text(deck(codes, includes, stop, PRE_PROBES, state, clocks=False))
+    # The write path idles in a read, so its clocks are held, and the step may grow to 2 ps: these
+    # runs only pick codes, and the lane itself runs at 1 ps.
+    text = deck(codes, includes, stop, PRE_PROBES, state, clocks=False)
+    (folder / "lane.sp").write_text(text.replace(" uic\n", " 0 2p uic\n"))
     ngrun.run("lane.sp", folder)
     data = wave.load(folder / "lane.txt")
     t = data["time"]
