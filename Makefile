@@ -42,7 +42,7 @@ test: channel meas-test signoff
 
 plots: channel
 	$(PYTHON) bench/channel/plot_loss.py
-	$(PYTHON) bench/plot_eyes.py build/signoff/pumdq.sim.lane/spec/lane/tt
+	$(PYTHON) bench/plot_eyes.py build/signoff/pumdq.sim.lane/spec/lane/tt doc/plots/eyes_tt.png "make lane"
 
 clean:
 	rm -rf build

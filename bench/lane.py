@@ -6,7 +6,6 @@ import os
 import pathlib
 import re
 import sys
-import time
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
@@ -225,9 +224,15 @@ def measure(data, vdd, aperture):
         for k in range(8):
             received += eye.sample(t, data[f"v(rd{k})"], edge - 10e-12, UI, 1, vdd / 2)
     sent = read_bits()[READ_LEAD:READ_LEAD + PERIOD]
-    errors, checked, lag = prbs.compare(sent, received, PERIOD)
-    figures["read_bit_errors"] = errors
-    figures["read_bits_checked"] = checked
+    if len(received) < PERIOD:
+        # too few read clocks to hold the period: every bit not received is an error, none compared
+        figures["read_bit_errors"] = PERIOD
+        figures["read_bits_checked"] = 0
+        figures["read_words_received"] = len(rclk)
+    else:
+        errors, checked, lag = prbs.compare(sent, received, PERIOD)
+        figures["read_bit_errors"] = errors
+        figures["read_bits_checked"] = checked
 
     # read: strobe margin of each sampler at its strobe instant
     vdiff = data["v(xs.rxp)"] - data["v(xs.rxn)"]
@@ -237,10 +242,15 @@ def measure(data, vdd, aperture):
     for k, phase in enumerate(["ph0", "ph90", "ph180", "ph270"]):
         instants = edges.crossings(t, data[f"v(xs.{phase})"], vdd / 2, +1) + aperture
         instants = instants[(instants > first) & (instants < last + 2e-9)]
+        if not len(instants):
+            break
         left, right = strobe.margins(t, vdiff, instants, UI)
         figures[f"sampler{k}_left_ps"] = left * 1e12
         figures[f"sampler{k}_right_ps"] = right * 1e12
         margins.append(strobe.margin(left, right))
+    if len(margins) < 4:
+        # a sampler that is never clocked has no margin, so the row gets no figure and fails
+        return measure_write(data, vdd, figures)
     figures["read_strobe_margin_ps"] = min(margins) * 1e12
 
     # phase spacings of the divider, ph0 to ph90 and so on, and ph270 to the next ph0
@@ -252,6 +262,14 @@ def measure(data, vdd, aperture):
         gaps = [later[later > edge][0] - edge for edge in rising[k] if np.any(later > edge)]
         figures[f"phase_spacing{k}_ps"] = float(np.median(gaps)) * 1e12
     figures["read_centre_ps"] = ((centre_phase(t, vdiff, 0.0, first, last) + UI / 2) % UI) * 1e12
+
+    return measure_write(data, vdd, figures)
+
+
+def measure_write(data, vdd, figures):
+    t = data["time"]
+    first = READ_DATA + READ_LEAD * UI
+    last = first + PERIOD * UI
 
     # write: DRAM pad, bits at the eye centre
     far = data["v(far_dq)"]
@@ -370,6 +388,10 @@ PRE_PROBES = ["v(dq)", "v(xs.rxp)", "v(xs.rxn)", "v(xs.ph0)", "v(xs.ph90)", "v(x
 PRE_BITS = 40
 
 
+class StrobeFailure(ValueError):
+    """The read strobe never reached the samplers, so no strobe code can be chosen."""
+
+
 def read_prerun(codes, includes, folder, vdd, aperture, state):
     """Short read at the given strobe code: eye centre and strobe instants at the sampler inputs."""
     folder.mkdir(parents=True, exist_ok=True)
@@ -391,7 +413,7 @@ def read_prerun(codes, includes, folder, vdd, aperture, state):
         rising = edges.crossings(t, data[f"v(xs.{phase})"], vdd / 2, +1) + aperture
         rising = rising[rising > first]
         if not len(rising):
-            raise ValueError(f"{phase} never rises in the read window at strobe code {codes['strobe']}")
+            raise StrobeFailure(f"{phase} never rises in the read window at strobe code {codes['strobe']}")
         instants.append(rising[0])
     # The strobe is static before its toggling preamble, so the first edge in and the first
     # edge out of the delay line belong together whatever the delay.
@@ -399,7 +421,7 @@ def read_prerun(codes, includes, folder, vdd, aperture, state):
     before = edges.crossings(t[toggling], data["v(xs.stp)"][toggling] - data["v(xs.stn)"][toggling], 0.0, +1)
     after = edges.crossings(t[toggling], data["v(xs.dlp)"][toggling] - data["v(xs.dln)"][toggling], 0.0, +1)
     if not len(before) or not len(after):
-        raise ValueError(f"the delay line passes no strobe at code {codes['strobe']}")
+        raise StrobeFailure(f"the delay line passes no strobe at code {codes['strobe']}")
     delay = after[0] - before[0]
     pick = (t > first) & (t < last)
     levels = np.sort(data["v(dq)"][pick])
@@ -424,7 +446,12 @@ def derive_codes(zq, includes, folder, vdd, vddq, aperture, log):
     """Strobe and VREF codes from short read runs: the rule stands in for the training logic."""
     codes = {"zq": zq, "vref": 31, "strobe": 0}
     state = bias_state(codes, includes, folder / "idle0")
-    base = read_prerun(codes, includes, folder / "pre0", vdd, aperture, state)
+    try:
+        base = read_prerun(codes, includes, folder / "pre0", vdd, aperture, state)
+    except StrobeFailure as failure:
+        # The write half still runs and is measured; the read is counted as all errors.
+        log(f"strobe: {failure}; the lane goes on at strobe code 0 and VREF code 31")
+        return codes
     codes["vref"] = vref_code(base["dq_middle"], vddq)
     state = bias_state(codes, includes, folder / "idle")
     top = read_prerun({**codes, "strobe": 127}, includes, folder / "pre127", vdd, aperture, state)
@@ -473,7 +500,10 @@ def main():
     else:
         aperture = args.aperture_ps * 1e-12
     zq_result = {}
-    if args.fixed_codes:
+    if args.measure_only:
+        saved = json.loads((folder / "codes.json").read_text())
+        codes, zq_result = saved["codes"], saved["zq"]
+    elif args.fixed_codes:
         codes = {"zq": args.zq, "vref": args.vref, "strobe": args.strobe}
     else:
         zq_cells = [netlist] if netlist else [ROOT / "cells" / f"{name}.sp" for name in ("pdleg", "zqcmp", "vref")]
@@ -482,9 +512,11 @@ def main():
               file=sys.stderr)
         codes = derive_codes(zq_result["code"], includes, folder, vdd, vddq, aperture,
                              lambda text: print(text, file=sys.stderr))
-    state = bias_state(codes, includes, folder / "idle")
-    (folder / "lane.sp").write_text(deck(codes, includes, state=state))
-    started = time.process_time()
+    if not args.measure_only:
+        zq_saved = {key: zq_result[key] for key in ("code_a", "code_b", "code") if key in zq_result}
+        (folder / "codes.json").write_text(json.dumps({"codes": codes, "zq": zq_saved}))
+        state = bias_state(codes, includes, folder / "idle")
+        (folder / "lane.sp").write_text(deck(codes, includes, state=state))
     if not args.measure_only:
         ngrun.run_timed("lane.sp", folder)
     cpu = ngrun.child_seconds(folder)
@@ -506,7 +538,7 @@ def main():
     for name, value in figures.items():
         if isinstance(value, str):
             continue
-        print(f"lane.{name} = {value:.6g}" if isinstance(value, float) else f"lane.{name} = {value}")
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
 
 
 if __name__ == "__main__":

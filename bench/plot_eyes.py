@@ -48,11 +48,15 @@ def main():
         axis.set_xlim(-125, 125)
         axis.grid(alpha=0.3)
         axis.tick_params(labelsize=8)
-    fig.suptitle(f"Lane eyes, {figures.get('netlist', '?')}, corner {figures.get('corner', '?')}",
+    run = sys.argv[3] if len(sys.argv) > 3 else folder.name
+    fig.suptitle(f"Lane eyes, {figures.get('netlist', '?')}, corner {figures.get('corner', '?')}, run: {run}",
                  fontsize=9)
     fig.tight_layout()
     output.parent.mkdir(parents=True, exist_ok=True)
     fig.savefig(output)
+    # a small palette keeps the committed PNG small
+    from PIL import Image
+    Image.open(output).convert("RGB").quantize(colors=32).save(output, optimize=True)
     print(f"eyes: {output}")
 
 

@@ -104,7 +104,49 @@ while rd_en is low, and the CML bias takes up to 8.3 ns to start (ss, -40 °C).
 Results
 -------
 
-LANE_RESULTS
+Figures from the lane (bench/lane.py) with every leaf block as transistors, schematic: tt from
+``make lane``, ff from ``signoff sim signoff/pumdq.toml lane --corner ff``. The lane reads one PRBS7
+period and writes one through the channel in one run. The ss lane does not complete, because the
+strobe path fails there (see Known limits).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - tt
+     - ff
+   * - bit errors, write and read
+     - 0
+     - 0 of 254
+     - 0 of 254
+   * - read strobe margin, worst of four samplers
+     - 20 ps at ss
+     - 35.2 ps
+     - 37.2 ps
+   * - write eye height at the DRAM pad, central 0.3 UI
+     - 70 mV at ss
+     - 104.7 mV
+     - 109.6 mV
+   * - write energy, controller supplies
+     - 0.6 pJ/bit (stretch)
+     - 1.06 pJ/bit
+     - 1.23 pJ/bit
+   * - read energy, controller supplies
+     - 0.6 pJ/bit (stretch)
+     - 0.47 pJ/bit
+     - 0.59 pJ/bit
+   * - VPU excursion over the write burst
+     -
+     - 1.13 mV
+     - 0.65 mV
+   * - divider phase spacings
+     -
+     - 123.9 to 126.1 ps
+     - 124.1 to 125.9 ps
+
+The write energy counts both DQS drivers in full against the one DQ bit, and the replica's 0.75 mA
+bleed.
 
 Blocks
 ------
@@ -211,6 +253,10 @@ VPU headroom under VDD and writes repeated ones at 189 mV into 3 ohm and 40 ohm 
 
 Known limits
 ------------
+
+- The read fails at ss. After the channel the DQS pair reaches the pads with about 115 mV of swing on
+  each line, dqsrx and dline pass only about 170 mV of differential swing, and div4's latches need about
+  0.3 V, so div4 never starts. It works at tt and ff.
 
 - rxamp's gain falls to 1.51 at ss and 1.07 at ff and 105 °C when vref is at its lowest code (25 mV),
   because the input pair runs out of headroom there. It is 2.18 or more at vref 100 mV and above, where

@@ -23,6 +23,85 @@ Measurements
   because its shorter overlap had fewer errors. The lane compares one period against a longer received
   stream and asks for the full period to overlap.
 
+Write path
+----------
+
+- mux4's duty error was 15 ps at ss, because the window gates closed more slowly than they opened.
+  Both output inverters are skewed toward the falling edge now, keeping the strong NMOS in the gates.
+- One capture register in ser8to4 could not serve eight loads spread over 875 ps while it is rewritten
+  every 1000 ps. d4 to d7 are copied again on the rising edge of clk1g, and a flop on ck180 picks the half.
+- The ser8to4 testbench found no DC operating point at ff and at ss, -40 C, because of the flop loops.
+  It ramps vdd from zero instead.
+- With inverting gates only, predrv's pull-up and pull-down paths can't have the same number of stages.
+  A NAND2 and a pass gate of matched delay split d.
+- predrv's pull-up and pull-down delays moved 9 ps apart once the real txout and legs loaded them.
+  The pass gate and the split NAND2 were resized (4.6 ps or less).
+
+Driver and replica
+------------------
+
+- A leg of one series resistor and binary NMOS fingers needs an ss to ff code ratio of 4 to 5, so its
+  codes can't stay between 32 and 96. Each binary segment has its own ballast resistor now, which gives
+  codes 48 to 83.
+- A 96-fin tap pull-down became 1.5 fingers at 1/16 scale, and the replica was 3% off. Every txout size
+  is a multiple of 16 fins.
+- A 200 fF hold capacitor drew 1.0 mA from VPU for three drivers and slowed the gate. It is 40 fF, about
+  the follower's own Cgs.
+- A mirror-loaded PMOS pair with inputs at 0.2 V can't lift repamp's control node above about 0.42 V, so
+  the pass device could not be turned down. The pair's currents are folded through three mirrors.
+- The VPU loop was too slow (20 MHz) and VPU drooped 5.5 mV at tt. Three-high mirror stacks, a 512-fin
+  pass device, a 0.75 mA bleed and 750 pF of reservoir bring the worst droop to 2.5 mV (ss).
+- A 240 uA tail pushed repamp's input pair to the edge of saturation at ss. It is 160 uA.
+- A plain first Newton step at ff met a singular matrix in the stacked mirrors. The driver testbenches
+  start their operating point with gmin stepping (noopiter).
+- In driver_tb, write enable switching mid-bit gave a partial first bit and a wrong latency. Write enable
+  is registered on the bit clock.
+
+ZQ, VREF and bias
+-----------------
+
+- bias's error amplifier had its inputs crossed, so the loop sat with the mirror off. The sense node
+  drives the diode-load side now.
+- The bias current moved 1.9% for 35 mV of VDD at ss, from an amplifier offset and unequal PMOS Vds.
+  Amplifier loads at the mirror's density and a reference of 0.84 VDDQ bring it to 0.45%.
+- bias took 40 ns to start at ss, because 5 uA charged 0.5 pF of compensation. 100 fF of compensation and
+  300 fF on ibias give 6.8 ns.
+- vref has no vdd pin, so its inverted code bits swing to VDDQ only. Those switches have 1.5 times the
+  fins, so the gate charge of the two edges nearly cancels.
+- A 50 fF capacitor on vref stretched full-scale settling to 10 ns at ss by charge sharing into the
+  ladder. It is 20 fF with larger switches at the last levels (6.4 ns).
+- A plain StrongARM on the 16 kohm vref_zq node would shift its threshold by kickback that swapping does
+  not cancel. zqcmp has a continuous-time PMOS preamplifier in front of its latch.
+- zqcal_tb kept a default code that silently overrode the one given. The default is gone, so a missing
+  code fails the run.
+
+Read data path
+--------------
+
+- A 32-fin rxamp pair in strong inversion gave a gain of 1.2 at tt. A 176-fin pair in weak inversion with
+  760 ohm loads gives 2.97.
+- rxamp's operating point met a zero pivot when dq equals vref exactly. Its testbench uses KLU.
+- The deser testbench found no operating point at -40 C because of its latches. It starts from zero (uic).
+
+Strobe path
+-----------
+
+- The preamble detector's second stage was too weak at balance, so arm set with the pair undriven.
+  Its load is one fin, its gain device 10 fins and its tail 25 uA now.
+- The detector's threshold was 62 to 93 mV, from the second stage's systematic offset. A 20:12 mirror
+  ratio brings it to about 38 mV at tt.
+- arm set at power-up, because the detector's output rose before its first stage settled. A PMOS holds
+  the first stage on the no-set side while en is low.
+- div4 stalled at ss with both latches balanced, because its clock buffer's tail was in triode. The
+  buffer pair is 16 fins with a 200 uA tail.
+- dline's odd tap multiplexer had 8 pairs and the even one 9, so the coarse steps alternated between 12
+  and 14.7 ps. A dummy pair on the last tap evens the loads.
+- The step into the next tap was the largest (up to 3.5 ps), because the interpolator's input load
+  follows its weight. Multiplexers at 50 uA into 6 kohm and 6-fin interpolator pairs bring it to 1.9 ps
+  at tt.
+- At ff and 105 C, a floating NMOS-only pass node in dline's select tree made the DC solution singular.
+  The lower levels of the tree are transmission gates.
+
 Lane
 ----
 
@@ -30,3 +109,15 @@ Lane
   that does not increase. The lane linearises its vectors on the 1 ps step before writing them.
 - The strobe delay per code was first taken from the first sampler clock edge after the data began,
   which wraps every 500 ps and gave a negative slope. It is now taken from the divider's first edge.
+- The DC operating point of the whole slice does not converge in ngspice, because of its latches and
+  flop loops. The lane ramps both supplies from zero in 100 ps and starts from 0 V (uic).
+- From zero, VPU's 750 pF reservoir and the VREF filters take about 100 ns to charge, and the first
+  lane wrote 16 mV highs. Their idle operating point, from a small run of the replica and the ladder
+  alone at the same corner and codes, is the lane's initial condition for those nodes.
+- With rd_en high from the first picosecond, the preamble detector's latch powered up set, and the CML
+  bias, still starting, left the strobe path without current when the preamble came. rd_en rises after
+  the supply ramp with the DQS pair undriven, which clears the latch, and the DRAM's static preamble
+  starts at 8 ns, after the bias has started at every corner.
+- At ss the read fails: div4 never starts. The DQS pair reaches the pads with about 115 mV of swing each
+  after the channel, dqsrx and dline pass only about 170 mV of differential swing, and div4's latches
+  need about 0.3 V. This is not fixed yet; prbs_corners and the ss rows stand in signoff/pending.

@@ -15,8 +15,8 @@ OUTPUT = response.ROOT / "doc" / "plots" / "channel_loss.png"
 
 # Caption: insertion loss of DQ in the bench channel model (bench/channel/channel.sp) between
 # 40 ohm source and load, with the other four lines terminated in 40 ohm at both ends, from the
-# ngspice .ac run that `python3 bench/channel/plot_loss.py` makes (model, not a measurement).
-CAPTION = "DQ insertion loss, 40 ohm ends, ngspice .ac of channel.sp (model)"
+# ngspice .ac run that `python3 bench/channel/plot_loss.py` makes (a simulation of the channel netlist).
+CAPTION = "DQ insertion loss, 40 ohm ends, ngspice .ac of the channel netlist"
 
 
 def main():

@@ -23,10 +23,44 @@ design: every figure below is from schematic simulation.
 
 ## Results
 
-Every figure is from a schematic simulation of the transistor lane (all leaf blocks as transistors)
-unless the row says otherwise. Rows not met yet are in signoff/pending with their reasons.
+The lane writes one PRBS7 period from the 8:4 stage through the driver, pad and channel into the
+DRAM's 40 ohm termination, and reads one PRBS7 period from the DRAM model back through the termination,
+receiver, strobe path, four samplers and deserialiser, in one ngspice run with every leaf block as
+transistors. Figures at tt come from `make lane` (`signoff sim signoff/pumdq.toml lane --corner tt`),
+those at ff from the same bench with `--corner ff`, all schematic. No figure comes from the model yet.
 
-RESULTS
+| Figure | Limit | tt | ss | ff |
+|---|---|---|---|---|
+| bit errors, write and read (prbs_typical, prbs_corners) | 0 | 0 | not measured, see below | 0 |
+| bits compared with those sent (prbs_bits) | 254 or more | 254 | not measured | 254 |
+| read strobe margin, worst of four samplers (read_strobe_margin) | 20 ps or more at ss | 35.2 ps | not measured | 37.2 ps |
+| write eye height at the DRAM pad, central 0.3 UI (write_eye_height) | 70 mV or more at ss | 104.7 mV | not measured | 109.6 mV |
+| write energy, controller supplies (stretch) | 0.6 pJ/bit or less | 1.06 pJ/bit, unmet | | 1.23 pJ/bit |
+| read energy, controller supplies (stretch) | 0.6 pJ/bit or less | 0.47 pJ/bit | | 0.59 pJ/bit |
+| level of repeated ones at the DRAM pad, PRBS7 | | 172.7 mV | | 181.0 mV |
+| VPU excursion over the write burst | 3 mV or less (plan) | 1.13 mV | | 0.65 mV |
+| divider phase spacings | 125 +- 5 ps (plan) | 123.9 to 126.1 ps | | 124.1 to 125.9 ps |
+| ZQ code (both searches), VREF code, strobe code | | 62 (62, 62), 25, 66 | | 48 (48, 48), 24, 2 |
+| CPU seconds a bit, lane run alone | | 5.9 | | 5.9 |
+
+The codes come from short block runs at the same corner, by a rule that stands in for the training
+logic until it is built: the ZQ code from the tracking search on the transistor zqcal (bench/zqcode.py),
+VREF at the middle of the read levels at DQ, and the strobe code that puts the mean strobe instant of
+the four samplers (clock crossing plus the sampler's aperture delay from its own block run) at the
+centre of the read eye, from two short reads at codes 0 and 127 and a check at the chosen code.
+
+At ss the read fails: div4 never starts, because after the channel the DQS pair reaches the pads with
+about 115 mV of swing on each line and dqsrx and dline pass only about 170 mV of differential swing,
+while div4's latches need about 0.3 V. The lane stops there, so no ss figure is measured. This row and
+the rows that the specification names at ss stand in signoff/pending.
+
+The driver at ss and -40 C (`make driver-cold`, recorded in doc/runs/driver_ss_cold.txt, schematic,
+3 ohm and 40 ohm with 250 fF rather than the channel) keeps 67 mV of VPU headroom under VDD and holds
+repeated ones at 189 mV.
+
+Every other row of the specification (high level, pull-down impedance, strobe step, span and ripple,
+mismatch, the model's agreement and estimate, training, the logic and its flow) is not built yet and is
+listed in signoff/pending with its reason.
 
 ## Use
 
