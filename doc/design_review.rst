@@ -24,8 +24,9 @@ First review
      - serious
      - dqsrx has no built-in offset. A separate preamble detector with a 30 mV offset arms div4, so an
        undriven pair still never clocks the divider.
-     - The lane prints each sampler's left and right margin. dqsrx_tb shows arm stays low with an
-       undriven pair. The strobe bench's phase spacings are not a sign-off bench yet.
+     - The lane prints each sampler's left and right margin and the four phase spacings (123.9 to
+       126.1 ps at tt). dqsrx_tb shows arm stays low with an undriven pair. The strobe bench is not a
+       sign-off bench yet.
    * - R2
      - A 2 UI static preamble and a strobe that stops with the last bit lose bits at both ends of a read
        burst, so fewer than 254 bits can be compared.
@@ -39,14 +40,15 @@ First review
      - serious
      - The follower and its replica are sized at ss and -40 C with VPU at least 40 mV under VDD there,
        and Rs is at most 5 ohm.
-     - driver_tb at ss and -40 C prints the VPU headroom. The high_level row is not a sign-off bench yet.
+     - ``make driver-cold`` runs driver_tb at ss and -40 C and records 67 mV of VPU headroom in
+       doc/runs/driver_ss_cold.txt. The high_level row is not a sign-off bench yet.
    * - R4
      - VPU droops under the gate charge of a write burst, costing about 19 mV of write eye at ss.
      - serious
      - repamp integrates, and its reservoir holds VPU within 3 mV over any write pattern, the first 16
        bits after idle included.
-     - The lane prints the VPU excursion over the write burst that starts from read mode. driver_tb
-       starts a burst from idle.
+     - The lane prints the VPU excursion over its write burst (1.13 mV at tt). driver_tb starts a
+       burst from idle (2.47 mV at ss).
    * - R5
      - With a 6-bit code the ss corner needs code 62 of 63, and one swapped search passes the end of the
        range or times out.
@@ -149,8 +151,9 @@ written.
      - serious
      - ser8to4 divides clk1g by two into clkw, from the same divider chain, and the slice supplies it as
        the logic's word clock. Its constraint as a generated clock comes with the flow script.
-     - ser8to4_tb shows clkw rising on a fixed clk1g edge after reset. The generated-clock constraint comes
-       with the flow (signoff/pending, flow rows).
+     - ser8to4_tb holds clkw low in reset and measures its period and its skew to clk1g (-5 to -9 ps)
+       on the first rising edge after reset. The generated-clock constraint comes with the flow
+       (signoff/pending, flow rows).
    * - S5
      - A sweep point that checks 64 bits sees only half of the PRBS7 period, so an edge-setting pattern
        is missed about half the time and an eye edge can be placed 10 ps too far out.
