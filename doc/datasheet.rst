@@ -105,9 +105,9 @@ Results
 -------
 
 Figures from the lane (bench/lane.py) with every leaf block as transistors, schematic: tt from
-``make lane``, ff from ``signoff sim signoff/pumdq.toml lane --corner ff``. The lane reads one PRBS7
-period and writes one through the channel in one run. The ss lane does not complete, because the
-strobe path fails there (see Known limits).
+``make lane``, ss and ff from ``signoff sim signoff/pumdq.toml lane --corner ss`` (or ff). The lane
+reads one PRBS7 period and writes one through the channel in one run. At ss the read fails, because
+the strobe path fails there (see Known limits), and only the write half is measured.
 
 .. list-table::
    :header-rows: 1
@@ -115,34 +115,42 @@ strobe path fails there (see Known limits).
    * - Figure
      - Limit
      - tt
+     - ss
      - ff
    * - bit errors, write and read
      - 0
      - 0 of 254
+     - write 0 of 127, read 127 of 127
      - 0 of 254
    * - read strobe margin, worst of four samplers
      - 20 ps at ss
      - 35.2 ps
+     - none, the samplers are never clocked
      - 37.2 ps
    * - write eye height at the DRAM pad, central 0.3 UI
      - 70 mV at ss
      - 104.7 mV
+     - 97.8 mV
      - 109.6 mV
    * - write energy, controller supplies
-     - 0.6 pJ/bit (stretch)
+     - 0.6 pJ/bit at tt (stretch)
      - 1.06 pJ/bit
+     - 0.92 pJ/bit
      - 1.23 pJ/bit
    * - read energy, controller supplies
-     - 0.6 pJ/bit (stretch)
+     - 0.6 pJ/bit at tt (stretch)
      - 0.47 pJ/bit
+     -
      - 0.59 pJ/bit
    * - VPU excursion over the write burst
      -
      - 1.13 mV
+     - 2.11 mV
      - 0.65 mV
    * - divider phase spacings
      -
      - 123.9 to 126.1 ps
+     -
      - 124.1 to 125.9 ps
 
 The write energy counts both DQS drivers in full against the one DQ bit, and the replica's 0.75 mA

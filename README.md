@@ -27,21 +27,22 @@ The lane writes one PRBS7 period from the 8:4 stage through the driver, pad and 
 DRAM's 40 ohm termination, and reads one PRBS7 period from the DRAM model back through the termination,
 receiver, strobe path, four samplers and deserialiser, in one ngspice run with every leaf block as
 transistors. Figures at tt come from `make lane` (`signoff sim signoff/pumdq.toml lane --corner tt`),
-those at ff from the same bench with `--corner ff`, all schematic. No figure comes from the model yet.
+those at ss and ff from the same bench with `--corner ss` and `--corner ff`, all schematic. No figure
+comes from the model yet.
 
 | Figure | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| bit errors, write and read (prbs_typical, prbs_corners) | 0 | 0 | not measured, see below | 0 |
-| bits compared with those sent (prbs_bits) | 254 or more | 254 | not measured | 254 |
-| read strobe margin, worst of four samplers (read_strobe_margin) | 20 ps or more at ss | 35.2 ps | not measured | 37.2 ps |
-| write eye height at the DRAM pad, central 0.3 UI (write_eye_height) | 70 mV or more at ss | 104.7 mV | not measured | 109.6 mV |
-| write energy, controller supplies (stretch) | 0.6 pJ/bit or less | 1.06 pJ/bit, unmet | | 1.23 pJ/bit |
-| read energy, controller supplies (stretch) | 0.6 pJ/bit or less | 0.47 pJ/bit | | 0.59 pJ/bit |
-| level of repeated ones at the DRAM pad, PRBS7 | | 172.7 mV | | 181.0 mV |
-| VPU excursion over the write burst | 3 mV or less (plan) | 1.13 mV | | 0.65 mV |
+| bit errors, write and read (prbs_typical, prbs_corners) | 0 | 0 | write 0, read 127 of 127 (unmet) | 0 |
+| bits compared with those sent (prbs_bits) | 254 or more | 254 | 127, write only (unmet) | 254 |
+| read strobe margin, worst of four samplers (read_strobe_margin) | 20 ps or more at ss | 35.2 ps | no figure (unmet) | 37.2 ps |
+| write eye height at the DRAM pad, central 0.3 UI (write_eye_height) | 70 mV or more at ss | 104.7 mV | 97.8 mV | 109.6 mV |
+| write energy, controller supplies (stretch) | 0.6 pJ/bit or less at tt | 1.06 pJ/bit, unmet | 0.92 pJ/bit | 1.23 pJ/bit |
+| read energy, controller supplies (stretch) | 0.6 pJ/bit or less at tt | 0.47 pJ/bit | | 0.59 pJ/bit |
+| level of repeated ones at the DRAM pad, PRBS7 | | 172.7 mV | 164.2 mV | 181.0 mV |
+| VPU excursion over the write burst | 3 mV or less (plan) | 1.13 mV | 2.11 mV | 0.65 mV |
 | divider phase spacings | 125 +- 5 ps (plan) | 123.9 to 126.1 ps | | 124.1 to 125.9 ps |
-| ZQ code (both searches), VREF code, strobe code | | 62 (62, 62), 25, 66 | | 48 (48, 48), 24, 2 |
-| CPU seconds a bit, lane run alone | | 5.9 | | 5.9 |
+| ZQ code (both searches), VREF code, strobe code | | 62 (62, 62), 25, 66 | 82 (82, 82), 31, 0 | 48 (48, 48), 24, 2 |
+| CPU seconds a bit, lane run alone | | 5.9 | 5.5 | 5.9 |
 
 The codes come from short block runs at the same corner, by a rule that stands in for the training
 logic until it is built: the ZQ code from the tracking search on the transistor zqcal (bench/zqcode.py),
@@ -51,8 +52,9 @@ centre of the read eye, from two short reads at codes 0 and 127 and a check at t
 
 At ss the read fails: div4 never starts, because after the channel the DQS pair reaches the pads with
 about 115 mV of swing on each line and dqsrx and dline pass only about 170 mV of differential swing,
-while div4's latches need about 0.3 V. The lane stops there, so no ss figure is measured. This row and
-the rows that the specification names at ss stand in signoff/pending.
+while div4's latches need about 0.3 V. No read word arrives, so all 127 read bits count as errors, and
+the lane goes on with strobe code 0 and VREF code 31 to write and measure the write half. The read rows
+stand in signoff/pending. The write half meets its ss row (97.8 mV against 70 mV) with 0 errors.
 
 The driver at ss and -40 C (`make driver-cold`, recorded in doc/runs/driver_ss_cold.txt, schematic,
 3 ohm and 40 ohm with 250 fF rather than the channel) keeps 67 mV of VPU headroom under VDD and holds
