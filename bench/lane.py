@@ -173,7 +173,7 @@ def deck(codes, includes, stop=None, probes=None, state=None, clocks=True):
               "", "* logic loads",
               *[f"cld_rd{k} rd{k} 0 1f" for k in range(8)],
               "cld_rclk rclk 0 1f", "cld_clk1g clk1g 0 1f", "cld_clkw clkw 0 1f", "cld_cmp zq_cmp 0 1f",
-              "", "* idle state of the slow bias blocks",
+              "", "* VPU and the VREF ladder as settled in idle",
               *[f".ic v({node})={value:.6g}" for node, value in sorted((state or {}).items())],
               "", ".options method=gear maxord=2",
               f".tran 1p {(stop or SIM_END) * 1e12:.0f}p uic",
@@ -183,10 +183,7 @@ def deck(codes, includes, stop=None, probes=None, state=None, clocks=True):
 
 
 def parent_file(name):
-    path = ROOT / "cells" / f"{name}.sp"
-    if not path.exists() and (ROOT / "build" / "tmp" / f"{name}.sp").exists():
-        return ROOT / "build" / "tmp" / f"{name}.sp"
-    return path
+    return ROOT / "cells" / f"{name}.sp"
 
 
 def includes_for(standins, header, netlist):
@@ -337,7 +334,7 @@ def aperture_delay(includes, folder):
     return 0.5 * (figures["aperture_rise_ps"] + figures["aperture_fall_ps"]) * 1e-12
 
 
-BIAS_DECK = """pumdq lane: idle operating point of the slow bias blocks
+BIAS_DECK = """pumdq lane: idle operating point of the replica and the VREF ladder
 {includes}
 vsup_vdd vdd 0 {{vdd}}
 vsup_vddq vddq 0 {{vddq}}
