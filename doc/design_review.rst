@@ -103,7 +103,7 @@ First review
      - The CI budget did not add up.
      - minor
      - Recomputed.
-     - The CI run time is recorded in the README.
+     - The README records the CI run time: about 38 minutes on 8 cores, most of it the lane.
 
 Second review
 -------------
