@@ -103,7 +103,7 @@ First review
      - The CI budget did not add up.
      - minor
      - Recomputed.
-     - The README records the CI run time: about 38 minutes on 8 cores, most of it the lane.
+     - The README records the CI run time: about 42 minutes on 8 cores, most of it the lane.
 
 Second review
 -------------

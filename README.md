@@ -77,8 +77,9 @@ The tests (measurement and channel tests, then `signoff run signoff/pumdq.toml` 
     make test
 
 `.ci/run` installs the Python packages into build/venv, prints signoff/pending and runs `make test`.
-signoff runs the lane's three corners in parallel. A whole CI run took about 38 minutes on 8 cores,
-almost all of it the lane (25 to 37 minutes a corner, about 5.5 to 5.9 CPU seconds a bit).
+signoff runs the lane's three corners in parallel. A whole CI run takes about 42 minutes on 8 cores,
+almost all of it the lane (30 to 41 minutes a corner, about 5.5 to 5.9 CPU seconds a bit), and the
+lane bench may take 90 minutes before signoff stops it, for a machine with fewer cores.
 The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means
 that everything that failed is on signoff/pending, which lists each row, cell and fault of the
 specification that is not met or not built yet, with its reason.
