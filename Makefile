@@ -3,34 +3,57 @@ PYTHON ?= python3
 CONFIG := signoff/pumdq.toml
 CORNER ?= tt
 
-.PHONY: all channel lane lane-standin driver-cold test meas-test signoff plots clean
+.PHONY: all channel lane model logic reset rtl lint synth model-bin model-selftest lane-standin test meas-test signoff plots clean
 
-all: channel
+all: channel rtl
 
 channel: bench/channel/channel.sp
 
 bench/channel/channel.sp: bench/channel/gen_channel.py
 	$(PYTHON) bench/channel/gen_channel.py
 
-# the lane at one corner, through signoff's own header and netlist
-lane: channel
-	signoff sim $(CONFIG) lane --corner $(CORNER)
+# the lane at one corner: block runs, the model and training, then the transistor deck at the trained codes
+lane: channel model-bin
+	signoff sim $(CONFIG) lane --corner $(CORNER) --out build/signoff/lane-$(CORNER)
+
+# the model bench at one corner: block runs, the model and the logic, training
+model: channel model-bin
+	signoff sim $(CONFIG) model --corner $(CORNER) --out build/signoff/model-$(CORNER)
+
+# the logic bench around the model, at the typical corner
+logic: channel model-bin
+	signoff sim $(CONFIG) logic --out build/signoff/logic
+
+# the Icarus reset test
+reset:
+	bash bench/reset/run.sh
+
+# the model with the logic, built once for the benches, which rebuild it if a source is newer
+MODEL_SOURCES := $(wildcard model/*) $(wildcard rtl/*.sv)
+model-bin: build/model-bin/obj/pumdq_model
+
+build/model-bin/obj/pumdq_model: $(MODEL_SOURCES)
+	mkdir -p build/model-bin
+	verilator --binary --timing -j 1 -f model/files.f --Mdir build/model-bin/obj -o pumdq_model \
+	    > build/model-bin/build.log 2>&1 || { tail -20 build/model-bin/build.log; exit 1; }
+	touch $@
+
+# the model's own measurements against known answers, and its refusal of damaged parameter files
+model-selftest: model-bin
+	build/model-bin/obj/pumdq_model +params=tests/cases/model_selftest.params +case=selftest
+
+# lint and synthesis of the logic
+rtl: lint synth
+
+lint:
+	bash rtl/lint.sh
+
+synth:
+	bash rtl/synth.sh
 
 # the lane with every leaf block as its behavioural stand-in (bench/standin), for bench work only
 lane-standin: channel
-	$(PYTHON) bench/lane.py --corner $(CORNER) --standin all --run build/lane-standin/$(CORNER)
-
-# R3: the driver at ss and -40 C, ZQ code from the transistor search, VPU headroom printed and recorded
-DRIVER_CELLS := -c pdleg -c txout -c esd -c repamp -c txdrv -c replica
-driver-cold:
-	mkdir -p build/driver-cold doc/runs
-	code=$$($(PYTHON) bench/zqcode.py --corner ss --temp -40 --run build/driver-cold/zq | sed -n 's/^zq_code = //p'); \
-	test -n "$$code" && \
-	$(PYTHON) bench/ngrun.py bench/blocks/driver_tb.sp --corner ss --temp -40 --param zq=$$code \
-	    --param cload=250f $(DRIVER_CELLS) --run build/driver-cold/run > build/driver-cold/figures.txt && \
-	{ echo "driver_tb at ss, -40 C, 250 fF, ZQ code $$code from bench/zqcode.py (schematic)"; \
-	  grep -v '^log:' build/driver-cold/figures.txt; } > doc/runs/driver_ss_cold.txt
-	cat doc/runs/driver_ss_cold.txt
+	$(PYTHON) bench/lane.py --corner $(CORNER) --standin all --fixed-codes --run build/lane-standin/$(CORNER)
 
 meas-test:
 	$(PYTHON) -m pytest -q tests
@@ -38,11 +61,10 @@ meas-test:
 signoff:
 	signoff run $(CONFIG)
 
-test: channel meas-test signoff
+test: channel meas-test rtl reset model-selftest signoff
 
 plots: channel
 	$(PYTHON) bench/channel/plot_loss.py
-	$(PYTHON) bench/plot_eyes.py build/signoff/pumdq.sim.lane/spec/lane/tt doc/plots/eyes_tt.png "make lane"
 
 clean:
 	rm -rf build

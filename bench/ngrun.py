@@ -4,6 +4,7 @@ import argparse
 import os
 import pathlib
 import re
+import shutil
 import subprocess
 import sys
 import tomllib
@@ -12,7 +13,14 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "pumdq.limits.toml"
 PDK = os.environ.get("PDK_ROOT", "/opt/pdk")
 MODELS = {"tt": "7nm_TT.pm", "ss": "7nm_SS.pm", "ff": "7nm_FF.pm"}
-FAILURE = re.compile(r"(^|\s)(error|aborted|timestep too small|singular matrix|no convergence)", re.I)
+# Any of these in the log fails a run, whatever ngspice's exit status. Gmin and source
+# stepping count too, because an operating point found that way may be the wrong one.
+FAILURE = re.compile(r"\b(error|abort|aborted|failed|timestep too small|singular matrix|no convergence|"
+                     r"gmin stepping|source stepping)\b", re.I)
+
+
+class SimulationError(RuntimeError):
+    pass
 
 
 def corner(name):
@@ -45,29 +53,41 @@ def write_spiceinit(folder):
         f"osdi {PDK}/asap7/models/osdi/bsimcmg.osdi\n")
 
 
-def run(deck, folder, timeout=3600):
-    """Run ngspice in folder; raise on any failure, including an abort that exits 0."""
+def failures(text):
+    """Lines of an ngspice log that fail the run."""
+    return [line for line in text.splitlines()
+            if FAILURE.search(line) and "unrecognized parameter" not in line]
+
+
+def run(deck, folder):
+    """Run deck (a file in folder) with ngspice and return its log.
+
+    Raises SimulationError on a non-zero exit or on any failure line in the log, and records
+    the CPU seconds of ngspice in folder/cpu_seconds.
+    """
+    folder = pathlib.Path(folder)
+    if shutil.which("ngspice") is None:
+        raise SimulationError("ngspice is not on the PATH")
     log = folder / "run.log"
     with open(log, "w") as out:
-        proc = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=out,
-                              stderr=subprocess.STDOUT, timeout=timeout)
+        proc = subprocess.Popen(["ngspice", "-b", str(deck)], cwd=folder, stdout=out,
+                                stderr=subprocess.STDOUT)
+        # wait4 gives this child's own CPU time, also when several runs share the process
+        _, status, usage = os.wait4(proc.pid, 0)
+        proc.returncode = os.waitstatus_to_exitcode(status)
+    seconds = usage.ru_utime + usage.ru_stime
+    (folder / "cpu_seconds").write_text(f"{seconds:.3f}\n")
     text = log.read_text(errors="replace")
-    bad = [line for line in text.splitlines()
-           if FAILURE.search(line) and "unrecognized parameter" not in line]
+    bad = failures(text)
     if proc.returncode != 0 or bad:
         tail = "\n".join(bad[:10] or text.splitlines()[-20:])
-        raise RuntimeError(f"ngspice failed in {folder} (exit {proc.returncode}):\n{tail}")
+        raise SimulationError(f"ngspice failed in {folder} (exit {proc.returncode}):\n{tail}")
     return text
 
 
-def run_timed(deck, folder, timeout=3600):
-    """run(), and record the CPU seconds of ngspice beside its log."""
-    before = os.times()
-    text = run(deck, folder, timeout)
-    after = os.times()
-    seconds = (after.children_user + after.children_system) - (before.children_user + before.children_system)
-    (folder / "cpu_seconds").write_text(f"{seconds:.3f}\n")
-    return text
+def run_timed(deck, folder):
+    """run(), for callers that read child_seconds(folder) afterwards."""
+    return run(deck, folder)
 
 
 def child_seconds(folder):

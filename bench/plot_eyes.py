@@ -14,13 +14,13 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "bench"))
 
-import lane  # noqa: E402
+import lanedeck  # noqa: E402
 from meas import wave  # noqa: E402
 
 
 def fold(axis, t, v, start, stop, centre, colour):
     """Overlay two-UI traces of v, centred on centre (a phase within the UI)."""
-    ui = lane.UI
+    ui = lanedeck.UI
     first = np.ceil((start - centre) / ui) * ui + centre
     for middle in np.arange(first + ui, stop - ui, ui):
         pick = (t > middle - ui) & (t < middle + ui)
@@ -33,14 +33,15 @@ def main():
     data = wave.load(folder / "lane.txt")
     figures = json.loads((folder / "figures.json").read_text())
     t = data["time"]
+    timeline = lanedeck.Timeline()
 
     fig, (write, read) = plt.subplots(1, 2, figsize=(8, 3.4), dpi=80)
-    fold(write, t, data["v(far_dq)"], lane.WORD_LAUNCH + 2e-9, lane.WRITE_STOP, figures["write_centre_ps"] * 1e-12,
-         "tab:blue")
+    fold(write, t, data["v(far_dq)"], timeline.word_launch + 2e-9, timeline.write_stop,
+         figures["write_centre_ps"] * 1e-12, "tab:blue")
     write.set_title(f"write, DRAM pad: {figures['write_eye_height_mv']:.0f} mV over 0.3 UI", fontsize=9)
     write.set_ylabel("mV")
     vdiff = data["v(xs.rxp)"] - data["v(xs.rxn)"]
-    fold(read, t, vdiff, lane.READ_DATA + lane.READ_LEAD * lane.UI, lane.READ_END,
+    fold(read, t, vdiff, timeline.read_first, timeline.read_end,
          figures["read_centre_ps"] * 1e-12, "tab:red")
     read.set_title(f"read, sampler inputs: margin {figures['read_strobe_margin_ps']:.0f} ps", fontsize=9)
     for axis in (write, read):

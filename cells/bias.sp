@@ -21,16 +21,19 @@ Ninsense oa sense tail vss nmos_lvt l=20n nfin=4 nf=8 asej={32*0.918e-15} adej={
 Ninref pgate ref tail vss nmos_lvt l=20n nfin=4 nf=8 asej={32*0.918e-15} adej={32*0.918e-15} psej={32*0.122e-6} pdej={32*0.122e-6}
 Nlddiode oa oa vdd vdd pmos_lvt l=20n nfin=2 nf=1 asej={2*0.918e-15} adej={2*0.918e-15} psej={2*0.122e-6} pdej={2*0.122e-6}
 Nldout pgate oa vdd vdd pmos_lvt l=20n nfin=2 nf=1 asej={2*0.918e-15} adej={2*0.918e-15} psej={2*0.122e-6} pdej={2*0.122e-6}
-Rtail tail tailsw {15k*rscale}
+* Rtail and Ccomp set how fast pgate falls when en rises, which sets the start time
+* (4.4 ns to 1% at ss and -40 C). A smaller Rtail speeds it further but the mirror then
+* moves more with vdd at 105 C.
+Rtail tail tailsw {10k*rscale}
 Ntail tailsw en vss vss nmos_lvt l=20n nfin=4 nf=1 asej={4*0.918e-15} adej={4*0.918e-15} psej={4*0.122e-6} pdej={4*0.122e-6} $ enable switch
-Ccomp pgate vdd {100f*cscale}
+Ccomp pgate vdd {50f*cscale}
 
 * sense branch and output mirror
 Nsense sense pgate vdd vdd pmos_lvt l=20n nfin=4 nf=2 asej={8*0.918e-15} adej={8*0.918e-15} psej={8*0.122e-6} pdej={8*0.122e-6} $ quarter of the output
 Rset sense vss {16.8k*rscale}
 Nmirror ibias pgate vdd vdd pmos_lvt l=20n nfin=4 nf=8 asej={32*0.918e-15} adej={32*0.918e-15} psej={32*0.122e-6} pdej={32*0.122e-6} $ 100 uA at tt
 Nref ibias ibias vss vss nmos_lvt l=20n nfin=4 nf=2 asej={8*0.918e-15} adej={8*0.918e-15} psej={8*0.122e-6} pdej={8*0.122e-6} $ reference diode
-Cdec ibias vss {300f*cscale}
+Cdec ibias vss {150f*cscale} $ charged by the mirror in about 1 ns
 
 * power-down
 Noff pgate en vdd vdd pmos_lvt l=20n nfin=2 nf=1 asej={2*0.918e-15} adej={2*0.918e-15} psej={2*0.122e-6} pdej={2*0.122e-6} $ mirror off

@@ -1,6 +1,6 @@
 * read deserialiser, four sampler outputs to eight bits on a 1 GHz clock
 
-.subckt deser q0 q1 q2 q3 ph0 ph90 ph180 ph270 rst_n d0 d1 d2 d3 d4 d5 d6 d7 rclk vdd vss
+.subckt deser q0 q1 q2 q3 ph0 ph90 ph180 ph270 rst_n arm d0 d1 d2 d3 d4 d5 d6 d7 rclk vdd vss
 
 * rising-edge flop, master open while ck is low
 .subckt flop d ck ckb q vdd vss
@@ -51,9 +51,11 @@ Nb270n1 c270b ph270 vss vss nmos_lvt l=20n nfin=3 nf=1 asej=2.754e-15 adej=2.754
 Nb270p2 c270 c270b vdd vdd pmos_lvt l=20n nfin=4 nf=2 asej=7.344e-15 adej=7.344e-15 psej=0.976e-6 pdej=0.976e-6
 Nb270n2 c270 c270b vss vss nmos_lvt l=20n nfin=3 nf=2 asej=5.508e-15 adej=5.508e-15 psej=0.732e-6 pdej=0.732e-6
 
-* read clock, ph0 divided by two and held low by rst_n, minimum devices
+* read clock, ph0 divided by two, held low until rst_n and arm are both high, minimum devices
 Nrip rst rst_n vdd vdd pmos_lvt l=20n nfin=1 nf=1 asej=0.918e-15 adej=0.918e-15 psej=0.122e-6 pdej=0.122e-6
-Nrin rst rst_n vss vss nmos_lvt l=20n nfin=1 nf=1 asej=0.918e-15 adej=0.918e-15 psej=0.122e-6 pdej=0.122e-6
+Nripa rst arm vdd vdd pmos_lvt l=20n nfin=1 nf=1 asej=0.918e-15 adej=0.918e-15 psej=0.122e-6 pdej=0.122e-6
+Nrin rst rst_n rst_stack vss nmos_lvt l=20n nfin=1 nf=1 asej=0.918e-15 adej=0.918e-15 psej=0.122e-6 pdej=0.122e-6
+Nrina rst_stack arm vss vss nmos_lvt l=20n nfin=1 nf=1 asej=0.918e-15 adej=0.918e-15 psej=0.122e-6 pdej=0.122e-6
 Ndmtp divb c0 dm vdd pmos_lvt l=20n nfin=1 nf=1 asej=0.918e-15 adej=0.918e-15 psej=0.122e-6 pdej=0.122e-6
 Ndmtn divb c0b dm vss nmos_lvt l=20n nfin=1 nf=1 asej=0.918e-15 adej=0.918e-15 psej=0.122e-6 pdej=0.122e-6
 Ndmip dmb dm vdd vdd pmos_lvt l=20n nfin=1 nf=1 asej=0.918e-15 adej=0.918e-15 psej=0.122e-6 pdej=0.122e-6
@@ -117,6 +119,7 @@ Cw_c180 c180 vss {cwire}
 Cw_c270b c270b vss {cwire}
 Cw_c270 c270 vss {cwire}
 Cw_rst rst vss {cwire}
+Cw_rst_stack rst_stack vss {cwire}
 Cw_dm dm vss {cwire}
 Cw_dmb dmb vss {cwire}
 Cw_dmf1 dmf1 vss {cwire}

@@ -158,107 +158,35 @@ Nwevenswp2 weven2 code3b on2 vdd pmos_lvt l=20n nfin=1 nf=1 asej={1*fa} adej={1*
 
 * coarse chain, 12.5 uA a stage
 * The 6-fin pairs and 24k loads set about 14 ps a tap at tt. Pair offset is 12 mV sigma.
-Rtap0p vdd tap0p {24k*rscale}
-Rtap0n vdd tap0n {24k*rscale}
-Nchain0a tap0n inp ctail0 vss nmos_lvt l=20n nfin=2 nf=3 asej={6*fa} adej={6*fa} psej={6*fp} pdej={6*fp}
-Nchain0b tap0p inn ctail0 vss nmos_lvt l=20n nfin=2 nf=3 asej={6*fa} adej={6*fa} psej={6*fp} pdej={6*fp}
-Nchain0t ctail0 ibias vss vss nmos_lvt l=20n nfin=1 nf=1 asej={1*fa} adej={1*fa} psej={1*fp} pdej={1*fp} $ 1/8 of the reference
+.subckt stage inp inn outp outn ibias vdd vss
+.param fa=0.918e-15 fp=0.122e-6
+Rp vdd outp {24k*rscale}
+Rn vdd outn {24k*rscale}
+Na outn inp tail vss nmos_lvt l=20n nfin=2 nf=3 asej={6*fa} adej={6*fa} psej={6*fp} pdej={6*fp} $ 12 mV offset sigma
+Nb outp inn tail vss nmos_lvt l=20n nfin=2 nf=3 asej={6*fa} adej={6*fa} psej={6*fp} pdej={6*fp} $ 12 mV offset sigma
+Nt tail ibias vss vss nmos_lvt l=20n nfin=1 nf=1 asej={1*fa} adej={1*fa} psej={1*fp} pdej={1*fp} $ 1/8 of the reference
+Cw_outp outp vss {cwire}
+Cw_outn outn vss {cwire}
+Cw_tail tail vss {cwire}
+.ends stage
 
-Rtap1p vdd tap1p {24k*rscale}
-Rtap1n vdd tap1n {24k*rscale}
-Nchain1a tap1n tap0p ctail1 vss nmos_lvt l=20n nfin=2 nf=3 asej={6*fa} adej={6*fa} psej={6*fp} pdej={6*fp}
-Nchain1b tap1p tap0n ctail1 vss nmos_lvt l=20n nfin=2 nf=3 asej={6*fa} adej={6*fa} psej={6*fp} pdej={6*fp}
-Nchain1t ctail1 ibias vss vss nmos_lvt l=20n nfin=1 nf=1 asej={1*fa} adej={1*fa} psej={1*fp} pdej={1*fp}
-
-Rtap2p vdd tap2p {24k*rscale}
-Rtap2n vdd tap2n {24k*rscale}
-Nchain2a tap2n tap1p ctail2 vss nmos_lvt l=20n nfin=2 nf=3 asej={6*fa} adej={6*fa} psej={6*fp} pdej={6*fp}
-Nchain2b tap2p tap1n ctail2 vss nmos_lvt l=20n nfin=2 nf=3 asej={6*fa} adej={6*fa} psej={6*fp} pdej={6*fp}
-Nchain2t ctail2 ibias vss vss nmos_lvt l=20n nfin=1 nf=1 asej={1*fa} adej={1*fa} psej={1*fp} pdej={1*fp}
-
-Rtap3p vdd tap3p {24k*rscale}
-Rtap3n vdd tap3n {24k*rscale}
-Nchain3a tap3n tap2p ctail3 vss nmos_lvt l=20n nfin=2 nf=3 asej={6*fa} adej={6*fa} psej={6*fp} pdej={6*fp}
-Nchain3b tap3p tap2n ctail3 vss nmos_lvt l=20n nfin=2 nf=3 asej={6*fa} adej={6*fa} psej={6*fp} pdej={6*fp}
-Nchain3t ctail3 ibias vss vss nmos_lvt l=20n nfin=1 nf=1 asej={1*fa} adej={1*fa} psej={1*fp} pdej={1*fp}
-
-Rtap4p vdd tap4p {24k*rscale}
-Rtap4n vdd tap4n {24k*rscale}
-Nchain4a tap4n tap3p ctail4 vss nmos_lvt l=20n nfin=2 nf=3 asej={6*fa} adej={6*fa} psej={6*fp} pdej={6*fp}
-Nchain4b tap4p tap3n ctail4 vss nmos_lvt l=20n nfin=2 nf=3 asej={6*fa} adej={6*fa} psej={6*fp} pdej={6*fp}
-Nchain4t ctail4 ibias vss vss nmos_lvt l=20n nfin=1 nf=1 asej={1*fa} adej={1*fa} psej={1*fp} pdej={1*fp}
-
-Rtap5p vdd tap5p {24k*rscale}
-Rtap5n vdd tap5n {24k*rscale}
-Nchain5a tap5n tap4p ctail5 vss nmos_lvt l=20n nfin=2 nf=3 asej={6*fa} adej={6*fa} psej={6*fp} pdej={6*fp}
-Nchain5b tap5p tap4n ctail5 vss nmos_lvt l=20n nfin=2 nf=3 asej={6*fa} adej={6*fa} psej={6*fp} pdej={6*fp}
-Nchain5t ctail5 ibias vss vss nmos_lvt l=20n nfin=1 nf=1 asej={1*fa} adej={1*fa} psej={1*fp} pdej={1*fp}
-
-Rtap6p vdd tap6p {24k*rscale}
-Rtap6n vdd tap6n {24k*rscale}
-Nchain6a tap6n tap5p ctail6 vss nmos_lvt l=20n nfin=2 nf=3 asej={6*fa} adej={6*fa} psej={6*fp} pdej={6*fp}
-Nchain6b tap6p tap5n ctail6 vss nmos_lvt l=20n nfin=2 nf=3 asej={6*fa} adej={6*fa} psej={6*fp} pdej={6*fp}
-Nchain6t ctail6 ibias vss vss nmos_lvt l=20n nfin=1 nf=1 asej={1*fa} adej={1*fa} psej={1*fp} pdej={1*fp}
-
-Rtap7p vdd tap7p {24k*rscale}
-Rtap7n vdd tap7n {24k*rscale}
-Nchain7a tap7n tap6p ctail7 vss nmos_lvt l=20n nfin=2 nf=3 asej={6*fa} adej={6*fa} psej={6*fp} pdej={6*fp}
-Nchain7b tap7p tap6n ctail7 vss nmos_lvt l=20n nfin=2 nf=3 asej={6*fa} adej={6*fa} psej={6*fp} pdej={6*fp}
-Nchain7t ctail7 ibias vss vss nmos_lvt l=20n nfin=1 nf=1 asej={1*fa} adej={1*fa} psej={1*fp} pdej={1*fp}
-
-Rtap8p vdd tap8p {24k*rscale}
-Rtap8n vdd tap8n {24k*rscale}
-Nchain8a tap8n tap7p ctail8 vss nmos_lvt l=20n nfin=2 nf=3 asej={6*fa} adej={6*fa} psej={6*fp} pdej={6*fp}
-Nchain8b tap8p tap7n ctail8 vss nmos_lvt l=20n nfin=2 nf=3 asej={6*fa} adej={6*fa} psej={6*fp} pdej={6*fp}
-Nchain8t ctail8 ibias vss vss nmos_lvt l=20n nfin=1 nf=1 asej={1*fa} adej={1*fa} psej={1*fp} pdej={1*fp}
-
-Rtap9p vdd tap9p {24k*rscale}
-Rtap9n vdd tap9n {24k*rscale}
-Nchain9a tap9n tap8p ctail9 vss nmos_lvt l=20n nfin=2 nf=3 asej={6*fa} adej={6*fa} psej={6*fp} pdej={6*fp}
-Nchain9b tap9p tap8n ctail9 vss nmos_lvt l=20n nfin=2 nf=3 asej={6*fa} adej={6*fa} psej={6*fp} pdej={6*fp}
-Nchain9t ctail9 ibias vss vss nmos_lvt l=20n nfin=1 nf=1 asej={1*fa} adej={1*fa} psej={1*fp} pdej={1*fp}
-
-Rtap10p vdd tap10p {24k*rscale}
-Rtap10n vdd tap10n {24k*rscale}
-Nchain10a tap10n tap9p ctail10 vss nmos_lvt l=20n nfin=2 nf=3 asej={6*fa} adej={6*fa} psej={6*fp} pdej={6*fp}
-Nchain10b tap10p tap9n ctail10 vss nmos_lvt l=20n nfin=2 nf=3 asej={6*fa} adej={6*fa} psej={6*fp} pdej={6*fp}
-Nchain10t ctail10 ibias vss vss nmos_lvt l=20n nfin=1 nf=1 asej={1*fa} adej={1*fa} psej={1*fp} pdej={1*fp}
-
-Rtap11p vdd tap11p {24k*rscale}
-Rtap11n vdd tap11n {24k*rscale}
-Nchain11a tap11n tap10p ctail11 vss nmos_lvt l=20n nfin=2 nf=3 asej={6*fa} adej={6*fa} psej={6*fp} pdej={6*fp}
-Nchain11b tap11p tap10n ctail11 vss nmos_lvt l=20n nfin=2 nf=3 asej={6*fa} adej={6*fa} psej={6*fp} pdej={6*fp}
-Nchain11t ctail11 ibias vss vss nmos_lvt l=20n nfin=1 nf=1 asej={1*fa} adej={1*fa} psej={1*fp} pdej={1*fp}
-
-Rtap12p vdd tap12p {24k*rscale}
-Rtap12n vdd tap12n {24k*rscale}
-Nchain12a tap12n tap11p ctail12 vss nmos_lvt l=20n nfin=2 nf=3 asej={6*fa} adej={6*fa} psej={6*fp} pdej={6*fp}
-Nchain12b tap12p tap11n ctail12 vss nmos_lvt l=20n nfin=2 nf=3 asej={6*fa} adej={6*fa} psej={6*fp} pdej={6*fp}
-Nchain12t ctail12 ibias vss vss nmos_lvt l=20n nfin=1 nf=1 asej={1*fa} adej={1*fa} psej={1*fp} pdej={1*fp}
-
-Rtap13p vdd tap13p {24k*rscale}
-Rtap13n vdd tap13n {24k*rscale}
-Nchain13a tap13n tap12p ctail13 vss nmos_lvt l=20n nfin=2 nf=3 asej={6*fa} adej={6*fa} psej={6*fp} pdej={6*fp}
-Nchain13b tap13p tap12n ctail13 vss nmos_lvt l=20n nfin=2 nf=3 asej={6*fa} adej={6*fa} psej={6*fp} pdej={6*fp}
-Nchain13t ctail13 ibias vss vss nmos_lvt l=20n nfin=1 nf=1 asej={1*fa} adej={1*fa} psej={1*fp} pdej={1*fp}
-
-Rtap14p vdd tap14p {24k*rscale}
-Rtap14n vdd tap14n {24k*rscale}
-Nchain14a tap14n tap13p ctail14 vss nmos_lvt l=20n nfin=2 nf=3 asej={6*fa} adej={6*fa} psej={6*fp} pdej={6*fp}
-Nchain14b tap14p tap13n ctail14 vss nmos_lvt l=20n nfin=2 nf=3 asej={6*fa} adej={6*fa} psej={6*fp} pdej={6*fp}
-Nchain14t ctail14 ibias vss vss nmos_lvt l=20n nfin=1 nf=1 asej={1*fa} adej={1*fa} psej={1*fp} pdej={1*fp}
-
-Rtap15p vdd tap15p {24k*rscale}
-Rtap15n vdd tap15n {24k*rscale}
-Nchain15a tap15n tap14p ctail15 vss nmos_lvt l=20n nfin=2 nf=3 asej={6*fa} adej={6*fa} psej={6*fp} pdej={6*fp}
-Nchain15b tap15p tap14n ctail15 vss nmos_lvt l=20n nfin=2 nf=3 asej={6*fa} adej={6*fa} psej={6*fp} pdej={6*fp}
-Nchain15t ctail15 ibias vss vss nmos_lvt l=20n nfin=1 nf=1 asej={1*fa} adej={1*fa} psej={1*fp} pdej={1*fp}
-
-Rtap16p vdd tap16p {24k*rscale}
-Rtap16n vdd tap16n {24k*rscale}
-Nchain16a tap16n tap15p ctail16 vss nmos_lvt l=20n nfin=2 nf=3 asej={6*fa} adej={6*fa} psej={6*fp} pdej={6*fp}
-Nchain16b tap16p tap15n ctail16 vss nmos_lvt l=20n nfin=2 nf=3 asej={6*fa} adej={6*fa} psej={6*fp} pdej={6*fp}
-Nchain16t ctail16 ibias vss vss nmos_lvt l=20n nfin=1 nf=1 asej={1*fa} adej={1*fa} psej={1*fp} pdej={1*fp}
+xtap0 inp inn tap0p tap0n ibias vdd vss stage
+xtap1 tap0p tap0n tap1p tap1n ibias vdd vss stage
+xtap2 tap1p tap1n tap2p tap2n ibias vdd vss stage
+xtap3 tap2p tap2n tap3p tap3n ibias vdd vss stage
+xtap4 tap3p tap3n tap4p tap4n ibias vdd vss stage
+xtap5 tap4p tap4n tap5p tap5n ibias vdd vss stage
+xtap6 tap5p tap5n tap6p tap6n ibias vdd vss stage
+xtap7 tap6p tap6n tap7p tap7n ibias vdd vss stage
+xtap8 tap7p tap7n tap8p tap8n ibias vdd vss stage
+xtap9 tap8p tap8n tap9p tap9n ibias vdd vss stage
+xtap10 tap9p tap9n tap10p tap10n ibias vdd vss stage
+xtap11 tap10p tap10n tap11p tap11n ibias vdd vss stage
+xtap12 tap11p tap11n tap12p tap12n ibias vdd vss stage
+xtap13 tap12p tap12n tap13p tap13n ibias vdd vss stage
+xtap14 tap13p tap13n tap14p tap14n ibias vdd vss stage
+xtap15 tap14p tap14n tap15p tap15n ibias vdd vss stage
+xtap16 tap15p tap15n tap16p tap16n ibias vdd vss stage
 
 * even tap multiplexer, 50 uA
 Revenp vdd evenp {6k*rscale}
@@ -358,11 +286,13 @@ Nwodd2 otail wodd2 vss vss nmos_lvt l=20n nfin=4 nf=1 asej={4*fa} adej={4*fa} ps
 Nwevenfix etail off3 vss vss nmos_lvt l=20n nfin=1 nf=1 asej={1*fa} adej={1*fa} psej={1*fp} pdej={1*fp} $ fixed unit
 Nwoddfix otail on3 vss vss nmos_lvt l=20n nfin=1 nf=1 asej={1*fa} adej={1*fa} psej={1*fp} pdej={1*fp} $ fixed unit
 
-* output stage into div4, 100 uA
-Routp vdd outp {3k*rscale}
-Routn vdd outn {3k*rscale}
-Nouta outn mixp outtail vss nmos_lvt l=20n nfin=2 nf=2 asej={4*fa} adej={4*fa} psej={4*fp} pdej={4*fp} $ 4 fF a side of div4
-Noutb outp mixn outtail vss nmos_lvt l=20n nfin=2 nf=2 asej={4*fa} adej={4*fa} psej={4*fp} pdej={4*fp}
+* output stage into div4, 100 uA into 5k for 0.5 V a side at full switching
+* The 16-fin pair runs near weak inversion, so the mixer's partial swing at the slow corner
+* still switches it fully and the stage restores the amplitude that div4's latches need.
+Routp vdd outp {5k*rscale}
+Routn vdd outn {5k*rscale}
+Nouta outn mixp outtail vss nmos_lvt l=20n nfin=4 nf=4 asej={16*fa} adej={16*fa} psej={16*fp} pdej={16*fp} $ full switching from 0.15 V
+Noutb outp mixn outtail vss nmos_lvt l=20n nfin=4 nf=4 asej={16*fa} adej={16*fa} psej={16*fp} pdej={16*fp} $ full switching from 0.15 V
 Nouttail outtail ibias vss vss nmos_lvt l=20n nfin=4 nf=2 asej={8*fa} adej={8*fa} psej={8*fp} pdej={8*fp} $ copy of the reference
 
 * wire load
@@ -417,57 +347,6 @@ Cw_wodd1 wodd1 vss {cwire}
 Cw_weven1 weven1 vss {cwire}
 Cw_wodd2 wodd2 vss {cwire}
 Cw_weven2 weven2 vss {cwire}
-Cw_tap0p tap0p vss {cwire}
-Cw_tap0n tap0n vss {cwire}
-Cw_ctail0 ctail0 vss {cwire}
-Cw_tap1p tap1p vss {cwire}
-Cw_tap1n tap1n vss {cwire}
-Cw_ctail1 ctail1 vss {cwire}
-Cw_tap2p tap2p vss {cwire}
-Cw_tap2n tap2n vss {cwire}
-Cw_ctail2 ctail2 vss {cwire}
-Cw_tap3p tap3p vss {cwire}
-Cw_tap3n tap3n vss {cwire}
-Cw_ctail3 ctail3 vss {cwire}
-Cw_tap4p tap4p vss {cwire}
-Cw_tap4n tap4n vss {cwire}
-Cw_ctail4 ctail4 vss {cwire}
-Cw_tap5p tap5p vss {cwire}
-Cw_tap5n tap5n vss {cwire}
-Cw_ctail5 ctail5 vss {cwire}
-Cw_tap6p tap6p vss {cwire}
-Cw_tap6n tap6n vss {cwire}
-Cw_ctail6 ctail6 vss {cwire}
-Cw_tap7p tap7p vss {cwire}
-Cw_tap7n tap7n vss {cwire}
-Cw_ctail7 ctail7 vss {cwire}
-Cw_tap8p tap8p vss {cwire}
-Cw_tap8n tap8n vss {cwire}
-Cw_ctail8 ctail8 vss {cwire}
-Cw_tap9p tap9p vss {cwire}
-Cw_tap9n tap9n vss {cwire}
-Cw_ctail9 ctail9 vss {cwire}
-Cw_tap10p tap10p vss {cwire}
-Cw_tap10n tap10n vss {cwire}
-Cw_ctail10 ctail10 vss {cwire}
-Cw_tap11p tap11p vss {cwire}
-Cw_tap11n tap11n vss {cwire}
-Cw_ctail11 ctail11 vss {cwire}
-Cw_tap12p tap12p vss {cwire}
-Cw_tap12n tap12n vss {cwire}
-Cw_ctail12 ctail12 vss {cwire}
-Cw_tap13p tap13p vss {cwire}
-Cw_tap13n tap13n vss {cwire}
-Cw_ctail13 ctail13 vss {cwire}
-Cw_tap14p tap14p vss {cwire}
-Cw_tap14n tap14n vss {cwire}
-Cw_ctail14 ctail14 vss {cwire}
-Cw_tap15p tap15p vss {cwire}
-Cw_tap15n tap15n vss {cwire}
-Cw_ctail15 ctail15 vss {cwire}
-Cw_tap16p tap16p vss {cwire}
-Cw_tap16n tap16n vss {cwire}
-Cw_ctail16 ctail16 vss {cwire}
 Cw_evenp evenp vss {cwire}
 Cw_evenn evenn vss {cwire}
 Cw_mtail0 mtail0 vss {cwire}

@@ -1,6 +1,6 @@
 * dqsrx: DQS receiver and preamble detector
 
-.subckt dqsrx dqs_t dqs_c en ibias arm outp outn vdd vss
+.subckt dqsrx dqs_t dqs_c en arm_en ibias arm outp outn vdd vss
 .param fa=0.918e-15 fp=0.122e-6
 
 * enable and local NMOS bias
@@ -26,15 +26,17 @@ Cw_vcas vcas vss {cwire}
 Cw_vcas_low vcas_low vss {cwire}
 
 * PMOS input pair, folded onto NMOS cascodes with resistor loads at vdd
-Nptail tail pb vdd vdd pmos_lvt l=20n nfin=4 nf=6 asej={24*fa} adej={24*fa} psej={24*fp} pdej={24*fp} $ 95 uA at tt, 0.28 V swing into 3k
+* With the pads near 30 mV the pair's sources sit only about 0.24 V up, so the fold node leaves
+* the pair little Vds and the stage gains only about 1.5 at ss. dline's first stages restore the swing.
+Nptail tail pb vdd vdd pmos_lvt l=20n nfin=2 nf=5 asej={10*fa} adej={10*fa} psej={10*fp} pdej={10*fp} $ 62 uA at tt, 0.37 V swing into 6k
 Npin_t fold_t dqs_t tail vdd pmos_lvt l=20n nfin=4 nf=16 asej={64*fa} adej={64*fa} psej={64*fp} pdej={64*fp} $ 64 fins a side, 3.5 mV offset sigma
 Npin_c fold_c dqs_c tail vdd pmos_lvt l=20n nfin=4 nf=16 asej={64*fa} adej={64*fa} psej={64*fp} pdej={64*fp} $ 64 fins a side, 3.5 mV offset sigma
-Nsink_t fold_t nb vss vss nmos_lvt l=20n nfin=4 nf=3 asej={12*fa} adej={12*fa} psej={12*fp} pdej={12*fp} $ above the tail at low Vds
-Nsink_c fold_c nb vss vss nmos_lvt l=20n nfin=4 nf=3 asej={12*fa} adej={12*fa} psej={12*fp} pdej={12*fp} $ above the tail at low Vds
-Ncas_t outn vcas fold_t vss nmos_lvt l=20n nfin=4 nf=2 asej={8*fa} adej={8*fa} psej={8*fp} pdej={8*fp} $ 100 uA at 12.5 uA a fin
-Ncas_c outp vcas fold_c vss nmos_lvt l=20n nfin=4 nf=2 asej={8*fa} adej={8*fa} psej={8*fp} pdej={8*fp} $ 100 uA at 12.5 uA a fin
-Rload_n vdd outn {3k*rscale}
-Rload_p vdd outp {3k*rscale}
+Nsink_t fold_t nb vss vss nmos_lvt l=20n nfin=3 nf=2 asej={6*fa} adej={6*fa} psej={6*fp} pdej={6*fp} $ 75 uA, a little above the tail
+Nsink_c fold_c nb vss vss nmos_lvt l=20n nfin=3 nf=2 asej={6*fa} adej={6*fa} psej={6*fp} pdej={6*fp} $ 75 uA, a little above the tail
+Ncas_t outn vcas fold_t vss nmos_lvt l=20n nfin=4 nf=2 asej={8*fa} adej={8*fa} psej={8*fp} pdej={8*fp} $ 12 to 75 uA
+Ncas_c outp vcas fold_c vss nmos_lvt l=20n nfin=4 nf=2 asej={8*fa} adej={8*fa} psej={8*fp} pdej={8*fp} $ 12 to 75 uA
+Rload_n vdd outn {6k*rscale}
+Rload_p vdd outp {6k*rscale}
 Cw_tail tail vss {cwire}
 Cw_fold_t fold_t vss {cwire}
 Cw_fold_c fold_c vss {cwire}
@@ -54,25 +56,31 @@ Npdet_x_off det_x en vdd vdd pmos_lvt l=20n nfin=2 nf=1 asej={2*fa} adej={2*fa} 
 Ndet_gain det_y det_x vss vss nmos_lvt l=20n nfin=2 nf=5 asej={10*fa} adej={10*fa} psej={10*fp} pdej={10*fp} $ load current at balance
 Npdet_load det_y pb vdd vdd pmos_lvt l=20n nfin=1 nf=1 asej={1*fa} adej={1*fa} psej={1*fp} pdej={1*fp} $ 6 uA
 Ndet_off det_y enb vss vss nmos_lvt l=20n nfin=2 nf=1 asej={2*fa} adej={2*fa} psej={2*fp} pdej={2*fp} $ no set while en is low
-Nset_b set_b det_y vss vss nmos_lvt l=20n nfin=2 nf=1 asej={2*fa} adej={2*fa} psej={2*fp} pdej={2*fp} $ minimum inverter
-Npset_b set_b det_y vdd vdd pmos_lvt l=20n nfin=2 nf=1 asej={2*fa} adej={2*fa} psej={2*fp} pdej={2*fp} $ minimum inverter
+Nset_b set_b det_y set_stack vss nmos_lvt l=20n nfin=2 nf=1 asej={2*fa} adej={2*fa} psej={2*fp} pdej={2*fp} $ minimum NAND
+Nset_en set_stack arm_en vss vss nmos_lvt l=20n nfin=2 nf=1 asej={2*fa} adej={2*fa} psej={2*fp} pdej={2*fp} $ minimum NAND
+Npset_b set_b det_y vdd vdd pmos_lvt l=20n nfin=2 nf=1 asej={2*fa} adej={2*fa} psej={2*fp} pdej={2*fp} $ minimum NAND
+Npset_en set_b arm_en vdd vdd pmos_lvt l=20n nfin=2 nf=1 asej={2*fa} adej={2*fa} psej={2*fp} pdej={2*fp} $ minimum NAND
 Cw_det_tail det_tail vss {cwire}
 Cw_det_x det_x vss {cwire}
 Cw_det_m det_m vss {cwire}
 Cw_det_y det_y vss {cwire}
 Cw_set_b set_b vss {cwire}
+Cw_set_stack set_stack vss {cwire}
 
-* arm latch, set by set_b low, cleared while en is low
+* arm latch, set by set_b low while arm_en is high, cleared when arm_en or en falls
 Nparm_set arm set_b vdd vdd pmos_lvt l=20n nfin=2 nf=1 asej={2*fa} adej={2*fa} psej={2*fp} pdej={2*fp} $ minimum NAND
 Nparm_hold arm arm_b vdd vdd pmos_lvt l=20n nfin=2 nf=1 asej={2*fa} adej={2*fa} psej={2*fp} pdej={2*fp} $ minimum NAND
 Narm_set arm set_b arm_stack vss nmos_lvt l=20n nfin=2 nf=1 asej={2*fa} adej={2*fa} psej={2*fp} pdej={2*fp} $ minimum NAND
 Narm_hold arm_stack arm_b vss vss nmos_lvt l=20n nfin=2 nf=1 asej={2*fa} adej={2*fa} psej={2*fp} pdej={2*fp} $ minimum NAND
 Nparmb_en arm_b en vdd vdd pmos_lvt l=20n nfin=2 nf=1 asej={2*fa} adej={2*fa} psej={2*fp} pdej={2*fp} $ minimum NAND
+Nparmb_arm_en arm_b arm_en vdd vdd pmos_lvt l=20n nfin=2 nf=1 asej={2*fa} adej={2*fa} psej={2*fp} pdej={2*fp} $ minimum NAND
 Nparmb_hold arm_b arm vdd vdd pmos_lvt l=20n nfin=2 nf=1 asej={2*fa} adej={2*fa} psej={2*fp} pdej={2*fp} $ minimum NAND
 Narmb_en arm_b en armb_stack vss nmos_lvt l=20n nfin=2 nf=1 asej={2*fa} adej={2*fa} psej={2*fp} pdej={2*fp} $ minimum NAND
-Narmb_hold armb_stack arm vss vss nmos_lvt l=20n nfin=2 nf=1 asej={2*fa} adej={2*fa} psej={2*fp} pdej={2*fp} $ minimum NAND
+Narmb_arm_en armb_stack arm_en armb_stack2 vss nmos_lvt l=20n nfin=2 nf=1 asej={2*fa} adej={2*fa} psej={2*fp} pdej={2*fp} $ minimum NAND
+Narmb_hold armb_stack2 arm vss vss nmos_lvt l=20n nfin=2 nf=1 asej={2*fa} adej={2*fa} psej={2*fp} pdej={2*fp} $ minimum NAND
 Cw_arm arm vss {cwire}
 Cw_arm_b arm_b vss {cwire}
 Cw_arm_stack arm_stack vss {cwire}
 Cw_armb_stack armb_stack vss {cwire}
+Cw_armb_stack2 armb_stack2 vss {cwire}
 .ends dqsrx

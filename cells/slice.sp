@@ -1,5 +1,5 @@
 * pumdq slice: one DQ bit and its DQS pair
-.subckt slice d0 d1 d2 d3 d4 d5 d6 d7 ck0 ck90 ck180 ck270 rst_n wr_en odt_en tap_en rd_en pwr_en
+.subckt slice d0 d1 d2 d3 d4 d5 d6 d7 ck0 ck90 ck180 ck270 rst_n wr_en odt_en tap_en rd_en pwr_en arm_en
 + zq0 zq1 zq2 zq3 zq4 zq5 zq6 vc0 vc1 vc2 vc3 vc4 vc5 sc0 sc1 sc2 sc3 sc4 sc5 sc6
 + zq_swap zq_clk zq_cmp zqpad dq dqs_t dqs_c rd0 rd1 rd2 rd3 rd4 rd5 rd6 rd7 rclk clk1g clkw
 + vdd vddq vss
@@ -44,11 +44,11 @@ xsa0 rxp rxn ph0 s0 sb0 vdd vss sampler
 xsa1 rxp rxn ph90 s1 sb1 vdd vss sampler
 xsa2 rxp rxn ph180 s2 sb2 vdd vss sampler
 xsa3 rxp rxn ph270 s3 sb3 vdd vss sampler
-xdes s0 s1 s2 s3 ph0 ph90 ph180 ph270 rst_n rd0 rd1 rd2 rd3 rd4 rd5 rd6 rd7 rclk vdd vss deser
+xdes s0 s1 s2 s3 ph0 ph90 ph180 ph270 rst_n arm rd0 rd1 rd2 rd3 rd4 rd5 rd6 rd7 rclk vdd vss deser
 
 * strobe path
 xbias rd_en ibias vddq vdd vss bias
-xdqs dqs_t dqs_c rd_en ibias arm stp stn vdd vss dqsrx
+xdqs dqs_t dqs_c rd_en arm_en ibias arm stp stn vdd vss dqsrx
 xdl stp stn sc0 sc1 sc2 sc3 sc4 sc5 sc6 ibias dlp dln vdd vss dline
 xdiv dlp dln arm ibias ph0 ph90 ph180 ph270 vdd vss div4
 .ends slice

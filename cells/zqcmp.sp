@@ -41,7 +41,10 @@ Nrsob ob clkb vss vss nmos_lvt l=20n nfin=2 nf=1 asej={2*0.918e-15} adej={2*0.91
 Npq1 mq ob vdd vdd pmos_lvt l=20n nfin=4 nf=1 asej={4*0.918e-15} adej={4*0.918e-15} psej={4*0.122e-6} pdej={4*0.122e-6} $ 2-input NOR
 Npq2 q qb mq vdd pmos_lvt l=20n nfin=4 nf=1 asej={4*0.918e-15} adej={4*0.918e-15} psej={4*0.122e-6} pdej={4*0.122e-6} $ 2-input NOR
 Nnq1 q ob vss vss nmos_lvt l=20n nfin=2 nf=1 asej={2*0.918e-15} adej={2*0.918e-15} psej={2*0.122e-6} pdej={2*0.122e-6} $ 2-input NOR
-Nnq2 q qb vss vss nmos_lvt l=20n nfin=2 nf=1 asej={2*0.918e-15} adej={2*0.918e-15} psej={2*0.122e-6} pdej={2*0.122e-6} $ 2-input NOR
+* Nnq2 has one fin more than its twin Nnqb2, so the latch powers up with qb high (cmp low)
+* instead of sitting at its balance point. Neither device loads oa or ob, so the compare
+* sees no offset from it.
+Nnq2 q qb vss vss nmos_lvt l=20n nfin=3 nf=1 asej={3*0.918e-15} adej={3*0.918e-15} psej={3*0.122e-6} pdej={3*0.122e-6} $ power-up preference
 Npqb1 mqb oa vdd vdd pmos_lvt l=20n nfin=4 nf=1 asej={4*0.918e-15} adej={4*0.918e-15} psej={4*0.122e-6} pdej={4*0.122e-6} $ 2-input NOR
 Npqb2 qb q mqb vdd pmos_lvt l=20n nfin=4 nf=1 asej={4*0.918e-15} adej={4*0.918e-15} psej={4*0.122e-6} pdej={4*0.122e-6} $ 2-input NOR
 Nnqb1 qb oa vss vss nmos_lvt l=20n nfin=2 nf=1 asej={2*0.918e-15} adej={2*0.918e-15} psej={2*0.122e-6} pdej={2*0.122e-6} $ 2-input NOR

@@ -55,15 +55,16 @@ First review
      - serious
      - A 7-bit code with every corner's nominal code between 32 and 96, 320 word clocks a search,
        ZQ_RANGE at code 127 and ZQ_TIMEOUT only for an open resistor.
-     - The lane's ZQ search (bench/zqcode.py) prints both codes at every corner. The time-outs come
-       with the logic.
+     - The model bench prints both ZQ codes at every corner, and the logic bench runs an open and a
+       pinned resistor (zq_open_timeout) and ±3 mV of comparator offset.
    * - R6
      - The mean of the two swapped codes leaves an error of (dR)^2/Rn, which always lowers the
        resistance.
      - serious
      - The two codes are combined as resistances, 2 cA cB / (cA + cB), and zqcmp's pair is sized for
        2 mV sigma or less.
-     - bench/zqcode.py combines the codes this way. zq_pulldown_mismatch comes with the mismatch benches.
+     - pumdq_seq combines the codes this way (checked against the old search for all code pairs).
+       zq_pulldown_mismatch comes with the mismatch benches.
    * - R7
      - The channel's DC resistance and the replica's offsets were left out of the high-level budget.
      - serious
@@ -82,13 +83,15 @@ First review
        and rclk-side flops with a synchronous reset stay unknown because rclk is stopped in reset.
      - serious
      - Eight entries, a write side that never stalls, and an asynchronous reset on the rclk side.
-     - Comes with the logic and its Icarus reset test (not built yet).
+     - The logic bench reads at full rate with rclk at eight phases against clk_ser, and the Icarus
+       reset test (reset_unknowns) resets with rclk stopped.
    * - m1
      - Two word clocks of settle per sweep point are shorter than the read pipeline, which biases each
        sweep by one point.
      - minor
      - Six word clocks of settle per point.
-     - Comes with the logic (training_time and the logic bench).
+     - Six word clocks of settle and six more before a point's result is taken; training_time, and
+       the logic bench's strobe lags and eye-edge cases.
    * - m2
      - The write energy left out the follower gate charge, the hold capacitors and the tap current.
      - minor
@@ -127,24 +130,25 @@ written.
      - serious
      - pumdq_gear gets a bit-slip, set after strobe training from a known word that is not PRBS, and the
        logic bench compares whole 16-bit words with strobe lags on both sides of a UI boundary.
-     - Comes with the logic (signoff/pending, read_word_alignment). The lane already compares bits with a
-       search over the alignment, so it does not show this case.
+     - The logic bench trains with DQS lags of 0 to 100 ps, across a UI boundary (the bit-slip moves
+       from 3 to 2), and compares whole 16-bit words after training. Closed.
    * - S2
      - rclk stops between read bursts while clk_ser runs, so read pointers reset four apart drift by
        the gap, and the last bytes of a burst stay in the FIFO until the next one.
      - serious
      - Both pointers are reset before each burst, the read side starts from a synchronised first-write
        flag and drains the burst's byte count.
-     - Comes with the logic: two bursts with several gaps (signoff/pending, read_fifo_bursts).
+     - The logic bench's two-burst cases with gaps of 0, 1, 3, 8 and 40 word clocks. Closed.
    * - S3
      - div4, once armed, is never disarmed while read mode stays on. After a burst the terminated DQS
        pair sits at 0 V, and noise on an offset-free receiver can clock the divider, which gives false
        rclk edges and can start the next burst in the other divider state.
      - serious
-     - Not fixed yet. The arm latch is cleared only by rd_en low. The planned fix clears arm and resets
-       div4 after the burst's known number of strobe cycles.
-     - Open (signoff/pending, div4_disarm). A two-burst bench with an undriven pair and injected noise
-       between them will cover it.
+     - dqsrx has arm_en: arm sets only while it is high and clears when it falls. The logic drops
+       arm_en after the burst's strobe count and holds it low until the pair is parked, and the
+       deserialiser's divider restarts with arm.
+     - The strobe-path bench (bench/strobe_path.py) runs two bursts in one read mode with a parked gap
+       and seeded differential noise: no phase edge in the gap and the same start in both. Closed.
    * - S4
      - No block made the 500 MHz word clock, so its phase against the 1 GHz serialiser clock after reset
        was undefined, and transfers timed for 1 ns could get 500 ps.
@@ -158,6 +162,7 @@ written.
      - A sweep point that checks 64 bits sees only half of the PRBS7 period, so an edge-setting pattern
        is missed about half the time and an eye edge can be placed 10 ps too far out.
      - serious
-     - Check 128 bits at each point, which brings training to 3872 word clocks against 4096, and repeat
+     - Check nine words at each point with the seed bits masked, fewer coarse points, and repeat
        training from several PRBS phases in the logic bench.
-     - Comes with the logic (training_time and the logic bench; signoff/pending, training_window).
+     - Nine words a point with the checker's seven seed bits masked (137 bits checked), training from
+       four PRBS phases in the logic bench, and training_time. Closed.

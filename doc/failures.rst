@@ -120,4 +120,81 @@ Lane
   starts at 8 ns, after the bias has started at every corner.
 - At ss the read fails: div4 never starts. The DQS pair reaches the pads with about 115 mV of swing each
   after the channel, dqsrx and dline pass only about 170 mV of differential swing, and div4's latches
-  need about 0.3 V. This is not fixed yet; prbs_corners and the ss rows stand in signoff/pending.
+  need about 0.3 V. The strobe path was reworked (see Strobe path, second round).
+
+Strobe path, second round
+-------------------------
+
+- dqsrx's gain stays near 1.5 at ss, because the pads' low common mode leaves its PMOS pair almost no
+  drain voltage, and a denser pair lost more gain than it gave. The 64-fin pair stays, and dline's first
+  stages restore the swing.
+- dline's output pair (4 fins at 100 uA) could not be switched by the mixer's ±0.2 V, so its output swung
+  ±0.17 V at ss. A 16-fin pair into 5 kohm gives ±0.33 V from 60 mV a line at the pads.
+- A binary-section delay line of 107 devices went backwards by 2.8 ps at code 7 to 8 at ss, because a
+  multiplexer passes a stage-driven input faster than a multiplexer-driven one, and its slow stages grew
+  a 0.9 ps duty error at the pad into 4.9 ps at div4. The one-hot taps stay.
+- bias started in 8.83 ns at ss and -40 C, because about 5 uA of amplifier tail current slewed 115 fF of
+  compensation. A 10 kohm tail resistor, 50 fF of compensation and 150 fF on ibias give 4.38 ns.
+- Started from zero, bias's compensation capacitor from pgate to VDD took its initial voltage with VDD
+  at 0, kicked pgate to 1.0 V and collapsed the bias for 5 ns. The benches set VDD's initial condition.
+- Measuring dline 250 ps after a code change gave a false 0.7 ps reversal and a 5.2 ps step at ss. The
+  bench waits 1.25 ns.
+
+ZQ comparator
+-------------
+
+- zqcmp's NOR latch had no power-up state, so an operating point or a start from rest left it balanced
+  with zq_cmp near mid-supply (ss, VDD 0.63 V). One extra fin on the hold-side device Nnq2, which the
+  StrongARM outputs do not drive, powers the latch up with zq_cmp low.
+- From a zero start, the operating point of zqcmp (its preamplifier with the StrongARM's tail and pair)
+  and of the vref ladder still needs gmin stepping at every corner tried. The block benches start from a
+  supply ramp with the ladder's fixed taps set by .ic. A cell change that gives them a plain operating
+  point is still open.
+
+Logic
+-----
+
+- The sequencer had no case for a user read in progress, so a read fell back to idle mid-burst and its
+  late result started a false byte training. A read state was added, and only a read or a training
+  step may take a result.
+- The reset test first missed a synchronous reset on the rclk side, because with no burst open the
+  side is hidden. The test now opens a burst while rclk is stopped.
+- The FIFO overflow assertion counted a started reader as finished, so it missed one that never drained.
+  It counts the bytes taken now.
+- A 255-word burst needs 512 bytes, which wrapped a 9-bit byte count. The counts are 10 bits.
+- Icarus 13 rejects an enum assigned from a ternary and unpacked-array parameters. The RTL uses if/else
+  and packed constants.
+- The sequencer took a sweep point's result four word clocks after the arm window closed, on the same
+  edge as the checker's result for a burst that ends just inside the window, so every point read as
+  failed. The result is taken six word clocks after the window closes.
+- A passing strobe window that touches code 0 takes the fine left edge below zero, and the edges were
+  compared unsigned, so training ended with a closed window. They compare as signed.
+- The PRBS7 checker passed a dead line, because an all-zero stream satisfies its recurrence. A bit that
+  follows seven zeros counts as an error, since PRBS7 never holds more than six.
+- The coarse sweep could keep a run whose edge lies beyond code 0 or 124. The longest run with both edges
+  inside the sweep wins now.
+- At ss the sweep sees the same eye twice, one UI apart, with lengths that differ by a point with the
+  PRBS phase, so the chosen window flipped between seeds and between the two bytes. A later inside run
+  must be longer by more than two points to displace the first.
+
+Model and block runs
+--------------------
+
+- The ZQ comparator's offset keeps its sign when the inputs are swapped, because zqcmp swaps them ahead
+  of its preamplifier. The model first flipped it with the swap, so both searches saw the same threshold
+  and the combined code moved by three codes for 3 mV. It now follows the cell.
+- The model's DRAM started its read preamble one word clock late, which left 0.8 ns of arm-window slack
+  instead of 2.8 ns. It starts READ_LATENCY word clocks after the request's edge.
+- Verilator makes a variable declared with an initialiser inside an always block static, set once at
+  time 0, which crashed the model on a null handle. Such variables are assigned in statements.
+- Arguments after a ref argument inherit ref in SystemVerilog, so each is marked input.
+- The vref ladder's tree nodes float between off switches and the leg alone needs gmin stepping at ff,
+  so their tables come from one transient with each code held long enough to settle (17 to 88 uV of
+  creep in the last 300 ps), not from operating points.
+- rxamp's operating point needs gmin stepping at some inputs, so its DC transfer comes from slow dq
+  ramps, up and down, averaged.
+- Starting the write pulse run from a settled state with uic let the level drift, because the channel's
+  inductor currents start at zero. A 400 ns power-up gives the nodeset of a normal operating point.
+- Stepping the strobe code while the DQS pair was parked glitched the delay line and the divider ran two
+  edges out of step. The code changes only while arm_en is low, and each code gets its own burst.
+- A 4 ps maximum step moved the strobe run's phase edges by 2 to 4 ps, so those runs keep 2 ps.

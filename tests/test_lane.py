@@ -1,5 +1,6 @@
-"""Short tests of the lane script's own measurements and code rules."""
+"""Short tests of the lane's deck, timeline and measurements."""
 import pathlib
+import re
 import sys
 
 import numpy as np
@@ -9,10 +10,11 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "bench"))
 
-import lane  # noqa: E402
-import zqcode  # noqa: E402
+import lanedeck  # noqa: E402
+import lanemeas  # noqa: E402
 
-UI = lane.UI
+UI = lanedeck.UI
+CODES = {"zq": 62, "vref": 25, "strobe": 66}
 
 
 def clock(phase, cycles=40, step=1e-12):
@@ -22,63 +24,273 @@ def clock(phase, cycles=40, step=1e-12):
     return t, v
 
 
+def pwl_corners(deck, source):
+    """(time, level) corners of a bench logic source in a deck, level as a fraction of VDD."""
+    line = next(line for line in deck.splitlines() if line.startswith(f"vlg_{source} "))
+    pairs = re.findall(r"([\d.]+)p \{([\d.]+)\*vdd\}", line)
+    return [(float(t) * 1e-12, float(level)) for t, level in pairs]
+
+
+def transitions(corners):
+    """Times at which a PWL corner list starts to change level, with the new level."""
+    return [(t0, b) for (t0, a), (_, b) in zip(corners, corners[1:]) if a != b]
+
+
+def lane_deck(max_step=1e-12):
+    return lanedeck.deck(CODES, ["header.sp"], {"xs.vpu": 0.58}, max_step)
+
+
+# measurement helpers
+
 def test_centre_phase_known_edges():
     t, v = clock(30e-12)
-    assert lane.centre_phase(t, v, 0.0, 0, t[-1]) * 1e12 == pytest.approx(30.0, abs=1.0)
+    assert lanemeas.centre_phase(t, v, 0.0, 0, t[-1]) * 1e12 == pytest.approx(30.0, abs=1.0)
 
 
 def test_centre_phase_wraps_near_zero():
     t, v = clock(123e-12)
-    assert lane.centre_phase(t, v, 0.0, 0, t[-1]) * 1e12 == pytest.approx(123.0, abs=1.0)
+    assert lanemeas.centre_phase(t, v, 0.0, 0, t[-1]) * 1e12 == pytest.approx(123.0, abs=1.0)
 
 
 def test_centre_phase_too_few_crossings_fails():
     t = np.linspace(0, 1e-9, 1001)
     with pytest.raises(ValueError):
-        lane.centre_phase(t, np.sin(2 * np.pi * t / 1e-9), 0.0, 0, 1e-9)
+        lanemeas.centre_phase(t, np.sin(2 * np.pi * t / 1e-9), 0.0, 0, 1e-9)
 
 
-def test_strobe_shift_moves_strobe_onto_centre():
-    pre = {"centre": 60e-12, "instants": [1e-9 + 20e-12 + k * UI for k in range(4)]}
-    assert lane.strobe_shift(pre) * 1e12 == pytest.approx(40.0, abs=0.01)
+def test_printed_values_known_answer():
+    text = "Circuit: x\naperture_rise_ps = 13.8686\n  vpu = 5.8e-01\nTransient iterations = 12\nvpu: 3 = x\n"
+    values = lanemeas.printed_values(text, ["aperture_rise_ps", "Transient iterations"])
+    assert values == {"aperture_rise_ps": 13.8686, "vpu": 0.58, "Transient iterations": 12}
 
 
-def test_strobe_shift_is_never_negative():
-    pre = {"centre": 20e-12, "instants": [1e-9 + 60e-12 + k * UI for k in range(4)]}
-    assert lane.strobe_shift(pre) * 1e12 == pytest.approx(85.0, abs=0.01)
+def test_printed_values_missing_name_fails():
+    with pytest.raises(ValueError, match="not printed"):
+        lanemeas.printed_values("vpu = 0.5\n", ["time_points"])
 
 
-def test_strobe_shift_averages_unequal_samplers_in_either_order():
-    instants = [1e-9 + 18e-12, 1e-9 + UI + 22e-12, 1e-9 + 2 * UI + 20e-12, 1e-9 + 3 * UI + 20e-12]
-    pre = {"centre": 60e-12, "instants": instants}
-    reverse = {"centre": 60e-12, "instants": instants[::-1]}
-    assert lane.strobe_shift(pre) * 1e12 == pytest.approx(40.0, abs=0.05)
-    assert lane.strobe_shift(reverse) == pytest.approx(lane.strobe_shift(pre))
+def test_printed_values_garbled_number_fails():
+    with pytest.raises(ValueError, match="cannot read"):
+        lanemeas.printed_values("time_points = 4x12\n", ["time_points"])
 
 
-@pytest.mark.parametrize("vddq, level, code", [(0.5, 0.025, 0), (0.5, 0.175, 63), (0.5, 0.1, 32),
-                                                (0.475, 0.095, 32), (0.5, 0.3, 63), (0.5, 0.0, 0)])
-def test_vref_code(vddq, level, code):
-    assert lane.vref_code(level, vddq) == code
+def test_parameter_known_answer(tmp_path):
+    path = tmp_path / "params.txt"
+    path.write_text("# corner tt\nui 1 125e-12\nsampler_aperture 4 13e-12 14e-12 15e-12 16e-12\n")
+    assert lanemeas.parameter(path, "sampler_aperture", 4) == [13e-12, 14e-12, 15e-12, 16e-12]
+
+
+@pytest.mark.parametrize("line", ["sampler_aperture 4 13e-12 14e-12 15e-12",
+                                  "sampler_aperture 4 13e-12 14e-12 15e-12 1x6e-12",
+                                  "sampler_aperture four 1 2 3 4",
+                                  "sampler_aperture 3 13e-12 14e-12 15e-12",
+                                  "# sampler_aperture 4 1 2 3 4"])
+def test_parameter_garbled_fails(tmp_path, line):
+    path = tmp_path / "params.txt"
+    path.write_text(f"ui 1 125e-12\n{line}\n")
+    with pytest.raises(ValueError):
+        lanemeas.parameter(path, "sampler_aperture", 4)
+
+
+def test_last_rows_known_answer(tmp_path):
+    path = tmp_path / "idle.txt"
+    path.write_text("time vpu time vref\n0 0.1 0 0.05\n5e-08 0.5 5e-08 0.08\n1e-07 0.58 1e-07 0.0845\n")
+    names, rows = lanemeas.last_rows(path)
+    assert names == ["time", "vpu", "time", "vref"]
+    assert rows == [[5e-08, 0.5, 5e-08, 0.08], [1e-07, 0.58, 1e-07, 0.0845]]
+
+
+@pytest.mark.parametrize("body", ["0 0.1 0\n1 0.2 1 0.3\n", "0 0.1 0 0.05\n1 nan 1 0.3\n", "", "0 0.1 0 0.05\n"])
+def test_last_rows_garbled_fails(tmp_path, body):
+    path = tmp_path / "idle.txt"
+    path.write_text("time vpu time vref\n" + body)
+    with pytest.raises(ValueError):
+        lanemeas.last_rows(path)
+
+
+def test_idle_state_keeps_replica_and_ladder_nodes():
+    names = ["time", "vpu", "xrep.vrep", "xvref.t3", "n.xrep.m1#t", "vdd", "xrep.vrep"]
+    rows = [[5.5e-7, 0.58, 0.2, 0.1, 0.3, 0.7, 0.2], [6e-7, 0.58002, 0.2, 0.1, 0.3, 0.7, 0.2]]
+    assert lanedeck.idle_state(names, rows) == {"xs.vpu": 0.58002, "xs.xrep.vrep": 0.2, "xs.xvref.t3": 0.1}
+
+
+def test_idle_state_that_still_moves_fails():
+    names = ["time", "vpu", "vref_oh"]
+    with pytest.raises(ValueError, match="vref_oh still moves"):
+        lanedeck.idle_state(names, [[0, 0.58, 0.1990], [5e-8, 0.58, 0.2000]])
+
+
+def test_idle_state_without_vpu_fails():
+    with pytest.raises(ValueError, match="no VPU"):
+        lanedeck.idle_state(["time", "vref"], [[0, 0.1], [1, 0.1]])
+
+
+def test_received_bits_read_before_each_rclk_edge():
+    t = np.arange(0, 4e-9, 1e-12)
+    rclk = np.where((t % 1e-9) >= 0.5e-9, 0.7, 0.0)
+    words = [np.where(t < 1.6e-9, 0.7 * (k % 2), 0.7 * ((k + 1) % 2)) for k in range(8)]
+    bits, count = lanemeas.received_bits(t, rclk, words, 0.7, 0.0, 3e-9)
+    assert count == 3
+    assert bits == [0, 1, 0, 1, 0, 1, 0, 1] * 2 + [1, 0, 1, 0, 1, 0, 1, 0]
+
+
+def test_disarm_known_answer():
+    t = np.arange(0, 10e-9, 1e-12)
+    arm_en = np.where((t > 1e-9) & (t < 8.3e-9), 0.7, 0.0)
+    rclk = np.where(((t % 1e-9) >= 0.5e-9) & (t < 8.6e-9), 0.7, 0.0)
+    arm = np.where((t > 2e-9) & (t < 8.35e-9), 0.7, 0.0)
+    figures = lanemeas.disarm(t, arm_en, arm, rclk, 0.7)
+    assert figures["rclk_to_arm_en_ps"] == pytest.approx(800, abs=2)
+    assert figures["rearmed"] == 0
+    again = np.where(t > 9e-9, 0.7, arm)
+    assert lanemeas.disarm(t, arm_en, again, rclk, 0.7)["rearmed"] == 1
+
+
+def test_disarm_without_a_fall_fails():
+    t = np.arange(0, 2e-9, 1e-12)
+    with pytest.raises(ValueError, match="never falls"):
+        lanemeas.disarm(t, np.full_like(t, 0.7), t * 0, t * 0, 0.7)
+
+
+def test_phase_spacings_known_and_uneven():
+    start = np.arange(10) * 4 * UI
+    rising = [start, start + 120e-12, start + 250e-12, start + 380e-12]
+    spacings = np.array(lanemeas.phase_spacings(rising)) * 1e12
+    assert spacings == pytest.approx([120, 130, 130, 120], abs=1e-6)
+
+
+def test_phase_spacings_without_a_later_edge_fails():
+    with pytest.raises(ValueError):
+        lanemeas.phase_spacings([np.array([1e-9]), np.array([0.5e-9]), np.array([2e-9]), np.array([3e-9])])
+
+
+def test_energy_of_constant_currents():
+    t = np.linspace(0, 40e-9, 4001)
+    data = {"time": t, "i(vsup_vdd)": np.full_like(t, -1e-3), "i(vsup_vddq)": np.full_like(t, -2e-3)}
+    figures = lanemeas.measure_energy(data, 0.7, 0.5, 1e-9, 1e-9 + 127 * UI, 20e-9)
+    # 0.7 mW + 1.0 mW over one UI a bit
+    assert figures["read_energy_pj_per_bit"] == pytest.approx(1.7e-3 * UI * 1e12)
+    assert figures["write_energy_pj_per_bit"] == pytest.approx(1.7e-3 * UI * 1e12)
+
+
+@pytest.mark.parametrize("model, expected", [(66.0, 10.0), (54.0, 10.0), (60.0, 0.0)])
+def test_model_error_write_eye_either_side(model, expected):
+    compared = lanemeas.model_errors({"write_eye_height_mv": 60.0}, {"model_write_eye_mv": model})
+    assert compared == {"write_eye_model_error_pct": pytest.approx(expected)}
+
+
+def test_model_error_uses_the_transistor_figure_as_reference():
+    compared = lanemeas.model_errors({"read_strobe_margin_ps": 40.0}, {"model_read_strobe_margin_ps": 20.0})
+    assert compared["read_margin_model_error_pct"] == pytest.approx(50.0)
+    swapped = lanemeas.model_errors({"read_strobe_margin_ps": 20.0}, {"model_read_strobe_margin_ps": 40.0})
+    assert swapped["read_margin_model_error_pct"] == pytest.approx(100.0)
+
+
+def test_model_error_missing_or_closed_gives_no_figure():
+    model = {"model_write_eye_mv": 60.0, "model_read_strobe_margin_ps": 30.0}
+    assert lanemeas.model_errors({}, model) == {}
+    assert lanemeas.model_errors({"write_eye_height_mv": -5.0, "read_strobe_margin_ps": 0.0}, model) == {}
+    assert lanemeas.model_errors({"write_eye_height_mv": 60.0}, {}) == {}
+
+
+# timeline and deck
+
+def test_strobe_count_known_answer():
+    # 8 words fill 17 bytes with the preamble, and a bit-slip of up to 7 bits needs one more
+    assert lanedeck.strobe_bytes(8) == 18
+    assert lanedeck.strobe_bytes(lanedeck.READ_WORDS) == 20
+    assert lanedeck.strobe_bytes(lanedeck.READ_WORDS) * 8 >= lanedeck.PREAMBLE_BITS + lanedeck.READ_BITS + 7
+
+
+def test_timeline_write_first_and_read_enabled_during_it():
+    timeline = lanedeck.Timeline().check()
+    assert timeline.word_launch < timeline.read_enable < timeline.write_stop
+    assert timeline.preamble - timeline.read_enable == pytest.approx(12e-9)
+    assert timeline.write_stop <= timeline.preamble < timeline.toggle_start < timeline.read_data
+
+
+def test_timeline_arm_falls_after_the_count_and_before_the_strobe_stops():
+    timeline = lanedeck.Timeline()
+    count_end = timeline.toggle_start + lanedeck.strobe_bytes(lanedeck.READ_WORDS) * 1e-9
+    assert count_end <= timeline.arm_end < timeline.stop
+    assert timeline.read_last < count_end < timeline.read_end
+    assert timeline.stop - timeline.arm_end >= 0.2e-9
+
+
+def test_timeline_with_a_short_read_lead_fails():
+    with pytest.raises(ValueError, match="rd_en"):
+        lanedeck.Timeline(read_lead_time=10e-9).check()
+
+
+def test_timeline_out_of_order_fails():
+    with pytest.raises(ValueError, match="not before"):
+        lanedeck.Timeline(write_start=0.5e-9).check()
+    with pytest.raises(ValueError, match="arm_en falls"):
+        lanedeck.Timeline(arm_lag=3e-9).check()
+    with pytest.raises(ValueError, match="arm_en falls"):
+        lanedeck.Timeline(arm_lag=-0.1e-9).check()
+
+
+def test_deck_sources_follow_the_timeline():
+    timeline = lanedeck.Timeline()
+    deck = lane_deck()
+    edge = lanedeck.BENCH_EDGE
+    assert transitions(pwl_corners(deck, "wr_en")) == [
+        pytest.approx((timeline.write_start, 1)), pytest.approx((timeline.turnaround, 0))]
+    assert transitions(pwl_corners(deck, "odt_en")) == [pytest.approx((timeline.turnaround, 1))]
+    assert transitions(pwl_corners(deck, "rd_en")) == [pytest.approx((timeline.read_enable, 1))]
+    assert transitions(pwl_corners(deck, "arm_en")) == [
+        pytest.approx((timeline.preamble, 1)), pytest.approx((timeline.arm_end, 0))]
+    assert pwl_corners(deck, "arm_en")[-1] == pytest.approx((timeline.arm_end + edge, 0))
+
+
+def test_deck_code_bits_lsb_first():
+    deck = lane_deck()
+    levels = {port: pwl_corners(deck, port)[0][1] for port, _ in lanedeck.code_bits(CODES)}
+    assert [levels[f"zq{k}"] for k in range(7)] == [0, 1, 1, 1, 1, 1, 0]
+    assert [levels[f"vc{k}"] for k in range(6)] == [1, 0, 0, 1, 1, 0]
+    assert [levels[f"sc{k}"] for k in range(7)] == [0, 1, 0, 0, 0, 0, 1]
+
+
+def test_code_out_of_range_fails():
+    with pytest.raises(ValueError):
+        lanedeck.code_bits({"zq": 128, "vref": 0, "strobe": 0})
+    with pytest.raises(ValueError):
+        lanedeck.code_bits({"zq": 0, "vref": -1, "strobe": 0})
+
+
+def test_deck_slice_ports_and_maximum_step():
+    deck = lane_deck(2e-12)
+    instance = next(line for line in deck.splitlines() if line.startswith("xs "))
+    assert " rd_en pwr_en arm_en zq0 " in instance
+    assert len(instance.split()) == 62
+    stop = lanedeck.Timeline().stop
+    assert f".tran 1p {stop * 1e12:.0f}p 0 2p uic" in deck
+    assert ".ic v(xs.vpu)=0.58" in deck
+
+
+@pytest.mark.parametrize("step", [0, -1e-12, 20e-12])
+def test_deck_with_a_bad_step_fails(step):
+    with pytest.raises(ValueError):
+        lane_deck(step)
+
+
+def test_dram_strobe_static_then_toggling():
+    deck = lane_deck()
+    timeline = lanedeck.Timeline()
+    line = next(line for line in deck.splitlines() if line.startswith("vdram_dqsc "))
+    pairs = [(float(t) * 1e-12, float(level)) for t, level in re.findall(r"([\d.]+)p \{([\d.]+)\*0.4\}", line)]
+    assert transitions(pairs)[:3] == [pytest.approx((timeline.preamble, 1)),
+                                      pytest.approx((timeline.toggle_start, 0)),
+                                      pytest.approx((timeline.toggle_start + UI, 1))]
 
 
 def test_steps_hold_between_changes():
-    points = lane.steps(0, [(1e-9, 1), (2e-9, 1), (3e-9, 0)], 20e-12)
+    points = lanedeck.steps(0, [(1e-9, 1), (2e-9, 1), (3e-9, 0)], 20e-12)
     assert points == [(0.0, 0), (1e-9, 0), (1e-9 + 20e-12, 1), (3e-9, 1), (3e-9 + 20e-12, 0)]
 
 
-def test_zq_codes_combine_as_resistances():
-    assert zqcode.combine(60, 70) == 65
-    assert zqcode.combine(70, 60) == 65
-    assert zqcode.combine(40, 80) == 53
-    with pytest.raises(ValueError):
-        zqcode.combine(0, 64)
-
-
-def test_zq_parse_rejects_a_broken_log():
-    with pytest.raises((ValueError, RuntimeError)):
-        zqcode.parse("zq_code_a = 66\nzq_code = 6x4\n")
-
+# runner
 
 def copy_case(tmp_path, name):
     (tmp_path / "deck.sp").write_text((ROOT / "tests" / "cases" / name).read_text())
@@ -96,3 +308,35 @@ def test_clean_deck_runs(tmp_path):
     import ngrun
     copy_case(tmp_path, "clean.sp")
     assert "finished" in ngrun.run("deck.sp", tmp_path)
+
+
+# codes from training
+
+def fake_training(monkeypatch, figures):
+    import types
+    module = types.ModuleType("model")
+    module.train = lambda corner, header, netlist, folder: dict(figures)
+    monkeypatch.setitem(sys.modules, "model", module)
+
+
+TRAINED = {"zq_code": 62.0, "zq_code_a": 62.0, "zq_code_b": 62.0, "vref_code0": 29.0, "strobe_code0": 53.0,
+           "vref_code1": 28.0, "strobe_code1": 53.0, "model_write_eye_mv": 103.75,
+           "model_read_strobe_margin_ps": 51.9, "training_status": 0.0, "params": pathlib.Path("/x/params.txt")}
+
+
+def test_trained_codes_take_byte_0(monkeypatch):
+    import lane
+    fake_training(monkeypatch, TRAINED)
+    codes, model = lane.trained_codes("tt", "header.sp", None, pathlib.Path("train"))
+    assert codes == {"zq": 62, "vref": 29, "strobe": 53}
+    assert model["params"] == "/x/params.txt"
+    assert model["model_write_eye_mv"] == 103.75
+
+
+@pytest.mark.parametrize("name", ["zq_code", "vref_code0", "strobe_code0", "model_write_eye_mv",
+                                  "model_read_strobe_margin_ps"])
+def test_training_without_a_figure_fails(monkeypatch, name):
+    import lane
+    fake_training(monkeypatch, {key: value for key, value in TRAINED.items() if key != name})
+    with pytest.raises(ValueError, match=name):
+        lane.trained_codes("tt", "header.sp", None, pathlib.Path("train"))

@@ -16,7 +16,8 @@ Vcopy copydrain copy 0
 Ncopy copy ibias 0 0 nmos_lvt l=20n nfin=4 nf=2 asej={8*0.918e-15} adej={8*0.918e-15} psej={8*0.122e-6} pdej={8*0.122e-6}
 Cgates ibias 0 5f
 
-.tran 20p 130n
+* uic: the disabled bias has no operating point that ngspice finds without gmin stepping
+.tran 20p 130n uic
 .control
 option reltol=1e-4
 run

@@ -1,10 +1,14 @@
 deser unit testbench
-.param skew=200p
+.param skew=200p arm_off=20n arm_on=21n
 
 * supplies, reset released while ph0 is low
 Vdd vdd 0 {vdd}
 Vrst rsts 0 pwl(0 0 290p 0 310p {vdd})
 Rrst rsts rst_n 150
+
+* arm from the preamble detector, high with reset released, low from arm_off to arm_on
+Varm arms 0 pwl(0 0 290p 0 310p {vdd} {arm_off} {vdd} {arm_off+20p} 0 {arm_on} 0 {arm_on+20p} {vdd})
+Rarm arms arm 150
 
 * div4 phases, 2 GHz, first ph0 rise at 500 ps
 Vph0 phs0 0 pulse(0 {vdd} 490p 20p 20p 230p 500p)
@@ -28,7 +32,7 @@ Rq1 qs1 q1 150
 Rq2 qs2 q2 150
 Rq3 qs3 q3 150
 
-Xdut q0 q1 q2 q3 ph0 ph90 ph180 ph270 rst_n d0 d1 d2 d3 d4 d5 d6 d7 rclk vdd 0 deser
+Xdut q0 q1 q2 q3 ph0 ph90 ph180 ph270 rst_n arm d0 d1 d2 d3 d4 d5 d6 d7 rclk vdd 0 deser
 
 * logic flops on every output
 Cd0 d0 0 1f
@@ -119,9 +123,27 @@ meas tran rclk_reset max v(rclk) from=150p to=480p
 let rclk_in_reset_mv = rclk_reset*1e3
 echo "rclk_in_reset_mv = $&rclk_in_reset_mv"
 
+* first read clock edge after reset, from the ph0 edge at 500 ps
+meas tran tfirst when v(rclk)=$vh rise=1
+let rclk_first_delay_ps = (tfirst - 500p)*1e12
+echo "rclk_first_delay_ps = $&rclk_first_delay_ps"
+
 * phase input charge over a ph0 rising edge
 meas tran qph0 integ i(Vph0m) from=1.48n to=1.6n
 let ph_cap_ff = qph0/v(vdd)[0]*1e15
 echo "ph_cap_ff = $&ph_cap_ff"
+
+* restart with arm: low from 2.6 to 3.3 ns while the phases keep running; the divider
+* must hold rclk low and start again on the ph0 edge at 3.5 ns, as after reset
+alterparam arm_off=2.6n
+alterparam arm_on=3.3n
+reset
+tran 2p 4.9n uic
+meas tran rclk_gap max v(rclk) from=2.8n to=3.45n
+let rclk_gap_max_mv = rclk_gap*1e3
+meas tran trestart when v(rclk)=$vh rise=1 from=3.3n
+let rclk_restart_delay_ps = (trestart - 3.5n)*1e12
+echo "rclk_gap_max_mv = $&rclk_gap_max_mv"
+echo "rclk_restart_delay_ps = $&rclk_restart_delay_ps"
 .endc
 .end

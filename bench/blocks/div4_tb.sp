@@ -25,7 +25,8 @@ C180 ph180 0 5f
 C270 ph270 0 5f
 
 .control
-tran 0.5p 6n
+* uic: the latches have no operating point that ngspice finds without gmin stepping
+tran 0.5p 6n uic
 let vin = v(inp) - v(inn)
 meas tran vdd_avg avg v(vdd) from=0 to=6n
 let half = vdd_avg/2

@@ -9,6 +9,8 @@ Nref ibias ibias vss vss nmos_lvt l=20n nfin=4 nf=2 asej={8*0.918e-15} adej={8*0
 * enable from the logic
 Ven en_src 0 PWL(0 0 100p 0 120p {vdd})
 Ren en_src en 200
+Varm_en arm_en_src 0 PWL(0 0 500p 0 520p {vdd})
+Rarm_en arm_en_src arm_en 200
 
 * DRAM side: undriven to 3 ns, static preamble (dqs_c high) to 4 ns, then 4 GHz toggling
 Vt_src t_src 0 PULSE(0 {0.8*vddq} 3.985n 30p 30p 95p 250p)
@@ -21,7 +23,7 @@ Rc_term dqs_c 0 40
 Ct_pad dqs_t 0 200f
 Cc_pad dqs_c 0 200f
 
-X1 dqs_t dqs_c en ibias arm outp outn vdd vss dqsrx
+X1 dqs_t dqs_c en arm_en ibias arm outp outn vdd vss dqsrx
 X2 outp outn arm ibias ph0 ph90 ph180 ph270 vdd vss div4
 
 * loads: sampler clock 3 fF plus deser input 2 fF on every phase
@@ -31,7 +33,8 @@ C180 ph180 0 5f
 C270 ph270 0 5f
 
 .control
-tran 0.5p 7n
+* uic: the latches have no operating point that ngspice finds without gmin stepping
+tran 0.5p 7n uic
 let vin = v(dqs_t) - v(dqs_c)
 meas tran vdd_avg avg v(vdd) from=0 to=7n
 let half = vdd_avg/2

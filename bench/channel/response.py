@@ -3,7 +3,6 @@
 import argparse
 import pathlib
 import shutil
-import subprocess
 import sys
 import tempfile
 
@@ -11,6 +10,10 @@ import numpy as np
 
 HERE = pathlib.Path(__file__).resolve().parent
 ROOT = HERE.parent.parent
+sys.path.insert(0, str(ROOT / "bench"))
+
+import ngrun  # noqa: E402
+
 CHANNEL = HERE / "channel.sp"
 LINES = ["a1", "dq", "a2", "dqst", "dqsc"]
 REFERENCE = 40.0
@@ -20,13 +23,12 @@ EDGE = 30e-12
 SWING = 0.2
 
 
-class SimulationError(RuntimeError):
-    pass
+SimulationError = ngrun.SimulationError
 
 
 # ngspice runs
 
-def run_ngspice(deck, folder, timeout=600):
+def run_ngspice(deck, folder):
     """Run deck (text) in folder with one thread and return the log; raise on any failure."""
     if shutil.which("ngspice") is None:
         raise SimulationError("ngspice is not on the PATH")
@@ -34,20 +36,7 @@ def run_ngspice(deck, folder, timeout=600):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text("set num_threads=1\n")
     (folder / "deck.sp").write_text(deck)
-    try:
-        proc = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True,
-                              text=True, timeout=timeout)
-    except subprocess.TimeoutExpired as error:
-        raise SimulationError(f"ngspice timed out after {timeout} s in {folder}") from error
-    log = proc.stdout + proc.stderr
-    (folder / "run.log").write_text(log)
-    bad = [line for line in log.splitlines()
-           if any(word in line.lower() for word in
-                  ("error", "aborted", "timestep too small", "singular matrix", "failed"))]
-    if proc.returncode != 0 or bad:
-        raise SimulationError(f"ngspice failed in {folder} (exit {proc.returncode}):\n"
-                              + "\n".join(bad[:10] or log.splitlines()[-20:]))
-    return log
+    return ngrun.run("deck.sp", folder)
 
 
 def read_table(path):

@@ -1,6 +1,6 @@
 * deser stand-in, behavioural
 
-.subckt deser q0 q1 q2 q3 ph0 ph90 ph180 ph270 rst_n d0 d1 d2 d3 d4 d5 d6 d7 rclk vdd vss
+.subckt deser q0 q1 q2 q3 ph0 ph90 ph180 ph270 rst_n arm d0 d1 d2 d3 d4 d5 d6 d7 rclk vdd vss
 Bn0 n0 vss v = v(q0,vss)/v(vdd,vss)
 Bn1 n1 vss v = v(q1,vss)/v(vdd,vss)
 Bn2 n2 vss v = v(q2,vss)/v(vdd,vss)
@@ -10,10 +10,12 @@ Bc90 c90 vss v = v(ph90,vss)/v(vdd,vss)
 Bc180 c180 vss v = v(ph180,vss)/v(vdd,vss)
 Bc270 c270 vss v = v(ph270,vss)/v(vdd,vss)
 Brst rst vss v = v(rst_n,vss)/v(vdd,vss)
-Ain [n0 n1 n2 n3 c0 c90 c180 c270 rst] [dn0 dn1 dn2 dn3 dc0 dc90 dc180 dc270 drst] bridge_in
+Barm armed vss v = v(arm,vss)/v(vdd,vss)
+Ain [n0 n1 n2 n3 c0 c90 c180 c270 rst armed] [dn0 dn1 dn2 dn3 dc0 dc90 dc180 dc270 drst darm] bridge_in
 
-* read clock, ph0 divided by two
-Ainv drst dclr inverter
+* read clock, ph0 divided by two, held in reset while arm is low
+Aclr [drst darm] dclrb and2
+Ainv dclrb dclr inverter
 Adiv dtog dc0 NULL dclr drclk dtog flop
 Ainvr drclk drclkb inverter
 
@@ -54,5 +56,6 @@ Brclk rclk vss v = v(yrclk)*v(vdd,vss)
 .model bridge_in adc_bridge(in_low=0.5 in_high=0.5 rise_delay=1p fall_delay=1p)
 .model flop d_dff(clk_delay=30p set_delay=30p reset_delay=30p ic=0 rise_delay=1p fall_delay=1p)
 .model inverter d_inverter(rise_delay=10p fall_delay=10p)
+.model and2 d_and(rise_delay=10p fall_delay=10p)
 .model bridge_out dac_bridge(out_low=0 out_high=1 out_undef=0.5 t_rise=15p t_fall=15p)
 .ends deser

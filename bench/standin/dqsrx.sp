@@ -1,6 +1,6 @@
 * dqsrx stand-in, behavioural
 
-.subckt dqsrx dqs_t dqs_c en ibias arm outp outn vdd vss
+.subckt dqsrx dqs_t dqs_c en arm_en ibias arm outp outn vdd vss
 .param rload={3k*rscale} iload={0.3/3k}
 
 * receiver with no offset, about 20 ps to the output crossing
@@ -15,8 +15,9 @@ Rn vdd outn {rload}
 Cw_outp outp vss {cwire}
 Cw_outn outn vss {cwire}
 
-* preamble detector, set once dqs_c is 30 mV above dqs_t, cleared while en is low
-Bset target vss V = v(on)*((v(dqs_c)-v(dqs_t) > 0.03) || (v(state) > 0.5))
+* preamble detector, set once dqs_c is 30 mV above dqs_t while arm_en is high, cleared while en or arm_en is low
+Barmen armon vss V = v(arm_en,vss) > v(vdd,vss)/2 ? 1 : 0
+Bset target vss V = v(on)*v(armon)*((v(dqs_c)-v(dqs_t) > 0.03) || (v(state) > 0.5))
 Rstate target state 10k
 Cstate state vss 5f
 Barm arm vss V = v(vdd,vss)*(v(state) > 0.5 ? 1 : 0)

@@ -1,0 +1,144 @@
+#!/usr/bin/env python3
+"""Model bench: the block runs at one corner, then the real-number model trained on them."""
+import argparse
+import os
+import pathlib
+import re
+import shutil
+import subprocess
+import sys
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "bench"))
+
+import blockruns  # noqa: E402
+import ngrun  # noqa: E402
+
+EXECUTABLE = "pumdq_model"
+EXPECTED = ["training_word_clocks", "read_margin_ui", "zq_code", "zq_code_a", "zq_code_b",
+            "strobe_code0", "vref_code0", "strobe_code1", "vref_code1", "bitslip0", "bitslip1",
+            "model_write_eye_mv", "model_read_strobe_margin_ps", "model_read_margin_left_ps",
+            "model_read_margin_right_ps", "training_status"]
+FIGURE = re.compile(r"^([A-Za-z_]\w*) = (\S+)$")
+NUMBER = re.compile(r"^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$")
+
+
+class ModelError(RuntimeError):
+    pass
+
+
+PREBUILT = ROOT / "build" / "model-bin" / "obj" / EXECUTABLE
+
+
+def sources():
+    """The files the model is built from: model/ and rtl/, as model/files.f finds them."""
+    return sorted((ROOT / "model").glob("*")) + sorted((ROOT / "rtl").glob("*.sv"))
+
+
+def build(folder):
+    """The model executable: the one `make model-bin` built, if it is newer than every source,
+    else a fresh build with Verilator into folder/obj, its log in folder/build.log."""
+    if PREBUILT.is_file() and all(PREBUILT.stat().st_mtime > path.stat().st_mtime for path in sources()):
+        return PREBUILT
+    folder = pathlib.Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    if shutil.which("verilator") is None:
+        raise ModelError("verilator is not on the PATH")
+    command = ["verilator", "--binary", "--timing", "-j", "1", "-f", "model/files.f",
+               "--Mdir", str(folder / "obj"), "-o", EXECUTABLE]
+    with open(folder / "build.log", "w") as log:
+        log.write(" ".join(command) + "\n")
+        log.flush()
+        proc = subprocess.run(command, cwd=ROOT, stdout=log, stderr=subprocess.STDOUT)
+    binary = folder / "obj" / EXECUTABLE
+    if proc.returncode != 0 or not binary.is_file():
+        raise ModelError(f"the model build failed (exit {proc.returncode}), see {folder / 'build.log'}")
+    return binary
+
+
+def run(binary, params, case, folder, extra=()):
+    """Run the model on a parameter file; returns its output and raises on a non-zero exit."""
+    folder = pathlib.Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    command = [str(binary), f"+params={pathlib.Path(params).resolve()}", f"+case={case}", *extra]
+    proc = subprocess.run(command, cwd=folder, capture_output=True, text=True)
+    text = proc.stdout + proc.stderr
+    (folder / f"{case}.log").write_text(" ".join(command) + "\n" + text)
+    if proc.returncode != 0:
+        tail = "\n".join(text.splitlines()[-10:])
+        raise ModelError(f"the model's {case} case exited {proc.returncode}:\n{tail}")
+    return text
+
+
+def parse(text, expected=EXPECTED):
+    """Figures printed as 'name = value'. A line with ' = ' that is not one figure, a figure
+    printed twice, a name that starts with 'error' or a missing expected name fails."""
+    figures = {}
+    for line in text.splitlines():
+        line = line.strip()
+        if " = " not in line:
+            continue
+        match = FIGURE.match(line)
+        if not match or not NUMBER.match(match.group(2)):
+            raise ModelError(f"cannot read the model's line {line!r}")
+        name = match.group(1)
+        if name.lower().startswith("error"):
+            raise ModelError(f"the model printed {line!r}")
+        if name in figures:
+            raise ModelError(f"the model printed {name} twice")
+        figures[name] = float(match.group(2))
+    missing = [name for name in expected if name not in figures]
+    if missing:
+        raise ModelError(f"the model printed no {', '.join(missing)}")
+    return figures
+
+
+def train(corner, header, netlist, folder, log=None):
+    """Block runs at the corner, the model built and trained on them; returns its figures and
+    the parameter file's path under "params". Raises on any failure or a training flag."""
+    figures = trained_figures(corner, header, netlist, folder, log)
+    if figures["training_status"] != 0:
+        raise ModelError(f"training ended with status {figures['training_status']:.0f}")
+    return figures
+
+
+def trained_figures(corner, header, netlist, folder, log=None):
+    """As train(), but a training flag is a result: the figures come back with training_status
+    set, as the model measured them at the codes the logic left."""
+    folder = pathlib.Path(folder).resolve()
+    log = log or (lambda text: print(text, file=sys.stderr))
+    params = blockruns.run_blocks(header, netlist, folder / "blocks", {"corner": corner}, log=log)
+    binary = build(folder / "model")
+    extra = [f"+corner={corner}"] if corner else []
+    figures = parse(run(binary, params, "train", folder / "model", extra))
+    seconds = sum(float((path.parent / "cpu_seconds").read_text())
+                  for path in (folder / "blocks").glob("*/deck.sp"))
+    figures["blockruns_cpu_seconds"] = seconds
+    figures["params"] = str(params)
+    return figures
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
+    parser.add_argument("--run", help="run folder (default build/model-bench/CORNER)")
+    args = parser.parse_args()
+    folder = pathlib.Path(args.run or os.environ.get("SIGNOFF_DIR")
+                          or ROOT / "build" / "model-bench" / args.corner).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    header = os.environ.get("SIGNOFF_HEADER")
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    if not header:
+        header = folder / "header.sp"
+        header.write_text(ngrun.corner_header(args.corner))
+    try:
+        figures = trained_figures(args.corner, header, netlist, folder)
+    except (ModelError, blockruns.BlockRunError, ValueError, ngrun.SimulationError, OSError) as error:
+        sys.exit(f"model: {error}")
+    for name, value in figures.items():
+        if name != "params":
+            print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    main()

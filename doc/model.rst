@@ -1,0 +1,328 @@
+Model
+=====
+
+The model is real-number SystemVerilog in ``model/``, wrapped around the training logic
+(``pumdq_logic`` from ``rtl/``) and run under Verilator. It stands in for the slice's analog blocks,
+the channel and the DRAM, so that training, long reads and the read margin estimate can run in
+seconds instead of hours of ngspice. Every number it uses comes from a parameter file that the
+block runs write at the corner being judged, and the model has no defaults of its own: a missing
+file, a missing name, a wrong count or a line it cannot parse stops it with a non-zero exit.
+
+Each byte of the logic gets one lane (``pumdq_lane``), which holds the DRAM's read driver and write
+receiver, the DQ and DQS lines as pulse responses, rxamp, the strobe path, the four samplers and
+the deserialiser. ``pumdq_zq`` holds the ZQ pad and comparator, and ``pumdq_tb`` is the testbench
+with the cases described below. The shared equations and the eye measurements are in the
+package ``pumdq_model_pkg``. The model ignores ``pwr_en``, ``slice_rst_n`` and ``tap_en``, because
+its blocks have no start-up, its deserialiser restarts with arm, and the write pulse already holds
+the tap.
+
+Build and run
+-------------
+
+From the top of the repository::
+
+    verilator --binary --timing -j 1 -f model/files.f --Mdir build/model/obj -o pumdq_model
+    build/model/obj/pumdq_model +params=FILE +case=train [+seed=N] [+rzq=OHM] [+corner=NAME]
+
+``model/files.f`` names the top (``pumdq_tb``), the model files and the time scale, turns
+assertions on, and finds the logic's modules in ``rtl/`` by file name, so a new RTL module needs
+no edit there. The build takes about 70 s, the ``train`` case about 5 s and the ``logic`` case
+about a minute. Other plusargs are ``+dqs_lag_ps=PS`` (extra DQS flight delay) and ``+trace``
+(prints each sweep point as the sequencer sees it).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - What it runs
+     - Exit
+   * - ``train``
+     - reset, the whole training through the logic's registers, a write burst and a read burst at
+       the trained codes on both bytes, then the eyes at the trained codes
+     - 0, or non-zero on an assertion, on a fatal parameter error or when training does not finish
+       within 20000 word clocks
+   * - ``logic``
+     - the logic bench (below) at the corner's parameters
+     - 0 once every case ran, with the failures counted in the output
+   * - ``selftest``
+     - known-answer tests of the measurements and the parameter reader, with
+       ``+params=tests/cases/model_selftest.params``
+     - non-zero on any failure
+   * - ``scan``
+     - the read eye at every fourth strobe code, at the mid vref code and ZQ code 64
+     - 0
+
+``+seed`` sets the DRAM's PRBS7 state (1 to 127, default 127), and ``+rzq`` the off-chip ZQ
+resistor (default 240 Ω).
+
+Equations
+---------
+
+Time runs on the grid of the pulse tables (``pulse_dt``, 1 ps). The read line at the controller's
+DQ pad is the sum of the DRAM's pulse responses, scaled by the termination's code:
+
+.. math::
+
+   v_{dq}(t) = s(c)\Big[v_{rb} + \sum_n b_n\, p_r(t - t_n) + \sum_n a^{(1)}_n x^{(1)}_r(t - t_n)
+               + \sum_n a^{(2)}_n x^{(2)}_r(t - t_n)\Big]
+
+   s(c) = \frac{R(c)/(R(c) + 43\,\Omega)}{R(c_r)/(R(c_r) + 43\,\Omega)}, \qquad R(c) = \frac{R_{leg}(c)}{16}
+
+where :math:`t_n` is the DRAM's source edge of bit :math:`n`, :math:`c` the live ZQ code,
+:math:`c_r` the code at which the read pulse was measured (``read_code``) and 43 Ω the DRAM's
+40 Ω plus the channel's 3 Ω. With ``odt_en`` low, :math:`R` is infinite. The aggressors
+:math:`a^{(1)}, a^{(2)}` carry the victim's PRBS7 advanced by 37 and 83 bits, and their crosstalk
+goes through the same termination.
+
+The write line at the DRAM pad uses the write pulse, which already holds the driver's tap (the tap
+follows the inverse of the previous bit, so it is linear in the bits):
+
+.. math::
+
+   v_{w}(t) = v_{wb} + \frac{R_{leg}(c_w)}{R_{leg}(c)} \sum_n b_n\, p_w(t - nT)
+              + \sum_n a^{(1)}_n x^{(1)}_w(t - nT) + \sum_n a^{(2)}_n x^{(2)}_w(t - nT)
+
+with :math:`T` the UI and :math:`c_w` the code of the write pulse's run. The pulse was measured
+with the tap as in write mode.
+
+rxamp is its DC table, interpolated linearly in DQ and in vref, followed by a delay and one pole:
+
+.. math::
+
+   u(t) = F\big(v_{dq}(t), v_{ref}(k)\big), \qquad
+   \tau \frac{dy}{dt} = u(t - t_d) - y(t)
+
+The pole is stepped with the input averaged over each step, so it adds no half-step skew. DQ
+inputs outside the table are held at its edge and counted (``rx_table_clamps``), and beyond 10% of
+the table's span an assertion fails.
+
+Sampler :math:`k` (0 to 3) decides 1 when :math:`y(t_s) - o_k > 0`, with the strobe instant
+
+.. math::
+
+   t_s = t_e + D_k(c_s) + a_k
+
+where :math:`t_e` is the DRAM's DQS source edge that launched the phase, :math:`D_k` the measured
+delay of phase :math:`k`, interpolated linearly between the measured strobe codes, and :math:`a_k`
+the sampler's aperture. Edge :math:`j` counted from the first rising edge after arm launches phase
+:math:`j \bmod 4`.
+
+The block run measures :math:`D_k` with each phase driving its sampler and the deserialiser, as in
+the slice, because the load on the phases matters. With a lumped 5 fF on each phase instead,
+:math:`D_k` came out 11 ps (tt) to 17 ps (ss) longer than in the transistor lane, and the model put
+every strobe instant that much later than the transistors did.
+
+The ZQ pad is ten legs against the off-chip resistor to VDDQ,
+:math:`v_{zq} = V_{DDQ}\, R_p / (R_p + R_{ZQ})` with :math:`R_p = R_{leg}(c)/10`, and the comparator
+decides at the rising edge of ``zq_clk``. The swap exchanges its inputs ahead of the preamp and the
+offset stays with the preamp, so with ``zq_swap`` low it gives
+:math:`v_{zq} - v_{ref,zq} + v_{os} > 0` and with ``zq_swap`` high
+:math:`v_{ref,zq} - v_{zq} + v_{os} > 0`. The two searches therefore see thresholds on either side
+of :math:`v_{ref,zq}`, which is what the logic's combination of the two codes cancels.
+
+Strobe, arm and deserialiser
+----------------------------
+
+The DQS lines are not simulated as voltages. We take their flight time to the pads as the time at
+which the read pulse first reaches half its peak, and use it only to decide when the static
+preamble reaches the pads and which edges arrive after arm. The preamble detector sets arm
+``arm_delay`` after DQS_c rises above DQS_t at the pads, only while ``arm_en`` and ``rd_en`` are
+high, and arm clears as soon as either falls. div4 starts on the first rising DQS edge that reaches
+the pads after arm, and stops when arm clears, which also drops any byte not yet delivered.
+
+The deserialiser groups the decisions eight at a time from the first firing after arm, bit 0 the
+oldest. A byte is placed on ``des_d`` 1 UI after its last decision, and ``rclk`` rises 3 UI after
+that decision and falls 4 UI later, so ``rclk`` runs at exactly 8 UI while DQS runs and stops
+with it.
+
+DRAM
+----
+
+When ``rd_req`` is high from clk edge E to E + 1, the DRAM starts its static preamble (DQS_c high,
+2 ns) at edge E + ``READ_LATENCY`` (the bench mirrors the register, default 8). It then toggles DQS
+for 4 UI (DQS_t rises first), sends ``rd_words`` × 16 data bits edge-aligned with DQS, keeps DQS and
+data running for 16 UI more and releases both lines. DQ is low during the preambles. Data is PRBS7 continuing from burst to
+burst, or the known word (bit 0 first) when ``rd_known`` is high. A new ``rd_req`` is accepted while
+a burst is still running, and overlapping bursts are counted and fail the ``train`` case. On write the
+DRAM records ``ser_d`` (bit 0 first) at every ``clk_ser`` edge while ``wr_en`` is high, and decides
+each bit at the write eye's centre and threshold.
+
+Measurements
+------------
+
+The eyes are measured on one PRBS7 period (127 bits), extended periodically, with both aggressors.
+
+The write eye height is the lowest 1 minus the highest 0 at the DRAM pad over a window of 0.3 UI,
+at the best window position within a UI either side of the write pulse's peak, searched in 1 ps
+steps. Of several equal positions the middle one is kept.
+
+The read eye is measured at each sampler's input, the rxamp output, with the threshold at the
+sampler's offset. For sampler :math:`k` the strobe instant falls at :math:`D_k(c_s) + a_k` after
+each bit's launch. If the decisions at those instants do not reproduce the pattern at some lag,
+the eye is closed there and its margins are zero. Otherwise the left and right margins are the
+smallest distances, over the period, from a strobe instant back and forward to the nearest
+threshold crossing within 1 UI.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Definition
+   * - ``model_write_eye_mv``
+     - write eye height at the trained ZQ code (mV)
+   * - ``model_read_strobe_margin_ps``
+     - the worst sampler's nearer edge, with no jitter or noise, over both bytes (ps), which is
+       what the transistor lane measures
+   * - ``model_read_margin_left_ps``, ``model_read_margin_right_ps``
+     - that sampler's two margins (ps)
+   * - ``read_margin_ui``
+     - the read margin estimate at 1e-12 (UI), below
+   * - ``training_word_clocks``
+     - the logic's TRAIN_CLOCKS register
+   * - ``training_status``
+     - STATUS shifted right by 2, 0 when no flag is set
+   * - ``zq_code``, ``zq_code_a``, ``zq_code_b``, ``strobe_codeB``, ``vref_codeB``, ``bitslipB``
+     - the trained codes read from the registers
+   * - ``write_bit_mismatches``, ``read_bit_mismatchesB``
+     - the write burst's bits decided wrongly at the DRAM, and the read burst's errors counted by
+       the logic's checker
+
+The read margin estimate assumes Gaussian random jitter of 1.5 ps rms on the strobe and Gaussian
+noise of 1 mV rms at the sampler input, independent of each other and of the pattern, at
+Q = 7.03 for a bit error ratio of 1e-12. Each sampler's threshold is moved by ±Q × 1 mV and the
+smaller margin on each side is kept, then each side loses Q × 1.5 ps (10.5 ps). The estimate is
+the worst sampler's sum of its two reduced margins, in UI. It is an estimate from the model, not a
+measured error rate.
+
+Assertions
+----------
+
+The build turns assertions on (``--assert``), and any failure ends the run with a non-zero exit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Where
+     - Checks
+   * - parameter reader
+     - every name present with its count, every value a number, ``pulse_dt`` from 0.1 to 5 ps
+       with a whole number of steps in the UI, ``strobe_code`` ascending from 0 to 127, both
+       rxamp axes ascending, legs positive, delays positive
+   * - lane
+     - DQ within the rxamp table's range widened by 10% of its span, and pulse tables shorter than
+       the lane's ring (about 14 ns)
+   * - testbench
+     - no unknown on the logic's outputs after reset, no overlapping DRAM bursts, and training done
+       within 20000 word clocks
+   * - logic
+     - its own assertions, among them the read FIFO's overflow check
+
+Verilator has two states, so the check for unknowns only bites in a four-state simulator. The
+logic's reset test in Icarus is the one that covers unknowns.
+
+Logic bench
+-----------
+
+Case ``logic`` closes the logic's loops around the model at one corner's parameters. Every case
+starts from reset and prints ``case NAME: PASS`` or ``case NAME: FAIL`` with its reason. The last
+two lines are ``failures = N``, the number of failed checks, and ``zq_open_timeouts = N``. A read
+check compares every delivered 16-bit word with the words the DRAM sent, so a missing, repeated or
+shifted word fails.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Stimulus
+     - Pass condition
+   * - ``nominal_training``
+     - none
+     - training finishes with no flag
+   * - ``zq_open``
+     - ZQ resistor 1 TΩ
+     - training finishes with ZQ_TIMEOUT and ZQ code 64
+   * - ``zq_pinned``
+     - ZQ resistor at 0.8 of the value that puts the pad 20 mV above vref_zq at code 127
+     - ZQ_RANGE and ZQ code 127
+   * - ``zq_offset_plus3mv``, ``zq_offset_minus3mv``
+     - comparator offset +3 mV and −3 mV, ZQ calibration alone
+     - code within one of the code with no added offset
+   * - ``closed_eye``
+     - the DRAM's data pulses scaled by 0.02
+     - STROBE_FAIL set for both bytes
+   * - ``strobe_lag_Nps``, ``strobe_lag_crosses_ui``
+     - extra DQS flight delay of 0 to 100 ps in steps of 25 ps
+     - each trains without a flag and one 16-word burst reads back word for word, and the bit-slip
+       changes at least once over the steps, so the trained strobe crossed a UI boundary
+   * - ``model_eye_left_inside`` and ``_outside``, ``model_eye_right_inside`` and ``_outside``
+     - byte 0's strobe code set two codes inside and two codes outside each edge of the eye
+       measured at the trained codes, one 255-word PRBS7 burst each
+     - no error inside, more than 10 outside, so the lane's own decisions and the eye measurement
+       agree
+   * - ``two_bursts_gap_N``
+     - two 8-word bursts, N word clocks apart after the first ends (0, 1, 3, 8, 40)
+     - every word of both bursts delivered once, in order
+   * - ``rclk_phase_Nps``
+     - the DRAM's timing shifted by 0 to 875 ps in steps of 125 ps, two 32-word bursts back to back
+     - every word delivered once, in order
+   * - ``prbs_phase_NN``
+     - training from four PRBS7 states (7f, 15, 4a, 33)
+     - no flag, strobe and vref codes within 2 of the first, the same bit-slip
+   * - ``reset_mid_training``
+     - reset 900 word clocks into a training, then a new training
+     - no flag, byte 0's strobe code within 2 of the nominal one and the same bit-slip
+
+Self-test
+---------
+
+Case ``selftest`` checks the measurements against parameters whose eyes are known exactly
+(``tests/cases/model_selftest.params``). The write pulse is a 100 mV rectangle of one UI over a
+10 mV base, with crosstalk rectangles of +5 and −2 mV, so the write eye is 93 mV at the write
+code and 193 mV at a code of half the leg resistance. The read pulse rises and falls linearly over
+20 ps to 200 mV, rxamp is a gain of 1 delayed 10 ps with no pole, and the four samplers get
+thresholds of 0, +10, −20 and 0 mV and strobe instants that give unequal left and right margins in
+both orders (50/75, 80/43, 23/98 and 110/15 ps), so the worst sampler by nearer edge (the fourth)
+differs from the worst by estimate (the third). Further checks raise vref by 10 mV so that an
+offset of the wrong sign would show, scale the read pulse by the termination code, add a strobe
+lag, close the eye, and interpolate a strobe delay. Five damaged files (a garbled number, a line
+cut short, a wrong count, a missing name, strobe codes out of order) and a missing file must each
+be refused.
+
+Parameter file
+--------------
+
+Plain text, one parameter a line as ``name count v0 v1 ...`` in SI units, with ``#`` starting a
+comment line. Names the model does not use are ignored.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Name
+     - Count
+     - Meaning
+   * - ``ui``, ``vdd``, ``vddq``, ``temp``, ``pulse_dt``
+     - 1 each
+     - UI and supplies, with ``pulse_dt`` the step of every pulse table (0.1 to 5 ps, and the UI a
+       whole number of steps)
+   * - ``write_base``, ``write_pulse``, ``write_code``, ``write_xtalk1``, ``write_xtalk2``
+     - 1, any, 1, any, any
+     - write line at the DRAM pad
+   * - ``read_base``, ``read_pulse``, ``read_code``, ``read_xtalk1``, ``read_xtalk2``
+     - 1, any, 1, any, any
+     - read line at the controller pad
+   * - ``leg_ohm``
+     - 128
+     - one pull-down leg by code
+   * - ``vref_v``, ``vref_zq``, ``vref_oh``, ``zq_offset``
+     - 64, 1, 1, 1
+     - vref by code, the ZQ reference and the comparator's offset
+   * - ``rx_dq``, ``rx_vref``, ``rx_out``, ``rx_tau``, ``rx_delay``
+     - N, M, M × N, 1, 1
+     - rxamp's DC table (row m at ``rx_vref[m]``, both axes ascending, every ``vref_v`` within
+       1 mV of the ``rx_vref`` range), pole and delay
+   * - ``strobe_code``, ``strobe_delay0`` to ``strobe_delay3``
+     - K each
+     - measured strobe codes, ascending from 0 to 127, and each phase's delay
+   * - ``sampler_aperture``, ``sampler_offset``, ``arm_delay``
+     - 4, 4, 1
+     - samplers and the preamble detector

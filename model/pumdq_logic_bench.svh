@@ -1,0 +1,281 @@
+  // Logic bench cases, included in pumdq_tb
+
+  int zq_open_timeouts = 0;
+
+  // words delivered on rd_data while collecting
+  bit collecting = 0;
+  logic [15:0] got_words[BYTES][$];
+
+  always @(posedge clk)
+    if (collecting)
+      for (int b = 0; b < BYTES; b++)
+        if (rd_valid[b]) got_words[b].push_back(rd_data[16*b +: 16]);
+
+  task automatic bench_defaults();
+    rzq_ohm = 240.0;
+    zq_offset_extra = 0.0;
+    dram_amplitude = 1.0;
+    dqs_lag_ps = 0.0;
+    dram_shift_ps = 0.0;
+  endtask
+
+  typedef struct {
+    bit finished;
+    logic [15:0] status;
+    int zq, strobe[BYTES], vref[BYTES], slip[BYTES];
+  } training_result;
+
+  task automatic train_from_reset(int seed, output training_result result);
+    logic [15:0] value;
+    apply_reset(seed);
+    train(result.finished, result.status);
+    reg_read(ZQ_CODE, value);
+    result.zq = value[6:0];
+    for (int b = 0; b < BYTES; b++) begin
+      reg_read(field(b, STROBE_CODE), value);
+      result.strobe[b] = value[6:0];
+      reg_read(field(b, VREF_CODE), value);
+      result.vref[b] = value[5:0];
+      reg_read(field(b, BITSLIP), value);
+      result.slip[b] = value[3:0];
+    end
+  endtask
+
+  function automatic string describe(training_result r);
+    return $sformatf("status 0x%h zq %0d strobe %0d/%0d vref %0d/%0d slip %0d/%0d", r.status, r.zq,
+                     r.strobe[0], r.strobe[1], r.vref[0], r.vref[1], r.slip[0], r.slip[1]);
+  endfunction
+
+  task automatic zq_only(output bit finished, output logic [15:0] status, output int code);
+    logic [15:0] value;
+    int count = 0;
+    reg_write(CONTROL, CONTROL_RESET | 16'(1 << ZQ));
+    finished = 0;
+    while (count < 4000) begin
+      clocks(16);
+      count += 16;
+      reg_read(STATUS, value);
+      if (value[DONE] && !value[BUSY]) begin
+        finished = 1;
+        break;
+      end
+    end
+    reg_read(STATUS, status);
+    reg_read(ZQ_CODE, value);
+    code = value[6:0];
+  endtask
+
+  // Read bursts through CONTROL.READ, gap word clocks apart, and compare every delivered word
+  // of each byte with the DRAM's data bits. Returns the number of wrong, missing or extra words.
+  task automatic read_and_compare(int bursts, int words, int gap, output int bad, output string reason);
+    logic [15:0] value;
+    int first_burst[BYTES];
+    bad = 0;
+    reason = "";
+    for (int b = 0; b < BYTES; b++) begin
+      got_words[b].delete();
+      first_burst[b] = b == 0 ? lane0.sent_first.size() : lane1.sent_first.size();
+    end
+    reg_write(BURST_WORDS, words);
+    reg_write(CONTROL, CONTROL_RESET | (16'd2 << 4));
+    clocks(8);
+    collecting = 1;
+    for (int n = 0; n < bursts; n++) begin
+      int count = 0;
+      reg_write(CONTROL, CONTROL_RESET | (16'd2 << 4) | 16'(1 << READ));
+      do begin
+        clocks(1);
+        count++;
+        reg_read(STATUS, value);
+      end while (value[BUSY] && count < 4000);
+      clocks(gap);
+    end
+    clocks(40);
+    collecting = 0;
+    reg_write(CONTROL, CONTROL_RESET);
+    reg_write(BURST_WORDS, 16);
+
+    for (int b = 0; b < BYTES; b++) begin
+      logic [15:0] expected[$];
+      for (int n = first_burst[b]; n < first_burst[b] + bursts; n++) begin
+        int start = b == 0 ? lane0.sent_first[n] : lane1.sent_first[n];
+        int count = b == 0 ? lane0.sent_words[n] : lane1.sent_words[n];
+        for (int w = 0; w < count; w++) begin
+          logic [15:0] word;
+          for (int k = 0; k < 16; k++)
+            word[k] = b == 0 ? lane0.sent_bits[start + 16*w + k] : lane1.sent_bits[start + 16*w + k];
+          expected.push_back(word);
+        end
+      end
+      if (got_words[b].size() != expected.size()) begin
+        bad += got_words[b].size() > expected.size() ? got_words[b].size() - expected.size()
+                                                     : expected.size() - got_words[b].size();
+        if (reason == "")
+          reason = $sformatf("byte %0d delivered %0d words of %0d", b, got_words[b].size(), expected.size());
+      end
+      for (int w = 0; w < expected.size() && w < got_words[b].size(); w++)
+        if (got_words[b][w] !== expected[w]) begin
+          bad++;
+          if (reason == "")
+            reason = $sformatf("byte %0d word %0d is %h, sent %h", b, w, got_words[b][w], expected[w]);
+        end
+    end
+  endtask
+
+  // The lane's decisions must fail where the eye measurement closes: two codes inside each
+  // edge a long burst reads clean, two codes outside it fails.
+  task automatic model_eye_edges(training_result trained);
+    eye_result eye = new;
+    int edge_code[2], probe[4], checked, errors;
+    bit expect_clean[4] = '{1, 0, 1, 0};
+    string names[4] = '{"model_eye_left_inside", "model_eye_left_outside",
+                        "model_eye_right_inside", "model_eye_right_outside"};
+    for (int side = 0; side < 2; side++) begin
+      int code = trained.strobe[0];
+      int step = side == 0 ? -1 : 1;
+      edge_code[side] = -1;
+      while (code >= 0 && code <= 127) begin
+        read_eye(params, trained.zq, trained.vref[0], code, dqs_lag_ps * 1e-12, eye, dram_amplitude);
+        if (!(eye.open[0] && eye.open[1] && eye.open[2] && eye.open[3])) begin
+          edge_code[side] = code;
+          break;
+        end
+        code += step;
+      end
+    end
+    probe = '{edge_code[0] + 2, edge_code[0] - 2, edge_code[1] - 2, edge_code[1] + 2};
+    reg_write(BURST_WORDS, 255);
+    for (int k = 0; k < 4; k++) begin
+      if (edge_code[k / 2] < 0 || probe[k] < 0 || probe[k] > 127) begin
+        verdict(names[k], 0, $sformatf("the eye's edge (code %0d) leaves no code to probe", edge_code[k / 2]));
+        continue;
+      end
+      reg_write(field(0, STROBE_CODE), probe[k]);
+      read_burst(0, 0, checked, errors);
+      $display("  strobe code %0d, the eye closing at %0d: %0d errors in %0d bits", probe[k],
+               edge_code[k / 2], errors, checked);
+      verdict(names[k], expect_clean[k] ? errors == 0 && checked > 4000 : errors > 10,
+              $sformatf("code %0d (eye closes at %0d): %0d errors in %0d bits", probe[k],
+                        edge_code[k / 2], errors, checked));
+    end
+    reg_write(field(0, STROBE_CODE), trained.strobe[0]);
+    reg_write(BURST_WORDS, 16);
+  endtask
+
+  task automatic run_logic();
+    training_result nominal, result;
+    bit finished;
+    logic [15:0] status;
+    int code, reference_code, bad;
+    string reason;
+    real legs_top, pin_ohm;
+
+    bench_defaults();
+
+    // nominal training, the reference for the cases below
+    train_from_reset(dram_prbs_seed, nominal);
+    verdict("nominal_training", nominal.finished && nominal.status[10:2] == 0, describe(nominal));
+    $display("  nominal %s", describe(nominal));
+
+    // open ZQ resistor
+    rzq_ohm = 1e12;
+    train_from_reset(dram_prbs_seed, result);
+    if (result.finished && result.status[ZQ_TIMEOUT] && result.zq == 64) zq_open_timeouts++;
+    verdict("zq_open", result.finished && result.status[ZQ_TIMEOUT] && result.zq == 64, describe(result));
+    bench_defaults();
+
+    // a resistor so small that even code 127 leaves the pad above vref_zq by 20 mV
+    legs_top = params.leg_ohm[127] / 10.0;
+    pin_ohm = 0.8 * legs_top * (params.vddq / (params.vref_zq + 0.02) - 1.0);
+    rzq_ohm = pin_ohm;
+    train_from_reset(dram_prbs_seed, result);
+    verdict("zq_pinned", result.finished && result.status[ZQ_RANGE] && result.zq == 127,
+            {$sformatf("rzq %.1f ohm, ", pin_ohm), describe(result)});
+    bench_defaults();
+
+    // comparator offset of +3 and -3 mV
+    apply_reset(dram_prbs_seed);
+    zq_only(finished, status, reference_code);
+    verdict("zq_no_offset", finished && status[10:2] == 0, $sformatf("status 0x%h", status));
+    for (int sign = -1; sign <= 1; sign += 2) begin
+      string name = "zq_offset_minus3mv";
+      if (sign > 0) name = "zq_offset_plus3mv";
+      zq_offset_extra = sign * 3e-3;
+      apply_reset(dram_prbs_seed);
+      zq_only(finished, status, code);
+      verdict(name,
+              finished && status[10:2] == 0 && code >= reference_code - 1 && code <= reference_code + 1,
+              $sformatf("code %0d against %0d, status 0x%h", code, reference_code, status));
+    end
+    bench_defaults();
+
+    // closed eye: the DRAM's data amplitude nearly zero
+    dram_amplitude = 0.02;
+    train_from_reset(dram_prbs_seed, result);
+    verdict("closed_eye", result.finished && result.status[STROBE_FAIL0] && result.status[STROBE_FAIL0 + 3],
+            describe(result));
+    bench_defaults();
+
+    // strobe lags across one UI, whole words compared after each training
+    begin
+      int slips[$];
+      bit changed = 0;
+      for (int lag = 0; lag < 125; lag += 25) begin
+        dqs_lag_ps = lag;
+        train_from_reset(dram_prbs_seed, result);
+        read_and_compare(1, 16, 0, bad, reason);
+        verdict($sformatf("strobe_lag_%0dps", lag), result.finished && result.status[10:2] == 0 && bad == 0,
+                {describe(result), " ", reason});
+        $display("  lag %0d ps: %s", lag, describe(result));
+        slips.push_back(result.slip[0]);
+        if (slips.size() > 1 && slips[slips.size()-1] != slips[0]) changed = 1;
+      end
+      verdict("strobe_lag_crosses_ui", changed, $sformatf("bit-slip stayed %0d at every lag", slips[0]));
+      bench_defaults();
+    end
+
+    // two bursts with gaps of several lengths, then full-rate reads at several rclk phases
+    train_from_reset(dram_prbs_seed, result);
+    model_eye_edges(result);
+    for (int k = 0; k < 5; k++) begin
+      int gaps[5] = '{0, 1, 3, 8, 40};
+      read_and_compare(2, 8, gaps[k], bad, reason);
+      verdict($sformatf("two_bursts_gap_%0d", gaps[k]), bad == 0, reason);
+    end
+    for (int phase = 0; phase < 1000; phase += 125) begin
+      dram_shift_ps = phase;
+      read_and_compare(2, 32, 0, bad, reason);
+      verdict($sformatf("rclk_phase_%0dps", phase), bad == 0, reason);
+    end
+    bench_defaults();
+
+    // training from several PRBS phases
+    begin
+      int seeds[4] = '{7'h7f, 7'h15, 7'h4a, 7'h33};
+      training_result first;
+      foreach (seeds[k]) begin
+        bit same = 1;
+        train_from_reset(seeds[k], result);
+        if (k == 0) first = result;
+        for (int b = 0; b < BYTES; b++)
+          same &= result.strobe[b] >= first.strobe[b] - 2 && result.strobe[b] <= first.strobe[b] + 2
+                  && result.vref[b] >= first.vref[b] - 2 && result.vref[b] <= first.vref[b] + 2
+                  && result.slip[b] == first.slip[b];
+        $display("  seed %02h: %s", seeds[k], describe(result));
+        verdict($sformatf("prbs_phase_%02h", seeds[k]), result.finished && result.status[10:2] == 0 && same,
+                describe(result));
+      end
+    end
+
+    // reset in the middle of byte 0's sweeps, then a whole training
+    begin
+      apply_reset(dram_prbs_seed);
+      reg_write(CONTROL, CONTROL_RESET | 16'(1 << TRAIN));
+      clocks(900);
+      train_from_reset(dram_prbs_seed, result);
+      verdict("reset_mid_training",
+              result.finished && result.status[10:2] == 0 && result.strobe[0] >= nominal.strobe[0] - 2
+              && result.strobe[0] <= nominal.strobe[0] + 2 && result.slip[0] == nominal.slip[0],
+              describe(result));
+    end
+  endtask

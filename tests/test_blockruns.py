@@ -1,0 +1,511 @@
+"""Measurements and file handling of the block runs, on made-up waveforms."""
+import math
+import pathlib
+import sys
+
+import numpy as np
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "bench"))
+
+import blockruns  # noqa: E402
+
+VDD = 0.7
+
+
+# Pulses
+
+def lone_one_wave(t_zero, amplitude, base, delay=200e-12, width=125e-12, stop=8e-9):
+    """A smooth pulse (raised cosine) of amplitude on base, rising delay after t_zero."""
+    t = np.arange(0, stop, 0.5e-12)
+    v = np.full_like(t, base)
+    start = t_zero + delay
+    inside = (t >= start) & (t <= start + 2 * width)
+    v[inside] += amplitude * 0.5 * (1 - np.cos(np.pi * (t[inside] - start) / width))
+    return t, v
+
+
+def test_lone_one_pulse_known_answer():
+    t, v = lone_one_wave(1e-9, 0.13, 0.03)
+    base, pulse = blockruns.lone_one_pulse(t, v, 1e-9)
+    assert base == pytest.approx(0.03, abs=1e-9)
+    assert len(pulse) == 5000
+    assert np.max(pulse) == pytest.approx(0.13, rel=1e-3)
+    # peak one width after the start, on the 1 ps grid
+    assert int(np.argmax(pulse)) == pytest.approx(325, abs=1)
+    assert np.all(np.abs(pulse[:199]) < 1e-9)
+
+
+def test_lone_one_pulse_zero_is_the_given_edge():
+    t, v = lone_one_wave(1e-9, 0.1, 0.0)
+    _, early = blockruns.lone_one_pulse(t, v, 1e-9)
+    _, late = blockruns.lone_one_pulse(t, v, 1.05e-9)
+    assert int(np.argmax(early)) - int(np.argmax(late)) == 50
+
+
+def test_lone_one_pulse_negative_pulse_keeps_its_sign():
+    t, v = lone_one_wave(1e-9, -0.002, 0.01)
+    _, pulse = blockruns.lone_one_pulse(t, v, 1e-9)
+    assert np.min(pulse) == pytest.approx(-0.002, rel=1e-3)
+    assert np.max(pulse) < 1e-9
+
+
+@pytest.mark.parametrize("t_zero", [0.1e-9, 4e-9])
+def test_lone_one_pulse_outside_the_waveform_fails(t_zero):
+    t, v = lone_one_wave(1e-9, 0.1, 0.0)
+    with pytest.raises(ValueError):
+        blockruns.lone_one_pulse(t, v, t_zero)
+
+
+def test_lone_one_pulse_nan_fails():
+    t, v = lone_one_wave(1e-9, 0.1, 0.0)
+    v[100] = math.nan
+    with pytest.raises(ValueError):
+        blockruns.lone_one_pulse(t, v, 1e-9)
+
+
+def test_parse_pulses_separates_victim_and_aggressors():
+    t = np.arange(0, 18e-9, 0.5e-12)
+    v = np.full_like(t, 0.02)
+    for when, amplitude in ((1e-9, 0.12), (6.2e-9, 0.002), (11.4e-9, -0.001)):
+        _, one = lone_one_wave(when, amplitude, 0.0, stop=18e-9)
+        v += one
+    tables, tail = blockruns.parse_pulses({"time": t, "v(dq)": v}, "v(dq)", (1e-9, 6.2e-9, 11.4e-9), "read")
+    assert tables["read_base"][0] == pytest.approx(0.02, abs=1e-9)
+    assert max(tables["read_pulse"]) == pytest.approx(0.12, rel=1e-3)
+    assert max(tables["read_xtalk1"]) == pytest.approx(0.002, rel=1e-3)
+    assert min(tables["read_xtalk2"]) == pytest.approx(-0.001, rel=1e-3)
+    assert tail < 1e-6
+
+
+def test_parse_pulses_without_a_pulse_fails():
+    t = np.arange(0, 8e-9, 1e-12)
+    with pytest.raises(blockruns.BlockRunError):
+        blockruns.parse_pulses({"time": t, "v(dq)": np.zeros_like(t)}, "v(dq)", (1e-9,), "read")
+
+
+# Trip points: ZQ comparator and sampler
+
+def comparator_run(offset, swap_time=20e-9, stop=40e-9, clock=1e-9):
+    """A clocked comparator with cmp = (pad - vzq + offset > 0), inputs exchanged after swap_time."""
+    t = np.arange(0, stop, 5e-12)
+    clock_wave = np.where((t % clock) < clock / 2, VDD, 0.0)
+    vzq = 0.105
+    phase = np.where(t < swap_time, t - 2e-9, t - swap_time - 2e-9)
+    pad = vzq - 1.5e-3 + 3e-3 * np.clip(phase / 15e-9, 0, 1)
+    cmp = np.zeros_like(t)
+    level = 0.0
+    for index in range(1, len(t)):
+        if clock_wave[index] > clock_wave[index - 1]:
+            if t[index] < swap_time:
+                level = VDD if pad[index] - vzq + offset > 0 else 0.0
+            else:
+                level = VDD if vzq - pad[index] + offset > 0 else 0.0
+        cmp[index] = level
+    return {"time": t, "v(clk)": clock_wave, "v(cmp)": cmp, "v(zqpad)": pad, "v(vref_zq)": np.full_like(t, vzq)}
+
+
+@pytest.mark.parametrize("offset", [0.5e-3, -0.5e-3, 0.0])
+def test_zq_offset_known_answer(offset):
+    measured = blockruns.zq_offset(comparator_run(offset), 20e-9, VDD)
+    # the ramp moves 0.2 mV a clock, so each trip is within 0.1 mV
+    assert measured == pytest.approx(offset, abs=0.11e-3)
+
+
+def test_zq_offset_wrong_polarity_fails():
+    run = comparator_run(0.0)
+    run["v(cmp)"] = VDD - run["v(cmp)"]
+    with pytest.raises(ValueError):
+        blockruns.zq_offset(run, 20e-9, VDD)
+
+
+def test_zq_offset_out_of_range_fails():
+    with pytest.raises(ValueError):
+        blockruns.zq_offset(comparator_run(3e-3), 20e-9, VDD)
+
+
+def test_trip_point_needs_exactly_one_change():
+    ramp = np.linspace(-1, 1, 9)
+    assert blockruns.trip_point(ramp, [0, 0, 0, 0, 1, 1, 1, 1, 1], 0) == pytest.approx(-0.125)
+    assert blockruns.trip_point(ramp, [1, 1, 1, 1, 1, 1, 0, 0, 0], 1) == pytest.approx(0.375)
+    with pytest.raises(ValueError):
+        blockruns.trip_point(ramp, [0, 0, 1, 0, 1, 1, 1, 1, 1], 0)
+    with pytest.raises(ValueError):
+        blockruns.trip_point(ramp, [0] * 9, 0)
+    with pytest.raises(ValueError):
+        blockruns.trip_point(ramp, [1, 1, 1, 1, 0, 0, 0, 0, 0], 0)
+
+
+def sampler_run(offset, turn=11.5e-9):
+    """Sampler decisions q = (inp - inn > offset) on the up and down ramp of the offset deck."""
+    clock = blockruns.SAMPLER_CLOCK
+    t = np.arange(0, 2 * turn, 1e-12)
+    clock_wave = np.where(((t - 0.2375e-9) % clock) < clock / 2, VDD, 0.0)
+    span = blockruns.SAMPLER_SPAN
+    ramp = blockruns.SAMPLER_CLOCKS * clock
+    diff = np.interp(t, [0, 1e-9, 1e-9 + ramp, 2e-9 + ramp, 2e-9 + 2 * ramp], [-span, -span, span, span, -span])
+    q = np.zeros_like(t)
+    level = 0.0
+    for index in range(1, len(t)):
+        if clock_wave[index] > clock_wave[index - 1]:
+            level = VDD if diff[index] > offset else 0.0
+        q[index] = level
+    return {"time": t, "v(clk)": clock_wave, "v(q)": q, "v(inp)": 0.2 + diff / 2, "v(inn)": 0.2 - diff / 2}
+
+
+@pytest.mark.parametrize("offset", [0.6e-3, -0.6e-3, 1.5e-3])
+def test_sampler_offset_known_answer(offset):
+    turn = 1e-9 + blockruns.SAMPLER_CLOCKS * blockruns.SAMPLER_CLOCK + 0.5e-9
+    assert blockruns.sampler_offset(sampler_run(offset, turn), turn, VDD) == pytest.approx(offset, abs=0.11e-3)
+
+
+def test_aperture_time_sign():
+    t = np.arange(0, 1e-9, 0.5e-12)
+    clock_wave = np.clip((t - 237.5e-12) % 500e-12 / 25e-12, 0, 1) * VDD
+    clock_wave[t < 237.5e-12] = 0
+    clock_wave[((t - 237.5e-12) % 500e-12) > 250e-12] = 0
+    late = 760e-12
+    diff = np.where(t < late, -0.05, 0.05)
+    data = {"time": t, "v(clk)": clock_wave, "v(inp)": 0.2 + diff / 2, "v(inn)": 0.2 - diff / 2}
+    assert blockruns.aperture_time(data, VDD) == pytest.approx(10e-12, abs=0.6e-12)
+    data["v(inp)"], data["v(inn)"] = data["v(inn)"], data["v(inp)"]
+    assert blockruns.aperture_time(data, VDD) == pytest.approx(10e-12, abs=0.6e-12)
+    with pytest.raises(ValueError):
+        blockruns.aperture_time({**data, "v(inp)": np.full_like(t, 0.3)}, VDD)
+
+
+# Strobe delays
+
+def phase_crossings(bursts, delays, extra=None):
+    rising = [[], [], [], []]
+    for _, times, _ in bursts:
+        for index, time in enumerate(times):
+            rising[index % 4].append(time + delays[index % 4])
+    if extra:
+        rising[extra[0]].append(extra[1])
+    return [np.sort(np.array(values)) for values in rising]
+
+
+def test_strobe_delays_known_answer():
+    bursts, _, _, _, _ = blockruns.strobe_schedule([0, 64, 127])
+    delays = [300e-12, 320e-12, 305e-12, 318e-12]
+    table = blockruns.strobe_delays(bursts, phase_crossings(bursts, delays))
+    for phase in range(4):
+        assert table[phase] == pytest.approx([delays[phase]] * 3, abs=1e-15)
+
+
+def test_strobe_delays_longer_than_four_edges():
+    bursts, _, _, _, _ = blockruns.strobe_schedule([0, 127])
+    delays = [560e-12, 570e-12, 565e-12, 575e-12]
+    table = blockruns.strobe_delays(bursts, phase_crossings(bursts, delays))
+    assert table[0] == pytest.approx([560e-12, 560e-12], abs=1e-15)
+    assert table[3] == pytest.approx([575e-12, 575e-12], abs=1e-15)
+
+
+def test_strobe_delays_extra_edge_fails():
+    bursts, _, _, _, _ = blockruns.strobe_schedule([0, 64])
+    crossings = phase_crossings(bursts, [300e-12] * 4, extra=(2, bursts[1][1][0] + 50e-12))
+    with pytest.raises(ValueError, match="phase 2"):
+        blockruns.strobe_delays(bursts, crossings)
+
+
+def test_strobe_delays_lost_edge_fails():
+    bursts, _, _, _, _ = blockruns.strobe_schedule([0, 64])
+    crossings = phase_crossings(bursts, [300e-12] * 4)
+    crossings[1] = crossings[1][1:]
+    with pytest.raises(ValueError, match="phase 1"):
+        blockruns.strobe_delays(bursts, crossings)
+
+
+def test_strobe_schedule_changes_codes_only_while_disarmed():
+    bursts, dqs_t, arm_en, changes, stop = blockruns.strobe_schedule([0, 32, 127])
+    assert [code for code, _, _ in bursts] == [0, 32, 127]
+    assert [code for _, code in changes] == [0, 32, 127]
+    armed = [(start, end) for (start, level), (end, _) in zip(arm_en, arm_en[1:]) if level == 1]
+    for time, _ in changes:
+        assert not any(start <= time <= end for start, end in armed)
+    for code, times, end in bursts:
+        assert len(times) == blockruns.STROBE_EDGES
+        levels = [level for time, level in dqs_t if times[0] <= time <= times[-1]]
+        assert levels[0] == 1 and levels[-1] == 0
+        assert end < stop
+
+
+PHASES = ("ph0", "ph90", "ph180", "ph270")
+
+
+def phase_loads(text):
+    """Cell and pin position of every instance on each phase net, the div4 that drives them left out."""
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    loads = {phase: [] for phase in PHASES}
+    for line in lines:
+        fields = line.split()
+        if not fields or fields[0][0].lower() not in "xc" or fields[-1] == "div4":
+            continue
+        nodes = fields[1:-1] if fields[0][0].lower() == "x" else fields[1:3]
+        for position, node in enumerate(nodes):
+            if node in loads:
+                loads[node].append((fields[-1] if fields[0][0].lower() == "x" else "capacitor", position))
+    return {phase: sorted(found) for phase, found in loads.items()}
+
+
+def test_strobe_deck_loads_the_phases_as_the_slice_does():
+    includes = [ROOT / "cells" / "slice.sp"]
+    slice_text = (ROOT / "cells" / "slice.sp").read_text()
+    slice_text = slice_text[slice_text.index(".subckt slice"):]
+    for state in (None, {"ibias": 0.3}):
+        deck, _ = blockruns.strobe_deck(includes, 63, [0, 64, 127], state)
+        loads = phase_loads(deck)
+        assert loads == phase_loads(slice_text)
+        assert all(("sampler", 2) in loads[phase] for phase in PHASES)
+
+
+def test_strobe_deck_holds_the_latches_and_guesses_the_rest():
+    state = {"ibias": 0.3, "xsa2.op": 0.7, "xdes.xd0.m": 0.0, "s1": 0.7, "ph0": 0.1}
+    deck, _ = blockruns.strobe_deck([ROOT / "cells" / "slice.sp"], 63, [0, 127], state)
+    lines = deck.splitlines()
+    for node in ("xsa2.op", "xdes.xd0.m", "s1"):
+        assert any(line.startswith(f".ic v({node})=") for line in lines)
+        assert not any(line.startswith(f".nodeset v({node})=") for line in lines)
+    for node in ("ibias", "ph0"):
+        assert f".nodeset v({node})={state[node]:.9g}" in lines
+        assert not any(line.startswith(f".ic v({node})=") for line in lines)
+
+
+def test_arm_delay_known_answer():
+    t = np.arange(0, 2e-9, 1e-12)
+    dqs_t = np.where(t < 0.5e-9, 0.2, 0.0)
+    dqs_c = np.where(t < 0.5e-9, 0.0, 0.2)
+    arm = np.where(t < 0.66e-9, 0.0, VDD)
+    assert blockruns.arm_delay(t, dqs_t, dqs_c, arm, VDD, 0.0) == pytest.approx(160e-12, abs=2e-12)
+    with pytest.raises(ValueError):
+        blockruns.arm_delay(t, dqs_t, dqs_c, np.zeros_like(t), VDD, 0.0)
+
+
+# rxamp dynamics
+
+def rx_tables():
+    rx_dq = np.arange(0, 0.3001, 2.5e-3)
+    rx_vref = np.array([0.05, 0.1, 0.15])
+    rx_out = np.concatenate([np.clip(4 * (rx_dq - vref), -0.25, 0.25) for vref in rx_vref])
+    return {"rx_dq": list(rx_dq), "rx_vref": list(rx_vref), "rx_out": list(rx_out)}
+
+
+def test_transfer_is_bilinear():
+    tables = rx_tables()
+    evaluate = blockruns.transfer(tables["rx_dq"], tables["rx_vref"], tables["rx_out"])
+    assert evaluate(np.array([0.11]), 0.1)[0] == pytest.approx(0.04)
+    assert evaluate(np.array([0.1]), np.array([0.075]))[0] == pytest.approx(0.1)
+
+
+def test_single_pole_matches_the_exponential():
+    t = np.arange(0, 200e-12, 1e-12)
+    drive = np.where(t < 10e-12, 0.0, 1.0)
+    drive[10] = 0.0
+    out = blockruns.single_pole(t, drive, [20e-12])[0]
+    exact = 1 - np.exp(-(t[t > 11e-12] - 10e-12) / 20e-12)
+    assert np.max(np.abs(out[t > 11e-12] - exact)) < 0.03
+
+
+@pytest.mark.parametrize("delay,tau", [(6e-12, 12e-12), (0.0, 20e-12)])
+def test_rx_dynamics_recovers_delay_and_tau(delay, tau):
+    tables = rx_tables()
+    t = np.arange(0, blockruns.RX_STEP_STOP, 0.5e-12)
+    at, width = blockruns.RX_STEP_AT, blockruns.RX_STEP_WIDTH
+    dq = np.interp(t, [0, at - 15e-12, at + 15e-12, at + width - 15e-12, at + width + 15e-12],
+                   [0, 0, 0.2, 0.2, 0])
+    vref = np.full_like(t, 0.1)
+    static = blockruns.transfer(tables["rx_dq"], tables["rx_vref"], tables["rx_out"])(dq, vref)
+    out = blockruns.single_pole(t, np.interp(t - delay, t, static), [tau])[0]
+    data = {"time": t, "v(dq)": dq, "v(vref)": vref, "v(rxp)": out / 2, "v(rxn)": -out / 2}
+    result = blockruns.rx_dynamics(data, tables)
+    assert result["rx_delay"][0] == pytest.approx(delay, abs=0.6e-12)
+    assert result["rx_tau"][0] == pytest.approx(tau, abs=0.6e-12)
+
+
+def test_rx_dynamics_rejects_a_poor_fit():
+    tables = rx_tables()
+    t = np.arange(0, blockruns.RX_STEP_STOP, 0.5e-12)
+    data = {"time": t, "v(dq)": np.full_like(t, 0.1), "v(vref)": np.full_like(t, 0.1),
+            "v(rxp)": 0.1 * np.sin(2 * np.pi * t / 100e-12), "v(rxn)": np.zeros_like(t)}
+    with pytest.raises((blockruns.BlockRunError, ValueError)):
+        blockruns.rx_dynamics(data, tables)
+
+
+# Codes and tables from the logs
+
+def test_reference_code_picks_the_nearest_leg_in_either_order():
+    legs = [1e7] + [900.0] * 60 + [500.0] * 67
+    legs[10], legs[20] = 630.0, 655.0
+    assert blockruns.reference_code(legs) == 10
+    legs[10], legs[20] = 655.0, 630.0
+    assert blockruns.reference_code(legs) == 20
+    legs[10], legs[20] = 645.0, 635.0
+    assert blockruns.reference_code(legs) == 10
+
+
+def test_reference_code_fails_without_a_leg_near_640():
+    with pytest.raises(ValueError):
+        blockruns.reference_code([2000.0] * 128)
+    with pytest.raises(ValueError):
+        blockruns.reference_code([640.0] * 64)
+
+
+def test_leg_resistance_and_the_off_leg():
+    assert blockruns.leg_resistance([0.1 / 640, 0.1 / 1280]) == pytest.approx([640, 1280])
+    assert blockruns.leg_resistance([0.0, -1e-15]) == [blockruns.LEG_OFF_OHM] * 2
+
+
+def test_echoed_rows():
+    text = "noise\nleg_current 0 1e-05\nleg_current 1 2e-05\nleg_current 2 3.5e-05\n"
+    assert blockruns.echoed(text, "leg_current", 2) == [[0, 1e-5], [1, 2e-5], [2, 3.5e-5]]
+    with pytest.raises(blockruns.BlockRunError):
+        blockruns.echoed(text + "leg_current 3 1.2.3\n", "leg_current", 2)
+    with pytest.raises(blockruns.BlockRunError):
+        blockruns.echoed(text + "leg_current 3\n", "leg_current", 2)
+
+
+def dc_run(settle=50e-12, leg_settle=20e-12):
+    """Leg current and ladder level stepping as in the dc deck, settling with these constants."""
+    t = np.arange(0, blockruns.ladder_holds()[1], 2e-12)
+    legs = np.zeros_like(t)
+    for code in range(128):
+        start = blockruns.DC_START + code * blockruns.DC_INTERVAL
+        age = np.clip(t - start, 0, None)
+        legs = np.where(t >= start, 0.1 / (1000 - 3 * code) * (1 - np.exp(-age / leg_settle)), legs)
+    starts, _ = blockruns.ladder_holds()
+    ladder = np.zeros_like(t)
+    for code, start in enumerate(starts):
+        previous = 0.025 + (code - 1) * 0.15 / 63 if code else 0.0
+        target = 0.025 + code * 0.15 / 63
+        age = np.clip(t - start, 0, None)
+        ladder = np.where(t >= start, target + (previous - target) * np.exp(-age / settle), ladder)
+    return {"time": t, "i(vleg)": -legs, "v(vref)": ladder}
+
+
+def test_parse_dc_known_answer():
+    dc = blockruns.parse_dc(dc_run(), "fixed_taps 0.2 0.105\n")
+    assert dc["leg_ohm"][0] == pytest.approx(1000, rel=1e-6)
+    assert dc["leg_ohm"][127] == pytest.approx(619, rel=1e-6)
+    assert dc["leg_ohm"][64] == pytest.approx(808, rel=1e-6)
+    assert dc["vref_v"][0] == pytest.approx(0.025, abs=1e-7)
+    assert dc["vref_v"][63] == pytest.approx(0.175, abs=1e-7)
+    assert dc["vref_zq"] == [0.105] and dc["vref_oh"] == [0.2]
+
+
+def test_parse_dc_fails_on_an_unsettled_ladder_or_missing_taps():
+    with pytest.raises(blockruns.BlockRunError, match="vref"):
+        blockruns.parse_dc(dc_run(settle=3e-9), "fixed_taps 0.2 0.105\n")
+    with pytest.raises(blockruns.BlockRunError):
+        blockruns.parse_dc(dc_run(), "")
+
+
+def test_header_values(tmp_path):
+    header = tmp_path / "header.sp"
+    header.write_text("* ss\n.include x.pm\n.temp 105\n.param vdd=0.665\n.param vddq=0.475\n"
+                      ".param rscale=1.15\n.param cscale=1.15\n.param cwire=1.5e-16\n")
+    values = blockruns.header_values(header)
+    assert values["vdd"] == 0.665 and values["temp"] == 105 and values["rscale"] == 1.15
+    header.write_text("* ss\n.temp 105\n.param vdd=0.665\n")
+    with pytest.raises(blockruns.BlockRunError):
+        blockruns.header_values(header)
+
+
+def test_fixed_taps_come_from_the_vref_cell(tmp_path):
+    lines = blockruns.fixed_taps([ROOT / "cells" / "vref.sp"])
+    resistors = [line for line in lines if line[0] in "Rr"]
+    assert len(resistors) == 3
+    assert any("vddq vref_oh" in line for line in resistors)
+    other = tmp_path / "other.sp"
+    other.write_text(".subckt esd pad vddq vss\nR1 pad vss 1k\n.ends esd\n")
+    with pytest.raises(blockruns.BlockRunError):
+        blockruns.fixed_taps([other])
+
+
+def test_parse_state_checks_settling(tmp_path):
+    path = tmp_path / "state.txt"
+    path.write_text(" time vpu xrep.vrep n.x#t\n 3.99e-07 0.58130 0.2 1\n 4e-07 0.58131 0.2 1\n")
+    state = blockruns.parse_state(path, lambda name: True, settled=["vpu"], tolerance=50e-6)
+    assert state == {"vpu": 0.58131, "xrep.vrep": 0.2}
+    path.write_text(" time vpu\n 3.99e-07 0.5700\n 4e-07 0.5813\n")
+    with pytest.raises(blockruns.BlockRunError):
+        blockruns.parse_state(path, lambda name: True, settled=["vpu"], tolerance=50e-6)
+    path.write_text(" time vpu\n 3.99e-07 0.5813\n 4e-07 0.58x\n")
+    with pytest.raises(blockruns.BlockRunError):
+        blockruns.parse_state(path, lambda name: True)
+
+
+# Parameter file
+
+def full_tables():
+    tables = {"ui": [125e-12], "vdd": [0.7], "vddq": [0.5], "temp": [25.0], "pulse_dt": [1e-12],
+              "write_base": [0.031], "write_pulse": [0.0, 0.1, 0.05], "write_code": [63],
+              "write_xtalk1": [0.0, 0.001, 0.0], "write_xtalk2": [0.0, -0.001, 0.0],
+              "read_base": [0.0], "read_pulse": [0.0, 0.13, 0.02, 0.01], "read_code": [63],
+              "read_xtalk1": [0.0, 0.002, 0.0, 0.0], "read_xtalk2": [0.0, 0.002, 0.0, 0.0],
+              "leg_ohm": list(np.linspace(1e7, 438, 128)), "vref_v": list(np.linspace(0.025, 0.175, 64)),
+              "vref_zq": [0.105], "vref_oh": [0.2], "zq_offset": [-3e-5],
+              "rx_dq": [0.0, 0.1, 0.2], "rx_vref": [0.05, 0.1], "rx_out": [-0.2, 0.2, 0.3, -0.25, -0.1, 0.3],
+              "rx_tau": [10.7e-12], "rx_delay": [0.0], "strobe_code": [0, 64, 127],
+              "sampler_aperture": [13.9e-12] * 4, "sampler_offset": [0.0] * 4, "arm_delay": [160e-12]}
+    for phase in range(4):
+        tables[f"strobe_delay{phase}"] = [306e-12, 417e-12, 527e-12]
+    return tables
+
+
+def test_parameter_file_round_trip(tmp_path):
+    path = blockruns.write_params(tmp_path / "params.txt", full_tables(), ["corner tt", "", "run dc"])
+    text = path.read_text()
+    assert text.startswith("# corner tt\n#\n# run dc\nui 1 1.25e-10\n")
+    assert "\nstrobe_delay3 3 3.06e-10 4.17e-10 5.27e-10\n" in text
+    back = blockruns.read_params(path)
+    assert [name for name, _ in blockruns.PARAMETERS] == list(back)
+    for name, values in full_tables().items():
+        assert back[name] == pytest.approx(values, rel=1e-8)
+
+
+@pytest.mark.parametrize("change", [
+    lambda tables: tables.pop("zq_offset"),
+    lambda tables: tables.update(leg_ohm=tables["leg_ohm"][:127]),
+    lambda tables: tables.update(rx_out=tables["rx_out"][:5]),
+    lambda tables: tables.update(read_xtalk1=tables["read_xtalk1"][:3]),
+    lambda tables: tables.update(strobe_delay2=[306e-12, 417e-12]),
+    lambda tables: tables.update(strobe_code=[0, 127, 64]),
+    lambda tables: tables.update(strobe_code=[8, 64, 127]),
+    lambda tables: tables.update(rx_vref=[0.1, 0.05]),
+    lambda tables: tables.update(rx_tau=[math.nan]),
+    lambda tables: tables.update(arm_delay=[]),
+    lambda tables: tables.update(extra=[1.0]),
+])
+def test_parameter_file_refuses_a_broken_table(tmp_path, change):
+    tables = full_tables()
+    change(tables)
+    with pytest.raises(blockruns.BlockRunError):
+        blockruns.write_params(tmp_path / "params.txt", tables, [])
+    assert not (tmp_path / "params.txt").exists()
+
+
+@pytest.mark.parametrize("line", ["rx_tau 2 1e-11", "rx_tau one 1e-11", "rx_tau 1 1e-1x", "rx_tau"])
+def test_read_params_refuses_a_garbled_line(tmp_path, line):
+    path = tmp_path / "params.txt"
+    path.write_text(f"# made up\nui 1 1.25e-10\n{line}\n")
+    with pytest.raises(blockruns.BlockRunError):
+        blockruns.read_params(path)
+
+
+def test_fit_stops_at_zero_delay():
+    t = np.arange(0, 1e-9, 1e-12)
+    drive = np.where(t > 300e-12, 1.0, 0.0)
+    target = blockruns.single_pole(t, np.interp(t + 2e-12, t, drive), [15e-12])[0]
+    delay, tau, _ = blockruns.fit_delay_pole(t, target, lambda times: np.interp(times, t, drive),
+                                             np.arange(0, 10, 1.0) * 1e-12, np.arange(5, 30, 1.0) * 1e-12)
+    assert delay == 0.0
+    with pytest.raises(ValueError):
+        blockruns.fit_delay_pole(t, target, lambda times: np.interp(times, t, drive),
+                                 np.arange(1, 10, 1.0) * 1e-12, np.arange(5, 30, 1.0) * 1e-12)
