@@ -3,7 +3,7 @@ PYTHON ?= python3
 CONFIG := signoff/pumdq.toml
 CORNER ?= tt
 
-.PHONY: all channel lane model logic reset rtl lint synth model-bin model-selftest lane-standin test meas-test signoff plots clean
+.PHONY: all channel lane model logic reset rtl lint synth model-bin model-selftest test meas-test signoff plots clean
 
 all: channel rtl
 
@@ -50,10 +50,6 @@ lint:
 
 synth:
 	bash rtl/synth.sh
-
-# the lane with every leaf block as its behavioural stand-in (bench/standin), for bench work only
-lane-standin: channel
-	$(PYTHON) bench/lane.py --corner $(CORNER) --standin all --fixed-codes --run build/lane-standin/$(CORNER)
 
 meas-test:
 	$(PYTHON) -m pytest -q tests
