@@ -978,7 +978,8 @@ def strobe_deck(includes, code, codes, state=None):
               "xdes s0 s1 s2 s3 ph0 ph90 ph180 ph270 rst_n arm d0 d1 d2 d3 d4 d5 d6 d7 rclk vdd 0 deser",
               "", ".options method=gear maxord=2", ""]
     if not state:
-        return "\n".join(lines + settle_control(STROBE_POWER_UP, 10e-12)), None
+        # 10 ps steps ended in a time step too small at ff as the samplers' latches power up
+        return "\n".join(lines + settle_control(STROBE_POWER_UP, 5e-12)), None
     # The samplers' and the deser's latches start held at their settled levels, because from a
     # nodeset alone Newton needs gmin stepping at ss, which the runner refuses.
     latches = {name: value for name, value in state.items()

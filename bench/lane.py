@@ -10,7 +10,6 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "bench"))
 
-import energy as supply_probes  # noqa: E402
 import lanedeck  # noqa: E402
 import lanemeas  # noqa: E402
 import ngrun  # noqa: E402
@@ -57,26 +56,11 @@ def trained_codes(corner, header, netlist, folder):
                    for name, value in result.items()}
 
 
-def probed_slice(includes, folder):
-    """The slice with a zero-volt source on each block's supply pins, for energy by block.
-
-    Returns the includes with the probed copy in place of cells/slice.sp, and the probes."""
-    slice_path = ROOT / "cells" / "slice.sp"
-    cells = [path for path in includes if pathlib.Path(path).suffix == ".sp"
-             and pathlib.Path(path).parent.name in ("cells", "standin") or str(path) == os.environ.get("SIGNOFF_NETLIST")]
-    library = "\n".join(pathlib.Path(path).read_text() for path in cells if pathlib.Path(path) != slice_path)
-    text, probes = supply_probes.probe_supplies(slice_path.read_text(), library)
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "slice_probed.sp").write_text(text)
-    return [folder / "slice_probed.sp" if pathlib.Path(path) == slice_path else path for path in includes], probes
-
-
-def lane_run(codes, includes, folder, max_step, tolerances, log, probes=()):
+def lane_run(codes, includes, folder, max_step, tolerances, log):
     folder.mkdir(parents=True, exist_ok=True)
     ngrun.write_spiceinit(folder)
     state = idle_state(codes, includes, folder)
-    (folder / "lane.sp").write_text(lanedeck.deck(codes, includes, state, max_step, tolerances,
-                                                  probes=[probe.current("xs") for probe in probes]))
+    (folder / "lane.sp").write_text(lanedeck.deck(codes, includes, state, max_step, tolerances))
     log(f"lane: {folder / 'lane.sp'} at a maximum step of {max_step * 1e12:g} ps, "
         f"tolerances {tolerances or 'as ngspice sets them'}")
     ngrun.run("lane.sp", folder)
@@ -121,7 +105,7 @@ def main():
     values = ngrun.corner_values(args.corner)
     vdd = float(os.environ.get("SIGNOFF_VDD") or values["vdd"])
     vddq = float(os.environ.get("SIGNOFF_VDDQ") or values["vddq"])
-    includes, probes = probed_slice(lanedeck.includes_for(standins, header, netlist), folder)
+    includes = lanedeck.includes_for(standins, header, netlist)
 
     # codes
     if args.measure_only:
@@ -147,12 +131,12 @@ def main():
         saved = {"codes": codes, "trained": not args.fixed_codes, "model": model, "apertures": apertures,
                  "max_step": 1e-12 if args.reference else (args.max_step_ps or MAX_STEP * 1e12) * 1e-12,
                  "tolerances": "" if args.reference else TOLERANCES}
-        lane_run(codes, includes, folder, saved["max_step"], saved["tolerances"], log, probes)
+        lane_run(codes, includes, folder, saved["max_step"], saved["tolerances"], log)
         (folder / "codes.json").write_text(json.dumps(saved, indent=1))
 
     # figures
     data = wave.load(folder / "lane.txt")
-    figures = lanemeas.measure(data, vdd, vddq, saved["apertures"], lanedeck.Timeline(), probes)
+    figures = lanemeas.measure(data, vdd, vddq, saved["apertures"], lanedeck.Timeline())
     figures["cpu_seconds_per_bit"] = ngrun.child_seconds(folder) / (2 * lanedeck.PERIOD)
     figures["max_step_ps"] = saved["max_step"] * 1e12
     figures["reference_step"] = int(not saved.get("tolerances"))

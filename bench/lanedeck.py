@@ -258,7 +258,7 @@ PROBES = ["v(far_dq)", "v(dq)", "v(xs.rxp)", "v(xs.rxn)", "v(xs.ph0)", "v(xs.ph9
           "v(xs.arm)", "v(arm_en)", "v(xs.vpu)", "i(vsup_vdd)", "i(vsup_vddq)"]
 
 
-def deck(codes, includes, state, max_step, tolerances="", timeline=None, probes=()):
+def deck(codes, includes, state, max_step, tolerances="", timeline=None):
     """The lane deck at the given codes, with .ic from the idle state.
 
     max_step is the transient's largest step (s) and tolerances are .options settings added to
@@ -281,7 +281,7 @@ def deck(codes, includes, state, max_step, tolerances="", timeline=None, probes=
               ".control", "set wr_singlescale", "set wr_vecnames", "run",
               "rusage traniter tranpoints trantime loadtime",
               "let time_points = length(time)", "echo time_points = $&time_points",
-              "linearize", f"wrdata lane.txt {' '.join([*PROBES, *probes])}", ".endc", ".end"]
+              "linearize", f"wrdata lane.txt {' '.join(PROBES)}", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 

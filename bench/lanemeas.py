@@ -5,7 +5,6 @@ import re
 import numpy as np
 
 from lanedeck import PERIOD, READ_LEAD, UI, WRITE_LEAD, read_bits, write_bits
-import energy as supply_probes
 from meas import edges, energy, eye, prbs, strobe
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
@@ -115,9 +114,8 @@ def phase_spacings(rising):
     return spacings
 
 
-def measure(data, vdd, vddq, apertures, timeline, probes=()):
-    """Figures of one lane run; apertures are the four samplers' aperture delays (s), probes the
-    slice's supply probes (bench/energy.py), whose energy is given by block and supply."""
+def measure(data, vdd, vddq, apertures, timeline):
+    """Figures of one lane run; apertures are the four samplers' aperture delays (s)."""
     t = data["time"]
     figures = {}
     first, last = timeline.read_first, timeline.read_last
@@ -160,11 +158,7 @@ def measure(data, vdd, vddq, apertures, timeline, probes=()):
 
     written, bit0 = measure_write(data, vdd, timeline)
     figures.update(written)
-    launch = bit0 - timeline.write_latency
-    figures.update(measure_energy(data, vdd, vddq, first, last, launch))
-    if probes:
-        figures.update(supply_probes.block_energy(data, probes, {"vdd": vdd, "vddq": vddq},
-                                                  {"write": (launch, launch + PERIOD * UI), "read": (first, last)}))
+    figures.update(measure_energy(data, vdd, vddq, first, last, bit0 - timeline.write_latency))
     figures["bit_errors"] = figures["read_bit_errors"] + figures["write_bit_errors"]
     figures["bits_checked"] = figures["read_bits_checked"] + figures["write_bits_checked"]
     return figures

@@ -3,10 +3,11 @@ pumdq datasheet
 
 pumdq is the controller side of one LPDDR-style data bit: a DQ pad and its DQS pair, writing and
 reading at 8 Gb/s (125 ps UI) on ASAP7 low-threshold FinFETs, VDD 0.7 V and VDDQ 0.5 V, both ±5%,
--40 to 105 °C. It is a pre-layout design. Every figure here is from a schematic simulation in ngspice
-45 with the kit's BSIM-CMG models, junction areas from one rule and 0.15 fF of wire on every local
-net, and names the run that made it. No figure comes from the model yet, because the model is not
-built.
+-40 to 105 °C, with the SystemVerilog logic that trains it. It is a pre-layout design. Every circuit
+figure here is from a schematic simulation in ngspice 45 with the kit's BSIM-CMG models, junction
+areas from one rule and 0.15 fF of wire on every local net. Figures marked model come from the
+real-number model (doc/model.rst) with its parameters from block runs at the same corner. Each figure
+names the run that made it.
 
 Driver
 ------
@@ -48,6 +49,9 @@ Pins
    * - wr_en, odt_en, tap_en, rd_en, pwr_en
      - in
      - mode controls (see Modes)
+   * - arm_en
+     - in
+     - lets the preamble detector arm div4; arm clears when it falls (see Read bursts)
    * - zq0 to zq6
      - in
      - ZQ code of every pull-down leg, replica and ZQ legs
@@ -71,7 +75,8 @@ Pins
      - data and strobe
    * - rd0 to rd7, rclk
      - out
-     - read word and its 1 GHz clock, rd0 oldest, stable at rclk rising
+     - read byte and its 1 GHz clock, rd0 oldest, stable at rclk rising; rclk runs only in a burst and
+       restarts with arm
    * - clk1g, clkw
      - out
      - 1 GHz serialiser clock and 500 MHz word clock, both from the divider on ck0
@@ -98,8 +103,144 @@ Modes
      - all 0, pwr_en = 1
      - every output gate is off and the pads are high-impedance, VPU and every code are kept
 
-rd_en must rise with the DQS pair undriven, because the preamble detector's arm latch is cleared only
-while rd_en is low, and the CML bias takes up to 8.3 ns to start (ss, -40 °C).
+Read bursts
+-----------
+
+rd_en must lead the DRAM's static preamble by 6 word clocks (12 ns). The CML bias starts within
+4.4 ns of rd_en (ss, -40 °C), and the first correct ph0 edge follows en by 4.6 ns there, which leaves
+room for the detector and the delay line to settle. rd_en stays high through a whole training sweep.
+
+The DRAM drives a static preamble (DQS_c high) for 2 ns, then toggles DQS for 4 UI, sends the data
+edge-aligned with DQS, keeps both running for 16 UI after the last data bit and releases the pair,
+which the termination parks at 0 V. arm_en rises as the DRAM starts the static preamble. The
+preamble detector then sets arm once DQS_c is driven more than about 30 mV above DQS_t, and div4
+starts on the first rising DQS edge, 4 UI ahead of data bit 0, so 128 data bits fill 17 bytes. The
+deserialiser's divider is held while arm is low, so every burst starts div4 and rclk in the same
+state. arm_en falls on the rclk edge that delivers the burst's data bytes plus two (an even number
+of div4 cycles), and stays low until the pair is parked, about 1.5 ns after the DRAM releases it, so
+the postamble and any noise between bursts never clock the samplers.
+
+Logic
+-----
+
+pumdq_logic (rtl/) runs on the 500 MHz word clock (clk, clkw from the slice), the 1 GHz serialiser
+clock (clk_ser, clk1g, rising with clk) and each byte's read clock (rclk). It serialises 16-bit
+words 16:8 for ser8to4, moves read bytes from rclk to clk_ser through an eight-entry FIFO whose
+pointers restart every burst, aligns them into 16-bit words with a bit-slip, and holds the PRBS7
+generator and self-synchronising checker, the registers and the training sequencer. It has two
+byte lanes (BYTES = 2), each standing for one slice of this kind with its own strobe and VREF codes.
+Yosys synthesis gives 7970 generic cells and no latches; Verilator's lint at -Wall is clean.
+
+Training runs on a write of TRAIN to CONTROL. ZQ calibration searches twice from code 64, one step
+per compare every 4 word clocks, with the comparator's inputs swapped for the second search, and
+combines the two codes as resistances, 2 cA cB / (cA + cB). Each byte then sweeps the strobe code
+at mid VREF (32 points at step 4, then 4 fine points at each edge of the widest window closed on
+both sides), sweeps VREF at the strobe centre (32 points at step 2), re-centres the strobe (4 points
+at each edge) and finds the word boundary from a burst of KNOWN_WORD. A point waits 6 word clocks
+after a code change and checks 9 words (137 bits after the checker's seed). Every step has a
+time-out. In the worst case, with both ZQ searches at their time-out, training takes 3231 word
+clocks at the default read latency (3301 at the largest), against 4096.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Address
+     - Register
+     - Bits
+     - Reset
+     - Access
+     - Meaning
+   * - 0x00
+     - CONTROL
+     - 0 TRAIN, 1 ZQ, 2 READ, 5:4 MODE, 6 TAP, 7 WRITE_PRBS, 8 READ_KNOWN, 9 POWER, 10 SLICE_RESET
+     - 0x0240
+     - rw, w1
+     - commands (write 1 to start) and mode: 0 idle, 1 write, 2 read
+   * - 0x01
+     - STATUS
+     - 0 BUSY, 1 DONE, 2 ZQ_TIMEOUT, 3 ZQ_RANGE, 4/7 STROBE_FAIL, 5/8 VREF_FAIL, 6/9 WORD_FAIL (byte 0/1),
+       10 RECENTRE_FAIL
+     - 0
+     - ro
+     - training state and flags, cleared by a start of TRAIN or ZQ
+   * - 0x02
+     - ZQ_CODE
+     - 6:0
+     - 64
+     - rw
+     - live ZQ code
+   * - 0x03, 0x04
+     - ZQ_CODE_A, ZQ_CODE_B
+     - 6:0
+     - 0
+     - ro
+     - last code of each search
+   * - 0x05
+     - TRAIN_CLOCKS
+     - 15:0
+     - 0
+     - ro
+     - word clocks of the last training
+   * - 0x06
+     - READ_LATENCY
+     - 3:0
+     - 8
+     - rw
+     - word clocks from rd_req to the DRAM's static preamble, 1 to 15
+   * - 0x07
+     - KNOWN_WORD
+     - 15:0
+     - 0x0F35
+     - rw
+     - word of a known-word burst, bit 0 first
+   * - 0x08
+     - BURST_WORDS
+     - 7:0
+     - 16
+     - rw
+     - length of a burst started with CONTROL.READ
+   * - 0x10 + 8b
+     - STROBE_CODE(b)
+     - 6:0
+     - 0
+     - rw
+     - strobe delay code of byte b
+   * - 0x11 + 8b
+     - VREF_CODE(b)
+     - 5:0
+     - 32
+     - rw
+     - VREF code of byte b
+   * - 0x12 + 8b
+     - BITSLIP(b)
+     - 3:0
+     - 0
+     - rw
+     - word alignment of byte b
+   * - 0x13 + 8b
+     - STROBE_WINDOW(b)
+     - 6:0 left, 14:8 right
+     - 0
+     - ro
+     - passing strobe codes after the re-centre
+   * - 0x14 + 8b
+     - VREF_WINDOW(b)
+     - 5:0 low, 13:8 high
+     - 0
+     - ro
+     - passing VREF codes
+   * - 0x15 + 8b, 0x16 + 8b
+     - ERRORS(b), CHECKED(b)
+     - 15:0
+     - 0
+     - ro, write clears
+     - bit errors and bits checked in reads started with CONTROL.READ, saturating
+
+A ZQ search that makes 80 compares without two toggles sets ZQ_TIMEOUT and keeps code 64 (an open
+resistor walks the code to 0), and one that pins at code 127 keeps 127 and sets ZQ_RANGE. During
+training, writes to the code registers are ignored. A read burst is requested with a one-clock
+rd_req pulse and rd_words, and the DRAM starts the static preamble READ_LATENCY word clocks after
+the edge that raised rd_req.
 
 Results
 -------
@@ -220,6 +361,11 @@ Each figure is from the block's own testbench (bench/blocks/BLOCK_tb.sp) run wit
      - 99.9
      - 81.1
      - 125.5
+   * - bias
+     - start from en, settled to 1% (ns)
+     - 1.57 to 4.03 at the other corners and temperatures
+     - 4.38 at -40 °C
+     - 1.57 to 4.03
    * - rxamp
      - gain at vref 100 mV
      - 2.97
@@ -246,10 +392,20 @@ Each figure is from the block's own testbench (bench/blocks/BLOCK_tb.sp) run wit
      - 0.004
      - 0.015
    * - dline
-     - largest step, span (ps)
-     - 2.18, 212.8
-     - 3.08, 251.1
-     - 1.63, 177.7
+     - largest step, span (ps), ±0.1 V input
+     -
+     - 3.2, 250.8
+     - 1.8, 176.3
+   * - strobe path
+     - smallest swing a line at the pads at which all four phases run (mV), at -40 / 25 / 105 °C
+     - 30 / 30 / 45
+     - 30 / - / 45
+     - 30 / - / 45
+   * - strobe path
+     - differential amplitude at the div4 input from 60 mV a line (V), at 25 °C or the corner's own
+     - 0.416
+     - 0.327
+     - 0.468
    * - div4
      - phase spacings (ps)
      - 124.6 to 125.4
@@ -262,15 +418,21 @@ VPU headroom under VDD and writes repeated ones at 189 mV into 3 ohm and 40 ohm 
 Known limits
 ------------
 
-- The read fails at ss. After the channel the DQS pair reaches the pads with about 115 mV of swing on
-  each line, dqsrx and dline pass only about 170 mV of differential swing, and div4's latches need about
-  0.3 V, so div4 never starts. It works at tt and ff.
-
+- The model reads the trained strobe's margin high against the transistors (model_read_margin in
+  signoff/pending). The worst samplers in the lane are set in the first 2 ns of a burst, where rxamp
+  kicks the vref ladder by about 19 mV on the first rising DQ edge after the static preamble and its
+  output crosses 8 to 12 ps late. The model holds vref still and measures the periodic PRBS7 eye.
 - rxamp's gain falls to 1.51 at ss and 1.07 at ff and 105 °C when vref is at its lowest code (25 mV),
   because the input pair runs out of headroom there. It is 2.18 or more at vref 100 mV and above, where
   the read eye is centred.
+- dqsrx's gain is only about 1.5 at ss, because the pads' low common mode leaves its PMOS pair little
+  drain voltage. dline's first stages restore the swing.
 - The replica and repamp draw about 1.3 mW, most of it a 0.75 mA bleed that keeps the VPU loop fast
   enough for a 3 mV excursion at ss. The write energy misses the 0.6 pJ/bit stretch for this reason and
   because the DQS pair is counted in full against one DQ bit.
+- The model's strobe delays are measured at codes 0, 32, 64, 96 and 127 and interpolated linearly, and
+  its four samplers share one sampler's aperture and offset.
+- zqcmp's and the vref ladder's operating points from zero still need gmin stepping, so their benches
+  start from a supply ramp.
 - Mismatch has not been run. Offsets are sized by rule (20 mV over the square root of the fins) and
   stated beside each input pair.

@@ -166,3 +166,100 @@ written.
        training from several PRBS phases in the logic bench.
      - Nine words a point with the checker's seven seed bits masked (137 bits checked), training from
        four PRBS phases in the logic bench, and training_time. Closed.
+
+After the first lane
+--------------------
+
+The first transistor lane was read as a designer would, run again from a clean clone, and run on
+cases its designers had not seen. The changes to the plan that followed were read once more against
+the specification. L1 to L5 come from the lane, L6 to L10 from that second reading.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - L1
+     - After the channel at ss the DQS lines reach the pads with about 115 mV each, dline swings
+       ±0.17 V and div4 needs about ±0.3 V, so div4 never starts and nothing is read.
+     - serious
+     - dline's output stage is a 16-fin pair into 5 kohm and its first stages restore the swing that
+       dqsrx can't give at the pads' low common mode, and bias starts within 6 ns.
+     - bench/strobe_path.py drives bias, dqsrx, dline and div4 through the channel: all four phases
+       run from 30 mV a line (45 mV at 105 °C) at tt, ss and ff, with ±0.33 V or more at div4. The
+       lane reads at ss (prbs_corners, read_strobe_margin).
+   * - L2
+     - The lane cost 5.5 to 5.9 CPU seconds a bit, and a whole CI run took 42 minutes before most
+       benches existed. A time-out of the lane script's own turned machine load into a failure.
+     - serious
+     - The code pre-runs are gone, the write goes first with the bias starting during it, the step is
+       2 ps with looser tolerances where a 1 ps run moves the eye figures by less than 2 mV and 2 ps,
+       and the script has no time-out.
+     - The lane prints cpu_seconds_per_bit; doc/runs/lane_step.txt holds the step comparison. The
+       cost is still about 8 CPU seconds a bit with other runs on the machine, against the goal of 3
+       (open; the README gives the figures of the last CI run).
+   * - L3
+     - The lane's codes came from a Python rule, not from the logic trained on the model.
+     - serious
+     - bench/lane.py runs the block runs, the model and the logic's training, and takes byte 0's codes
+       from the logic's registers; the rule and the ZQ search script are retired.
+     - The lane prints the codes and codes_trained; model_write_eye and model_read_margin compare the
+       two at the same codes.
+   * - L4
+     - At a VDD below the specification's range zqcmp's NOR latch meets a singular matrix in the
+       operating point and recovers only by gmin stepping, which the runner refuses.
+     - minor
+     - One extra fin on the latch's hold side gives it a defined power-up state without loading the
+       StrongARM's outputs. The cell's own operating point from zero still needs gmin stepping (its
+       preamplifier with the StrongARM's tail and pair, and the vref ladder), so the benches start from
+       a supply ramp.
+     - doc/runs/zqcmp_start.txt: zqcmp_tb and zqcal_tb at tt, ss, ff, the crossed corners and VDD
+       0.63 V, with no stepping and the same decisions in both swap states. Partly open.
+   * - L5
+     - Write energy is 1.06 pJ/bit against the 0.6 stretch, and nothing broke it down by block.
+     - minor
+     - Energy by block and supply. A lane with a zero-volt source on each block's supply pins was
+       tried and stopped at 123 ps at tt (see doc/failures.rst), so it was taken out again.
+     - Open. The lane prints the write and read energy from both supplies (write_energy,
+       read_energy), and nothing breaks them down by block yet.
+   * - L6
+     - Clearing arm in the postamble lets the detector set it again within 1 UI, and after the DRAM
+       releases the pair div4 stays armed and free-running.
+     - serious
+     - dqsrx's arm_en: arm sets only while it is high. The logic drops arm_en after the burst's strobe
+       count and holds it low until the pair is parked.
+     - bench/strobe_path.py's two-burst run with a parked gap and seeded noise (37.8 mV rms): no phase
+       edge in the gap and the same start at ss and ff; the lane prints rearmed = 0.
+   * - L7
+     - 128 data bits fill 17 bytes with the preamble byte, and an odd number of div4 cycles leaves the
+       deserialiser's divider in the other phase for the next burst.
+     - serious
+     - The read side drains the data bytes plus two, arm_en falls on a byte boundary after an even
+       number of div4 cycles, and the deserialiser's divider is held in reset while arm is low.
+     - deser_tb (rclk restarts on the first ph0 edge after arm), the lane's 20 words and its disarm
+       figures, and the logic bench's two-burst cases.
+   * - L8
+     - A 128-bit check after a 7-bit seed misses the same six positions of the PRBS7 period at every
+       sweep point, and a whole period at the old point count overran 4096 word clocks.
+     - serious
+     - Nine words a point with the seed bits masked, a coarse strobe sweep at step 4 with four fine
+       points at each edge.
+     - training_time (2623 to 2759 word clocks on the model), and the logic bench's training from four
+       PRBS phases.
+   * - L9
+     - The rd_en lead equalled the bias start, so at ss and -40 °C div4 could start on the second
+       preamble edge.
+     - serious
+     - rd_en leads the static preamble by 6 word clocks (12 ns), and bias starts within 6 ns.
+     - bench/strobe_path.py at ss and -40 °C: 4.62 ns from en to the first correct ph0 edge; bias_tb:
+       4.38 ns at ss and -40 °C.
+   * - L10
+     - dline's swing requirement did not say what it measures.
+     - minor
+     - A differential amplitude of ±0.3 V at the div4 input, with div4 running from 60 mV a line as the
+       pass condition.
+     - As L1.

@@ -198,3 +198,28 @@ Model and block runs
 - Stepping the strobe code while the DQS pair was parked glitched the delay line and the divider ran two
   edges out of step. The code changes only while arm_en is low, and each code gets its own burst.
 - A 4 ps maximum step moved the strobe run's phase edges by 2 to 4 ps, so those runs keep 2 ps.
+
+Lane, second round
+------------------
+
+- The idle operating point that gave the lane its .ic values now needs gmin stepping, which the runner
+  refuses. A 600 ns transient from power-up replaces it, and VPU lands within 3 uV of the old value.
+- At ff the idle run stopped with a time step too small in the vref ladder, because the code inputs sat
+  at VDD while VDD ramped. The code sources ramp with the supplies.
+- arm_en first fell one byte late, because the first rclk edge comes with the first ph0 edge, 0.5 ns
+  after the DRAM's first toggle. The count starts there now.
+- The DRAM's DQ held its last bit through the postamble, while the logic expects the pattern to go on.
+  The PRBS continues.
+- The strobe block run hung 5 fF on each phase instead of the four samplers and the deserialiser, so
+  the strobe delays came out 11 ps (tt) to 16 ps (ss) longer than in the lane, and the model trained the
+  strobe that much early. The block run now carries the slice's own loads on the phases.
+- A copy of the slice with a zero-volt source on each block's supply pins, for energy by block, made
+  the tt lane stop at 123 ps with a time step too small at rst_n, just after the supply ramp, while
+  the same deck with the plain slice ran. The probes were taken out of the lane; energy by block is
+  open.
+- With the samplers and the deserialiser on the phases, the strobe block run's power-up at a 10 ps
+  step ended in a time step too small at ff. It steps at 5 ps.
+- The lane's worst samplers are set in the first 2 ns of a burst, where rxamp kicks the vref ladder
+  by about 19 mV on the first rising DQ edge after the static preamble and its output crosses 8 to 12
+  ps late. The model holds vref still and measures the periodic PRBS7 eye, so it reads that margin high.
+  This is open (model_read_margin).

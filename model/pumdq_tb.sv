@@ -81,14 +81,26 @@ module pumdq_tb;
   end
 
   // sweep points as the sequencer sees them, with +trace
+  // A point's result comes after the codes have moved on to the next point, whose burst starts
+  // 15 word clocks after the point's own, so each result is printed with the codes of 15 clocks
+  // earlier.
+  localparam int TRACE_LAG = 15;
   bit trace_runs = 0;
+  logic [7*BYTES-1:0] strobe_history[TRACE_LAG];
+  logic [6*BYTES-1:0] vref_history[TRACE_LAG];
   always @(posedge clk) begin
+    for (int k = TRACE_LAG - 1; k > 0; k--) begin
+      strobe_history[k] <= strobe_history[k - 1];
+      vref_history[k] <= vref_history[k - 1];
+    end
+    strobe_history[0] <= strobe_code;
+    vref_history[0] <= vref_code;
     if (trace_runs)
       for (int b = 0; b < BYTES; b++)
         if (logic_top.run_done[b])
           $display("%0t point byte %0d strobe %0d vref %0d: errors %0d checked %0d", $realtime, b,
-                   strobe_code[7*b +: 7], vref_code[6*b +: 6], logic_top.run_errors[16*b +: 16],
-                   logic_top.run_checked[16*b +: 16]);
+                   strobe_history[TRACE_LAG - 1][7*b +: 7], vref_history[TRACE_LAG - 1][6*b +: 6],
+                   logic_top.run_errors[16*b +: 16], logic_top.run_checked[16*b +: 16]);
   end
 
   // register access

@@ -2,23 +2,28 @@
 
 pumdq is the controller-side data slice of an LPDDR-style DRAM interface: one DQ bit and its DQS
 pair, writing and reading at 8 Gb/s single-ended (125 ps UI) on ASAP7 low-threshold FinFETs, with
-VDD 0.7 V and VDDQ 0.5 V. Its driver is NMOS only. The pull-up is a source follower whose gate rail
-VPU is set by feed-forward from a 1/16 replica of pull-up, series resistor and termination, where the
-replica's termination is one 1/16 pull-down leg on the live ZQ code, so the high level does not
-depend on the load capacitance. The read side has a PMOS-input receiver against a resistor-ladder
-VREF, a differential DQS receiver, an interpolated CML delay line, a divide-by-two to four phases,
-four StrongARM samplers and a 4:8 deserialiser. The channel (30 mm of coupled package and board
-trace plus the DRAM package) and the DRAM are the project's own bench models. It is a pre-layout
-design: every figure below is from schematic simulation.
+VDD 0.7 V and VDDQ 0.5 V, and the SystemVerilog logic that trains it. Its driver is NMOS only. The
+pull-up is a source follower whose gate rail VPU is set by feed-forward from a 1/16 replica of
+pull-up, series resistor and termination, where the replica's termination is one 1/16 pull-down leg
+on the live ZQ code, so the high level does not depend on the load capacitance. The read side has a
+PMOS-input receiver against a resistor-ladder VREF, a differential DQS receiver, an interpolated CML
+delay line, a divide-by-two to four phases, four StrongARM samplers and a 4:8 deserialiser. The
+logic calibrates ZQ and trains the strobe delay and VREF of each byte on a real-number model of the
+slice, whose parameters come from block runs at the same corner, and the transistor lane then runs
+at the codes that training found. The channel (30 mm of coupled package and board trace plus the
+DRAM package) and the DRAM are the project's own bench models. It is a pre-layout design.
 
 ```
- WRITE  d[7:0] @1 GHz -> ser8to4 -> mux4 d[n]   --\
-                      (ck0..ck270)  mux4 d[n-1] --> predrv -> txdrv -> esd/pad ==> channel ==> DRAM 40 ohm
-                 vref ladder -> vref_oh -> replica (repamp) -> VPU -'          ^ ZQ code
-                 zqcal (10 legs + zqcmp) <- ZQ pad <- 240 ohm to VDDQ
+ LOGIC  pumdq_logic (rtl/): registers, sequencer, PRBS7, gear and read FIFO, on clkw, clk1g and rclk
+          ser_d[7:0] @1 GHz | zq, vref, strobe codes, modes, arm_en | rd[7:0], rclk | zq_cmp
+ WRITE  ser8to4 -> mux4 d[n]   --\
+       (ck0..ck270) mux4 d[n-1] --> predrv -> txdrv -> esd/pad ==> channel ==> DRAM 40 ohm
+        vref ladder -> vref_oh -> replica (repamp) -> VPU -'         ^ ZQ code
+        zqcal (10 legs + zqcmp) <- ZQ pad <- 240 ohm to VDDQ
  READ   DRAM 40 ohm ==> channel ==> DQ pad -+- txdrv legs (40 ohm ODT)
                                             '-> rxamp (vs vref) -> 4 samplers -> deser -> rd[7:0], rclk
         DRAM DQS pair ==> channel ==> DQS pads (ODT) -> dqsrx -> dline (7-bit) -> div4 -> ph0..ph270
+        bias (en = rd_en) feeds the CML tails; arm_en lets dqsrx's preamble detector arm div4 and deser
 ```
 
 ## Results
