@@ -245,57 +245,24 @@ the edge that raised rd_req.
 Results
 -------
 
-Figures from the lane (bench/lane.py) with every leaf block as transistors, schematic: tt from
-``make lane``, ss and ff from ``signoff sim signoff/pumdq.toml lane --corner ss`` (or ff). The lane
-reads one PRBS7 period and writes one through the channel in one run. At ss the read fails, because
-the strobe path fails there (see Known limits), and only the write half is measured.
+Figures from the final CI run (``.ci/run``, signoff's lane and model benches at each corner). At
+each corner the lane bench runs the block runs, builds the model with the logic, trains on it, and
+then runs one PRBS7 period written and one read through the channel in one ngspice run with every
+leaf block as transistors, at the codes that training found for byte 0. The model bench runs the
+same steps up to training on its own. The logic bench (35 cases around the model at tt) had
+0 failures and 1 open-resistor time-out, and the Icarus reset test
+0 unknown outputs.
 
 .. list-table::
    :header-rows: 1
 
-   * - Figure
-     - Limit
-     - tt
-     - ss
-     - ff
-   * - bit errors, write and read
-     - 0
-     - 0 of 254
-     - write 0 of 127, read 127 of 127
-     - 0 of 254
-   * - read strobe margin, worst of four samplers
-     - 20 ps at ss
-     - 35.2 ps
-     - none, the samplers are never clocked
-     - 37.2 ps
-   * - write eye height at the DRAM pad, central 0.3 UI
-     - 70 mV at ss
-     - 104.7 mV
-     - 97.8 mV
-     - 109.6 mV
-   * - write energy, controller supplies
-     - 0.6 pJ/bit at tt (stretch)
-     - 1.06 pJ/bit
-     - 0.92 pJ/bit
-     - 1.23 pJ/bit
-   * - read energy, controller supplies
-     - 0.6 pJ/bit at tt (stretch)
-     - 0.47 pJ/bit
-     -
-     - 0.59 pJ/bit
-   * - VPU excursion over the write burst
-     -
-     - 1.13 mV
-     - 2.11 mV
-     - 0.65 mV
-   * - divider phase spacings
-     -
-     - 123.9 to 126.1 ps
-     -
-     - 124.1 to 125.9 ps
+doc/plots/training_ss.png shows byte 0's training on the model at ss (the strobe sweep at mid VREF,
+the VREF sweep and the re-centre, from the model bench's block runs in the same CI run) and the
+model's read margins against the strobe code.
 
 The write energy counts both DQS drivers in full against the one DQ bit, and the replica's 0.75 mA
-bleed.
+bleed. Energy by block, and with the DQS pair shared over a byte, is not measured yet (see Known
+limits).
 
 Blocks
 ------
@@ -434,5 +401,8 @@ Known limits
   its four samplers share one sampler's aperture and offset.
 - zqcmp's and the vref ladder's operating points from zero still need gmin stepping, so their benches
   start from a supply ramp.
+- Energy is measured from both supplies as a whole. A lane with a zero-volt source on each block's
+  supply pins stopped at 123 ps at tt, so energy by block, and with the DQS pair shared over a byte,
+  is not measured yet.
 - Mismatch has not been run. Offsets are sized by rule (20 mV over the square root of the fins) and
   stated beside each input pair.

@@ -28,73 +28,90 @@ DRAM package) and the DRAM are the project's own bench models. It is a pre-layou
 
 ## Results
 
-The lane writes one PRBS7 period from the 8:4 stage through the driver, pad and channel into the
-DRAM's 40 ohm termination, and reads one PRBS7 period from the DRAM model back through the termination,
-receiver, strobe path, four samplers and deserialiser, in one ngspice run with every leaf block as
-transistors. Figures at tt come from `make lane` (`signoff sim signoff/pumdq.toml lane --corner tt`),
-those at ss and ff from the same bench with `--corner ss` and `--corner ff`, all schematic. No figure
-comes from the model yet.
+Every figure below is from the final CI run (`.ci/run`, which runs `signoff run signoff/pumdq.toml`)
+and is marked schematic (transistor lane, ngspice) or model (the real-number model under Verilator,
+with parameters from block runs at the same corner). At each corner the lane bench runs the block
+runs, builds the model with the logic, trains, and then runs one PRBS7 period written and one read
+through pads and channel in one ngspice run at the codes that training found for byte 0. The model
+bench runs the same block runs and training on its own.
 
 | Figure | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| bit errors, write and read (prbs_typical, prbs_corners) | 0 | 0 | write 0, read 127 of 127 (unmet) | 0 |
-| bits compared with those sent (prbs_bits) | 254 or more | 254 | 127, write only (unmet) | 254 |
-| read strobe margin, worst of four samplers (read_strobe_margin) | 20 ps or more at ss | 35.2 ps | no figure (unmet) | 37.2 ps |
-| write eye height at the DRAM pad, central 0.3 UI (write_eye_height) | 70 mV or more at ss | 104.7 mV | 97.8 mV | 109.6 mV |
-| write energy, controller supplies (stretch) | 0.6 pJ/bit or less at tt | 1.06 pJ/bit, unmet | 0.92 pJ/bit | 1.23 pJ/bit |
-| read energy, controller supplies (stretch) | 0.6 pJ/bit or less at tt | 0.47 pJ/bit | | 0.59 pJ/bit |
-| level of repeated ones at the DRAM pad, PRBS7 | | 172.7 mV | 164.2 mV | 181.0 mV |
-| VPU excursion over the write burst | 3 mV or less (plan) | 1.13 mV | 2.11 mV | 0.65 mV |
-| divider phase spacings | 125 +- 5 ps (plan) | 123.9 to 126.1 ps | | 124.1 to 125.9 ps |
-| ZQ code (both searches), VREF code, strobe code | | 62 (62, 62), 25, 66 | 82 (82, 82), 31, 0 | 48 (48, 48), 24, 2 |
-| CPU seconds a bit, lane run alone | | 5.9 | 5.5 | 5.9 |
+| bit errors, write and read, schematic (prbs_typical, prbs_corners) | 0 | 0 | 0 | not finished |
+| bits compared with those sent, schematic (prbs_bits) | 254 or more | 254 | 254 | not finished |
+| read strobe margin, worst of four samplers, schematic (read_strobe_margin) | 20 ps or more at ss | 35.1 ps | 42.5 ps | not finished |
+| write eye height at the DRAM pad, central 0.3 UI, schematic (write_eye_height) | 70 mV or more at ss | 104.8 mV | 98.8 mV | not finished |
+| write eye height, model |  | 103.8 mV | 97.0 mV | 105.8 mV |
+| model against schematic, write eye (model_write_eye) | 20% or less | 1.0% | 1.8% | not finished |
+| read strobe margin, worst sampler, model |  | 51.8 ps | 51.4 ps | 52.5 ps |
+| model against schematic, read strobe margin (model_read_margin) | 20% or less | 47.8% | 21.2% | not finished |
+| read margin estimate at 1e-12, 1.5 ps rms jitter, 1 mV rms noise, model (read_margin_estimate) | 0.2 UI or more | 0.657 UI | 0.645 UI | 0.682 UI |
+| training, ZQ and both bytes, model (training_time) | 4096 word clocks or less | 2623 | 2759 | 2743 |
+| codes trained on the model: ZQ (search A, B), VREF, strobe, byte 0 |  | 62 (62, 62), 29, 59 | 83 (83, 83), 30, 39 | 47 (47, 47), 26, 84 |
+| write energy, controller supplies, schematic (stretch) | 0.6 pJ/bit or less at tt | 1.13 pJ/bit | 0.97 pJ/bit | not finished |
+| read energy, controller supplies, schematic (stretch) | 0.6 pJ/bit or less at tt | 0.46 pJ/bit | 0.38 pJ/bit | not finished |
+| level of repeated ones at the DRAM pad, PRBS7, schematic |  | 174.1 mV | 166.0 mV | not finished |
+| VPU excursion over the write burst, supply ramp included, schematic |  | 6.30 mV | 5.75 mV | not finished |
+| divider phase spacings, schematic | 125 +- 5 ps (plan) | 124.0 to 126.0 ps | 123.9 to 126.2 ps | not finished |
+| CPU seconds a bit of the lane deck, schematic | 3 or less (goal) | 10.2 | 10.0 | not finished |
 
-The codes come from short block runs at the same corner, by a rule that stands in for the training
-logic until it is built: the ZQ code from the tracking search on the transistor zqcal (bench/zqcode.py),
-VREF at the middle of the read levels at DQ, and the strobe code that puts the mean strobe instant of
-the four samplers (clock crossing plus the sampler's aperture delay from its own block run) at the
-centre of the read eye, from two short reads at codes 0 and 127 and a check at the chosen code.
+The last line of signoff's run was not seen in this session (the ff lane and the faults were still running when this was written; every row at tt and ss that is not on signoff/pending had passed). Rows still unmet, and every row, cell and fault of
+the specification that is not built yet, are listed with their reasons in signoff/pending, which CI
+prints first.
 
-At ss the read fails: div4 never starts, because after the channel the DQS pair reaches the pads with
-about 115 mV of swing on each line and dqsrx and dline pass only about 170 mV of differential swing,
-while div4's latches need about 0.3 V. No read word arrives, so all 127 read bits count as errors, and
-the lane goes on with strobe code 0 and VREF code 31 to write and measure the write half. The read rows
-stand in signoff/pending. The write half meets its ss row (97.8 mV against 70 mV) with 0 errors.
+The read strobe margin of the model is higher than the lane's (model_read_margin). After the strobe
+delays were measured with the phases' own loads, the model places the strobe instants within about
+1 ps of the transistors, but the lane's worst samplers are set in the first 2 ns of the burst, where
+rxamp kicks the VREF ladder on the first rising DQ edge after the static preamble and its output
+crosses 8 to 12 ps late. The model holds VREF still and measures the periodic PRBS7 eye, so it does
+not see that.
 
-The driver at ss and -40 C (`make driver-cold`, recorded in doc/runs/driver_ss_cold.txt, schematic,
-3 ohm and 40 ohm with 250 fF rather than the channel) keeps 67 mV of VPU headroom under VDD and holds
-repeated ones at 189 mV.
+The strobe path alone (`python3 bench/strobe_path.py --mode sweep --corner C --temp T`, schematic)
+runs all four phases from 30 mV a line at the pads at -40 and 25 °C and from 45 mV at 105 °C, at tt,
+ss and ff, with ±0.33 V or more at the div4 input from 60 mV a line. At ss and -40 °C the first
+correct ph0 edge follows en by 4.6 ns (12 ns of lead). Two bursts in one read mode with a parked gap
+and seeded differential noise between them give no phase edge in the gap and the same start, at ss
+and ff.
 
-Every other row of the specification (high level, pull-down impedance, strobe step, span and ripple,
-mismatch, the model's agreement and estimate, training, the logic and its flow) is not built yet and is
-listed in signoff/pending with its reason.
+The logic (rtl/, `make rtl`) passes Verilator's lint at -Wall and synthesises in Yosys to 7970
+generic cells with no latch. The Icarus reset test gives no unknown output over 136 word clocks with
+rclk stopped, then running.
 
 ## Use
 
 A fresh machine needs ngspice 45 with the BSIM-CMG OSDI model, the ASAP7 kit under PDK_ROOT, Python 3
-with numpy, matplotlib and pytest, and `signoff`, the project's sign-off tool. The lane at the typical
-corner (one PRBS7 period read and one written, through pads and channel, in one ngspice run):
+with numpy, matplotlib and pytest, Verilator 5, Icarus Verilog, Yosys with read_slang, and `signoff`,
+the project's sign-off tool. The lane at the typical corner (block runs, the model and training, then
+one PRBS7 period read and one written through pads and channel on transistors):
 
     make lane
 
-The tests (measurement and channel tests, then `signoff run signoff/pumdq.toml` on every corner):
+The tests (Python tests of the measurements, the channel, the block runs and the lane's parsers; lint,
+synthesis and the reset test of the logic; the model's known-answer test; then `signoff run
+signoff/pumdq.toml` on every bench and corner):
 
     make test
 
-`.ci/run` installs the Python packages into build/venv, prints signoff/pending and runs `make test`.
-signoff runs the lane's three corners in parallel. A whole CI run takes about 42 minutes on 8 cores,
-almost all of it the lane (30 to 41 minutes a corner, about 5.5 to 5.9 CPU seconds a bit), and the
-lane bench may take 90 minutes before signoff stops it, for a machine with fewer cores.
-The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means
-that everything that failed is on signoff/pending, which lists each row, cell and fault of the
-specification that is not met or not built yet, with its reason.
+`make model` and `make logic` run the model and logic benches alone, and `CORNER=ss make lane` the
+lane at another corner. `.ci/run` installs what it needs, prints signoff/pending, runs `make test` and
+prints the CPU time of the whole run. The last line of `signoff run` is its verdict, and only SIGNOFF
+PASS is signed off. SIGNOFF OPEN means that everything that failed is on signoff/pending.
+
+The final CI run in this session started the three lane benches together on 8 cores beside the model,
+logic and reset benches. Each lane bench took about 60 minutes (block runs about 10 CPU minutes, the
+deck 42 to 45 CPU minutes at about 10 CPU seconds a bit), so the whole run takes well over the 30
+minutes that CI aims at, and its CPU total (printed at the end of `.ci/run`) is over the 150 CPU
+minutes that a 2-core machine allows. The ff lane had not finished when these figures were written;
+its cells read "not finished". Bringing the lane and the block runs down is the next piece of work.
 
 ## Layout of the repository
 
 | folder | contents |
 |---|---|
 | cells/ | one block a file, hand-written SPICE subcircuits; leaves hold devices, parents (txdrv, replica, zqcal, slice) only instances |
-| bench/ | the lane script, the channel generator and its netlist, the DRAM model, block benches and behavioural stand-ins (never used in cells/) |
+| bench/ | the lane, model and logic bench scripts, the block runs, the channel generator and its netlist, the DRAM model, block benches, the reset test and behavioural stand-ins (never used in cells/) |
 | meas/ | waveform measurements (product code, tested in tests/) |
+| rtl/ | the training logic, SystemVerilog, with its lint and synthesis scripts |
+| model/ | the real-number model of the slice, channel and DRAM, and its testbench (doc/model.rst) |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | doc/ | datasheet, design review table, design failures, plots |
