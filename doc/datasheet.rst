@@ -256,6 +256,97 @@ same steps up to training on its own. The logic bench (35 cases around the model
 .. list-table::
    :header-rows: 1
 
+   * - Figure
+     - Limit
+     - tt
+     - ss
+     - ff
+   * - bit errors, write and read, schematic (prbs_typical, prbs_corners)
+     - 0
+     - 0
+     - 0
+     - 0
+   * - bits compared with those sent, schematic (prbs_bits)
+     - 254 or more
+     - 254
+     - 254
+     - 254
+   * - read strobe margin, worst of four samplers, schematic (read_strobe_margin)
+     - 20 ps or more at ss
+     - 35.1 ps
+     - 42.5 ps
+     - 37.0 ps
+   * - write eye height at the DRAM pad, central 0.3 UI, schematic (write_eye_height)
+     - 70 mV or more at ss
+     - 104.8 mV
+     - 98.8 mV
+     - 110.5 mV
+   * - write eye height, model
+     - 
+     - 103.8 mV
+     - 97.0 mV
+     - 105.8 mV
+   * - model against schematic, write eye (model_write_eye)
+     - 20% or less
+     - 1.0%
+     - 1.8%
+     - 4.3%
+   * - read strobe margin, worst sampler, model
+     - 
+     - 51.8 ps
+     - 51.4 ps
+     - 52.5 ps
+   * - model against schematic, read strobe margin (model_read_margin)
+     - 20% or less
+     - 47.8%
+     - 21.2%
+     - 41.9%
+   * - read margin estimate at 1e-12, 1.5 ps rms jitter, 1 mV rms noise, model (read_margin_estimate)
+     - 0.2 UI or more
+     - 0.657 UI
+     - 0.645 UI
+     - 0.682 UI
+   * - training, ZQ and both bytes, model (training_time)
+     - 4096 word clocks or less
+     - 2623
+     - 2759
+     - 2743
+   * - codes trained on the model: ZQ (search A, B), VREF, strobe, byte 0
+     - 
+     - 62 (62, 62), 29, 59
+     - 83 (83, 83), 30, 39
+     - 47 (47, 47), 26, 84
+   * - write energy, controller supplies, schematic (stretch)
+     - 0.6 pJ/bit or less at tt
+     - 1.13 pJ/bit
+     - 0.97 pJ/bit
+     - 1.34 pJ/bit
+   * - read energy, controller supplies, schematic (stretch)
+     - 0.6 pJ/bit or less at tt
+     - 0.46 pJ/bit
+     - 0.38 pJ/bit
+     - 0.58 pJ/bit
+   * - level of repeated ones at the DRAM pad, PRBS7, schematic
+     - 
+     - 174.1 mV
+     - 166.0 mV
+     - 182.3 mV
+   * - VPU excursion over the write burst, supply ramp included, schematic
+     - 
+     - 6.30 mV
+     - 5.75 mV
+     - 7.76 mV
+   * - divider phase spacings, schematic
+     - 125 +- 5 ps (plan)
+     - 124.0 to 126.0 ps
+     - 123.9 to 126.2 ps
+     - 124.2 to 126.0 ps
+   * - CPU seconds a bit of the lane deck, schematic
+     - 3 or less (goal)
+     - 10.2
+     - 10.0
+     - 10.9
+
 doc/plots/training_ss.png shows byte 0's training on the model at ss (the strobe sweep at mid VREF,
 the VREF sweep and the re-centre, from the model bench's block runs in the same CI run) and the
 model's read margins against the strobe code.
