@@ -37,25 +37,25 @@ bench runs the same block runs and training on its own.
 
 | Figure | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| bit errors, write and read, schematic (prbs_typical, prbs_corners) | 0 | 0 | 0 | not finished |
-| bits compared with those sent, schematic (prbs_bits) | 254 or more | 254 | 254 | not finished |
-| read strobe margin, worst of four samplers, schematic (read_strobe_margin) | 20 ps or more at ss | 35.1 ps | 42.5 ps | not finished |
-| write eye height at the DRAM pad, central 0.3 UI, schematic (write_eye_height) | 70 mV or more at ss | 104.8 mV | 98.8 mV | not finished |
+| bit errors, write and read, schematic (prbs_typical, prbs_corners) | 0 | 0 | 0 | 0 |
+| bits compared with those sent, schematic (prbs_bits) | 254 or more | 254 | 254 | 254 |
+| read strobe margin, worst of four samplers, schematic (read_strobe_margin) | 20 ps or more at ss | 35.1 ps | 42.5 ps | 37.0 ps |
+| write eye height at the DRAM pad, central 0.3 UI, schematic (write_eye_height) | 70 mV or more at ss | 104.8 mV | 98.8 mV | 110.5 mV |
 | write eye height, model |  | 103.8 mV | 97.0 mV | 105.8 mV |
-| model against schematic, write eye (model_write_eye) | 20% or less | 1.0% | 1.8% | not finished |
+| model against schematic, write eye (model_write_eye) | 20% or less | 1.0% | 1.8% | 4.3% |
 | read strobe margin, worst sampler, model |  | 51.8 ps | 51.4 ps | 52.5 ps |
-| model against schematic, read strobe margin (model_read_margin) | 20% or less | 47.8% | 21.2% | not finished |
+| model against schematic, read strobe margin (model_read_margin) | 20% or less | 47.8% | 21.2% | 41.9% |
 | read margin estimate at 1e-12, 1.5 ps rms jitter, 1 mV rms noise, model (read_margin_estimate) | 0.2 UI or more | 0.657 UI | 0.645 UI | 0.682 UI |
 | training, ZQ and both bytes, model (training_time) | 4096 word clocks or less | 2623 | 2759 | 2743 |
 | codes trained on the model: ZQ (search A, B), VREF, strobe, byte 0 |  | 62 (62, 62), 29, 59 | 83 (83, 83), 30, 39 | 47 (47, 47), 26, 84 |
-| write energy, controller supplies, schematic (stretch) | 0.6 pJ/bit or less at tt | 1.13 pJ/bit | 0.97 pJ/bit | not finished |
-| read energy, controller supplies, schematic (stretch) | 0.6 pJ/bit or less at tt | 0.46 pJ/bit | 0.38 pJ/bit | not finished |
-| level of repeated ones at the DRAM pad, PRBS7, schematic |  | 174.1 mV | 166.0 mV | not finished |
-| VPU excursion over the write burst, supply ramp included, schematic |  | 6.30 mV | 5.75 mV | not finished |
-| divider phase spacings, schematic | 125 +- 5 ps (plan) | 124.0 to 126.0 ps | 123.9 to 126.2 ps | not finished |
-| CPU seconds a bit of the lane deck, schematic | 3 or less (goal) | 10.2 | 10.0 | not finished |
+| write energy, controller supplies, schematic (stretch) | 0.6 pJ/bit or less at tt | 1.13 pJ/bit | 0.97 pJ/bit | 1.34 pJ/bit |
+| read energy, controller supplies, schematic (stretch) | 0.6 pJ/bit or less at tt | 0.46 pJ/bit | 0.38 pJ/bit | 0.58 pJ/bit |
+| level of repeated ones at the DRAM pad, PRBS7, schematic |  | 174.1 mV | 166.0 mV | 182.3 mV |
+| VPU excursion over the write burst, supply ramp included, schematic |  | 6.30 mV | 5.75 mV | 7.76 mV |
+| divider phase spacings, schematic | 125 +- 5 ps (plan) | 124.0 to 126.0 ps | 123.9 to 126.2 ps | 124.2 to 126.0 ps |
+| CPU seconds a bit of the lane deck, schematic | 3 or less (goal) | 10.2 | 10.0 | 10.9 |
 
-The last line of signoff's run was not seen in this session (the ff lane and the faults were still running when this was written; every row at tt and ss that is not on signoff/pending had passed). Rows still unmet, and every row, cell and fault of
+The last line of signoff's run was not seen in this session (the faults were still running when this was written; every row that is not on signoff/pending had passed at every corner). Rows still unmet, and every row, cell and fault of
 the specification that is not built yet, are listed with their reasons in signoff/pending, which CI
 prints first.
 
@@ -99,10 +99,9 @@ PASS is signed off. SIGNOFF OPEN means that everything that failed is on signoff
 
 The final CI run in this session started the three lane benches together on 8 cores beside the model,
 logic and reset benches. Each lane bench took about 60 minutes (block runs about 10 CPU minutes, the
-deck 42 to 45 CPU minutes at about 10 CPU seconds a bit), so the whole run takes well over the 30
+deck 42 to 46 CPU minutes at 10 to 11 CPU seconds a bit), so the whole run takes well over the 30
 minutes that CI aims at, and its CPU total (printed at the end of `.ci/run`) is over the 150 CPU
-minutes that a 2-core machine allows. The ff lane had not finished when these figures were written;
-its cells read "not finished". Bringing the lane and the block runs down is the next piece of work.
+minutes that a 2-core machine allows. Bringing the lane and the block runs down is the next piece of work.
 
 ## Layout of the repository
 
