@@ -55,7 +55,7 @@ bench runs the same block runs and training on its own.
 | divider phase spacings, schematic | 125 +- 5 ps (plan) | 124.0 to 126.0 ps | 123.9 to 126.2 ps | 124.2 to 126.0 ps |
 | CPU seconds a bit of the lane deck, schematic | 3 or less (goal) | 10.2 | 10.0 | 10.9 |
 
-The last line of signoff's run was not seen in this session (the faults were still running when this was written; every row that is not on signoff/pending had passed at every corner). Rows still unmet, and every row, cell and fault of
+The last line of signoff's run was not seen in this session, because the two faults were still running when this was written. The spec group had ended OPEN (11 of 23 items passed, every other one on signoff/pending), and the lock group PASS. Rows still unmet, and every row, cell and fault of
 the specification that is not built yet, are listed with their reasons in signoff/pending, which CI
 prints first.
 
