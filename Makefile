@@ -3,7 +3,7 @@ PYTHON ?= python3
 CONFIG := signoff/pumdq.toml
 CORNER ?= tt
 
-.PHONY: all channel lane model logic reset rtl lint synth model-bin model-selftest test meas-test signoff plots clean
+.PHONY: all channel lane model logic reset rtl lint synth model-bin model-selftest test meas-test signoff plots wireload clean
 
 all: channel rtl
 
@@ -24,11 +24,18 @@ model: channel model-bin
 logic: channel model-bin
 	signoff sim $(CONFIG) logic --out build/signoff/logic
 
+# the lane bench at every corner with the wire load of every local net doubled (0.3 fF), written to
+# doc/runs/wireload.txt beside the 0.15 fF figures of a signoff run's lane benches (BASE); not part of CI
+BASE ?= build/signoff/pumdq/spec/lane
+wireload: channel model-bin
+	$(PYTHON) bench/wireload.py --base $(BASE)
+
 # the Icarus reset test
 reset:
 	bash bench/reset/run.sh
 
-# the model with the logic, built once for the benches, which rebuild it if a source is newer
+# the model with the logic, built once for the benches, which rebuild it unless the stamp holds
+# the hash of the sources they see
 MODEL_SOURCES := $(wildcard model/*) $(wildcard rtl/*.sv)
 model-bin: build/model-bin/obj/pumdq_model
 
@@ -36,6 +43,7 @@ build/model-bin/obj/pumdq_model: $(MODEL_SOURCES)
 	mkdir -p build/model-bin
 	verilator --binary --timing -j 1 -f model/files.f --Mdir build/model-bin/obj -o pumdq_model \
 	    > build/model-bin/build.log 2>&1 || { tail -20 build/model-bin/build.log; exit 1; }
+	$(PYTHON) bench/model.py --source-hash > build/model-bin/sources.sha256
 	touch $@
 
 # the model's own measurements against known answers, and its refusal of damaged parameter files

@@ -71,6 +71,7 @@ def main():
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
     parser.add_argument("--standin", default="", help="comma list of leaves run as bench stand-ins, or all")
     parser.add_argument("--run", help="run folder")
+    parser.add_argument("--cwire", type=float, help="wire load on every local net (F), outside signoff only")
     parser.add_argument("--reference", action="store_true",
                         help="a 1 ps step and ngspice's default tolerances, to check MAX_STEP and TOLERANCES")
     parser.add_argument("--max-step-ps", type=float, help="development only: another maximum step with TOLERANCES")
@@ -99,9 +100,12 @@ def main():
     folder.mkdir(parents=True, exist_ok=True)
     header = os.environ.get("SIGNOFF_HEADER")
     netlist = os.environ.get("SIGNOFF_NETLIST")
+    if header and args.cwire is not None:
+        parser.error("--cwire is for runs outside signoff, whose header sets the corner's cwire")
     if not header:
         header = folder / "header.sp"
-        header.write_text(ngrun.corner_header(args.corner))
+        header.write_text(ngrun.corner_header(args.corner, params=None if args.cwire is None
+                                              else {"cwire": args.cwire}))
     values = ngrun.corner_values(args.corner)
     vdd = float(os.environ.get("SIGNOFF_VDD") or values["vdd"])
     vddq = float(os.environ.get("SIGNOFF_VDDQ") or values["vddq"])

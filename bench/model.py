@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Model bench: the block runs at one corner, then the real-number model trained on them."""
 import argparse
+import hashlib
 import os
 import pathlib
 import re
@@ -28,6 +29,7 @@ class ModelError(RuntimeError):
 
 
 PREBUILT = ROOT / "build" / "model-bin" / "obj" / EXECUTABLE
+STAMP = ROOT / "build" / "model-bin" / "sources.sha256"
 
 
 def sources():
@@ -35,10 +37,20 @@ def sources():
     return sorted((ROOT / "model").glob("*")) + sorted((ROOT / "rtl").glob("*.sv"))
 
 
+def source_hash():
+    """SHA-256 over the names and contents of every source, in order."""
+    digest = hashlib.sha256()
+    for path in sources():
+        digest.update(str(path.relative_to(ROOT)).encode() + b"\0")
+        digest.update(path.read_bytes() + b"\0")
+    return digest.hexdigest()
+
+
 def build(folder):
-    """The model executable: the one `make model-bin` built, if it is newer than every source,
-    else a fresh build with Verilator into folder/obj, its log in folder/build.log."""
-    if PREBUILT.is_file() and all(PREBUILT.stat().st_mtime > path.stat().st_mtime for path in sources()):
+    """The model executable: the one `make model-bin` built, if its stamp holds the hash of
+    today's sources (a copy of the tree keeps it, a patched source does not), else a fresh
+    build with Verilator into folder/obj, its log in folder/build.log."""
+    if PREBUILT.is_file() and STAMP.is_file() and STAMP.read_text().strip() == source_hash():
         return PREBUILT
     folder = pathlib.Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
@@ -122,7 +134,11 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
     parser.add_argument("--run", help="run folder (default build/model-bench/CORNER)")
+    parser.add_argument("--source-hash", action="store_true", help="print the sources' hash and stop")
     args = parser.parse_args()
+    if args.source_hash:
+        print(source_hash())
+        return
     folder = pathlib.Path(args.run or os.environ.get("SIGNOFF_DIR")
                           or ROOT / "build" / "model-bench" / args.corner).resolve()
     folder.mkdir(parents=True, exist_ok=True)

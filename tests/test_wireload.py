@@ -1,0 +1,48 @@
+import json
+import pathlib
+import sys
+
+import pytest
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "bench"))
+
+import wireload  # noqa: E402
+
+
+def lane_figures(**changes):
+    values = {name: 1.0 for name, _, _ in wireload.FIGURES}
+    values.update(changes)
+    return values
+
+
+def test_shift_is_doubled_minus_base(tmp_path):
+    base = {corner: lane_figures(write_eye_height_mv=100.0, read_strobe_margin_ps=40.0) for corner in wireload.CORNERS}
+    doubled = {corner: lane_figures(write_eye_height_mv=96.5, read_strobe_margin_ps=41.0) for corner in wireload.CORNERS}
+    text = wireload.record(base, doubled, "base run", "command")
+    eye = [line for line in text.splitlines() if line.startswith("write eye height, schematic") and " ss " in line]
+    assert len(eye) == 1
+    words = eye[0].split()
+    assert words[-3:] == ["100", "96.5", "-3.5"]
+    margin = [line for line in text.splitlines() if line.startswith("read strobe margin, worst") and " tt " in line]
+    assert margin[0].split()[-1] == "+1"
+
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(wireload.WireloadError):
+        wireload.figures(tmp_path / "figures.json")
+
+
+def test_garbled_file_fails(tmp_path):
+    path = tmp_path / "figures.json"
+    path.write_text("{write_eye_height_mv: 100")
+    with pytest.raises(wireload.WireloadError):
+        wireload.figures(path)
+
+
+def test_missing_figure_fails(tmp_path):
+    path = tmp_path / "figures.json"
+    values = lane_figures()
+    del values["read_strobe_margin_ps"]
+    path.write_text(json.dumps(values))
+    with pytest.raises(wireload.WireloadError, match="read_strobe_margin_ps"):
+        wireload.figures(path)
