@@ -67,12 +67,14 @@ signoff:
 
 test: channel meas-test rtl reset model-selftest signoff
 
-# channel loss; with PARAMS (a parameter file of the model bench at ss) the training trace, and with
-# LANE (a lane run folder at ss) its eyes
+# channel loss; with PARAMS (a parameter file of the model bench at ss) the training trace and the
+# read margin scan (TRAINED marks the trained strobe code), and with LANE (a lane run folder at ss) its eyes
 plots: channel model-bin
 	$(PYTHON) bench/channel/plot_loss.py
 	test -z "$(PARAMS)" || $(PYTHON) bench/plot_training.py build/model-bin/obj/pumdq_model $(PARAMS) \
 	    doc/plots/training_ss.png "$(PARAMS)"
+	test -z "$(PARAMS)" || $(PYTHON) bench/plot_margin.py build/model-bin/obj/pumdq_model $(PARAMS) \
+	    doc/plots/read_margin_ss.png "$(PARAMS)" $(if $(TRAINED),--trained $(TRAINED))
 	test -z "$(LANE)" || $(PYTHON) bench/plot_eyes.py $(LANE) doc/plots/eyes_ss.png "$(LANE)"
 
 clean:

@@ -122,6 +122,11 @@ def trained_figures(corner, header, netlist, folder, log=None):
     params = blockruns.run_blocks(header, netlist, folder / "blocks", {"corner": corner}, log=log)
     binary = build(folder / "model")
     extra = [f"+corner={corner}"] if corner else []
+    # the ZQ reference resistor of the corner (its 1% tolerance), not the model's 240 ohm default
+    rzq = blockruns.header_values(header).get("rzq")
+    if rzq is None:
+        raise ModelError(f"{header} sets no rzq")
+    extra.append(f"+rzq={rzq:g}")
     figures = parse(run(binary, params, "train", folder / "model", extra))
     seconds = sum(float((path.parent / "cpu_seconds").read_text())
                   for path in (folder / "blocks").glob("*/deck.sp"))

@@ -47,7 +47,7 @@ def main():
     import matplotlib.pyplot as plt
     codes = [p[0] for p in points]
 
-    figure, axis = plt.subplots(figsize=(6.4, 3.6), dpi=100)
+    figure, axis = plt.subplots(figsize=(7.6, 3.6), dpi=100)
     axis.plot(codes, [p[1] for p in points], "o-", markersize=3, label="to the left eye edge")
     axis.plot(codes, [p[2] for p in points], "s-", markersize=3, label="to the right eye edge")
     axis.axhline(20, color="red", linewidth=0.8, linestyle="--", label="20 ps each side")
@@ -57,7 +57,7 @@ def main():
     axis.set_ylabel("margin of the worst sampler (ps)")
     axis.set_title("Read strobe margin over the strobe code, VREF code 32 (model)", fontsize=10)
     axis.grid(True, linewidth=0.3)
-    axis.legend(fontsize=7, loc="lower center")
+    axis.legend(fontsize=7, loc="upper left", bbox_to_anchor=(1.01, 1.0))
     figure.text(0.01, 0.01, f"model, parameters from {args.label}", fontsize=6)
     figure.tight_layout(rect=(0, 0.03, 1, 1))
     figure.savefig(args.png)

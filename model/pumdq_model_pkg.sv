@@ -85,6 +85,7 @@ package pumdq_model_pkg;
     real leg_ohm[128];
     real vref_v[64];
     real vref_zq, vref_oh, zq_offset;
+    real rzq;
     real rx_dq[], rx_vref[], rx_out[];
     real rx_tau, rx_delay;
     int strobe_code[];
@@ -289,6 +290,45 @@ package pumdq_model_pkg;
       end
       rx_clamps = 0;
       rx_worst_excess = 0;
+      return problem;
+    endfunction
+
+    // The ZQ case reads only the ZQ pad's parameters, and refuses any other name so that a
+    // full parameter file given by mistake is not half used.
+    function string load_zq(string file_path);
+      real dynamic[];
+      string allowed[$] = '{"vdd", "vddq", "temp", "rzq", "leg_ohm", "vref_zq", "zq_offset"};
+      problem = read_file(file_path);
+      if (problem != "") return problem;
+      foreach (entries[name]) begin
+        bit known = 0;
+        foreach (allowed[k]) if (allowed[k] == name) known = 1;
+        if (!known) return $sformatf("%s line %0d: %s is not a ZQ parameter", path, entries[name].line, name);
+      end
+
+      vdd = scalar("vdd");
+      vddq = scalar("vddq");
+      temp = scalar("temp");
+      rzq = scalar("rzq");
+      vector("leg_ohm", 128, dynamic);
+      foreach (dynamic[k]) leg_ohm[k] = dynamic[k];
+      vref_zq = scalar("vref_zq");
+      zq_offset = scalar("zq_offset");
+      if (problem != "") return problem;
+
+      // ranges
+      check(vdd > 0 && vddq > 0, "vdd and vddq must be positive");
+      check(rzq > 0, "rzq must be positive");
+      check(vref_zq > 0 && vref_zq < vddq, "vref_zq must lie between 0 and vddq");
+      check(magnitude(zq_offset) < 0.05, "zq_offset is 50 mV or more");
+      foreach (leg_ohm[k]) check(leg_ohm[k] > 0, "leg_ohm must be positive");
+      if (problem != "") return problem;
+
+      // The lanes stay idle in the ZQ case, but they still wait on the pulse grid.
+      ui = 125e-12;
+      pulse_dt = 1e-12;
+      ui_steps = 125;
+      dt_ps = 1.0;
       return problem;
     endfunction
 

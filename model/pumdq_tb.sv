@@ -308,6 +308,29 @@ module pumdq_tb;
     end
   endtask
 
+  // zq case: the ZQ command alone on the pad of the ZQ parameter file
+  task automatic run_zq();
+    bit finished;
+    logic [15:0] status, value;
+    int code;
+    apply_reset(dram_prbs_seed);
+    zq_only(finished, status, code);
+    print_int("zq_finished", finished);
+    print_int("zq_code", code);
+    reg_read(ZQ_CODE_A, value);
+    print_int("zq_code_a", value[6:0]);
+    reg_read(ZQ_CODE_B, value);
+    print_int("zq_code_b", value[6:0]);
+    print_int("zq_timeout", status[ZQ_TIMEOUT]);
+    print_int("zq_range", status[ZQ_RANGE]);
+    print_int("zq_status", status >> 2);
+    reg_read(TRAIN_CLOCKS, value);
+    print_int("zq_word_clocks", value);
+    print_int("zq_compares", zq_pad.compares);
+    print_real("zq_rzq_ohm", rzq_ohm);
+    if (!finished) $fatal(1, "the ZQ command did not finish");
+  endtask
+
   // selftest
 
   int failures = 0;
@@ -334,6 +357,8 @@ module pumdq_tb;
     string bad_files[5] = '{"model_bad_garbled.params", "model_bad_truncated.params",
                            "model_bad_count.params", "model_bad_missing.params",
                            "model_bad_order.params"};
+    string zq_files[4] = '{"zq_bad_garbled.params", "zq_bad_missing.params", "zq_bad_count.params",
+                          "zq_bad_extra.params"};
     real jitter = Q_BER * SIGMA_RJ * 1e12;
     real shift = Q_BER * SIGMA_NOISE / 0.01;   // the read edges slew 10 mV/ps
 
@@ -400,6 +425,20 @@ module pumdq_tb;
     bad = new;
     message = bad.load({folder, "model_no_such_file.params"});
     verdict("refuses_missing_file", message != "", "a missing file was accepted");
+
+    // ZQ parameter files
+    foreach (zq_files[k]) begin
+      bad = new;
+      message = bad.load_zq({folder, zq_files[k]});
+      verdict({"refuses_", zq_files[k]}, message != "", "the file was accepted");
+      if (message != "") $display("  %s", message);
+    end
+    bad = new;
+    message = bad.load_zq({folder, "zq_no_such_file.params"});
+    verdict("refuses_missing_zq_file", message != "", "a missing file was accepted");
+    bad = new;
+    message = bad.load_zq({folder, "zq_good.params"});
+    verdict("loads_zq_good", message == "" && bad.rzq == 250.0 && bad.leg_ohm[64] == 640.0, message);
   endtask
 
   // logic bench
@@ -415,11 +454,12 @@ module pumdq_tb;
       if (seed < 1 || seed > 127) $fatal(1, "+seed must be a PRBS7 state from 1 to 127");
       dram_prbs_seed = seed[6:0];
     end
-    if ($value$plusargs("rzq=%f", rzq_ohm) && rzq_ohm <= 0) $fatal(1, "+rzq must be positive");
     void'($value$plusargs("dqs_lag_ps=%f", dqs_lag_ps));
     params = new;
-    path = params.load(path);
+    path = name == "zq" ? params.load_zq(path) : params.load(path);
     if (path != "") $fatal(1, "%s", path);
+    if (name == "zq") rzq_ohm = params.rzq;
+    if ($value$plusargs("rzq=%f", rzq_ohm) && rzq_ohm <= 0) $fatal(1, "+rzq must be positive");
     params_ready = 1;
 
     case (name)
@@ -435,6 +475,7 @@ module pumdq_tb;
         print_int("zq_open_timeouts", zq_open_timeouts);
       end
       "scan": run_scan();
+      "zq": run_zq();
       default: $fatal(1, "unknown case %s", name);
     endcase
     $finish;

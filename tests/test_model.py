@@ -36,6 +36,7 @@ def test_parse_refuses_a_broken_output(text):
 
 
 def test_build_without_verilator_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(model, "PREBUILT", tmp_path / "no_prebuilt_model")
     monkeypatch.setattr(model.shutil, "which", lambda name: None)
     with pytest.raises(model.ModelError, match="verilator"):
         model.build(tmp_path)
@@ -47,3 +48,17 @@ def test_run_fails_on_a_nonzero_exit(tmp_path):
     script.chmod(0o755)
     with pytest.raises(model.ModelError, match="exited 3"):
         model.run(script, tmp_path / "params.txt", "train", tmp_path)
+
+
+def test_prebuilt_needs_the_sources_hash(tmp_path, monkeypatch):
+    prebuilt = tmp_path / "pumdq_model"
+    prebuilt.write_text("")
+    stamp = tmp_path / "sources.sha256"
+    monkeypatch.setattr(model, "PREBUILT", prebuilt)
+    monkeypatch.setattr(model, "STAMP", stamp)
+    monkeypatch.setattr(model.shutil, "which", lambda name: None)
+    stamp.write_text(model.source_hash() + "\n")
+    assert model.build(tmp_path / "fresh") == prebuilt
+    stamp.write_text("0" * 64 + "\n")
+    with pytest.raises(model.ModelError, match="verilator"):
+        model.build(tmp_path / "fresh")
