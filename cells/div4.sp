@@ -25,8 +25,10 @@ Na_hold_tail a_hold ibias vss vss nmos_lvt l=20n nfin=4 nf=1 asej={4*fa} adej={4
 Na_hold_p an ap a_hold vss nmos_lvt l=20n nfin=4 nf=1 asej={4*fa} adej={4*fa} psej={4*fp} pdej={4*fp} $ quarter of the steal device
 Na_hold_n ap an a_hold vss nmos_lvt l=20n nfin=4 nf=1 asej={4*fa} adej={4*fa} psej={4*fp} pdej={4*fp} $ quarter of the steal device
 Na_hold_steal vdd ckp a_hold vss nmos_lvt l=20n nfin=4 nf=4 asej={16*fa} adej={16*fa} psej={16*fp} pdej={16*fp} $ takes 80% of the tail
-Ra_p vdd ap {6k*rscale}
-Ra_n vdd an {6k*rscale}
+* 7.5 kohm loads give 0.37 V of swing. With 6 kohm the latches lost their gain at ss and 105 C
+* with the resistors 15% low and stopped dividing.
+Ra_p vdd ap {7.5k*rscale}
+Ra_n vdd an {7.5k*rscale}
 Cw_a_track a_track vss {cwire}
 Cw_a_hold a_hold vss {cwire}
 Cw_ap ap vss {cwire}
@@ -41,8 +43,8 @@ Nb_hold_tail b_hold ibias vss vss nmos_lvt l=20n nfin=4 nf=1 asej={4*fa} adej={4
 Nb_hold_p bn bp b_hold vss nmos_lvt l=20n nfin=4 nf=1 asej={4*fa} adej={4*fa} psej={4*fp} pdej={4*fp} $ quarter of the steal device
 Nb_hold_n bp bn b_hold vss nmos_lvt l=20n nfin=4 nf=1 asej={4*fa} adej={4*fa} psej={4*fp} pdej={4*fp} $ quarter of the steal device
 Nb_hold_steal vdd ckn b_hold vss nmos_lvt l=20n nfin=4 nf=4 asej={16*fa} adej={16*fa} psej={16*fp} pdej={16*fp} $ takes 80% of the tail
-Rb_p vdd bp {6k*rscale}
-Rb_n vdd bn {6k*rscale}
+Rb_p vdd bp {7.5k*rscale}
+Rb_n vdd bn {7.5k*rscale}
 Cw_b_track b_track vss {cwire}
 Cw_b_hold b_hold vss {cwire}
 Cw_bp bp vss {cwire}

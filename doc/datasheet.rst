@@ -470,8 +470,85 @@ Each figure is from the block's own testbench (bench/blocks/BLOCK_tb.sp) run wit
      - 124.6 to 125.4
      - 124.6 to 125.4
 
-At ss and -40 °C (make driver-cold, recorded in doc/runs/driver_ss_cold.txt) the driver keeps 67 mV of
-VPU headroom under VDD and writes repeated ones at 189 mV into 3 ohm and 40 ohm with 250 fF.
+Block rows
+----------
+
+The driver, zq and mismatch benches are command benches of the sign-off configuration
+(``signoff sim signoff/pumdq.toml BENCH --corner C``). Each first calibrates ZQ the way the slice
+does: zqcal's ten legs by code at 100 mV, its comparator on two pad ramps and the vref_zq tap at
+the corner and temperature, then the logic's ZQ command on the model (``+case=zq``). The figures
+below are schematic, from the benches' runs of 2026-12-21 (bench/driver.py, bench/zq.py with
+``--corner``, ``--temp`` and ``--cload``).
+
+The high level is the settled level of repeated ones at the DRAM termination, taken at the end of a
+400 ns power-up with data and the previous bit high and the tap on. The channel's skin-effect
+branches reach down to about 10 MHz, so a PRBS run of ones is still several percent short of it
+(the lane's repeated ones read 166 to 182 mV). The burst figures compare a 16-bit burst from idle
+with the same burst beside it on a VPU held still.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - tt
+     - ss
+     - ff
+   * - high level at -40 / 105 °C, 250 and 500 fF (mV, high_level)
+     - 180 to 220
+     - 199.0 / 199.3
+     - 190.4 / 189.7
+     - 207.7 / 207.5
+   * - ZQ code at -40 / 105 °C
+     -
+     - 61 / 65
+     - 78 / 82
+     - 48 / 50
+   * - VPU headroom under VDD at -40 / 105 °C (mV)
+     - 40 or more (plan)
+     - 108.1 / 136.2
+     - 67.4 / 93.7
+     - 146.6 / 176.8
+   * - VPU excursion over a burst from idle (mV)
+     - 3 or less (plan)
+     - 1.15 or less
+     - 1.17 or less
+     - 1.06 or less
+   * - first 16 bits from idle below the same bits on a still VPU (mV)
+     -
+     - 0.60 or less
+     - 0.60 or less
+     - 0.59 or less
+   * - pull-down of the 16 legs at 100 mV after ZQ calibration (ohm, zq_pulldown)
+     - 36 to 44
+     - 40.38
+     - 40.21
+     - 39.97
+
+The load does not move the settled level (it is a DC level), and the burst figures moved by less
+than 0.02 mV between 250 and 500 fF.
+
+Mismatch is drawn by the benches themselves, because the kit has no statistical models. Every
+device's delvtrand is drawn with a sigma of 20 mV for one fin over the square root of its fin count
+times its fingers and multiplier, and every resistor 1% against its like parts, each instance on its
+own, with ngspice's seed set to the sample number. Seeds 1 to 16 are run at tt, and the ZQ code is
+calibrated on each sample before it is measured.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure, 16 seeds at tt
+     - Limit
+     - Least
+     - Greatest
+   * - high level at 250 fF (mV, high_level_mismatch)
+     - 180 to 220
+     - 191.1
+     - 203.4
+   * - pull-down at 100 mV (ohm, zq_pulldown_mismatch)
+     - 36 to 44
+     - 38.8
+     - 41.0
 
 Known limits
 ------------
@@ -495,5 +572,6 @@ Known limits
 - Energy is measured from both supplies as a whole. A lane with a zero-volt source on each block's
   supply pins stopped at 123 ps at tt, so energy by block, and with the DQS pair shared over a byte,
   is not measured yet.
-- Mismatch has not been run. Offsets are sized by rule (20 mV over the square root of the fins) and
-  stated beside each input pair.
+- zqcmp's offset over the 16 mismatch seeds is 2.5 mV sigma at tt and ff and 6.5 mV at ss, above
+  the 2 mV of its sizing rule. Combining the two swapped searches as resistances keeps the
+  pull-down within 39 to 41 ohm even so.

@@ -40,15 +40,17 @@ First review
      - serious
      - The follower and its replica are sized at ss and -40 C with VPU at least 40 mV under VDD there,
        and Rs is at most 5 ohm.
-     - ``make driver-cold`` runs driver_tb at ss and -40 C and records 67 mV of VPU headroom in
-       doc/runs/driver_ss_cold.txt. The high_level row is not a sign-off bench yet.
+     - The driver bench (high_level, at both temperatures and loads at every corner) prints VPU's
+       headroom under VDD: 67.4 mV at ss and -40 °C, the smallest of the 12 points (schematic).
+       doc/runs/driver_ss_cold.txt holds the earlier driver_tb run.
    * - R4
      - VPU droops under the gate charge of a write burst, costing about 19 mV of write eye at ss.
      - serious
      - repamp integrates, and its reservoir holds VPU within 3 mV over any write pattern, the first 16
        bits after idle included.
-     - The lane prints the VPU excursion over its write burst (1.13 mV at tt). driver_tb starts a
-       burst from idle (2.47 mV at ss).
+     - The driver bench starts a 16-bit burst from idle beside the same burst with VPU held still:
+       the first 16 bits sit at most 0.60 mV lower and VPU moves at most 1.17 mV over the 12 points
+       (schematic). The lane prints the VPU excursion over its whole write burst.
    * - R5
      - With a 6-bit code the ss corner needs code 62 of 63, and one swapped search passes the end of the
        range or times out.
@@ -64,13 +66,17 @@ First review
      - The two codes are combined as resistances, 2 cA cB / (cA + cB), and zqcmp's pair is sized for
        2 mV sigma or less.
      - pumdq_seq combines the codes this way (checked against the old search for all code pairs).
-       zq_pulldown_mismatch comes with the mismatch benches.
+       zq_pulldown_mismatch holds 38.8 to 41.0 ohm over 16 seeds at tt. The comparator's offset
+       over those seeds is 2.5 mV sigma at tt and ff and 6.5 mV at ss, above the 2 mV of the plan,
+       and the combined codes still keep the pull-down within 39 to 41 ohm at ss.
    * - R7
      - The channel's DC resistance and the replica's offsets were left out of the high-level budget.
      - serious
      - The replica's series resistor is 16 (Rs + 3 ohm), copying the channel model's 3 ohm, and the
        repamp pair is sized for 2.5 mV sigma or less.
-     - replica.sp (txout with rch=3). high_level and high_level_mismatch come with the driver bench.
+     - replica.sp (txout with rch=3). high_level holds 189.7 to 207.7 mV over every corner,
+       temperature and load, and high_level_mismatch 191.1 to 203.4 mV over 16 seeds at tt
+       (schematic).
    * - R8
      - A ground-terminated line can't be driven below 0 V, so the tap must pull repeated bits toward
        the middle, which puts repeated ones under 180 mV unless the replica knows about the tap.

@@ -223,3 +223,37 @@ Lane, second round
   by about 19 mV on the first rising DQ edge after the static preamble and its output crosses 8 to 12
   ps late. The model holds vref still and measures the periodic PRBS7 eye, so it reads that margin high.
   This is open (model_read_margin).
+
+Block benches and corners
+-------------------------
+
+- With the wire load of every local net doubled (0.3 fF), the ss lane wrote 12 wrong bits out of
+  127, every one in the mux4 slot that q0 feeds and every one the bit of the previous half word.
+  ser8to4's half select, a 1-fin flop output driving about 20 fins of mux gates, arrived after the
+  q0 flop had closed one phase step later. Its output inverter and the lower-half inverter are 4 fins
+  now, and ser8to4_tb at ss gives 0 errors and 44 ps of q margin at 0.3 fF (70 ps at 0.15 fF).
+- The model's training used a 240 ohm ZQ resistor at every corner, because the model bench never
+  passed the corner's rzq (242.4 ohm at ss, 237.6 ohm at ff). It passes +rzq now.
+- ngspice keeps the first `.option seed` that it reads, and the corner header sets one, so a
+  mismatched netlist included after the header ran with the header's seed. Mismatched netlists are
+  included first, and each run echoes the seed in use, which must be the netlist's.
+- The ZQ legs deck rang by about 15 nA from step to step with trapezoidal integration, which failed
+  its settling check at the off code. Gear integration stopped the ringing but met a time step too
+  small at one mismatch seed during power-up, so the deck runs Gear with xmu=0.45.
+- The ZQ comparator's ramp of ±1.5 mV could not hold a mismatched comparator's offset (up to 12 mV
+  at ss). The ramp spans ±12 mV over 36 clocks, and a trip outside it reruns the deck with the ramp
+  moved.
+- With zqcal's comparator on the pad, the leg current at code 0 was still moving 2.5 ns into the
+  legs run. The code sweep starts at 4 ns.
+- At ss and -40 C the write circuit has no operating point in idle, even from a full nodeset. The
+  driver bench's burst starts from the end of a 400 ns idle power-up held by `.ic` (without uic,
+  which let VPU jump 0.3 mV in the first 100 ps).
+- An operating point through the channel put the far end 2 mV apart for the two loads at tt and
+  -40 C. The high level comes from the end of a 400 ns power-up with the driver held high instead.
+- A separate reference run with VPU held still differed by up to 1.2 mV on transition bits from its
+  time steps alone, more than the droop being measured. The reference lane runs in the same deck.
+- At the crossing of ss transistors with the passives 15% low (105 C, supplies 5% low) div4 gave one
+  ph0 edge after arm and then stopped, because its latches' gain falls with the load resistors and
+  the latch swing collapsed below rscale 1.0. The latch loads are 7.5 kohm instead of 6 kohm (0.37 V
+  of swing), and div4_tb runs there with phases 124.7 to 125.4 ps apart; its delay at the locked
+  corners moved by less than 1 ps.
