@@ -257,3 +257,13 @@ Block benches and corners
   the latch swing collapsed below rscale 1.0. The latch loads are 7.5 kohm instead of 6 kohm (0.37 V
   of swing), and div4_tb runs there with phases 124.7 to 125.4 ps apart; its delay at the locked
   corners moved by less than 1 ps.
+- The strobe bench first parked the DQS pair at full swing through its power-up, which left a slow
+  differential wander in the channel's loss branches (about 10 mV at 2 ns) and skewed the duty by up
+  to 7 ps. Parked exactly level, div4 and the deserialiser sat between states and the operating point
+  failed. The pair is parked near mid-swing, 10% apart, with DQS_c above DQS_t.
+- With an odd number of UI per code, the polarity read early alternated from code to code and gave
+  steps 1.5 ps wrong either way. Each code holds 4 UI (6 UI into a new coarse segment) and is read
+  over its last 2 UI.
+- A code change into a new coarse segment glitches the line and slips div4 by an edge while DQS runs
+  (six slips at ss). In operation codes change with arm_en low, so the bench ties each phase edge to
+  the line edge that clocked it instead.

@@ -1,0 +1,363 @@
+"""The strobe bench's delay-by-code measurement on made-up waveforms with known delays."""
+import pathlib
+import sys
+
+import numpy as np
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "bench"))
+
+import strobe  # noqa: E402
+
+PS = 1e-12
+UI = strobe.UI
+VDD = 0.7
+DIVIDER = 45 * PS
+EDGE = 10 * PS
+
+
+def ramp_wave(t, rises, falls, low, high):
+    """A square wave through the given rising and falling 50% crossings, with linear edges."""
+    v = np.full_like(t, low)
+    times = sorted([(x, +1) for x in rises] + [(x, -1) for x in falls])
+    level = low
+    for start, sign in times:
+        target = high if sign > 0 else low
+        inside = (t > start - EDGE / 2) & (t < start + EDGE / 2)
+        v[inside] = level + (target - level) * (t[inside] - start + EDGE / 2) / EDGE
+        v[t >= start + EDGE / 2] = target
+        level = target
+    return v
+
+
+def synthetic(plan, delay_of_code, fall_extra=0.0, phase_extra=(0.0, 0.0, 0.0, 0.0), slip_at=None,
+              wander=None):
+    """Line output and phases for a plan whose line delay at code c is delay_of_code(c).
+
+    An edge takes the code in force when the source edge leaves plus 300 ps, roughly when it
+    reaches the multiplexers. Falling line edges are fall_extra later. slip_at swaps the
+    divider by one edge from that time on, so ph0 takes over ph90's edges and so on. wander(time)
+    adds to every delay, and phase_extra to each phase's own."""
+    t = np.arange(0, plan.stop, 0.5 * PS)
+    change_times = np.array([time for time, _ in plan.changes])
+
+    def code_at(time):
+        return plan.codes[int(np.searchsorted(change_times, time, side="right")) - 1]
+    crossings = []
+    for index, source in enumerate(plan.edges):
+        delay = delay_of_code(code_at(source + 300 * PS)) + (fall_extra if index % 2 else 0.0)
+        if wander is not None:
+            delay += wander(source)
+        crossings.append(source + delay)
+    crossings = np.array(crossings)
+    data = {"time": t, "v(vdd)": np.full_like(t, VDD)}
+    line = ramp_wave(t, crossings[0::2], crossings[1::2], -0.3, 0.3)
+    data["v(dlp)"], data["v(dln)"] = 0.4 + line / 2, 0.4 - line / 2
+    for k, name in enumerate(strobe.PHASES):
+        rises, falls = [], []
+        previous = None
+        for index, time in enumerate(crossings):
+            # the divider's state advances on every line edge but the one it misses at a slip
+            state = index - int(slip_at is not None and time > slip_at)
+            if state == previous:
+                continue
+            previous = state
+            extra = phase_extra[k](time) if callable(phase_extra[k]) else phase_extra[k]
+            if state % 4 == k:
+                rises.append(time + DIVIDER + extra)
+            elif state % 4 == (k + 2) % 4:
+                falls.append(time + DIVIDER + extra)
+        data[f"v({name})"] = ramp_wave(t, rises, falls, 0.0, VDD)
+    return data
+
+
+def short_plan(codes=range(10)):
+    return strobe.Plan(codes, hold=16 * UI)
+
+
+def linear(code):
+    return 300 * PS + 2 * PS * code
+
+
+# Unwrapping and launch
+
+def test_unwrap_follows_a_drift_past_the_period():
+    values = np.mod(np.arange(0, 600, 20) * PS, 250 * PS)
+    assert strobe.unwrap(values, 250 * PS) / PS == pytest.approx(np.arange(0, 600, 20), abs=1e-9)
+
+
+def test_launch_delays_from_the_first_launching_edge():
+    grid = 1e-9
+    sources = grid + 2 * UI * np.arange(6)
+    crossings = sources + np.array([330, 332, 335, 331, 340, 352]) * PS
+    delays = strobe.launch_delays(crossings, grid, grid, 2 * UI)
+    assert delays / PS == pytest.approx([330, 332, 335, 331, 340, 352], abs=1e-6)
+
+
+def test_launch_from_an_edge_off_the_grid_fails():
+    with pytest.raises(ValueError, match="launch grid"):
+        strobe.launch_delays([1.3e-9], 1e-9, 1e-9 + 40 * PS, 2 * UI)
+
+
+def test_no_crossing_fails():
+    with pytest.raises(ValueError, match="no crossings"):
+        strobe.launch_delays([], 0.0, 0.0, 2 * UI)
+
+
+# Step figures
+
+def test_step_figures_of_a_linear_table():
+    figures = strobe.step_figures(np.arange(128) * 1.5 * PS + 300 * PS)
+    assert figures["max_step"] / PS == pytest.approx(1.5)
+    assert figures["reversals"] == 0
+    assert figures["span"] / PS == pytest.approx(127 * 1.5)
+
+
+@pytest.mark.parametrize("reversal, jump", [(20, 90), (90, 20)])
+def test_planted_reversal_and_large_step_are_found_in_either_order(reversal, jump):
+    steps = np.full(127, 1.5 * PS)
+    steps[reversal - 1] = -0.4 * PS
+    steps[jump - 1] = 6.2 * PS
+    figures = strobe.step_figures(np.concatenate([[300 * PS], 300 * PS + np.cumsum(steps)]))
+    assert figures["reversals"] == 1
+    assert figures["max_step"] / PS == pytest.approx(6.2)
+    assert figures["worst_code"] == jump
+    assert figures["span"] / PS == pytest.approx(125 * 1.5 - 0.4 + 6.2)
+
+
+def test_a_large_backward_step_is_the_largest_step():
+    table = np.array([300, 302, 295, 297]) * PS
+    figures = strobe.step_figures(table)
+    assert figures["max_step"] / PS == pytest.approx(7)
+    assert figures["reversals"] == 1
+
+
+@pytest.mark.parametrize("table", [[300 * PS], [300 * PS, float("nan"), 304 * PS]])
+def test_short_or_garbled_table_fails(table):
+    with pytest.raises(ValueError):
+        strobe.step_figures(table)
+
+
+# Delay by code from the waveforms
+
+def test_line_and_phase_delays_by_code():
+    plan = short_plan()
+    data = synthetic(plan, linear, fall_extra=7 * PS)
+    tables = strobe.code_tables(data, plan)
+    codes = np.array(plan.codes)
+    assert tables["line_rise"] / PS == pytest.approx(300 + 2 * codes, abs=0.05)
+    assert tables["line_fall"] / PS == pytest.approx(307 + 2 * codes, abs=0.05)
+    phases = strobe.phase_code_delays(tables, plan.windows)
+    assert phases["strobe_rise"] / PS == pytest.approx(345 + 2 * codes, abs=0.05)
+    assert phases["strobe_fall"] / PS == pytest.approx(352 + 2 * codes, abs=0.05)
+
+
+@pytest.mark.parametrize("order", [(3, 7), (7, 3)])
+def test_planted_reversal_and_step_in_the_waveforms(order):
+    reversal, jump = order
+
+    def delay(code):
+        return linear(code) - 4.5 * PS * (code >= reversal) + 8 * PS * (code >= jump)
+    plan = short_plan()
+    tables = strobe.code_tables(synthetic(plan, delay), plan)
+    phases = strobe.phase_code_delays(tables, plan.windows)
+    for table in (tables["line_rise"], phases["strobe_rise"], phases["strobe_fall"]):
+        figures = strobe.step_figures(table)
+        assert figures["reversals"] == 1
+        assert figures["max_step"] / PS == pytest.approx(10, abs=0.05)
+        assert figures["worst_code"] == jump
+
+
+def test_a_delay_that_passes_two_ui_is_unwrapped():
+    plan = short_plan(range(0, 128, 16))
+    data = synthetic(plan, lambda code: 300 * PS + 2 * PS * code)
+    tables = strobe.code_tables(data, plan)
+    assert tables["line_rise"] / PS == pytest.approx(300 + 2 * np.array(plan.codes), abs=0.05)
+
+
+def test_a_divider_slip_does_not_move_the_strobe_delay():
+    plan = short_plan()
+    # slip just ahead of a line edge that falls inside a code's settling time, where a glitch would
+    crossings = [source + linear(code) for source in plan.edges for code in plan.codes[4:5]]
+    change = plan.changes[4][0]
+    inside = [time for time in crossings if change < time < change + strobe.SETTLE - 10 * PS]
+    if not inside:
+        change = plan.changes[5][0]
+        crossings = [source + linear(plan.codes[5]) for source in plan.edges]
+        inside = [time for time in crossings if change < time < change + strobe.SETTLE - 10 * PS]
+    data = synthetic(plan, linear, fall_extra=6 * PS, slip_at=inside[0] - 2 * PS)
+    tables = strobe.code_tables(data, plan)
+    phases = strobe.phase_code_delays(tables, plan.windows)
+    assert phases["strobe_rise"] / PS == pytest.approx(345 + 2 * np.array(plan.codes), abs=0.05)
+    assert phases["strobe_fall"] / PS == pytest.approx(351 + 2 * np.array(plan.codes), abs=0.05)
+    divider = strobe.divider_figures(tables)
+    assert divider["divider_slips"] == 1
+    assert divider["div4_lag"] / PS == pytest.approx(45, abs=0.05)
+
+
+def test_each_phase_keeps_its_own_delay():
+    plan = short_plan()
+    data = synthetic(plan, lambda code: 300 * PS, phase_extra=(0, 1 * PS, 2 * PS, 3 * PS))
+    tables = strobe.code_tables(data, plan)
+    for k, name in enumerate(strobe.PHASES):
+        delays = tables[name]["delay"]
+        assert delays / PS == pytest.approx(np.full(len(delays), 345 + k), abs=0.05)
+
+
+def test_a_stopped_line_fails():
+    plan = short_plan()
+    data = synthetic(plan, linear)
+    data["v(dlp)"] = data["v(dln)"] + 0.3
+    with pytest.raises(strobe.StrobeError, match="does not toggle"):
+        strobe.code_tables(data, plan)
+
+
+def test_a_stopped_phase_fails():
+    plan = short_plan()
+    data = synthetic(plan, linear)
+    data["v(ph180)"] = np.zeros_like(data["time"])
+    with pytest.raises(strobe.StrobeError, match="ph180 does not run"):
+        strobe.code_tables(data, plan)
+
+
+def test_a_missing_vector_fails():
+    plan = short_plan()
+    data = synthetic(plan, linear)
+    del data["v(ph90)"]
+    with pytest.raises(KeyError):
+        strobe.code_tables(data, plan)
+
+
+def test_a_window_without_edges_fails():
+    with pytest.raises(ValueError, match="no edge in window 1"):
+        strobe.window_means([1.0, 3.0], [5.0, 6.0], [(0.5, 1.5), (1.6, 2.5)])
+
+
+# Ripple
+
+@pytest.mark.parametrize("worst", ["ph0", "ph270"])
+def test_ripple_pkpk_takes_the_worst_phase(worst):
+    plan = strobe.Plan([40], hold=120 * UI)
+    period = 32 * UI
+
+    def wander(time):
+        return 4 * PS * np.sin(2 * np.pi * time / period)
+
+    def more(time):
+        return 3 * PS * np.sin(2 * np.pi * time / period)
+    extra = tuple(more if name == worst else 0.0 for name in strobe.PHASES)
+    data = synthetic(plan, lambda code: 380 * PS, phase_extra=extra, wander=wander)
+    data["v(vdd)"] = VDD + 0.0175 * np.sin(2 * np.pi * data["time"] / period)
+    for name in strobe.PHASES:
+        data[f"v({name})"] *= data["v(vdd)"] / VDD
+    figures = strobe.ripple_figures(data, plan, plan.edges[0] + 8 * UI)
+    # each phase sees the sine eight times a period, so its pk-pk is within 12% of the sine's
+    for name in strobe.PHASES:
+        expected = 14 if name == worst else 8
+        assert expected * 0.88 < figures[f"delay_pkpk_{name}_ps"] <= expected + 1e-6
+    assert figures["delay_pkpk_ps"] == figures[f"delay_pkpk_{worst}_ps"]
+    assert figures["vdd_pkpk_mv"] == pytest.approx(35, abs=0.1)
+
+
+def test_ripple_delay_is_taken_from_the_launching_edge():
+    plan = strobe.Plan([40], hold=64 * UI)
+    data = synthetic(plan, lambda code: 380 * PS)
+    figures = strobe.ripple_figures(data, plan, plan.edges[0] + 8 * UI)
+    assert figures["delay_mean_ps"] == pytest.approx(425, abs=0.05)
+    assert figures["delay_pkpk_ps"] < 0.05
+
+
+def test_ripple_with_a_stopped_phase_fails():
+    plan = strobe.Plan([40], hold=64 * UI)
+    data = synthetic(plan, lambda code: 380 * PS)
+    data["v(ph90)"][data["time"] > plan.edges[0] + 30 * UI] = 0.0
+    with pytest.raises(strobe.StrobeError, match="ph90 rises"):
+        strobe.ripple_figures(data, plan, plan.edges[0] + 8 * UI)
+
+
+# Sampler offsets
+
+def bisection_log(brackets, level=0.7, trials=None, below=0.0, above=0.7):
+    lines = ["Circuit: strobe: sampler input offsets by bisection"]
+    for _ in range(strobe.OFFSET_HALVINGS + 1 if trials is None else trials):
+        for sampler, (low, high) in enumerate(brackets):
+            lines.append(f"offset_trial {sampler} {0.5 * (low + high):.6e} {level}")
+    for sampler, (low, high) in enumerate(brackets):
+        lines.append(f"offset_bracket {sampler} {low:.6e} {high:.6e}")
+    for side, value in (("below", below), ("above", above)):
+        for sampler, (low, high) in enumerate(brackets):
+            lines.append(f"offset_check_{side} {sampler} {low:.6e} {value}")
+    return "\n".join(lines) + "\n"
+
+
+def test_offsets_are_the_middle_of_each_bracket_in_order():
+    brackets = [(-3.1e-3, -3.0e-3), (0.2e-3, 0.3e-3), (9.0e-3, 9.1e-3), (-0.05e-3, 0.05e-3)]
+    offsets = strobe.parse_offsets(bisection_log(brackets), VDD)
+    assert np.array(offsets) * 1e3 == pytest.approx([-3.05, 0.25, 9.05, 0.0], abs=1e-6)
+
+
+@pytest.mark.parametrize("edge", [-strobe.OFFSET_SPAN, strobe.OFFSET_SPAN])
+def test_a_bracket_pinned_at_the_search_edge_fails(edge):
+    pinned = (edge, edge + 0.1e-3) if edge < 0 else (edge - 0.1e-3, edge)
+    brackets = [(-1e-3, -0.9e-3), pinned, (0, 0.1e-3), (1e-3, 1.1e-3)]
+    with pytest.raises(strobe.StrobeError, match="at the edge"):
+        strobe.parse_offsets(bisection_log(brackets), VDD)
+
+
+def test_an_undecided_trial_fails():
+    brackets = [(0, 0.1e-3)] * 4
+    with pytest.raises(strobe.StrobeError, match="left q at"):
+        strobe.parse_offsets(bisection_log(brackets, level=0.35), VDD)
+
+
+def test_missing_trials_or_brackets_fail():
+    brackets = [(0, 0.1e-3)] * 4
+    with pytest.raises(strobe.StrobeError, match="trials"):
+        strobe.parse_offsets(bisection_log(brackets, trials=3), VDD)
+    text = bisection_log(brackets)
+    with pytest.raises(strobe.StrobeError, match="every sampler"):
+        strobe.parse_offsets(text.replace("offset_bracket 3", "offset_bracket 2"), VDD)
+
+
+@pytest.mark.parametrize("below, above", [(0.7, 0.7), (0.0, 0.0), (0.0, 0.3)])
+def test_a_check_outside_the_bracket_that_decides_wrong_fails(below, above):
+    with pytest.raises(strobe.StrobeError, match="just (below|above) its bracket"):
+        strobe.parse_offsets(bisection_log([(0, 0.1e-3)] * 4, below=below, above=above), VDD)
+
+
+def test_a_garbled_bracket_fails():
+    text = bisection_log([(0, 0.1e-3)] * 4).replace("offset_bracket 1 ", "offset_bracket 1 x")
+    with pytest.raises(Exception, match="cannot read"):
+        strobe.parse_offsets(text, VDD)
+
+
+# Plan and tables
+
+def test_a_step_into_the_next_coarse_segment_gets_the_longer_slot():
+    plan = strobe.Plan(range(5, 11))
+    waits = [start - change for (change, _), (start, _) in zip(plan.changes[1:], plan.windows[1:])]
+    lengths = [stop - change for (change, _), (_, stop) in zip(plan.changes[1:], plan.windows[1:])]
+    assert np.array(waits) / UI == pytest.approx([2, 2, 4, 2, 2])
+    assert np.array(lengths) / UI == pytest.approx([4, 4, 6, 4, 4])
+    assert [code for _, code in plan.changes] == list(range(5, 11))
+
+
+def test_tables_written_and_read_back(tmp_path):
+    tables = {name: np.array([300.0, 302.5]) * PS for name in ("strobe_rise", "strobe_fall", "line_rise", "line_fall")}
+    tables["strobe_fall"] = tables["strobe_fall"] + 4 * PS
+    strobe.write_tables(tmp_path / "delays.txt", [7, 8], tables)
+    found = strobe.read_tables(tmp_path / "delays.txt")
+    assert found["strobe_fall"] == pytest.approx({7: 304.0, 8: 306.5})
+    assert found["line_rise"] == pytest.approx({7: 300.0, 8: 302.5})
+
+
+def test_a_garbled_table_fails(tmp_path):
+    path = tmp_path / "delays.txt"
+    path.write_text("# delay (ps): strobe_rise strobe_fall\n0 300.0 304.0\n1 302.0\n")
+    with pytest.raises(strobe.StrobeError, match="1 values for 2 labels"):
+        strobe.read_tables(path)
+    path.write_text("0 300.0 304.0\n")
+    with pytest.raises(strobe.StrobeError, match="no header"):
+        strobe.read_tables(path)
