@@ -202,9 +202,11 @@ def path_deck(includes, zq_code, plan, state=None, ripple=False, step=SWEEP_STEP
         return "\n".join(lines + br.settle_control(POWER_UP, POWER_UP_STEP))
 
     # The latches start held at their settled levels, because from a nodeset alone Newton
-    # needs gmin stepping at ss, which the runner refuses.
+    # needs gmin stepping at ss, which the runner refuses. div4's latches and phases are held
+    # too: with its 7.5 kohm loads the deser's clock buffers went singular at ff without them.
     latches = {name: value for name, value in state.items()
-               if name.startswith(("xsa", "xdes.")) or name in br.LATCH_OUTPUTS}
+               if name.startswith(("xsa", "xdes.", "xdiv.")) or name in br.LATCH_OUTPUTS
+               or name in PHASES}
     free = {name: value for name, value in state.items() if name not in latches}
     lines += br.nodeset_lines(free)
     lines += [f".ic v({node})={value:.9g}" for node, value in sorted(latches.items())] + [""]

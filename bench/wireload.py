@@ -17,12 +17,17 @@ FIGURES = [
     ("model_read_strobe_margin_ps", "read strobe margin, model", "ps"),
     ("write_eye_model_error_pct", "model against schematic, write eye", "%"),
     ("read_margin_model_error_pct", "model against schematic, read strobe margin", "%"),
-    ("bit_errors", "bit errors, write and read, schematic", "bits"),
+    ("write_bit_errors", "bit errors written, schematic", "bits"),
+    ("read_bit_errors", "bit errors read, schematic", "bits"),
     ("bits_checked", "bits compared, schematic", "bits"),
     ("zq_code", "ZQ code trained on the model", ""),
     ("vref_code", "VREF code trained on the model", ""),
     ("strobe_code", "strobe code trained on the model", ""),
 ]
+
+
+# The lane gives no model comparison where the schematic's eye or margin is not positive.
+COMPARISONS = {"write_eye_model_error_pct", "read_margin_model_error_pct"}
 
 
 class WireloadError(RuntimeError):
@@ -51,7 +56,8 @@ def figures(path):
         values = json.loads(path.read_text())
     except json.JSONDecodeError as error:
         raise WireloadError(f"{path}: {error}") from None
-    missing = [name for name, _, _ in FIGURES if not isinstance(values.get(name), (int, float))]
+    missing = [name for name, _, _ in FIGURES
+               if name not in COMPARISONS and not isinstance(values.get(name), (int, float))]
     if missing:
         raise WireloadError(f"{path}: no {', '.join(missing)}")
     return values
@@ -62,13 +68,17 @@ def record(base, doubled, base_name, command):
     lines = ["Wire loads doubled: every local net at 0.3 fF instead of 0.15 fF, the lane bench (block",
              "runs, the model and training, then the transistor lane at the trained codes) at each corner.",
              "", f"0.3 fF:  {command}", f"0.15 fF: the lane bench of {base_name}", ""]
-    header = f"{'figure':<46} {'corner':>6} {'0.15 fF':>10} {'0.3 fF':>10} {'shift':>9}"
+    header = f"{'figure':<50} {'corner':>6} {'0.15 fF':>10} {'0.3 fF':>10} {'shift':>9}"
     lines += [header, "-" * len(header)]
     for name, label, unit in FIGURES:
         for corner in CORNERS:
-            old, new = base[corner][name], doubled[corner][name]
-            text = f"{label + (' (' + unit + ')' if unit else ''):<46} {corner:>6} {old:>10.4g} {new:>10.4g} {new - old:>+9.3g}"
-            lines.append(text)
+            old, new = base[corner].get(name), doubled[corner].get(name)
+            title = f"{label + (' (' + unit + ')' if unit else ''):<50} {corner:>6}"
+            if old is None or new is None:
+                shown = [f"{value:>10.4g}" if value is not None else f"{'none':>10}" for value in (old, new)]
+                lines.append(f"{title} {shown[0]} {shown[1]} {'':>9}  (eye or margin not positive)")
+                continue
+            lines.append(f"{title} {old:>10.4g} {new:>10.4g} {new - old:>+9.3g}")
     return "\n".join(lines) + "\n"
 
 

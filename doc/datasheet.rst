@@ -528,6 +528,61 @@ with the same burst beside it on a VPU held still.
 The load does not move the settled level (it is a DC level), and the burst figures moved by less
 than 0.02 mV between 250 and 500 fF.
 
+The strobe bench drives bias, dqsrx, dline and div4 from the DRAM's DQS pair through the channel,
+with the pads terminated on their legs and each phase loaded by its four samplers and the
+deserialiser, and sweeps every code from 0 to 127 with DQS toggling. Each code holds 4 UI (6 UI into
+a new coarse segment) and is read over its last 2 UI, and each phase edge is tied to the line edge
+that clocked it. Against runs that hold a code at a 1 ps step, a swept step is good to about 0.9 ps
+at ss and 0.3 ps at ff, and the span to about 2 ps. The ripple bench trains on the model at ss,
+then runs the strobe path at the trained code with 35 mV pk-pk at 50 MHz on VDD for 40 ns.
+Figures are from the benches' runs of 2026-12-21 (``bench/strobe.py --corner C``, schematic), made
+before div4's latch loads were changed (its delay moved by less than 1 ps).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - tt
+     - ss
+     - ff
+   * - largest step over every code (ps, strobe_step)
+     - 5 or less at ss
+     - 2.23
+     - 3.09
+     - 2.03
+   * - steps that go backwards (strobe_monotonic)
+     - 0
+     - 0
+     - 0
+     - 0
+   * - span from code 0 to 127 (ps, strobe_span)
+     - 125 or more at ff
+     - 213.8
+     - 253.2
+     - 178.6
+   * - smallest step (ps)
+     -
+     - 1.04
+     - 0.35
+     - 0.57
+   * - delay pk-pk under 35 mV pk-pk, 50 MHz VDD ripple (ps, strobe_ripple)
+     - 12 or less at ss
+     -
+     - 3.97
+     -
+
+The smallest step at ff is the step into coarse segment 10 (code 79 to 80), 0.29 ps when the code is
+held, so the line is monotonic there with little to spare. The ripple moves the delay as a clean
+50 MHz sine of 1.76 ps amplitude; the ripple run took its codes (strobe 39, ZQ 83) from a training
+run at ss beside it rather than from its own.
+
+Sampler offsets before trim (stretch row sampler_offset) come from the offsets bench: four samplers
+in one deck for each of the 16 mismatch seeds at tt, each offset found by bisection to 0.16 mV. The
+sigma over the 64 samplers is 9.43 mV, the mean 0.42 mV and the worst 22.1 mV
+(``bench/strobe.py --corner tt --mode offsets``, schematic). rxamp's gain ahead of them (2.18 to 3.78 at
+vref 100 mV, in the blocks table) divides their offset when it is referred to the DQ pad.
+
 Mismatch is drawn by the benches themselves, because the kit has no statistical models. Every
 device's delvtrand is drawn with a sigma of 20 mV for one fin over the square root of its fin count
 times its fingers and multiplier, and every resistor 1% against its like parts, each instance on its

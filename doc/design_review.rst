@@ -25,8 +25,8 @@ First review
      - dqsrx has no built-in offset. A separate preamble detector with a 30 mV offset arms div4, so an
        undriven pair still never clocks the divider.
      - The lane prints each sampler's left and right margin and the four phase spacings (123.9 to
-       126.1 ps at tt). dqsrx_tb shows arm stays low with an undriven pair. The strobe bench is not a
-       sign-off bench yet.
+       126.1 ps at tt). The strobe bench prints the spacings and the duty error at the div4 input
+       over every code at tt, ss and ff. dqsrx_tb shows arm stays low with an undriven pair.
    * - R2
      - A 2 UI static preamble and a strobe that stops with the last bit lose bits at both ends of a read
        burst, so fewer than 254 bits can be compared.
@@ -206,8 +206,10 @@ the specification. L1 to L5 come from the lane, L6 to L10 from that second readi
        2 ps with looser tolerances where a 1 ps run moves the eye figures by less than 2 mV and 2 ps,
        and the script has no time-out.
      - The lane prints cpu_seconds_per_bit; doc/runs/lane_step.txt holds the step comparison. The
-       cost is still about 8 CPU seconds a bit with other runs on the machine, against the goal of 3
-       (open; the README gives the figures of the last CI run).
+       cost is still about 10 CPU seconds a bit with other runs on the machine, against the goal of
+       3, and the strobe bench (every code at every corner) and the ripple bench add about 2000 and
+       1300 CPU seconds a corner, so a whole CI run takes well over 30 minutes (open; the README
+       gives the figures of the last CI run).
    * - L3
      - The lane's codes came from a Python rule, not from the logic trained on the model.
      - serious

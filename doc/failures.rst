@@ -267,3 +267,7 @@ Block benches and corners
 - A code change into a new coarse segment glitches the line and slips div4 by an edge while DQS runs
   (six slips at ss). In operation codes change with arm_en low, so the bench ties each phase edge to
   the line edge that clocked it instead.
+- After div4's loads went to 7.5 kohm, the strobe bench's sweep at ff started from its power-up
+  state only by gmin stepping (the deserialiser's clock buffers went singular), which the runner
+  refuses, so the bench failed in CI at ff. div4's latch nodes and the four phases are now held at
+  their settled levels for the operating point, like the samplers' and the deserialiser's latches.

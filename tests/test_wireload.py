@@ -46,3 +46,15 @@ def test_missing_figure_fails(tmp_path):
     path.write_text(json.dumps(values))
     with pytest.raises(wireload.WireloadError, match="read_strobe_margin_ps"):
         wireload.figures(path)
+
+
+def test_missing_comparison_is_shown_not_invented(tmp_path):
+    path = tmp_path / "figures.json"
+    values = lane_figures(write_eye_height_mv=-18.8)
+    del values["write_eye_model_error_pct"]
+    path.write_text(json.dumps(values))
+    doubled = wireload.figures(path)
+    base = {corner: lane_figures() for corner in wireload.CORNERS}
+    text = wireload.record(base, {corner: doubled for corner in wireload.CORNERS}, "base", "command")
+    rows = [line for line in text.splitlines() if line.startswith("model against schematic, write eye")]
+    assert len(rows) == 3 and all("none" in row and "not positive" in row for row in rows)
