@@ -245,13 +245,12 @@ the edge that raised rd_req.
 Results
 -------
 
-Figures from the final CI run (``.ci/run``, signoff's lane and model benches at each corner). At
-each corner the lane bench runs the block runs, builds the model with the logic, trains on it, and
-then runs one PRBS7 period written and one read through the channel in one ngspice run with every
-leaf block as transistors, at the codes that training found for byte 0. The model bench runs the
-same steps up to training on its own. The logic bench (35 cases around the model at tt) had
-0 failures and 1 open-resistor time-out, and the Icarus reset test
-0 unknown outputs.
+Figures from the CI run of 2026-12-21 14:34 (``.ci/run`` at commit 81e7175, signoff's lane and model
+benches at each corner). At each corner the lane bench runs the block runs, builds the model with the
+logic, trains on it, and then runs one PRBS7 period written and one read through the channel in one
+ngspice run with every leaf block as transistors, at the codes that training found for byte 0. The
+model bench runs the same steps up to training on its own. The logic bench (35 cases around the model
+at tt) had 0 failures and 1 open-resistor time-out, and the Icarus reset test 0 unknown outputs.
 
 .. list-table::
    :header-rows: 1
@@ -273,49 +272,49 @@ same steps up to training on its own. The logic bench (35 cases around the model
      - 254
    * - read strobe margin, worst of four samplers, schematic (read_strobe_margin)
      - 20 ps or more at ss
-     - 35.1 ps
-     - 42.5 ps
-     - 37.0 ps
+     - 35.7 ps
+     - 42.6 ps
+     - 36.8 ps
    * - write eye height at the DRAM pad, central 0.3 UI, schematic (write_eye_height)
      - 70 mV or more at ss
      - 104.8 mV
-     - 98.8 mV
-     - 110.5 mV
+     - 98.6 mV
+     - 111.0 mV
    * - write eye height, model
-     - 
+     -
      - 103.8 mV
-     - 97.0 mV
-     - 105.8 mV
+     - 96.3 mV
+     - 107.3 mV
    * - model against schematic, write eye (model_write_eye)
      - 20% or less
      - 1.0%
-     - 1.8%
-     - 4.3%
+     - 2.4%
+     - 3.3%
    * - read strobe margin, worst sampler, model
-     - 
-     - 51.8 ps
+     -
+     - 51.9 ps
+     - 51.9 ps
      - 51.4 ps
-     - 52.5 ps
    * - model against schematic, read strobe margin (model_read_margin)
      - 20% or less
-     - 47.8%
-     - 21.2%
-     - 41.9%
+     - 45.2%
+     - 21.8%
+     - 39.7%
    * - read margin estimate at 1e-12, 1.5 ps rms jitter, 1 mV rms noise, model (read_margin_estimate)
      - 0.2 UI or more
      - 0.657 UI
-     - 0.645 UI
-     - 0.682 UI
+     - 0.659 UI
+     - 0.683 UI
    * - training, ZQ and both bytes, model (training_time)
      - 4096 word clocks or less
      - 2623
-     - 2759
-     - 2743
+     - 2751
+     - 2735
    * - codes trained on the model: ZQ (search A, B), VREF, strobe, byte 0
-     - 
+     -
      - 62 (62, 62), 29, 59
-     - 83 (83, 83), 30, 39
-     - 47 (47, 47), 26, 84
+     - 82 (82, 82), 30, 39
+     - 48 (48, 48), 26, 84
    * - write energy, controller supplies, schematic (stretch)
      - 0.6 pJ/bit or less at tt
      - 1.13 pJ/bit
@@ -326,30 +325,17 @@ same steps up to training on its own. The logic bench (35 cases around the model
      - 0.46 pJ/bit
      - 0.38 pJ/bit
      - 0.58 pJ/bit
-   * - level of repeated ones at the DRAM pad, PRBS7, schematic
-     - 
-     - 174.1 mV
-     - 166.0 mV
-     - 182.3 mV
-   * - VPU excursion over the write burst, supply ramp included, schematic
-     - 
-     - 6.30 mV
-     - 5.75 mV
-     - 7.76 mV
-   * - divider phase spacings, schematic
-     - 125 +- 5 ps (plan)
-     - 124.0 to 126.0 ps
-     - 123.9 to 126.2 ps
-     - 124.2 to 126.0 ps
    * - CPU seconds a bit of the lane deck, schematic
      - 3 or less (goal)
-     - 10.2
-     - 10.0
-     - 10.9
+     - 10.8
+     - 10.8
+     - 11.6
 
 doc/plots/training_ss.png shows byte 0's training on the model at ss (the strobe sweep at mid VREF,
-the VREF sweep and the re-centre, from the model bench's block runs in the same CI run) and the
-model's read margins against the strobe code.
+the VREF sweep and the re-centre, from the model bench's block runs in an earlier CI run) and the
+model's read margins against the strobe code. doc/plots/read_margin_ss.png is the model's margin scan
+of the read eye at ss over every fourth strobe code at VREF code 32, from the model bench at ss
+(``bench/model.py --corner ss``, 2026-12-21 12:24), with the trained code marked.
 
 The write energy counts both DQS drivers in full against the one DQ bit, and the replica's 0.75 mA
 bleed. Energy by block, and with the DQS pair shared over a byte, is not measured yet (see Known
@@ -535,8 +521,8 @@ a new coarse segment) and is read over its last 2 UI, and each phase edge is tie
 that clocked it. Against runs that hold a code at a 1 ps step, a swept step is good to about 0.9 ps
 at ss and 0.3 ps at ff, and the span to about 2 ps. The ripple bench trains on the model at ss,
 then runs the strobe path at the trained code with 35 mV pk-pk at 50 MHz on VDD for 40 ns.
-Figures are from the benches' runs of 2026-12-21 (``bench/strobe.py --corner C``, schematic), made
-before div4's latch loads were changed (its delay moved by less than 1 ps).
+Figures at tt and ss are from the CI run of 2026-12-21 14:34, and at ff from
+``signoff sim signoff/pumdq.toml strobe --corner ff`` at commit f9176da (schematic).
 
 .. list-table::
    :header-rows: 1
@@ -548,9 +534,9 @@ before div4's latch loads were changed (its delay moved by less than 1 ps).
      - ff
    * - largest step over every code (ps, strobe_step)
      - 5 or less at ss
-     - 2.23
-     - 3.09
-     - 2.03
+     - 2.25
+     - 3.16
+     - 2.04
    * - steps that go backwards (strobe_monotonic)
      - 0
      - 0
@@ -559,23 +545,20 @@ before div4's latch loads were changed (its delay moved by less than 1 ps).
    * - span from code 0 to 127 (ps, strobe_span)
      - 125 or more at ff
      - 213.8
-     - 253.2
-     - 178.6
-   * - smallest step (ps)
-     -
-     - 1.04
-     - 0.35
-     - 0.57
+     - 253.3
+     - 178.8
    * - delay pk-pk under 35 mV pk-pk, 50 MHz VDD ripple (ps, strobe_ripple)
      - 12 or less at ss
      -
-     - 3.97
+     - 3.23
      -
 
 The smallest step at ff is the step into coarse segment 10 (code 79 to 80), 0.29 ps when the code is
-held, so the line is monotonic there with little to spare. The ripple moves the delay as a clean
-50 MHz sine of 1.76 ps amplitude; the ripple run took its codes (strobe 39, ZQ 83) from a training
-run at ss beside it rather than from its own.
+held at a 1 ps step (``bench/strobe.py --mode reference``, before div4's loads changed), so the line
+is monotonic there with little to spare. The ripple figure is from the CI run of
+2026-12-21 14:34, at the strobe code that the bench's own training found (39, ZQ code 82). A design
+run at the same code before div4's loads changed gave 3.97 ps, a clean 50 MHz sine of 1.76 ps
+amplitude.
 
 Sampler offsets before trim (stretch row sampler_offset) come from the offsets bench: four samplers
 in one deck for each of the 16 mismatch seeds at tt, each offset found by bisection to 0.16 mV. The
@@ -605,6 +588,45 @@ calibrated on each sample before it is measured.
      - 38.8
      - 41.0
 
+Wire loads doubled
+------------------
+
+Nothing analog is drawn on ASAP7, so ``make wireload`` stands in for layout. It reruns the lane bench
+at every corner with 0.3 fF on every local net instead of 0.15 fF and records each eye and margin
+figure beside the CI run's (doc/runs/wireload.txt, with the commands).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure, shift from 0.15 to 0.3 fF
+     - tt
+     - ss
+     - ff
+   * - write eye height, schematic (mV)
+     - +0.22
+     - -117 (closed, 1 bit wrong)
+     - +0.07
+   * - read strobe margin, schematic (ps)
+     - +1.14
+     - -0.63
+     - +1.69
+   * - write eye height, model (mV)
+     - -0.11
+     - -0.08
+     - +0.27
+   * - read strobe margin, model (ps)
+     - -0.29
+     - -0.29
+     - -0.70
+   * - strobe code trained on the model
+     - -12
+     - -11
+     - -14
+
+At ss one written bit of 127 takes the bit of the previous half word in the mux4 slot that ser8to4's
+q0 feeds (12 bits before the half select's drivers went from 1 to 4 fins). The half select reaches
+q0's flop too close to the phase step that closes it, and it stays open.
+
 Known limits
 ------------
 
@@ -627,6 +649,11 @@ Known limits
 - Energy is measured from both supplies as a whole. A lane with a zero-volt source on each block's
   supply pins stopped at 123 ps at tt, so energy by block, and with the DQS pair shared over a byte,
   is not measured yet.
+- With the wire loads doubled the ss lane writes one bit of 127 wrong (see Wire loads doubled).
+- At the crossing of ss transistors with the passives 15% low the strobe path runs from the channel's
+  own swing but not from 60 mV a line, and bias, rxamp and dline miss their budgets there
+  (doc/runs/crossed_corners.txt). rxamp's gain at the lowest VREF code is 1.44 at ff and 105 °C with
+  both supplies 5% low.
 - zqcmp's offset over the 16 mismatch seeds is 2.5 mV sigma at tt and ff and 6.5 mV at ss, above
   the 2 mV of its sizing rule. Combining the two swapped searches as resistances keeps the
   pull-down within 39 to 41 ohm even so.

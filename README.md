@@ -1,17 +1,17 @@
 # pumdq
 
-pumdq is the controller-side data slice of an LPDDR-style DRAM interface: one DQ bit and its DQS
-pair, writing and reading at 8 Gb/s single-ended (125 ps UI) on ASAP7 low-threshold FinFETs, with
-VDD 0.7 V and VDDQ 0.5 V, and the SystemVerilog logic that trains it. Its driver is NMOS only. The
-pull-up is a source follower whose gate rail VPU is set by feed-forward from a 1/16 replica of
-pull-up, series resistor and termination, where the replica's termination is one 1/16 pull-down leg
-on the live ZQ code, so the high level does not depend on the load capacitance. The read side has a
-PMOS-input receiver against a resistor-ladder VREF, a differential DQS receiver, an interpolated CML
-delay line, a divide-by-two to four phases, four StrongARM samplers and a 4:8 deserialiser. The
-logic calibrates ZQ and trains the strobe delay and VREF of each byte on a real-number model of the
-slice, whose parameters come from block runs at the same corner, and the transistor lane then runs
-at the codes that training found. The channel (30 mm of coupled package and board trace plus the
-DRAM package) and the DRAM are the project's own bench models. It is a pre-layout design.
+pumdq is the controller-side data slice of an LPDDR-style DRAM interface: one DQ bit and its DQS pair,
+writing and reading at 8 Gb/s single-ended (125 ps UI) on ASAP7 low-threshold FinFETs, with VDD 0.7 V
+and VDDQ 0.5 V, and the SystemVerilog logic that trains it. Its driver is NMOS only. The pull-up is a
+source follower whose gate rail VPU is set by feed-forward from a 1/16 replica of pull-up, series
+resistor and termination, where the replica's termination is one 1/16 pull-down leg on the live ZQ
+code, so the high level does not depend on the load capacitance. The read side has a PMOS-input
+receiver against a resistor-ladder VREF, a differential DQS receiver, an interpolated CML delay line,
+a divide-by-two to four phases, four StrongARM samplers and a 4:8 deserialiser. The logic calibrates
+ZQ and trains the strobe delay and VREF of each byte on a real-number model of the slice, whose
+parameters come from block runs at the same corner, and the transistor lane then runs at the codes
+that training found. The channel (30 mm of coupled package and board trace plus the DRAM package) and
+the DRAM are the project's own bench models. It is a pre-layout design.
 
 ```
  LOGIC  pumdq_logic (rtl/): registers, sequencer, PRBS7, gear and read FIFO, on clkw, clk1g and rclk
@@ -28,54 +28,97 @@ DRAM package) and the DRAM are the project's own bench models. It is a pre-layou
 
 ## Results
 
-Every figure below is from the final CI run (`.ci/run`, which runs `signoff run signoff/pumdq.toml`)
-and is marked schematic (transistor lane, ngspice) or model (the real-number model under Verilator,
-with parameters from block runs at the same corner). At each corner the lane bench runs the block
-runs, builds the model with the logic, trains, and then runs one PRBS7 period written and one read
-through pads and channel in one ngspice run at the codes that training found for byte 0. The model
-bench runs the same block runs and training on its own.
+Every figure below is from the CI run of this release (2026-12-21 14:34, commit 81e7175, 8 cores; the
+strobe bench at ff is from signoff sim at commit f9176da, see the end of this section), marked
+schematic (transistor decks in ngspice with the kit's BSIM-CMG models, junction areas from one rule
+and 0.15 fF of wire on every local net) or model (the real-number model under Verilator, with its
+parameters from block runs at the same corner). At each corner the lane bench runs the block runs,
+builds the model with the logic, trains, and then runs one PRBS7 period written and one read through
+pads and channel in one ngspice run at the codes that training found for byte 0. The other benches
+make their own block runs and training where they need a code. Nothing is extracted from a layout: on
+ASAP7 no analog block is drawn, and the wire-load shifts below stand in for layout.
+
+### Lane and model
 
 | Figure | Limit | tt | ss | ff |
 |---|---|---|---|---|
 | bit errors, write and read, schematic (prbs_typical, prbs_corners) | 0 | 0 | 0 | 0 |
 | bits compared with those sent, schematic (prbs_bits) | 254 or more | 254 | 254 | 254 |
-| read strobe margin, worst of four samplers, schematic (read_strobe_margin) | 20 ps or more at ss | 35.1 ps | 42.5 ps | 37.0 ps |
-| write eye height at the DRAM pad, central 0.3 UI, schematic (write_eye_height) | 70 mV or more at ss | 104.8 mV | 98.8 mV | 110.5 mV |
-| write eye height, model |  | 103.8 mV | 97.0 mV | 105.8 mV |
-| model against schematic, write eye (model_write_eye) | 20% or less | 1.0% | 1.8% | 4.3% |
-| read strobe margin, worst sampler, model |  | 51.8 ps | 51.4 ps | 52.5 ps |
-| model against schematic, read strobe margin (model_read_margin) | 20% or less | 47.8% | 21.2% | 41.9% |
-| read margin estimate at 1e-12, 1.5 ps rms jitter, 1 mV rms noise, model (read_margin_estimate) | 0.2 UI or more | 0.657 UI | 0.645 UI | 0.682 UI |
-| training, ZQ and both bytes, model (training_time) | 4096 word clocks or less | 2623 | 2759 | 2743 |
-| codes trained on the model: ZQ (search A, B), VREF, strobe, byte 0 |  | 62 (62, 62), 29, 59 | 83 (83, 83), 30, 39 | 47 (47, 47), 26, 84 |
+| read strobe margin, worst of four samplers, schematic (read_strobe_margin) | 20 ps or more at ss | 35.7 ps | 42.6 ps | 36.8 ps |
+| write eye height at the DRAM pad, central 0.3 UI, schematic (write_eye_height) | 70 mV or more at ss | 104.8 mV | 98.6 mV | 111.0 mV |
+| write eye height, model |  | 103.8 mV | 96.3 mV | 107.3 mV |
+| model against schematic, write eye (model_write_eye) | 20% or less | 1.0% | 2.4% | 3.3% |
+| read strobe margin, worst sampler, model |  | 51.9 ps | 51.9 ps | 51.4 ps |
+| model against schematic, read strobe margin (model_read_margin) | 20% or less | 45.2% | 21.8% | 39.7% |
+| read margin estimate at 1e-12, 1.5 ps rms jitter, 1 mV rms noise, model (read_margin_estimate) | 0.2 UI or more | 0.657 UI | 0.659 UI | 0.683 UI |
+| training, ZQ and both bytes, model (training_time) | 4096 word clocks or less | 2623 | 2751 | 2735 |
+| codes trained on the model: ZQ (search A, B), VREF, strobe, byte 0 |  | 62 (62, 62), 29, 59 | 82 (82, 82), 30, 39 | 48 (48, 48), 26, 84 |
 | write energy, controller supplies, schematic (stretch) | 0.6 pJ/bit or less at tt | 1.13 pJ/bit | 0.97 pJ/bit | 1.34 pJ/bit |
 | read energy, controller supplies, schematic (stretch) | 0.6 pJ/bit or less at tt | 0.46 pJ/bit | 0.38 pJ/bit | 0.58 pJ/bit |
-| level of repeated ones at the DRAM pad, PRBS7, schematic |  | 174.1 mV | 166.0 mV | 182.3 mV |
-| VPU excursion over the write burst, supply ramp included, schematic |  | 6.30 mV | 5.75 mV | 7.76 mV |
-| divider phase spacings, schematic | 125 +- 5 ps (plan) | 124.0 to 126.0 ps | 123.9 to 126.2 ps | 124.2 to 126.0 ps |
-| CPU seconds a bit of the lane deck, schematic | 3 or less (goal) | 10.2 | 10.0 | 10.9 |
+| CPU seconds a bit of the lane deck, schematic | 3 or less (goal) | 10.8 | 10.8 | 11.6 |
 
-The last line of signoff's run was not seen in this session, because the two faults were still running when this was written. The spec group had ended OPEN (11 of 23 items passed, every other one on signoff/pending), and the lock group PASS. Rows still unmet, and every row, cell and fault of
-the specification that is not built yet, are listed with their reasons in signoff/pending, which CI
-prints first.
+### Blocks
+
+The driver bench calibrates ZQ on the model at the corner and temperature, then takes the settled
+level of repeated ones at the DRAM termination from a 400 ns power-up with the driver held high, and
+runs a 16-bit burst from idle beside the same burst on a VPU held still. The strobe bench sweeps every
+code from 0 to 127 with DQS toggling through the channel and the phases on their own samplers and
+deserialiser. Mismatch is drawn by the benches (20 mV of delvtrand for one fin over the square root of
+fins times fingers, 1% between like resistors) over seeds 1 to 16 at tt.
+
+| Figure | Limit | tt | ss | ff |
+|---|---|---|---|---|
+| high level at the DRAM termination, -40 / 105 °C, 250 and 500 fF, schematic (high_level) | 180 to 220 mV | 199.0 / 199.3 mV | 190.4 / 189.7 mV | 207.7 / 207.5 mV |
+| VPU headroom under VDD, -40 / 105 °C, schematic | 40 mV or more (plan) | 108.1 / 136.2 mV | 67.4 / 93.7 mV | 146.6 / 176.8 mV |
+| first 16 bits from idle below a still VPU, worst bit, schematic |  | 0.60 mV | 0.59 mV | 0.59 mV |
+| pull-down of the 16 legs at 100 mV after ZQ calibration, schematic (zq_pulldown) | 36 to 44 ohm | 40.38 ohm | 40.21 ohm | 39.97 ohm |
+| largest strobe delay step over every code, schematic (strobe_step) | 5 ps or less at ss | 2.25 ps | 3.16 ps | 2.04 ps |
+| strobe steps that go backwards, schematic (strobe_monotonic) | 0 | 0 | 0 | 0 |
+| strobe span, code 0 to 127, schematic (strobe_span) | 125 ps or more at ff | 213.8 ps | 253.3 ps | 178.8 ps |
+| strobe delay pk-pk, 35 mV pk-pk 50 MHz on VDD, trained code, schematic (strobe_ripple) | 12 ps or less at ss |  | 3.23 ps |  |
+| high level over 16 mismatch seeds, 250 fF, schematic (high_level_mismatch) | 180 to 220 mV | 191.1 to 203.4 mV |  |  |
+| pull-down over 16 mismatch seeds, schematic (zq_pulldown_mismatch) | 36 to 44 ohm | 38.83 to 40.96 ohm |  |  |
+| sampler offset before trim, sigma of 64 over 16 seeds, schematic (stretch) | reported | 9.43 mV |  |  |
+
+### Wire loads doubled
+
+`make wireload` reruns the lane bench at every corner with 0.3 fF on every local net and writes each
+eye and margin figure beside its 0.15 fF value (doc/runs/wireload.txt, schematic and model). At tt and
+ff the write eye moves by less than 0.3 mV and the read strobe margin by 1.1 to 1.7 ps, with training
+picking strobe codes 12 to 14 lower, and the model's own figures move by less than 0.7 ps and 0.3 mV.
+At ss the read side holds (-0.6 ps), but the write eye closes: one written bit of 127 takes the
+previous half word's bit in the mux4 slot of ser8to4's q0 (12 bits before the half select's drivers
+went from 1 to 4 fins). This stays open as wireload_ss_write on signoff/pending.
+
+### Crossed corners
+
+Every block testbench ran once outside CI at the crossings that the specification's ranges allow (slow
+process at -40 °C, fast process at 105 °C with both supplies 5% low, and the passives' spread against
+the transistors'), recorded with their commands in doc/runs/crossed_corners.txt. div4 stopped dividing
+at ss with the passives 15% low, and its latch loads were raised to 7.5 kohm, which mends it. At that
+crossing the strobe path runs from the channel's own swing but not from the 60 mV a line of its design
+margin, and bias, rxamp and dline miss their budgets; rxamp's gain at the lowest VREF code also falls
+to 1.44 at the hot fast crossing. These stay on signoff/pending.
+
+The CI run's sign-off ended SIGNOFF FAIL. Its spec group passed 17 of 23 items. Of the other six, four
+are on signoff/pending (model_read_margin and the three flow rows), while strobe_monotonic and
+strobe_span gave no value at ff, because the strobe bench's operating point there needed gmin stepping
+after div4's loads changed, which the runner refuses. Its faults group passed 3 of 3
+(logic_zq_counter, rxamp_output_order, zqcal_leg_count). The bench now holds div4's latches for its
+operating point (commit f9176da), and `signoff sim signoff/pumdq.toml strobe --corner ff` at that
+commit gave a largest step of 2.04 ps, no reversal and a span of 178.8 ps (2384 CPU s), the ff column
+of the strobe rows above. A whole CI run of that commit had not finished when this was written.
 
 The read strobe margin of the model is higher than the lane's (model_read_margin). After the strobe
-delays were measured with the phases' own loads, the model places the strobe instants within about
-1 ps of the transistors, but the lane's worst samplers are set in the first 2 ns of the burst, where
+delays were measured with the phases' own loads, the model places the strobe instants within about 1
+ps of the transistors, but the lane's worst samplers are set in the first 2 ns of the burst, where
 rxamp kicks the VREF ladder on the first rising DQ edge after the static preamble and its output
 crosses 8 to 12 ps late. The model holds VREF still and measures the periodic PRBS7 eye, so it does
 not see that.
 
-The strobe path alone (`python3 bench/strobe_path.py --mode sweep --corner C --temp T`, schematic)
-runs all four phases from 30 mV a line at the pads at -40 and 25 °C and from 45 mV at 105 °C, at tt,
-ss and ff, with ±0.33 V or more at the div4 input from 60 mV a line. At ss and -40 °C the first
-correct ph0 edge follows en by 4.6 ns (12 ns of lead). Two bursts in one read mode with a parked gap
-and seeded differential noise between them give no phase edge in the gap and the same start, at ss
-and ff.
-
-The logic (rtl/, `make rtl`) passes Verilator's lint at -Wall and synthesises in Yosys to 7970
-generic cells with no latch. The Icarus reset test gives no unknown output over 136 word clocks with
-rclk stopped, then running.
+The logic (rtl/, `make rtl`) passes Verilator's lint at -Wall and synthesises in Yosys to 7970 generic
+cells with no latch. The Icarus reset test gives no unknown output over 136 word clocks with rclk
+stopped, then running.
 
 ## Use
 
@@ -86,22 +129,27 @@ one PRBS7 period read and one written through pads and channel on transistors):
 
     make lane
 
-The tests (Python tests of the measurements, the channel, the block runs and the lane's parsers; lint,
-synthesis and the reset test of the logic; the model's known-answer test; then `signoff run
+The tests (Python tests of the measurements, the channel, the block runs and the benches' parsers;
+lint, synthesis and the reset test of the logic; the model's known-answer test; then `signoff run
 signoff/pumdq.toml` on every bench and corner):
 
     make test
 
-`make model` and `make logic` run the model and logic benches alone, and `CORNER=ss make lane` the
-lane at another corner. `.ci/run` installs what it needs, prints signoff/pending, runs `make test` and
-prints the CPU time of the whole run. The last line of `signoff run` is its verdict, and only SIGNOFF
-PASS is signed off. SIGNOFF OPEN means that everything that failed is on signoff/pending.
+`make model` and `make logic` run the model and logic benches alone, `CORNER=ss make lane` the lane at
+another corner, and `signoff sim signoff/pumdq.toml BENCH --corner C` any other bench (driver, zq,
+strobe, ripple, zq_mismatch, driver_mismatch, offsets). `make wireload` reruns the lane at every
+corner with the wire loads doubled (outside CI). `.ci/run` installs what it needs, prints
+signoff/pending, runs `make test` and prints the CPU time of the whole run. The last line of `signoff
+run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that
+failed is on signoff/pending.
 
-The final CI run in this session started the three lane benches together on 8 cores beside the model,
-logic and reset benches. Each lane bench took about 60 minutes (block runs about 10 CPU minutes, the
-deck 42 to 46 CPU minutes at 10 to 11 CPU seconds a bit), so the whole run takes well over the 30
-minutes that CI aims at, and its CPU total (printed at the end of `.ci/run`) is over the 150 CPU
-minutes that a 2-core machine allows. Bringing the lane and the block runs down is the next piece of work.
+The CI run of this release on 8 cores ran the sign-off's spec group for 63 minutes (3783 s), with the
+faults after it. Each lane bench takes about 55 minutes there: block runs of about 9 CPU minutes, and
+the deck at about 11 CPU seconds a bit, against the goal of 3. The strobe bench, which sweeps every
+code at each corner, takes about 35 CPU minutes a corner, and the ripple bench about 29 at ss with its
+block runs and training. So CI takes well over the 30 minutes that it aims at, and its CPU total
+(printed at the end of `.ci/run`) is over the 150 CPU minutes that a 2-core machine allows. Bringing
+the lane deck, the block runs and the strobe sweep down is the next piece of work.
 
 ## Layout of the repository
 
