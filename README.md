@@ -143,12 +143,14 @@ signoff/pending, runs `make test` and prints the CPU time of the whole run. The 
 run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that
 failed is on signoff/pending.
 
-The CI run of this release on 8 cores ran the sign-off's spec group for 63 minutes (3783 s), with the
-faults after it. Each lane bench takes about 55 minutes there: block runs of about 9 CPU minutes, and
+The CI run of this release on 8 cores took 94 minutes from start to verdict (14:34 to 16:08): 63 minutes
+(3783 s) for the spec group and 26 minutes (1534 s) for the faults, with other simulations on the
+same machine for parts of it (three wire-load lanes, a strobe run and a second CI run). Each lane bench takes about 55 minutes there: block runs of about 9 CPU minutes, and
 the deck at about 11 CPU seconds a bit, against the goal of 3. The strobe bench, which sweeps every
 code at each corner, takes about 35 CPU minutes a corner, and the ripple bench about 29 at ss with its
 block runs and training. So CI takes well over the 30 minutes that it aims at, and its CPU total
-(printed at the end of `.ci/run`) is over the 150 CPU minutes that a 2-core machine allows. Bringing
+(printed at the end of `.ci/run`, 433 CPU minutes in that run) is over the 150 CPU minutes that a 2-core
+machine allows. Bringing
 the lane deck, the block runs and the strobe sweep down is the next piece of work.
 
 ## Layout of the repository
