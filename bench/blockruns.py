@@ -949,51 +949,104 @@ def strobe_deck(includes, code, codes, state=None):
     for bit in range(7):
         lines += logic(f"sc{bit}", steps((changes[0][1] >> bit) & 1,
                                          [(time, (value >> bit) & 1) for time, value in changes]))
-    lines += ["", "* DRAM DQS driver",
-              f"vdram_dqst src_dqst 0 {pwl([(t, DRAM_HIGH * v) for t, v in t_points])}",
-              "xdram_dqst src_dqst far_dqst 0 dram_drive",
-              f"vdram_dqsc src_dqsc 0 {pwl([(t, DRAM_HIGH * v) for t, v in c_points])}",
-              "xdram_dqsc src_dqsc far_dqsc 0 dram_drive",
-              "vdram_dq src_dq 0 0", "xdram_dq src_dq far_dq 0 dram_drive",
-              "rfar_a1 far_a1 0 40", "rfar_a2 far_a2 0 40", "cfar_a1 far_a1 0 250f", "cfar_a2 far_a2 0 250f",
-              "rnear_a1 near_a1 0 40", "rnear_a2 near_a2 0 40", "rnear_dq near_dq 0 40",
-              "cnear_a1 near_a1 0 200f", "cnear_a2 near_a2 0 200f", "cnear_dq near_dq 0 200f",
-              "xchan near_a1 near_dq near_a2 dqs_t dqs_c far_a1 far_dq far_a2 far_dqst far_dqsc 0 channel",
-              "", "* pads: clamps and the 16 legs of each driver on the reference code",
-              *static_bits("zq", code, 7, CLOCK_OHM),
-              "vgpu gpu 0 0", "vgtu gtu 0 0", "vgtd gtd 0 0",
-              "xest dqs_t vddq 0 esd", "xesc dqs_c vddq 0 esd",
-              "xtst gpu gtu gtd zq0 zq1 zq2 zq3 zq4 zq5 zq6 dqs_t vddq 0 txdrv",
-              "xtsc gpu gtu gtd zq0 zq1 zq2 zq3 zq4 zq5 zq6 dqs_c vddq 0 txdrv",
-              "", "* strobe path as in the slice",
-              "xbias rd_en ibias vddq vdd 0 bias",
-              "xdqs dqs_t dqs_c rd_en arm_en ibias arm stp stn vdd 0 dqsrx",
-              "xdl stp stn sc0 sc1 sc2 sc3 sc4 sc5 sc6 ibias dlp dln vdd 0 dline",
-              "xdiv dlp dln arm ibias ph0 ph90 ph180 ph270 vdd 0 div4",
-              "", "* the phases' own loads, as in the slice: four samplers and the deser",
-              "vrxp rxp_s 0 {0.38*vddq}", "rrxp rxp_s rxp 1k", "vrxn rxn_s 0 {0.32*vddq}", "rrxn rxn_s rxn 1k",
-              *logic("rst_n", [(0, 1)] if state else steps(0, [(1e-9, 1)])),
-              *(f"xsa{k} rxp rxn {phase} s{k} sb{k} vdd 0 sampler"
-                for k, phase in enumerate(("ph0", "ph90", "ph180", "ph270"))),
-              "xdes s0 s1 s2 s3 ph0 ph90 ph180 ph270 rst_n arm d0 d1 d2 d3 d4 d5 d6 d7 rclk vdd 0 deser",
-              "", ".options method=gear maxord=2", ""]
+    lines += strobe_path_lines(includes, pwl([(t, DRAM_HIGH * v) for t, v in t_points]),
+                               pwl([(t, DRAM_HIGH * v) for t, v in c_points]),
+                               static_bits("zq", code, 7, CLOCK_OHM))
+    lines += ["", ".options method=gear maxord=2", ""]
     if not state:
         # 10 ps steps ended in a time step too small at ff as the samplers' latches power up
         return "\n".join(lines + settle_control(STROBE_POWER_UP, 5e-12)), None
-    # The samplers' and the deser's latches start held at their settled levels, because from a
-    # nodeset alone Newton needs gmin stepping at ss, which the runner refuses.
-    latches = {name: value for name, value in state.items()
-               if name.startswith(("xsa", "xdes.")) or name in LATCH_OUTPUTS}
-    lines += nodeset_lines({name: value for name, value in state.items() if name not in latches})
-    lines += [f".ic v({node})={value:.9g}" for node, value in sorted(latches.items())] + [""]
+    lines += strobe_start_lines(state)
     lines += tran_control(stop, ["v(dqs_t)", "v(dqs_c)", "v(arm)", "v(arm_en)", "v(ph0)", "v(ph90)",
                                  "v(ph180)", "v(ph270)"], PULSE_DT, STROBE_STEP)
     return "\n".join(lines), bursts
 
 
 STROBE_STEP = 2e-12
-LATCH_OUTPUTS = {"s0", "s1", "s2", "s3", "sb0", "sb1", "sb2", "sb3", "rclk",
-                 "d0", "d1", "d2", "d3", "d4", "d5", "d6", "d7"}
+PHASES = ("ph0", "ph90", "ph180", "ph270")
+LINE_SIDE = ("xchan.", "far_", "near_", "src_", "xdram", "xtst.", "xtsc.", "xest.", "xesc.", "dqs_t", "dqs_c")
+
+
+def phase_load_lines(includes):
+    """The deser as its phases see it: the phase buffers taken from the deser cell itself.
+
+    Inside the deser each phase drives only the gates of its first buffer, so these two
+    inverters and their wires load div4 exactly as the whole cell does, except for the small
+    coupling from the flops' clock pins back through the first inverter's gate-drain
+    capacitance. The flops behind them make up most of the cell and are left out."""
+    body = None
+    for path in includes:
+        lines = pathlib.Path(path).read_text().splitlines()
+        starts = [k for k, line in enumerate(lines) if line.lower().split()[:2] == [".subckt", "deser"]]
+        if starts:
+            body, depth = [], 0
+            for line in lines[starts[0] + 1:]:
+                words = line.lower().split()
+                if words[:1] == [".subckt"]:
+                    depth += 1
+                elif words[:1] == [".ends"]:
+                    if not depth:
+                        break
+                    depth -= 1
+                elif not depth:
+                    body.append(line)
+            break
+    if body is None:
+        raise BlockRunError("no deser cell in the included netlists")
+    devices = [line for line in body if line[:1] in ("N", "n")]
+    driven = set(PHASES)
+    kept = [line for line in devices if line.split()[2] in driven]
+    if len(kept) < 2 * len(PHASES):
+        raise BlockRunError(f"the deser's phases reach {len(kept)} device gates, expected two or more a phase")
+    first_outputs = {line.split()[1] for line in kept}
+    kept += [line for line in devices
+             if line.split()[2] in first_outputs and line.split()[3] in ("vdd", "vss")]
+    nets = {node for line in kept for node in line.split()[1:5]}
+    wires = [line for line in body if line[:1] in ("C", "c") and line.split()[1] in nets]
+    return ["", "* the deser's phase buffers as the phases' load",
+            ".subckt deser_phase_load ph0 ph90 ph180 ph270 vdd vss", *kept, *wires, ".ends deser_phase_load",
+            "xdes ph0 ph90 ph180 ph270 vdd 0 deser_phase_load"]
+
+
+def strobe_path_lines(includes, dqst, dqsc, zq_lines):
+    """The DRAM's DQS pair through the channel into the terminated pads, and the strobe path
+    as in the slice, each phase loaded by its sampler and the deser's phase buffers.
+
+    dqst and dqsc are the DRAM sources' waveforms, zq_lines drive zq0 to zq6."""
+    return ["", "* DRAM DQS driver and the quiet lines",
+            f"vdram_dqst src_dqst 0 {dqst}", "xdram_dqst src_dqst far_dqst 0 dram_drive",
+            f"vdram_dqsc src_dqsc 0 {dqsc}", "xdram_dqsc src_dqsc far_dqsc 0 dram_drive",
+            "vdram_dq src_dq 0 0", "xdram_dq src_dq far_dq 0 dram_drive",
+            "rfar_a1 far_a1 0 40", "rfar_a2 far_a2 0 40", "cfar_a1 far_a1 0 250f", "cfar_a2 far_a2 0 250f",
+            "rnear_a1 near_a1 0 40", "rnear_a2 near_a2 0 40", "rnear_dq near_dq 0 40",
+            "cnear_a1 near_a1 0 200f", "cnear_a2 near_a2 0 200f", "cnear_dq near_dq 0 200f",
+            "xchan near_a1 near_dq near_a2 dqs_t dqs_c far_a1 far_dq far_a2 far_dqst far_dqsc 0 channel",
+            "", "* pads: clamps and the 16 legs of each driver on the ZQ code", *zq_lines,
+            "vgpu gpu 0 0", "vgtu gtu 0 0", "vgtd gtd 0 0",
+            "xest dqs_t vddq 0 esd", "xesc dqs_c vddq 0 esd",
+            "xtst gpu gtu gtd zq0 zq1 zq2 zq3 zq4 zq5 zq6 dqs_t vddq 0 txdrv",
+            "xtsc gpu gtu gtd zq0 zq1 zq2 zq3 zq4 zq5 zq6 dqs_c vddq 0 txdrv",
+            "", "* strobe path as in the slice",
+            "xbias rd_en ibias vddq vdd 0 bias",
+            "xdqs dqs_t dqs_c rd_en arm_en ibias arm stp stn vdd 0 dqsrx",
+            "xdl stp stn sc0 sc1 sc2 sc3 sc4 sc5 sc6 ibias dlp dln vdd 0 dline",
+            "xdiv dlp dln arm ibias ph0 ph90 ph180 ph270 vdd 0 div4",
+            "", "* the phases' own loads: four samplers and the deser's phase buffers",
+            "vrxp rxp_s 0 {0.38*vddq}", "rrxp rxp_s rxp 1k", "vrxn rxn_s 0 {0.32*vddq}", "rrxn rxn_s rxn 1k",
+            *(f"xsa{k} rxp rxn {phase} s{k} sb{k} vdd 0 sampler" for k, phase in enumerate(PHASES)),
+            *phase_load_lines(includes)]
+
+
+def strobe_start_lines(state):
+    """Initial conditions of a strobe-path run from its power-up state.
+
+    Every node of the strobe path starts held at its settled level, because from a nodeset
+    alone Newton needs gmin stepping at ss and ff, which the runner refuses. The channel, the
+    pads and the DRAM's drivers get a nodeset instead, so the operating point gives the
+    channel's inductor currents."""
+    line_side = {name: value for name, value in state.items() if name.startswith(LINE_SIDE)}
+    held = {name: value for name, value in state.items() if name not in line_side}
+    return [*nodeset_lines(line_side), *(f".ic v({node})={value:.9g}" for node, value in sorted(held.items())), ""]
 
 
 def strobe_state(path):
@@ -1275,7 +1328,8 @@ def parameter_comments(values, netlist, made_by, seconds, read_tail, write_tail,
         "sampler_aperture and sampler_offset come from one sampler, the same for all four.",
         *notes,
         f"strobe: one burst a code in one run, re-armed each time, {STROBE_EDGES} edges a burst and the",
-        "last four measured. The phases drive the four samplers and the deser, as in the slice.",
+        "last four measured. The phases drive the four samplers and the deser's phase buffers, the",
+        "only devices of the deser that the phases reach.",
         "arm_delay: in the first burst the pair leaves DQS_t high for the static",
         "preamble, and the delay runs from DQS_c - DQS_t at the pads crossing the middle of its swing",
         "to arm at vdd/2.",
@@ -1288,14 +1342,7 @@ def main():
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
     parser.add_argument("--run", help="run folder (default build/blockruns/CORNER)")
     args = parser.parse_args()
-    folder = pathlib.Path(args.run or os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "blockruns" / args.corner)
-    folder = folder.resolve()
-    folder.mkdir(parents=True, exist_ok=True)
-    header = os.environ.get("SIGNOFF_HEADER")
-    netlist = os.environ.get("SIGNOFF_NETLIST")
-    if not header:
-        header = folder / "header.sp"
-        header.write_text(ngrun.corner_header(args.corner))
+    folder, header, netlist = ngrun.bench_setup(args.run, ROOT / "build" / "blockruns" / args.corner, args.corner)
     try:
         path = run_blocks(header, netlist, folder, {"corner": args.corner},
                           log=lambda text: print(text, file=sys.stderr))

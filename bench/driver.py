@@ -372,17 +372,10 @@ def main():
     args = parser.parse_args()
     if args.zq is not None and not 0 <= args.zq <= 127:
         parser.error(f"ZQ code {args.zq} is outside 0 to 127")
-    folder = pathlib.Path(args.run or os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "driver" / args.corner)
-    folder = folder.resolve()
-    folder.mkdir(parents=True, exist_ok=True)
-    header = os.environ.get("SIGNOFF_HEADER")
-    netlist = os.environ.get("SIGNOFF_NETLIST")
-    if not header:
-        params = {} if args.cload is None else {"cload": args.cload}
-        header = folder / "header.sp"
-        header.write_text(ngrun.corner_header(args.corner, args.temp, params))
-    elif args.temp is not None or args.cload is not None:
+    if os.environ.get("SIGNOFF_HEADER") and (args.temp is not None or args.cload is not None):
         parser.error("--temp and --cload are for runs outside signoff; the header sets both here")
+    folder, header, netlist = ngrun.bench_setup(args.run, ROOT / "build" / "driver" / args.corner, args.corner,
+                                                args.temp, {} if args.cload is None else {"cload": args.cload})
 
     def log(text):
         print(text, file=sys.stderr)

@@ -15,11 +15,15 @@ import lanemeas  # noqa: E402
 import ngrun  # noqa: E402
 from meas import wave  # noqa: E402
 
-# Largest transient step and looser Newton tolerances. Against a run at a 1 ps step with
-# ngspice's default tolerances (--reference), the write eye height must move by less than
-# 2 mV, and the read strobe margin and each sampler's margins by less than 2 ps. At tt they
-# moved by 1.0 mV and 1.5 ps at most, for 44% fewer Newton iterations.
-MAX_STEP = 2e-12
+# Largest transient step, integration and looser Newton tolerances. Against a run with gear
+# at a 1 ps step and ngspice's default tolerances (--reference), the write eye height must
+# move by less than 2 mV, and the read strobe margin and each sampler's margins by less than
+# 2 ps. At tt, trapezoidal integration at 4 ps moved them by 1.3 mV and 1.5 ps at most, for
+# 64% fewer Newton iterations. Gear at 2 ps moved them as much for 44% fewer, and trap at
+# 8 ps by 3.2 mV and 4.6 ps. At ss, trap at 4 ps stayed within 0.1 mV and 0.1 ps of gear
+# at 2 ps.
+MAX_STEP = 4e-12
+METHOD = "trap"
 TOLERANCES = "reltol=2e-3 abstol=1e-9 vntol=1e-5"
 
 _idle_states = {}
@@ -56,12 +60,12 @@ def trained_codes(corner, header, netlist, folder):
                    for name, value in result.items()}
 
 
-def lane_run(codes, includes, folder, max_step, tolerances, log):
+def lane_run(codes, includes, folder, max_step, tolerances, method, log):
     folder.mkdir(parents=True, exist_ok=True)
     ngrun.write_spiceinit(folder)
     state = idle_state(codes, includes, folder)
-    (folder / "lane.sp").write_text(lanedeck.deck(codes, includes, state, max_step, tolerances))
-    log(f"lane: {folder / 'lane.sp'} at a maximum step of {max_step * 1e12:g} ps, "
+    (folder / "lane.sp").write_text(lanedeck.deck(codes, includes, state, max_step, tolerances, method=method))
+    log(f"lane: {folder / 'lane.sp'} at a maximum step of {max_step * 1e12:g} ps, method {method}, "
         f"tolerances {tolerances or 'as ngspice sets them'}")
     ngrun.run("lane.sp", folder)
 
@@ -73,8 +77,12 @@ def main():
     parser.add_argument("--run", help="run folder")
     parser.add_argument("--cwire", type=float, help="wire load on every local net (F), outside signoff only")
     parser.add_argument("--reference", action="store_true",
-                        help="a 1 ps step and ngspice's default tolerances, to check MAX_STEP and TOLERANCES")
+                        help="gear at a 1 ps step and ngspice's default tolerances, "
+                             "to check MAX_STEP, METHOD and TOLERANCES")
     parser.add_argument("--max-step-ps", type=float, help="development only: another maximum step with TOLERANCES")
+    parser.add_argument("--method", choices=sorted(lanedeck.METHODS),
+                        help="development only: another integration method with TOLERANCES")
+    parser.add_argument("--tolerances", help="development only: .options settings instead of TOLERANCES")
     parser.add_argument("--measure-only", action="store_true", help="measure the last run again")
     parser.add_argument("--fixed-codes", action="store_true",
                         help="development only: take --zq, --vref and --strobe instead of training")
@@ -92,6 +100,8 @@ def main():
     unknown = standins - set(lanedeck.LEAVES)
     if unknown:
         parser.error(f"no leaf named {', '.join(sorted(unknown))}")
+    if args.reference and (args.max_step_ps or args.method or args.tolerances):
+        parser.error("--reference sets its own step and method")
     if args.fixed_codes and None in (args.zq, args.vref, args.strobe):
         parser.error("--fixed-codes needs --zq, --vref and --strobe")
     if not args.fixed_codes and (args.params or args.aperture_ps is not None):
@@ -134,8 +144,9 @@ def main():
                              "no --params, no --aperture-ps)")
         saved = {"codes": codes, "trained": not args.fixed_codes, "model": model, "apertures": apertures,
                  "max_step": 1e-12 if args.reference else (args.max_step_ps or MAX_STEP * 1e12) * 1e-12,
-                 "tolerances": "" if args.reference else TOLERANCES}
-        lane_run(codes, includes, folder, saved["max_step"], saved["tolerances"], log)
+                 "tolerances": "" if args.reference else args.tolerances or TOLERANCES,
+                 "method": "gear" if args.reference else args.method or METHOD}
+        lane_run(codes, includes, folder, saved["max_step"], saved["tolerances"], saved["method"], log)
         (folder / "codes.json").write_text(json.dumps(saved, indent=1))
 
     # figures
@@ -144,6 +155,7 @@ def main():
     figures["cpu_seconds_per_bit"] = ngrun.child_seconds(folder) / (2 * lanedeck.PERIOD)
     figures["max_step_ps"] = saved["max_step"] * 1e12
     figures["reference_step"] = int(not saved.get("tolerances"))
+    figures["method"] = saved.get("method", "gear")
     effort = lanemeas.printed_values((folder / "run.log").read_text(), ["time_points", "Transient iterations"])
     figures["time_points"] = int(effort["time_points"])
     figures["newton_iterations"] = int(effort["Transient iterations"])

@@ -17,7 +17,7 @@ WORD_CLOCK = 2e-9
 PERIOD = 127
 
 WRITE_LEAD = 16
-WRITE_WORDS = 19               # 152 bits: lead, one period, trail
+WRITE_WORDS = 18               # 144 bits: lead, one period, trail
 READ_LEAD = 8
 READ_WORDS = 9                 # 144 bits: lead, one period, trail
 READ_BITS = 16 * READ_WORDS
@@ -47,8 +47,8 @@ class Timeline:
 
     Times of DRAM events are at the DRAM's sources, about 200 ps of channel before the pads.
     """
-    reset_end: float = 1.0e-9
-    write_start: float = 1.5e-9
+    reset_end: float = 0.5e-9
+    write_start: float = 1.0e-9
     # Words change midway between ck0 rising edges, so either divider phase captures them
     # 220 ps or more before its edge.
     word_skew: float = 280e-12
@@ -258,15 +258,21 @@ PROBES = ["v(far_dq)", "v(dq)", "v(xs.rxp)", "v(xs.rxn)", "v(xs.ph0)", "v(xs.ph9
           "v(xs.arm)", "v(arm_en)", "v(xs.vpu)", "i(vsup_vdd)", "i(vsup_vddq)"]
 
 
-def deck(codes, includes, state, max_step, tolerances="", timeline=None):
+METHODS = {"gear": "method=gear maxord=2", "trap": "method=trap"}
+
+
+def deck(codes, includes, state, max_step, tolerances="", timeline=None, method="trap"):
     """The lane deck at the given codes, with .ic from the idle state.
 
-    max_step is the transient's largest step (s) and tolerances are .options settings added to
-    ngspice's defaults; the output is linearized to 1 ps.
+    max_step is the transient's largest step (s), method the integration (gear of order 2 or
+    trap) and tolerances are .options settings added to ngspice's defaults; the output is
+    linearized to 1 ps.
     """
     timeline = (timeline or Timeline()).check()
     if not 0 < max_step <= 10e-12:
         raise ValueError(f"maximum step {max_step} s is outside 0 to 10 ps")
+    if method not in METHODS:
+        raise ValueError(f"no integration method {method!r}")
     lines = ["pumdq lane: one PRBS7 period written and one read"]
     lines += [f".include {path}" for path in includes]
     lines += sources(codes, timeline)
@@ -276,7 +282,7 @@ def deck(codes, includes, state, max_step, tolerances="", timeline=None):
               "cld_rclk rclk 0 1f", "cld_clk1g clk1g 0 1f", "cld_clkw clkw 0 1f", "cld_cmp zq_cmp 0 1f",
               "", "* VPU and the VREF ladder as settled in idle",
               *[f".ic v({node})={value:.6g}" for node, value in sorted(state.items())],
-              "", f".options klu method=gear maxord=2 {tolerances}".rstrip(),
+              "", f".options klu {METHODS[method]} {tolerances}".rstrip(),
               f".tran 1p {timeline.stop * 1e12:.0f}p 0 {max_step * 1e12:g}p uic",
               ".control", "set wr_singlescale", "set wr_vecnames", "run",
               "rusage traniter tranpoints trantime loadtime",

@@ -89,14 +89,7 @@ def main():
     def log(text):
         print(text, file=sys.stderr, flush=True)
 
-    folder = pathlib.Path(args.run or os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "logic" / args.corner)
-    folder = folder.resolve()
-    folder.mkdir(parents=True, exist_ok=True)
-    header = os.environ.get("SIGNOFF_HEADER")
-    netlist = os.environ.get("SIGNOFF_NETLIST")
-    if not header:
-        header = folder / "header.sp"
-        header.write_text(ngrun.corner_header(args.corner))
+    folder, header, netlist = ngrun.bench_setup(args.run, ROOT / "build" / "logic" / args.corner, args.corner)
 
     try:
         figures, misses = run(args.corner, header, netlist, folder, log)

@@ -144,14 +144,7 @@ def main():
     if args.source_hash:
         print(source_hash())
         return
-    folder = pathlib.Path(args.run or os.environ.get("SIGNOFF_DIR")
-                          or ROOT / "build" / "model-bench" / args.corner).resolve()
-    folder.mkdir(parents=True, exist_ok=True)
-    header = os.environ.get("SIGNOFF_HEADER")
-    netlist = os.environ.get("SIGNOFF_NETLIST")
-    if not header:
-        header = folder / "header.sp"
-        header.write_text(ngrun.corner_header(args.corner))
+    folder, header, netlist = ngrun.bench_setup(args.run, ROOT / "build" / "model-bench" / args.corner, args.corner)
     try:
         figures = trained_figures(args.corner, header, netlist, folder)
     except (ModelError, blockruns.BlockRunError, ValueError, ngrun.SimulationError, OSError) as error:

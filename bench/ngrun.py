@@ -47,6 +47,20 @@ def corner_header(name, temp=None, params=None):
     return "\n".join(lines) + "\n"
 
 
+def bench_setup(run, default, corner_name, temp=None, params=None):
+    """Run folder, header and cell netlist of a bench.
+
+    Under signoff they are its own; outside it the folder is run or default and a header is
+    written there for the corner (temp and params override the corner's)."""
+    folder = pathlib.Path(run or os.environ.get("SIGNOFF_DIR") or default).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    header = os.environ.get("SIGNOFF_HEADER")
+    if not header:
+        header = folder / "header.sp"
+        header.write_text(corner_header(corner_name, temp, params))
+    return folder, header, os.environ.get("SIGNOFF_NETLIST")
+
+
 def write_spiceinit(folder):
     (folder / ".spiceinit").write_text(
         "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\n"

@@ -50,7 +50,8 @@ COARSE_SLOT = 6 * UI
 COARSE_SETTLE = COARSE_SLOT - 2 * UI
 SWEEP_STEP = 2e-12
 POWER_UP = 12e-9
-POWER_UP_STEP = 5e-12
+SETTLED_WINDOW = 1e-9
+SETTLED_DRIFT = 1e-3
 
 # Ripple
 RIPPLE_HZ = 50e6
@@ -60,7 +61,7 @@ RIPPLE_SETTLE = 2e-9
 SUPPLY_OHM = 0.1
 RIPPLE_STEP = 2e-12
 
-PROBES = ["v(dqs_t)", "v(dqs_c)", "v(dlp)", "v(dln)", "v(arm)", "v(vdd)",
+PROBES = ["v(dqs_t)", "v(dqs_c)", "v(dlp)", "v(dln)", "v(arm)", "v(vdd)", "v(ibias)",
           *(f"v({name})" for name in PHASES)]
 
 
@@ -78,11 +79,12 @@ class Plan:
     of the opening hold."""
 
     def __init__(self, codes, slot=SLOT, hold=HOLD, settle=SETTLE, tail=TAIL,
-                 coarse=(COARSE_SLOT, COARSE_SETTLE)):
+                 coarse=(COARSE_SLOT, COARSE_SETTLE), start=POWER_UP):
         self.codes = list(codes)
         if not self.codes:
             raise ValueError("no codes")
-        sweep = TOGGLE + hold
+        self.start = start
+        sweep = start + TOGGLE + hold
         self.changes = [(0.0, self.codes[0])]
         self.windows = [(sweep - slot + settle, sweep)]
         when = sweep
@@ -100,12 +102,13 @@ class Plan:
         else:
             end = sweep
         self.stop = end + 0.05e-9
-        count = int((self.stop - TOGGLE) / UI) + 1
-        self.edges = TOGGLE + UI * np.arange(count)
+        count = int((self.stop - start - TOGGLE) / UI) + 1
+        self.edges = start + TOGGLE + UI * np.arange(count)
 
     def dqs_levels(self):
-        """DQS_t at the DRAM source as a share of its swing: the static preamble, then toggling."""
-        return [(PREAMBLE, 0)] + [(float(time), 1 - k % 2) for k, time in enumerate(self.edges)]
+        """DQS_t at the DRAM source as a share of its swing: parked high through the power-up,
+        the static preamble, then toggling."""
+        return [(self.start + PREAMBLE, 0)] + [(float(time), 1 - k % 2) for k, time in enumerate(self.edges)]
 
 
 def source_pwl(levels, high, invert=False):
@@ -137,80 +140,42 @@ def tied(name, level, resistance=LOGIC_OHM):
 
 # Deck
 
-def path_deck(includes, zq_code, plan, state=None, ripple=False, step=SWEEP_STEP):
+def path_deck(includes, zq_code, plan, ripple=False, step=SWEEP_STEP):
     """dqsrx, dline and div4 with their bias, fed by the DRAM's DQS pair through the channel and
-    the terminated pads, each phase loaded by its sampler and the deser, as in the slice.
+    the terminated pads, each phase loaded by its sampler and the deser's phase buffers.
 
-    Without state the deck powers up with the pair parked and arm_en low; with state it starts
-    there and runs the plan."""
+    The deck powers up from zero with the pair parked (DQS_t high) and arm_en low, then runs
+    the plan in the same transient. Started from a saved state instead, Newton needed gmin
+    stepping for the operating point at ss even with every node held."""
     title = "strobe: strobe path under VDD ripple" if ripple else "strobe: strobe path over its codes"
-    lines = [title, *br.include_lines(includes), ""]
-    if not state:
-        lines += ["vsup_vdd vdd 0 pwl(0 0 100p {vdd})", "vsup_vddq vddq 0 pwl(0 0 100p {vddq})"]
-    elif ripple:
-        lines += [f"vsup_vdd vdd_src 0 sin({{vdd}} {RIPPLE_PKPK / 2} {RIPPLE_HZ:g} 0 0 0)",
-                  f"rsup_vdd vdd_src vdd {SUPPLY_OHM}", "vsup_vddq vddq 0 {vddq}"]
-    else:
-        lines += ["vsup_vdd vdd 0 {vdd}", "vsup_vddq vddq 0 {vddq}"]
-
-    lines += ["", "* enables and the strobe code"]
+    lines = [title, *br.include_lines(includes), "", "vsup_vddq vddq 0 pwl(0 0 100p {vddq})"]
     if ripple:
-        lines += tied("rd_en", 1) + tied("rst_n", 1) + logic_source("arm_en", [(0, 0), (ARM_EN, 1)])
+        lines += ["vsup_vdd vdd_ramp 0 pwl(0 0 100p {vdd})",
+                  f"vsup_ripple vdd_src vdd_ramp sin(0 {RIPPLE_PKPK / 2} {RIPPLE_HZ:g} {plan.start:g} 0 0)",
+                  f"rsup_vdd vdd_src vdd {SUPPLY_OHM}"]
+    else:
+        lines += ["vsup_vdd vdd 0 pwl(0 0 100p {vdd})"]
+
+    # under ripple the static inputs come from the rippling vdd node, as the logic's would
+    lines += ["", "* enables and the strobe code"]
+    lines += logic_source("arm_en", [(0, 0), (plan.start + ARM_EN, 1)])
+    if ripple:
+        lines += tied("rd_en", 1)
         for bit in range(7):
             lines += tied(f"sc{bit}", (plan.codes[0] >> bit) & 1)
     else:
         lines += logic_source("rd_en", [(0, 1)])
-        lines += logic_source("rst_n", [(0, 1)] if state else [(0, 0), (1e-9, 1)])
-        lines += logic_source("arm_en", [(0, 0), (ARM_EN, 1)] if state else [(0, 0)])
         for bit in range(7):
-            changes = [(time, (code >> bit) & 1) for time, code in (plan.changes if state else plan.changes[:1])]
-            lines += logic_source(f"sc{bit}", changes)
+            lines += logic_source(f"sc{bit}", [(time, (code >> bit) & 1) for time, code in plan.changes])
 
-    levels = plan.dqs_levels() if state else []
-    lines += ["", "* DRAM DQS driver and the quiet lines",
-              f"vdram_dqst src_dqst 0 {source_pwl(levels, DRAM_HIGH)}",
-              "xdram_dqst src_dqst far_dqst 0 dram_drive",
-              f"vdram_dqsc src_dqsc 0 {source_pwl(levels, DRAM_HIGH, invert=True)}",
-              "xdram_dqsc src_dqsc far_dqsc 0 dram_drive",
-              "vdram_dq src_dq 0 0", "xdram_dq src_dq far_dq 0 dram_drive",
-              "rfar_a1 far_a1 0 40", "rfar_a2 far_a2 0 40", "cfar_a1 far_a1 0 250f", "cfar_a2 far_a2 0 250f",
-              "rnear_a1 near_a1 0 40", "rnear_a2 near_a2 0 40", "rnear_dq near_dq 0 40",
-              "cnear_a1 near_a1 0 200f", "cnear_a2 near_a2 0 200f", "cnear_dq near_dq 0 200f",
-              "xchan near_a1 near_dq near_a2 dqs_t dqs_c far_a1 far_dq far_a2 far_dqst far_dqsc 0 channel",
-              "", "* pads: clamps and the 16 legs of each driver on the 40 ohm code"]
-    for bit in range(7):
-        level = (zq_code >> bit) & 1
-        if ripple:
-            lines += tied(f"zq{bit}", level, GATE_OHM)
-        else:
-            lines += [f"vb_zq{bit} zq{bit}_s 0 {{{level}*vdd}}", f"rb_zq{bit} zq{bit}_s zq{bit} {GATE_OHM}"]
-    lines += ["vgpu gpu 0 0", "vgtu gtu 0 0", "vgtd gtd 0 0",
-              "xest dqs_t vddq 0 esd", "xesc dqs_c vddq 0 esd",
-              "xtst gpu gtu gtd zq0 zq1 zq2 zq3 zq4 zq5 zq6 dqs_t vddq 0 txdrv",
-              "xtsc gpu gtu gtd zq0 zq1 zq2 zq3 zq4 zq5 zq6 dqs_c vddq 0 txdrv",
-              "", "* strobe path",
-              "xbias rd_en ibias vddq vdd 0 bias",
-              "xdqs dqs_t dqs_c rd_en arm_en ibias arm stp stn vdd 0 dqsrx",
-              "xdl stp stn sc0 sc1 sc2 sc3 sc4 sc5 sc6 ibias dlp dln vdd 0 dline",
-              "xdiv dlp dln arm ibias ph0 ph90 ph180 ph270 vdd 0 div4",
-              "", "* each phase's own loads: four samplers and the deser",
-              "vrxp rxp_s 0 {0.38*vddq}", "rrxp rxp_s rxp 1k", "vrxn rxn_s 0 {0.32*vddq}", "rrxn rxn_s rxn 1k",
-              *(f"xsa{k} rxp rxn {phase} s{k} sb{k} vdd 0 sampler" for k, phase in enumerate(PHASES)),
-              "xdes s0 s1 s2 s3 ph0 ph90 ph180 ph270 rst_n arm d0 d1 d2 d3 d4 d5 d6 d7 rclk vdd 0 deser",
-              "", ".options method=gear maxord=2", ""]
-    if not state:
-        return "\n".join(lines + br.settle_control(POWER_UP, POWER_UP_STEP))
-
-    # The latches start held at their settled levels, because from a nodeset alone Newton
-    # needs gmin stepping at ss, which the runner refuses. div4's latches and phases are held
-    # too: with its 7.5 kohm loads the deser's clock buffers went singular at ff without them.
-    latches = {name: value for name, value in state.items()
-               if name.startswith(("xsa", "xdes.", "xdiv.")) or name in br.LATCH_OUTPUTS
-               or name in PHASES}
-    free = {name: value for name, value in state.items() if name not in latches}
-    lines += br.nodeset_lines(free)
-    lines += [f".ic v({node})={value:.9g}" for node, value in sorted(latches.items())] + [""]
-    lines += br.tran_control(plan.stop, PROBES, 1e-12, step)
+    levels = plan.dqs_levels()
+    zq_lines = [line for bit in range(7) for line in tied(f"zq{bit}", (zq_code >> bit) & 1, GATE_OHM)]
+    lines += br.strobe_path_lines(includes, source_pwl(levels, DRAM_HIGH),
+                                  source_pwl(levels, DRAM_HIGH, invert=True), zq_lines)
+    lines += ["", ".options method=gear maxord=2", "", ".control", "set wr_singlescale", "set wr_vecnames",
+              f"tran 1p {plan.stop * 1e12:.0f}p {(plan.start - SETTLED_WINDOW) * 1e12:.0f}p "
+              f"{step * 1e12:g}p uic",
+              "linearize", f"wrdata result.txt {' '.join(PROBES)}", ".endc", ".end", ""]
     return "\n".join(lines)
 
 
@@ -494,14 +459,18 @@ def setup(folder, header, netlist):
 
 
 def run_path(folder, includes, zq_code, plan, ripple=False, step=SWEEP_STEP, name="sweep"):
-    """Power-up at the plan's first code, then the plan; returns the waveforms and CPU seconds."""
-    seconds = 0.0
-    _, cpu = br.run_deck(folder, f"{name}_power_up", path_deck(includes, zq_code, plan))
-    seconds += cpu
-    state = br.strobe_state(folder / f"{name}_power_up" / "state.txt")
-    _, cpu = br.run_deck(folder, name, path_deck(includes, zq_code, plan, state, ripple, step))
-    seconds += cpu
-    return wave.load(folder / name / "result.txt"), seconds
+    """The power-up and the plan in one run; returns the waveforms from the end of the power-up
+    on and the CPU seconds. The bias must have settled by then."""
+    _, seconds = br.run_deck(folder, name, path_deck(includes, zq_code, plan, ripple, step))
+    data = wave.load(folder / name / "result.txt")
+    t, ibias = data["time"], data["v(ibias)"]
+    before = t < plan.start
+    if not np.any(before) or t[0] > plan.start - 0.9 * SETTLED_WINDOW:
+        raise StrobeError(f"{name}: no record of the last ns of the power-up")
+    drift = abs(float(np.interp(plan.start, t, ibias)) - float(ibias[0]))
+    if drift > SETTLED_DRIFT:
+        raise StrobeError(f"{name}: the bias still moves {drift * 1e3:.2f} mV in the last ns of the power-up")
+    return {key: values[~before] for key, values in data.items()}, seconds
 
 
 def sweep(folder, header, netlist, log):
@@ -663,14 +632,8 @@ def main():
     parser.add_argument("--given", help="ripple: STROBE,ZQ codes to use instead of training (design runs)")
     parser.add_argument("--run", help="run folder (default build/strobe/MODE-CORNER)")
     args = parser.parse_args()
-    folder = pathlib.Path(args.run or os.environ.get("SIGNOFF_DIR")
-                          or ROOT / "build" / "strobe" / f"{args.mode}-{args.corner}").resolve()
-    folder.mkdir(parents=True, exist_ok=True)
-    header = os.environ.get("SIGNOFF_HEADER")
-    netlist = os.environ.get("SIGNOFF_NETLIST")
-    if not header:
-        header = folder / "header.sp"
-        header.write_text(ngrun.corner_header(args.corner))
+    folder, header, netlist = ngrun.bench_setup(args.run, ROOT / "build" / "strobe" / f"{args.mode}-{args.corner}",
+                                                args.corner)
 
     def log(text):
         print(text, file=sys.stderr)

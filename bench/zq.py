@@ -116,14 +116,7 @@ def main():
     parser.add_argument("--run", help="run folder (default build/zq/CORNER)")
     args = parser.parse_args()
     name = "zq_mismatch" if args.mismatch else "zq"
-    folder = pathlib.Path(args.run or os.environ.get("SIGNOFF_DIR") or ROOT / "build" / name / args.corner)
-    folder = folder.resolve()
-    folder.mkdir(parents=True, exist_ok=True)
-    header = os.environ.get("SIGNOFF_HEADER")
-    if not header:
-        header = folder / "header.sp"
-        header.write_text(ngrun.corner_header(args.corner))
-    netlist = os.environ.get("SIGNOFF_NETLIST")
+    folder, header, netlist = ngrun.bench_setup(args.run, ROOT / "build" / name / args.corner, args.corner)
 
     def log(text):
         print(text, file=sys.stderr)

@@ -324,15 +324,9 @@ def main():
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
     parser.add_argument("--run", help="run folder (default build/zqcode/CORNER)")
     args = parser.parse_args()
-    folder = pathlib.Path(args.run or os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "zqcode" / args.corner)
-    folder = folder.resolve()
-    folder.mkdir(parents=True, exist_ok=True)
-    header = os.environ.get("SIGNOFF_HEADER")
-    if not header:
-        header = folder / "header.sp"
-        header.write_text(ngrun.corner_header(args.corner))
+    folder, header, netlist = ngrun.bench_setup(args.run, ROOT / "build" / "zqcode" / args.corner, args.corner)
     try:
-        figures = calibrate(header, os.environ.get("SIGNOFF_NETLIST"), folder,
+        figures = calibrate(header, netlist, folder,
                             log=lambda text: print(text, file=sys.stderr))
     except (ZqError, model.ModelError, blockruns.BlockRunError, mismatch.MismatchError,
             ngrun.SimulationError, ValueError, OSError) as error:

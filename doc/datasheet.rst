@@ -515,8 +515,8 @@ The load does not move the settled level (it is a DC level), and the burst figur
 than 0.02 mV between 250 and 500 fF.
 
 The strobe bench drives bias, dqsrx, dline and div4 from the DRAM's DQS pair through the channel,
-with the pads terminated on their legs and each phase loaded by its four samplers and the
-deserialiser, and sweeps every code from 0 to 127 with DQS toggling. Each code holds 4 UI (6 UI into
+with the pads terminated on their legs and each phase loaded by its sampler and the
+deserialiser's two phase buffers, and sweeps every code from 0 to 127 with DQS toggling. Each code holds 4 UI (6 UI into
 a new coarse segment) and is read over its last 2 UI, and each phase edge is tied to the line edge
 that clocked it. Against runs that hold a code at a 1 ps step, a swept step is good to about 0.9 ps
 at ss and 0.3 ps at ff, and the span to about 2 ps. The ripple bench trains on the model at ss,

@@ -271,3 +271,13 @@ Block benches and corners
   state only by gmin stepping (the deserialiser's clock buffers went singular), which the runner
   refuses, so the bench failed in CI at ff. div4's latch nodes and the four phases are now held at
   their settled levels for the operating point, like the samplers' and the deserialiser's latches.
+- With div4's latches and phases held, the sweep at ss still needed gmin stepping for its operating
+  point, and it still did with every node of the deck held at its power-up level (the levels it
+  found were the held ones). CI failed there. The strobe and ripple benches now power up from zero
+  and run their codes in the same transient, so no operating point is solved; the block runs'
+  strobe deck keeps its separate power-up and holds every strobe-path node by `.ic`.
+- With the wire loads doubled at ss, ser8to4's q0 slot still wrote the previous half word's bit
+  after its half-select drivers went to 4 fins. q0's flop closes on ck270, one phase step after the
+  select retimed by ck180 moves, and the select reached it only 33 ps before that edge. q0's mux is
+  now switched by clk1g itself (and a 1-fin inverter of it), which gives it 169 ps of setup margin at
+  ss and 0.3 fF, and the lane at ss and 0.3 fF writes all 127 bits.

@@ -107,8 +107,9 @@ delay of phase :math:`k`, interpolated linearly between the measured strobe code
 the sampler's aperture. Edge :math:`j` counted from the first rising edge after arm launches phase
 :math:`j \bmod 4`.
 
-The block run measures :math:`D_k` with each phase driving its sampler and the deserialiser, as in
-the slice, because the load on the phases matters. With a lumped 5 fF on each phase instead,
+The block run measures :math:`D_k` with each phase driving its sampler and the deserialiser's phase
+buffers, the only devices of the deserialiser on the phases, because the load on the phases
+matters (the whole deserialiser gives the same delays within 0.01 ps at tt). With a lumped 5 fF on each phase instead,
 :math:`D_k` came out 11 ps (tt) to 17 ps (ss) longer than in the transistor lane, and the model put
 every strobe instant that much later than the transistors did.
 

@@ -256,24 +256,51 @@ def phase_loads(text):
 
 
 def test_strobe_deck_loads_the_phases_as_the_slice_does():
-    includes = [ROOT / "cells" / "slice.sp"]
+    includes = [ROOT / "cells" / "slice.sp", ROOT / "cells" / "deser.sp"]
     slice_text = (ROOT / "cells" / "slice.sp").read_text()
     slice_text = slice_text[slice_text.index(".subckt slice"):]
+    expected = {phase: sorted(("deser_phase_load", position - 4) if cell == "deser" else (cell, position)
+                              for cell, position in found)
+                for phase, found in phase_loads(slice_text).items()}
     for state in (None, {"ibias": 0.3}):
         deck, _ = blockruns.strobe_deck(includes, 63, [0, 64, 127], state)
         loads = phase_loads(deck)
-        assert loads == phase_loads(slice_text)
+        assert loads == expected
         assert all(("sampler", 2) in loads[phase] for phase in PHASES)
 
 
-def test_strobe_deck_holds_the_latches_and_guesses_the_rest():
-    state = {"ibias": 0.3, "xsa2.op": 0.7, "xdes.xd0.m": 0.0, "s1": 0.7, "ph0": 0.1}
-    deck, _ = blockruns.strobe_deck([ROOT / "cells" / "slice.sp"], 63, [0, 127], state)
+def test_phase_load_keeps_every_device_on_the_phases_and_no_flop():
+    deser = (ROOT / "cells" / "deser.sp").read_text()
+    on_phases = [line for line in deser.splitlines() if line[:1] == "N" and line.split()[2] in PHASES]
+    lines = blockruns.phase_load_lines([ROOT / "cells" / "deser.sp"])
+    devices = [line for line in lines if line[:1] == "N"]
+    assert len(on_phases) == 8
+    assert all(line in devices for line in on_phases)
+    # the second inverter of each phase, nothing behind it
+    assert len(devices) == 16
+    assert all(line.split()[3] in ("vdd", "vss") for line in devices)
+    assert lines[-1] == "xdes ph0 ph90 ph180 ph270 vdd 0 deser_phase_load"
+
+
+def test_phase_load_needs_the_deser_and_its_phase_gates(tmp_path):
+    with pytest.raises(blockruns.BlockRunError, match="no deser"):
+        blockruns.phase_load_lines([ROOT / "cells" / "slice.sp"])
+    cut = tmp_path / "deser.sp"
+    text = (ROOT / "cells" / "deser.sp").read_text()
+    cut.write_text(text.replace(" ph90 vdd vdd ", " c0 vdd vdd ").replace(" ph90 vss vss ", " c0 vss vss "))
+    with pytest.raises(blockruns.BlockRunError, match="reach 6 device gates"):
+        blockruns.phase_load_lines([cut])
+
+
+def test_strobe_deck_holds_the_path_and_guesses_the_line():
+    state = {"ibias": 0.3, "xsa2.op": 0.7, "xdes.c0b": 0.0, "s1": 0.7, "ph0": 0.1,
+             "dqs_t": 0.2, "far_dqst": 0.25, "xchan.n3": 0.21, "xtst.xlegs.mid": 0.1}
+    deck, _ = blockruns.strobe_deck([ROOT / "cells" / "slice.sp", ROOT / "cells" / "deser.sp"], 63, [0, 127], state)
     lines = deck.splitlines()
-    for node in ("xsa2.op", "xdes.xd0.m", "s1"):
-        assert any(line.startswith(f".ic v({node})=") for line in lines)
+    for node in ("ibias", "xsa2.op", "xdes.c0b", "s1", "ph0"):
+        assert f".ic v({node})={state[node]:.9g}" in lines
         assert not any(line.startswith(f".nodeset v({node})=") for line in lines)
-    for node in ("ibias", "ph0"):
+    for node in ("dqs_t", "far_dqst", "xchan.n3", "xtst.xlegs.mid"):
         assert f".nodeset v({node})={state[node]:.9g}" in lines
         assert not any(line.startswith(f".ic v({node})=") for line in lines)
 

@@ -275,6 +275,30 @@ def test_deck_with_a_bad_step_fails(step):
         lane_deck(step)
 
 
+def test_deck_integration_method():
+    gear = lanedeck.deck(CODES, ["header.sp"], {"xs.vpu": 0.58}, 1e-12, method="gear")
+    assert ".options klu method=gear maxord=2\n" in gear
+    trap = lanedeck.deck(CODES, ["header.sp"], {"xs.vpu": 0.58}, 4e-12, "reltol=2e-3")
+    assert ".options klu method=trap reltol=2e-3\n" in trap
+    assert "maxord" not in trap
+    assert f".tran 1p {lanedeck.Timeline().stop * 1e12:.0f}p 0 4p uic" in trap
+
+
+@pytest.mark.parametrize("option", [["--method", "trap"], ["--max-step-ps", "4"], ["--tolerances", "reltol=1e-3"]])
+def test_reference_with_its_own_step_or_method_fails(option, tmp_path):
+    import subprocess
+    result = subprocess.run([sys.executable, str(ROOT / "bench" / "lane.py"), "--reference", *option,
+                             "--run", str(tmp_path / "run")], capture_output=True, text=True)
+    assert result.returncode == 2
+    assert "--reference sets its own step and method" in result.stderr
+    assert not (tmp_path / "run").exists()
+
+
+def test_deck_with_an_unknown_method_fails():
+    with pytest.raises(ValueError, match="euler"):
+        lanedeck.deck(CODES, ["header.sp"], {"xs.vpu": 0.58}, 2e-12, method="euler")
+
+
 def test_dram_strobe_static_then_toggling():
     deck = lane_deck()
     timeline = lanedeck.Timeline()

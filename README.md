@@ -62,8 +62,8 @@ ASAP7 no analog block is drawn, and the wire-load shifts below stand in for layo
 The driver bench calibrates ZQ on the model at the corner and temperature, then takes the settled
 level of repeated ones at the DRAM termination from a 400 ns power-up with the driver held high, and
 runs a 16-bit burst from idle beside the same burst on a VPU held still. The strobe bench sweeps every
-code from 0 to 127 with DQS toggling through the channel and the phases on their own samplers and
-deserialiser. Mismatch is drawn by the benches (20 mV of delvtrand for one fin over the square root of
+code from 0 to 127 with DQS toggling through the channel and each phase on its own sampler and the
+deserialiser's phase buffers (the only deserialiser devices that a phase reaches). Mismatch is drawn by the benches (20 mV of delvtrand for one fin over the square root of
 fins times fingers, 1% between like resistors) over seeds 1 to 16 at tt.
 
 | Figure | Limit | tt | ss | ff |
