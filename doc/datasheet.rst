@@ -245,7 +245,7 @@ the edge that raised rd_req.
 Results
 -------
 
-Figures from the CI run of 2026-12-21 14:34 (``.ci/run`` at commit 81e7175, signoff's lane and model
+Figures from the CI run of 2026-12-21 20:19 (``.ci/run`` at commit da3180f, signoff's lane and model
 benches at each corner). At each corner the lane bench runs the block runs, builds the model with the
 logic, trains on it, and then runs one PRBS7 period written and one read through the channel in one
 ngspice run with every leaf block as transistors, at the codes that training found for byte 0. The
@@ -272,14 +272,14 @@ at tt) had 0 failures and 1 open-resistor time-out, and the Icarus reset test 0 
      - 254
    * - read strobe margin, worst of four samplers, schematic (read_strobe_margin)
      - 20 ps or more at ss
-     - 35.7 ps
-     - 42.6 ps
-     - 36.8 ps
+     - 35.1 ps
+     - 42.4 ps
+     - 36.6 ps
    * - write eye height at the DRAM pad, central 0.3 UI, schematic (write_eye_height)
      - 70 mV or more at ss
-     - 104.8 mV
-     - 98.6 mV
-     - 111.0 mV
+     - 101.1 mV
+     - 99.0 mV
+     - 108.4 mV
    * - write eye height, model
      -
      - 103.8 mV
@@ -287,9 +287,9 @@ at tt) had 0 failures and 1 open-resistor time-out, and the Icarus reset test 0 
      - 107.3 mV
    * - model against schematic, write eye (model_write_eye)
      - 20% or less
+     - 2.6%
+     - 2.7%
      - 1.0%
-     - 2.4%
-     - 3.3%
    * - read strobe margin, worst sampler, model
      -
      - 51.9 ps
@@ -297,9 +297,9 @@ at tt) had 0 failures and 1 open-resistor time-out, and the Icarus reset test 0 
      - 51.4 ps
    * - model against schematic, read strobe margin (model_read_margin)
      - 20% or less
-     - 45.2%
-     - 21.8%
-     - 39.7%
+     - 47.9%
+     - 22.4%
+     - 40.5%
    * - read margin estimate at 1e-12, 1.5 ps rms jitter, 1 mV rms noise, model (read_margin_estimate)
      - 0.2 UI or more
      - 0.657 UI
@@ -319,17 +319,17 @@ at tt) had 0 failures and 1 open-resistor time-out, and the Icarus reset test 0 
      - 0.6 pJ/bit or less at tt
      - 1.13 pJ/bit
      - 0.97 pJ/bit
-     - 1.34 pJ/bit
+     - 1.33 pJ/bit
    * - read energy, controller supplies, schematic (stretch)
      - 0.6 pJ/bit or less at tt
      - 0.46 pJ/bit
      - 0.38 pJ/bit
-     - 0.58 pJ/bit
+     - 0.59 pJ/bit
    * - CPU seconds a bit of the lane deck, schematic
      - 3 or less (goal)
-     - 10.8
-     - 10.8
-     - 11.6
+     - 6.3
+     - 6.3
+     - 6.4
 
 doc/plots/training_ss.png shows byte 0's training on the model at ss (the strobe sweep at mid VREF,
 the VREF sweep and the re-centre, from the model bench's block runs in an earlier CI run) and the
@@ -520,9 +520,9 @@ deserialiser's two phase buffers, and sweeps every code from 0 to 127 with DQS t
 a new coarse segment) and is read over its last 2 UI, and each phase edge is tied to the line edge
 that clocked it. Against runs that hold a code at a 1 ps step, a swept step is good to about 0.9 ps
 at ss and 0.3 ps at ff, and the span to about 2 ps. The ripple bench trains on the model at ss,
-then runs the strobe path at the trained code with 35 mV pk-pk at 50 MHz on VDD for 40 ns.
-Figures at tt and ss are from the CI run of 2026-12-21 14:34, and at ff from
-``signoff sim signoff/pumdq.toml strobe --corner ff`` at commit f9176da (schematic).
+then runs the strobe path at the trained code with 35 mV pk-pk at 50 MHz on VDD for 40 ns. Both
+benches power the path up and run it in one transient. Figures are from the CI run of 2026-12-21
+20:19 (commit da3180f, schematic).
 
 .. list-table::
    :header-rows: 1
@@ -534,7 +534,7 @@ Figures at tt and ss are from the CI run of 2026-12-21 14:34, and at ff from
      - ff
    * - largest step over every code (ps, strobe_step)
      - 5 or less at ss
-     - 2.25
+     - 2.24
      - 3.16
      - 2.04
    * - steps that go backwards (strobe_monotonic)
@@ -544,19 +544,19 @@ Figures at tt and ss are from the CI run of 2026-12-21 14:34, and at ff from
      - 0
    * - span from code 0 to 127 (ps, strobe_span)
      - 125 or more at ff
-     - 213.8
+     - 213.9
      - 253.3
-     - 178.8
+     - 178.9
    * - delay pk-pk under 35 mV pk-pk, 50 MHz VDD ripple (ps, strobe_ripple)
      - 12 or less at ss
      -
-     - 3.23
+     - 3.13
      -
 
 The smallest step at ff is the step into coarse segment 10 (code 79 to 80), 0.29 ps when the code is
 held at a 1 ps step (``bench/strobe.py --mode reference``, before div4's loads changed), so the line
-is monotonic there with little to spare. The ripple figure is from the CI run of
-2026-12-21 14:34, at the strobe code that the bench's own training found (39, ZQ code 82). A design
+is monotonic there with little to spare. The ripple figure is at the strobe code that the bench's
+own training found (39, ZQ code 82). A design
 run at the same code before div4's loads changed gave 3.97 ps, a clean 50 MHz sine of 1.76 ps
 amplitude.
 
@@ -603,29 +603,31 @@ figure beside the CI run's (doc/runs/wireload.txt, with the commands).
      - ss
      - ff
    * - write eye height, schematic (mV)
-     - +0.22
-     - -117 (closed, 1 bit wrong)
-     - +0.07
+     - +1.29
+     - -0.15
+     - +0.19
    * - read strobe margin, schematic (ps)
-     - +1.14
-     - -0.63
-     - +1.69
+     - +2.01
+     - -0.67
+     - +0.72
    * - write eye height, model (mV)
      - -0.11
      - -0.08
      - +0.27
    * - read strobe margin, model (ps)
-     - -0.29
-     - -0.29
-     - -0.70
+     - -1.04
+     - -2.06
+     - +0.07
    * - strobe code trained on the model
      - -12
      - -11
-     - -14
+     - -15
 
-At ss one written bit of 127 takes the bit of the previous half word in the mux4 slot that ser8to4's
-q0 feeds (12 bits before the half select's drivers went from 1 to 4 fins). The half select reaches
-q0's flop too close to the phase step that closes it, and it stays open.
+Every corner writes and reads all 254 bits with the doubled load. At ss, one written bit of 127 used
+to take the previous half word's bit in the mux4 slot of ser8to4's q0, because the half select
+reached q0's flop only 33 ps before the phase step that closes it. q0's mux is now switched by clk1g
+itself, which gives it 169 ps there (doc/runs/ser8to4_wireload.txt). The 0.3 fF runs are of commit
+da3180f, beside the CI run of the same commit.
 
 Known limits
 ------------
@@ -649,7 +651,6 @@ Known limits
 - Energy is measured from both supplies as a whole. A lane with a zero-volt source on each block's
   supply pins stopped at 123 ps at tt, so energy by block, and with the DQS pair shared over a byte,
   is not measured yet.
-- With the wire loads doubled the ss lane writes one bit of 127 wrong (see Wire loads doubled).
 - At the crossing of ss transistors with the passives 15% low the strobe path runs from the channel's
   own swing but not from 60 mV a line, and bias, rxamp and dline miss their budgets there
   (doc/runs/crossed_corners.txt). rxamp's gain at the lowest VREF code is 1.44 at ff and 105 °C with

@@ -202,14 +202,16 @@ the specification. L1 to L5 come from the lane, L6 to L10 from that second readi
      - The lane cost 5.5 to 5.9 CPU seconds a bit, and a whole CI run took 42 minutes before most
        benches existed. A time-out of the lane script's own turned machine load into a failure.
      - serious
-     - The code pre-runs are gone, the write goes first with the bias starting during it, the step is
-       2 ps with looser tolerances where a 1 ps run moves the eye figures by less than 2 mV and 2 ps,
-       and the script has no time-out.
-     - The lane prints cpu_seconds_per_bit; doc/runs/lane_step.txt holds the step comparison. The
-       cost is still about 10 CPU seconds a bit with other runs on the machine, against the goal of
-       3, and the strobe bench (every code at every corner) and the ripple bench add about 2000 and
-       1300 CPU seconds a corner, so a whole CI run takes well over 30 minutes (open; the README
-       gives the figures of the last CI run).
+     - The code pre-runs are gone, the write goes first with the bias starting during it, the lane
+       runs trapezoidal integration at a 4 ps maximum step with looser tolerances, where a gear run
+       at 1 ps moves the eye figures by less than 2 mV and 2 ps, and the script has no time-out.
+       The strobe-path decks load the phases with the deserialiser's phase buffers alone.
+     - The lane prints cpu_seconds_per_bit; doc/runs/lane_step.txt holds the step and method
+       comparison and doc/runs/strobe_phase_load.txt the load comparison. In the CI run of commit
+       da3180f the deck cost 6.3 to 6.4 CPU seconds a bit (10.8 to 11.6 before), the strobe sweep
+       18 to 20 CPU minutes a corner (38 to 40 before), and the whole run 56 minutes and 277 CPU
+       minutes, still over the 30 minutes and 150 CPU minutes aimed at (open; the README gives the
+       figures).
    * - L3
      - The lane's codes came from a Python rule, not from the logic trained on the model.
      - serious
