@@ -151,7 +151,11 @@ whole cell, which moves no delay by more than 0.12 ps (doc/runs/strobe_phase_loa
 runs take 5 to 8 CPU minutes a corner and the strobe sweep 18 to 20. CI is still over the 30 minutes
 that it aims at and over the 150 CPU minutes that a 2-core machine allows. The lane decks (about 27
 CPU minutes each) and the block runs, which the lane, model, logic and ripple benches and the rxamp
-fault each make for themselves, are most of what is left.
+fault each make for themselves, are most of what is left. A second whole run of the same code
+(commit d698396, which adds only documents), with nothing else on the machine, took 60 minutes (2683
+s for the spec group, 597 s for the faults) and 331 CPU minutes, with the same figures. The same
+decks cost 20 to 40% more CPU time there than in the first run (7.4 to 7.7 CPU seconds a bit for the
+lane deck), so these totals move with the machine's state.
 
 ## Layout of the repository
 
