@@ -131,10 +131,15 @@ def scaled_pwl(points, scale):
     return "pwl(" + " ".join(f"{t * 1e12:.4f}p {{{level}*{scale}}}" for t, level in points) + ")"
 
 
-def tran_control(stop, probes, step=PULSE_DT, maximum=None, uic=False, result="result.txt"):
+def tran_control(stop, probes, step=PULSE_DT, maximum=None, uic=False, result="result.txt", start=0.0):
+    """A transient to stop, with probes written from start on."""
     tran = f"tran {step * 1e12:g}p {stop * 1e12:.0f}p"
+    if start:
+        tran += f" {start * 1e12:.0f}p"
+    elif maximum:
+        tran += " 0"
     if maximum:
-        tran += f" 0 {maximum * 1e12:g}p"
+        tran += f" {maximum * 1e12:g}p"
     if uic:
         tran += " uic"
     return [".control", "set wr_singlescale", "set wr_vecnames", tran, "linearize",

@@ -20,7 +20,7 @@ from meas import edges, wave  # noqa: E402
 
 UI = 125e-12
 CODES = 128
-PHASES = ("ph0", "ph90", "ph180", "ph270")
+PHASES = br.PHASES
 DRAM_HIGH = 0.4
 DRAM_EDGE = 30e-12
 LOGIC_EDGE = 20e-12
@@ -172,10 +172,8 @@ def path_deck(includes, zq_code, plan, ripple=False, step=SWEEP_STEP):
     zq_lines = [line for bit in range(7) for line in tied(f"zq{bit}", (zq_code >> bit) & 1, GATE_OHM)]
     lines += br.strobe_path_lines(includes, source_pwl(levels, DRAM_HIGH),
                                   source_pwl(levels, DRAM_HIGH, invert=True), zq_lines)
-    lines += ["", ".options method=gear maxord=2", "", ".control", "set wr_singlescale", "set wr_vecnames",
-              f"tran 1p {plan.stop * 1e12:.0f}p {(plan.start - SETTLED_WINDOW) * 1e12:.0f}p "
-              f"{step * 1e12:g}p uic",
-              "linearize", f"wrdata result.txt {' '.join(PROBES)}", ".endc", ".end", ""]
+    lines += ["", ".options method=gear maxord=2", ""]
+    lines += br.tran_control(plan.stop, PROBES, 1e-12, step, uic=True, start=plan.start - SETTLED_WINDOW)
     return "\n".join(lines)
 
 
