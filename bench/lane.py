@@ -106,16 +106,10 @@ def main():
         parser.error("--fixed-codes needs --zq, --vref and --strobe")
     if not args.fixed_codes and (args.params or args.aperture_ps is not None):
         parser.error("trained codes take the aperture delays from training's own parameter file")
-    folder = pathlib.Path(args.run or os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "lane" / args.corner).resolve()
-    folder.mkdir(parents=True, exist_ok=True)
-    header = os.environ.get("SIGNOFF_HEADER")
-    netlist = os.environ.get("SIGNOFF_NETLIST")
-    if header and args.cwire is not None:
+    if os.environ.get("SIGNOFF_HEADER") and args.cwire is not None:
         parser.error("--cwire is for runs outside signoff, whose header sets the corner's cwire")
-    if not header:
-        header = folder / "header.sp"
-        header.write_text(ngrun.corner_header(args.corner, params=None if args.cwire is None
-                                              else {"cwire": args.cwire}))
+    folder, header, netlist = ngrun.bench_setup(args.run, ROOT / "build" / "lane" / args.corner, args.corner,
+                                                params=None if args.cwire is None else {"cwire": args.cwire})
     values = ngrun.corner_values(args.corner)
     vdd = float(os.environ.get("SIGNOFF_VDD") or values["vdd"])
     vddq = float(os.environ.get("SIGNOFF_VDDQ") or values["vddq"])
