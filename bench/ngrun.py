@@ -61,6 +61,37 @@ def bench_setup(run, default, corner_name, temp=None, params=None):
     return folder, header, os.environ.get("SIGNOFF_NETLIST")
 
 
+# Bench sources
+
+# A PWL or PULSE source sets a breakpoint at every corner, and ngspice cuts its step and drops
+# to first order after each one. A behavioural source that follows the same corners sets none,
+# so the maximum step alone paces the run. Levels may be numbers or {expressions}.
+
+def pwl_source(name, plus, minus, corners):
+    """A breakpoint-free voltage source through corners, a list of (time in s, level)."""
+    if not corners:
+        raise ValueError(f"source {name} has no corners")
+    times = [time for time, _ in corners]
+    if any(later <= earlier for earlier, later in zip(times, times[1:])):
+        raise ValueError(f"source {name}: corner times must rise")
+    if len(corners) == 1:
+        return f"v{name} {plus} {minus} {corners[0][1]}"
+    # pwl() of a behavioural source extrapolates its end segments, so both ends get a flat one
+    corners = [(times[0] - 1.0, corners[0][1]), *corners, (times[-1] + 1.0, corners[-1][1])]
+    body = ", ".join(f"{time * 1e12:.4f}p, {level}" for time, level in corners)
+    return f"b{name} {plus} {minus} v = pwl(time, {body})"
+
+
+def clock_source(name, plus, minus, high, delay, edge, period):
+    """A breakpoint-free square wave from 0 to high, rising at delay + k * period, edges of edge s."""
+    if not 0 < edge < period / 2:
+        raise ValueError(f"clock {name}: edge {edge} s does not fit a period of {period} s")
+    ps = period * 1e12
+    shape = f"0, 0, {edge * 1e12:.4f}p, 1, {ps / 2:.4f}p, 1, {ps / 2 + edge * 1e12:.4f}p, 0, {ps:.4f}p, 0"
+    return (f"b{name} {plus} {minus} v = {high}*pwl(time - {delay * 1e12:.4f}p - {ps:.4f}p*floor((time - "
+            f"{delay * 1e12:.4f}p)/{ps:.4f}p), {shape})")
+
+
 def write_spiceinit(folder):
     (folder / ".spiceinit").write_text(
         "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\n"

@@ -2,6 +2,7 @@
 import pathlib
 import sys
 
+import numpy as np
 import pytest
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
@@ -37,3 +38,53 @@ def test_failure_lines():
         "Note: Starting source stepping"]
     assert ngrun.failures("doAnalyses: TRAN:  Timestep too small; time = 1e-9") != []
     assert ngrun.failures("Warning: Model issue on line 35 :\nunrecognized parameter (version) - ignored") == []
+
+
+# Breakpoint-free sources
+
+def run_sources(tmp_path, lines, probes):
+    deck = tmp_path / "deck.sp"
+    deck.write_text("\n".join(["sources", ".param vdd=0.7", *lines,
+                               *[f"r{k} {node} 0 1k" for k, node in enumerate(probes)],
+                               ".tran 1p 1200p 0 1p", ".control", "run", "set wr_singlescale",
+                               f"wrdata out.txt {' '.join(f'v({node})' for node in probes)}",
+                               ".endc", ".end"]) + "\n")
+    ngrun.run("deck.sp", tmp_path)
+    return np.loadtxt(tmp_path / "out.txt")
+
+
+def test_pwl_source_follows_its_corners(tmp_path):
+    line = ngrun.pwl_source("d", "d", "0", [(0.0, 0), (300e-12, 0), (320e-12, "{1*vdd}"),
+                                            (700e-12, "{1*vdd}"), (740e-12, 0.1)])
+    assert line.startswith("bd d 0 v = pwl(time, ")
+    data = run_sources(tmp_path, [line], ["d"])
+    t, v = data[:, 0], data[:, 1]
+    assert abs(v[0]) < 1e-9
+    assert abs(np.interp(310e-12, t, v) - 0.35) < 0.01
+    assert abs(np.interp(500e-12, t, v) - 0.7) < 1e-6
+    assert abs(np.interp(720e-12, t, v) - 0.4) < 0.01
+    assert abs(v[-1] - 0.1) < 1e-6
+
+
+def test_clock_source_rises_at_its_delay_each_period(tmp_path):
+    line = ngrun.clock_source("ck", "ck", "0", "{vdd}", 125e-12, 20e-12, 500e-12)
+    data = run_sources(tmp_path, [line], ["ck"])
+    t, v = data[:, 0], data[:, 1]
+    rising = [t[k] for k in range(1, len(t)) if v[k - 1] < 0.35 <= v[k]]
+    falling = [t[k] for k in range(1, len(t)) if v[k - 1] >= 0.35 > v[k]]
+    assert np.allclose(rising, [135e-12, 635e-12, 1135e-12], atol=1.5e-12)
+    assert np.allclose(falling, [385e-12, 885e-12], atol=1.5e-12)
+    assert abs(np.interp(60e-12, t, v)) < 1e-9
+
+
+def test_a_constant_source_is_a_plain_source():
+    assert ngrun.pwl_source("c", "c", "0", [(0.0, "{1*vdd}")]) == "vc c 0 {1*vdd}"
+
+
+def test_sources_refuse_bad_shapes():
+    with pytest.raises(ValueError):
+        ngrun.pwl_source("x", "x", "0", [])
+    with pytest.raises(ValueError):
+        ngrun.pwl_source("x", "x", "0", [(0.0, 0), (1e-12, 1), (1e-12, 0)])
+    with pytest.raises(ValueError):
+        ngrun.clock_source("x", "x", "0", 1, 0, 300e-12, 500e-12)
