@@ -59,13 +59,18 @@ lint:
 synth:
 	bash rtl/synth.sh
 
-meas-test:
+# the model's tests run the prebuilt model
+meas-test: model-bin
 	$(PYTHON) -m pytest -q tests
 
 signoff:
 	signoff run $(CONFIG)
 
-test: channel meas-test rtl reset model-selftest signoff
+# the checks ahead of sign-off are independent, so they run side by side (the model's build is the
+# longest at about two minutes) and sign-off starts when all have passed
+test: channel
+	$(MAKE) --no-print-directory -j4 --output-sync=target meas-test rtl reset model-selftest
+	$(MAKE) --no-print-directory signoff
 
 # channel loss; with PARAMS (a parameter file of the model bench at ss) the training trace and the
 # read margin scan (TRAINED marks the trained strobe code), and with LANE (a lane run folder at ss) its eyes
