@@ -88,8 +88,9 @@ def clock_source(name, plus, minus, high, delay, edge, period):
         raise ValueError(f"clock {name}: edge {edge} s does not fit a period of {period} s")
     ps = period * 1e12
     shape = f"0, 0, {edge * 1e12:.4f}p, 1, {ps / 2:.4f}p, 1, {ps / 2 + edge * 1e12:.4f}p, 0, {ps:.4f}p, 0"
-    return (f"b{name} {plus} {minus} v = {high}*pwl(time - {delay * 1e12:.4f}p - {ps:.4f}p*floor((time - "
-            f"{delay * 1e12:.4f}p)/{ps:.4f}p), {shape})")
+    # held low until delay, as a PULSE source is
+    since = f"max(time - {delay * 1e12:.4f}p, 0)"
+    return f"b{name} {plus} {minus} v = {high}*pwl({since} - {ps:.4f}p*floor({since}/{ps:.4f}p), {shape})"
 
 
 def write_spiceinit(folder):

@@ -67,14 +67,14 @@ def test_pwl_source_follows_its_corners(tmp_path):
 
 
 def test_clock_source_rises_at_its_delay_each_period(tmp_path):
-    line = ngrun.clock_source("ck", "ck", "0", "{vdd}", 125e-12, 20e-12, 500e-12)
+    line = ngrun.clock_source("ck", "ck", "0", "{vdd}", 625e-12, 20e-12, 500e-12)
     data = run_sources(tmp_path, [line], ["ck"])
     t, v = data[:, 0], data[:, 1]
     rising = [t[k] for k in range(1, len(t)) if v[k - 1] < 0.35 <= v[k]]
     falling = [t[k] for k in range(1, len(t)) if v[k - 1] >= 0.35 > v[k]]
-    assert np.allclose(rising, [135e-12, 635e-12, 1135e-12], atol=1.5e-12)
-    assert np.allclose(falling, [385e-12, 885e-12], atol=1.5e-12)
-    assert abs(np.interp(60e-12, t, v)) < 1e-9
+    assert np.allclose(rising, [635e-12, 1135e-12], atol=1.5e-12)
+    assert np.allclose(falling, [885e-12], atol=1.5e-12)
+    assert np.max(np.abs(v[t < 620e-12])) < 1e-9
 
 
 def test_a_constant_source_is_a_plain_source():
