@@ -63,14 +63,13 @@ synth:
 meas-test: model-bin
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: model-bin
 	signoff run $(CONFIG)
 
-# the checks ahead of sign-off are independent, so they run side by side (the model's build is the
-# longest at about two minutes) and sign-off starts when all have passed
+# Every check runs side by side once the model is built (about two minutes), sign-off included.
+# Each one's output is printed whole when it ends, and make fails if any of them fails.
 test: channel
-	$(MAKE) --no-print-directory -j4 --output-sync=target meas-test rtl reset model-selftest
-	$(MAKE) --no-print-directory signoff
+	$(MAKE) --no-print-directory -j5 --output-sync=target meas-test rtl reset model-selftest signoff
 
 # channel loss; with PARAMS (a parameter file of the model bench at ss) the training trace and the
 # read margin scan (TRAINED marks the trained strobe code), and with LANE (a lane run folder at ss) its eyes
