@@ -3,6 +3,7 @@ import math
 import pathlib
 from dataclasses import dataclass
 
+import ngrun
 from meas import prbs
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
@@ -132,10 +133,20 @@ class Timeline:
         return self
 
 
-def pwl(points, supply="vdd"):
-    """PWL text of (time, level) corners, each level a fraction of supply."""
-    body = " ".join(f"{t * 1e12:.3f}p {{{level}*{supply}}}" for t, level in points)
-    return f"pwl({body})"
+def scaled(points, supply="vdd"):
+    """(time, level) corners with each level written as a fraction of supply."""
+    return [(t, f"{{{level}*{supply}}}") for t, level in points]
+
+
+def clock_corners(delay, stop):
+    """Corners of a bench phase of period 4 UI that first rises at delay, up to stop."""
+    period = 4 * UI
+    points = [(0.0, 0)] if delay > 0 else []
+    start = delay
+    while start <= stop:
+        points += [(start, 0), (start + BENCH_EDGE, 1), (start + period / 2, 1), (start + period / 2 + BENCH_EDGE, 0)]
+        start += period
+    return points
 
 
 def steps(start_level, changes, edge):
@@ -183,16 +194,20 @@ def sources(codes, timeline):
     # operating point of the whole slice does not converge reliably.
     lines = ["* supplies",
              "vsup_vdd vdd 0 pwl(0 0 100p {vdd})",
-             "vsup_vddq vddq 0 pwl(0 0 100p {vddq})",
-             "", "* bench phases"]
+             "vsup_vddq vddq 0 pwl(0 0 100p {vddq})"]
+
+    # Every other time-varying source but the DRAM's strobe pair is behavioural
+    # (ngrun.pwl_source), because the corners of a PWL or PULSE source are breakpoints that
+    # cut the step. ngrun.clock_source would repeat its period before its delay, so the
+    # phases list their corners from zero.
+    lines += ["", "* bench phases"]
     for k, name in enumerate(["ck0", "ck90", "ck180", "ck270"]):
-        edge = BENCH_EDGE * 1e12
-        lines.append(f"vph_{name} {name}_s 0 pulse(0 {{vdd}} {k * UI * 1e12:.1f}p {edge:.0f}p {edge:.0f}p "
-                     f"{250 - edge:.0f}p 500p)")
+        lines.append(ngrun.pwl_source(f"ph_{name}", f"{name}_s", "0",
+                                      scaled(clock_corners(k * UI, timeline.stop))))
         lines.append(f"rph_{name} {name}_s {name} {CLOCK_OHM}")
 
     def logic(name, points):
-        lines.append(f"vlg_{name} {name}_s 0 {pwl(points)}")
+        lines.append(ngrun.pwl_source(f"lg_{name}", f"{name}_s", "0", scaled(points)))
         lines.append(f"rlg_{name} {name}_s {name} {SOURCE_OHM}")
 
     tl = timeline
@@ -230,8 +245,13 @@ def sources(codes, timeline):
                   + [(tl.read_end, 0)], DRAM_EDGE)
     dqs_c = steps(0, [(tl.preamble, 1)] + bit_changes([k % 2 for k in range(toggles)], tl.toggle_start, UI)
                   + [(tl.read_end, 0)], DRAM_EDGE)
-    for name, points in (("dq", dq), ("dqst", dqs_t), ("dqsc", dqs_c)):
-        lines.append(f"vdram_{name} src_{name} 0 {pwl(points, level)}")
+    # The strobe pair stays a PWL source. The time points on its corners keep the strobe
+    # path's step error at trap 4 ps about 0.2 ps smaller, and 0.6 ps on single edges.
+    lines.append(ngrun.pwl_source("dram_dq", "src_dq", "0", scaled(dq, level)))
+    lines.append("xdram_dq src_dq far_dq 0 dram_drive")
+    for name, points in (("dqst", dqs_t), ("dqsc", dqs_c)):
+        body = " ".join(f"{t * 1e12:.3f}p {value}" for t, value in scaled(points, level))
+        lines.append(f"vdram_{name} src_{name} 0 pwl({body})")
         lines.append(f"xdram_{name} src_{name} far_{name} 0 dram_drive")
 
     lines += ["", "* aggressors, driven in the direction of the victim, 40 ohm at both ends"]
@@ -241,10 +261,10 @@ def sources(codes, timeline):
                      + [(tl.write_stop, 0)], DRAM_EDGE)
         far = steps(0, bit_changes(aggressor_bits(offset, READ_BITS + POSTAMBLE_BITS), tl.read_data, UI)
                     + [(tl.read_end, 0)], DRAM_EDGE)
-        lines.append(f"vagn_{name} agn_{name} 0 {pwl(near, level)}")
+        lines.append(ngrun.pwl_source(f"agn_{name}", f"agn_{name}", "0", scaled(near, level)))
         lines.append(f"ragn_{name} agn_{name} near_{name} 40")
         lines.append(f"cagn_{name} near_{name} 0 200f")
-        lines.append(f"vagf_{name} agf_{name} 0 {pwl(far, level)}")
+        lines.append(ngrun.pwl_source(f"agf_{name}", f"agf_{name}", "0", scaled(far, level)))
         lines.append(f"ragf_{name} agf_{name} far_{name} 40")
         lines.append(f"cagf_{name} far_{name} 0 250f")
 

@@ -24,15 +24,34 @@ def clock(phase, cycles=40, step=1e-12):
     return t, v
 
 
-def pwl_corners(deck, source):
-    """(time, level) corners of a bench logic source in a deck, level as a fraction of VDD."""
-    line = next(line for line in deck.splitlines() if line.startswith(f"vlg_{source} "))
-    pairs = re.findall(r"([\d.]+)p \{([\d.]+)\*vdd\}", line)
-    return [(float(t) * 1e-12, float(level)) for t, level in pairs]
+def source_corners(deck, name, supply="vdd"):
+    """(time, level) corners of a bench source in a deck, level as a fraction of supply.
+
+    A behavioural source gives the corners of its pwl(time, ...), a constant one a single corner
+    at zero. Flat ends outside the run are left out."""
+    line = next(line for line in deck.splitlines() if line.split(" ")[0] in (f"b{name}", f"v{name}"))
+    if line.startswith("b"):
+        body = re.fullmatch(rf"b{name} \S+ 0 v = pwl\(time, (.*)\)", line).group(1).split(", ")
+        pairs = list(zip(body[::2], body[1::2]))
+    elif "pwl(" in line:
+        body = re.fullmatch(rf"v{name} \S+ 0 pwl\((.*)\)", line).group(1).split()
+        pairs = list(zip(body[::2], body[1::2]))
+    else:
+        pairs = [("0p", line.split()[3])]
+    corners = []
+    for time, level in pairs:
+        fraction = re.fullmatch(r"\{([\d.]+)\*" + re.escape(supply) + r"\}", level).group(1)
+        corners.append((float(time.removesuffix("p")) * 1e-12, float(fraction)))
+    return [(t, level) for t, level in corners if 0 <= t < 1e-6]
+
+
+def level_at(corners, t):
+    times, levels = zip(*corners)
+    return float(np.interp(t, times, levels))
 
 
 def transitions(corners):
-    """Times at which a PWL corner list starts to change level, with the new level."""
+    """Times at which a corner list starts to change level, with the new level."""
     return [(t0, b) for (t0, a), (_, b) in zip(corners, corners[1:]) if a != b]
 
 
@@ -235,18 +254,18 @@ def test_deck_sources_follow_the_timeline():
     timeline = lanedeck.Timeline()
     deck = lane_deck()
     edge = lanedeck.BENCH_EDGE
-    assert transitions(pwl_corners(deck, "wr_en")) == [
+    assert transitions(source_corners(deck, "lg_wr_en")) == [
         pytest.approx((timeline.write_start, 1)), pytest.approx((timeline.turnaround, 0))]
-    assert transitions(pwl_corners(deck, "odt_en")) == [pytest.approx((timeline.turnaround, 1))]
-    assert transitions(pwl_corners(deck, "rd_en")) == [pytest.approx((timeline.read_enable, 1))]
-    assert transitions(pwl_corners(deck, "arm_en")) == [
+    assert transitions(source_corners(deck, "lg_odt_en")) == [pytest.approx((timeline.turnaround, 1))]
+    assert transitions(source_corners(deck, "lg_rd_en")) == [pytest.approx((timeline.read_enable, 1))]
+    assert transitions(source_corners(deck, "lg_arm_en")) == [
         pytest.approx((timeline.preamble, 1)), pytest.approx((timeline.arm_end, 0))]
-    assert pwl_corners(deck, "arm_en")[-1] == pytest.approx((timeline.arm_end + edge, 0))
+    assert source_corners(deck, "lg_arm_en")[-1] == pytest.approx((timeline.arm_end + edge, 0))
 
 
 def test_deck_code_bits_lsb_first():
     deck = lane_deck()
-    levels = {port: pwl_corners(deck, port)[0][1] for port, _ in lanedeck.code_bits(CODES)}
+    levels = {port: source_corners(deck, f"lg_{port}")[0][1] for port, _ in lanedeck.code_bits(CODES)}
     assert [levels[f"zq{k}"] for k in range(7)] == [0, 1, 1, 1, 1, 1, 0]
     assert [levels[f"vc{k}"] for k in range(6)] == [1, 0, 0, 1, 1, 0]
     assert [levels[f"sc{k}"] for k in range(7)] == [0, 1, 0, 0, 0, 0, 1]
@@ -302,11 +321,94 @@ def test_deck_with_an_unknown_method_fails():
 def test_dram_strobe_static_then_toggling():
     deck = lane_deck()
     timeline = lanedeck.Timeline()
-    line = next(line for line in deck.splitlines() if line.startswith("vdram_dqsc "))
-    pairs = [(float(t) * 1e-12, float(level)) for t, level in re.findall(r"([\d.]+)p \{([\d.]+)\*0.4\}", line)]
-    assert transitions(pairs)[:3] == [pytest.approx((timeline.preamble, 1)),
-                                      pytest.approx((timeline.toggle_start, 0)),
-                                      pytest.approx((timeline.toggle_start + UI, 1))]
+    corners = source_corners(deck, "dram_dqsc", "0.4")
+    assert transitions(corners)[:3] == [pytest.approx((timeline.preamble, 1)),
+                                        pytest.approx((timeline.toggle_start, 0)),
+                                        pytest.approx((timeline.toggle_start + UI, 1))]
+    true = source_corners(deck, "dram_dqst", "0.4")
+    assert transitions(true)[:2] == [pytest.approx((timeline.toggle_start, 1)),
+                                     pytest.approx((timeline.toggle_start + UI, 0))]
+    assert [level_at(true, timeline.read_end - 1.5 * UI), level_at(corners, timeline.read_end - 1.5 * UI)] == [1, 0]
+    assert [level_at(true, timeline.read_end - 0.5 * UI), level_at(corners, timeline.read_end - 0.5 * UI)] == [0, 1]
+    assert level_at(corners, timeline.read_end + lanedeck.DRAM_EDGE) == 0
+
+
+# bench sources
+
+def test_only_the_supplies_and_the_strobe_pair_set_breakpoints():
+    deck = lane_deck()
+    sources = [line for line in deck.splitlines() if re.match(r"[vbi]\w* ", line, re.I)]
+    stepped = [line.split()[0] for line in sources if re.search(r"\b(pwl|pulse|sin|exp|sffm|am)\s*\(", line, re.I)
+               and not line.startswith("b")]
+    assert stepped == ["vsup_vdd", "vsup_vddq", "vdram_dqst", "vdram_dqsc"]
+    behavioural = {line.split()[0] for line in sources if line.startswith("b")}
+    assert {f"bph_ck{phase}" for phase in (0, 90, 180, 270)} <= behavioural
+    assert {f"blg_d{k}" for k in range(8)} <= behavioural
+    assert {"bdram_dq", "bagn_a1", "bagf_a1", "bagn_a2", "bagf_a2"} <= behavioural
+    assert "vlg_pwr_en pwr_en_s 0 {1*vdd}" in deck.splitlines()
+
+
+def test_bench_phases_a_quarter_period_apart():
+    deck = lane_deck()
+    stop = lanedeck.Timeline().stop
+    for k, phase in enumerate((0, 90, 180, 270)):
+        corners = source_corners(deck, f"ph_ck{phase}")
+        rises = [t for t, level in transitions(corners) if level == 1]
+        falls = [t for t, level in transitions(corners) if level == 0]
+        assert rises[:2] == pytest.approx([k * UI, k * UI + 4 * UI])
+        assert falls[0] == pytest.approx(k * UI + 2 * UI)
+        assert rises[-1] + 4 * UI > stop
+        assert level_at(corners, k * UI + 10e-12) == pytest.approx(0.5)
+        assert level_at(corners, k * UI + UI) == 1
+        assert level_at(corners, k * UI + 3 * UI) == 0
+        assert level_at(corners, k * UI + 2 * UI + 10e-12) == pytest.approx(0.5)
+    # held low before the first edge, as a PULSE source would be
+    assert level_at(source_corners(deck, "ph_ck180"), 10e-12) == 0
+    assert level_at(source_corners(deck, "ph_ck270"), 100e-12) == 0
+    assert [line for line in deck.splitlines() if line.startswith("rph_ck90 ")] == ["rph_ck90 ck90_s ck90 100"]
+
+
+def test_write_words_change_between_word_clock_edges():
+    deck = lane_deck()
+    timeline = lanedeck.Timeline()
+    bits = lanedeck.write_bits()
+    assert bits[:8] == [1, 1, 1, 0, 1, 0, 1, 0]
+    for index in range(8):
+        corners = source_corners(deck, f"lg_d{index}")
+        levels = [level_at(corners, timeline.word_launch + (word + 0.5) * lanedeck.WORD)
+                  for word in range(lanedeck.WRITE_WORDS)]
+        assert levels == [bits[word * 8 + index] for word in range(lanedeck.WRITE_WORDS)]
+        assert all(abs((t - timeline.word_launch) / lanedeck.WORD - round((t - timeline.word_launch) / lanedeck.WORD))
+                   < 1e-6 for t, _ in transitions(corners))
+        assert level_at(corners, timeline.word_launch - 1e-12) == 0
+    assert [line for line in deck.splitlines() if line.startswith("rlg_d3 ")] == ["rlg_d3 d3_s d3 200"]
+
+
+def test_dram_data_holds_each_bit_for_one_interval():
+    deck = lane_deck()
+    timeline = lanedeck.Timeline()
+    corners = source_corners(deck, "dram_dq", "0.4")
+    bits = lanedeck.read_bits()
+    assert [level_at(corners, timeline.read_data + (k + 0.5) * UI) for k in range(len(bits))] == bits
+    first = bits.index(1)
+    assert transitions(corners)[0] == pytest.approx((timeline.read_data + first * UI, 1))
+    assert level_at(corners, timeline.read_data + first * UI + lanedeck.DRAM_EDGE / 2) == pytest.approx(0.5)
+    assert level_at(corners, timeline.read_end + lanedeck.DRAM_EDGE) == 0
+
+
+def test_aggressors_run_with_the_write_and_the_read():
+    deck = lane_deck()
+    timeline = lanedeck.Timeline()
+    for name, offset in (("a1", 37), ("a2", 83)):
+        near = source_corners(deck, f"agn_{name}", "0.4")
+        bits = lanedeck.aggressor_bits(offset, lanedeck.WRITE_WORDS * 8)
+        start = timeline.word_launch + timeline.write_latency
+        assert [level_at(near, start + (k + 0.5) * UI) for k in range(len(bits))] == bits
+        assert level_at(near, start - 1e-12) == 0
+        assert level_at(near, timeline.write_stop + lanedeck.DRAM_EDGE) == 0
+        far = source_corners(deck, f"agf_{name}", "0.4")
+        assert transitions(far)[0][0] >= timeline.read_data - 1e-15
+        assert level_at(far, timeline.read_end + lanedeck.DRAM_EDGE) == 0
 
 
 def test_steps_hold_between_changes():
