@@ -202,29 +202,53 @@ def ladder_holds():
     return starts, now
 
 
-def dc_deck(includes):
-    """The leg at 100 mV and the ladder, stepped through their codes in one transient.
+def code_lines(name, changes, resistance):
+    """Bits of a code that takes each (time, code), as logic sources through resistance, one a
+    bit, named name0, name1, ...
 
-    An operating point of the ladder needs gmin stepping (its tree nodes float between off
-    switches) and so does the leg's at ff, so the codes step in time instead and each is read
-    at the end of its interval."""
-    lines = ["blockruns: pull-down leg and vref ladder by code", *include_lines(includes), "",
-             "vsup_vdd vdd 0 pwl(0 0 100p {vdd})", "vsup_vddq vddq 0 pwl(0 0 100p {vddq})",
-             ".ic v(vref_oh)={0.4*vddq} v(vref_zq)={4/19*vddq}", "", "* leg at 100 mV"]
-    for bit in range(7):
-        changes = [(DC_START + code * DC_INTERVAL, (code >> bit) & 1) for code in range(128)]
-        lines += [f"vg{bit} g{bit}_s 0 {scaled_pwl(edge_points(changes, BENCH_EDGE), 'vdd')}",
-                  f"rg{bit} g{bit}_s g{bit} {SOURCE_OHM}"]
-    lines += ["vleg pleg 0 0.1", "xleg g0 g1 g2 g3 g4 g5 g6 pleg 0 pdleg legs=1", "", "* ladder"]
+    They stay PWL sources, because each code is read 5 ps before the next one starts and the
+    breakpoint at that corner keeps the samples around it from straddling the edge."""
+    width = max(code for _, code in changes).bit_length() or 1
+    lines = []
+    for bit in range(width):
+        points = edge_points([(time, (code >> bit) & 1) for time, code in changes], BENCH_EDGE)
+        lines += [f"v{name}{bit} {name}{bit}_s 0 {scaled_pwl(points, 'vdd')}",
+                  f"r{name}{bit} {name}{bit}_s {name}{bit} {resistance}"]
+    return lines
+
+
+LEG_MAXIMUM = 20e-12
+# The ladder settles as an RC network between code steps, and at 100 ps vref_v moves by
+# 11 uV at most against 20 ps.
+LADDER_MAXIMUM = 100e-12
+
+
+def legs_deck(includes):
+    """The leg at 100 mV, its code counting up through 0 to 127 in one transient.
+
+    The leg's operating point needs gmin stepping at ff, so the codes step in time instead and
+    each is read at the end of its interval."""
+    lines = ["blockruns: pull-down leg by code at 100 mV", *include_lines(includes), "",
+             "vsup_vdd vdd 0 pwl(0 0 100p {vdd})", "vsup_vddq vddq 0 pwl(0 0 100p {vddq})", "",
+             *code_lines("g", [(DC_START + code * DC_INTERVAL, code) for code in range(128)], SOURCE_OHM),
+             "vleg pleg 0 0.1", "xleg g0 g1 g2 g3 g4 g5 g6 pleg 0 pdleg legs=1", ""]
+    lines += tran_control(DC_START + 128 * DC_INTERVAL, ["i(vleg)"], 1e-12, LEG_MAXIMUM, uic=True)
+    return "\n".join(lines)
+
+
+def ladder_deck(includes):
+    """The ladder through its codes counting up in one transient, each read at the end of its
+    hold. Its operating point needs gmin stepping, because the tree nodes float between off
+    switches."""
     starts, stop = ladder_holds()
-    for bit in range(6):
-        changes = [(start, (code >> bit) & 1) for code, start in enumerate(starts)]
-        lines += [f"vc{bit} c{bit}_s 0 {scaled_pwl(edge_points(changes, BENCH_EDGE), 'vdd')}",
-                  f"rc{bit} c{bit}_s c{bit} 150"]
-    lines += ["xvref c0 c1 c2 c3 c4 c5 vref vref_oh vref_zq vddq 0 vref",
-              "* rxamp gate, repamp and zqcmp inputs",
-              "cld_vref vref 0 20f", "cld_oh vref_oh 0 5f", "cld_zq vref_zq 0 5f", ""]
-    lines += tran_control(stop, ["i(vleg)", "v(vref)"], 1e-12, 20e-12, uic=True)
+    lines = ["blockruns: vref ladder by code", *include_lines(includes), "",
+             "vsup_vdd vdd 0 pwl(0 0 100p {vdd})", "vsup_vddq vddq 0 pwl(0 0 100p {vddq})",
+             ".ic v(vref_oh)={0.4*vddq} v(vref_zq)={4/19*vddq}", "",
+             *code_lines("c", list(zip(starts, range(64))), 150),
+             "xvref c0 c1 c2 c3 c4 c5 vref vref_oh vref_zq vddq 0 vref",
+             "* rxamp gate, repamp and zqcmp inputs",
+             "cld_vref vref 0 20f", "cld_oh vref_oh 0 5f", "cld_zq vref_zq 0 5f", ""]
+    lines += tran_control(stop, ["v(vref)"], 1e-12, LADDER_MAXIMUM, uic=True)
     return "\n".join(lines)
 
 
@@ -247,6 +271,9 @@ def taps_deck(includes):
 def sample_settled(t, v, ends, settle, tolerance, name, share=0.0):
     """v at each end time; v must have moved less than tolerance plus share of |v| over the
     settle before it."""
+    if len(t) < 2 or np.min(ends) - settle < t[0] or np.max(ends) > t[-1]:
+        raise BlockRunError(f"{name}: the run ({t[0] if len(t) else 0:.3g} to {t[-1] if len(t) else 0:.3g} s) "
+                            f"does not hold every sample")
     values = np.interp(ends, t, v)
     earlier = np.interp(np.asarray(ends) - settle, t, v)
     moved = np.abs(values - earlier) - share * np.abs(values)
@@ -257,14 +284,19 @@ def sample_settled(t, v, ends, settle, tolerance, name, share=0.0):
     return values
 
 
-def parse_dc(data, taps_text):
+def parse_legs(data):
+    ends = DC_START + (np.arange(128) + 1) * DC_INTERVAL - 5e-12
+    current = sample_settled(data["time"], -data["i(vleg)"], ends, 100e-12, 1e-9, "the leg current",
+                             share=1e-3)
+    return leg_resistance(list(current))
+
+
+def parse_ladder(data, taps_text):
+    """vref_v by code, the fixed taps, and the worst creep of vref over the last 300 ps of a hold."""
     taps = echoed(taps_text, "fixed_taps", 2)
     if len(taps) != 1:
         raise BlockRunError("the ladder's fixed taps were not printed once")
     t = data["time"]
-    ends = DC_START + (np.arange(128) + 1) * DC_INTERVAL - 5e-12
-    current = sample_settled(t, -data["i(vleg)"], ends, 100e-12, 1e-9, "the leg current", share=1e-3)
-    legs = leg_resistance(list(current))
     starts, stop = ladder_holds()
     # At ff the ladder's output still creeps by up to about 0.1 mV in the last 300 ps of a hold;
     # against its 2.4 mV step that is accepted, and the worst creep is logged.
@@ -273,8 +305,7 @@ def parse_dc(data, taps_text):
     creep = float(np.max(np.abs(np.array(ladder) - np.interp(ends - 300e-12, t, data["v(vref)"]))))
     if any(later <= earlier for earlier, later in zip(ladder, ladder[1:])):
         raise BlockRunError("vref does not rise with its code")
-    return {"leg_ohm": legs, "vref_v": ladder, "vref_oh": [taps[0][0]], "vref_zq": [taps[0][1]],
-            "vref_creep": creep}
+    return {"vref_v": ladder, "vref_oh": [taps[0][0]], "vref_zq": [taps[0][1]], "vref_creep": creep}
 
 
 def echoed(text, name, columns):
@@ -314,6 +345,9 @@ def reference_code(legs, target=REFERENCE_OHM):
 ZQ_CLOCK = 1e-9
 ZQ_SPAN = 1.5e-3
 ZQ_CLOCKS = 15
+# Against 5 ps, a 6 ps maximum step moved zq_offset by 0.2 uV at most (tt, ss, ff). From 10 ps
+# up the run ended in a timestep too small as the latch regenerated.
+ZQ_MAXIMUM = 6e-12
 
 
 def zq_deck(includes):
@@ -335,7 +369,8 @@ def zq_deck(includes):
              "rclk clksrc clk 150",
              *fixed_taps(includes),
              "xcmp zqpad vref_zq swap clk cmp vdd 0 zqcmp", "ccmp cmp 0 1f", ""]
-    lines += tran_control(stop, ["v(clk)", "v(cmp)", "v(zqpad)", "v(vref_zq)", "v(swap)"], 5e-12, uic=True)
+    lines += tran_control(stop, ["v(clk)", "v(cmp)", "v(zqpad)", "v(vref_zq)", "v(swap)"], 5e-12, ZQ_MAXIMUM,
+                          uic=True)
     return "\n".join(lines), second - 1e-9
 
 
@@ -441,6 +476,7 @@ def parse_rx_dc(data, vddq):
 RX_STEP_AT = 1.0e-9
 RX_STEP_WIDTH = 1.0e-9
 RX_STEP_STOP = 3.0e-9
+RX_STEP_MAXIMUM = 2e-12
 
 
 def phase_sources(period=1e-9):
@@ -474,7 +510,10 @@ def rx_step_deck(includes):
              "xsa3 rxp rxn ph270 s3 sb3 vdd 0 sampler",
              "* deser flop inputs",
              "cs0 s0 0 1f", "cs1 s1 0 1f", "cs2 s2 0 1f", "cs3 s3 0 1f", ""]
-    lines += tran_control(RX_STEP_STOP, ["v(dq)", "v(vref)", "v(rxp)", "v(rxn)"], uic=True)
+    # A 2 ps maximum step halves the time points. rx_delay and rx_tau, fitted on a 0.25 ps
+    # grid, came out as at 1 ps or one grid point away (rx_tau at tt).
+    lines += tran_control(RX_STEP_STOP, ["v(dq)", "v(vref)", "v(rxp)", "v(rxn)"], maximum=RX_STEP_MAXIMUM,
+                          uic=True)
     return "\n".join(lines)
 
 
@@ -562,11 +601,16 @@ def rx_dynamics(data, tables):
 SAMPLER_CLOCK = 0.5e-9
 SAMPLER_SPAN = 2e-3
 SAMPLER_CLOCKS = 20
+SAMPLER_MAXIMUM = 5e-12
 
 
 APERTURE_STEP = 50e-3
 APERTURE_WINDOW = (-40e-12, 60e-12)
-APERTURE_HALVINGS = 9
+APERTURE_HALVINGS = 10
+# The input step's corners are breakpoints, so a 2 ps maximum step places it as exactly as
+# 0.5 ps did and moves the aperture by about 0.01 ps. That can still flip the last decision
+# of a search, so it halves the window once more than it did at 0.5 ps (to 0.1 ps).
+APERTURE_TRAN = "tran 0.5p 950p 0 2p uic"
 
 
 def aperture_deck(includes, vdd):
@@ -592,13 +636,13 @@ def aperture_deck(includes, vdd):
         lines += [f"alterparam polarity={direction}", f"let low = {APERTURE_WINDOW[0]}",
                   f"let high = {APERTURE_WINDOW[1]}", f"repeat {APERTURE_HALVINGS}",
                   "  let middle = 0.5*(low + high)", "  alterparam toff = $&middle", "  reset",
-                  "  tran 0.5p 950p 0 0.5p uic", "  meas tran qend find v(q) at=940p",
+                  f"  {APERTURE_TRAN}", "  meas tran qend find v(q) at=940p",
                   f"  echo \"aperture_trial {direction} $&middle $&qend\""]
         # the step is sampled when q takes its new polarity
         test = f"qend gt {half}" if direction > 0 else f"qend lt {half}"
         lines += [f"  if {test}", "    let low = middle", "  else", "    let high = middle", "  end",
                   "  destroy all", "end", "let middle = 0.5*(low + high)", "alterparam toff = $&middle",
-                  "reset", "tran 0.5p 950p 0 0.5p uic", "linearize",
+                  "reset", APERTURE_TRAN, "linearize",
                   f"wrdata aperture_{name}.txt v(clk) v(inp) v(inn)",
                   f"echo \"aperture_bracket {direction} $&low $&high\"", "destroy all"]
     lines += [".endc", ".end", ""]
@@ -643,17 +687,17 @@ def sampler_offset_deck(includes):
     def side(sign):
         return "pwl(" + " ".join(f"{t * 1e12:.0f}p {{cm{sign}0.5*{level}*{SAMPLER_SPAN}}}"
                                  for t, level in points) + ")"
-    high = SAMPLER_CLOCK / 2 - 25e-12
     lines = ["blockruns: sampler decisions on a slow ramp", *include_lines(includes), "",
              "vsup_vdd vdd 0 pwl(0 0 100p {vdd})", ".param cm=0.2",
-             f"vck cks 0 pulse(0 {{vdd}} 237.5p 25p 25p {high * 1e12:.1f}p {SAMPLER_CLOCK * 1e12:.0f}p)",
+             ngrun.clock_source("ck", "cks", "0", "{vdd}", 237.5e-12, 25e-12, SAMPLER_CLOCK),
              "rck cks clk 150",
              "* rxamp output resistance and the other samplers on each input",
              f"vinp sp 0 {side('+')}", f"vinn sn 0 {side('-')}",
              "rp sp inp 760", "rn sn inn 760", "cp inp 0 15f", "cn inn 0 15f",
              "xdut inp inn clk q qb vdd 0 sampler", "cq q 0 1f", "cqb qb 0 0.15f", ""]
-    # A 2 ps maximum step ends in a timestep too small as the clock falls on a near-balanced latch.
-    lines += tran_control(stop, ["v(clk)", "v(q)", "v(inp)", "v(inn)"], 1e-12, 1e-12, uic=True)
+    # With a PULSE clock any step above 1 ps ended in a timestep too small as the clock fell on a
+    # near-balanced latch. The behavioural clock sets no breakpoints and runs at 5 ps.
+    lines += tran_control(stop, ["v(clk)", "v(q)", "v(inp)", "v(inn)"], 1e-12, SAMPLER_MAXIMUM, uic=True)
     return "\n".join(lines), start + ramp + 0.5e-9
 
 
@@ -689,6 +733,12 @@ def lone_one_pulse(t, v, t_zero, length=PULSE_LENGTH, dt=PULSE_DT, base_span=(30
     return base, pulse
 
 
+# Maximum steps of the pulse runs. Against 2 ps, 3 ps moves the read pulse by 0.44 mV at most
+# and 4 ps the write crosstalk by 0.14 mV at most (tt, ss and ff).
+READ_MAXIMUM = 3e-12
+XTALK_MAXIMUM = 4e-12
+
+
 def read_deck(includes, code):
     """DRAM read driver through the channel into the controller DQ pad, a lone 1 on the victim,
     then on each aggressor."""
@@ -716,8 +766,7 @@ def read_deck(includes, code):
               "ven en 0 {vdd}",
               "xrx dq vref en rxp rxn vdd 0 rxamp",
               "crxp rxp 0 20f", "crxn rxn 0 20f", ""]
-    # a 2 ps maximum step moves the pulse by 0.2% of its peak against 1 ps, at half the cost
-    lines += tran_control(stop, ["v(dq)", "v(far_dq)"], PULSE_DT, 2e-12)
+    lines += tran_control(stop, ["v(dq)", "v(far_dq)"], PULSE_DT, READ_MAXIMUM)
     return "\n".join(lines), (victim, first, second)
 
 
@@ -767,11 +816,26 @@ def write_xtalk_deck(includes, code, vpu):
               "xterm_dqst far_dqst 0 dram_term cload=250f", "xterm_dqsc far_dqsc 0 dram_term cload=250f",
               "xchan near_a1 dq near_a2 near_dqst near_dqsc far_a1 far_dq far_a2 far_dqst far_dqsc 0 channel",
               "xterm_dq far_dq 0 dram_term cload=250f", ""]
-    lines += tran_control(stop, ["v(far_dq)", "v(dq)"], PULSE_DT, 2e-12)
+    lines += tran_control(stop, ["v(far_dq)", "v(dq)"], PULSE_DT, XTALK_MAXIMUM)
     return "\n".join(lines), (None, first, second)
 
 
 # Settled starting points
+
+# The write circuit's power-up steps up to 5 ns. Its record starts 1 ns before the end, which
+# is not a breakpoint, so the supplies get a corner there that changes nothing and puts a time
+# point at the start of the record. Against 1 ns steps the power-up takes a third of the points
+# and VPU moves by under 1 uV.
+SETTLE_MAXIMUM = 5e-9
+
+
+def settled_supplies(stop):
+    """The supplies ramped up from zero, with a corner 1 ns before stop (see SETTLE_MAXIMUM)."""
+    mark = f"{(stop - 1e-9) * 1e9:g}n"
+    return [f"vsup_vdd vdd 0 pwl(0 0 100p {{vdd}} {mark} {{vdd}})",
+            f"vsup_vddq vddq 0 pwl(0 0 100p {{vddq}} {mark} {{vddq}})",
+            ".ic v(vref_oh)={0.4*vddq} v(vref_zq)={4/19*vddq}"]
+
 
 def settle_control(stop, maximum=1e-9):
     """Power the deck up from zero with its inputs quiet and record every node over the last ns."""
@@ -844,8 +908,7 @@ def write_deck(includes, code, state=None, cload="250f"):
     if state:
         lines += ["vsup_vdd vdd 0 {vdd}", "vsup_vddq vddq 0 {vddq}"]
     else:
-        lines += ["vsup_vdd vdd 0 pwl(0 0 100p {vdd})", "vsup_vddq vddq 0 pwl(0 0 100p {vddq})",
-                  ".ic v(vref_oh)={0.4*vddq} v(vref_zq)={4/19*vddq}"]
+        lines += settled_supplies(WRITE_POWER_UP)
     lines += ["", "* modes and code"]
     lines += logic("wr_en", [(0, 1)]) + logic("odt_en", [(0, 0)]) + logic("tap_en", [(0, 1)])
     lines += logic("pwr_en", [(0, 1)])
@@ -867,8 +930,9 @@ def write_deck(includes, code, state=None, cload="250f"):
               "xchan near_a1 dq near_a2 near_dqst near_dqsc far_a1 far_dq far_a2 far_dqst far_dqsc 0 channel",
               f"xterm_dq far_dq 0 dram_term cload={cload}", "", ".options method=gear maxord=2", ""]
     if not state:
-        return "\n".join(lines + settle_control(WRITE_POWER_UP)), None
-    lines += nodeset_lines(state) + [""]
+        return "\n".join(lines + settle_control(WRITE_POWER_UP, SETTLE_MAXIMUM)), None
+    # KLU takes a quarter off the pulse run against Sparse, to within 4 uV
+    lines += nodeset_lines(state) + ["", ".options klu", ""]
     lines += tran_control(stop, WRITE_PROBES, PULSE_DT, 2e-12)
     return "\n".join(lines), (victim,)
 
@@ -886,8 +950,7 @@ STROBE_PREAMBLE = 0.5e-9        # static preamble (DQS_c high) ahead of the firs
 STROBE_EDGES = 8                # edges a burst; the last four are measured, one a phase
 STROBE_DRAIN = 0.7e-9           # after the last edge, longer than the path's delay at code 127
 STROBE_REARM = 0.5e-9           # arm_en low, code change, arm_en high, then the next burst
-# Bias starts in up to 8.3 ns (ss, -40 C) and needs a step of 20 ps or less. With the samplers
-# on the phases the power-up stops at tt with a time step too small at 20 ps, so it steps 10 ps.
+# Bias starts in up to 8.3 ns (ss, -40 C) and needs a step of 20 ps or less.
 STROBE_POWER_UP = 12e-9
 
 
@@ -934,7 +997,7 @@ def strobe_deck(includes, code, codes, state=None):
     c_points = [(time, 1.0 - level) for time, level in t_points]
 
     def logic(name, points):
-        return [f"vlg_{name} {name}_s 0 {scaled_pwl(points, 'vdd')}",
+        return [ngrun.pwl_source(f"lg_{name}", f"{name}_s", "0", [(t, f"{{{v}*vdd}}") for t, v in points]),
                 f"rlg_{name} {name}_s {name} {SOURCE_OHM}"]
 
     def steps(start, events):
@@ -954,13 +1017,14 @@ def strobe_deck(includes, code, codes, state=None):
     for bit in range(7):
         lines += logic(f"sc{bit}", steps((changes[0][1] >> bit) & 1,
                                          [(time, (value >> bit) & 1) for time, value in changes]))
-    lines += strobe_path_lines(includes, pwl([(t, DRAM_HIGH * v) for t, v in t_points]),
-                               pwl([(t, DRAM_HIGH * v) for t, v in c_points]),
+    lines += strobe_path_lines(includes, [(t, round(DRAM_HIGH * v, 9)) for t, v in t_points],
+                               [(t, round(DRAM_HIGH * v, 9)) for t, v in c_points],
                                static_bits("zq", code, 7, CLOCK_OHM))
-    lines += ["", ".options method=gear maxord=2", ""]
+    lines += ["", ".options method=gear maxord=2", ".options klu", ""]
     if not state:
-        # 10 ps steps ended in a time step too small at ff as the samplers' latches power up
-        return "\n".join(lines + settle_control(STROBE_POWER_UP, 5e-12)), None
+        # Steps of 10 ps and more ended in a time step too small while whole samplers loaded the
+        # phases. Without their latches 20 ps steps power up at tt, ss and ff, ss -40 C and ff 105 C.
+        return "\n".join(lines + settle_control(STROBE_POWER_UP, 20e-12)), None
     lines += strobe_start_lines(state)
     lines += tran_control(stop, ["v(dqs_t)", "v(dqs_c)", "v(arm)", "v(arm_en)", "v(ph0)", "v(ph90)",
                                  "v(ph180)", "v(ph270)"], PULSE_DT, STROBE_STEP)
@@ -972,55 +1036,81 @@ PHASES = ("ph0", "ph90", "ph180", "ph270")
 LINE_SIDE = ("xchan.", "far_", "near_", "src_", "xdram", "xtst.", "xtsc.", "xest.", "xesc.", "dqs_t", "dqs_c")
 
 
-def phase_load_lines(includes):
-    """The deser as its phases see it: the phase buffers taken from the deser cell itself.
-
-    Inside the deser each phase drives only the gates of its first buffer, so these two
-    inverters and their wires load div4 exactly as the whole cell does, except for the small
-    coupling from the flops' clock pins back through the first inverter's gate-drain
-    capacitance. The flops behind them make up most of the cell and are left out."""
-    body = None
+def cell_lines(includes, name):
+    """Ports and top-level body lines of the first subcircuit called name in the includes."""
     for path in includes:
         lines = pathlib.Path(path).read_text().splitlines()
-        starts = [k for k, line in enumerate(lines) if line.lower().split()[:2] == [".subckt", "deser"]]
-        if starts:
-            body, depth = [], 0
-            for line in lines[starts[0] + 1:]:
-                words = line.lower().split()
-                if words[:1] == [".subckt"]:
-                    depth += 1
-                elif words[:1] == [".ends"]:
-                    if not depth:
-                        break
-                    depth -= 1
-                elif not depth:
-                    body.append(line)
-            break
-    if body is None:
-        raise BlockRunError("no deser cell in the included netlists")
+        starts = [k for k, line in enumerate(lines) if line.lower().split()[:2] == [".subckt", name]]
+        if not starts:
+            continue
+        body, depth = [], 0
+        for line in lines[starts[0] + 1:]:
+            words = line.lower().split()
+            if words[:1] == [".subckt"]:
+                depth += 1
+            elif words[:1] == [".ends"]:
+                if not depth:
+                    break
+                depth -= 1
+            elif not depth:
+                body.append(line)
+        return lines[starts[0]].split()[2:], body
+    raise BlockRunError(f"no {name} cell in the included netlists")
+
+
+def clock_load(body, clocks, rails):
+    """The devices whose gates the clocks drive (first), those that their outputs drive from a
+    rail, and the wires of every net these touch. Returns the first devices, all kept devices
+    and the wires."""
     devices = [line for line in body if line[:1] in ("N", "n")]
-    driven = set(PHASES)
-    kept = [line for line in devices if line.split()[2] in driven]
-    if len(kept) < 2 * len(PHASES):
-        raise BlockRunError(f"the deser's phases reach {len(kept)} device gates, expected two or more a phase")
-    first_outputs = {line.split()[1] for line in kept}
-    kept += [line for line in devices
-             if line.split()[2] in first_outputs and line.split()[3] in ("vdd", "vss")]
+    first = [line for line in devices if line.split()[2] in clocks]
+    outputs = {line.split()[1] for line in first} - set(rails)
+    second = [line for line in devices
+              if line.split()[2] in outputs and line.split()[3] in rails and line not in first]
+    kept = first + second
     nets = {node for line in kept for node in line.split()[1:5]}
     wires = [line for line in body if line[:1] in ("C", "c") and line.split()[1] in nets]
-    return ["", "* the deser's phase buffers as the phases' load",
-            ".subckt deser_phase_load ph0 ph90 ph180 ph270 vdd vss", *kept, *wires, ".ends deser_phase_load",
-            "xdes ph0 ph90 ph180 ph270 vdd 0 deser_phase_load"]
+    return first, kept, wires
+
+
+def phase_load_lines(includes):
+    """The samplers and the deser as their phases see them, taken from their own cells.
+
+    Each phase drives only the gates of its sampler's clock inverter and of the deser's first
+    phase buffer. A sampler keeps its clock inverter and the tail and reset devices on the
+    inverter's output, with the wires of every net they touch, and the deser keeps its two
+    phase buffers. The latches and flops behind them are left out, so nothing regenerates at
+    a phase edge and cuts the time step there."""
+    ports, body = cell_lines(includes, "sampler")
+    clock, vdd, vss = ports[2], ports[5], ports[6]
+    first, kept, wires = clock_load(body, {clock}, (vdd, vss))
+    if len(first) < 2:
+        raise BlockRunError(f"the sampler's clock reaches {len(first)} device gates, expected two or more")
+    if len(kept) == len(first):
+        raise BlockRunError("the sampler's clock buffer drives no device")
+    lines = ["", "* the samplers' clock inverters with the tail and reset devices behind them",
+             f".subckt sampler_phase_load {clock} {vdd} {vss}", *kept, *wires, ".ends sampler_phase_load",
+             *(f"xsa{k} {phase} vdd 0 sampler_phase_load" for k, phase in enumerate(PHASES))]
+
+    _, body = cell_lines(includes, "deser")
+    first, kept, wires = clock_load(body, set(PHASES), ("vdd", "vss"))
+    if len(first) < 2 * len(PHASES):
+        raise BlockRunError(f"the deser's phases reach {len(first)} device gates, expected two or more a phase")
+    return lines + ["", "* the deser's phase buffers",
+                    ".subckt deser_phase_load ph0 ph90 ph180 ph270 vdd vss", *kept, *wires,
+                    ".ends deser_phase_load", "xdes ph0 ph90 ph180 ph270 vdd 0 deser_phase_load"]
 
 
 def strobe_path_lines(includes, dqst, dqsc, zq_lines):
     """The DRAM's DQS pair through the channel into the terminated pads, and the strobe path
-    as in the slice, each phase loaded by its sampler and the deser's phase buffers.
+    as in the slice, each phase loaded as its sampler and the deser load it.
 
-    dqst and dqsc are the DRAM sources' waveforms, zq_lines drive zq0 to zq6."""
+    dqst and dqsc are the DRAM sources' corners as (time, level), zq_lines drive zq0 to zq6.
+    The pair stays a PWL source, as in the lane: the time points on its corners keep part of the
+    strobe path's step error away (0.1 to 0.3 ps of delay against behavioural sources)."""
     return ["", "* DRAM DQS driver and the quiet lines",
-            f"vdram_dqst src_dqst 0 {dqst}", "xdram_dqst src_dqst far_dqst 0 dram_drive",
-            f"vdram_dqsc src_dqsc 0 {dqsc}", "xdram_dqsc src_dqsc far_dqsc 0 dram_drive",
+            f"vdram_dqst src_dqst 0 {pwl(dqst)}", "xdram_dqst src_dqst far_dqst 0 dram_drive",
+            f"vdram_dqsc src_dqsc 0 {pwl(dqsc)}", "xdram_dqsc src_dqsc far_dqsc 0 dram_drive",
             "vdram_dq src_dq 0 0", "xdram_dq src_dq far_dq 0 dram_drive",
             "rfar_a1 far_a1 0 40", "rfar_a2 far_a2 0 40", "cfar_a1 far_a1 0 250f", "cfar_a2 far_a2 0 250f",
             "rnear_a1 near_a1 0 40", "rnear_a2 near_a2 0 40", "rnear_dq near_dq 0 40",
@@ -1036,9 +1126,6 @@ def strobe_path_lines(includes, dqst, dqsc, zq_lines):
             "xdqs dqs_t dqs_c rd_en arm_en ibias arm stp stn vdd 0 dqsrx",
             "xdl stp stn sc0 sc1 sc2 sc3 sc4 sc5 sc6 ibias dlp dln vdd 0 dline",
             "xdiv dlp dln arm ibias ph0 ph90 ph180 ph270 vdd 0 div4",
-            "", "* the phases' own loads: four samplers and the deser's phase buffers",
-            "vrxp rxp_s 0 {0.38*vddq}", "rrxp rxp_s rxp 1k", "vrxn rxn_s 0 {0.32*vddq}", "rrxn rxn_s rxn 1k",
-            *(f"xsa{k} rxp rxn {phase} s{k} sb{k} vdd 0 sampler" for k, phase in enumerate(PHASES)),
             *phase_load_lines(includes)]
 
 
@@ -1213,41 +1300,63 @@ def run_blocks(header, netlist, folder, corner_values, log=print):
 
     zq_text, swap_time = zq_deck(includes)
     offset_text, turn = sampler_offset_deck(includes)
+    coded = concurrent.futures.Future()
+
+    # The strobe runs take most of the time and wait for the reference code, so they go first,
+    # one after the other on one worker, and every other run fills in beside them.
+    def strobe_chain():
+        try:
+            timed("legs", legs_deck(includes))
+            legs = parse_legs(wave.load(folder / "legs" / "result.txt"))
+            code = reference_code(legs)
+        except BaseException as error:
+            coded.set_exception(error)
+            raise
+        coded.set_result((legs, code))
+        timed("strobe_power_up", strobe_deck(includes, code, STROBE_CODES)[0])
+        state = strobe_state(folder / "strobe_power_up" / "state.txt")
+        text, bursts = strobe_deck(includes, code, STROBE_CODES, state)
+        timed("strobe", text)
+        return bursts
+
+    def read_run():
+        text, times = read_deck(includes, coded.result()[1])
+        timed("read", text)
+        return times
+
+    def write_runs():
+        code = coded.result()[1]
+        timed("write_power_up", write_deck(includes, code)[0])
+        state = write_state(folder / "write_power_up" / "state.txt")
+        text, times = write_deck(includes, code, state)
+        timed("write", text)
+        text, xtalk_times = write_xtalk_deck(includes, code, state["vpu"])
+        timed("write_xtalk", text)
+        return times, xtalk_times
+
     pool = concurrent.futures.ThreadPoolExecutor(WORKERS)
     try:
-        # the leg table gives the reference code that the read, write and strobe runs use
-        jobs = {"dc": pool.submit(timed, "dc", dc_deck(includes)),
-                "taps": pool.submit(timed, "taps", taps_deck(includes)),
-                "rx_dc": pool.submit(timed, "rx_dc", rx_dc_deck(includes)),
+        jobs = {"strobe": pool.submit(strobe_chain),
+                "write": pool.submit(write_runs),
+                "ladder": pool.submit(timed, "ladder", ladder_deck(includes)),
+                "read": pool.submit(read_run),
+                "aperture": pool.submit(timed, "aperture", aperture_deck(includes, values["vdd"])),
+                "rx_step": pool.submit(timed, "rx_step", rx_step_deck(includes)),
+                "sampler_offset": pool.submit(timed, "sampler_offset", offset_text),
                 "zq": pool.submit(timed, "zq", zq_text),
-                "sampler_offset": pool.submit(timed, "sampler_offset", offset_text)}
-        jobs["dc"].result()
-        dc = parse_dc(wave.load(folder / "dc" / "result.txt"), jobs["taps"].result())
-        creep = dc.pop("vref_creep")
+                "rx_dc": pool.submit(timed, "rx_dc", rx_dc_deck(includes)),
+                "taps": pool.submit(timed, "taps", taps_deck(includes))}
+        legs, code = coded.result()
+        log(f"reference code {code}, leg {legs[code]:.1f} ohm")
+        jobs["ladder"].result()
+        ladder = parse_ladder(wave.load(folder / "ladder" / "result.txt"), jobs["taps"].result())
+        creep = ladder.pop("vref_creep")
         notes.append(f"vref_v: each code is read at the end of its hold in one transient; the worst still "
                      f"moved {creep * 1e6:.0f} uV in the last 300 ps.")
         log(notes[-1])
-        tables.update(dc)
-        made_by.update({"leg_ohm": "dc", "vref_v": "dc", "vref_oh": "taps", "vref_zq": "taps"})
-        code = reference_code(dc["leg_ohm"])
-        log(f"reference code {code}, leg {dc['leg_ohm'][code]:.1f} ohm")
-        read_text, read_times = read_deck(includes, code)
-        jobs["strobe_power_up"] = pool.submit(timed, "strobe_power_up",
-                                              strobe_deck(includes, code, STROBE_CODES)[0])
-        jobs["write_power_up"] = pool.submit(timed, "write_power_up", write_deck(includes, code)[0])
-        jobs["strobe_power_up"].result()
-        state = strobe_state(folder / "strobe_power_up" / "state.txt")
-        strobe_text, bursts = strobe_deck(includes, code, STROBE_CODES, state)
-        jobs["strobe"] = pool.submit(timed, "strobe", strobe_text)
-        jobs["write_power_up"].result()
-        state = write_state(folder / "write_power_up" / "state.txt")
-        write_text, write_times = write_deck(includes, code, state)
-        jobs["write"] = pool.submit(timed, "write", write_text)
-        xtalk_text, xtalk_times = write_xtalk_deck(includes, code, state["vpu"])
-        jobs["write_xtalk"] = pool.submit(timed, "write_xtalk", xtalk_text)
-        jobs["read"] = pool.submit(timed, "read", read_text)
-        jobs["rx_step"] = pool.submit(timed, "rx_step", rx_step_deck(includes))
-        jobs["aperture"] = pool.submit(timed, "aperture", aperture_deck(includes, values["vdd"]))
+        tables.update(ladder)
+        tables["leg_ohm"] = legs
+        made_by.update({"leg_ohm": "legs", "vref_v": "ladder", "vref_oh": "taps", "vref_zq": "taps"})
 
         jobs["rx_dc"].result()
         rx = parse_rx_dc(wave.load(folder / "rx_dc" / "result.txt"), values["vddq"])
@@ -1271,23 +1380,22 @@ def run_blocks(header, netlist, folder, corner_values, log=print):
         log(f"rx: delay {dynamics['rx_delay'][0] * 1e12:.1f} ps, tau {dynamics['rx_tau'][0] * 1e12:.1f} ps, "
             f"fit {dynamics['rx_fit_rms'] * 1e3:.2f} mV rms, vref moves {dynamics['vref_kick'] * 1e3:.1f} mV")
 
-        jobs["read"].result()
+        read_times = jobs["read"].result()
         read, read_tail = parse_pulses(wave.load(folder / "read" / "result.txt"), "v(dq)", read_times, "read")
         tables.update(read)
         tables["read_code"] = [code]
         made_by.update({name: "read" for name in [*read, "read_code"]})
-        jobs["write"].result()
+        write_times, xtalk_times = jobs["write"].result()
         write, write_tail = parse_pulses(wave.load(folder / "write" / "result.txt"), "v(far_dq)",
                                          write_times, "write")
         tables.update(write)
-        jobs["write_xtalk"].result()
         xtalk, _ = parse_pulses(wave.load(folder / "write_xtalk" / "result.txt"), "v(far_dq)",
                                 xtalk_times, "write")
         tables.update(xtalk)
         made_by.update({name: "write_xtalk" for name in xtalk})
         tables["write_code"] = [code]
         made_by.update({name: "write" for name in [*write, "write_code"]})
-        jobs["strobe"].result()
+        bursts = jobs["strobe"].result()
         strobe = parse_strobe(wave.load(folder / "strobe" / "result.txt"), bursts, values["vdd"])
         tables.update(strobe)
         made_by.update({name: "strobe" for name in strobe})

@@ -195,7 +195,7 @@ def driver_deck(includes, code, cload, mode, state=None, strobes=True, echo_seed
 
     power_up = mode in ("idle", "high")
     if power_up:
-        lines += blockruns.RAMPED_SUPPLIES
+        lines += blockruns.settled_supplies(blockruns.WRITE_POWER_UP)
     else:
         lines += ["vsup_vdd vdd 0 {vdd}", "vsup_vddq vddq 0 {vddq}"]
 
@@ -238,9 +238,12 @@ def driver_deck(includes, code, cload, mode, state=None, strobes=True, echo_seed
         # reltol 2e-3 saves a third of the time points. Both lanes share them, so against the
         # default the shortfall moves by 0.02 mV and the levels of repeated ones by 0.03 mV.
         lines += [".options reltol=2e-3", ""]
+        # KLU takes a quarter or more off the burst against Sparse and moves its figures by 4 uV
+        # at most. The power-ups stay on Sparse, where KLU took six times the iterations.
+        lines += [".options klu", ""]
 
     if power_up:
-        control = blockruns.settle_control(blockruns.WRITE_POWER_UP)
+        control = blockruns.settle_control(blockruns.WRITE_POWER_UP, blockruns.SETTLE_MAXIMUM)
         if echo_seed:
             control.insert(1, mismatch.SEED_ECHO)
         return "\n".join(lines + control)

@@ -111,8 +111,9 @@ class Plan:
         return [(self.start + PREAMBLE, 0)] + [(float(time), 1 - k % 2) for k, time in enumerate(self.edges)]
 
 
-def source_pwl(levels, high, invert=False):
-    """A DRAM source that starts parked near half its swing and takes each (time, level) with its edge.
+def source_corners(levels, high, invert=False):
+    """Corners of a DRAM source that starts parked near half its swing and takes each (time, level)
+    with its edge.
 
     The pair parks only PARK_SPLIT apart, with DQS_c above DQS_t as in the static preamble.
     A pair parked at full swing leaves a slow differential wander in the channel's loss branches
@@ -123,13 +124,13 @@ def source_pwl(levels, high, invert=False):
     for time, level in levels:
         value = high * (1 - level if invert else level)
         points += [(time - DRAM_EDGE / 2, points[-1][1]), (time + DRAM_EDGE / 2, value)]
-    return br.pwl(points)
+    return [(time, round(value, 9)) for time, value in points]
 
 
 def logic_source(name, changes, supply="vdd"):
     """A CMOS logic input through LOGIC_OHM, from its (time, level) changes."""
     points = br.edge_points(changes, LOGIC_EDGE)
-    return [f"vlg_{name} {name}_s 0 {br.scaled_pwl(points, supply)}",
+    return [ngrun.pwl_source(f"lg_{name}", f"{name}_s", "0", [(t, f"{{{v}*{supply}}}") for t, v in points]),
             f"rlg_{name} {name}_s {name} {LOGIC_OHM}"]
 
 
@@ -142,7 +143,8 @@ def tied(name, level, resistance=LOGIC_OHM):
 
 def path_deck(includes, zq_code, plan, ripple=False, step=SWEEP_STEP):
     """dqsrx, dline and div4 with their bias, fed by the DRAM's DQS pair through the channel and
-    the terminated pads, each phase loaded by its sampler and the deser's phase buffers.
+    the terminated pads, each phase loaded by the clock side of its sampler and the deser's
+    phase buffers.
 
     The deck powers up from zero with the pair parked (DQS_t high) and arm_en low, then runs
     the plan in the same transient. Started from a saved state instead, Newton needed gmin
@@ -170,9 +172,9 @@ def path_deck(includes, zq_code, plan, ripple=False, step=SWEEP_STEP):
 
     levels = plan.dqs_levels()
     zq_lines = [line for bit in range(7) for line in tied(f"zq{bit}", (zq_code >> bit) & 1, GATE_OHM)]
-    lines += br.strobe_path_lines(includes, source_pwl(levels, DRAM_HIGH),
-                                  source_pwl(levels, DRAM_HIGH, invert=True), zq_lines)
-    lines += ["", ".options method=gear maxord=2", ""]
+    lines += br.strobe_path_lines(includes, source_corners(levels, DRAM_HIGH),
+                                  source_corners(levels, DRAM_HIGH, invert=True), zq_lines)
+    lines += ["", ".options method=gear maxord=2", ".options klu", ""]
     lines += br.tran_control(plan.stop, PROBES, 1e-12, step, uic=True, start=plan.start - SETTLED_WINDOW)
     return "\n".join(lines)
 

@@ -32,6 +32,10 @@ RAMP_CLOCK = 1e-9
 RAMP_SPAN = 12e-3
 RAMP_CLOCKS = 36
 RAMP_SETTLE = 0.9 * RAMP_CLOCK
+# A 6 ps maximum step moved no trip against 5 ps in 31 runs (the zq corners, the driver points
+# and 16 mismatch seeds). From 10 ps up the runs ended in a timestep too small as the latch
+# regenerated, so the step stays well short of that.
+RAMP_MAXIMUM = 6e-12
 COMPARATOR_RUNS = 3
 
 PARAMETERS = [("vdd", 1), ("vddq", 1), ("temp", 1), ("rzq", 1), ("leg_ohm", 128),
@@ -132,7 +136,7 @@ def comparator_deck(includes, seeded=False, centres=(0.0, 0.0)):
              "xzq g0 g1 g2 g3 g4 g5 g6 zqpad vref_zq swap clk cmp vdd 0 zqcal",
              "* logic input", "ccmp cmp 0 1f", ""]
     probes = ["v(clk)", "v(cmp)", "v(zqpad)", "v(vref_zq)"]
-    lines += control(blockruns.tran_control(stop, probes, 5e-12, uic=True), seeded)
+    lines += control(blockruns.tran_control(stop, probes, 5e-12, RAMP_MAXIMUM, uic=True), seeded)
     return "\n".join(lines), swap_time
 
 

@@ -281,3 +281,22 @@ Block benches and corners
   select retimed by ck180 moves, and the select reached it only 33 ps before that edge. q0's mux is
   now switched by clk1g itself (and a 1-fin inverter of it), which gives it 169 ps of setup margin at
   ss and 0.3 fF, and the lane at ss and 0.3 fF writes all 127 bits.
+- With every bench source of the lane made breakpoint-free, the read strobe margin moved by up to
+  0.74 ps. The PWL corners of the DRAM's strobe pair had placed time points on every DQS edge, which
+  kept part of the strobe path's step error at trapezoidal 4 ps away. The strobe pair stays a PWL
+  source, which brings every figure back within 0.28 ps of the CI run.
+- A behavioural source's pwl() extrapolates its end segments, so a source whose last corner ended an
+  edge kept ramping after it. ngrun.pwl_source adds a flat segment at both ends, and a clock made
+  with floor() is held low until its delay, as a PULSE source is.
+- At a maximum step of 10 ps or more the ZQ comparator's deck ended in a time step too small as the
+  latch regenerated, so it steps 6 ps at most.
+- With nine halvings at a 2 ps step the aperture search's last decision flipped at ff and moved the
+  aperture by 0.2 ps. It takes ten halvings (0.1 ps).
+- The power-up runs at 5 ns steps kept a single row in their last nanosecond, which the settling
+  check refuses. A supply corner 1 ns before the end places a time point there.
+- Breakpoint-free code sources in the leg and ladder run moved the samples taken 5 ps before each
+  code edge, so that run keeps PWL code sources. KLU needed gmin stepping for the read deck's
+  operating point and took six times the iterations in the driver's idle power-up, so both stay on
+  Sparse.
+- sample_settled reused the last value for samples past the end of a run that stopped early. It now
+  fails on any sample outside the run.

@@ -255,25 +255,45 @@ def phase_loads(text):
     return {phase: sorted(found) for phase, found in loads.items()}
 
 
+CELLS = [ROOT / "cells" / "sampler.sp", ROOT / "cells" / "deser.sp"]
+
+
 def test_strobe_deck_loads_the_phases_as_the_slice_does():
-    includes = [ROOT / "cells" / "slice.sp", ROOT / "cells" / "deser.sp"]
+    includes = [ROOT / "cells" / "slice.sp", *CELLS]
     slice_text = (ROOT / "cells" / "slice.sp").read_text()
     slice_text = slice_text[slice_text.index(".subckt slice"):]
-    expected = {phase: sorted(("deser_phase_load", position - 4) if cell == "deser" else (cell, position)
+    renamed = {"deser": lambda position: ("deser_phase_load", position - 4),
+               "sampler": lambda position: ("sampler_phase_load", position - 2)}
+    expected = {phase: sorted(renamed[cell](position) if cell in renamed else (cell, position)
                               for cell, position in found)
                 for phase, found in phase_loads(slice_text).items()}
     for state in (None, {"ibias": 0.3}):
         deck, _ = blockruns.strobe_deck(includes, 63, [0, 64, 127], state)
         loads = phase_loads(deck)
         assert loads == expected
-        assert all(("sampler", 2) in loads[phase] for phase in PHASES)
+        assert all(("sampler_phase_load", 0) in loads[phase] for phase in PHASES)
+
+
+def load_subckts(lines):
+    """Device and capacitor lines of each subcircuit that phase_load_lines defines."""
+    found, name = {}, None
+    for line in lines:
+        words = line.split()
+        if words[:1] == [".subckt"]:
+            name = words[1]
+            found[name] = []
+        elif words[:1] == [".ends"]:
+            name = None
+        elif name and line[:1] in "NC":
+            found[name].append(line)
+    return found
 
 
 def test_phase_load_keeps_every_device_on_the_phases_and_no_flop():
     deser = (ROOT / "cells" / "deser.sp").read_text()
     on_phases = [line for line in deser.splitlines() if line[:1] == "N" and line.split()[2] in PHASES]
-    lines = blockruns.phase_load_lines([ROOT / "cells" / "deser.sp"])
-    devices = [line for line in lines if line[:1] == "N"]
+    lines = blockruns.phase_load_lines(CELLS)
+    devices = [line for line in load_subckts(lines)["deser_phase_load"] if line[:1] == "N"]
     assert len(on_phases) == 8
     assert all(line in devices for line in on_phases)
     # the second inverter of each phase, nothing behind it
@@ -282,20 +302,66 @@ def test_phase_load_keeps_every_device_on_the_phases_and_no_flop():
     assert lines[-1] == "xdes ph0 ph90 ph180 ph270 vdd 0 deser_phase_load"
 
 
-def test_phase_load_needs_the_deser_and_its_phase_gates(tmp_path):
+def test_phase_load_keeps_the_samplers_clock_side_and_no_latch():
+    lines = blockruns.phase_load_lines(CELLS)
+    body = load_subckts(lines)["sampler_phase_load"]
+    devices = {line.split()[0] for line in body if line[0] == "N"}
+    assert devices == {"Nckp", "Nckn", "Ntail", "Nrsxn", "Nrsxp", "Nrson", "Nrsop"}
+    wires = {line.split()[1] for line in body if line[0] == "C"}
+    assert wires == {"clkb", "tail", "xn", "xp", "on", "op"}
+    sampler = (ROOT / "cells" / "sampler.sp").read_text().splitlines()
+    assert all(line in sampler for line in body)
+    assert ".subckt sampler_phase_load clk vdd vss" in lines
+    assert [line for line in lines if line.startswith("xsa")] == [
+        f"xsa{k} {phase} vdd 0 sampler_phase_load" for k, phase in enumerate(PHASES)]
+
+
+def test_phase_load_needs_the_sampler_and_the_deser():
+    with pytest.raises(blockruns.BlockRunError, match="no sampler"):
+        blockruns.phase_load_lines([ROOT / "cells" / "slice.sp", ROOT / "cells" / "deser.sp"])
     with pytest.raises(blockruns.BlockRunError, match="no deser"):
-        blockruns.phase_load_lines([ROOT / "cells" / "slice.sp"])
-    cut = tmp_path / "deser.sp"
+        blockruns.phase_load_lines([ROOT / "cells" / "slice.sp", ROOT / "cells" / "sampler.sp"])
+
+
+def test_phase_load_needs_the_phase_gates(tmp_path):
+    deser = tmp_path / "deser.sp"
     text = (ROOT / "cells" / "deser.sp").read_text()
-    cut.write_text(text.replace(" ph90 vdd vdd ", " c0 vdd vdd ").replace(" ph90 vss vss ", " c0 vss vss "))
+    deser.write_text(text.replace(" ph90 vdd vdd ", " c0 vdd vdd ").replace(" ph90 vss vss ", " c0 vss vss "))
     with pytest.raises(blockruns.BlockRunError, match="reach 6 device gates"):
-        blockruns.phase_load_lines([cut])
+        blockruns.phase_load_lines([CELLS[0], deser])
+
+    sampler = tmp_path / "sampler.sp"
+    text = (ROOT / "cells" / "sampler.sp").read_text()
+    sampler.write_text(text.replace("clkb clk vdd vdd", "clkb inp vdd vdd")
+                       .replace("clkb clk vss vss", "clkb inp vss vss"))
+    with pytest.raises(blockruns.BlockRunError, match="clock reaches 0 device gates"):
+        blockruns.phase_load_lines([sampler, CELLS[1]])
+    sampler.write_text(text.replace(" clkb vdd vdd ", " clkx vdd vdd ").replace(" clkb vss vss ", " clkx vss vss "))
+    with pytest.raises(blockruns.BlockRunError, match="drives no device"):
+        blockruns.phase_load_lines([sampler, CELLS[1]])
+
+
+def test_strobe_deck_sources_set_breakpoints_only_on_the_pair():
+    """The DRAM pair is a PWL source; arm_en and the code bits are behavioural and follow their
+    corners; the power-up ramps its supplies and parks the pair."""
+    includes = [ROOT / "cells" / "slice.sp", *CELLS]
+    deck, bursts = blockruns.strobe_deck(includes, 63, [0, 127], {"ibias": 0.3})
+    pwl = [line.split()[0] for line in deck.splitlines() if "pwl(" in line.lower() and line[0] not in "b"]
+    assert pwl == ["vdram_dqst", "vdram_dqsc"]
+    behavioural = {line.split()[0] for line in deck.splitlines() if line.startswith("b")}
+    assert {"blg_arm_en", "blg_sc6"} <= behavioural
+    first = bursts[0][1][0]
+    dqst = next(line for line in deck.splitlines() if line.startswith("vdram_dqst"))
+    assert f"{(first - 15e-12) * 1e12:.4f}p 0 {(first + 15e-12) * 1e12:.4f}p 0.4" in dqst
+    power_up, _ = blockruns.strobe_deck(includes, 63, [0, 127])
+    ramps = [line.split()[0] for line in power_up.splitlines() if "pwl(" in line.lower()]
+    assert ramps == ["vsup_vdd", "vsup_vddq", "vdram_dqst", "vdram_dqsc"]
 
 
 def test_strobe_deck_holds_the_path_and_guesses_the_line():
     state = {"ibias": 0.3, "xsa2.op": 0.7, "xdes.c0b": 0.0, "s1": 0.7, "ph0": 0.1,
              "dqs_t": 0.2, "far_dqst": 0.25, "xchan.n3": 0.21, "xtst.xlegs.mid": 0.1}
-    deck, _ = blockruns.strobe_deck([ROOT / "cells" / "slice.sp", ROOT / "cells" / "deser.sp"], 63, [0, 127], state)
+    deck, _ = blockruns.strobe_deck([ROOT / "cells" / "slice.sp", *CELLS], 63, [0, 127], state)
     lines = deck.splitlines()
     for node in ("ibias", "xsa2.op", "xdes.c0b", "s1", "ph0"):
         assert f".ic v({node})={state[node]:.9g}" in lines
@@ -398,14 +464,20 @@ def test_echoed_rows():
         blockruns.echoed(text + "leg_current 3\n", "leg_current", 2)
 
 
-def dc_run(settle=50e-12, leg_settle=20e-12):
-    """Leg current and ladder level stepping as in the dc deck, settling with these constants."""
-    t = np.arange(0, blockruns.ladder_holds()[1], 2e-12)
+def legs_run(leg_settle=20e-12):
+    """Leg current stepping as in the legs deck, each code settling with this constant."""
+    t = np.arange(0, blockruns.DC_START + 128 * blockruns.DC_INTERVAL, 2e-12)
     legs = np.zeros_like(t)
     for code in range(128):
         start = blockruns.DC_START + code * blockruns.DC_INTERVAL
         age = np.clip(t - start, 0, None)
         legs = np.where(t >= start, 0.1 / (1000 - 3 * code) * (1 - np.exp(-age / leg_settle)), legs)
+    return {"time": t, "i(vleg)": -legs}
+
+
+def ladder_run(settle=50e-12):
+    """Ladder level stepping as in the ladder deck, each code settling with this constant."""
+    t = np.arange(0, blockruns.ladder_holds()[1], 2e-12)
     starts, _ = blockruns.ladder_holds()
     ladder = np.zeros_like(t)
     for code, start in enumerate(starts):
@@ -413,24 +485,58 @@ def dc_run(settle=50e-12, leg_settle=20e-12):
         target = 0.025 + code * 0.15 / 63
         age = np.clip(t - start, 0, None)
         ladder = np.where(t >= start, target + (previous - target) * np.exp(-age / settle), ladder)
-    return {"time": t, "i(vleg)": -legs, "v(vref)": ladder}
+    return {"time": t, "v(vref)": ladder}
 
 
-def test_parse_dc_known_answer():
-    dc = blockruns.parse_dc(dc_run(), "fixed_taps 0.2 0.105\n")
-    assert dc["leg_ohm"][0] == pytest.approx(1000, rel=1e-6)
-    assert dc["leg_ohm"][127] == pytest.approx(619, rel=1e-6)
-    assert dc["leg_ohm"][64] == pytest.approx(808, rel=1e-6)
-    assert dc["vref_v"][0] == pytest.approx(0.025, abs=1e-7)
-    assert dc["vref_v"][63] == pytest.approx(0.175, abs=1e-7)
-    assert dc["vref_zq"] == [0.105] and dc["vref_oh"] == [0.2]
+def test_parse_legs_known_answer():
+    legs = blockruns.parse_legs(legs_run())
+    assert legs[0] == pytest.approx(1000, rel=1e-6)
+    assert legs[127] == pytest.approx(619, rel=1e-6)
+    assert legs[64] == pytest.approx(808, rel=1e-6)
 
 
-def test_parse_dc_fails_on_an_unsettled_ladder_or_missing_taps():
+def test_parse_legs_fails_on_an_unsettled_leg_or_a_short_run():
+    with pytest.raises(blockruns.BlockRunError, match="leg current"):
+        blockruns.parse_legs(legs_run(leg_settle=200e-12))
+    run = legs_run()
+    short = run["time"] < 40e-9
+    with pytest.raises((ValueError, blockruns.BlockRunError)):
+        blockruns.parse_legs({name: values[short] for name, values in run.items()})
+
+
+def test_parse_ladder_known_answer():
+    ladder = blockruns.parse_ladder(ladder_run(), "fixed_taps 0.2 0.105\n")
+    assert ladder["vref_v"][0] == pytest.approx(0.025, abs=1e-7)
+    assert ladder["vref_v"][63] == pytest.approx(0.175, abs=1e-7)
+    assert ladder["vref_v"][32] == pytest.approx(0.025 + 32 * 0.15 / 63, abs=1e-7)
+    assert ladder["vref_zq"] == [0.105] and ladder["vref_oh"] == [0.2]
+
+
+def test_parse_ladder_fails_on_an_unsettled_ladder_or_missing_taps():
     with pytest.raises(blockruns.BlockRunError, match="vref"):
-        blockruns.parse_dc(dc_run(settle=3e-9), "fixed_taps 0.2 0.105\n")
+        blockruns.parse_ladder(ladder_run(settle=3e-9), "fixed_taps 0.2 0.105\n")
     with pytest.raises(blockruns.BlockRunError):
-        blockruns.parse_dc(dc_run(), "")
+        blockruns.parse_ladder(ladder_run(), "")
+    with pytest.raises(blockruns.BlockRunError):
+        blockruns.parse_ladder(ladder_run(), "fixed_taps 0.2\n")
+
+
+def test_legs_and_ladder_decks_step_their_codes_on_breakpoints():
+    includes = [ROOT / "cells" / "pdleg.sp", ROOT / "cells" / "vref.sp"]
+    legs = blockruns.legs_deck(includes)
+    ladder = blockruns.ladder_deck(includes)
+    # the legs run holds no ladder and the ladder run no leg
+    assert "xleg " in legs and "xvref " not in legs
+    assert "xvref " in ladder and "xleg " not in ladder
+    bits = [line for line in legs.splitlines() if line.startswith("vg")]
+    assert len(bits) == 7 and all("pwl(" in line for line in bits)
+    # bit 6 of the leg code rises once, at code 64
+    assert bits[6].count("{1*vdd}") == 1
+    assert f"{(blockruns.DC_START + 64 * blockruns.DC_INTERVAL) * 1e12:.4f}p {{0*vdd}}" in bits[6]
+    assert len([line for line in ladder.splitlines() if line.startswith("vc")]) == 6
+    assert "tran 1p 66000p 0 20p uic" in legs
+    stop = blockruns.ladder_holds()[1]
+    assert f"tran 1p {stop * 1e12:.0f}p 0 100p uic" in ladder
 
 
 def test_header_values(tmp_path):
@@ -536,3 +642,90 @@ def test_fit_stops_at_zero_delay():
     with pytest.raises(ValueError):
         blockruns.fit_delay_pole(t, target, lambda times: np.interp(times, t, drive),
                                  np.arange(1, 10, 1.0) * 1e-12, np.arange(5, 30, 1.0) * 1e-12)
+
+
+# Deck settings
+
+def tran_line(deck):
+    lines = [line.strip() for line in deck.splitlines() if line.strip().startswith("tran ")]
+    assert lines, "no transient in the deck"
+    return lines
+
+
+def test_sampler_offset_deck_clock_is_behavioural():
+    deck, turn = blockruns.sampler_offset_deck([ROOT / "cells" / "sampler.sp"])
+    assert "pulse(" not in deck.lower()
+    clock = next(line for line in deck.splitlines() if line.startswith("bck "))
+    assert "500.0000p*floor" in clock and "237.5000p" in clock
+    assert tran_line(deck) == ["tran 1p 22500p 0 5p uic"]
+    assert turn == pytest.approx(1e-9 + blockruns.SAMPLER_CLOCKS * blockruns.SAMPLER_CLOCK + 0.5e-9)
+
+
+def test_aperture_deck_searches_and_records_at_one_step():
+    deck = blockruns.aperture_deck([ROOT / "cells" / "sampler.sp"], VDD)
+    assert tran_line(deck) == [blockruns.APERTURE_TRAN] * 4
+    assert deck.count(f"repeat {blockruns.APERTURE_HALVINGS}") == 2
+    # the search ends well inside the 0.2 ps that the model's aperture is held to
+    window = blockruns.APERTURE_WINDOW[1] - blockruns.APERTURE_WINDOW[0]
+    assert window / 2 ** blockruns.APERTURE_HALVINGS < 0.11e-12
+
+
+def test_pulse_decks_steps():
+    includes = [ROOT / "cells" / "vref.sp"]
+    read, _ = blockruns.read_deck(includes, 63)
+    assert tran_line(read) == ["tran 1p 16500p 0 3p"]
+    xtalk, _ = blockruns.write_xtalk_deck(includes, 63, 0.58)
+    assert tran_line(xtalk) == ["tran 1p 11300p 0 4p"]
+    write, times = blockruns.write_deck(includes, 63, {"vpu": 0.58, "dq": 0.1})
+    assert tran_line(write) == ["tran 1p 6100p 0 2p"]
+    assert ".options klu" in write and ".nodeset v(vpu)=0.58" in write
+    assert times == (blockruns.WRITE_SETTLE,)
+
+
+def test_write_power_up_records_from_a_breakpoint():
+    deck, times = blockruns.write_deck([ROOT / "cells" / "vref.sp"], 63)
+    assert times is None
+    assert tran_line(deck) == ["tran 10p 400n 399n 5000p uic"]
+    supplies = [line for line in deck.splitlines() if line.startswith("vsup_")]
+    assert supplies == ["vsup_vdd vdd 0 pwl(0 0 100p {vdd} 399n {vdd})",
+                        "vsup_vddq vddq 0 pwl(0 0 100p {vddq} 399n {vddq})"]
+    # power-ups stay on Sparse: KLU took six times the iterations on the driver's idle power-up
+    assert ".options klu" not in deck
+
+
+def test_zq_deck_step():
+    deck, swap_time = blockruns.zq_deck([ROOT / "cells" / "vref.sp"])
+    assert tran_line(deck) == ["tran 5p 35000p 0 6p uic"]
+    assert swap_time == pytest.approx(2e-9 + blockruns.ZQ_CLOCKS * blockruns.ZQ_CLOCK + 1e-9)
+
+
+def test_rx_step_deck_step():
+    deck = blockruns.rx_step_deck([ROOT / "cells" / "vref.sp"])
+    assert tran_line(deck) == ["tran 1p 3000p 0 2p uic"]
+
+
+@pytest.mark.parametrize("workers", [1, 2])
+def test_run_blocks_starts_with_the_legs_and_stops_on_their_failure(tmp_path, monkeypatch, workers):
+    runs = []
+
+    def failing(folder, name, text):
+        runs.append(name)
+        raise blockruns.BlockRunError(f"{name} failed")
+    monkeypatch.setattr(blockruns, "run_deck", failing)
+    monkeypatch.setattr(blockruns, "WORKERS", workers)
+    header = tmp_path / "header.sp"
+    header.write_text("* tt\n.temp 25\n.param vdd=0.7\n.param vddq=0.5\n.param rscale=1.0\n"
+                      ".param cscale=1.0\n.param cwire=1.5e-16\n")
+    with pytest.raises(blockruns.BlockRunError, match="legs failed"):
+        blockruns.run_blocks(header, None, tmp_path / "run", {"corner": "tt"}, log=lambda text: None)
+    # the runs that need the reference code never start without it
+    assert runs[0] == "legs"
+    assert not {"strobe_power_up", "strobe", "read", "write_power_up", "write"} & set(runs)
+    assert not (tmp_path / "run" / "params.txt").exists()
+
+
+def test_strobe_power_up_steps_20_ps_and_records_the_last_ns():
+    includes = [ROOT / "cells" / "slice.sp", *CELLS]
+    deck, bursts = blockruns.strobe_deck(includes, 63, [0, 127])
+    assert bursts is None
+    assert [line for line in deck.splitlines() if line.startswith("tran ")] == ["tran 10p 12n 11n 20p uic"]

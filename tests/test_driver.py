@@ -204,6 +204,7 @@ def test_burst_deck_holds_the_idle_state_and_carries_the_reference_lane():
     assert "xpst_ref" not in text and "xrep_ref" not in text
     assert "cstill vpu_ref 0" in text
     assert " uic" not in text
+    assert ".options klu" in text
     assert "xterm_far_dq far_dq 0 dram_term cload=250f" in text
 
 
@@ -214,7 +215,10 @@ def test_high_deck_powers_up_in_write_mode_with_the_driver_high():
     assert "vlg_dprev dprev_s 0 pwl(0.0000p {1*vdd})" in text
     assert "vlg_wr_en wr_en_s 0 pwl(0.0000p {1*vdd})" in text
     assert "vlg_tap_en tap_en_s 0 pwl(0.0000p {1*vdd})" in text
-    assert "tran 10p 400n 399n 1000p uic" in text
+    assert "tran 10p 400n 399n 5000p uic" in text
+    # the corner at 399 ns puts a time point at the start of the recorded ns
+    assert "vsup_vdd vdd 0 pwl(0 0 100p {vdd} 399n {vdd})" in text
+    assert ".options klu" not in text
     assert "xterm_far_dq far_dq 0 dram_term cload=500f" in text
     assert "xpst" not in text and "mismatch_seed" not in text
     seeded = driver.driver_deck(includes, 83, 250e-15, "high", strobes=False, echo_seed=True)

@@ -361,3 +361,23 @@ def test_a_garbled_table_fails(tmp_path):
     path.write_text("0 300.0 304.0\n")
     with pytest.raises(strobe.StrobeError, match="no header"):
         strobe.read_tables(path)
+
+
+# Deck
+
+def test_the_path_decks_take_their_edges_from_behavioural_sources_but_the_pair():
+    """The supply ramps and the DRAM pair are the only PWL sources."""
+    includes = [ROOT / "cells" / "sampler.sp", ROOT / "cells" / "deser.sp"]
+    plan = strobe.Plan(range(3))
+    for ripple in (False, True):
+        lines = strobe.path_deck(includes, 80, plan, ripple).splitlines()
+        ramps = [line.split()[0] for line in lines if "pwl(" in line and line[0] != "b"]
+        assert ramps == ["vsup_vddq", "vsup_vdd", "vdram_dqst", "vdram_dqsc"]
+        assert any(line.startswith("vsup_ripple ") and " sin(" in line for line in lines) == ripple
+    dqst = next(line for line in lines if line.startswith("vdram_dqst"))
+    first = plan.edges[0] * 1e12
+    assert f"{first - 15:.4f}p 0 {first + 15:.4f}p 0.4 " in dqst
+    lines = strobe.path_deck(includes, 80, plan).splitlines()
+    code_bit = next(line for line in lines if line.startswith("blg_sc0 "))
+    change = plan.changes[1][0] * 1e12
+    assert f"{change:.4f}p, {{0*vdd}}, {change + 20:.4f}p, {{1*vdd}}" in code_bit

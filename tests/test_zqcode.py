@@ -112,6 +112,16 @@ def test_offset_with_a_stuck_comparator_fails():
         zqcode.comparator_offset(data, swap_time, VDD)
 
 
+def test_comparator_deck_ramps_and_step():
+    deck, swap_time = zqcode.comparator_deck([ROOT / "cells" / "vref.sp"], centres=(0.0, 1e-3))
+    ramp = zqcode.RAMP_CLOCKS * zqcode.RAMP_CLOCK
+    assert swap_time == pytest.approx(2e-9 + ramp + 1e-9)
+    stop = 2e-9 + 2 * ramp + 2e-9 + zqcode.RAMP_CLOCK
+    assert f"tran 5p {stop * 1e12:.0f}p 0 6p uic" in deck
+    pad = next(line for line in deck.splitlines() if line.startswith("vpad "))
+    assert f"2000p {{vz+0+-1*{zqcode.RAMP_SPAN}}}" in pad and f"{{vz+0.001+1*{zqcode.RAMP_SPAN}}}" in pad
+
+
 # Legs by code
 
 def leg_wave(ohms, tau=0.0):
