@@ -35,13 +35,13 @@ reset:
 	bash bench/reset/run.sh
 
 # the model with the logic, built once for the benches, which rebuild it unless the stamp holds
-# the hash of the sources they see
+# the hash of the sources they see; nothing else runs while it builds, so it takes four jobs
 MODEL_SOURCES := $(wildcard model/*) $(wildcard rtl/*.sv)
 model-bin: build/model-bin/obj/pumdq_model
 
 build/model-bin/obj/pumdq_model: $(MODEL_SOURCES)
 	mkdir -p build/model-bin
-	verilator --binary --timing -j 1 -f model/files.f --Mdir build/model-bin/obj -o pumdq_model \
+	verilator --binary --timing -j 4 -f model/files.f --Mdir build/model-bin/obj -o pumdq_model \
 	    > build/model-bin/build.log 2>&1 || { tail -20 build/model-bin/build.log; exit 1; }
 	$(PYTHON) bench/model.py --source-hash > build/model-bin/sources.sha256
 	touch $@
