@@ -245,7 +245,7 @@ the edge that raised rd_req.
 Results
 -------
 
-Figures from the CI run of 2026-12-21 20:19 (``.ci/run`` at commit da3180f, signoff's lane and model
+Figures from the CI run of 2026-12-22 02:12 (``.ci/run`` at commit 924a811, signoff's lane and model
 benches at each corner). At each corner the lane bench runs the block runs, builds the model with the
 logic, trains on it, and then runs one PRBS7 period written and one read through the channel in one
 ngspice run with every leaf block as transistors, at the codes that training found for byte 0. The
@@ -272,39 +272,39 @@ at tt) had 0 failures and 1 open-resistor time-out, and the Icarus reset test 0 
      - 254
    * - read strobe margin, worst of four samplers, schematic (read_strobe_margin)
      - 20 ps or more at ss
-     - 35.1 ps
-     - 42.4 ps
-     - 36.6 ps
+     - 35.3 ps
+     - 42.5 ps
+     - 37.0 ps
    * - write eye height at the DRAM pad, central 0.3 UI, schematic (write_eye_height)
      - 70 mV or more at ss
-     - 101.1 mV
-     - 99.0 mV
+     - 100.6 mV
+     - 98.5 mV
      - 108.4 mV
    * - write eye height, model
      -
      - 103.8 mV
-     - 96.3 mV
+     - 96.5 mV
      - 107.3 mV
    * - model against schematic, write eye (model_write_eye)
      - 20% or less
-     - 2.6%
-     - 2.7%
+     - 3.2%
+     - 2.1%
      - 1.0%
    * - read strobe margin, worst sampler, model
      -
-     - 51.9 ps
-     - 51.9 ps
+     - 51.8 ps
+     - 52.0 ps
      - 51.4 ps
    * - model against schematic, read strobe margin (model_read_margin)
      - 20% or less
-     - 47.9%
-     - 22.4%
-     - 40.5%
+     - 46.7%
+     - 22.3%
+     - 39.0%
    * - read margin estimate at 1e-12, 1.5 ps rms jitter, 1 mV rms noise, model (read_margin_estimate)
      - 0.2 UI or more
-     - 0.657 UI
-     - 0.659 UI
-     - 0.683 UI
+     - 0.658 UI
+     - 0.660 UI
+     - 0.684 UI
    * - training, ZQ and both bytes, model (training_time)
      - 4096 word clocks or less
      - 2623
@@ -327,9 +327,9 @@ at tt) had 0 failures and 1 open-resistor time-out, and the Icarus reset test 0 
      - 0.59 pJ/bit
    * - CPU seconds a bit of the lane deck, schematic
      - 3 or less (goal)
-     - 6.3
-     - 6.3
-     - 6.4
+     - 6.1
+     - 5.9
+     - 6.1
 
 doc/plots/training_ss.png shows byte 0's training on the model at ss (the strobe sweep at mid VREF,
 the VREF sweep and the re-centre, from the model bench's block runs in an earlier CI run) and the
@@ -463,8 +463,8 @@ The driver, zq and mismatch benches are command benches of the sign-off configur
 (``signoff sim signoff/pumdq.toml BENCH --corner C``). Each first calibrates ZQ the way the slice
 does: zqcal's ten legs by code at 100 mV, its comparator on two pad ramps and the vref_zq tap at
 the corner and temperature, then the logic's ZQ command on the model (``+case=zq``). The figures
-below are schematic, from the benches' runs of 2026-12-21 (bench/driver.py, bench/zq.py with
-``--corner``, ``--temp`` and ``--cload``).
+below are schematic, from the CI run of 2026-12-22 02:12 (commit 924a811; bench/driver.py and
+bench/zq.py, which also take ``--corner``, ``--temp`` and ``--cload`` outside sign-off).
 
 The high level is the settled level of repeated ones at the DRAM termination, taken at the end of a
 400 ns power-up with data and the previous bit high and the tap on. The channel's skin-effect
@@ -515,14 +515,15 @@ The load does not move the settled level (it is a DC level), and the burst figur
 than 0.02 mV between 250 and 500 fF.
 
 The strobe bench drives bias, dqsrx, dline and div4 from the DRAM's DQS pair through the channel,
-with the pads terminated on their legs and each phase loaded by its sampler and the
-deserialiser's two phase buffers, and sweeps every code from 0 to 127 with DQS toggling. Each code holds 4 UI (6 UI into
+with the pads terminated on their legs and each phase loaded by the clock side of its sampler (its
+clock inverter and the tail and reset devices on that inverter's output) and the deserialiser's two
+phase buffers, and sweeps every code from 0 to 127 with DQS toggling. Each code holds 4 UI (6 UI into
 a new coarse segment) and is read over its last 2 UI, and each phase edge is tied to the line edge
 that clocked it. Against runs that hold a code at a 1 ps step, a swept step is good to about 0.9 ps
 at ss and 0.3 ps at ff, and the span to about 2 ps. The ripple bench trains on the model at ss,
 then runs the strobe path at the trained code with 35 mV pk-pk at 50 MHz on VDD for 40 ns. Both
-benches power the path up and run it in one transient. Figures are from the CI run of 2026-12-21
-20:19 (commit da3180f, schematic).
+benches power the path up and run it in one transient. Figures are from the CI run of 2026-12-22
+02:12 (commit 924a811, schematic).
 
 .. list-table::
    :header-rows: 1
@@ -535,7 +536,7 @@ benches power the path up and run it in one transient. Figures are from the CI r
    * - largest step over every code (ps, strobe_step)
      - 5 or less at ss
      - 2.24
-     - 3.16
+     - 3.17
      - 2.04
    * - steps that go backwards (strobe_monotonic)
      - 0
@@ -545,7 +546,7 @@ benches power the path up and run it in one transient. Figures are from the CI r
    * - span from code 0 to 127 (ps, strobe_span)
      - 125 or more at ff
      - 213.9
-     - 253.3
+     - 253.4
      - 178.9
    * - delay pk-pk under 35 mV pk-pk, 50 MHz VDD ripple (ps, strobe_ripple)
      - 12 or less at ss
@@ -627,7 +628,8 @@ Every corner writes and reads all 254 bits with the doubled load. At ss, one wri
 to take the previous half word's bit in the mux4 slot of ser8to4's q0, because the half select
 reached q0's flop only 33 ps before the phase step that closes it. q0's mux is now switched by clk1g
 itself, which gives it 169 ps there (doc/runs/ser8to4_wireload.txt). The 0.3 fF runs are of commit
-da3180f, beside the CI run of the same commit.
+da3180f, beside the CI run of the same commit, and were not run again after the benches' sources and
+step limits changed.
 
 Known limits
 ------------

@@ -205,13 +205,16 @@ the specification. L1 to L5 come from the lane, L6 to L10 from that second readi
      - The code pre-runs are gone, the write goes first with the bias starting during it, the lane
        runs trapezoidal integration at a 4 ps maximum step with looser tolerances, where a gear run
        at 1 ps moves the eye figures by less than 2 mV and 2 ps, and the script has no time-out.
-       The strobe-path decks load the phases with the deserialiser's phase buffers alone.
-     - The lane prints cpu_seconds_per_bit; doc/runs/lane_step.txt holds the step and method
-       comparison and doc/runs/strobe_phase_load.txt the load comparison. In the CI run of commit
-       da3180f the deck cost 6.3 to 6.4 CPU seconds a bit (10.8 to 11.6 before), the strobe sweep
-       18 to 20 CPU minutes a corner (38 to 40 before), and the whole run 56 minutes and 277 CPU
-       minutes, still over the 30 minutes and 150 CPU minutes aimed at (open; the README gives the
-       figures).
+       The strobe-path decks load the phases with the deserialiser's phase buffers and the clock
+       side of each sampler. Bench sources are behavioural and set no breakpoints, except the
+       DRAM's strobe pair, and every block run's step is set by how far it moves its parameter.
+     - The lane prints cpu_seconds_per_bit; doc/runs/lane_step.txt holds the step, method and
+       source comparisons against a gear reference at 1 ps, doc/runs/strobe_phase_load.txt the
+       load and source comparisons and doc/runs/block_cost.txt the block runs'. In the CI run of
+       commit 924a811 the deck cost 5.9 to 6.1 CPU seconds a bit (10.8 to 11.6 two releases
+       before), the strobe sweep 16 to 17 CPU minutes a corner, and the whole run 40.5 minutes and
+       234 CPU minutes, still over the 30 minutes and 150 CPU minutes aimed at (open; the README
+       gives the figures).
    * - L3
      - The lane's codes came from a Python rule, not from the logic trained on the model.
      - serious

@@ -28,15 +28,14 @@ the DRAM are the project's own bench models. It is a pre-layout design.
 
 ## Results
 
-Every figure below is from the CI run of this release (2026-12-21 20:19, commit da3180f, 8 cores),
-marked schematic (transistor decks in ngspice with the kit's BSIM-CMG models, junction areas from
-one rule and 0.15 fF of wire on every local net) or model (the real-number model under Verilator,
-with its parameters from block runs at the same corner). At each corner the lane bench runs the
-block runs, builds the model with the logic, trains, and then runs one PRBS7 period written and one
-read through pads and channel in one ngspice run at the codes that training found for byte 0. The
-other benches make their own block runs and training where they need a code. Nothing is extracted
-from a layout: on ASAP7 no analog block is drawn, and the wire-load shifts below stand in for
-layout.
+Every figure below is from the CI run of this release (2026-12-22 02:12, commit 924a811, 8 cores),
+marked schematic (transistor decks in ngspice with the kit's BSIM-CMG models, junction areas from one
+rule and 0.15 fF of wire on every local net) or model (the real-number model under Verilator, with its
+parameters from block runs at the same corner). At each corner the lane bench runs the block runs,
+builds the model with the logic, trains, and then runs one PRBS7 period written and one read through
+pads and channel in one ngspice run at the codes that training found for byte 0. The other benches
+make their own block runs and training where they need a code. Nothing is extracted from a layout: on
+ASAP7 no analog block is drawn, and the wire-load shifts below stand in for layout.
 
 ### Lane and model
 
@@ -44,28 +43,28 @@ layout.
 |---|---|---|---|---|
 | bit errors, write and read, schematic (prbs_typical, prbs_corners) | 0 | 0 | 0 | 0 |
 | bits compared with those sent, schematic (prbs_bits) | 254 or more | 254 | 254 | 254 |
-| read strobe margin, worst of four samplers, schematic (read_strobe_margin) | 20 ps or more at ss | 35.1 ps | 42.4 ps | 36.6 ps |
-| write eye height at the DRAM pad, central 0.3 UI, schematic (write_eye_height) | 70 mV or more at ss | 101.1 mV | 99.0 mV | 108.4 mV |
-| write eye height, model |  | 103.8 mV | 96.3 mV | 107.3 mV |
-| model against schematic, write eye (model_write_eye) | 20% or less | 2.6% | 2.7% | 1.0% |
-| read strobe margin, worst sampler, model |  | 51.9 ps | 51.9 ps | 51.4 ps |
-| model against schematic, read strobe margin (model_read_margin) | 20% or less | 47.9% | 22.4% | 40.5% |
-| read margin estimate at 1e-12, 1.5 ps rms jitter, 1 mV rms noise, model (read_margin_estimate) | 0.2 UI or more | 0.657 UI | 0.659 UI | 0.683 UI |
+| read strobe margin, worst of four samplers, schematic (read_strobe_margin) | 20 ps or more at ss | 35.3 ps | 42.5 ps | 37.0 ps |
+| write eye height at the DRAM pad, central 0.3 UI, schematic (write_eye_height) | 70 mV or more at ss | 100.6 mV | 98.5 mV | 108.4 mV |
+| write eye height, model |  | 103.8 mV | 96.5 mV | 107.3 mV |
+| model against schematic, write eye (model_write_eye) | 20% or less | 3.2% | 2.1% | 1.0% |
+| read strobe margin, worst sampler, model |  | 51.8 ps | 52.0 ps | 51.4 ps |
+| model against schematic, read strobe margin (model_read_margin) | 20% or less | 46.7% | 22.3% | 39.0% |
+| read margin estimate at 1e-12, 1.5 ps rms jitter, 1 mV rms noise, model (read_margin_estimate) | 0.2 UI or more | 0.658 UI | 0.660 UI | 0.684 UI |
 | training, ZQ and both bytes, model (training_time) | 4096 word clocks or less | 2623 | 2751 | 2735 |
 | codes trained on the model: ZQ (search A, B), VREF, strobe, byte 0 |  | 62 (62, 62), 29, 59 | 82 (82, 82), 30, 39 | 48 (48, 48), 26, 84 |
 | write energy, controller supplies, schematic (stretch) | 0.6 pJ/bit or less at tt | 1.13 pJ/bit | 0.97 pJ/bit | 1.33 pJ/bit |
 | read energy, controller supplies, schematic (stretch) | 0.6 pJ/bit or less at tt | 0.46 pJ/bit | 0.38 pJ/bit | 0.59 pJ/bit |
-| CPU seconds a bit of the lane deck, schematic | 3 or less (goal) | 6.3 | 6.3 | 6.4 |
+| CPU seconds a bit of the lane deck, schematic | 3 or less (goal) | 6.1 | 5.9 | 6.1 |
 
 ### Blocks
 
 The driver bench calibrates ZQ on the model at the corner and temperature, then takes the settled
 level of repeated ones at the DRAM termination from a 400 ns power-up with the driver held high, and
-runs a 16-bit burst from idle beside the same burst on a VPU held still. The strobe bench sweeps
-every code from 0 to 127 with DQS toggling through the channel and each phase on its own sampler and
-the deserialiser's phase buffers (the only deserialiser devices that a phase reaches). Mismatch is
-drawn by the benches (20 mV of delvtrand for one fin over the square root of fins times fingers, 1%
-between like resistors) over seeds 1 to 16 at tt.
+runs a 16-bit burst from idle beside the same burst on a VPU held still. The strobe bench sweeps every
+code from 0 to 127 with DQS toggling through the channel, each phase loaded by the clock side of its
+sampler and the deserialiser's phase buffers (the devices that a phase reaches, taken from the cells).
+Mismatch is drawn by the benches (20 mV of delvtrand for one fin over the square root of fins times
+fingers, 1% between like resistors) over seeds 1 to 16 at tt.
 
 | Figure | Limit | tt | ss | ff |
 |---|---|---|---|---|
@@ -73,9 +72,9 @@ between like resistors) over seeds 1 to 16 at tt.
 | VPU headroom under VDD, -40 / 105 °C, schematic | 40 mV or more (plan) | 108.1 / 136.2 mV | 67.4 / 93.7 mV | 146.6 / 176.8 mV |
 | first 16 bits from idle below a still VPU, worst bit, schematic |  | 0.60 mV | 0.59 mV | 0.59 mV |
 | pull-down of the 16 legs at 100 mV after ZQ calibration, schematic (zq_pulldown) | 36 to 44 ohm | 40.38 ohm | 40.21 ohm | 39.97 ohm |
-| largest strobe delay step over every code, schematic (strobe_step) | 5 ps or less at ss | 2.24 ps | 3.16 ps | 2.04 ps |
+| largest strobe delay step over every code, schematic (strobe_step) | 5 ps or less at ss | 2.24 ps | 3.17 ps | 2.04 ps |
 | strobe steps that go backwards, schematic (strobe_monotonic) | 0 | 0 | 0 | 0 |
-| strobe span, code 0 to 127, schematic (strobe_span) | 125 ps or more at ff | 213.9 ps | 253.3 ps | 178.9 ps |
+| strobe span, code 0 to 127, schematic (strobe_span) | 125 ps or more at ff | 213.9 ps | 253.4 ps | 178.9 ps |
 | strobe delay pk-pk, 35 mV pk-pk 50 MHz on VDD, trained code, schematic (strobe_ripple) | 12 ps or less at ss |  | 3.13 ps |  |
 | high level over 16 mismatch seeds, 250 fF, schematic (high_level_mismatch) | 180 to 220 mV | 191.1 to 203.4 mV |  |  |
 | pull-down over 16 mismatch seeds, schematic (zq_pulldown_mismatch) | 36 to 44 ohm | 38.83 to 40.96 ohm |  |  |
@@ -84,26 +83,27 @@ between like resistors) over seeds 1 to 16 at tt.
 ### Wire loads doubled
 
 `make wireload` reruns the lane bench at every corner with 0.3 fF on every local net and writes each
-eye and margin figure beside its 0.15 fF value (doc/runs/wireload.txt, schematic and model). At
-every corner the lane writes and reads all 254 bits with the doubled load. The write eye moves by
-1.3 mV at most and the read strobe margin by 2.0 ps at most, with training picking strobe codes 11
-to 15 lower, and the model's own figures move by less than 2.1 ps and 0.3 mV. At ss, ser8to4's q0
-slot used to write one bit of 127 wrong with the doubled load, because its half select settled only
-33 ps before q0's flop closed. q0's mux is now switched by clk1g itself, with 169 ps of setup margin
-there (doc/runs/ser8to4_wireload.txt).
+eye and margin figure beside its 0.15 fF value (doc/runs/wireload.txt, schematic and model). At every
+corner the lane writes and reads all 254 bits with the doubled load. The write eye moves by 1.3 mV at
+most and the read strobe margin by 2.0 ps at most, with training picking strobe codes 11 to 15 lower,
+and the model's own figures move by less than 2.1 ps and 0.3 mV (record of commit da3180f, made before
+the benches' sources and step limits changed, and not run again since). At ss, ser8to4's q0 slot used
+to write one bit of 127 wrong with the doubled load, because its half select settled only 33 ps before
+q0's flop closed. q0's mux is now switched by clk1g itself, with 169 ps of setup margin there
+(doc/runs/ser8to4_wireload.txt).
 
 ### Crossed corners
 
 Every block testbench ran once outside CI at the crossings that the specification's ranges allow
 (slow process at -40 °C, fast process at 105 °C with both supplies 5% low, and the passives' spread
-against the transistors'), recorded with their commands in doc/runs/crossed_corners.txt. div4
-stopped dividing at ss with the passives 15% low, and its latch loads were raised to 7.5 kohm, which
-mends it. At that crossing the strobe path runs from the channel's own swing but not from the 60 mV
-a line of its design margin, and bias, rxamp and dline miss their budgets; rxamp's gain at the
-lowest VREF code also falls to 1.44 at the hot fast crossing. These stay on signoff/pending.
+against the transistors'), recorded with their commands in doc/runs/crossed_corners.txt. div4 stopped
+dividing at ss with the passives 15% low, and its latch loads were raised to 7.5 kohm, which mends it.
+At that crossing the strobe path runs from the channel's own swing but not from the 60 mV a line of its
+design margin, and bias, rxamp and dline miss their budgets; rxamp's gain at the lowest VREF code also
+falls to 1.44 at the hot fast crossing. These stay on signoff/pending.
 
-The CI run's sign-off ended SIGNOFF OPEN. Its spec group passed 19 of 23 items, and the other four
-are on signoff/pending (model_read_margin and the three flow rows). Its faults group passed 3 of 3
+The CI run's sign-off ended SIGNOFF OPEN. Its spec group passed 19 of 23 items, and the other four are
+on signoff/pending (model_read_margin and the three flow rows). Its faults group passed 3 of 3
 (logic_zq_counter, rxamp_output_order, zqcal_leg_count).
 
 The read strobe margin of the model is higher than the lane's (model_read_margin). After the strobe
@@ -140,22 +140,24 @@ signoff/pending, runs `make test` and prints the CPU time of the whole run. The 
 run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that
 failed is on signoff/pending.
 
-The CI run of this release on 8 cores took 56 minutes from start to verdict (20:19 to 21:15): 40
-minutes (2408 s) for the spec group and 11 minutes (636 s) for the faults, with three lane runs of
-the wire-load record on the same machine for the first 36 minutes (load 9 to 13). Its CPU total,
-printed at the end of `.ci/run`, was 277 CPU minutes (417 in the CI run of commit 2b5b759). The lane
-deck now runs trapezoidal integration at a 4 ps maximum step, which holds its figures within 1.3 mV
-and 1.5 ps of a 1 ps reference (doc/runs/lane_step.txt), at 6.3 CPU seconds a bit against the goal
-of 3. The strobe-path decks load the phases with the deserialiser's two phase buffers instead of the
-whole cell, which moves no delay by more than 0.12 ps (doc/runs/strobe_phase_load.txt), so the block
-runs take 5 to 8 CPU minutes a corner and the strobe sweep 18 to 20. CI is still over the 30 minutes
-that it aims at and over the 150 CPU minutes that a 2-core machine allows. The lane decks (about 27
-CPU minutes each) and the block runs, which the lane, model, logic and ripple benches and the rxamp
-fault each make for themselves, are most of what is left. A second whole run of the same code
-(commit d698396, which adds only documents), with nothing else on the machine, took 60 minutes (2683
-s for the spec group, 597 s for the faults) and 331 CPU minutes, with the same figures. The same
-decks cost 20 to 40% more CPU time there than in the first run (7.4 to 7.7 CPU seconds a bit for the
-lane deck), so these totals move with the machine's state.
+The CI run of this release (commit 924a811, a clean clone with an empty HOME on 8 cores,
+2026-12-22 02:12 to 02:53) took 40.5 minutes from start to verdict: 2.5 minutes to install the Python
+packages and build the model, 32 minutes (1941 s) for the spec group and 5.6 minutes (334 s) for the
+faults. `make test` runs the tests, the logic's checks and sign-off side by side once the model is
+built. Its CPU total, printed at the end of `.ci/run`, was 234 CPU minutes, against 331 in the CI run
+of commit d698396 (60 minutes) and 417 in that of commit 2b5b759. Most of the saving is in the decks'
+sources and step limits, not in the cells: a PWL or PULSE source sets a breakpoint at every corner,
+and the bench sources are now behavioural and set none, except the DRAM's strobe pair, whose corners
+keep the strobe path's step error down (doc/runs/lane_step.txt). The block runs' steps were each set
+by how far they move a parameter (doc/runs/block_cost.txt), and the strobe-path decks load each phase
+with the clock side of its sampler (doc/runs/strobe_phase_load.txt). The lane deck cost 5.9 to 6.1
+CPU seconds a bit under CI's load (7.4 to 7.7 in the run of commit d698396), against the goal of 3,
+and against a gear reference at 1 ps it holds the write eye within 1.74 mV and every margin within
+1.64 ps at tt. CI is still over the 30 minutes that it aims at and the 150 CPU minutes that a 2-core
+machine allows. The lane bench sets the wall time: its block runs took 4 minutes on the loaded
+machine and its deck 28, and for the last 5 minutes of the spec group the three lane decks ran
+alone. What is left is the number of devices that the lane evaluates at every time point (2,249),
+most of them in the predrivers (516), ser8to4 (432), the deserialiser (350) and dline (277).
 
 ## Layout of the repository
 
