@@ -1079,8 +1079,8 @@ def phase_load_lines(includes):
     Each phase drives only the gates of its sampler's clock inverter and of the deser's first
     phase buffer. A sampler keeps its clock inverter and the tail and reset devices on the
     inverter's output, with the wires of every net they touch, and the deser keeps its two
-    phase buffers. The latches and flops behind them are left out, so nothing regenerates at
-    a phase edge and cuts the time step there."""
+    phase buffers. Leaving out the latches and flops behind them moved no phase delay by more
+    than 0.053 ps (doc/runs/strobe_phase_load.txt)."""
     ports, body = cell_lines(includes, "sampler")
     clock, vdd, vss = ports[2], ports[5], ports[6]
     first, kept, wires = clock_load(body, {clock}, (vdd, vss))
