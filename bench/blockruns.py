@@ -997,7 +997,7 @@ def strobe_deck(includes, code, codes, state=None):
     c_points = [(time, 1.0 - level) for time, level in t_points]
 
     def logic(name, points):
-        return [ngrun.pwl_source(f"lg_{name}", f"{name}_s", "0", [(t, f"{{{v}*vdd}}") for t, v in points]),
+        return [ngrun.pwl_source(f"lg_{name}", f"{name}_s", "0", points, "vdd"),
                 f"rlg_{name} {name}_s {name} {SOURCE_OHM}"]
 
     def steps(start, events):

@@ -133,11 +133,6 @@ class Timeline:
         return self
 
 
-def scaled(points, supply="vdd"):
-    """(time, level) corners with each level written as a fraction of supply."""
-    return [(t, f"{{{level}*{supply}}}") for t, level in points]
-
-
 def clock_corners(delay, stop):
     """Corners of a bench phase of period 4 UI that first rises at delay, up to stop."""
     period = 4 * UI
@@ -198,16 +193,15 @@ def sources(codes, timeline):
 
     # Every other time-varying source but the DRAM's strobe pair is behavioural
     # (ngrun.pwl_source), because the corners of a PWL or PULSE source are breakpoints that
-    # cut the step. ngrun.clock_source would repeat its period before its delay, so the
-    # phases list their corners from zero.
+    # cut the step.
     lines += ["", "* bench phases"]
     for k, name in enumerate(["ck0", "ck90", "ck180", "ck270"]):
         lines.append(ngrun.pwl_source(f"ph_{name}", f"{name}_s", "0",
-                                      scaled(clock_corners(k * UI, timeline.stop))))
+                                      clock_corners(k * UI, timeline.stop), "vdd"))
         lines.append(f"rph_{name} {name}_s {name} {CLOCK_OHM}")
 
     def logic(name, points):
-        lines.append(ngrun.pwl_source(f"lg_{name}", f"{name}_s", "0", scaled(points)))
+        lines.append(ngrun.pwl_source(f"lg_{name}", f"{name}_s", "0", points, "vdd"))
         lines.append(f"rlg_{name} {name}_s {name} {SOURCE_OHM}")
 
     tl = timeline
@@ -247,10 +241,10 @@ def sources(codes, timeline):
                   + [(tl.read_end, 0)], DRAM_EDGE)
     # The strobe pair stays a PWL source. The time points on its corners keep the strobe
     # path's step error at trap 4 ps about 0.2 ps smaller, and 0.6 ps on single edges.
-    lines.append(ngrun.pwl_source("dram_dq", "src_dq", "0", scaled(dq, level)))
+    lines.append(ngrun.pwl_source("dram_dq", "src_dq", "0", dq, level))
     lines.append("xdram_dq src_dq far_dq 0 dram_drive")
     for name, points in (("dqst", dqs_t), ("dqsc", dqs_c)):
-        body = " ".join(f"{t * 1e12:.3f}p {value}" for t, value in scaled(points, level))
+        body = " ".join(f"{t * 1e12:.3f}p {{{value}*{level}}}" for t, value in points)
         lines.append(f"vdram_{name} src_{name} 0 pwl({body})")
         lines.append(f"xdram_{name} src_{name} far_{name} 0 dram_drive")
 
@@ -261,10 +255,10 @@ def sources(codes, timeline):
                      + [(tl.write_stop, 0)], DRAM_EDGE)
         far = steps(0, bit_changes(aggressor_bits(offset, READ_BITS + POSTAMBLE_BITS), tl.read_data, UI)
                     + [(tl.read_end, 0)], DRAM_EDGE)
-        lines.append(ngrun.pwl_source(f"agn_{name}", f"agn_{name}", "0", scaled(near, level)))
+        lines.append(ngrun.pwl_source(f"agn_{name}", f"agn_{name}", "0", near, level))
         lines.append(f"ragn_{name} agn_{name} near_{name} 40")
         lines.append(f"cagn_{name} near_{name} 0 200f")
-        lines.append(ngrun.pwl_source(f"agf_{name}", f"agf_{name}", "0", scaled(far, level)))
+        lines.append(ngrun.pwl_source(f"agf_{name}", f"agf_{name}", "0", far, level))
         lines.append(f"ragf_{name} agf_{name} far_{name} 40")
         lines.append(f"cagf_{name} far_{name} 0 250f")
 

@@ -67,8 +67,11 @@ def bench_setup(run, default, corner_name, temp=None, params=None):
 # to first order after each one. A behavioural source that follows the same corners sets none,
 # so the maximum step alone paces the run. Levels may be numbers or {expressions}.
 
-def pwl_source(name, plus, minus, corners):
-    """A breakpoint-free voltage source through corners, a list of (time in s, level)."""
+def pwl_source(name, plus, minus, corners, scale=None):
+    """A breakpoint-free voltage source through corners, a list of (time in s, level), each
+    level a fraction of the deck parameter scale when one is given."""
+    if scale:
+        corners = [(time, f"{{{level}*{scale}}}") for time, level in corners]
     if not corners:
         raise ValueError(f"source {name} has no corners")
     times = [time for time, _ in corners]

@@ -130,7 +130,7 @@ def source_corners(levels, high, invert=False):
 def logic_source(name, changes, supply="vdd"):
     """A CMOS logic input through LOGIC_OHM, from its (time, level) changes."""
     points = br.edge_points(changes, LOGIC_EDGE)
-    return [ngrun.pwl_source(f"lg_{name}", f"{name}_s", "0", [(t, f"{{{v}*{supply}}}") for t, v in points]),
+    return [ngrun.pwl_source(f"lg_{name}", f"{name}_s", "0", points, supply),
             f"rlg_{name} {name}_s {name} {LOGIC_OHM}"]
 
 

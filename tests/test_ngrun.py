@@ -79,6 +79,13 @@ def test_clock_source_rises_at_its_delay_each_period(tmp_path):
 
 def test_a_constant_source_is_a_plain_source():
     assert ngrun.pwl_source("c", "c", "0", [(0.0, "{1*vdd}")]) == "vc c 0 {1*vdd}"
+    assert ngrun.pwl_source("c", "c", "0", [(0.0, 1)], "vdd") == "vc c 0 {1*vdd}"
+
+
+def test_scaled_levels_are_fractions_of_their_parameter():
+    line = ngrun.pwl_source("d", "d", "0", [(0.0, 0), (20e-12, 1)], "0.4")
+    assert line == ("bd d 0 v = pwl(time, -1000000000000.0000p, {0*0.4}, 0.0000p, {0*0.4}, "
+                    "20.0000p, {1*0.4}, 1000000000020.0000p, {1*0.4})")
 
 
 def test_sources_refuse_bad_shapes():
