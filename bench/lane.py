@@ -73,7 +73,6 @@ def lane_run(codes, includes, folder, max_step, tolerances, method, log):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
-    parser.add_argument("--standin", default="", help="comma list of leaves run as bench stand-ins, or all")
     parser.add_argument("--run", help="run folder")
     parser.add_argument("--cwire", type=float, help="wire load on every local net (F), outside signoff only")
     parser.add_argument("--reference", action="store_true",
@@ -96,10 +95,6 @@ def main():
     def log(text):
         print(text, file=sys.stderr, flush=True)
 
-    standins = set(lanedeck.LEAVES) if args.standin == "all" else set(filter(None, args.standin.split(",")))
-    unknown = standins - set(lanedeck.LEAVES)
-    if unknown:
-        parser.error(f"no leaf named {', '.join(sorted(unknown))}")
     if args.reference and (args.max_step_ps or args.method or args.tolerances):
         parser.error("--reference sets its own step and method")
     if args.fixed_codes and None in (args.zq, args.vref, args.strobe):
@@ -113,7 +108,7 @@ def main():
     values = ngrun.corner_values(args.corner)
     vdd = float(os.environ.get("SIGNOFF_VDD") or values["vdd"])
     vddq = float(os.environ.get("SIGNOFF_VDDQ") or values["vddq"])
-    includes = lanedeck.includes_for(standins, header, netlist)
+    includes = lanedeck.includes_for(header, netlist)
 
     # codes
     if args.measure_only:
@@ -165,9 +160,7 @@ def main():
                 figures[name] = saved["model"][name]
         figures.update(lanemeas.model_errors(figures, saved["model"]))
     figures["corner"] = args.corner
-    figures["netlist"] = ("transistor schematic" if not standins
-                          else "behavioural stand-ins" if standins == set(lanedeck.LEAVES)
-                          else "stand-ins for " + ", ".join(sorted(standins)))
+    figures["netlist"] = "transistor schematic"
     (folder / "figures.json").write_text(json.dumps(figures, indent=1))
     for name, value in figures.items():
         if isinstance(value, str):

@@ -305,15 +305,12 @@ def deck(codes, includes, state, max_step, tolerances="", timeline=None, method=
     return "\n".join(lines) + "\n"
 
 
-def includes_for(standins, header, netlist):
+def includes_for(header, netlist):
     paths = [header]
     if netlist:
         paths.append(netlist)
-    for leaf in LEAVES:
-        if leaf in standins:
-            paths.append(ROOT / "bench" / "standin" / f"{leaf}.sp")
-        elif not netlist:
-            paths.append(ROOT / "cells" / f"{leaf}.sp")
+    else:
+        paths += [ROOT / "cells" / f"{leaf}.sp" for leaf in LEAVES]
     paths += [ROOT / "cells" / f"{parent}.sp" for parent in PARENTS]
     paths += [ROOT / "bench" / "channel" / "channel.sp", ROOT / "bench" / "dram.sp"]
     return paths

@@ -4,32 +4,17 @@ import re
 
 import numpy as np
 
+import model
 from lanedeck import PERIOD, READ_LEAD, UI, WRITE_LEAD, read_bits, write_bits
 from meas import edges, energy, eye, prbs, strobe
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
-ASSIGNMENT = re.compile(rf"^\s*([A-Za-z_][\w.# ]*?)\s*=\s*({NUMBER})\s*$")
 PHASES = ["ph0", "ph90", "ph180", "ph270"]
 
 
 def printed_values(text, required=()):
-    """Every `name = number` line of an ngspice log or a bench's output, by name.
-
-    A name may hold spaces, as in ngspice's `Transient iterations = 5112`.
-    A required name that is missing, or whose line holds something other than one number,
-    raises ValueError.
-    """
-    values = {}
-    for line in text.splitlines():
-        match = ASSIGNMENT.match(line)
-        if match:
-            values[match.group(1)] = float(match.group(2))
-    for name in required:
-        if name not in values:
-            garbled = [line.strip() for line in text.splitlines()
-                       if re.match(rf"^\s*{re.escape(name)}\s*=", line)]
-            raise ValueError(f"{name}: cannot read {garbled[0]!r}" if garbled else f"{name} was not printed")
-    return values
+    """Every `name = number` line of an ngspice log or a bench's output, by name (model.parse with log=True)."""
+    return model.parse(text, required, log=True)
 
 
 def parameter(path, name, count=None):

@@ -15,7 +15,6 @@ import ngrun  # noqa: E402
 
 FIGURES = ("failures", "zq_open_timeouts")
 CASE = re.compile(r"^case (\S+): (PASS|FAIL)(?:\s+(.*))?$")
-COUNT = re.compile(r"^(\w+) = (\d+)$")
 
 
 class LogicBenchError(RuntimeError):
@@ -33,30 +32,29 @@ def parse(text):
     figures = {}
     cases = 0
     misses = []
+    others = []
     for line in text.splitlines():
         line = line.strip()
         if "%Error" in line:
             raise LogicBenchError(f"simulator error: {line}")
-        if line.startswith("case "):
-            found = CASE.match(line)
-            if not found:
-                raise LogicBenchError(f"unreadable case line: {line!r}")
-            cases += 1
-            if found.group(2) == "FAIL":
-                misses.append((found.group(1), found.group(3) or ""))
+        if not line.startswith("case "):
+            others.append(line)
             continue
-        name = line.split("=", 1)[0].strip()
-        if name in FIGURES:
-            found = COUNT.match(line)
-            if not found:
-                raise LogicBenchError(f"unreadable figure line: {line!r}")
-            if name in figures:
-                raise LogicBenchError(f"{name} printed twice")
-            figures[name] = int(found.group(2))
+        found = CASE.match(line)
+        if not found:
+            raise LogicBenchError(f"unreadable case line: {line!r}")
+        cases += 1
+        if found.group(2) == "FAIL":
+            misses.append((found.group(1), found.group(3) or ""))
 
-    missing = [name for name in FIGURES if name not in figures]
-    if missing:
-        raise LogicBenchError(f"no {' or '.join(missing)} line in the model's output")
+    try:
+        printed = model.parse("\n".join(others), FIGURES)
+    except model.ModelError as error:
+        raise LogicBenchError(str(error)) from None
+    for name in FIGURES:
+        if printed[name] != int(printed[name]) or printed[name] < 0:
+            raise LogicBenchError(f"{name} = {printed[name]:g} is not a count")
+        figures[name] = int(printed[name])
     if cases == 0:
         raise LogicBenchError("the model ran no case")
     if figures["failures"] < len(misses):

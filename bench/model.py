@@ -21,6 +21,7 @@ EXPECTED = ["training_word_clocks", "read_margin_ui", "zq_code", "zq_code_a", "z
             "model_write_eye_mv", "model_read_strobe_margin_ps", "model_read_margin_left_ps",
             "model_read_margin_right_ps", "training_status"]
 FIGURE = re.compile(r"^([A-Za-z_]\w*) = (\S+)$")
+LOG_FIGURE = re.compile(r"^([A-Za-z_][\w.# ]*?)\s*=\s*(\S+)$")
 NUMBER = re.compile(r"^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$")
 
 
@@ -82,26 +83,35 @@ def run(binary, params, case, folder, extra=()):
     return text
 
 
-def parse(text, expected=EXPECTED):
-    """Figures printed as 'name = value'. A line with ' = ' that is not one figure, a figure
-    printed twice, a name that starts with 'error' or a missing expected name fails."""
+def parse(text, expected=EXPECTED, log=False):
+    """Figures printed as 'name = value'.
+
+    In a bench's output a line with ' = ' that is not one figure, a figure printed twice, a name
+    that starts with 'error' or a missing expected name fails. In an ngspice log (log=True) names
+    may hold spaces, other lines are passed over and a repeated name keeps its last value, but an
+    expected name must still be printed with one number."""
     figures = {}
     for line in text.splitlines():
         line = line.strip()
+        match = (LOG_FIGURE if log else FIGURE).match(line)
+        if log:
+            if match and NUMBER.match(match.group(2)):
+                figures[match.group(1)] = float(match.group(2))
+            continue
         if " = " not in line:
             continue
-        match = FIGURE.match(line)
         if not match or not NUMBER.match(match.group(2)):
-            raise ModelError(f"cannot read the model's line {line!r}")
+            raise ModelError(f"cannot read the line {line!r}")
         name = match.group(1)
         if name.lower().startswith("error"):
-            raise ModelError(f"the model printed {line!r}")
+            raise ModelError(f"the output holds {line!r}")
         if name in figures:
-            raise ModelError(f"the model printed {name} twice")
+            raise ModelError(f"{name} printed twice")
         figures[name] = float(match.group(2))
-    missing = [name for name in expected if name not in figures]
-    if missing:
-        raise ModelError(f"the model printed no {', '.join(missing)}")
+    for name in expected:
+        if name not in figures:
+            garbled = [line.strip() for line in text.splitlines() if re.match(rf"^\s*{re.escape(name)}\s*=", line)]
+            raise ModelError(f"{name}: cannot read {garbled[0]!r}" if garbled else f"{name} was not printed")
     return figures
 
 

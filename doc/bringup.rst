@@ -1,10 +1,12 @@
 Lane bring-up
 =============
 
-The lane was first closed at tt with every leaf block as its behavioural stand-in (bench/standin),
-then the transistor cells were swapped in as they became ready, in the groups below, with the lane
-rerun at tt after each group. Each run is ``python3 bench/lane.py --standin LIST --run build/swap/sN``,
-schematic, with the codes from the lane's own rule.
+The lane was first closed at tt with every leaf block as a behavioural stand-in, then the
+transistor cells were swapped in as they became ready, in the groups below, with the lane rerun at
+tt after each group. Each run was ``python3 bench/lane.py --standin LIST --run build/swap/sN``,
+schematic, with the codes from the lane's own rule. Once every leaf ran as transistors, the
+stand-ins and the lane's --standin option were retired, so these runs can no longer be repeated
+from the current tree.
 
 .. list-table::
    :header-rows: 1

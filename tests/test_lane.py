@@ -12,6 +12,7 @@ sys.path.insert(0, str(ROOT / "bench"))
 
 import lanedeck  # noqa: E402
 import lanemeas  # noqa: E402
+import model  # noqa: E402
 
 UI = lanedeck.UI
 CODES = {"zq": 62, "vref": 25, "strobe": 66}
@@ -84,12 +85,12 @@ def test_printed_values_known_answer():
 
 
 def test_printed_values_missing_name_fails():
-    with pytest.raises(ValueError, match="not printed"):
+    with pytest.raises(model.ModelError, match="not printed"):
         lanemeas.printed_values("vpu = 0.5\n", ["time_points"])
 
 
 def test_printed_values_garbled_number_fails():
-    with pytest.raises(ValueError, match="cannot read"):
+    with pytest.raises(model.ModelError, match="cannot read"):
         lanemeas.printed_values("time_points = 4x12\n", ["time_points"])
 
 
