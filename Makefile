@@ -3,7 +3,7 @@ PYTHON ?= python3
 CONFIG := signoff/pumdq.toml
 CORNER ?= tt
 
-.PHONY: all channel lane model logic reset rtl lint synth model-bin model-selftest test meas-test signoff plots wireload clean
+.PHONY: all channel lane model logic reset rtl lint synth model-bin model-selftest test meas-test signoff plots wireload blocks clean
 
 all: channel rtl
 
@@ -29,6 +29,14 @@ logic: channel model-bin
 BASE ?= build/signoff/pumdq/spec/lane
 wireload: channel model-bin
 	$(PYTHON) bench/wireload.py --base $(BASE)
+
+# every block testbench in bench/blocks at one corner, outside CI, each with the cells it instantiates
+BLOCK_DECKS := $(wildcard bench/blocks/*_tb.sp)
+blocks: channel
+	@for deck in $(BLOCK_DECKS); do \
+	    name=$$(basename $$deck .sp); echo "== $$name"; \
+	    $(PYTHON) bench/ngrun.py $$deck --corner $(CORNER) --cells-used --run build/blocks/$(CORNER)/$$name || exit 1; \
+	done
 
 # the Icarus reset test
 reset:

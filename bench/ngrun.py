@@ -143,6 +143,40 @@ def child_seconds(folder):
     return float((folder / "cpu_seconds").read_text())
 
 
+def instantiated(lines):
+    """Subcircuit names of the instance lines (X...) among lines, continuation lines joined."""
+    joined = []
+    for line in lines:
+        if line.startswith("+") and joined:
+            joined[-1] += " " + line[1:]
+        else:
+            joined.append(line)
+    names = []
+    for line in joined:
+        words = line.split()
+        if words and words[0][:1] in "xX":
+            plain = [word for word in words[1:] if "=" not in word]
+            if plain and plain[-1].lower() not in names:
+                names.append(plain[-1].lower())
+    return names
+
+
+def cells_used(lines):
+    """The cells in cells/ that lines instantiate, each after the cells inside it."""
+    found = []
+
+    def visit(name):
+        path = ROOT / "cells" / f"{name}.sp"
+        if name in found or not path.is_file():
+            return
+        for inner in instantiated(path.read_text().splitlines()):
+            visit(inner)
+        found.append(name)
+    for name in instantiated(lines):
+        visit(name)
+    return found
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("deck")
@@ -150,6 +184,8 @@ def main():
     parser.add_argument("--temp", type=float)
     parser.add_argument("--param", action="append", default=[], help="name=value")
     parser.add_argument("-c", "--cell", action="append", default=[], help="include cells/NAME.sp")
+    parser.add_argument("--cells-used", action="store_true",
+                        help="include every cell that the deck instantiates, and the cells inside those")
     parser.add_argument("--run", help="run folder (default build/run/DECK-CORNER)")
     args = parser.parse_args()
 
@@ -161,7 +197,10 @@ def main():
     write_spiceinit(folder)
 
     title, *body = deck.read_text().splitlines()
-    includes = [".include header.sp"] + [f".include {ROOT}/cells/{name}.sp" for name in args.cell]
+    cells = list(args.cell)
+    if args.cells_used:
+        cells += [name for name in cells_used(body) if name not in cells]
+    includes = [".include header.sp"] + [f".include {ROOT}/cells/{name}.sp" for name in cells]
     (folder / "deck.sp").write_text("\n".join([title, *includes, *body]) + "\n")
     try:
         text = run("deck.sp", folder)

@@ -3,7 +3,9 @@ ckbuf unit testbench
 .param t0=210p
 
 * bench phases, each into its own ckbuf
-Vdd vdd 0 {vdd}
+* The supply ramps from zero, because the mux4 loads with fixed data leave nodes
+* that the DC operating point finds only by gmin stepping.
+Vdd vdd 0 PWL(0 0 50p {vdd})
 Vck0 src0 0 PULSE(0 {vdd} {t0-10p} {tedge} {tedge} {250p-tedge} 500p)
 Vck90 src90 0 PULSE(0 {vdd} {t0+115p} {tedge} {tedge} {250p-tedge} 500p)
 Vck180 src180 0 PULSE({vdd} 0 {t0-10p} {tedge} {tedge} {250p-tedge} 500p)
@@ -33,13 +35,14 @@ Cy2 y2 0 3f
 Cy3 y3 0 3f
 Cy4 y4 0 3f
 
-.tran 1p 2.2n
+.tran 1p 2.2n uic
 
 * edges and delay, third period
 .meas tran rise_ps trig v(ck0) val={0.2*vdd} rise=1 td=1.1n targ v(ck0) val={0.8*vdd} rise=1 td=1.1n
 .meas tran fall_ps trig v(ck0) val={0.8*vdd} fall=1 td=1.1n targ v(ck0) val={0.2*vdd} fall=1 td=1.1n
-.meas tran rise90 trig v(ck90) val={0.2*vdd} rise=1 td=1.1n targ v(ck90) val={0.8*vdd} rise=1 td=1.1n
-.meas tran fall90 trig v(ck90) val={0.8*vdd} fall=1 td=1.1n targ v(ck90) val={0.2*vdd} fall=1 td=1.1n
+* ck90 falls close to 1.1 ns, so its edges are read from 1.2 ns
+.meas tran rise90 trig v(ck90) val={0.2*vdd} rise=1 td=1.2n targ v(ck90) val={0.8*vdd} rise=1 td=1.2n
+.meas tran fall90 trig v(ck90) val={0.8*vdd} fall=1 td=1.2n targ v(ck90) val={0.2*vdd} fall=1 td=1.2n
 .meas tran edge_ps param='1e12*max(max(rise_ps,fall_ps),max(rise90,fall90))'
 .meas tran delay_rise trig v(src0) val={vdd/2} rise=1 td=1.1n targ v(ck0) val={vdd/2} rise=1 td=1.1n
 .meas tran delay_fall trig v(src0) val={vdd/2} fall=1 td=1.1n targ v(ck0) val={vdd/2} fall=1 td=1.1n
