@@ -423,6 +423,8 @@ def zq_offset(data, swap_time, vdd):
 
 RX_RAMP = 15e-9                # dq from 0 to 0.3 V, and back down
 RX_PERIOD = 2 * RX_RAMP + 2e-9  # a vref level: 1 ns to settle, the two ramps, 1 ns
+# The ramps are slow against the rxamp, and against 20 ps a 40 ps step moves rx_out by 3 uV.
+RX_DC_MAXIMUM = 40e-12
 
 
 def rx_dc_deck(includes):
@@ -445,7 +447,7 @@ def rx_dc_deck(includes):
              "xrx dq vref en rxp rxn vdd 0 rxamp", "* four samplers' inputs", "crxp rxp 0 20f", "crxn rxn 0 20f",
              "", "* KLU, because Sparse 1.3 meets a zero pivot with dq exactly at vref", ".options klu", ""]
     lines += tran_control(len(RX_VREF_SHARES) * RX_PERIOD, ["v(dq)", "v(vref)", "v(rxp)", "v(rxn)"],
-                          10e-12, 20e-12, uic=True)
+                          10e-12, RX_DC_MAXIMUM, uic=True)
     return "\n".join(lines)
 
 
@@ -476,7 +478,9 @@ def parse_rx_dc(data, vddq):
 RX_STEP_AT = 1.0e-9
 RX_STEP_WIDTH = 1.0e-9
 RX_STEP_STOP = 3.0e-9
-RX_STEP_MAXIMUM = 2e-12
+# At 4 ps rx_delay and rx_tau (fitted on a 0.25 ps grid) came out as at 2 ps, one grid point
+# from a Gear run at 1 ps in rx_tau.
+RX_STEP_MAXIMUM = 4e-12
 
 
 def phase_sources(period=1e-9):
@@ -510,8 +514,6 @@ def rx_step_deck(includes):
              "xsa3 rxp rxn ph270 s3 sb3 vdd 0 sampler",
              "* deser flop inputs",
              "cs0 s0 0 1f", "cs1 s1 0 1f", "cs2 s2 0 1f", "cs3 s3 0 1f", ""]
-    # A 2 ps maximum step halves the time points. rx_delay and rx_tau, fitted on a 0.25 ps
-    # grid, came out as at 1 ps or one grid point away (rx_tau at tt).
     lines += tran_control(RX_STEP_STOP, ["v(dq)", "v(vref)", "v(rxp)", "v(rxn)"], maximum=RX_STEP_MAXIMUM,
                           uic=True)
     return "\n".join(lines)
@@ -607,10 +609,10 @@ SAMPLER_MAXIMUM = 5e-12
 APERTURE_STEP = 50e-3
 APERTURE_WINDOW = (-40e-12, 60e-12)
 APERTURE_HALVINGS = 10
-# The input step's corners are breakpoints, so a 2 ps maximum step places it as exactly as
-# 0.5 ps did and moves the aperture by about 0.01 ps. That can still flip the last decision
-# of a search, so it halves the window once more than it did at 0.5 ps (to 0.1 ps).
-APERTURE_TRAN = "tran 0.5p 950p 0 2p uic"
+# The input step's corners are breakpoints, so a 3 ps maximum step places it as exactly as
+# 0.5 ps did. The aperture moves by about 0.01 ps, which can still flip the last decision of a
+# search (0.1 ps at ff against 2 ps), so the window is halved once more than at 0.5 ps.
+APERTURE_TRAN = "tran 0.5p 950p 0 3p uic"
 
 
 def aperture_deck(includes, vdd):
@@ -733,10 +735,10 @@ def lone_one_pulse(t, v, t_zero, length=PULSE_LENGTH, dt=PULSE_DT, base_span=(30
     return base, pulse
 
 
-# Maximum steps of the pulse runs. Against 2 ps, 3 ps moves the read pulse by 0.44 mV at most
-# and 4 ps the write crosstalk by 0.14 mV at most (tt, ss and ff).
+# Maximum steps of the pulse runs. Against 2 ps, 3 ps moves the read pulse by 0.44 mV at most.
+# Against a Gear run at 1 ps, 6 ps puts the write crosstalk 0.31 mV away.
 READ_MAXIMUM = 3e-12
-XTALK_MAXIMUM = 4e-12
+XTALK_MAXIMUM = 6e-12
 
 
 def read_deck(includes, code):
@@ -883,6 +885,9 @@ def nodeset_lines(state):
 # Write path
 
 WRITE_PROBES = ["v(far_dq)", "v(dq)", "v(vpu)"]
+# The pulse run integrates with the trapezoidal rule. At the same 2 ps step Gear put the pulse
+# 1.9 mV away from a Gear run at 1 ps, the trapezoidal rule 0.06 mV.
+WRITE_MAXIMUM = 2e-12
 
 WRITE_SETTLE = 1e-9
 # VPU sits on a 750 pF reservoir behind a slow loop, so the write circuit powers up for
@@ -928,12 +933,13 @@ def write_deck(includes, code, state=None, cload="250f"):
     lines += ["rnear_dqst near_dqst 0 40", "rnear_dqsc near_dqsc 0 40",
               "xterm_dqst far_dqst 0 dram_term cload=250f", "xterm_dqsc far_dqsc 0 dram_term cload=250f",
               "xchan near_a1 dq near_a2 near_dqst near_dqsc far_a1 far_dq far_a2 far_dqst far_dqsc 0 channel",
-              f"xterm_dq far_dq 0 dram_term cload={cload}", "", ".options method=gear maxord=2", ""]
+              f"xterm_dq far_dq 0 dram_term cload={cload}", ""]
     if not state:
+        lines += [".options method=gear maxord=2", ""]
         return "\n".join(lines + settle_control(WRITE_POWER_UP, SETTLE_MAXIMUM)), None
     # KLU takes a quarter off the pulse run against Sparse, to within 4 uV
     lines += nodeset_lines(state) + ["", ".options klu", ""]
-    lines += tran_control(stop, WRITE_PROBES, PULSE_DT, 2e-12)
+    lines += tran_control(stop, WRITE_PROBES, PULSE_DT, WRITE_MAXIMUM)
     return "\n".join(lines), (victim,)
 
 

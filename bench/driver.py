@@ -28,7 +28,10 @@ LEAD_BITS = 2                  # write mode with zeros ahead of bit 0
 FIRST_BITS = [1, 0, 1, 0, 1, 0, 1, 0, 1, 0, 1, 1, 1, 1, 1, 1]
 TAIL = 0.3e-9                  # past the last bit, longer than the flight to the DRAM
 BURST_STEP = 1e-12
-BURST_MAXIMUM = 4e-12
+# The burst integrates with the trapezoidal rule at 2 ps. Gear at 4 ps put flight_ps 2.7 ps and
+# first16_ones_min_mv 1.5 mV away from a Gear run at 1 ps, and the trapezoidal rule at 2.5 ps
+# was still 0.12 ps out.
+BURST_MAXIMUM = 2e-12
 # The reference burst holds VPU still on this capacitor, so it is the same burst with VPU settled.
 STILL_VPU = "10u"
 REFERENCE = "_ref"
@@ -233,11 +236,12 @@ def driver_deck(includes, code, cload, mode, state=None, strobes=True, echo_seed
         # VPU held still by a large capacitor at its idle level.
         lines += ["", "* reference lane, VPU still", f"cstill vpu{REFERENCE} 0 {STILL_VPU}",
                   *lane_lines(cload, False, REFERENCE, f"vpu{REFERENCE}")]
-    lines += ["", ".options method=gear maxord=2", ""]
-    if mode == "burst":
+    if power_up:
+        lines += ["", ".options method=gear maxord=2", ""]
+    else:
         # reltol 2e-3 saves a third of the time points. Both lanes share them, so against the
         # default the shortfall moves by 0.02 mV and the levels of repeated ones by 0.03 mV.
-        lines += [".options reltol=2e-3", ""]
+        lines += ["", ".options reltol=2e-3", ""]
         # KLU takes a quarter or more off the burst against Sparse and moves its figures by 4 uV
         # at most. The power-ups stay on Sparse, where KLU took six times the iterations.
         lines += [".options klu", ""]

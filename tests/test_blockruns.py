@@ -675,10 +675,12 @@ def test_pulse_decks_steps():
     read, _ = blockruns.read_deck(includes, 63)
     assert tran_line(read) == ["tran 1p 16500p 0 3p"]
     xtalk, _ = blockruns.write_xtalk_deck(includes, 63, 0.58)
-    assert tran_line(xtalk) == ["tran 1p 11300p 0 4p"]
+    assert tran_line(xtalk) == ["tran 1p 11300p 0 6p"]
     write, times = blockruns.write_deck(includes, 63, {"vpu": 0.58, "dq": 0.1})
     assert tran_line(write) == ["tran 1p 6100p 0 2p"]
     assert ".options klu" in write and ".nodeset v(vpu)=0.58" in write
+    # the pulse runs integrate with the trapezoidal rule
+    assert not any("method=gear" in deck for deck in (read, xtalk, write))
     assert times == (blockruns.WRITE_SETTLE,)
 
 
@@ -691,6 +693,7 @@ def test_write_power_up_records_from_a_breakpoint():
                         "vsup_vddq vddq 0 pwl(0 0 100p {vddq} 399n {vddq})"]
     # power-ups stay on Sparse: KLU took six times the iterations on the driver's idle power-up
     assert ".options klu" not in deck
+    assert ".options method=gear maxord=2" in deck
 
 
 def test_zq_deck_step():
@@ -701,7 +704,7 @@ def test_zq_deck_step():
 
 def test_rx_step_deck_step():
     deck = blockruns.rx_step_deck([ROOT / "cells" / "vref.sp"])
-    assert tran_line(deck) == ["tran 1p 3000p 0 2p uic"]
+    assert tran_line(deck) == ["tran 1p 3000p 0 4p uic"]
 
 
 @pytest.mark.parametrize("workers", [1, 2])

@@ -205,6 +205,8 @@ def test_burst_deck_holds_the_idle_state_and_carries_the_reference_lane():
     assert "cstill vpu_ref 0" in text
     assert " uic" not in text
     assert ".options klu" in text
+    assert "method=gear" not in text
+    assert "tran 1p 2650p 0 2p" in text
     assert "xterm_far_dq far_dq 0 dram_term cload=250f" in text
 
 
@@ -219,6 +221,7 @@ def test_high_deck_powers_up_in_write_mode_with_the_driver_high():
     # the corner at 399 ns puts a time point at the start of the recorded ns
     assert "vsup_vdd vdd 0 pwl(0 0 100p {vdd} 399n {vdd})" in text
     assert ".options klu" not in text
+    assert ".options method=gear maxord=2" in text
     assert "xterm_far_dq far_dq 0 dram_term cload=500f" in text
     assert "xpst" not in text and "mismatch_seed" not in text
     seeded = driver.driver_deck(includes, 83, 250e-15, "high", strobes=False, echo_seed=True)
