@@ -1020,10 +1020,12 @@ def strobe_deck(includes, code, codes, state=None):
     lines += strobe_path_lines(includes, [(t, round(DRAM_HIGH * v, 9)) for t, v in t_points],
                                [(t, round(DRAM_HIGH * v, 9)) for t, v in c_points],
                                static_bits("zq", code, 7, CLOCK_OHM))
-    lines += ["", ".options method=gear maxord=2", ".options klu", ""]
+    method = STROBE_METHOD if state else "method=gear maxord=2"
+    lines += ["", f".options {method}", ".options klu", ""]
     if not state:
         # Steps of 10 ps and more ended in a time step too small while whole samplers loaded the
-        # phases. Without their latches 20 ps steps power up at tt, ss and ff, ss -40 C and ff 105 C.
+        # phases. Without their latches 20 ps steps power up at tt, ss, ff and ff 105 C, but 40 ps
+        # steps stop at tt and ff. At ss -40 C the 20 ps power-up has stopped at rd_en as well.
         return "\n".join(lines + settle_control(STROBE_POWER_UP, 20e-12)), None
     lines += strobe_start_lines(state)
     lines += tran_control(stop, ["v(dqs_t)", "v(dqs_c)", "v(arm)", "v(arm_en)", "v(ph0)", "v(ph90)",
@@ -1031,7 +1033,9 @@ def strobe_deck(includes, code, codes, state=None):
     return "\n".join(lines), bursts
 
 
-STROBE_STEP = 2e-12
+# Trap at 3.5 ps keeps each delay as near a gear 1 ps run as gear at 2 ps did, with a third fewer iterations
+STROBE_METHOD = "method=trap"
+STROBE_STEP = 3.5e-12
 PHASES = ("ph0", "ph90", "ph180", "ph270")
 LINE_SIDE = ("xchan.", "far_", "near_", "src_", "xdram", "xtst.", "xtsc.", "xest.", "xesc.", "dqs_t", "dqs_c")
 

@@ -48,7 +48,9 @@ SLOT = 4 * UI
 SETTLE = SLOT - 2 * UI
 COARSE_SLOT = 6 * UI
 COARSE_SETTLE = COARSE_SLOT - 2 * UI
-SWEEP_STEP = 2e-12
+# Trap at 4 ps moved the largest step by 0.21 ps at tt against gear at 2 ps, trap at 3.5 ps by 0.19 ps or less
+SWEEP_METHOD = "method=trap"
+SWEEP_STEP = 3.5e-12
 POWER_UP = 12e-9
 SETTLED_WINDOW = 1e-9
 SETTLED_DRIFT = 1e-3
@@ -59,7 +61,8 @@ RIPPLE_PKPK = 0.035
 RIPPLE_PERIODS = 2
 RIPPLE_SETTLE = 2e-9
 SUPPLY_OHM = 0.1
-RIPPLE_STEP = 2e-12
+# Trap at 4 ps moved the ripple's pk-pk by 0.08 ps against gear at 2 ps
+RIPPLE_STEP = 4e-12
 
 PROBES = ["v(dqs_t)", "v(dqs_c)", "v(dlp)", "v(dln)", "v(arm)", "v(vdd)", "v(ibias)",
           *(f"v({name})" for name in PHASES)]
@@ -141,7 +144,7 @@ def tied(name, level, resistance=LOGIC_OHM):
 
 # Deck
 
-def path_deck(includes, zq_code, plan, ripple=False, step=SWEEP_STEP):
+def path_deck(includes, zq_code, plan, ripple=False, step=SWEEP_STEP, method=SWEEP_METHOD):
     """dqsrx, dline and div4 with their bias, fed by the DRAM's DQS pair through the channel and
     the terminated pads, each phase loaded by the clock side of its sampler and the deser's
     phase buffers.
@@ -174,7 +177,7 @@ def path_deck(includes, zq_code, plan, ripple=False, step=SWEEP_STEP):
     zq_lines = [line for bit in range(7) for line in tied(f"zq{bit}", (zq_code >> bit) & 1, GATE_OHM)]
     lines += br.strobe_path_lines(includes, source_corners(levels, DRAM_HIGH),
                                   source_corners(levels, DRAM_HIGH, invert=True), zq_lines)
-    lines += ["", ".options method=gear maxord=2", ".options klu", ""]
+    lines += ["", f".options {method}", ".options klu", ""]
     lines += br.tran_control(plan.stop, PROBES, 1e-12, step, uic=True, start=plan.start - SETTLED_WINDOW)
     return "\n".join(lines)
 
@@ -458,10 +461,10 @@ def setup(folder, header, netlist):
     return folder, values, includes
 
 
-def run_path(folder, includes, zq_code, plan, ripple=False, step=SWEEP_STEP, name="sweep"):
+def run_path(folder, includes, zq_code, plan, ripple=False, step=SWEEP_STEP, name="sweep", method=SWEEP_METHOD):
     """The power-up and the plan in one run; returns the waveforms from the end of the power-up
     on and the CPU seconds. The bias must have settled by then."""
-    _, seconds = br.run_deck(folder, name, path_deck(includes, zq_code, plan, ripple, step))
+    _, seconds = br.run_deck(folder, name, path_deck(includes, zq_code, plan, ripple, step, method))
     data = wave.load(folder / name / "result.txt")
     t, ibias = data["time"], data["v(ibias)"]
     before = t < plan.start
@@ -525,6 +528,7 @@ def write_tables(path, codes, tables):
 REFERENCE_SLOT = 16 * UI
 REFERENCE_SETTLE = 10 * UI
 REFERENCE_STEP = 1e-12
+REFERENCE_METHOD = "method=gear maxord=2"
 
 
 def reference(folder, header, netlist, codes, sweep_tables, log):
@@ -536,7 +540,8 @@ def reference(folder, header, netlist, codes, sweep_tables, log):
     zq_code = leg_code(folder, includes)
     plan = Plan(codes, slot=REFERENCE_SLOT, settle=REFERENCE_SETTLE,
                 coarse=(REFERENCE_SLOT, REFERENCE_SETTLE))
-    data, seconds = run_path(folder, includes, zq_code, plan, step=REFERENCE_STEP, name="reference")
+    data, seconds = run_path(folder, includes, zq_code, plan, step=REFERENCE_STEP, name="reference",
+                             method=REFERENCE_METHOD)
     tables = code_tables(data, plan)
     tables.update(phase_code_delays(tables, plan.windows))
     write_tables(folder / "reference.txt", plan.codes, tables)

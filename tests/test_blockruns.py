@@ -729,3 +729,13 @@ def test_strobe_power_up_steps_20_ps_and_records_the_last_ns():
     deck, bursts = blockruns.strobe_deck(includes, 63, [0, 127])
     assert bursts is None
     assert [line for line in deck.splitlines() if line.startswith("tran ")] == ["tran 10p 12n 11n 20p uic"]
+
+
+def test_strobe_run_integrates_by_trap_and_its_power_up_by_gear():
+    includes = [ROOT / "cells" / "slice.sp", *CELLS]
+    run, bursts = blockruns.strobe_deck(includes, 63, [0, 127], {"ibias": 0.3})
+    power_up, _ = blockruns.strobe_deck(includes, 63, [0, 127])
+    assert ".options method=trap" in run.splitlines() and "maxord" not in run
+    assert ".options method=gear maxord=2" in power_up.splitlines() and "method=trap" not in power_up
+    stop = (bursts[-1][2] + 0.1e-9) * 1e12
+    assert [line for line in run.splitlines() if line.startswith("tran ")] == [f"tran 1p {stop:.0f}p 0 3.5p"]

@@ -381,3 +381,17 @@ def test_the_path_decks_take_their_edges_from_behavioural_sources_but_the_pair()
     code_bit = next(line for line in lines if line.startswith("blg_sc0 "))
     change = plan.changes[1][0] * 1e12
     assert f"{change:.4f}p, {{0*vdd}}, {change + 20:.4f}p, {{1*vdd}}" in code_bit
+
+
+def test_the_sweep_integrates_by_trap_and_the_reference_by_gear():
+    includes = [ROOT / "cells" / "sampler.sp", ROOT / "cells" / "deser.sp"]
+    plan = strobe.Plan(range(3))
+
+    def setting(lines):
+        tran = next(line for line in lines if line.startswith("tran "))
+        return [line for line in lines if line.startswith(".options method")], tran.split()[4]
+    assert setting(strobe.path_deck(includes, 80, plan).splitlines()) == ([".options method=trap"], "3.5p")
+    ripple = strobe.path_deck(includes, 80, plan, True, strobe.RIPPLE_STEP).splitlines()
+    assert setting(ripple) == ([".options method=trap"], "4p")
+    held = strobe.path_deck(includes, 80, plan, step=strobe.REFERENCE_STEP, method=strobe.REFERENCE_METHOD)
+    assert setting(held.splitlines()) == ([".options method=gear maxord=2"], "1p")
