@@ -367,9 +367,9 @@ Each figure is from the block's own testbench (bench/blocks/BLOCK_tb.sp) run wit
      - 1.4
    * - ser8to4
      - q margin before its first window opens (ps)
-     - 84.7
-     - 70.7
-     - 94.1
+     - 86.0
+     - 72.5
+     - 95.1
    * - predrv
      - pull-up to pull-down delay mismatch (ps)
      - 4.6 or less
@@ -455,6 +455,9 @@ Each figure is from the block's own testbench (bench/blocks/BLOCK_tb.sp) run wit
      - 124.6 to 125.4
      - 124.6 to 125.4
      - 124.6 to 125.4
+
+The ser8to4 row is from the runs of doc/runs/ser8to4_devices.txt on the cell of 246 devices, at
+0.15 fF, where the testbench starts from uic.
 
 Block rows
 ----------
@@ -627,9 +630,12 @@ figure beside the CI run's (doc/runs/wireload.txt, with the commands).
 Every corner writes and reads all 254 bits with the doubled load. At ss, one written bit of 127 used
 to take the previous half word's bit in the mux4 slot of ser8to4's q0, because the half select
 reached q0's flop only 33 ps before the phase step that closes it. q0's mux is now switched by clk1g
-itself, which gives it 169 ps there (doc/runs/ser8to4_wireload.txt). The 0.3 fF runs are of commit
+itself, which gave it 169 ps there (doc/runs/ser8to4_wireload.txt). ser8to4 has since been rebuilt
+with latches and pass-gate muxes (246 devices instead of 432), and its testbench at ss and 0.3 fF
+gives q0's flop 281 ps of setup margin, with q3's hold margin the smallest at every condition
+(41.6 ps at ff and 0.3 fF, doc/runs/ser8to4_devices.txt). The 0.3 fF lane runs are of commit
 da3180f, beside the CI run of the same commit, and were not run again after the benches' sources and
-step limits changed.
+step limits changed or with the rebuilt ser8to4.
 
 Known limits
 ------------

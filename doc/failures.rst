@@ -36,6 +36,14 @@ Write path
   A NAND2 and a pass gate of matched delay split d.
 - predrv's pull-up and pull-down delays moved 9 ps apart once the real txout and legs loaded them.
   The pass gate and the split NAND2 were resized (4.6 ps or less).
+- ser8to4 rebuilt with latches and pass-gate muxes needed gmin stepping for its testbench's
+  operating point, which is solved with vdd still at 0 V while the bench holds d3, d6 and d7 at 0.7 V.
+  The nodes behind the d inputs sat at 0.2 to 0.44 V, fed through pass gates whose PMOS gates are
+  at 0 V. The testbench now starts with uic and reset brings the cell up from 0 V. The previous
+  cell gives the same margins either way.
+- In the same cell, with 3-fin drivers on lower and upper, q3's input hold margin at ff fell to
+  30.4 ps (36.9 ps before). The select now reaches q3's input through one pass gate instead of an
+  OAI and an inverter. The lower driver is 1 fin now, which slows the select and gives 36.0 ps.
 
 Driver and replica
 ------------------

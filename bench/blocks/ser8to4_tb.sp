@@ -5,8 +5,8 @@ ser8to4 unit testbench
 .param e1={t0+500p}
 .param launch={e1+120p}
 
-* The supply ramps up from zero. The flop loops make the DC operating point
-* fail to converge at the cold corners, and a ramp avoids it.
+* The supply ramps up from zero and the run starts with uic, so no operating
+* point is solved and reset has to bring the cell up from every node at 0 V.
 Vdd vdd 0 PWL(0 0 50p {vdd})
 * e1 as a node voltage, for the checks in .control
 Vtimebase timebase 0 {e1}
@@ -67,7 +67,7 @@ Cyprev yprev 0 3f
 Cdqst dqst 0 3f
 Cdqsc dqsc 0 3f
 
-.tran 2p 4.5n
+.tran 2p 4.5n uic
 
 * divider: held in reset, then 1 GHz and 500 MHz rising together
 .meas tran clk1g_reset_max max v(clk1g) from={t0+200p} to={e1}

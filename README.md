@@ -90,7 +90,8 @@ and the model's own figures move by less than 2.1 ps and 0.3 mV (record of commi
 the benches' sources and step limits changed, and not run again since). At ss, ser8to4's q0 slot used
 to write one bit of 127 wrong with the doubled load, because its half select settled only 33 ps before
 q0's flop closed. q0's mux is now switched by clk1g itself, with 169 ps of setup margin there
-(doc/runs/ser8to4_wireload.txt).
+(doc/runs/ser8to4_wireload.txt), and 281 ps in its testbench since the cell was rebuilt with 246
+devices (doc/runs/ser8to4_devices.txt).
 
 ### Crossed corners
 
@@ -156,8 +157,9 @@ and against a gear reference at 1 ps it holds the write eye within 1.74 mV and e
 1.64 ps at tt. CI is still over the 30 minutes that it aims at and the 150 CPU minutes that a 2-core
 machine allows. The lane bench sets the wall time: its block runs took 4 minutes on the loaded
 machine and its deck 28, and for the last 5 minutes of the spec group the three lane decks ran
-alone. What is left is the number of devices that the lane evaluates at every time point (2,249),
-most of them in the predrivers (516), ser8to4 (432), the deserialiser (350) and dline (277).
+alone. What is left is the number of devices that the lane evaluates at every time point (2,063),
+most of them in the predrivers (516), the deserialiser (350), dline (277) and ser8to4 (246, down
+from 432 with latches in place of most flops, doc/runs/ser8to4_devices.txt).
 
 ## Layout of the repository
 
