@@ -426,10 +426,10 @@ Each figure is from the block's own testbench (bench/blocks/BLOCK_tb.sp) run wit
      - 17.8
      - 10.5
    * - deser
-     - worst setup and hold at any capture (ps)
-     - 109, 138
-     - 102, 143
-     - 114, 135
+     - worst setup and hold at any latch (ps), deser_tb runs of 2026-12-22 in doc/runs/deser_devices.txt
+     - 177.2, 130.9
+     - 180.2, 133.1
+     - 175.0, 129.4
    * - dqsrx
      - duty error (ps)
      - 0.006

@@ -82,6 +82,15 @@ Read data path
   760 ohm loads gives 2.97.
 - rxamp's operating point met a zero pivot when dq equals vref exactly. Its testbench uses KLU.
 - The deser testbench found no operating point at -40 C because of its latches. It starts from zero (uic).
+- The first latch-based deser shared one pair of keeper rails among the latches on each window, to
+  save two devices a latch. With the rails cut during a write, a latch being written high still
+  reached, through its own keeper and the floating rail, the keepers of latches in the group that
+  held a low, and lost the write (one wrong bit in 24 at tt). Every latch has its own feedback
+  transmission gate now.
+- The deser's window gates first took the first phase-buffer stage as NOR inputs, so
+  blockruns.phase_load_lines counted seven of their devices as phase buffers and the strobe decks
+  would have carried parts of gates. The windows are NAND gates on the second stage now, which
+  leaves the first stage driving the second alone, as before.
 
 Strobe path
 -----------

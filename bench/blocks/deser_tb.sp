@@ -1,8 +1,8 @@
 deser unit testbench
 .param skew=200p arm_off=20n arm_on=21n
 
-* supplies, reset released while ph0 is low
-Vdd vdd 0 {vdd}
+* supply ramped from zero, reset released while ph0 is low
+Vdd vdd 0 pwl(0 0 100p {vdd})
 Vrst rsts 0 pwl(0 0 290p 0 310p {vdd})
 Rrst rsts rst_n 150
 
@@ -16,10 +16,13 @@ Vph90 phs90 0 pulse(0 {vdd} 615p 20p 20p 230p 500p)
 Vph180 phs180 0 pulse(0 {vdd} 740p 20p 20p 230p 500p)
 Vph270 phs270 0 pulse(0 {vdd} 865p 20p 20p 230p 500p)
 Vph0m phs0 ph0m 0
+Vph90m phs90 ph90m 0
+Vph180m phs180 ph180m 0
+Vph270m phs270 ph270m 0
 Rph0 ph0m ph0 150
-Rph90 phs90 ph90 150
-Rph180 phs180 ph180 150
-Rph270 phs270 ph270 150
+Rph90 ph90m ph90 150
+Rph180 ph180m ph180 150
+Rph270 ph270m ph270 150
 
 * sampler outputs, bytes 01111000 10000000 01110111 then a toggling tail,
 * each sampler changing skew after its own phase rises
@@ -62,9 +65,10 @@ foreach case margin_early margin_late late
     alterparam skew=200p
   end
   reset
-  * no operating point, because the latches' op fails to converge at -40 C
+  * no operating point, because the latches' op fails to converge at -40 C, and none is
+  * needed from the ramp
   tran 2p 4.9n uic
-  let half = 0.5*v(vdd)[0]
+  let half = 0.5*vecmax(v(vdd))
   set vh = "$&half"
   let errors = 0
   let index = 0
@@ -84,21 +88,21 @@ foreach case margin_early margin_late late
   echo "bits_checked_$case = $&index"
 end
 
-* setup and hold at every capture, from the last run with the sampler
-* outputs late; each data net changes on its own grid of 500 or 1000 ps,
-* so one transition and the next capture edge give both figures
-set nets = ( q0 q1 q2 q3 xdut.r0 xdut.r1 xdut.r2 xdut.w0 xdut.w1 xdut.w2 xdut.w3 xdut.w0 xdut.w1 xdut.w2 xdut.w3 xdut.e0 xdut.e1 xdut.e2 xdut.e3 )
-set clocks = ( c270 c0 c90 c180 c180 c180 c180 rd rd rd rd rdb rdb rdb rdb rdb rdb rdb rdb )
-set grids = ( 500 500 500 500 500 500 500 500 500 500 500 500 500 500 500 1000 1000 1000 1000 )
-let setups = vector(19)
-let holds = vector(19)
+* setup and hold at every capture, from the last run with the sampler outputs late.
+* A latch captures as its window closes. Each data net changes on its own grid of 500 or
+* 1000 ps, so one transition and the next closing edge give both figures.
+set nets = ( q0 q2 q1 q1 q3 q3 xdut.a0 xdut.a0 xdut.a2 xdut.a2 xdut.k0 xdut.k1 xdut.k2 xdut.k3 xdut.e0 xdut.e1 xdut.e2 xdut.e3 xdut.l4 xdut.l5 xdut.l6 xdut.l7 )
+set clocks = ( c90 c270 wc wd wf we wc wd wf we wc wc wc wc ws ws ws ws ws ws ws ws )
+set grids = ( 500 500 500 500 500 500 500 500 500 500 1000 1000 1000 1000 1000 1000 1000 1000 1000 1000 1000 1000 )
+let setups = vector(22)
+let holds = vector(22)
 let index = 0
-repeat 19
+repeat 22
   let position = index + 1
   set k = "$&position"
   meas tran tdata when v($nets[$k])=$vh cross=1 from=1.4n
   set tfrom = "$&tdata"
-  meas tran tclock when v(xdut.$clocks[$k])=$vh rise=1 from=$tfrom
+  meas tran tclock when v(xdut.$clocks[$k])=$vh fall=1 from=$tfrom
   let grid = $grids[$k]*1e-12
   let setup = tclock - tdata
   if setup gt grid
@@ -114,6 +118,12 @@ let hold_min_ps = vecmin(holds)
 echo "setup_min_ps = $&setup_min_ps"
 echo "hold_min_ps = $&hold_min_ps"
 
+* the output latches' window, the narrowest
+meas tran twopen when v(xdut.ws)=$vh rise=1 from=2n
+meas tran twshut when v(xdut.ws)=$vh fall=1 from=2n
+let output_window_ps = (twshut - twopen)*1e12
+echo "output_window_ps = $&output_window_ps"
+
 * read clock period and reset hold
 meas tran tr3 when v(rclk)=$vh rise=3
 meas tran tr4 when v(rclk)=$vh rise=4
@@ -123,15 +133,30 @@ meas tran rclk_reset max v(rclk) from=150p to=480p
 let rclk_in_reset_mv = rclk_reset*1e3
 echo "rclk_in_reset_mv = $&rclk_in_reset_mv"
 
+* outputs against the falling rclk edge that they follow (d0 changes on the one near 3 ns)
+meas tran tout when v(d0)=$vh cross=1 from=2.5n
+meas tran tdrop when v(rclk)=$vh fall=1 from=2.5n
+let d_after_rclk_fall_ps = (tout - tdrop)*1e12
+echo "d_after_rclk_fall_ps = $&d_after_rclk_fall_ps"
+
 * first read clock edge after reset, from the ph0 edge at 500 ps
 meas tran tfirst when v(rclk)=$vh rise=1
 let rclk_first_delay_ps = (tfirst - 500p)*1e12
 echo "rclk_first_delay_ps = $&rclk_first_delay_ps"
 
-* phase input charge over a ph0 rising edge
+* phase input charge over each phase's rising edge
 meas tran qph0 integ i(Vph0m) from=1.48n to=1.6n
-let ph_cap_ff = qph0/v(vdd)[0]*1e15
+meas tran qph90 integ i(Vph90m) from=1.605n to=1.725n
+meas tran qph180 integ i(Vph180m) from=1.73n to=1.85n
+meas tran qph270 integ i(Vph270m) from=1.855n to=1.975n
+let ph_cap_ff = qph0/vecmax(v(vdd))*1e15
+let ph90_cap_ff = qph90/vecmax(v(vdd))*1e15
+let ph180_cap_ff = qph180/vecmax(v(vdd))*1e15
+let ph270_cap_ff = qph270/vecmax(v(vdd))*1e15
 echo "ph_cap_ff = $&ph_cap_ff"
+echo "ph90_cap_ff = $&ph90_cap_ff"
+echo "ph180_cap_ff = $&ph180_cap_ff"
+echo "ph270_cap_ff = $&ph270_cap_ff"
 
 * restart with arm: low from 2.6 to 3.3 ns while the phases keep running; the divider
 * must hold rclk low and start again on the ph0 edge at 3.5 ns, as after reset

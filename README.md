@@ -156,8 +156,8 @@ and against a gear reference at 1 ps it holds the write eye within 1.74 mV and e
 1.64 ps at tt. CI is still over the 30 minutes that it aims at and the 150 CPU minutes that a 2-core
 machine allows. The lane bench sets the wall time: its block runs took 4 minutes on the loaded
 machine and its deck 28, and for the last 5 minutes of the spec group the three lane decks ran
-alone. What is left is the number of devices that the lane evaluates at every time point (2,249),
-most of them in the predrivers (516), ser8to4 (432), the deserialiser (350) and dline (277).
+alone. What is left is the number of devices that the lane evaluates at every time point (2,151),
+most of them in the predrivers (516), ser8to4 (432), dline (277) and the deserialiser (252).
 
 ## Layout of the repository
 
