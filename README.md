@@ -157,9 +157,9 @@ and against a gear reference at 1 ps it holds the write eye within 1.74 mV and e
 1.64 ps at tt. CI is still over the 30 minutes that it aims at and the 150 CPU minutes that a 2-core
 machine allows. The lane bench sets the wall time: its block runs took 4 minutes on the loaded
 machine and its deck 28, and for the last 5 minutes of the spec group the three lane decks ran
-alone. What is left is the number of devices that the lane evaluates at every time point (2,063),
-most of them in the predrivers (516), the deserialiser (350), dline (277) and ser8to4 (246, down
-from 432 with latches in place of most flops, doc/runs/ser8to4_devices.txt).
+alone. What is left is the number of devices that the lane evaluates at every time point (1,965),
+most of them in the predrivers (516), dline (277), the deserialiser (252, down from 350,
+doc/runs/deser_devices.txt) and ser8to4 (246, down from 432, doc/runs/ser8to4_devices.txt).
 
 ## Layout of the repository
 
