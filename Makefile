@@ -30,13 +30,23 @@ BASE ?= build/signoff/pumdq/spec/lane
 wireload: channel model-bin
 	$(PYTHON) bench/wireload.py --base $(BASE)
 
-# every block testbench in bench/blocks at one corner, outside CI, each with the cells it instantiates
-BLOCK_DECKS := $(wildcard bench/blocks/*_tb.sp)
-blocks: channel
-	@for deck in $(BLOCK_DECKS); do \
-	    name=$$(basename $$deck .sp); echo "== $$name"; \
-	    $(PYTHON) bench/ngrun.py $$deck --corner $(CORNER) --cells-used --run build/blocks/$(CORNER)/$$name || exit 1; \
-	done
+# every block testbench in bench/blocks at one corner, each with the cells it instantiates and
+# the parameters its '* ngrun params' lines name (see bench/ngrun.py), two runs at a time; not part
+# of CI. dline_tb takes about as long as all the others together, so it starts first.
+BLOCK_NAMES := $(basename $(notdir $(wildcard bench/blocks/*_tb.sp)))
+BLOCK_NAMES := $(filter dline_tb,$(BLOCK_NAMES)) $(filter-out dline_tb,$(BLOCK_NAMES))
+blocks:
+	@$(MAKE) --no-print-directory -j2 -k --output-sync=target $(BLOCK_NAMES:%=block-%); status=$$?; \
+	for name in $(BLOCK_NAMES); do \
+	    folder=build/blocks/$(CORNER)/$$name; \
+	    printf '%-16s %-5s %10s CPU s\n' $$name "$$(cat $$folder/status 2>/dev/null || echo -)" \
+	        "$$(cat $$folder/cpu_seconds 2>/dev/null || echo -)"; \
+	done; exit $$status
+
+block-%:
+	@echo "== $*"; mkdir -p build/blocks/$(CORNER)/$*; rm -f build/blocks/$(CORNER)/$*/cpu_seconds build/blocks/$(CORNER)/$*/status
+	@if $(PYTHON) bench/ngrun.py bench/blocks/$*.sp --corner $(CORNER) --cells-used --run build/blocks/$(CORNER)/$*; \
+	then echo pass > build/blocks/$(CORNER)/$*/status; else echo FAIL > build/blocks/$(CORNER)/$*/status; exit 1; fi
 
 # the Icarus reset test
 reset:

@@ -177,12 +177,38 @@ def cells_used(lines):
     return found
 
 
+DECK_PARAMS = re.compile(r"^\*\s*ngrun params(?:\s+(\w+))?:(.*)$")
+
+
+def deck_params(lines, corner_name):
+    """Parameters that a deck asks the runner for, as {name: value}.
+
+    A deck names them in comment lines near its top, for every corner or for one:
+
+        * ngrun params: cload=250f
+        * ngrun params tt: zq=62
+
+    A corner's own line overrides the common one, and --param overrides both."""
+    common, own = {}, {}
+    for line in lines:
+        found = DECK_PARAMS.match(line.strip())
+        if not found or found.group(1) not in (None, corner_name):
+            continue
+        for word in found.group(2).split():
+            name, equals, value = word.partition("=")
+            if not (equals and name and value):
+                raise ValueError(f"ngrun params: {word!r} is not name=value in {line.strip()!r}")
+            (own if found.group(1) else common)[name] = value
+    return {**common, **own}
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("deck")
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--temp", type=float)
-    parser.add_argument("--param", action="append", default=[], help="name=value")
+    parser.add_argument("--param", action="append", default=[],
+                        help="name=value, over the corner's and the deck's own (see deck_params)")
     parser.add_argument("-c", "--cell", action="append", default=[], help="include cells/NAME.sp")
     parser.add_argument("--cells-used", action="store_true",
                         help="include every cell that the deck instantiates, and the cells inside those")
@@ -192,11 +218,12 @@ def main():
     deck = pathlib.Path(args.deck)
     folder = pathlib.Path(args.run or ROOT / "build" / "run" / f"{deck.stem}-{args.corner}")
     folder.mkdir(parents=True, exist_ok=True)
-    params = dict(item.split("=", 1) for item in args.param)
+    title, *body = deck.read_text().splitlines()
+    params = deck_params(body, args.corner)
+    params.update(item.split("=", 1) for item in args.param)
     (folder / "header.sp").write_text(corner_header(args.corner, args.temp, params))
     write_spiceinit(folder)
 
-    title, *body = deck.read_text().splitlines()
     cells = list(args.cell)
     if args.cells_used:
         cells += [name for name in cells_used(body) if name not in cells]

@@ -13,7 +13,7 @@ import ngrun  # noqa: E402
 from meas import edges, wave  # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
-DECK = ROOT / "bench" / "blocks" / "strobe_path_tb.sp"
+DECK = ROOT / "bench" / "strobe_path.sp"
 CELLS = ["pdleg", "esd", "bias", "dqsrx", "dline", "div4"]
 UI = 125e-12
 DRAM_HIGH = 0.4

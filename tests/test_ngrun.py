@@ -95,3 +95,67 @@ def test_sources_refuse_bad_shapes():
         ngrun.pwl_source("x", "x", "0", [(0.0, 0), (1e-12, 1), (1e-12, 0)])
     with pytest.raises(ValueError):
         ngrun.clock_source("x", "x", "0", 1, 0, 300e-12, 500e-12)
+
+
+# Cells a deck instantiates
+
+def write_cells(folder, cells):
+    (folder / "cells").mkdir()
+    for name, text in cells.items():
+        (folder / "cells" / f"{name}.sp").write_text(text)
+
+
+CELLS = {
+    "parent": "* parent\n.subckt parent a b vdd vss\nXleft a m vdd vss leaf\nXright m b vdd vss\n"
+              "+ middle gain=2\nXinner m vss stage\n.subckt stage p n\nRs p n 1k\n.ends stage\n"
+              ".ends parent\n",
+    "middle": ".subckt middle a b vdd vss gain=1\nXdeep a b vss leaf legs={gain}\n.ends middle\n",
+    "leaf": ".subckt leaf a b vdd vss legs=1\nRleaf a b {1k/legs}\n.ends leaf\n",
+}
+
+
+def test_instantiated_joins_continuations_and_skips_parameters():
+    lines = ["title", "* Xcomment a b parent", "Xone a b", "+ c Parent scale=0.0625 rch=3",
+             "xtwo c d leaf legs=16", "Xthree e f", "+ parent", ".subckt inner p n", "Rx p n 1", ".ends"]
+    assert ngrun.instantiated(lines) == ["parent", "leaf"]
+
+
+def test_cells_used_puts_children_ahead_of_their_parent(tmp_path, monkeypatch):
+    write_cells(tmp_path, CELLS)
+    monkeypatch.setattr(ngrun, "ROOT", tmp_path)
+    deck = ["parent testbench", "Vdd vdd 0 0.7", "Xdut in out vdd 0", "+ parent", "Xload out 0 vdd 0 leaf legs=2"]
+    # stage is a subcircuit inside parent.sp, not a cell, so it is left out
+    assert ngrun.cells_used(deck) == ["leaf", "middle", "parent"]
+    assert ngrun.cells_used(["Xm a b vdd 0 middle gain=3"]) == ["leaf", "middle"]
+
+
+def test_a_deck_that_instantiates_nothing(tmp_path, monkeypatch):
+    write_cells(tmp_path, CELLS)
+    monkeypatch.setattr(ngrun, "ROOT", tmp_path)
+    deck = ["resistor testbench", "V1 a 0 1", "R1 a 0 1k", "* Xdut a 0 parent", ".op", ".end"]
+    assert ngrun.instantiated(deck) == []
+    assert ngrun.cells_used(deck) == []
+
+
+def test_cells_used_on_the_project_cells():
+    assert ngrun.cells_used(["Xdrv g0 g1 g2 g3 g4 g5 g6 g7 g8 g9 pad vddq 0 txdrv"]) == ["txout", "pdleg", "txdrv"]
+
+
+# Parameters a deck asks the runner for
+
+PARAM_DECK = ["* ngrun params: cload=250f zq=64", "* ngrun params tt: zq=62", "* ngrun params ss: zq=82 vpu0=0.57",
+              "* ngrun params ssx: zq=1", ".param tw=4n", "* an ordinary comment: zq=0"]
+
+
+def test_deck_params_by_corner():
+    assert ngrun.deck_params(PARAM_DECK, "tt") == {"cload": "250f", "zq": "62"}
+    assert ngrun.deck_params(PARAM_DECK, "ss") == {"cload": "250f", "zq": "82", "vpu0": "0.57"}
+    assert ngrun.deck_params(PARAM_DECK, "ff") == {"cload": "250f", "zq": "64"}
+    assert ngrun.deck_params(["V1 a 0 1", "* params: zq=1"], "tt") == {}
+
+
+def test_deck_params_refuse_a_word_without_a_value():
+    with pytest.raises(ValueError, match="zq"):
+        ngrun.deck_params(["* ngrun params tt: zq"], "tt")
+    with pytest.raises(ValueError):
+        ngrun.deck_params(["* ngrun params: =62"], "ff")
