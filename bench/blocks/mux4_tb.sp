@@ -6,7 +6,9 @@ mux4 unit testbench
 * supplies and bench phases
 * Every ckbuf output drives the four mux4 of the lane and 2 fF for the
 * ser8to4 phase input, a 4-fin inverter.
-Vdd vdd 0 {vdd}
+* The supply ramps from zero, because the stacks held by fixed data leave nodes
+* that the DC operating point finds only by gmin stepping.
+Vdd vdd 0 PWL(0 0 50p {vdd})
 Vck0 src0 0 PULSE(0 {vdd} {t0-10p} {tedge} {tedge} {250p-tedge} 500p)
 Vck90 src90 0 PULSE(0 {vdd} {t0+115p} {tedge} {tedge} {250p-tedge} 500p)
 Vck180 src180 0 PULSE({vdd} 0 {t0-10p} {tedge} {tedge} {250p-tedge} 500p)
@@ -53,7 +55,7 @@ Cyprev yprev 0 3f
 Cdqst dqst 0 3f
 Cdqsc dqsc 0 3f
 
-.tran 1p 10.7n
+.tran 1p 10.7n uic
 
 * high time of each window at 4 GHz (1010 in period 2, 0101 in period 6)
 .meas tran w0_rise when v(y)={vdd/2} rise=1 td={t0+1010p}

@@ -5,8 +5,10 @@ predrv unit testbench
 * vpu about 100 mV under vdd, the low end of the replica's range
 .param vpu_level={vdd-0.1}
 
-Vdd vdd 0 {vdd}
-Vpu vpu 0 {vpu_level}
+* The supplies ramp from zero, because the operating point of the static
+* decode is found only by gmin stepping.
+Vdd vdd 0 PWL(0 0 50p {vdd})
+Vpu vpu 0 PWL(0 0 50p {vpu_level})
 * t0 and the vpu level as node voltages, for the checks in .control
 Vtimebase timebase 0 {t0}
 Vpulevel pulevel 0 {vpu_level}
@@ -47,13 +49,13 @@ Xpre d dprev wr_en odt_en tap_en zq0 zq1 zq2 zq3 zq4 zq5 zq6 vpu
 
 * The next stage is the real one: txout at scale 1 and 16 legs on the pad,
 * terminated by 40 ohm and the 200 fF of pad and ESD.
-Vddq vddq 0 {vddq}
+Vddq vddq 0 PWL(0 0 50p {vddq})
 Xout g_pu g_tu g_td pad vddq 0 txout scale=1
 Xlegs g_pd0 g_pd1 g_pd2 g_pd3 g_pd4 g_pd5 g_pd6 pad 0 pdleg legs=16
 Rterm pad 0 40
 Cpad pad 0 200f
 
-.tran 1p {t0+4.8n}
+.tran 1p {t0+4.8n} uic
 
 .control
 run

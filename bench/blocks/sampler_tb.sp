@@ -1,8 +1,9 @@
 sampler unit testbench
 .param cm=0.2 ares=1m aap=0 polarity=1 toff=0 rsrc=1k
 
-* supplies
-Vdd vdd 0 {vdd}
+* The supply ramps from zero and every run starts with uic, because the operating
+* point of the held SR latch is found only by gmin stepping.
+Vdd vdd 0 pwl(0 0 50p {vdd})
 
 * clock, 2 GHz, 50% crossing of the first rising edge at 250 ps
 Vck cks 0 pulse(0 {vdd} 237.5p 25p 25p 225p 500p)
@@ -35,8 +36,9 @@ Cqb qb 0 0.15f
 set noaskquit
 
 * resolve 1 mV
-tran 0.5p 2.6n
-let half = 0.5*v(vdd)[0]
+tran 0.5p 2.6n uic
+let full = vecmax(v(vdd))
+let half = 0.5*full
 set vh = "$&half"
 meas tran tck2 when v(clk)=$vh rise=2
 meas tran tck3 when v(clk)=$vh rise=3
@@ -55,8 +57,8 @@ echo "resolve_1mv_ps = $&resolve_1mv_ps"
 meas tran qpeak max v(q) from=1.95n to=2.6n
 meas tran qbdip min v(qb) from=1.95n to=2.6n
 let repeat_glitch_mv = qpeak*1e3
-if (v(vdd)[0] - qbdip) gt qpeak
-  let repeat_glitch_mv = (v(vdd)[0] - qbdip)*1e3
+if (full - qbdip) gt qpeak
+  let repeat_glitch_mv = (full - qbdip)*1e3
 end
 echo "repeat_glitch_mv = $&repeat_glitch_mv"
 
@@ -67,8 +69,8 @@ echo "offset_sigma_mv = $&offset_sigma_mv"
 * clock input charge over a rising and a falling edge
 meas tran qrise integ i(Vckm) from=720p to=850p
 meas tran qfall integ i(Vckm) from=970p to=1100p
-let clk_cap_rise_ff = qrise/v(vdd)[0]*1e15
-let clk_cap_fall_ff = -qfall/v(vdd)[0]*1e15
+let clk_cap_rise_ff = qrise/full*1e15
+let clk_cap_fall_ff = -qfall/full*1e15
 echo "clk_cap_rise_ff = $&clk_cap_rise_ff"
 echo "clk_cap_fall_ff = $&clk_cap_fall_ff"
 
@@ -85,7 +87,7 @@ foreach dir 1 -1
     set mid = "$&midpoint"
     alterparam toff=$mid
     reset
-    tran 0.25p 1.05n
+    tran 0.25p 1.05n uic
     meas tran qend find v(q) at=1.04n
     let high = qend gt $vh
     let sampled = high
