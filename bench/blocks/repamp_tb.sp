@@ -1,4 +1,7 @@
 repamp testbench: replica loop gain, load steps and parking
+* ngrun params tt: zq=62
+* ngrun params ss: zq=82
+* ngrun params ff: zq=48
 
 Vdd vdd 0 {vdd}
 Vddq vddq 0 {vddq}
@@ -8,7 +11,7 @@ Coh vref_oh 0 1p
 Vhi his 0 {vdd}
 Rhi his hi 200
 
-* ZQ code of the leg from --param zq
+* ZQ code of the leg
 .param bit0={zq-2*floor(zq/2)} bit1={floor(zq/2)-2*floor(zq/4)} bit2={floor(zq/4)-2*floor(zq/8)}
 .param bit3={floor(zq/8)-2*floor(zq/16)} bit4={floor(zq/16)-2*floor(zq/32)}
 .param bit5={floor(zq/32)-2*floor(zq/64)} bit6={floor(zq/64)-2*floor(zq/128)}
@@ -37,9 +40,21 @@ Xampb repb vref_oh en vpub vdd 0 repamp
 * 0.5 mA on average, 2 mA for a quarter of each bit, from 5 ns to 35 ns
 Iload vpub 0 pulse(0 2m 5n 5p 5p 21.25p 125p 240)
 
-* Go straight to gmin stepping. A first plain Newton step at ff hits a
-* singular matrix in the stacked mirrors before it recovers.
-.option noopiter
+* Newton finds the operating point only from a start near it, at every node of the
+* stacked mirrors, or it falls back on gmin stepping. These are within 30 mV of it at
+* tt, ss and ff.
+.nodeset v(vpua)=0.58 v(ampin)={0.4*vddq} v(repa)={0.4*vddq} v(xouta.src)=0.23
++ v(xampa.ctl)=0.39 v(xampa.zc)=0.39 v(xampa.nb)=0.27 v(xampa.pbias)=0.41 v(xampa.rtop)=0.29
++ v(xampa.tail)=0.45 v(xampa.d1)=0.265 v(xampa.d2)=0.265 v(xampa.up)=0.425
++ v(xampa.nd11)=0.04 v(xampa.nd12)=0.016 v(xampa.nd21)=0.04 v(xampa.nd22)=0.016
++ v(xampa.nm11)=0.042 v(xampa.nm12)=0.016 v(xampa.nno1)=0.042 v(xampa.nno2)=0.016
++ v(xampa.npu1)={vdd-0.05} v(xampa.npu2)={vdd-0.02} v(xampa.npo1)={vdd-0.05} v(xampa.npo2)={vdd-0.02}
+.nodeset v(vpub)=0.58 v(repb)={0.4*vddq} v(xoutb.src)=0.23
++ v(xampb.ctl)=0.39 v(xampb.zc)=0.39 v(xampb.nb)=0.27 v(xampb.pbias)=0.41 v(xampb.rtop)=0.29
++ v(xampb.tail)=0.45 v(xampb.d1)=0.265 v(xampb.d2)=0.265 v(xampb.up)=0.425
++ v(xampb.nd11)=0.04 v(xampb.nd12)=0.016 v(xampb.nd21)=0.04 v(xampb.nd22)=0.016
++ v(xampb.nm11)=0.042 v(xampb.nm12)=0.016 v(xampb.nno1)=0.042 v(xampb.nno2)=0.016
++ v(xampb.npu1)={vdd-0.05} v(xampb.npu2)={vdd-0.02} v(xampb.npo1)={vdd-0.05} v(xampb.npo2)={vdd-0.02}
 
 .control
 op

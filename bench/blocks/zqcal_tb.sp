@@ -1,6 +1,9 @@
 zqcal unit testbench
-* Run with --param code=N (the calibrated code, no default). The bits reach the legs as CMOS levels
-* through 150 ohm. The sixteen driver legs are measured at 100 mV, and zqcal itself
+* ngrun params tt: code=62
+* ngrun params ss: code=82
+* ngrun params ff: code=48
+* code is the corner's ZQ code as trained on the model. The bits reach the legs as CMOS
+* levels through 150 ohm. The sixteen driver legs are measured at 100 mV, and zqcal itself
 * sits against rzq to vddq so the calibration point can be read beside them.
 * The deck starts with uic and ramped supplies and reads every value at 100 ns. The vref_zq
 * and vref_oh taps start at their divider values, and the power-up step that the comparator
