@@ -1,7 +1,10 @@
 driver testbench: write burst from idle through txdrv and the VPU replica
 
-* The runner supplies cload and zq with --param, and each must be given.
-.param ui=125p tw=4n nbits=128
+* ngrun params: cload=250f
+* ngrun params tt: zq=62 vpu0=0.5805 ctl0=0.3880
+* ngrun params ss: zq=82 vpu0=0.5713 ctl0=0.3707
+* ngrun params ff: zq=48 vpu0=0.5884 ctl0=0.4020
+.param ui=125p tw=40n nbits=128
 .param tstop={tw+(nbits+4)*ui}
 .param bit0={zq-2*floor(zq/2)} bit1={floor(zq/2)-2*floor(zq/4)} bit2={floor(zq/4)-2*floor(zq/8)}
 .param bit3={floor(zq/8)-2*floor(zq/16)} bit4={floor(zq/16)-2*floor(zq/32)}
@@ -10,6 +13,17 @@ driver testbench: write burst from idle through txdrv and the VPU replica
 * supplies
 Vdd vdd 0 {vdd}
 Vddq vddq 0 {vddq}
+
+* Neither the lanes nor the replica have an operating point that Newton finds without
+* gmin stepping, so the run starts with uic. VPU, repamp's ctl and its integrator start
+* at their operating point at the corner's ZQ code (vpu0 and ctl0 above), because the
+* 750 pF of VPU would take hundreds of ns to charge. The other nodes start at zero and
+* kick VPU by about 1.3 mV, which settles within 0.02 mV by 30 ns, so the burst starts
+* at 40 ns and the deck fails if VPU still moves before it. The supplies and vref_oh get
+* their .ic too, since uic takes a capacitor's start from the .ic of both its nodes.
+.ic v(vdd)={vdd} v(vddq)={vddq} v(vref_oh)={0.4*vddq}
+.ic v(vpu)={vpu0} v(xrep.xamp.ctl)={ctl0} v(xrep.xamp.zc)={ctl0}
+Vtw twmark 0 {tw}
 
 * static controls through 200 ohm
 Ven ens 0 {vdd}
@@ -116,21 +130,30 @@ Xdq pua pda tua tda pad term vpu zr0 zr1 zr2 zr3 zr4 zr5 zr6 vdd vddq 0 benchlan
 Xdqst puta pdta 0 0 padt termt vpu zr0 zr1 zr2 zr3 zr4 zr5 zr6 vdd vddq 0 benchlane
 Xdqsc puca pdca 0 0 padc termc vpu zr0 zr1 zr2 zr3 zr4 zr5 zr6 vdd vddq 0 benchlane
 
-* Go straight to gmin stepping for the operating point. A first plain Newton
-* step at ff hits a singular matrix in the stacked mirrors before it recovers.
-.option noopiter
-.tran 1p {tstop} 0 2p
+.tran 1p {tstop} 0 2p uic
 
 .control
 run
 * latency from the first data edge of the burst to the termination
-meas tran latency trig v(pua) val=0.35 rise=1 targ v(term) val=0.1 rise=1 td=4n
-meas tran vpu_idle find v(vpu) at=3.9n
-meas tran vpu_max max v(vpu) from=3.9n to=20.5n
-meas tran vpu_min min v(vpu) from=3.9n to=20.5n
-meas tran vdd_now find v(vdd) at=3.9n
+let tw = v(twmark)[0]
+let before = tw - 0.1n
+let settled = tw - 10n
+let after = tw + 16.5n
+meas tran latency trig v(pua) val=0.35 rise=1 td=$&tw targ v(term) val=0.1 rise=1 td=$&tw
+meas tran vpu_idle find v(vpu) at=$&before
+meas tran vpu_max max v(vpu) from=$&before to=$&after
+meas tran vpu_min min v(vpu) from=$&before to=$&after
+meas tran vdd_now find v(vdd) at=$&before
+meas tran vpu_start max v(vpu) from=$&settled to=$&before
+meas tran vpu_start_min min v(vpu) from=$&settled to=$&before
 if latency < 10p
   echo "error: latency not found"
+end
+* VPU must hold still before the burst, or vpu0 no longer fits the cell
+let idle_drift = 1000*(vpu_start - vpu_start_min)
+echo "vpu_idle_drift_mv = $&idle_drift"
+if idle_drift > 0.05
+  echo "error: VPU drifts by $&idle_drift mV before the burst"
 end
 let headroom = 1000*(vdd_now - vpu_max)
 let excursion = 1000*(vpu_max - vpu_min)
@@ -158,7 +181,7 @@ let lo = 1
 let hi = 0
 let first11 = -1
 while n < nb
-  let tbit = 4n + 67.5p + n*125p
+  let tbit = tran1.tw + 67.5p + n*125p
   let ib = floor((tbit + 40p)/step)
   let ip = floor((tbit + 15p + tran1.latency + 0.75*125p)/step)
   let dd = v(da)[ib]
