@@ -30,9 +30,10 @@ BASE ?= build/signoff/pumdq/spec/lane
 wireload: channel model-bin
 	$(PYTHON) bench/wireload.py --base $(BASE)
 
-# every block testbench in bench/blocks at one corner, each with the cells it instantiates and
-# the parameters its '* ngrun params' lines name (see bench/ngrun.py), two runs at a time; not part
-# of CI. dline_tb takes about as long as all the others together, so it starts first.
+# every block testbench in bench/blocks at one corner, two runs at a time, each with the cells it
+# instantiates and the parameters that its '* ngrun params' lines name (see bench/ngrun.py)
+# This target runs outside CI.
+# dline_tb takes about as long as all the others together, so it starts first.
 BLOCK_NAMES := $(basename $(notdir $(wildcard bench/blocks/*_tb.sp)))
 BLOCK_NAMES := $(filter dline_tb,$(BLOCK_NAMES)) $(filter-out dline_tb,$(BLOCK_NAMES))
 blocks:
