@@ -41,7 +41,7 @@ Xampb repb vref_oh en vpub vdd 0 repamp
 Iload vpub 0 pulse(0 2m 5n 5p 5p 21.25p 125p 240)
 
 * Newton finds the operating point only from a start near it, at every node of the
-* stacked mirrors, or it falls back on gmin stepping. These are within 30 mV of it at
+* stacked mirrors, or it falls back on gmin stepping. These are within 50 mV of it at
 * tt, ss and ff.
 .nodeset v(vpua)=0.58 v(ampin)={0.4*vddq} v(repa)={0.4*vddq} v(xouta.src)=0.23
 + v(xampa.ctl)=0.39 v(xampa.zc)=0.39 v(xampa.nb)=0.27 v(xampa.pbias)=0.41 v(xampa.rtop)=0.29

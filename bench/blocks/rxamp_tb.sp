@@ -16,7 +16,7 @@ Rvref vrefs vref 200
 
 Xdut dq vref en outp outn vdd 0 rxamp
 * Newton needs a start near the balanced pair, or it falls back on gmin stepping at
-* vref 25 and 175 mV. These are within 30 mV of the solution at every corner.
+* vref 25 and 175 mV. These are within 30 mV of the solution at tt, ss and ff.
 .nodeset v(xdut.tail)={vrefdc+0.28} v(xdut.pbias)={0.5*vdd} v(outp)=0.17 v(outn)=0.17
 
 * four sampler inputs on each output, 16 fins at 0.3 fF and wire each
