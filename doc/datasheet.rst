@@ -245,7 +245,7 @@ the edge that raised rd_req.
 Results
 -------
 
-Figures from the CI run of 2026-12-22 02:12 (``.ci/run`` at commit 924a811, signoff's lane and model
+Figures from the CI run of 2026-12-22 11:19 (``.ci/run`` at commit 2354db6, signoff's lane and model
 benches at each corner). At each corner the lane bench runs the block runs, builds the model with the
 logic, trains on it, and then runs one PRBS7 period written and one read through the channel in one
 ngspice run with every leaf block as transistors, at the codes that training found for byte 0. The
@@ -277,29 +277,29 @@ at tt) had 0 failures and 1 open-resistor time-out, and the Icarus reset test 0 
      - 37.0 ps
    * - write eye height at the DRAM pad, central 0.3 UI, schematic (write_eye_height)
      - 70 mV or more at ss
-     - 100.6 mV
-     - 98.5 mV
+     - 100.9 mV
+     - 98.6 mV
      - 108.4 mV
    * - write eye height, model
      -
-     - 103.8 mV
-     - 96.5 mV
-     - 107.3 mV
+     - 104.6 mV
+     - 97.4 mV
+     - 108.0 mV
    * - model against schematic, write eye (model_write_eye)
      - 20% or less
-     - 3.2%
-     - 2.1%
-     - 1.0%
+     - 3.7%
+     - 1.2%
+     - 0.4%
    * - read strobe margin, worst sampler, model
      -
-     - 51.8 ps
      - 52.0 ps
-     - 51.4 ps
+     - 52.1 ps
+     - 51.6 ps
    * - model against schematic, read strobe margin (model_read_margin)
      - 20% or less
-     - 46.7%
-     - 22.3%
-     - 39.0%
+     - 47.3%
+     - 22.5%
+     - 39.3%
    * - read margin estimate at 1e-12, 1.5 ps rms jitter, 1 mV rms noise, model (read_margin_estimate)
      - 0.2 UI or more
      - 0.658 UI
@@ -327,9 +327,9 @@ at tt) had 0 failures and 1 open-resistor time-out, and the Icarus reset test 0 
      - 0.59 pJ/bit
    * - CPU seconds a bit of the lane deck, schematic
      - 3 or less (goal)
-     - 6.1
-     - 5.9
-     - 6.1
+     - 3.84
+     - 3.63
+     - 3.89
 
 doc/plots/training_ss.png shows byte 0's training on the model at ss (the strobe sweep at mid VREF,
 the VREF sweep and the re-centre, from the model bench's block runs in an earlier CI run) and the
@@ -466,7 +466,7 @@ The driver, zq and mismatch benches are command benches of the sign-off configur
 (``signoff sim signoff/pumdq.toml BENCH --corner C``). Each first calibrates ZQ the way the slice
 does: zqcal's ten legs by code at 100 mV, its comparator on two pad ramps and the vref_zq tap at
 the corner and temperature, then the logic's ZQ command on the model (``+case=zq``). The figures
-below are schematic, from the CI run of 2026-12-22 02:12 (commit 924a811; bench/driver.py and
+below are schematic, from the CI run of 2026-12-22 11:19 (commit 2354db6; bench/driver.py and
 bench/zq.py, which also take ``--corner``, ``--temp`` and ``--cload`` outside sign-off).
 
 The high level is the settled level of repeated ones at the DRAM termination, taken at the end of a
@@ -505,8 +505,8 @@ with the same burst beside it on a VPU held still.
      - 1.06 or less
    * - first 16 bits from idle below the same bits on a still VPU (mV)
      -
-     - 0.60 or less
-     - 0.60 or less
+     - 0.59 or less
+     - 0.59 or less
      - 0.59 or less
    * - pull-down of the 16 legs at 100 mV after ZQ calibration (ohm, zq_pulldown)
      - 36 to 44
@@ -525,8 +525,10 @@ a new coarse segment) and is read over its last 2 UI, and each phase edge is tie
 that clocked it. Against runs that hold a code at a 1 ps step, a swept step is good to about 0.9 ps
 at ss and 0.3 ps at ff, and the span to about 2 ps. The ripple bench trains on the model at ss,
 then runs the strobe path at the trained code with 35 mV pk-pk at 50 MHz on VDD for 40 ns. Both
-benches power the path up and run it in one transient. Figures are from the CI run of 2026-12-22
-02:12 (commit 924a811, schematic).
+benches power the path up and run it in one transient, by the trapezoidal rule at 3.5 ps (sweep)
+and 4 ps (ripple), which holds the largest step within 0.2 ps of Gear at 2 ps
+(doc/runs/strobe_step.txt). Figures are from the CI run of 2026-12-22
+11:19 (commit 2354db6, schematic).
 
 .. list-table::
    :header-rows: 1
@@ -538,9 +540,9 @@ benches power the path up and run it in one transient. Figures are from the CI r
      - ff
    * - largest step over every code (ps, strobe_step)
      - 5 or less at ss
-     - 2.24
-     - 3.17
-     - 2.04
+     - 2.29
+     - 3.11
+     - 2.23
    * - steps that go backwards (strobe_monotonic)
      - 0
      - 0
@@ -548,13 +550,13 @@ benches power the path up and run it in one transient. Figures are from the CI r
      - 0
    * - span from code 0 to 127 (ps, strobe_span)
      - 125 or more at ff
-     - 213.9
-     - 253.4
-     - 178.9
+     - 213.6
+     - 253.2
+     - 178.1
    * - delay pk-pk under 35 mV pk-pk, 50 MHz VDD ripple (ps, strobe_ripple)
      - 12 or less at ss
      -
-     - 3.13
+     - 3.20
      -
 
 The smallest step at ff is the step into coarse segment 10 (code 79 to 80), 0.29 ps when the code is

@@ -276,3 +276,42 @@ the specification. L1 to L5 come from the lane, L6 to L10 from that second readi
      - A differential amplitude of ±0.3 V at the div4 input, with div4 running from 60 mV a line as the
        pass condition.
      - As L1.
+
+After the logic and the model
+-----------------------------
+
+The lane with its logic and model was run again from a clean clone and read once more, and the
+changed plan was read against the specification. The findings below are those on CI's cost. The
+read-path findings of the same reading (vref's stiffness, the model and training over bursts as
+sent, and the compared bits) are on signoff/pending under model_read_margin until their parts are
+built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - L14
+     - CI cost 205 CPU minutes (234 in the next CI run), so a 2-core machine would need well over an
+       hour and a half of simulation against CI's two hours, before the logic's flow is added.
+     - serious
+     - Strobe-path decks by the trapezoidal rule at 3.5 and 4 ps, ser8to4 and the deserialiser rebuilt
+       with static latches (1,965 devices in the lane instead of 2,249), the logic's fault aimed at the
+       Icarus reset test, and the small decks checked against Gear runs at 1 ps.
+     - ``.ci/run`` prints its CPU total: 136 CPU minutes and 23.4 minutes in the CI run of commit
+       2354db6. Still above the 115 that leaves room for the flow, so it stays open.
+   * - L20
+     - The plan's CI table left out the lane at 256 compared bits, the vref bench and the faults' reruns.
+     - minor
+     - The table was redone, 140 CPU minutes with the flow and 150 at most.
+     - As L14. The README gives each bench's CPU minutes in the CI run.
+   * - L22
+     - The kit's stock flow on the logic took 90 CPU minutes outside the project, and a layout fault
+       that reruns it would take as much again.
+     - serious
+     - The flow within 25 CPU minutes, and the layout fault a slip that the flow meets before routing.
+     - Open: the flow is not built yet (flow rows and fault_layout on signoff/pending).

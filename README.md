@@ -28,7 +28,7 @@ the DRAM are the project's own bench models. It is a pre-layout design.
 
 ## Results
 
-Every figure below is from the CI run of this release (2026-12-22 02:12, commit 924a811, 8 cores),
+Every figure below is from the CI run of this release (2026-12-22 11:19, commit 2354db6, 8 cores),
 marked schematic (transistor decks in ngspice with the kit's BSIM-CMG models, junction areas from one
 rule and 0.15 fF of wire on every local net) or model (the real-number model under Verilator, with its
 parameters from block runs at the same corner). At each corner the lane bench runs the block runs,
@@ -44,17 +44,17 @@ ASAP7 no analog block is drawn, and the wire-load shifts below stand in for layo
 | bit errors, write and read, schematic (prbs_typical, prbs_corners) | 0 | 0 | 0 | 0 |
 | bits compared with those sent, schematic (prbs_bits) | 254 or more | 254 | 254 | 254 |
 | read strobe margin, worst of four samplers, schematic (read_strobe_margin) | 20 ps or more at ss | 35.3 ps | 42.5 ps | 37.0 ps |
-| write eye height at the DRAM pad, central 0.3 UI, schematic (write_eye_height) | 70 mV or more at ss | 100.6 mV | 98.5 mV | 108.4 mV |
-| write eye height, model |  | 103.8 mV | 96.5 mV | 107.3 mV |
-| model against schematic, write eye (model_write_eye) | 20% or less | 3.2% | 2.1% | 1.0% |
-| read strobe margin, worst sampler, model |  | 51.8 ps | 52.0 ps | 51.4 ps |
-| model against schematic, read strobe margin (model_read_margin) | 20% or less | 46.7% | 22.3% | 39.0% |
+| write eye height at the DRAM pad, central 0.3 UI, schematic (write_eye_height) | 70 mV or more at ss | 100.9 mV | 98.6 mV | 108.4 mV |
+| write eye height, model |  | 104.6 mV | 97.4 mV | 108.0 mV |
+| model against schematic, write eye (model_write_eye) | 20% or less | 3.7% | 1.2% | 0.4% |
+| read strobe margin, worst sampler, model |  | 52.0 ps | 52.1 ps | 51.6 ps |
+| model against schematic, read strobe margin (model_read_margin) | 20% or less | 47.3% | 22.5% | 39.3% |
 | read margin estimate at 1e-12, 1.5 ps rms jitter, 1 mV rms noise, model (read_margin_estimate) | 0.2 UI or more | 0.658 UI | 0.660 UI | 0.684 UI |
 | training, ZQ and both bytes, model (training_time) | 4096 word clocks or less | 2623 | 2751 | 2735 |
 | codes trained on the model: ZQ (search A, B), VREF, strobe, byte 0 |  | 62 (62, 62), 29, 59 | 82 (82, 82), 30, 39 | 48 (48, 48), 26, 84 |
 | write energy, controller supplies, schematic (stretch) | 0.6 pJ/bit or less at tt | 1.13 pJ/bit | 0.97 pJ/bit | 1.33 pJ/bit |
 | read energy, controller supplies, schematic (stretch) | 0.6 pJ/bit or less at tt | 0.46 pJ/bit | 0.38 pJ/bit | 0.59 pJ/bit |
-| CPU seconds a bit of the lane deck, schematic | 3 or less (goal) | 6.1 | 5.9 | 6.1 |
+| CPU seconds a bit of the lane deck, schematic | 3 or less (goal) | 3.84 | 3.63 | 3.89 |
 
 ### Blocks
 
@@ -70,12 +70,12 @@ fingers, 1% between like resistors) over seeds 1 to 16 at tt.
 |---|---|---|---|---|
 | high level at the DRAM termination, -40 / 105 °C, 250 and 500 fF, schematic (high_level) | 180 to 220 mV | 199.0 / 199.3 mV | 190.4 / 189.7 mV | 207.7 / 207.5 mV |
 | VPU headroom under VDD, -40 / 105 °C, schematic | 40 mV or more (plan) | 108.1 / 136.2 mV | 67.4 / 93.7 mV | 146.6 / 176.8 mV |
-| first 16 bits from idle below a still VPU, worst bit, schematic |  | 0.60 mV | 0.59 mV | 0.59 mV |
+| first 16 bits from idle below a still VPU, worst bit, schematic |  | 0.59 mV | 0.59 mV | 0.59 mV |
 | pull-down of the 16 legs at 100 mV after ZQ calibration, schematic (zq_pulldown) | 36 to 44 ohm | 40.38 ohm | 40.21 ohm | 39.97 ohm |
-| largest strobe delay step over every code, schematic (strobe_step) | 5 ps or less at ss | 2.24 ps | 3.17 ps | 2.04 ps |
+| largest strobe delay step over every code, schematic (strobe_step) | 5 ps or less at ss | 2.29 ps | 3.11 ps | 2.23 ps |
 | strobe steps that go backwards, schematic (strobe_monotonic) | 0 | 0 | 0 | 0 |
-| strobe span, code 0 to 127, schematic (strobe_span) | 125 ps or more at ff | 213.9 ps | 253.4 ps | 178.9 ps |
-| strobe delay pk-pk, 35 mV pk-pk 50 MHz on VDD, trained code, schematic (strobe_ripple) | 12 ps or less at ss |  | 3.13 ps |  |
+| strobe span, code 0 to 127, schematic (strobe_span) | 125 ps or more at ff | 213.6 ps | 253.2 ps | 178.1 ps |
+| strobe delay pk-pk, 35 mV pk-pk 50 MHz on VDD, trained code, schematic (strobe_ripple) | 12 ps or less at ss |  | 3.20 ps |  |
 | high level over 16 mismatch seeds, 250 fF, schematic (high_level_mismatch) | 180 to 220 mV | 191.1 to 203.4 mV |  |  |
 | pull-down over 16 mismatch seeds, schematic (zq_pulldown_mismatch) | 36 to 44 ohm | 38.83 to 40.96 ohm |  |  |
 | sampler offset before trim, sigma of 64 over 16 seeds, schematic (stretch) | reported | 9.43 mV |  |  |
@@ -105,7 +105,7 @@ falls to 1.44 at the hot fast crossing. These stay on signoff/pending.
 
 The CI run's sign-off ended SIGNOFF OPEN. Its spec group passed 19 of 23 items, and the other four are
 on signoff/pending (model_read_margin and the three flow rows). Its faults group passed 3 of 3
-(logic_zq_counter, rxamp_output_order, zqcal_leg_count).
+(logic_rclk_sync_reset, rxamp_output_order, zqcal_leg_count).
 
 The read strobe margin of the model is higher than the lane's (model_read_margin). After the strobe
 delays were measured with the phases' own loads, the model places the strobe instants within about 1
@@ -136,37 +136,57 @@ signoff/pumdq.toml` on every bench and corner):
 `make model` and `make logic` run the model and logic benches alone, `CORNER=ss make lane` the lane at
 another corner, and `signoff sim signoff/pumdq.toml BENCH --corner C` any other bench (driver, zq,
 strobe, ripple, zq_mismatch, driver_mismatch, offsets). `make wireload` reruns the lane at every
-corner with the wire loads doubled (outside CI). `.ci/run` installs what it needs, prints
+corner with the wire loads doubled (outside CI). `make blocks CORNER=C` runs every testbench of bench/blocks at one corner, also outside CI
+(doc/runs/block_testbenches.txt). `.ci/run` installs what it needs, prints
 signoff/pending, runs `make test` and prints the CPU time of the whole run. The last line of `signoff
 run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that
 failed is on signoff/pending.
 
-The CI run of this release (commit 924a811, a clean clone with an empty HOME on 8 cores,
-2026-12-22 02:12 to 02:53) took 40.5 minutes from start to verdict: 2.5 minutes to install the Python
-packages and build the model, 32 minutes (1941 s) for the spec group and 5.6 minutes (334 s) for the
-faults. `make test` runs the tests, the logic's checks and sign-off side by side once the model is
-built. Its CPU total, printed at the end of `.ci/run`, was 234 CPU minutes, against 331 in the CI run
-of commit d698396 (60 minutes) and 417 in that of commit 2b5b759. Most of the saving is in the decks'
-sources and step limits, not in the cells: a PWL or PULSE source sets a breakpoint at every corner,
-and the bench sources are now behavioural and set none, except the DRAM's strobe pair, whose corners
-keep the strobe path's step error down (doc/runs/lane_step.txt). The block runs' steps were each set
-by how far they move a parameter (doc/runs/block_cost.txt), and the strobe-path decks load each phase
-with the clock side of its sampler (doc/runs/strobe_phase_load.txt). The lane deck cost 5.9 to 6.1
-CPU seconds a bit under CI's load (7.4 to 7.7 in the run of commit d698396), against the goal of 3,
-and against a gear reference at 1 ps it holds the write eye within 1.74 mV and every margin within
-1.64 ps at tt. CI is still over the 30 minutes that it aims at and the 150 CPU minutes that a 2-core
-machine allows. The lane bench sets the wall time: its block runs took 4 minutes on the loaded
-machine and its deck 28, and for the last 5 minutes of the spec group the three lane decks ran
-alone. What is left is the number of devices that the lane evaluates at every time point (1,965),
-most of them in the predrivers (516), dline (277), the deserialiser (252, down from 350,
-doc/runs/deser_devices.txt) and ser8to4 (246, down from 432, doc/runs/ser8to4_devices.txt).
+The CI run of this release (commit 2354db6, a clean clone with an empty HOME on 8 cores,
+2026-12-22 11:19 to 11:42) took 23.4 minutes from start to verdict, with 20 minutes (1203 s) for the
+spec group and 2 minutes (127 s) for the faults. `make test` runs the tests, the logic's checks and
+sign-off side by side once the model is built. Its CPU total, printed at the end of `.ci/run`, was
+136 CPU minutes, against 234 in the CI run of commit 924a811 (40.5 minutes), 331 in that of commit
+d698396 and 417 in that of commit 2b5b759. The benches' own CPU seconds in this run were:
+
+| Bench | CPU minutes |
+|---|---|
+| lane, 3 corners (block runs, training and the deck) | 55.9 |
+| strobe sweep over 128 codes, 3 corners | 26.0 |
+| driver, 12 points | 13.5 |
+| model, 3 corners | 6.9 |
+| ripple (block runs, training and the deck) | 6.7 |
+| driver_mismatch, zq_mismatch and offsets | 11.0 |
+| logic and zq | 3.1 |
+| the faults, the model build, the tests and the rest | 13 |
+
+Three changes made most of the saving. The strobe-path decks (the block runs' strobe table, the sweep
+and the ripple run) integrate by the trapezoidal rule at 3.5 and 4 ps in place of Gear at 2 ps, for
+about 35% fewer Newton iterations, with no strobe delay moved by more than 0.62 ps and the larger moves
+towards a Gear run at 1 ps (doc/runs/strobe_step.txt). ser8to4 (432 to 246 devices) and the
+deserialiser (350 to 252) were rebuilt with static latches in place of most flops, with the same
+ports, loads and function and every margin within its budget (doc/runs/ser8to4_devices.txt,
+doc/runs/deser_devices.txt), so the lane now evaluates 1,965 devices at every time point instead of
+2,249. The logic's fault is now aimed at the reset test in Icarus, where the old one reran a whole
+block-run set and a model build. The small decks were checked against Gear runs at 1 ps as well
+(doc/runs/bench_step.txt). Two were outside their own tolerances, the write pulse (1.9 mV against
+0.5) and the driver's burst (2.7 ps against 0.1), and now integrate by the trapezoidal rule at 2 ps,
+which costs the burst about 120 CPU seconds a run. A block-run set now takes 132 to 148 CPU seconds
+against about 220.
+
+The lane deck cost 3.6 to 3.9 CPU seconds a bit in this run (5.9 to 6.1 in the run of commit
+924a811), against the goal of 3. CI is within the 30 minutes that it aims at and under the 150 CPU
+minutes that a 2-core machine allows, but not yet within the 115 that leaves room for the logic's
+flow and its fault. What is left is the number of devices that the lane evaluates at every time
+point, most of them in the predrivers (516, with a ZQ and mode decode in each of the three), dline
+(277, half of it the static code select), the four mux4 (192) and vref (138).
 
 ## Layout of the repository
 
 | folder | contents |
 |---|---|
 | cells/ | one block a file, hand-written SPICE subcircuits; leaves hold devices, parents (txdrv, replica, zqcal, slice) only instances |
-| bench/ | the lane, model and logic bench scripts, the block runs, the channel generator and its netlist, the DRAM model, block benches, the reset test and behavioural stand-ins (never used in cells/) |
+| bench/ | the lane, model and logic bench scripts, the block runs, the channel generator and its netlist, the DRAM model, the benches, the reset test, and in bench/blocks one testbench a cell (`make blocks`) |
 | meas/ | waveform measurements (product code, tested in tests/) |
 | rtl/ | the training logic, SystemVerilog, with its lint and synthesis scripts |
 | model/ | the real-number model of the slice, channel and DRAM, and its testbench (doc/model.rst) |
