@@ -161,8 +161,9 @@ written.
      - serious
      - ser8to4 divides clk1g by two into clkw, from the same divider chain, and the slice supplies it as
        the logic's word clock. Its constraint as a generated clock comes with the flow script.
-     - ser8to4_tb holds clkw low in reset and measures its period and its skew to clk1g (-5 to -9 ps)
-       on the first rising edge after reset. The generated-clock constraint comes with the flow
+     - ser8to4_tb holds clkw low in reset and measures its period and its skew to clk1g (+1.4 to
+       +3.3 ps since the cell was rebuilt with latches, doc/runs/ser8to4_devices.txt) on the first
+       rising edge after reset. The generated-clock constraint comes with the flow
        (signoff/pending, flow rows).
    * - S5
      - A sweep point that checks 64 bits sees only half of the PRBS7 period, so an edge-setting pattern
