@@ -1151,9 +1151,9 @@ def strobe_start_lines(state):
     return [*nodeset_lines(line_side), *(f".ic v({node})={value:.9g}" for node, value in sorted(held.items())), ""]
 
 
-def strobe_state(path):
+def strobe_state(path, tolerance=1e-3):
     return parse_state(path, lambda name: name not in ("vdd", "vddq") and not name.endswith("_s")
-                       and not name.startswith("src_"), settled=["ibias"])
+                       and not name.startswith("src_"), settled=["ibias"], tolerance=tolerance)
 
 
 def arm_delay(t, dqs_t, dqs_c, arm, vdd, after):

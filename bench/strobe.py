@@ -51,8 +51,8 @@ COARSE_SETTLE = COARSE_SLOT - 2 * UI
 # Trap at 4 ps moved the largest step by 0.21 ps at tt against gear at 2 ps, trap at 3.5 ps by 0.19 ps or less
 SWEEP_METHOD = "method=trap"
 SWEEP_STEP = 3.5e-12
-POWER_UP = 12e-9
-SETTLED_WINDOW = 1e-9
+POWER_UP = br.STROBE_POWER_UP
+POWER_UP_STEP = 20e-12
 SETTLED_DRIFT = 1e-3
 
 # Ripple
@@ -75,19 +75,18 @@ class StrobeError(RuntimeError):
 # Schedule
 
 class Plan:
-    """Source edges, code changes and measuring windows of one run.
+    """Source edges, code changes and measuring windows of one run from the end of its power-up.
 
     codes are applied in order, the first from the start. Each code after the first is applied
     at its change time and measured over its window; the first is measured over the last slot
     of the opening hold."""
 
     def __init__(self, codes, slot=SLOT, hold=HOLD, settle=SETTLE, tail=TAIL,
-                 coarse=(COARSE_SLOT, COARSE_SETTLE), start=POWER_UP):
+                 coarse=(COARSE_SLOT, COARSE_SETTLE)):
         self.codes = list(codes)
         if not self.codes:
             raise ValueError("no codes")
-        self.start = start
-        sweep = start + TOGGLE + hold
+        sweep = TOGGLE + hold
         self.changes = [(0.0, self.codes[0])]
         self.windows = [(sweep - slot + settle, sweep)]
         when = sweep
@@ -105,13 +104,13 @@ class Plan:
         else:
             end = sweep
         self.stop = end + 0.05e-9
-        count = int((self.stop - start - TOGGLE) / UI) + 1
-        self.edges = start + TOGGLE + UI * np.arange(count)
+        count = int((self.stop - TOGGLE) / UI) + 1
+        self.edges = TOGGLE + UI * np.arange(count)
 
     def dqs_levels(self):
-        """DQS_t at the DRAM source as a share of its swing: parked high through the power-up,
-        the static preamble, then toggling."""
-        return [(self.start + PREAMBLE, 0)] + [(float(time), 1 - k % 2) for k, time in enumerate(self.edges)]
+        """DQS_t at the DRAM source as a share of its swing: parked as in the power-up, the static
+        preamble, then toggling."""
+        return [(PREAMBLE, 0)] + [(float(time), 1 - k % 2) for k, time in enumerate(self.edges)]
 
 
 def source_corners(levels, high, invert=False):
@@ -144,26 +143,35 @@ def tied(name, level, resistance=LOGIC_OHM):
 
 # Deck
 
-def path_deck(includes, zq_code, plan, ripple=False, step=SWEEP_STEP, method=SWEEP_METHOD):
+def path_deck(includes, zq_code, plan, ripple=False, step=SWEEP_STEP, method=SWEEP_METHOD, state=None):
     """dqsrx, dline and div4 with their bias, fed by the DRAM's DQS pair through the channel and
     the terminated pads, each phase loaded by the clock side of its sampler and the deser's
     phase buffers.
 
-    The deck powers up from zero with the pair parked (DQS_t high) and arm_en low, then runs
-    the plan in the same transient. Started from a saved state instead, Newton needed gmin
-    stepping for the operating point at ss even with every node held."""
+    Without state the deck powers up from zero with the pair parked, arm_en low, the first code
+    and no ripple, and writes every node at its end. With state (from that run) it starts there
+    and runs the plan."""
     title = "strobe: strobe path under VDD ripple" if ripple else "strobe: strobe path over its codes"
-    lines = [title, *br.include_lines(includes), "", "vsup_vddq vddq 0 pwl(0 0 100p {vddq})"]
-    if ripple:
-        lines += ["vsup_vdd vdd_ramp 0 pwl(0 0 100p {vdd})",
-                  f"vsup_ripple vdd_src vdd_ramp sin(0 {RIPPLE_PKPK / 2} {RIPPLE_HZ:g} {plan.start:g} 0 0)",
-                  f"rsup_vdd vdd_src vdd {SUPPLY_OHM}"]
+    lines = [title, *br.include_lines(includes), ""]
+    if state:
+        lines += ["vsup_vddq vddq 0 {vddq}"]
+        if ripple:
+            lines += ["vsup_vdd vdd_dc 0 {vdd}",
+                      f"vsup_ripple vdd_s vdd_dc sin(0 {RIPPLE_PKPK / 2} {RIPPLE_HZ:g} 0 0 0)",
+                      f"rsup_vdd vdd_s vdd {SUPPLY_OHM}"]
+        else:
+            lines += ["vsup_vdd vdd 0 {vdd}"]
     else:
-        lines += ["vsup_vdd vdd 0 pwl(0 0 100p {vdd})"]
+        lines += ["vsup_vddq vddq 0 pwl(0 0 100p {vddq})"]
+        if ripple:
+            lines += ["vsup_vdd vdd_s 0 pwl(0 0 100p {vdd})", f"rsup_vdd vdd_s vdd {SUPPLY_OHM}"]
+        else:
+            lines += ["vsup_vdd vdd 0 pwl(0 0 100p {vdd})"]
 
     # under ripple the static inputs come from the rippling vdd node, as the logic's would
+    changes = plan.changes if state else plan.changes[:1]
     lines += ["", "* enables and the strobe code"]
-    lines += logic_source("arm_en", [(0, 0), (plan.start + ARM_EN, 1)])
+    lines += logic_source("arm_en", [(0, 0), (ARM_EN, 1)] if state else [(0, 0)])
     if ripple:
         lines += tied("rd_en", 1)
         for bit in range(7):
@@ -171,14 +179,20 @@ def path_deck(includes, zq_code, plan, ripple=False, step=SWEEP_STEP, method=SWE
     else:
         lines += logic_source("rd_en", [(0, 1)])
         for bit in range(7):
-            lines += logic_source(f"sc{bit}", [(time, (code >> bit) & 1) for time, code in plan.changes])
+            lines += logic_source(f"sc{bit}", [(time, (code >> bit) & 1) for time, code in changes])
 
-    levels = plan.dqs_levels()
+    levels = plan.dqs_levels() if state else []
     zq_lines = [line for bit in range(7) for line in tied(f"zq{bit}", (zq_code >> bit) & 1, GATE_OHM)]
     lines += br.strobe_path_lines(includes, source_corners(levels, DRAM_HIGH),
                                   source_corners(levels, DRAM_HIGH, invert=True), zq_lines)
+    if not state:
+        lines += ["", ".options method=gear maxord=2", ".options klu", ""]
+        return "\n".join(lines + br.settle_control(POWER_UP, POWER_UP_STEP))
+    # The line side starts at its operating point, as after a long park. Twelve ns from 0 V left
+    # the channel's slowest loss branches charging, which shifted the first codes' duty.
     lines += ["", f".options {method}", ".options klu", ""]
-    lines += br.tran_control(plan.stop, PROBES, 1e-12, step, uic=True, start=plan.start - SETTLED_WINDOW)
+    lines += br.strobe_start_lines(state)
+    lines += br.tran_control(plan.stop, PROBES, 1e-12, step)
     return "\n".join(lines)
 
 
@@ -462,18 +476,12 @@ def setup(folder, header, netlist):
 
 
 def run_path(folder, includes, zq_code, plan, ripple=False, step=SWEEP_STEP, name="sweep", method=SWEEP_METHOD):
-    """The power-up and the plan in one run; returns the waveforms from the end of the power-up
-    on and the CPU seconds. The bias must have settled by then."""
-    _, seconds = br.run_deck(folder, name, path_deck(includes, zq_code, plan, ripple, step, method))
-    data = wave.load(folder / name / "result.txt")
-    t, ibias = data["time"], data["v(ibias)"]
-    before = t < plan.start
-    if not np.any(before) or t[0] > plan.start - 0.9 * SETTLED_WINDOW:
-        raise StrobeError(f"{name}: no record of the last ns of the power-up")
-    drift = abs(float(np.interp(plan.start, t, ibias)) - float(ibias[0]))
-    if drift > SETTLED_DRIFT:
-        raise StrobeError(f"{name}: the bias still moves {drift * 1e3:.2f} mV in the last ns of the power-up")
-    return {key: values[~before] for key, values in data.items()}, seconds
+    """The power-up, then the plan from its end state; returns the plan's waveforms and the CPU
+    seconds of both runs. The bias must have settled by the end of the power-up."""
+    _, powered = br.run_deck(folder, f"{name}_power_up", path_deck(includes, zq_code, plan, ripple))
+    state = br.strobe_state(folder / f"{name}_power_up" / "state.txt", SETTLED_DRIFT)
+    _, seconds = br.run_deck(folder, name, path_deck(includes, zq_code, plan, ripple, step, method, state))
+    return wave.load(folder / name / "result.txt"), powered + seconds
 
 
 def sweep(folder, header, netlist, log):

@@ -524,10 +524,12 @@ phase buffers, and sweeps every code from 0 to 127 with DQS toggling. Each code 
 a new coarse segment) and is read over its last 2 UI, and each phase edge is tied to the line edge
 that clocked it. Against runs that hold a code at a 1 ps step, a swept step is good to about 0.9 ps
 at ss and 0.3 ps at ff, and the span to about 2 ps. The ripple bench trains on the model at ss,
-then runs the strobe path at the trained code with 35 mV pk-pk at 50 MHz on VDD for 40 ns. Both
-benches power the path up and run it in one transient, by the trapezoidal rule at 3.5 ps (sweep)
-and 4 ps (ripple), which holds the largest step within 0.2 ps of Gear at 2 ps
-(doc/runs/strobe_step.txt). Figures are from the CI run of 2026-12-22
+then runs the strobe path at the trained code with 35 mV pk-pk at 50 MHz on VDD for 40 ns. Each
+bench powers the path up in a run of its own at a 20 ps step with the pair parked, and starts its
+measuring run from the end of that run with the channel at its operating point (run record
+"Strobe sweep and ripple run powered up apart"). The measuring runs integrate by the trapezoidal
+rule at 3.5 ps (sweep) and 4 ps (ripple), which holds the largest step within 0.2 ps of Gear at
+2 ps (doc/runs/strobe_step.txt). Figures are from the CI run of 2026-12-22
 11:19 (commit 2354db6, schematic).
 
 .. list-table::

@@ -293,6 +293,12 @@ Block benches and corners
   found were the held ones). CI failed there. The strobe and ripple benches now power up from zero
   and run their codes in the same transient, so no operating point is solved; the block runs'
   strobe deck keeps its separate power-up and holds every strobe-path node by `.ic`.
+- Run in one transient, the strobe and ripple benches parked the DQS pair for 12 ns from 0 V, which
+  left the channel's slowest loss branches still charging (2.5 mV a ns at tt). The decaying duty
+  offset that the pair's move out of the park leaves was 0.2 ps smaller at the first hold than after
+  a settled park, and it reached the first codes. Both benches now power up in a run of their own
+  and start the measuring run with the strobe path held by `.ic` and the line side by `.nodeset`,
+  as the block runs do. The operating point converges without gmin stepping at tt, ss and ff.
 - With the wire loads doubled at ss, ser8to4's q0 slot still wrote the previous half word's bit
   after its half-select drivers went to 4 fins. q0's flop closes on ck270, one phase step after the
   select retimed by ck180 moves, and the select reached it only 33 ps before that edge. q0's mux is

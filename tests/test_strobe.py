@@ -365,33 +365,119 @@ def test_a_garbled_table_fails(tmp_path):
 
 # Deck
 
+INCLUDES = [ROOT / "cells" / "sampler.sp", ROOT / "cells" / "deser.sp"]
+STATE = {"ibias": 0.3, "xdl.s1": 0.45, "ph0": 0.7, "xchan.m1": 0.2, "dqs_t": 0.19}
+
+
 def test_the_path_decks_take_their_edges_from_behavioural_sources_but_the_pair():
-    """The supply ramps and the DRAM pair are the only PWL sources."""
-    includes = [ROOT / "cells" / "sampler.sp", ROOT / "cells" / "deser.sp"]
+    """After the power-up the DRAM pair is the only PWL source, and the ripple starts with the plan."""
     plan = strobe.Plan(range(3))
     for ripple in (False, True):
-        lines = strobe.path_deck(includes, 80, plan, ripple).splitlines()
+        lines = strobe.path_deck(INCLUDES, 80, plan, ripple, state=STATE).splitlines()
         ramps = [line.split()[0] for line in lines if "pwl(" in line and line[0] != "b"]
-        assert ramps == ["vsup_vddq", "vsup_vdd", "vdram_dqst", "vdram_dqsc"]
-        assert any(line.startswith("vsup_ripple ") and " sin(" in line for line in lines) == ripple
+        assert ramps == ["vdram_dqst", "vdram_dqsc"]
+        assert [line for line in lines if " sin(" in line] == \
+            (["vsup_ripple vdd_s vdd_dc sin(0 0.0175 5e+07 0 0 0)"] if ripple else [])
     dqst = next(line for line in lines if line.startswith("vdram_dqst"))
     first = plan.edges[0] * 1e12
     assert f"{first - 15:.4f}p 0 {first + 15:.4f}p 0.4 " in dqst
-    lines = strobe.path_deck(includes, 80, plan).splitlines()
+    lines = strobe.path_deck(INCLUDES, 80, plan, state=STATE).splitlines()
     code_bit = next(line for line in lines if line.startswith("blg_sc0 "))
     change = plan.changes[1][0] * 1e12
     assert f"{change:.4f}p, {{0*vdd}}, {change + 20:.4f}p, {{1*vdd}}" in code_bit
 
 
+def test_the_power_up_parks_the_pair_at_the_first_code_without_ripple():
+    plan = strobe.Plan([5, 6, 7])
+    for ripple in (False, True):
+        lines = strobe.path_deck(INCLUDES, 80, plan, ripple).splitlines()
+        assert not any(" sin(" in line for line in lines)
+        assert "vdram_dqst src_dqst 0 pwl(0.0000p 0.18)" in lines
+        assert "vdram_dqsc src_dqsc 0 pwl(0.0000p 0.22)" in lines
+        assert "vlg_arm_en arm_en_s 0 {0*vdd}" in lines
+        assert ".options method=gear maxord=2" in lines
+        assert "tran 10p 12n 11n 20p uic" in lines
+        assert not any(line.startswith((".ic", ".nodeset")) for line in lines)
+    lines = strobe.path_deck(INCLUDES, 80, plan).splitlines()
+    assert [line for line in lines if line.startswith("vlg_sc")] == \
+        [f"vlg_sc{bit} sc{bit}_s 0 {{{(5 >> bit) & 1}*vdd}}" for bit in range(7)]
+
+
+def test_the_plan_starts_from_the_power_up_state():
+    lines = strobe.path_deck(INCLUDES, 80, strobe.Plan(range(3)), state=STATE).splitlines()
+    for node in ("ibias", "xdl.s1", "ph0"):
+        assert f".ic v({node})={STATE[node]:.9g}" in lines
+    for node in ("xchan.m1", "dqs_t"):
+        assert f".nodeset v({node})={STATE[node]:.9g}" in lines
+    tran = next(line for line in lines if line.startswith("tran "))
+    assert "uic" not in tran and tran.split()[3] == "0"
+
+
 def test_the_sweep_integrates_by_trap_and_the_reference_by_gear():
-    includes = [ROOT / "cells" / "sampler.sp", ROOT / "cells" / "deser.sp"]
     plan = strobe.Plan(range(3))
 
     def setting(lines):
         tran = next(line for line in lines if line.startswith("tran "))
         return [line for line in lines if line.startswith(".options method")], tran.split()[4]
-    assert setting(strobe.path_deck(includes, 80, plan).splitlines()) == ([".options method=trap"], "3.5p")
-    ripple = strobe.path_deck(includes, 80, plan, True, strobe.RIPPLE_STEP).splitlines()
+    assert setting(strobe.path_deck(INCLUDES, 80, plan, state=STATE).splitlines()) == \
+        ([".options method=trap"], "3.5p")
+    ripple = strobe.path_deck(INCLUDES, 80, plan, True, strobe.RIPPLE_STEP, state=STATE).splitlines()
     assert setting(ripple) == ([".options method=trap"], "4p")
-    held = strobe.path_deck(includes, 80, plan, step=strobe.REFERENCE_STEP, method=strobe.REFERENCE_METHOD)
+    held = strobe.path_deck(INCLUDES, 80, plan, step=strobe.REFERENCE_STEP, method=strobe.REFERENCE_METHOD,
+                            state=STATE)
     assert setting(held.splitlines()) == ([".options method=gear maxord=2"], "1p")
+
+
+# Runs
+
+def fake_runs(monkeypatch, state_text):
+    """run_deck standing in for ngspice: the power-up writes state_text (None writes nothing),
+    the plan's run a short record. Returns the decks run, by name."""
+    decks = {}
+
+    def run_deck(folder, name, text):
+        where = folder / name
+        where.mkdir(parents=True, exist_ok=True)
+        decks[name] = text
+        if name.endswith("_power_up"):
+            if state_text is not None:
+                (where / "state.txt").write_text(state_text)
+            return "", 40.0
+        (where / "result.txt").write_text("time v(ibias)\n0 0.3\n1e-12 0.3\n")
+        return "", 100.0
+    monkeypatch.setattr(strobe.br, "run_deck", run_deck)
+    return decks
+
+
+def test_the_run_powers_up_apart_and_counts_both_runs(tmp_path, monkeypatch):
+    decks = fake_runs(monkeypatch, "time ibias dqs_t vdd arm_en_s\n11e-9 0.3004 0.17 0.7 0\n"
+                                   "12e-9 0.3010 0.19 0.7 0\n")
+    data, seconds = strobe.run_path(tmp_path, INCLUDES, 80, strobe.Plan(range(3)))
+    assert seconds == 140.0
+    assert list(decks) == ["sweep_power_up", "sweep"]
+    lines = decks["sweep"].splitlines()
+    assert ".ic v(ibias)=0.301" in lines and ".nodeset v(dqs_t)=0.19" in lines
+    assert not any(line.startswith((".ic", ".nodeset")) and ("v(vdd)" in line or "arm_en_s" in line)
+                   for line in lines)
+    assert data["v(ibias)"] == pytest.approx([0.3, 0.3])
+
+
+@pytest.mark.parametrize("text, message", [
+    ("time ibias\n11e-9 0.3000\n12e-9 0.3012\n", "still moves"),
+    ("time ibias\n11e-9 0.3000\n12e-9\n", "garbled"),
+    ("time ibias\n11e-9 0.3000\n12e-9 x\n", "unparsed"),
+    ("time ibias\n", "no data"),
+    ("time xdl.s1\n11e-9 0.3000\n12e-9 0.3000\n", "no ibias"),
+])
+def test_a_bad_power_up_state_stops_the_run(tmp_path, monkeypatch, text, message):
+    decks = fake_runs(monkeypatch, text)
+    with pytest.raises(strobe.br.BlockRunError, match=message):
+        strobe.run_path(tmp_path, INCLUDES, 80, strobe.Plan(range(3)))
+    assert list(decks) == ["sweep_power_up"]
+
+
+def test_a_missing_power_up_state_stops_the_run(tmp_path, monkeypatch):
+    decks = fake_runs(monkeypatch, None)
+    with pytest.raises(FileNotFoundError):
+        strobe.run_path(tmp_path, INCLUDES, 80, strobe.Plan([40]), ripple=True, name="ripple")
+    assert list(decks) == ["ripple_power_up"]
