@@ -17,8 +17,8 @@ import numpy as np  # noqa: E402
 import ngrun  # noqa: E402
 from meas import edges, wave  # noqa: E402
 
-LEAVES = ["ckbuf", "ser8to4", "mux4", "predrv", "txout", "pdleg", "esd", "repamp", "vref",
-          "zqcmp", "bias", "rxamp", "sampler", "deser", "dqsrx", "dline", "div4"]
+LEAVES = ["ckbuf", "ser8to4", "mux4", "pdcode", "predrv", "tapdrv", "txout", "pdleg", "esd", "repamp",
+          "vref", "zqcmp", "bias", "rxamp", "sampler", "deser", "dqsrx", "dline", "div4"]
 PARENTS = ["txdrv", "replica", "zqcal", "slice"]
 WORKERS = 2
 
@@ -107,11 +107,15 @@ def bits(code, width):
     return [(code >> bit) & 1 for bit in range(width)]
 
 
-def static_bits(prefix, code, width, resistance=SOURCE_OHM):
-    """Code bits as CMOS levels from the bench, each through resistance."""
+def static_bits(prefix, code, width, resistance=SOURCE_OHM, ramped=False):
+    """Code bits as CMOS levels from the bench, each through resistance; ramped bits rise with the
+    supplies of a power-up (see with_supply_ramp)."""
     lines = []
     for bit, level in enumerate(bits(code, width)):
-        lines.append(f"vb_{prefix}{bit} {prefix}{bit}_s 0 {{{level}*vdd}}")
+        value = f"{{{level}*vdd}}"
+        if ramped:
+            value = f"pwl(0 0 {SUPPLY_RAMP * 1e12:g}p {value})"
+        lines.append(f"vb_{prefix}{bit} {prefix}{bit}_s 0 {value}")
         lines.append(f"rb_{prefix}{bit} {prefix}{bit}_s {prefix}{bit} {resistance}")
     return lines
 
@@ -798,7 +802,7 @@ def parse_pulses(data, node, times, prefix):
 def write_xtalk_deck(includes, code, vpu):
     """Aggressors driven at the controller end, the victim's driver resting at a 0 in write mode.
 
-    At rest predrv holds the legs on the code, the tap pull-up on from VPU and the rest off,
+    At rest predrv holds the legs on the code and tapdrv the tap pull-up on from VPU, the rest off,
     so the bench holds txdrv's gates there, VPU at the level of the write circuit's power-up."""
     first, second = 1e-9, 1e-9 + EVENT_SPACING
     stop = second + PULSE_LENGTH + 0.1e-9
@@ -831,11 +835,24 @@ def write_xtalk_deck(includes, code, vpu):
 SETTLE_MAXIMUM = 5e-9
 
 
+SUPPLY_RAMP = 100e-12
+
+
+# Inputs held at VDD while VDD ramps from zero stopped the driver's high power-up at ss and -40 C
+# on a time step too small, so the power-ups raise their constant inputs with the supplies.
+def with_supply_ramp(points):
+    """A constant input (one corner at time 0) as a ramp from 0 V beside the supplies."""
+    if len(points) != 1 or points[0][0] != 0:
+        raise ValueError(f"a power-up input must hold one level from time 0, not {points}")
+    return [(0.0, 0), (SUPPLY_RAMP, points[0][1])]
+
+
 def settled_supplies(stop):
     """The supplies ramped up from zero, with a corner 1 ns before stop (see SETTLE_MAXIMUM)."""
     mark = f"{(stop - 1e-9) * 1e9:g}n"
-    return [f"vsup_vdd vdd 0 pwl(0 0 100p {{vdd}} {mark} {{vdd}})",
-            f"vsup_vddq vddq 0 pwl(0 0 100p {{vddq}} {mark} {{vddq}})",
+    ramp = f"{SUPPLY_RAMP * 1e12:g}p"
+    return [f"vsup_vdd vdd 0 pwl(0 0 {ramp} {{vdd}} {mark} {{vdd}})",
+            f"vsup_vddq vddq 0 pwl(0 0 {ramp} {{vddq}} {mark} {{vddq}})",
             ".ic v(vref_oh)={0.4*vddq} v(vref_zq)={4/19*vddq}"]
 
 
@@ -896,7 +913,7 @@ WRITE_POWER_UP = 400e-9
 
 
 def write_deck(includes, code, state=None, cload="250f"):
-    """predrv, txdrv, replica and esd into the channel and the DRAM's termination.
+    """pdcode, predrv, tapdrv, txdrv, replica and esd into the channel and the DRAM's termination.
 
     Without state the deck powers up with every input quiet; with state (from that run) it
     starts there and sends a lone 1."""
@@ -904,6 +921,8 @@ def write_deck(includes, code, state=None, cload="250f"):
     stop = victim + PULSE_LENGTH + 0.1e-9
 
     def logic(name, points):
+        if not state:
+            points = with_supply_ramp(points)
         return [f"vlg_{name} {name}_s 0 {scaled_pwl(points, 'vdd')}",
                 f"rlg_{name} {name}_s {name} {SOURCE_OHM}"]
 
@@ -917,14 +936,17 @@ def write_deck(includes, code, state=None, cload="250f"):
     lines += ["", "* modes and code"]
     lines += logic("wr_en", [(0, 1)]) + logic("odt_en", [(0, 0)]) + logic("tap_en", [(0, 1)])
     lines += logic("pwr_en", [(0, 1)])
-    lines += static_bits("zq", code, 7)
+    lines += static_bits("zq", code, 7, ramped=not state)
     lines += ["", "* data and the previous bit, standing in for the two mux4 outputs"]
     lines += logic("d", event(lone_one(victim, 1, BENCH_EDGE)))
     lines += logic("dprev", event(lone_one(victim + UI, 1, BENCH_EDGE)))
     lines += ["", "* levels and the write driver", *fixed_taps(includes),
               "xrep vref_oh tap_en pwr_en zq0 zq1 zq2 zq3 zq4 zq5 zq6 vpu vdd vddq 0 replica",
-              "xpdq d dprev wr_en odt_en tap_en zq0 zq1 zq2 zq3 zq4 zq5 zq6 vpu",
-              "+ gpu gtu gtd gpd0 gpd1 gpd2 gpd3 gpd4 gpd5 gpd6 vdd 0 predrv",
+              "xcode wr_en odt_en zq0 zq1 zq2 zq3 zq4 zq5 zq6 write pden0 pden1 pden2 pden3 pden4 pden5 pden6",
+              "+ vdd 0 pdcode",
+              "xpdq d write pden0 pden1 pden2 pden3 pden4 pden5 pden6 vpu",
+              "+ gpu gpd0 gpd1 gpd2 gpd3 gpd4 gpd5 gpd6 vdd 0 predrv",
+              "xkdq dprev write tap_en vpu gtu gtd vdd 0 tapdrv",
               "xtdq gpu gtu gtd gpd0 gpd1 gpd2 gpd3 gpd4 gpd5 gpd6 dq vddq 0 txdrv",
               "xedq dq vddq 0 esd", "", "* quiet aggressors"]
     for name in ("a1", "a2"):

@@ -136,24 +136,31 @@ def burst_timeline():
 
 
 def lane_lines(cload, strobes, suffix="", vpu="vpu"):
-    """One DQ driver (and the DQS pair with strobes) from predrv to the DRAM's termination.
+    """One DQ driver (and the DQS pair with strobes) from the predrivers to the DRAM's termination.
 
     Every net and instance of the lane ends in suffix; the lane takes its inputs through its
-    own source resistors from the shared bench sources."""
+    own source resistors from the shared bench sources, and has its own pdcode, which the DQS
+    pair shares."""
     lines = []
     inputs = ["pwr_en", "odt_en", "tap_en", "wr_en", "d", "dprev", "st", "sc"]
     for name in inputs:
         lines.append(f"rlg_{name}{suffix} {name}_s {name}{suffix} {SOURCE_OHM}")
     zq = "zq0 zq1 zq2 zq3 zq4 zq5 zq6"
-    drivers = [("dq", "dq", f"d{suffix} dprev{suffix} wr_en{suffix} odt_en{suffix} tap_en{suffix}")]
+    enables = " ".join(f"{net}{suffix}" for net in ["write"] + [f"pden{k}" for k in range(7)])
+    lines += [f"xcode{suffix} wr_en{suffix} odt_en{suffix} {zq} {enables} vdd 0 pdcode"]
+    drivers = [("dq", "dq", f"d{suffix}")]
     if strobes:
-        drivers += [("st", "dqs_t", f"st{suffix} 0 wr_en{suffix} odt_en{suffix} 0"),
-                    ("sc", "dqs_c", f"sc{suffix} 0 wr_en{suffix} odt_en{suffix} 0")]
-    for name, pad, inputs in drivers:
-        gates = " ".join(f"{gate}_{name}{suffix}" for gate in
-                         ["gpu", "gtu", "gtd"] + [f"gpd{k}" for k in range(7)])
-        lines += [f"xp{name}{suffix} {inputs} {zq} {vpu}", f"+ {gates} vdd 0 predrv",
-                  f"xt{name}{suffix} {gates} {pad}{suffix} vddq 0 txdrv",
+        drivers += [("st", "dqs_t", f"st{suffix}"), ("sc", "dqs_c", f"sc{suffix}")]
+    for name, pad, data in drivers:
+        pull_up = f"gpu_{name}{suffix}"
+        legs = " ".join(f"gpd{k}_{name}{suffix}" for k in range(7))
+        lines += [f"xp{name}{suffix} {data} {enables} {vpu}", f"+ {pull_up} {legs} vdd 0 predrv"]
+        # strobe tap gates at ground
+        taps = "0 0"
+        if name == "dq":
+            taps = f"gtu_{name}{suffix} gtd_{name}{suffix}"
+            lines.append(f"xk{name}{suffix} dprev{suffix} write{suffix} tap_en{suffix} {vpu} {taps} vdd 0 tapdrv")
+        lines += [f"xt{name}{suffix} {pull_up} {taps} {legs} {pad}{suffix} vddq 0 txdrv",
                   f"xe{name}{suffix} {pad}{suffix} vddq 0 esd"]
     for name in ("a1", "a2"):
         lines += [f"ragn_{name}{suffix} near_{name}{suffix} 0 40", f"cagn_{name}{suffix} near_{name}{suffix} 0 200f",
@@ -184,7 +191,7 @@ def reference_state(state, suffix=REFERENCE):
 
 
 def driver_deck(includes, code, cload, mode, state=None, strobes=True, echo_seed=False):
-    """predrv, txdrv, replica and esd on DQ (and the DQS pair with strobes), into the channel
+    """The predrivers, txdrv, replica and esd on DQ (and the DQS pair with strobes), into the channel
     and the DRAM's termination.
 
     mode is 'idle' or 'high' (power-up in idle, or in write mode with data and previous bit
@@ -193,10 +200,13 @@ def driver_deck(includes, code, cload, mode, state=None, strobes=True, echo_seed
     first, stop = burst_timeline()
     lines = [f"driver: {mode}", *blockruns.include_lines(includes), ""]
 
+    power_up = mode in ("idle", "high")
+
     def logic(name, points):
+        if power_up:
+            points = blockruns.with_supply_ramp(points)
         lines.append(f"vlg_{name} {name}_s 0 {blockruns.scaled_pwl(points, 'vdd')}")
 
-    power_up = mode in ("idle", "high")
     if power_up:
         lines += blockruns.settled_supplies(blockruns.WRITE_POWER_UP)
     else:
@@ -220,7 +230,7 @@ def driver_deck(includes, code, cload, mode, state=None, strobes=True, echo_seed
     else:
         raise ValueError(f"no deck mode {mode!r}")
     logic("wr_en", write)
-    lines += blockruns.static_bits("zq", code, 7)
+    lines += blockruns.static_bits("zq", code, 7, ramped=power_up)
     lines += ["", "* data and the previous bit, standing in for the mux4 outputs"]
     logic("d", data)
     logic("dprev", previous)

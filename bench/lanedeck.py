@@ -8,8 +8,8 @@ from meas import prbs
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 
-LEAVES = ["ckbuf", "ser8to4", "mux4", "predrv", "txout", "pdleg", "esd", "repamp", "vref",
-          "zqcmp", "bias", "rxamp", "sampler", "deser", "dqsrx", "dline", "div4"]
+LEAVES = ["ckbuf", "ser8to4", "mux4", "pdcode", "predrv", "tapdrv", "txout", "pdleg", "esd", "repamp",
+          "vref", "zqcmp", "bias", "rxamp", "sampler", "deser", "dqsrx", "dline", "div4"]
 PARENTS = ["txdrv", "replica", "zqcal", "slice"]
 
 UI = 125e-12

@@ -1,69 +1,7 @@
-* predrv: gate drive for txout and the pull-down legs
-.subckt predrv d dprev wr_en odt_en tap_en zq0 zq1 zq2 zq3 zq4 zq5 zq6 vpu
-+ g_pu g_tu g_td g_pd0 g_pd1 g_pd2 g_pd3 g_pd4 g_pd5 g_pd6 vdd vss
+* predrv: data predriver, gate drive for txout's pull-up and the pull-down legs
+.subckt predrv d write pden0 pden1 pden2 pden3 pden4 pden5 pden6 vpu
++ g_pu g_pd0 g_pd1 g_pd2 g_pd3 g_pd4 g_pd5 g_pd6 vdd vss
 .param fa=0.918e-15 fp=0.122e-6
-
-* mode decode, static, minimum devices
-Nmwp wr_n wr_en vdd vdd pmos_lvt l=20n nfin=1 nf=1 asej={1*fa} adej={1*fa} psej={1*fp} pdej={1*fp}
-Nmwn wr_n wr_en vss vss nmos_lvt l=20n nfin=1 nf=1 asej={1*fa} adej={1*fa} psej={1*fp} pdej={1*fp}
-Nmwepa mwe_x wr_n vdd vdd pmos_lvt l=20n nfin=2 nf=1 asej={2*fa} adej={2*fa} psej={2*fp} pdej={2*fp}
-Nmwepb write odt_en mwe_x vdd pmos_lvt l=20n nfin=2 nf=1 asej={2*fa} adej={2*fa} psej={2*fp} pdej={2*fp}
-Nmwena write wr_n vss vss nmos_lvt l=20n nfin=1 nf=1 asej={1*fa} adej={1*fa} psej={1*fp} pdej={1*fp}
-Nmwenb write odt_en vss vss nmos_lvt l=20n nfin=1 nf=1 asej={1*fa} adej={1*fa} psej={1*fp} pdej={1*fp}
-Nmpdpa mpd_x wr_en vdd vdd pmos_lvt l=20n nfin=2 nf=1 asej={2*fa} adej={2*fa} psej={2*fp} pdej={2*fp}
-Nmpdpb nopd odt_en mpd_x vdd pmos_lvt l=20n nfin=2 nf=1 asej={2*fa} adej={2*fa} psej={2*fp} pdej={2*fp}
-Nmpdna nopd wr_en vss vss nmos_lvt l=20n nfin=1 nf=1 asej={1*fa} adej={1*fa} psej={1*fp} pdej={1*fp}
-Nmpdnb nopd odt_en vss vss nmos_lvt l=20n nfin=1 nf=1 asej={1*fa} adej={1*fa} psej={1*fp} pdej={1*fp}
-Nmpep pdmode nopd vdd vdd pmos_lvt l=20n nfin=1 nf=1 asej={1*fa} adej={1*fa} psej={1*fp} pdej={1*fp}
-Nmpen pdmode nopd vss vss nmos_lvt l=20n nfin=1 nf=1 asej={1*fa} adej={1*fa} psej={1*fp} pdej={1*fp}
-Nmtppa tap_n write vdd vdd pmos_lvt l=20n nfin=1 nf=1 asej={1*fa} adej={1*fa} psej={1*fp} pdej={1*fp}
-Nmtppb tap_n tap_en vdd vdd pmos_lvt l=20n nfin=1 nf=1 asej={1*fa} adej={1*fa} psej={1*fp} pdej={1*fp}
-Nmtpna tap_n write mtp_x vss nmos_lvt l=20n nfin=1 nf=1 asej={1*fa} adej={1*fa} psej={1*fp} pdej={1*fp}
-Nmtpnb mtp_x tap_en vss vss nmos_lvt l=20n nfin=1 nf=1 asej={1*fa} adej={1*fa} psej={1*fp} pdej={1*fp}
-Nmtpip tap tap_n vdd vdd pmos_lvt l=20n nfin=1 nf=1 asej={1*fa} adej={1*fa} psej={1*fp} pdej={1*fp}
-Nmtpin tap tap_n vss vss nmos_lvt l=20n nfin=1 nf=1 asej={1*fa} adej={1*fa} psej={1*fp} pdej={1*fp}
-Nmz0pa zq0_n zq0 vdd vdd pmos_lvt l=20n nfin=1 nf=1 asej={1*fa} adej={1*fa} psej={1*fp} pdej={1*fp}
-Nmz0pb zq0_n pdmode vdd vdd pmos_lvt l=20n nfin=1 nf=1 asej={1*fa} adej={1*fa} psej={1*fp} pdej={1*fp}
-Nmz0na zq0_n zq0 mz0_x vss nmos_lvt l=20n nfin=1 nf=1 asej={1*fa} adej={1*fa} psej={1*fp} pdej={1*fp}
-Nmz0nb mz0_x pdmode vss vss nmos_lvt l=20n nfin=1 nf=1 asej={1*fa} adej={1*fa} psej={1*fp} pdej={1*fp}
-Nmz0ip pden0 zq0_n vdd vdd pmos_lvt l=20n nfin=1 nf=1 asej={1*fa} adej={1*fa} psej={1*fp} pdej={1*fp}
-Nmz0in pden0 zq0_n vss vss nmos_lvt l=20n nfin=1 nf=1 asej={1*fa} adej={1*fa} psej={1*fp} pdej={1*fp}
-Nmz1pa zq1_n zq1 vdd vdd pmos_lvt l=20n nfin=1 nf=1 asej={1*fa} adej={1*fa} psej={1*fp} pdej={1*fp}
-Nmz1pb zq1_n pdmode vdd vdd pmos_lvt l=20n nfin=1 nf=1 asej={1*fa} adej={1*fa} psej={1*fp} pdej={1*fp}
-Nmz1na zq1_n zq1 mz1_x vss nmos_lvt l=20n nfin=1 nf=1 asej={1*fa} adej={1*fa} psej={1*fp} pdej={1*fp}
-Nmz1nb mz1_x pdmode vss vss nmos_lvt l=20n nfin=1 nf=1 asej={1*fa} adej={1*fa} psej={1*fp} pdej={1*fp}
-Nmz1ip pden1 zq1_n vdd vdd pmos_lvt l=20n nfin=1 nf=1 asej={1*fa} adej={1*fa} psej={1*fp} pdej={1*fp}
-Nmz1in pden1 zq1_n vss vss nmos_lvt l=20n nfin=1 nf=1 asej={1*fa} adej={1*fa} psej={1*fp} pdej={1*fp}
-Nmz2pa zq2_n zq2 vdd vdd pmos_lvt l=20n nfin=1 nf=1 asej={1*fa} adej={1*fa} psej={1*fp} pdej={1*fp}
-Nmz2pb zq2_n pdmode vdd vdd pmos_lvt l=20n nfin=1 nf=1 asej={1*fa} adej={1*fa} psej={1*fp} pdej={1*fp}
-Nmz2na zq2_n zq2 mz2_x vss nmos_lvt l=20n nfin=1 nf=1 asej={1*fa} adej={1*fa} psej={1*fp} pdej={1*fp}
-Nmz2nb mz2_x pdmode vss vss nmos_lvt l=20n nfin=1 nf=1 asej={1*fa} adej={1*fa} psej={1*fp} pdej={1*fp}
-Nmz2ip pden2 zq2_n vdd vdd pmos_lvt l=20n nfin=1 nf=1 asej={1*fa} adej={1*fa} psej={1*fp} pdej={1*fp}
-Nmz2in pden2 zq2_n vss vss nmos_lvt l=20n nfin=1 nf=1 asej={1*fa} adej={1*fa} psej={1*fp} pdej={1*fp}
-Nmz3pa zq3_n zq3 vdd vdd pmos_lvt l=20n nfin=1 nf=1 asej={1*fa} adej={1*fa} psej={1*fp} pdej={1*fp}
-Nmz3pb zq3_n pdmode vdd vdd pmos_lvt l=20n nfin=1 nf=1 asej={1*fa} adej={1*fa} psej={1*fp} pdej={1*fp}
-Nmz3na zq3_n zq3 mz3_x vss nmos_lvt l=20n nfin=1 nf=1 asej={1*fa} adej={1*fa} psej={1*fp} pdej={1*fp}
-Nmz3nb mz3_x pdmode vss vss nmos_lvt l=20n nfin=1 nf=1 asej={1*fa} adej={1*fa} psej={1*fp} pdej={1*fp}
-Nmz3ip pden3 zq3_n vdd vdd pmos_lvt l=20n nfin=1 nf=1 asej={1*fa} adej={1*fa} psej={1*fp} pdej={1*fp}
-Nmz3in pden3 zq3_n vss vss nmos_lvt l=20n nfin=1 nf=1 asej={1*fa} adej={1*fa} psej={1*fp} pdej={1*fp}
-Nmz4pa zq4_n zq4 vdd vdd pmos_lvt l=20n nfin=1 nf=1 asej={1*fa} adej={1*fa} psej={1*fp} pdej={1*fp}
-Nmz4pb zq4_n pdmode vdd vdd pmos_lvt l=20n nfin=1 nf=1 asej={1*fa} adej={1*fa} psej={1*fp} pdej={1*fp}
-Nmz4na zq4_n zq4 mz4_x vss nmos_lvt l=20n nfin=1 nf=1 asej={1*fa} adej={1*fa} psej={1*fp} pdej={1*fp}
-Nmz4nb mz4_x pdmode vss vss nmos_lvt l=20n nfin=1 nf=1 asej={1*fa} adej={1*fa} psej={1*fp} pdej={1*fp}
-Nmz4ip pden4 zq4_n vdd vdd pmos_lvt l=20n nfin=1 nf=1 asej={1*fa} adej={1*fa} psej={1*fp} pdej={1*fp}
-Nmz4in pden4 zq4_n vss vss nmos_lvt l=20n nfin=1 nf=1 asej={1*fa} adej={1*fa} psej={1*fp} pdej={1*fp}
-Nmz5pa zq5_n zq5 vdd vdd pmos_lvt l=20n nfin=1 nf=1 asej={1*fa} adej={1*fa} psej={1*fp} pdej={1*fp}
-Nmz5pb zq5_n pdmode vdd vdd pmos_lvt l=20n nfin=1 nf=1 asej={1*fa} adej={1*fa} psej={1*fp} pdej={1*fp}
-Nmz5na zq5_n zq5 mz5_x vss nmos_lvt l=20n nfin=1 nf=1 asej={1*fa} adej={1*fa} psej={1*fp} pdej={1*fp}
-Nmz5nb mz5_x pdmode vss vss nmos_lvt l=20n nfin=1 nf=1 asej={1*fa} adej={1*fa} psej={1*fp} pdej={1*fp}
-Nmz5ip pden5 zq5_n vdd vdd pmos_lvt l=20n nfin=1 nf=1 asej={1*fa} adej={1*fa} psej={1*fp} pdej={1*fp}
-Nmz5in pden5 zq5_n vss vss nmos_lvt l=20n nfin=1 nf=1 asej={1*fa} adej={1*fa} psej={1*fp} pdej={1*fp}
-Nmz6pa zq6_n zq6 vdd vdd pmos_lvt l=20n nfin=1 nf=1 asej={1*fa} adej={1*fa} psej={1*fp} pdej={1*fp}
-Nmz6pb zq6_n pdmode vdd vdd pmos_lvt l=20n nfin=1 nf=1 asej={1*fa} adej={1*fa} psej={1*fp} pdej={1*fp}
-Nmz6na zq6_n zq6 mz6_x vss nmos_lvt l=20n nfin=1 nf=1 asej={1*fa} adej={1*fa} psej={1*fp} pdej={1*fp}
-Nmz6nb mz6_x pdmode vss vss nmos_lvt l=20n nfin=1 nf=1 asej={1*fa} adej={1*fa} psej={1*fp} pdej={1*fp}
-Nmz6ip pden6 zq6_n vdd vdd pmos_lvt l=20n nfin=1 nf=1 asej={1*fa} adej={1*fa} psej={1*fp} pdej={1*fp}
-Nmz6in pden6 zq6_n vss vss nmos_lvt l=20n nfin=1 nf=1 asej={1*fa} adej={1*fa} psej={1*fp} pdej={1*fp}
 
 * Data split. The legs need d inverted and the pull-up does not, so d goes
 * through a NAND2 (dc, forced high outside write) and through a pass gate of
@@ -75,12 +13,6 @@ Nsdcpa dc d vdd vdd pmos_lvt l=20n nfin=4 nf=2 asej={8*fa} adej={8*fa} psej={8*f
 Nsdcpb dc write vdd vdd pmos_lvt l=20n nfin=4 nf=2 asej={8*fa} adej={8*fa} psej={8*fp} pdej={8*fp}
 Nsdcna dc d sdc_x vss nmos_lvt l=20n nfin=4 nf=2 asej={8*fa} adej={8*fa} psej={8*fp} pdej={8*fp}
 Nsdcnb sdc_x write vss vss nmos_lvt l=20n nfin=4 nf=2 asej={8*fa} adej={8*fa} psej={8*fp} pdej={8*fp}
-Nsptn dprev vdd pt vss nmos_lvt l=20n nfin=1 nf=1 asej={1*fa} adej={1*fa} psej={1*fp} pdej={1*fp}
-Nsptp dprev vss pt vdd pmos_lvt l=20n nfin=2 nf=1 asej={2*fa} adej={2*fa} psej={2*fp} pdej={2*fp}
-Nspcpa pc dprev vdd vdd pmos_lvt l=20n nfin=4 nf=2 asej={8*fa} adej={8*fa} psej={8*fp} pdej={8*fp}
-Nspcpb pc tap vdd vdd pmos_lvt l=20n nfin=4 nf=2 asej={8*fa} adej={8*fa} psej={8*fp} pdej={8*fp}
-Nspcna pc dprev spc_x vss nmos_lvt l=20n nfin=4 nf=2 asej={8*fa} adej={8*fa} psej={8*fp} pdej={8*fp}
-Nspcnb spc_x tap vss vss nmos_lvt l=20n nfin=4 nf=2 asej={8*fa} adej={8*fa} psej={8*fp} pdej={8*fp}
 
 * Pull-up: NAND2, two inverters and the vpu inverter, tapered by three.
 * The last stage runs from vpu. Its input swings to vdd, above vpu, which
@@ -95,28 +27,6 @@ Npu3p pu_c pu_b vdd vdd pmos_lvt l=20n nfin=4 nf=16 asej={64*fa} adej={64*fa} ps
 Npu3n pu_c pu_b vss vss nmos_lvt l=20n nfin=4 nf=7 asej={28*fa} adej={28*fa} psej={28*fp} pdej={28*fp}
 Npu4p g_pu pu_c vpu vpu pmos_lvt l=20n nfin=4 nf=48 asej={192*fa} adej={192*fa} psej={192*fp} pdej={192*fp} $ edge under 15 ps into the follower at ss, vpu 0.56 V
 Npu4n g_pu pu_c vss vss nmos_lvt l=20n nfin=4 nf=20 asej={80*fa} adej={80*fa} psej={80*fp} pdej={80*fp} $ matched to the rise
-
-* tap pair, g_tu from vpu into the 64-fin tap follower, g_td into 112 fins
-Ntu1pa tu_a pc vdd vdd pmos_lvt l=20n nfin=1 nf=1 asej={1*fa} adej={1*fa} psej={1*fp} pdej={1*fp}
-Ntu1pb tu_a tap vdd vdd pmos_lvt l=20n nfin=1 nf=1 asej={1*fa} adej={1*fa} psej={1*fp} pdej={1*fp}
-Ntu1na tu_a pc tu1_x vss nmos_lvt l=20n nfin=1 nf=1 asej={1*fa} adej={1*fa} psej={1*fp} pdej={1*fp}
-Ntu1nb tu1_x tap vss vss nmos_lvt l=20n nfin=1 nf=1 asej={1*fa} adej={1*fa} psej={1*fp} pdej={1*fp}
-Ntu2p tu_b tu_a vdd vdd pmos_lvt l=20n nfin=3 nf=1 asej={3*fa} adej={3*fa} psej={3*fp} pdej={3*fp}
-Ntu2n tu_b tu_a vss vss nmos_lvt l=20n nfin=1 nf=1 asej={1*fa} adej={1*fa} psej={1*fp} pdej={1*fp}
-Ntu3p tu_c tu_b vdd vdd pmos_lvt l=20n nfin=4 nf=2 asej={8*fa} adej={8*fa} psej={8*fp} pdej={8*fp}
-Ntu3n tu_c tu_b vss vss nmos_lvt l=20n nfin=4 nf=1 asej={4*fa} adej={4*fa} psej={4*fp} pdej={4*fp}
-Ntu4p g_tu tu_c vpu vpu pmos_lvt l=20n nfin=4 nf=6 asej={24*fa} adej={24*fa} psej={24*fp} pdej={24*fp} $ edge under 10 ps at ss
-Ntu4n g_tu tu_c vss vss nmos_lvt l=20n nfin=4 nf=3 asej={12*fa} adej={12*fa} psej={12*fp} pdej={12*fp}
-Ntd1pa td_a pt vdd vdd pmos_lvt l=20n nfin=1 nf=1 asej={1*fa} adej={1*fa} psej={1*fp} pdej={1*fp}
-Ntd1pb td_a tap vdd vdd pmos_lvt l=20n nfin=1 nf=1 asej={1*fa} adej={1*fa} psej={1*fp} pdej={1*fp}
-Ntd1na td_a pt td1_x vss nmos_lvt l=20n nfin=1 nf=1 asej={1*fa} adej={1*fa} psej={1*fp} pdej={1*fp}
-Ntd1nb td1_x tap vss vss nmos_lvt l=20n nfin=1 nf=1 asej={1*fa} adej={1*fa} psej={1*fp} pdej={1*fp}
-Ntd2p td_b td_a vdd vdd pmos_lvt l=20n nfin=1 nf=1 asej={1*fa} adej={1*fa} psej={1*fp} pdej={1*fp}
-Ntd2n td_b td_a vss vss nmos_lvt l=20n nfin=1 nf=1 asej={1*fa} adej={1*fa} psej={1*fp} pdej={1*fp}
-Ntd3p td_c td_b vdd vdd pmos_lvt l=20n nfin=4 nf=1 asej={4*fa} adej={4*fa} psej={4*fp} pdej={4*fp}
-Ntd3n td_c td_b vss vss nmos_lvt l=20n nfin=3 nf=1 asej={3*fa} adej={3*fa} psej={3*fp} pdej={3*fp}
-Ntd4p g_td td_c vdd vdd pmos_lvt l=20n nfin=4 nf=3 asej={12*fa} adej={12*fa} psej={12*fp} pdej={12*fp} $ edge under 15 ps at ss
-Ntd4n g_td td_c vss vss nmos_lvt l=20n nfin=4 nf=3 asej={12*fa} adej={12*fa} psej={12*fp} pdej={12*fp}
 
 * Pull-down k drives finger k of the 16 legs (16 x 2^k fins). The chains
 * scale with the finger, with equal p and n in the last stage. They keep
@@ -206,57 +116,14 @@ Npd64p g_pd6 pd6_c vdd vdd pmos_lvt l=20n nfin=4 nf=68 asej={272*fa} adej={272*f
 Npd64n g_pd6 pd6_c vss vss nmos_lvt l=20n nfin=4 nf=60 asej={240*fa} adej={240*fa} psej={240*fp} pdej={240*fp} $ fall edge sets this size
 
 * wire load
-Cw_wr_n wr_n vss {cwire}
-Cw_write write vss {cwire}
-Cw_mwe_x mwe_x vss {cwire}
-Cw_nopd nopd vss {cwire}
-Cw_mpd_x mpd_x vss {cwire}
-Cw_pdmode pdmode vss {cwire}
-Cw_tap_n tap_n vss {cwire}
-Cw_mtp_x mtp_x vss {cwire}
-Cw_tap tap vss {cwire}
-Cw_zq0_n zq0_n vss {cwire}
-Cw_mz0_x mz0_x vss {cwire}
-Cw_pden0 pden0 vss {cwire}
-Cw_zq1_n zq1_n vss {cwire}
-Cw_mz1_x mz1_x vss {cwire}
-Cw_pden1 pden1 vss {cwire}
-Cw_zq2_n zq2_n vss {cwire}
-Cw_mz2_x mz2_x vss {cwire}
-Cw_pden2 pden2 vss {cwire}
-Cw_zq3_n zq3_n vss {cwire}
-Cw_mz3_x mz3_x vss {cwire}
-Cw_pden3 pden3 vss {cwire}
-Cw_zq4_n zq4_n vss {cwire}
-Cw_mz4_x mz4_x vss {cwire}
-Cw_pden4 pden4 vss {cwire}
-Cw_zq5_n zq5_n vss {cwire}
-Cw_mz5_x mz5_x vss {cwire}
-Cw_pden5 pden5 vss {cwire}
-Cw_zq6_n zq6_n vss {cwire}
-Cw_mz6_x mz6_x vss {cwire}
-Cw_pden6 pden6 vss {cwire}
 Cw_dt dt vss {cwire}
 Cw_dc dc vss {cwire}
 Cw_sdc_x sdc_x vss {cwire}
-Cw_pt pt vss {cwire}
-Cw_pc pc vss {cwire}
-Cw_spc_x spc_x vss {cwire}
 Cw_pu_a pu_a vss {cwire}
 Cw_pu1_x pu1_x vss {cwire}
 Cw_pu_b pu_b vss {cwire}
 Cw_pu_c pu_c vss {cwire}
 Cw_g_pu g_pu vss {cwire}
-Cw_tu_a tu_a vss {cwire}
-Cw_tu1_x tu1_x vss {cwire}
-Cw_tu_b tu_b vss {cwire}
-Cw_tu_c tu_c vss {cwire}
-Cw_g_tu g_tu vss {cwire}
-Cw_td_a td_a vss {cwire}
-Cw_td1_x td1_x vss {cwire}
-Cw_td_b td_b vss {cwire}
-Cw_td_c td_c vss {cwire}
-Cw_g_td g_td vss {cwire}
 Cw_pd0_a pd0_a vss {cwire}
 Cw_pd01_x pd01_x vss {cwire}
 Cw_pd0_b pd0_b vss {cwire}

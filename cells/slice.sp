@@ -18,19 +18,24 @@ xstrt vdd vss vdd vss c0 c90 c180 c270 st vdd vss mux4
 xstrc vss vdd vss vdd c0 c90 c180 c270 sc vdd vss mux4
 
 * drivers
-xpdq dmain dprev wr_en odt_en tap_en zq0 zq1 zq2 zq3 zq4 zq5 zq6 vpu
-+ gpu_dq gtu_dq gtd_dq gpd0_dq gpd1_dq gpd2_dq gpd3_dq gpd4_dq gpd5_dq gpd6_dq vdd vss predrv
+xcode wr_en odt_en zq0 zq1 zq2 zq3 zq4 zq5 zq6 write pden0 pden1 pden2 pden3 pden4 pden5 pden6 vdd vss pdcode
+
+xpdq dmain write pden0 pden1 pden2 pden3 pden4 pden5 pden6 vpu
++ gpu_dq gpd0_dq gpd1_dq gpd2_dq gpd3_dq gpd4_dq gpd5_dq gpd6_dq vdd vss predrv
+xkdq dprev write tap_en vpu gtu_dq gtd_dq vdd vss tapdrv
 xtdq gpu_dq gtu_dq gtd_dq gpd0_dq gpd1_dq gpd2_dq gpd3_dq gpd4_dq gpd5_dq gpd6_dq dq vddq vss txdrv
 xedq dq vddq vss esd
 
-xpst st vss wr_en odt_en vss zq0 zq1 zq2 zq3 zq4 zq5 zq6 vpu
-+ gpu_st gtu_st gtd_st gpd0_st gpd1_st gpd2_st gpd3_st gpd4_st gpd5_st gpd6_st vdd vss predrv
-xtst gpu_st gtu_st gtd_st gpd0_st gpd1_st gpd2_st gpd3_st gpd4_st gpd5_st gpd6_st dqs_t vddq vss txdrv
+* The strobe carries no de-emphasis. Its drivers keep the tap devices, gates at vss,
+* so that the DQS pads match DQ's.
+xpst st write pden0 pden1 pden2 pden3 pden4 pden5 pden6 vpu
++ gpu_st gpd0_st gpd1_st gpd2_st gpd3_st gpd4_st gpd5_st gpd6_st vdd vss predrv
+xtst gpu_st vss vss gpd0_st gpd1_st gpd2_st gpd3_st gpd4_st gpd5_st gpd6_st dqs_t vddq vss txdrv
 xest dqs_t vddq vss esd
 
-xpsc sc vss wr_en odt_en vss zq0 zq1 zq2 zq3 zq4 zq5 zq6 vpu
-+ gpu_sc gtu_sc gtd_sc gpd0_sc gpd1_sc gpd2_sc gpd3_sc gpd4_sc gpd5_sc gpd6_sc vdd vss predrv
-xtsc gpu_sc gtu_sc gtd_sc gpd0_sc gpd1_sc gpd2_sc gpd3_sc gpd4_sc gpd5_sc gpd6_sc dqs_c vddq vss txdrv
+xpsc sc write pden0 pden1 pden2 pden3 pden4 pden5 pden6 vpu
++ gpu_sc gpd0_sc gpd1_sc gpd2_sc gpd3_sc gpd4_sc gpd5_sc gpd6_sc vdd vss predrv
+xtsc gpu_sc vss vss gpd0_sc gpd1_sc gpd2_sc gpd3_sc gpd4_sc gpd5_sc gpd6_sc dqs_c vddq vss txdrv
 xesc dqs_c vddq vss esd
 
 * levels and calibration

@@ -28,6 +28,12 @@ middle while transitions keep the full swing. The replica carries a 1/16 copy of
 switched with tap_en, so repeated ones sit at the replica's level with the tap on. Because a
 ground-terminated line can't be driven below 0 V, repeated zeros sit about 25 mV above ground.
 
+Each pad has its own predriver (predrv), which turns the data bit into the follower's gate and the
+seven segment gates of the legs. The three predrivers share one decode of the mode and the ZQ code
+(pdcode), which gives write and the segment enables pden0 to pden6. Only DQ has a tap predriver
+(tapdrv). The DQS drivers keep their tap devices with the gates held at ground, so that their pads
+present the same load as DQ's.
+
 Pins
 ----
 
@@ -372,9 +378,19 @@ Each figure is from the block's own testbench (bench/blocks/BLOCK_tb.sp) run wit
      - 95.1
    * - predrv
      - pull-up to pull-down delay mismatch (ps)
-     - 4.6 or less
-     - 4.6 or less
-     - 4.6 or less
+     - 3.0
+     - 4.7
+     - 1.8
+   * - tapdrv
+     - delay from dprev to the tap gates (ps)
+     - 39.8 to 43.6
+     - 51.4 to 57.6
+     - 31.2 to 33.6
+   * - pdcode
+     - 20 to 80% edge of write into three predrivers and tapdrv (ps)
+     - 30.6
+     - 41.2
+     - 23.8
    * - pdleg
      - code for 640 ohm at 100 mV
      - 63
@@ -455,6 +471,9 @@ Each figure is from the block's own testbench (bench/blocks/BLOCK_tb.sp) run wit
      - 124.6 to 125.4
      - 124.6 to 125.4
      - 124.6 to 125.4
+
+The predrv, tapdrv and pdcode rows are from predrv_tb, which runs the three cells as the DQ lane
+has them, with the DQS pair's two predrivers on the same write and pden nets (doc/runs/predrv_split.txt).
 
 The ser8to4 row is from the runs of doc/runs/ser8to4_devices.txt on the cell of 246 devices, at
 0.15 fF, where the testbench starts from uic.

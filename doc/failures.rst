@@ -64,6 +64,11 @@ Driver and replica
   start their operating point with gmin stepping (noopiter).
 - In driver_tb, write enable switching mid-bit gave a partial first bit and a wrong latency. Write enable
   is registered on the bit clock.
+- With the mode decode shared in pdcode, whose write NOR2 is three times the old size, the driver
+  bench's high power-up stopped on a time step too small at ss and -40 C, 76 ps into the supply ramp.
+  Its inputs were held at VDD while VDD rose from zero. The power-ups of the driver bench and of the
+  write block run now raise every constant input with the supplies, and the settled level is the same
+  to 0.1 uV.
 
 ZQ, VREF and bias
 -----------------

@@ -687,6 +687,9 @@ def test_pulse_decks_steps():
 def test_write_power_up_records_from_a_breakpoint():
     deck, times = blockruns.write_deck([ROOT / "cells" / "vref.sp"], 63)
     assert times is None
+    # the inputs rise with the supplies
+    assert "vlg_wr_en wr_en_s 0 pwl(0.0000p {0*vdd} 100.0000p {1*vdd})" in deck
+    assert "vb_zq6 zq6_s 0 pwl(0 0 100p {0*vdd})" in deck and "vb_zq0 zq0_s 0 pwl(0 0 100p {1*vdd})" in deck
     assert tran_line(deck) == ["tran 10p 400n 399n 5000p uic"]
     supplies = [line for line in deck.splitlines() if line.startswith("vsup_")]
     assert supplies == ["vsup_vdd vdd 0 pwl(0 0 100p {vdd} 399n {vdd})",
@@ -694,6 +697,14 @@ def test_write_power_up_records_from_a_breakpoint():
     # power-ups stay on Sparse: KLU took six times the iterations on the driver's idle power-up
     assert ".options klu" not in deck
     assert ".options method=gear maxord=2" in deck
+
+
+def test_supply_ramp_takes_a_constant_input_only():
+    assert blockruns.with_supply_ramp([(0, 1)]) == [(0.0, 0), (blockruns.SUPPLY_RAMP, 1)]
+    with pytest.raises(ValueError):
+        blockruns.with_supply_ramp([(0, 0), (1e-9, 1)])
+    with pytest.raises(ValueError):
+        blockruns.with_supply_ramp([(1e-9, 1)])
 
 
 def test_zq_deck_step():

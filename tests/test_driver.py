@@ -210,13 +210,25 @@ def test_burst_deck_holds_the_idle_state_and_carries_the_reference_lane():
     assert "xterm_far_dq far_dq 0 dram_term cload=250f" in text
 
 
+def test_reference_lane_starts_from_its_own_code_decode():
+    state = {"vpu": 0.58, "write": 0.0, "pden3": 0.7, "xcode.wr_n": 0.7, "xkdq.tap": 0.0,
+             "xpst.dc": 0.7, "gpu_st": 0.0}
+    text = driver.driver_deck([ROOT / "cells" / "vref.sp"], 63, 250e-15, "burst", state)
+    assert ".ic v(write_ref)=0" in text and ".ic v(pden3_ref)=0.7" in text
+    assert ".ic v(xcode_ref.wr_n)=0.7" in text and ".ic v(xkdq_ref.tap)=0" in text
+    assert "xpst_ref" not in text and "gpu_st_ref" not in text
+
+
 def test_high_deck_powers_up_in_write_mode_with_the_driver_high():
     includes = [ROOT / "cells" / "vref.sp"]
     text = driver.driver_deck(includes, 83, 500e-15, "high", strobes=False)
-    assert "vlg_d d_s 0 pwl(0.0000p {1*vdd})" in text
-    assert "vlg_dprev dprev_s 0 pwl(0.0000p {1*vdd})" in text
-    assert "vlg_wr_en wr_en_s 0 pwl(0.0000p {1*vdd})" in text
-    assert "vlg_tap_en tap_en_s 0 pwl(0.0000p {1*vdd})" in text
+    # the inputs rise with the supplies
+    assert "vlg_d d_s 0 pwl(0.0000p {0*vdd} 100.0000p {1*vdd})" in text
+    assert "vlg_dprev dprev_s 0 pwl(0.0000p {0*vdd} 100.0000p {1*vdd})" in text
+    assert "vlg_wr_en wr_en_s 0 pwl(0.0000p {0*vdd} 100.0000p {1*vdd})" in text
+    assert "vlg_tap_en tap_en_s 0 pwl(0.0000p {0*vdd} 100.0000p {1*vdd})" in text
+    assert "vlg_odt_en odt_en_s 0 pwl(0.0000p {0*vdd} 100.0000p {0*vdd})" in text
+    assert "vb_zq0 zq0_s 0 pwl(0 0 100p {1*vdd})" in text and "vb_zq2 zq2_s 0 pwl(0 0 100p {0*vdd})" in text
     assert "tran 10p 400n 399n 5000p uic" in text
     # the corner at 399 ns puts a time point at the start of the recorded ns
     assert "vsup_vdd vdd 0 pwl(0 0 100p {vdd} 399n {vdd})" in text
@@ -226,6 +238,13 @@ def test_high_deck_powers_up_in_write_mode_with_the_driver_high():
     assert "xpst" not in text and "mismatch_seed" not in text
     seeded = driver.driver_deck(includes, 83, 250e-15, "high", strobes=False, echo_seed=True)
     assert seeded.index("mismatch_seed") < seeded.index("tran 10p")
+
+
+def test_burst_inputs_do_not_ramp():
+    state = {"vpu": 0.58}
+    text = driver.driver_deck([ROOT / "cells" / "vref.sp"], 63, 250e-15, "burst", state)
+    assert "vb_zq0 zq0_s 0 {1*vdd}" in text
+    assert "vlg_tap_en tap_en_s 0 pwl(0.0000p {1*vdd})" in text
 
 
 def test_unknown_deck_mode_fails():

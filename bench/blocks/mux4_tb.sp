@@ -49,7 +49,7 @@ Xdq d0 d1 d2 d3 ck0 ck90 ck180 ck270 y vdd 0 mux4
 Xtap d3 d0 d1 d2 ck0 ck90 ck180 ck270 yprev vdd 0 mux4
 Xdqst vdd 0 vdd 0 ck0 ck90 ck180 ck270 dqst vdd 0 mux4
 Xdqsc 0 vdd 0 vdd ck0 ck90 ck180 ck270 dqsc vdd 0 mux4
-* predrv input (d or dprev), about 6 fins and wire
+* predrv or tapdrv input (d or dprev), about 6 fins and wire
 Cy y 0 3f
 Cyprev yprev 0 3f
 Cdqst dqst 0 3f

@@ -1,4 +1,4 @@
-predrv unit testbench
+predrv unit testbench, with pdcode and tapdrv as in the DQ lane
 .param tedge=20p rsrc=150 ui=125p
 .param t0=200p
 .func tb(n) {t0+ui*n}
@@ -44,8 +44,28 @@ Rzq4 vdd zq4 {rsrc}
 Rzq5 0 zq5 {rsrc}
 Rzq6 vdd zq6 {rsrc}
 
-Xpre d dprev wr_en odt_en tap_en zq0 zq1 zq2 zq3 zq4 zq5 zq6 vpu
-+ g_pu g_tu g_td g_pd0 g_pd1 g_pd2 g_pd3 g_pd4 g_pd5 g_pd6 vdd 0 predrv
+Xcode wr_en odt_en zq0 zq1 zq2 zq3 zq4 zq5 zq6 write pden0 pden1 pden2 pden3 pden4 pden5 pden6 vdd 0 pdcode
+Xpre d write pden0 pden1 pden2 pden3 pden4 pden5 pden6 vpu
++ g_pu g_pd0 g_pd1 g_pd2 g_pd3 g_pd4 g_pd5 g_pd6 vdd 0 predrv
+Xtap dprev write tap_en vpu g_tu g_td vdd 0 tapdrv
+
+* The DQS pair's predrivers load write and the pden nets as in the slice. They
+* toggle through the data bits and take their own vpu, so i(vpu) stays DQ's.
+Vpust vpust 0 PWL(0 0 50p {vpu_level})
+Vst src_st 0 PULSE(0 {vdd} {tb(0)} {tedge} {tedge} {ui-tedge} {2*ui})
+Vsc src_sc 0 PULSE({vdd} 0 {tb(0)} {tedge} {tedge} {ui-tedge} {2*ui})
+Rst src_st st {rsrc}
+Rsc src_sc sc {rsrc}
+Xpst st write pden0 pden1 pden2 pden3 pden4 pden5 pden6 vpust
++ gpu_st gpd0_st gpd1_st gpd2_st gpd3_st gpd4_st gpd5_st gpd6_st vdd 0 predrv
+Xpsc sc write pden0 pden1 pden2 pden3 pden4 pden5 pden6 vpust
++ gpu_sc gpd0_sc gpd1_sc gpd2_sc gpd3_sc gpd4_sc gpd5_sc gpd6_sc vdd 0 predrv
+Xtst gpu_st 0 0 gpd0_st gpd1_st gpd2_st gpd3_st gpd4_st gpd5_st gpd6_st pad_st vddq 0 txdrv
+Xtsc gpu_sc 0 0 gpd0_sc gpd1_sc gpd2_sc gpd3_sc gpd4_sc gpd5_sc gpd6_sc pad_sc vddq 0 txdrv
+Rterm_st pad_st 0 40
+Rterm_sc pad_sc 0 40
+Cpad_st pad_st 0 200f
+Cpad_sc pad_sc 0 200f
 
 * The next stage is the real one: txout at scale 1 and 16 legs on the pad,
 * terminated by 40 ohm and the 200 fF of pad and ESD.
@@ -60,7 +80,7 @@ Cpad pad 0 200f
 .control
 run
 * uniform 1 ps steps, so that a sample time is an index
-linearize v(d) v(dprev) v(g_pu) v(g_tu) v(g_td) v(g_pd0) v(g_pd1) v(g_pd5) v(g_pd6) v(timebase) v(vdd) v(pulevel) i(vpu)
+linearize v(wr_en) v(odt_en) v(write) v(pden6) v(d) v(dprev) v(g_pu) v(g_tu) v(g_td) v(g_pd0) v(g_pd1) v(g_pd5) v(g_pd6) v(timebase) v(vdd) v(pulevel) i(vpu)
 let t0 = v(timebase)[0]
 let full = vecmax(v(vdd))
 let pu_level = v(pulevel)[0]
@@ -141,6 +161,25 @@ let edge_max_ps = 1e12*vecmax(edges)
 let edge_pu_ps = 1e12*vecmax(edges[0,1])
 let edge_pd6_ps = 1e12*vecmax(edges[2,3])
 print edge_max_ps edge_pu_ps edge_pd6_ps
+
+* write and pden6 from pdcode: delay from the mode input and 20 to 80% edge,
+* write at the turn to idle and back, pden6 at the turn from idle to read
+let td = t0 + 2e-9
+meas tran write_fall trig v(wr_en) val=$&half fall=1 td=$&td targ v(write) val=$&half fall=1 td=$&td
+meas tran e_write_f trig v(write) val=$&hi fall=1 td=$&td targ v(write) val=$&lo fall=1 td=$&td
+let td = t0 + 2.5e-9
+meas tran pden6_rise trig v(odt_en) val=$&half rise=1 td=$&td targ v(pden6) val=$&half rise=1 td=$&td
+meas tran e_pden6_r trig v(pden6) val=$&lo rise=1 td=$&td targ v(pden6) val=$&hi rise=1 td=$&td
+let td = t0 + 3.7e-9
+meas tran write_rise trig v(wr_en) val=$&half rise=1 td=$&td targ v(write) val=$&half rise=1 td=$&td
+meas tran e_write_r trig v(write) val=$&lo rise=1 td=$&td targ v(write) val=$&hi rise=1 td=$&td
+let write_delay_fall_ps = 1e12*write_fall
+let write_delay_rise_ps = 1e12*write_rise
+let write_edge_fall_ps = 1e12*e_write_f
+let write_edge_rise_ps = 1e12*e_write_r
+let pden6_delay_ps = 1e12*pden6_rise
+let pden6_edge_ps = 1e12*e_pden6_r
+print write_delay_fall_ps write_delay_rise_ps write_edge_fall_ps write_edge_rise_ps pden6_delay_ps pden6_edge_ps
 
 * gate charge drawn from vpu over the 16 write bits
 let from = t0

@@ -56,7 +56,7 @@ Xser d0 d1 d2 d3 d4 d5 d6 d7 ck0 ck90 ck180 ck270 rst_n q0 q1 q2 q3 clk1g clkw v
 Cclk1g clk1g 0 5f
 Cclkw clkw 0 5f
 
-* the lane's four mux4, each y into one predrv input, with y and yprev
+* the lane's four mux4, each y into a predrv or tapdrv input, with y and yprev
 * checked bit by bit
 Xdq q0 q1 q2 q3 ck0 ck90 ck180 ck270 y vdd 0 mux4
 Xtap q3 q0 q1 q2 ck0 ck90 ck180 ck270 yprev vdd 0 mux4

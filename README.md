@@ -16,9 +16,10 @@ the DRAM are the project's own bench models. It is a pre-layout design.
 ```
  LOGIC  pumdq_logic (rtl/): registers, sequencer, PRBS7, gear and read FIFO, on clkw, clk1g and rclk
           ser_d[7:0] @1 GHz | zq, vref, strobe codes, modes, arm_en | rd[7:0], rclk | zq_cmp
- WRITE  ser8to4 -> mux4 d[n]   --\
-       (ck0..ck270) mux4 d[n-1] --> predrv -> txdrv -> esd/pad ==> channel ==> DRAM 40 ohm
-        vref ladder -> vref_oh -> replica (repamp) -> VPU -'         ^ ZQ code
+ WRITE  ser8to4 -> mux4 d[n]   --> predrv --\
+       (ck0..ck270) mux4 d[n-1] --> tapdrv --> txdrv -> esd/pad ==> channel ==> DRAM 40 ohm
+        modes, ZQ code -> pdcode -> write, pden -'  (shared with the DQS pair's predrv)
+        vref ladder -> vref_oh -> replica (repamp) -> VPU (to predrv and tapdrv)
         zqcal (10 legs + zqcmp) <- ZQ pad <- 240 ohm to VDDQ
  READ   DRAM 40 ohm ==> channel ==> DQ pad -+- txdrv legs (40 ohm ODT)
                                             '-> rxamp (vs vref) -> 4 samplers -> deser -> rd[7:0], rclk
@@ -178,8 +179,11 @@ The lane deck cost 3.6 to 3.9 CPU seconds a bit in this run (5.9 to 6.1 in the r
 924a811), against the goal of 3. CI is within the 30 minutes that it aims at and under the 150 CPU
 minutes that a 2-core machine allows, but not yet within the 115 that leaves room for the logic's
 flow and its fault. What is left is the number of devices that the lane evaluates at every time
-point, most of them in the predrivers (516, with a ZQ and mode decode in each of the three), dline
-(277, half of it the static code select), the four mux4 (192) and vref (138).
+point. Since that run the three predrivers share one mode and ZQ decode (pdcode), and the DQS pair's
+predrivers carry no tap logic, so the lane evaluates 1,793 devices instead of 1,965 with every figure
+within 0.22 mV and 0.05 ps. Its deck took 8.0 to 9.3% fewer CPU seconds in runs outside CI
+(doc/runs/predrv_split.txt). The largest groups are now the predrivers (344), dline (277, half of it
+the static code select), the four mux4 (192) and vref (138).
 
 ## Layout of the repository
 
