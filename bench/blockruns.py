@@ -913,7 +913,8 @@ WRITE_POWER_UP = 400e-9
 
 
 def write_deck(includes, code, state=None, cload="250f"):
-    """pdcode, predrv, tapdrv, txdrv, replica and esd into the channel and the DRAM's termination.
+    """pdcode, predrv, tapdrv, txdrv, replica and esd into the channel and the DRAM's termination,
+    with the DQS pair's drivers on the same pdcode.
 
     Without state the deck powers up with every input quiet; with state (from that run) it
     starts there and sends a lone 1."""
@@ -940,6 +941,11 @@ def write_deck(includes, code, state=None, cload="250f"):
     lines += ["", "* data and the previous bit, standing in for the two mux4 outputs"]
     lines += logic("d", event(lone_one(victim, 1, BENCH_EDGE)))
     lines += logic("dprev", event(lone_one(victim + UI, 1, BENCH_EDGE)))
+    # Both strobe drivers are held low instead of toggling as in a write. The pulse is read
+    # against a flat base, and a toggling pair put up to 0.4 mV of its crosstalk and VPU ripple
+    # into it. With DQS_c held high the power-up stopped at ff on a time step too small.
+    lines += ["", "* DQS pair, both low"]
+    lines += logic("st", [(0, 0)]) + logic("sc", [(0, 0)])
     lines += ["", "* levels and the write driver", *fixed_taps(includes),
               "xrep vref_oh tap_en pwr_en zq0 zq1 zq2 zq3 zq4 zq5 zq6 vpu vdd vddq 0 replica",
               "xcode wr_en odt_en zq0 zq1 zq2 zq3 zq4 zq5 zq6 write pden0 pden1 pden2 pden3 pden4 pden5 pden6",
@@ -948,12 +954,18 @@ def write_deck(includes, code, state=None, cload="250f"):
               "+ gpu gpd0 gpd1 gpd2 gpd3 gpd4 gpd5 gpd6 vdd 0 predrv",
               "xkdq dprev write tap_en vpu gtu gtd vdd 0 tapdrv",
               "xtdq gpu gtu gtd gpd0 gpd1 gpd2 gpd3 gpd4 gpd5 gpd6 dq vddq 0 txdrv",
-              "xedq dq vddq 0 esd", "", "* quiet aggressors"]
+              "xedq dq vddq 0 esd", "", "* DQS drivers, tap gates at ground"]
+    for name, pad in (("st", "near_dqst"), ("sc", "near_dqsc")):
+        legs = " ".join(f"gpd{k}_{name}" for k in range(7))
+        lines += [f"xp{name} {name} write pden0 pden1 pden2 pden3 pden4 pden5 pden6 vpu",
+                  f"+ gpu_{name} {legs} vdd 0 predrv",
+                  f"xt{name} gpu_{name} 0 0 {legs} {pad} vddq 0 txdrv",
+                  f"xe{name} {pad} vddq 0 esd"]
+    lines += ["", "* quiet aggressors"]
     for name in ("a1", "a2"):
         lines += [f"ragn_{name} near_{name} 0 40", f"cagn_{name} near_{name} 0 200f",
                   f"xterm_{name} far_{name} 0 dram_term cload=250f"]
-    lines += ["rnear_dqst near_dqst 0 40", "rnear_dqsc near_dqsc 0 40",
-              "xterm_dqst far_dqst 0 dram_term cload=250f", "xterm_dqsc far_dqsc 0 dram_term cload=250f",
+    lines += ["xterm_dqst far_dqst 0 dram_term cload=250f", "xterm_dqsc far_dqsc 0 dram_term cload=250f",
               "xchan near_a1 dq near_a2 near_dqst near_dqsc far_a1 far_dq far_a2 far_dqst far_dqsc 0 channel",
               f"xterm_dq far_dq 0 dram_term cload={cload}", ""]
     if not state:

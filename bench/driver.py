@@ -186,7 +186,7 @@ SHARED_NODES = ("vpu", "vref_oh", "vref_zq")
 
 def reference_state(state, suffix=REFERENCE):
     """Idle state of the reference lane, from the main lane's nodes."""
-    return {renamed(name, suffix): value for name, value in without_strobes(state).items()
+    return {renamed(name, suffix): value for name, value in state.items()
             if name not in SHARED_NODES and not name.startswith(("xrep.", "zq"))}
 
 
@@ -242,10 +242,11 @@ def driver_deck(includes, code, cload, mode, state=None, strobes=True, echo_seed
               "xrep vref_oh tap_en pwr_en zq0 zq1 zq2 zq3 zq4 zq5 zq6 vpu vdd vddq 0 replica",
               "", "* drivers, channel and the DRAM", *lane_lines(cload, strobes)]
     if mode == "burst":
-        # The reference lane repeats the DQ lane in the same run, with the same time steps, on a
-        # VPU held still by a large capacitor at its idle level.
+        # The reference lane repeats the main lane in the same run, with the same time steps, on a
+        # VPU held still by a large capacitor at its idle level. It keeps the DQS pair, so that its
+        # pdcode carries the slice's load and its write edge matches the main lane's.
         lines += ["", "* reference lane, VPU still", f"cstill vpu{REFERENCE} 0 {STILL_VPU}",
-                  *lane_lines(cload, False, REFERENCE, f"vpu{REFERENCE}")]
+                  *lane_lines(cload, strobes, REFERENCE, f"vpu{REFERENCE}")]
     if power_up:
         lines += ["", ".options method=gear maxord=2", ""]
     else:
@@ -270,15 +271,6 @@ def driver_deck(includes, code, cload, mode, state=None, strobes=True, echo_seed
     lines += [f".ic v({node})={value:.9g}" for node, value in sorted(initial.items())] + [""]
     probes = ["v(far_dq)", "v(vpu)", f"v(far_dq{REFERENCE})", f"v(vpu{REFERENCE})"]
     return "\n".join(lines + blockruns.tran_control(stop, probes, BURST_STEP, BURST_MAXIMUM))
-
-
-STROBE_PREFIXES = ("xpst.", "xpsc.", "xtst.", "xtsc.", "xest.", "xesc.")
-
-
-def without_strobes(state):
-    """The state less the nodes of the DQS drivers."""
-    return {name: value for name, value in state.items()
-            if not name.startswith(STROBE_PREFIXES) and not name.endswith(("_st", "_sc"))}
 
 
 # Runs

@@ -328,3 +328,7 @@ Block benches and corners
   Sparse.
 - sample_settled reused the last value for samples past the end of a run that stopped early. It now
   fails on any sample outside the run.
+- With the DQS pair's drivers added to the write block run and DQS_c held high, its power-up at ff
+  stopped on a time step too small 65 ps into the supply ramp, at wr_en. The same deck ran with
+  DQS_c held low, and with a first step of 1 ps. The run now holds both strobe drivers low, which
+  powers up at tt, ss and ff. The cause was not traced further.

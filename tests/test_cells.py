@@ -110,14 +110,55 @@ def test_driver_lanes_have_their_own_code_decode():
     strobe = next(line for line in joined(main) if line.startswith("xtst "))
     assert strobe.split()[2:4] == ["0", "0"]
 
-    reference = driver.lane_lines(250e-15, False, driver.REFERENCE, f"vpu{driver.REFERENCE}")
+    reference = driver.lane_lines(250e-15, True, driver.REFERENCE, f"vpu{driver.REFERENCE}")
     check_ports(reference)
     lines = joined(reference)
     code = next(line for line in lines if line.startswith("xcode_ref "))
     assert code.split()[1:3] == ["wr_en_ref", "odt_en_ref"] and "write_ref pden0_ref" in code
     predriver = next(line for line in lines if line.startswith("xpdq_ref "))
     assert " write_ref pden0_ref " in predriver and " vpu_ref " in predriver
-    assert not [line for line in lines if line.startswith(("xpst", "xpsc"))]
+
+
+def fan_out(lines, nets):
+    """(instance, cell, port) of every instance port on one of nets."""
+    ports = set()
+    for line in joined(lines):
+        words = line.split()
+        if not words or words[0][:1] not in "xX":
+            continue
+        plain = [word for word in words[1:] if "=" not in word]
+        ports |= {(words[0], plain[-1], index) for index, net in enumerate(plain[:-1]) if net in nets}
+    return ports
+
+
+def burst_deck():
+    includes = []
+    for cell in ("vref", "pdcode", "predrv", "tapdrv", "txdrv", "esd"):
+        includes += sorted((ROOT / "cells").glob(f"{cell}.sp"))
+    return driver.driver_deck(includes, 63, 250e-15, "burst", {"vpu": 0.58, "far_dq": 0.0}).splitlines()
+
+
+def test_reference_lane_repeats_the_main_lane():
+    lines = burst_deck()
+    start = lines.index("* reference lane, VPU still")
+    main, reference = instances(lines[:start]), instances(lines[start:])
+    suffix = driver.REFERENCE
+    lane = {(name, cell, count) for name, cell, count in main if name != "xrep"}
+    assert {(name[:-len(suffix)], cell, count) for name, cell, count in reference} == lane
+
+    nets = ["write"] + [f"pden{k}" for k in range(7)]
+    main_fan = fan_out(lines[:start], set(nets))
+    reference_fan = fan_out(lines[start:], {net + suffix for net in nets})
+    assert {(name[:-len(suffix)], cell, port) for name, cell, port in reference_fan} == main_fan
+    assert sum(cell == "predrv" for _, cell, _ in main_fan) == 3 * len(nets)
+
+
+def test_reference_state_maps_every_lane_node():
+    state = {"vpu": 0.58, "vref_oh": 0.2, "zq3": 0.7, "xrep.a": 0.3, "write": 0.7, "gpu_st": 0.0,
+             "dqs_c": 0.1, "xpsc.n1": 0.7, "xtst.xo.n2": 0.0, "far_dqsc": 0.05, "xchan.n7": 0.01}
+    mapped = driver.reference_state(state)
+    assert mapped == {"write_ref": 0.7, "gpu_st_ref": 0.0, "dqs_c_ref": 0.1, "xpsc_ref.n1": 0.7,
+                      "xtst_ref.xo.n2": 0.0, "far_dqsc_ref": 0.05, "xchan_ref.n7": 0.01}
 
 
 def test_write_deck_instances():
@@ -125,4 +166,17 @@ def test_write_deck_instances():
     lines = deck.splitlines()
     check_ports(lines)
     cells = [cell for _, cell, _ in instances(lines)]
-    assert all(cells.count(cell) == 1 for cell in ("pdcode", "predrv", "tapdrv", "txdrv"))
+    assert all(cells.count(cell) == 1 for cell in ("pdcode", "tapdrv"))
+    assert cells.count("predrv") == 3 and cells.count("txdrv") == 3 and cells.count("esd") == 3
+
+
+def test_write_deck_loads_pdcode_as_the_slice_does():
+    deck, _ = blockruns.write_deck([ROOT / "cells" / "vref.sp"], 63)
+    nets = {"write"} | {f"pden{k}" for k in range(7)}
+    slice_fan = {(name, cell, port) for name, cell, port in fan_out(CELLS["slice"][1], nets)}
+    deck_fan = {(name, cell, port) for name, cell, port in fan_out(deck.splitlines(), nets)}
+    assert deck_fan == slice_fan
+    strobes = [line.split() for line in joined(deck.splitlines()) if line.startswith(("xtst", "xtsc"))]
+    assert [words[2:4] for words in strobes] == [["0", "0"], ["0", "0"]]
+    assert [words[11] for words in strobes] == ["near_dqst", "near_dqsc"]
+    assert not [line for line in deck.splitlines() if line.startswith(("rnear_dqst", "rnear_dqsc"))]

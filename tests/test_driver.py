@@ -201,7 +201,8 @@ def test_burst_deck_holds_the_idle_state_and_carries_the_reference_lane():
     assert ".ic v(xpdq.pu_a)=0.7" in text
     assert ".ic v(xpdq_ref.pu_a)=0.7" in text
     assert ".ic v(vpu_ref)=0.58" in text
-    assert "xpst_ref" not in text and "xrep_ref" not in text
+    assert ".ic v(xpst_ref.pu_a)=0.7" in text
+    assert "xrep_ref" not in text and "xrep.vrep_ref" not in text
     assert "cstill vpu_ref 0" in text
     assert " uic" not in text
     assert ".options klu" in text
@@ -216,7 +217,8 @@ def test_reference_lane_starts_from_its_own_code_decode():
     text = driver.driver_deck([ROOT / "cells" / "vref.sp"], 63, 250e-15, "burst", state)
     assert ".ic v(write_ref)=0" in text and ".ic v(pden3_ref)=0.7" in text
     assert ".ic v(xcode_ref.wr_n)=0.7" in text and ".ic v(xkdq_ref.tap)=0" in text
-    assert "xpst_ref" not in text and "gpu_st_ref" not in text
+    assert ".ic v(xpst_ref.dc)=0.7" in text and ".ic v(gpu_st_ref)=0" in text
+    assert "xpst_ref st_ref write_ref pden0_ref" in text
 
 
 def test_high_deck_powers_up_in_write_mode_with_the_driver_high():
