@@ -143,16 +143,21 @@ def child_seconds(folder):
     return float((folder / "cpu_seconds").read_text())
 
 
-def instantiated(lines):
-    """Subcircuit names of the instance lines (X...) among lines, continuation lines joined."""
+def joined_lines(lines):
+    """lines with every continuation line (+...) joined to the line it continues."""
     joined = []
     for line in lines:
         if line.startswith("+") and joined:
             joined[-1] += " " + line[1:]
         else:
             joined.append(line)
+    return joined
+
+
+def instantiated(lines):
+    """Subcircuit names of the instance lines (X...) among lines, continuation lines joined."""
     names = []
-    for line in joined:
+    for line in joined_lines(lines):
         words = line.split()
         if words and words[0][:1] in "xX":
             plain = [word for word in words[1:] if "=" not in word]

@@ -251,7 +251,7 @@ the edge that raised rd_req.
 Results
 -------
 
-Figures from the CI run of 2026-12-22 11:19 (``.ci/run`` at commit 2354db6, signoff's lane and model
+Figures from the CI run of 2026-12-22 17:34 (``.ci/run`` at commit 05b3a89, signoff's lane and model
 benches at each corner). At each corner the lane bench runs the block runs, builds the model with the
 logic, trains on it, and then runs one PRBS7 period written and one read through the channel in one
 ngspice run with every leaf block as transistors, at the codes that training found for byte 0. The
@@ -280,21 +280,21 @@ at tt) had 0 failures and 1 open-resistor time-out, and the Icarus reset test 0 
      - 20 ps or more at ss
      - 35.3 ps
      - 42.5 ps
-     - 37.0 ps
+     - 37.1 ps
    * - write eye height at the DRAM pad, central 0.3 UI, schematic (write_eye_height)
      - 70 mV or more at ss
-     - 100.9 mV
-     - 98.6 mV
+     - 101.1 mV
+     - 98.5 mV
      - 108.4 mV
    * - write eye height, model
      -
      - 104.6 mV
-     - 97.4 mV
+     - 97.5 mV
      - 108.0 mV
    * - model against schematic, write eye (model_write_eye)
      - 20% or less
-     - 3.7%
-     - 1.2%
+     - 3.5%
+     - 1.1%
      - 0.4%
    * - read strobe margin, worst sampler, model
      -
@@ -303,7 +303,7 @@ at tt) had 0 failures and 1 open-resistor time-out, and the Icarus reset test 0 
      - 51.6 ps
    * - model against schematic, read strobe margin (model_read_margin)
      - 20% or less
-     - 47.3%
+     - 47.2%
      - 22.5%
      - 39.3%
    * - read margin estimate at 1e-12, 1.5 ps rms jitter, 1 mV rms noise, model (read_margin_estimate)
@@ -330,12 +330,12 @@ at tt) had 0 failures and 1 open-resistor time-out, and the Icarus reset test 0 
      - 0.6 pJ/bit or less at tt
      - 0.46 pJ/bit
      - 0.38 pJ/bit
-     - 0.59 pJ/bit
+     - 0.58 pJ/bit
    * - CPU seconds a bit of the lane deck, schematic
      - 3 or less (goal)
-     - 3.84
-     - 3.63
-     - 3.89
+     - 1.98
+     - 1.89
+     - 2.05
 
 doc/plots/training_ss.png shows byte 0's training on the model at ss (the strobe sweep at mid VREF,
 the VREF sweep and the re-centre, from the model bench's block runs in an earlier CI run) and the
@@ -485,7 +485,7 @@ The driver, zq and mismatch benches are command benches of the sign-off configur
 (``signoff sim signoff/pumdq.toml BENCH --corner C``). Each first calibrates ZQ the way the slice
 does: zqcal's ten legs by code at 100 mV, its comparator on two pad ramps and the vref_zq tap at
 the corner and temperature, then the logic's ZQ command on the model (``+case=zq``). The figures
-below are schematic, from the CI run of 2026-12-22 11:19 (commit 2354db6; bench/driver.py and
+below are schematic, from the CI run of 2026-12-22 17:34 (commit 05b3a89; bench/driver.py and
 bench/zq.py, which also take ``--corner``, ``--temp`` and ``--cload`` outside sign-off).
 
 The high level is the settled level of repeated ones at the DRAM termination, taken at the end of a
@@ -524,9 +524,9 @@ with the same burst beside it on a VPU held still.
      - 1.06 or less
    * - first 16 bits from idle below the same bits on a still VPU (mV)
      -
+     - 0.58 or less
      - 0.59 or less
-     - 0.59 or less
-     - 0.59 or less
+     - 0.57 or less
    * - pull-down of the 16 legs at 100 mV after ZQ calibration (ohm, zq_pulldown)
      - 36 to 44
      - 40.38
@@ -549,7 +549,7 @@ measuring run from the end of that run with the channel at its operating point (
 "Strobe sweep and ripple run powered up apart"). The measuring runs integrate by the trapezoidal
 rule at 3.5 ps (sweep) and 4 ps (ripple), which holds the largest step within 0.2 ps of Gear at
 2 ps (doc/runs/strobe_step.txt). Figures are from the CI run of 2026-12-22
-11:19 (commit 2354db6, schematic).
+17:34 (commit 05b3a89, schematic).
 
 .. list-table::
    :header-rows: 1
@@ -571,13 +571,13 @@ rule at 3.5 ps (sweep) and 4 ps (ripple), which holds the largest step within 0.
      - 0
    * - span from code 0 to 127 (ps, strobe_span)
      - 125 or more at ff
-     - 213.6
-     - 253.2
+     - 213.5
+     - 253.1
      - 178.1
    * - delay pk-pk under 35 mV pk-pk, 50 MHz VDD ripple (ps, strobe_ripple)
      - 12 or less at ss
      -
-     - 3.20
+     - 3.30
      -
 
 The smallest step at ff is the step into coarse segment 10 (code 79 to 80), 0.29 ps when the code is

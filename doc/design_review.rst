@@ -302,9 +302,12 @@ built.
      - serious
      - Strobe-path decks by the trapezoidal rule at 3.5 and 4 ps, ser8to4 and the deserialiser rebuilt
        with static latches (1,965 devices in the lane instead of 2,249), the logic's fault aimed at the
-       Icarus reset test, and the small decks checked against Gear runs at 1 ps.
-     - ``.ci/run`` prints its CPU total: 136 CPU minutes and 23.4 minutes in the CI run of commit
-       2354db6. Still above the 115 that leaves room for the flow, so it stays open.
+       Icarus reset test, and the small decks checked against Gear runs at 1 ps. Then one mode and
+       ZQ decode shared by the three predrivers and no tap logic on the DQS pair (1,793 devices), and
+       the strobe sweep and ripple run powered up in runs of their own.
+     - ``.ci/run`` prints its CPU total: 70.5 CPU minutes and 12.6 minutes in the CI run of commit
+       05b3a89 (136 and 23.4 in that of commit 2354db6, on a slower machine; the CPU of one deck under
+       load is in doc/runs/ci_load.txt).
    * - L20
      - The plan's CI table left out the lane at 256 compared bits, the vref bench and the faults' reruns.
      - minor
@@ -316,3 +319,46 @@ built.
      - serious
      - The flow within 25 CPU minutes, and the layout fault a slip that the flow meets before routing.
      - Open: the flow is not built yet (flow rows and fault_layout on signoff/pending).
+
+The shared predriver decode
+---------------------------
+
+When the predriver became three cells (one mode and ZQ decode, pdcode, shared by the three drivers,
+the data predriver on DQ and the DQS pair, and the tap predriver on DQ alone), the change was read
+again against the specification and the plan, from its netlists and the waveforms of its runs, with
+no new simulation. The cases worked through were the mode changes with the shared write and pden nets
+(idle to write, the turnaround, ODT on and off, idle with codes kept), the DQS pads with their tap
+gates tied, start-up, the crossed corners and the benches' loads. The design held in each. Two
+benches did not load the shared nets as the slice does.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - P1
+     - The driver bench's reference lane, which must differ from the burst's lane only by its still
+       VPU, had no DQS drivers, so its pdcode drove a third of the load. Over the write entry its far
+       end sat 4.6 to 5.5 mV from the main lane's at all 12 points, against 0.03 to 0.09 mV before.
+     - minor
+     - The reference lane carries the DQS pair as well.
+     - tests/test_cells.py (the two lanes' instances and pdcode fan-out agree); the driver bench at
+       four points, write entry within 0.01 mV (doc/runs/pdcode_loads.txt).
+   * - P2
+     - The write block run gave pdcode DQ's predriver alone as its load, with 40 ohm in place of the
+       DQS drivers.
+     - minor
+     - The DQS pair's predrivers, drivers and clamps are in the run, held low.
+     - tests/test_cells.py (the run's fan-out equals the slice's); the model bench at tt, ss and ff,
+       write pulse within 0.035 mV (doc/runs/pdcode_loads.txt).
+
+Two cases were left open because no run settles them yet. pdcode's pden6 edge is about three times
+slower than before (105 ps at ss), so a ZQ code written while the termination is on leaves the large
+segments switching later than the small ones for that long. No row covers this, and predrv_tb with a
+code step under ODT would show its size. The doubled wire-load run has not been repeated since the
+split.
+

@@ -9,16 +9,7 @@ sys.path.insert(0, str(ROOT / "bench"))
 
 import blockruns  # noqa: E402
 import driver  # noqa: E402
-
-
-def joined(lines):
-    out = []
-    for line in lines:
-        if line.startswith("+") and out:
-            out[-1] += " " + line[1:]
-        else:
-            out.append(line)
-    return out
+from ngrun import joined_lines as joined  # noqa: E402
 
 
 def subcircuits():

@@ -29,7 +29,7 @@ the DRAM are the project's own bench models. It is a pre-layout design.
 
 ## Results
 
-Every figure below is from the CI run of this release (2026-12-22 11:19, commit 2354db6, 8 cores),
+Every figure below is from the CI run of this release (2026-12-22 17:34, commit 05b3a89, 8 cores),
 marked schematic (transistor decks in ngspice with the kit's BSIM-CMG models, junction areas from one
 rule and 0.15 fF of wire on every local net) or model (the real-number model under Verilator, with its
 parameters from block runs at the same corner). At each corner the lane bench runs the block runs,
@@ -44,18 +44,18 @@ ASAP7 no analog block is drawn, and the wire-load shifts below stand in for layo
 |---|---|---|---|---|
 | bit errors, write and read, schematic (prbs_typical, prbs_corners) | 0 | 0 | 0 | 0 |
 | bits compared with those sent, schematic (prbs_bits) | 254 or more | 254 | 254 | 254 |
-| read strobe margin, worst of four samplers, schematic (read_strobe_margin) | 20 ps or more at ss | 35.3 ps | 42.5 ps | 37.0 ps |
-| write eye height at the DRAM pad, central 0.3 UI, schematic (write_eye_height) | 70 mV or more at ss | 100.9 mV | 98.6 mV | 108.4 mV |
-| write eye height, model |  | 104.6 mV | 97.4 mV | 108.0 mV |
-| model against schematic, write eye (model_write_eye) | 20% or less | 3.7% | 1.2% | 0.4% |
+| read strobe margin, worst of four samplers, schematic (read_strobe_margin) | 20 ps or more at ss | 35.3 ps | 42.5 ps | 37.1 ps |
+| write eye height at the DRAM pad, central 0.3 UI, schematic (write_eye_height) | 70 mV or more at ss | 101.1 mV | 98.5 mV | 108.4 mV |
+| write eye height, model |  | 104.6 mV | 97.5 mV | 108.0 mV |
+| model against schematic, write eye (model_write_eye) | 20% or less | 3.5% | 1.1% | 0.4% |
 | read strobe margin, worst sampler, model |  | 52.0 ps | 52.1 ps | 51.6 ps |
-| model against schematic, read strobe margin (model_read_margin) | 20% or less | 47.3% | 22.5% | 39.3% |
+| model against schematic, read strobe margin (model_read_margin) | 20% or less | 47.2% | 22.5% | 39.3% |
 | read margin estimate at 1e-12, 1.5 ps rms jitter, 1 mV rms noise, model (read_margin_estimate) | 0.2 UI or more | 0.658 UI | 0.660 UI | 0.684 UI |
 | training, ZQ and both bytes, model (training_time) | 4096 word clocks or less | 2623 | 2751 | 2735 |
 | codes trained on the model: ZQ (search A, B), VREF, strobe, byte 0 |  | 62 (62, 62), 29, 59 | 82 (82, 82), 30, 39 | 48 (48, 48), 26, 84 |
 | write energy, controller supplies, schematic (stretch) | 0.6 pJ/bit or less at tt | 1.13 pJ/bit | 0.97 pJ/bit | 1.33 pJ/bit |
-| read energy, controller supplies, schematic (stretch) | 0.6 pJ/bit or less at tt | 0.46 pJ/bit | 0.38 pJ/bit | 0.59 pJ/bit |
-| CPU seconds a bit of the lane deck, schematic | 3 or less (goal) | 3.84 | 3.63 | 3.89 |
+| read energy, controller supplies, schematic (stretch) | 0.6 pJ/bit or less at tt | 0.46 pJ/bit | 0.38 pJ/bit | 0.58 pJ/bit |
+| CPU seconds a bit of the lane deck, schematic | 3 or less (goal) | 1.98 | 1.89 | 2.05 |
 
 ### Blocks
 
@@ -71,12 +71,12 @@ fingers, 1% between like resistors) over seeds 1 to 16 at tt.
 |---|---|---|---|---|
 | high level at the DRAM termination, -40 / 105 °C, 250 and 500 fF, schematic (high_level) | 180 to 220 mV | 199.0 / 199.3 mV | 190.4 / 189.7 mV | 207.7 / 207.5 mV |
 | VPU headroom under VDD, -40 / 105 °C, schematic | 40 mV or more (plan) | 108.1 / 136.2 mV | 67.4 / 93.7 mV | 146.6 / 176.8 mV |
-| first 16 bits from idle below a still VPU, worst bit, schematic |  | 0.59 mV | 0.59 mV | 0.59 mV |
+| first 16 bits from idle below a still VPU, worst bit, schematic |  | 0.58 mV | 0.59 mV | 0.57 mV |
 | pull-down of the 16 legs at 100 mV after ZQ calibration, schematic (zq_pulldown) | 36 to 44 ohm | 40.38 ohm | 40.21 ohm | 39.97 ohm |
 | largest strobe delay step over every code, schematic (strobe_step) | 5 ps or less at ss | 2.29 ps | 3.11 ps | 2.23 ps |
 | strobe steps that go backwards, schematic (strobe_monotonic) | 0 | 0 | 0 | 0 |
-| strobe span, code 0 to 127, schematic (strobe_span) | 125 ps or more at ff | 213.6 ps | 253.2 ps | 178.1 ps |
-| strobe delay pk-pk, 35 mV pk-pk 50 MHz on VDD, trained code, schematic (strobe_ripple) | 12 ps or less at ss |  | 3.20 ps |  |
+| strobe span, code 0 to 127, schematic (strobe_span) | 125 ps or more at ff | 213.5 ps | 253.1 ps | 178.1 ps |
+| strobe delay pk-pk, 35 mV pk-pk 50 MHz on VDD, trained code, schematic (strobe_ripple) | 12 ps or less at ss |  | 3.30 ps |  |
 | high level over 16 mismatch seeds, 250 fF, schematic (high_level_mismatch) | 180 to 220 mV | 191.1 to 203.4 mV |  |  |
 | pull-down over 16 mismatch seeds, schematic (zq_pulldown_mismatch) | 36 to 44 ohm | 38.83 to 40.96 ohm |  |  |
 | sampler offset before trim, sigma of 64 over 16 seeds, schematic (stretch) | reported | 9.43 mV |  |  |
@@ -102,7 +102,9 @@ against the transistors'), recorded with their commands in doc/runs/crossed_corn
 dividing at ss with the passives 15% low, and its latch loads were raised to 7.5 kohm, which mends it.
 At that crossing the strobe path runs from the channel's own swing but not from the 60 mV a line of its
 design margin, and bias, rxamp and dline miss their budgets; rxamp's gain at the lowest VREF code also
-falls to 1.44 at the hot fast crossing. These stay on signoff/pending.
+falls to 1.44 at the hot fast crossing. These stay on signoff/pending. After the predriver was split
+into three cells, its testbench ran again at the four crossings with the same figures as the single
+cell's, within 0.04 ps.
 
 The CI run's sign-off ended SIGNOFF OPEN. Its spec group passed 19 of 23 items, and the other four are
 on signoff/pending (model_read_margin and the three flow rows). Its faults group passed 3 of 3
@@ -143,47 +145,43 @@ signoff/pending, runs `make test` and prints the CPU time of the whole run. The 
 run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that
 failed is on signoff/pending.
 
-The CI run of this release (commit 2354db6, a clean clone with an empty HOME on 8 cores,
-2026-12-22 11:19 to 11:42) took 23.4 minutes from start to verdict, with 20 minutes (1203 s) for the
-spec group and 2 minutes (127 s) for the faults. `make test` runs the tests, the logic's checks and
-sign-off side by side once the model is built. Its CPU total, printed at the end of `.ci/run`, was
-136 CPU minutes, against 234 in the CI run of commit 924a811 (40.5 minutes), 331 in that of commit
-d698396 and 417 in that of commit 2b5b759. The benches' own CPU seconds in this run were:
+The CI run of this release (commit 05b3a89, a clean clone with an empty HOME on 8 cores,
+2026-12-22 17:34 to 17:47) took 12.6 minutes from start to verdict, with 636 s for the spec group
+and 74 s for the faults. `make test` runs the tests, the logic's checks and sign-off side by side
+once the model is built. Its CPU total, printed at the end of `.ci/run`, was 70.5 CPU minutes
+(69.3 user and 1.2 system). The benches' own CPU seconds in this run were:
 
 | Bench | CPU minutes |
 |---|---|
-| lane, 3 corners (block runs, training and the deck) | 55.9 |
-| strobe sweep over 128 codes, 3 corners | 26.0 |
-| driver, 12 points | 13.5 |
-| model, 3 corners | 6.9 |
-| ripple (block runs, training and the deck) | 6.7 |
-| driver_mismatch, zq_mismatch and offsets | 11.0 |
-| logic and zq | 3.1 |
-| the faults, the model build, the tests and the rest | 13 |
+| lane, 3 corners (block runs, training and the deck) | 29.6 |
+| strobe sweep over 128 codes, 3 corners | 11.8 |
+| driver, 12 points | 7.6 |
+| model, 3 corners | 3.7 |
+| ripple (block runs, training and the deck) | 3.2 |
+| driver_mismatch, zq_mismatch and offsets | 5.5 |
+| logic and zq | 1.6 |
+| the faults' reruns | 3.9 |
+| the model build, the tests, lint, synthesis and the rest | 3.6 |
 
-Three changes made most of the saving. The strobe-path decks (the block runs' strobe table, the sweep
-and the ripple run) integrate by the trapezoidal rule at 3.5 and 4 ps in place of Gear at 2 ps, for
-about 35% fewer Newton iterations, with no strobe delay moved by more than 0.62 ps and the larger moves
-towards a Gear run at 1 ps (doc/runs/strobe_step.txt). ser8to4 (432 to 246 devices) and the
-deserialiser (350 to 252) were rebuilt with static latches in place of most flops, with the same
-ports, loads and function and every margin within its budget (doc/runs/ser8to4_devices.txt,
-doc/runs/deser_devices.txt), so the lane now evaluates 1,965 devices at every time point instead of
-2,249. The logic's fault is now aimed at the reset test in Icarus, where the old one reran a whole
-block-run set and a model build. The small decks were checked against Gear runs at 1 ps as well
-(doc/runs/bench_step.txt). Two were outside their own tolerances, the write pulse (1.9 mV against
-0.5) and the driver's burst (2.7 ps against 0.1), and now integrate by the trapezoidal rule at 2 ps,
-which costs the burst about 120 CPU seconds a run. A block-run set now takes 132 to 148 CPU seconds
-against about 220.
+The CI run of commit 2354db6 took 136 CPU minutes and 23.4 minutes on another machine of the same
+kind, and most of the difference is the machine. Its lane deck took 3.84 CPU seconds a bit at tt
+where this run's took 1.98, and on this machine the deck of that commit took 2.05 alone and about a
+quarter more with eight copies side by side (doc/runs/ci_load.txt). CPU totals of CI runs on
+different machines therefore differ by up to a half for the same tree. The changes since that run
+took 8 to 9% off the lane deck and 2 to 7% off the strobe sweep and the ripple run, measured side by
+side on one machine. The three predrivers share one mode and ZQ decode (pdcode), and the DQS pair's
+predrivers carry no tap logic, so the lane evaluates 1,793 devices instead of 1,965, with every lane
+figure within 0.22 mV and 0.05 ps (doc/runs/predrv_split.txt). The benches that build the write
+path load the shared decode with all three predrivers as the slice does (doc/runs/pdcode_loads.txt).
+The strobe sweep and the ripple run power the path up in a run of their own at a 20 ps step, and
+start their measuring run with the channel at its operating point, which also removes a slow
+settling of the channel that had moved the first codes by up to 0.14 ps (doc/runs/strobe_power_up.txt).
 
-The lane deck cost 3.6 to 3.9 CPU seconds a bit in this run (5.9 to 6.1 in the run of commit
-924a811), against the goal of 3. CI is within the 30 minutes that it aims at and under the 150 CPU
-minutes that a 2-core machine allows, but not yet within the 115 that leaves room for the logic's
-flow and its fault. What is left is the number of devices that the lane evaluates at every time
-point. Since that run the three predrivers share one mode and ZQ decode (pdcode), and the DQS pair's
-predrivers carry no tap logic, so the lane evaluates 1,793 devices instead of 1,965 with every figure
-within 0.22 mV and 0.05 ps. Its deck took 8.0 to 9.3% fewer CPU seconds in runs outside CI
-(doc/runs/predrv_split.txt). The largest groups are now the predrivers (344), dline (277, half of it
-the static code select), the four mux4 (192) and vref (138).
+CI has not been run on a 2-core machine. Running two jobs at a time, it should cost about the CPU of
+this machine's lightly loaded runs, which puts 70 CPU minutes at about 35 minutes of CI's 120. The logic's flow and its
+layout fault are still to come, with 28 CPU minutes booked for them in the plan. The largest groups
+of devices in the lane are now the predrivers (344), dline (277, half of it the static code
+select), the four mux4 (192) and vref (138).
 
 ## Layout of the repository
 
