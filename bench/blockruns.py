@@ -912,6 +912,31 @@ WRITE_SETTLE = 1e-9
 WRITE_POWER_UP = 400e-9
 
 
+def driver_lines(pads, suffix="", vpu="vpu", strobes=True):
+    """pdcode and the drivers of DQ (and the DQS pair with strobes) as the slice connects them,
+    from the nets wr_en, odt_en, tap_en, d, dprev, st and sc to pads (DQ, DQS_t, DQS_c).
+
+    Every instance and net but the code bits, the supplies and vpu ends in suffix."""
+    zq = "zq0 zq1 zq2 zq3 zq4 zq5 zq6"
+    enables = " ".join(f"{net}{suffix}" for net in ["write"] + [f"pden{k}" for k in range(7)])
+    lines = [f"xcode{suffix} wr_en{suffix} odt_en{suffix} {zq} {enables} vdd 0 pdcode"]
+    drivers = [("dq", pads[0], f"d{suffix}")]
+    if strobes:
+        drivers += [("st", pads[1], f"st{suffix}"), ("sc", pads[2], f"sc{suffix}")]
+    for name, pad, data in drivers:
+        pull_up = f"gpu_{name}{suffix}"
+        legs = " ".join(f"gpd{k}_{name}{suffix}" for k in range(7))
+        lines += [f"xp{name}{suffix} {data} {enables} {vpu}", f"+ {pull_up} {legs} vdd 0 predrv"]
+        # strobe tap gates at ground
+        taps = "0 0"
+        if name == "dq":
+            taps = f"gtu_{name}{suffix} gtd_{name}{suffix}"
+            lines.append(f"xk{name}{suffix} dprev{suffix} write{suffix} tap_en{suffix} {vpu} {taps} vdd 0 tapdrv")
+        lines += [f"xt{name}{suffix} {pull_up} {taps} {legs} {pad} vddq 0 txdrv",
+                  f"xe{name}{suffix} {pad} vddq 0 esd"]
+    return lines
+
+
 def write_deck(includes, code, state=None, cload="250f"):
     """pdcode, predrv, tapdrv, txdrv, replica and esd into the channel and the DRAM's termination,
     with the DQS pair's drivers on the same pdcode.
@@ -948,19 +973,7 @@ def write_deck(includes, code, state=None, cload="250f"):
     lines += logic("st", [(0, 0)]) + logic("sc", [(0, 0)])
     lines += ["", "* levels and the write driver", *fixed_taps(includes),
               "xrep vref_oh tap_en pwr_en zq0 zq1 zq2 zq3 zq4 zq5 zq6 vpu vdd vddq 0 replica",
-              "xcode wr_en odt_en zq0 zq1 zq2 zq3 zq4 zq5 zq6 write pden0 pden1 pden2 pden3 pden4 pden5 pden6",
-              "+ vdd 0 pdcode",
-              "xpdq d write pden0 pden1 pden2 pden3 pden4 pden5 pden6 vpu",
-              "+ gpu gpd0 gpd1 gpd2 gpd3 gpd4 gpd5 gpd6 vdd 0 predrv",
-              "xkdq dprev write tap_en vpu gtu gtd vdd 0 tapdrv",
-              "xtdq gpu gtu gtd gpd0 gpd1 gpd2 gpd3 gpd4 gpd5 gpd6 dq vddq 0 txdrv",
-              "xedq dq vddq 0 esd", "", "* DQS drivers, tap gates at ground"]
-    for name, pad in (("st", "near_dqst"), ("sc", "near_dqsc")):
-        legs = " ".join(f"gpd{k}_{name}" for k in range(7))
-        lines += [f"xp{name} {name} write pden0 pden1 pden2 pden3 pden4 pden5 pden6 vpu",
-                  f"+ gpu_{name} {legs} vdd 0 predrv",
-                  f"xt{name} gpu_{name} 0 0 {legs} {pad} vddq 0 txdrv",
-                  f"xe{name} {pad} vddq 0 esd"]
+              *driver_lines(("dq", "near_dqst", "near_dqsc"))]
     lines += ["", "* quiet aggressors"]
     for name in ("a1", "a2"):
         lines += [f"ragn_{name} near_{name} 0 40", f"cagn_{name} near_{name} 0 200f",

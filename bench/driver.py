@@ -145,23 +145,8 @@ def lane_lines(cload, strobes, suffix="", vpu="vpu"):
     inputs = ["pwr_en", "odt_en", "tap_en", "wr_en", "d", "dprev", "st", "sc"]
     for name in inputs:
         lines.append(f"rlg_{name}{suffix} {name}_s {name}{suffix} {SOURCE_OHM}")
-    zq = "zq0 zq1 zq2 zq3 zq4 zq5 zq6"
-    enables = " ".join(f"{net}{suffix}" for net in ["write"] + [f"pden{k}" for k in range(7)])
-    lines += [f"xcode{suffix} wr_en{suffix} odt_en{suffix} {zq} {enables} vdd 0 pdcode"]
-    drivers = [("dq", "dq", f"d{suffix}")]
-    if strobes:
-        drivers += [("st", "dqs_t", f"st{suffix}"), ("sc", "dqs_c", f"sc{suffix}")]
-    for name, pad, data in drivers:
-        pull_up = f"gpu_{name}{suffix}"
-        legs = " ".join(f"gpd{k}_{name}{suffix}" for k in range(7))
-        lines += [f"xp{name}{suffix} {data} {enables} {vpu}", f"+ {pull_up} {legs} vdd 0 predrv"]
-        # strobe tap gates at ground
-        taps = "0 0"
-        if name == "dq":
-            taps = f"gtu_{name}{suffix} gtd_{name}{suffix}"
-            lines.append(f"xk{name}{suffix} dprev{suffix} write{suffix} tap_en{suffix} {vpu} {taps} vdd 0 tapdrv")
-        lines += [f"xt{name}{suffix} {pull_up} {taps} {legs} {pad}{suffix} vddq 0 txdrv",
-                  f"xe{name}{suffix} {pad}{suffix} vddq 0 esd"]
+    pads = [f"{pad}{suffix}" for pad in ("dq", "dqs_t", "dqs_c")]
+    lines += blockruns.driver_lines(pads, suffix, vpu, strobes)
     for name in ("a1", "a2"):
         lines += [f"ragn_{name}{suffix} near_{name}{suffix} 0 40", f"cagn_{name}{suffix} near_{name}{suffix} 0 200f",
                   f"xterm_{name}{suffix} far_{name}{suffix} 0 dram_term cload=250f"]
