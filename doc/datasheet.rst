@@ -251,7 +251,7 @@ the edge that raised rd_req.
 Results
 -------
 
-Figures from the CI run of 2026-12-22 18:00 (``.ci/run`` at commit 30ff581, signoff's lane and model
+Figures from the CI run of 2026-12-22 18:26 (``.ci/run`` at commit 124c712, signoff's lane and model
 benches at each corner). At each corner the lane bench runs the block runs, builds the model with the
 logic, trains on it, and then runs one PRBS7 period written and one read through the channel in one
 ngspice run with every leaf block as transistors, at the codes that training found for byte 0. The
@@ -333,9 +333,9 @@ at tt) had 0 failures and 1 open-resistor time-out, and the Icarus reset test 0 
      - 0.58 pJ/bit
    * - CPU seconds a bit of the lane deck, schematic
      - 3 or less (goal)
-     - 2.06
-     - 1.95
-     - 2.15
+     - 2.00
+     - 1.93
+     - 2.05
 
 doc/plots/training_ss.png shows byte 0's training on the model at ss (the strobe sweep at mid VREF,
 the VREF sweep and the re-centre, from the model bench's block runs in an earlier CI run) and the
@@ -485,7 +485,7 @@ The driver, zq and mismatch benches are command benches of the sign-off configur
 (``signoff sim signoff/pumdq.toml BENCH --corner C``). Each first calibrates ZQ the way the slice
 does: zqcal's ten legs by code at 100 mV, its comparator on two pad ramps and the vref_zq tap at
 the corner and temperature, then the logic's ZQ command on the model (``+case=zq``). The figures
-below are schematic, from the CI run of 2026-12-22 18:00 (commit 30ff581; bench/driver.py and
+below are schematic, from the CI run of 2026-12-22 18:26 (commit 124c712; bench/driver.py and
 bench/zq.py, which also take ``--corner``, ``--temp`` and ``--cload`` outside sign-off).
 
 The high level is the settled level of repeated ones at the DRAM termination, taken at the end of a
@@ -549,7 +549,7 @@ measuring run from the end of that run with the channel at its operating point (
 "Strobe sweep and ripple run powered up apart"). The measuring runs integrate by the trapezoidal
 rule at 3.5 ps (sweep) and 4 ps (ripple), which holds the largest step within 0.2 ps of Gear at
 2 ps (doc/runs/strobe_step.txt). Figures are from the CI run of 2026-12-22
-18:00 (commit 30ff581, schematic).
+18:26 (commit 124c712, schematic).
 
 .. list-table::
    :header-rows: 1

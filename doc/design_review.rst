@@ -305,8 +305,8 @@ built.
        Icarus reset test, and the small decks checked against Gear runs at 1 ps. Then one mode and
        ZQ decode shared by the three predrivers and no tap logic on the DQS pair (1,793 devices), and
        the strobe sweep and ripple run powered up in runs of their own.
-     - ``.ci/run`` prints its CPU total: 68.9 CPU minutes and 12.4 minutes in the CI run of commit
-       30ff581 (136 and 23.4 in that of commit 2354db6, on a slower machine; the CPU of one deck under
+     - ``.ci/run`` prints its CPU total: 68.0 CPU minutes and 12.5 minutes in the CI run of commit
+       124c712 (136 and 23.4 in that of commit 2354db6, on a slower machine; the CPU of one deck under
        load is in doc/runs/ci_load.txt).
    * - L20
      - The plan's CI table left out the lane at 256 compared bits, the vref bench and the faults' reruns.

@@ -29,7 +29,7 @@ the DRAM are the project's own bench models. It is a pre-layout design.
 
 ## Results
 
-Every figure below is from the CI run of this release (2026-12-22 18:00, commit 30ff581, 8 cores),
+Every figure below is from the CI run of this release (2026-12-22 18:26, commit 124c712, 8 cores),
 marked schematic (transistor decks in ngspice with the kit's BSIM-CMG models, junction areas from one
 rule and 0.15 fF of wire on every local net) or model (the real-number model under Verilator, with its
 parameters from block runs at the same corner). At each corner the lane bench runs the block runs,
@@ -55,7 +55,7 @@ ASAP7 no analog block is drawn, and the wire-load shifts below stand in for layo
 | codes trained on the model: ZQ (search A, B), VREF, strobe, byte 0 |  | 62 (62, 62), 29, 59 | 82 (82, 82), 30, 39 | 48 (48, 48), 26, 84 |
 | write energy, controller supplies, schematic (stretch) | 0.6 pJ/bit or less at tt | 1.13 pJ/bit | 0.97 pJ/bit | 1.33 pJ/bit |
 | read energy, controller supplies, schematic (stretch) | 0.6 pJ/bit or less at tt | 0.46 pJ/bit | 0.38 pJ/bit | 0.58 pJ/bit |
-| CPU seconds a bit of the lane deck, schematic | 3 or less (goal) | 2.06 | 1.95 | 2.15 |
+| CPU seconds a bit of the lane deck, schematic | 3 or less (goal) | 2.00 | 1.93 | 2.05 |
 
 ### Blocks
 
@@ -145,27 +145,27 @@ signoff/pending, runs `make test` and prints the CPU time of the whole run. The 
 run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that
 failed is on signoff/pending.
 
-The CI run of this release (commit 30ff581, a clean clone with an empty HOME on 8 cores,
-2026-12-22 18:00 to 18:13) took 12.4 minutes from start to verdict, with 631 s for the spec group
-and 70 s for the faults. `make test` runs the tests, the logic's checks and sign-off side by side
-once the model is built. Its CPU total, printed at the end of `.ci/run`, was 68.9 CPU minutes
-(67.7 user and 1.2 system). The benches' own CPU seconds in this run were:
+The CI run of this release (commit 124c712, a clean clone with an empty HOME on 8 cores,
+2026-12-22 18:26 to 18:38) took 12.5 minutes from start to verdict, with 619 s for the spec group
+and 80 s for the faults. `make test` runs the tests, the logic's checks and sign-off side by side
+once the model is built. Its CPU total, printed at the end of `.ci/run`, was 68.0 CPU minutes
+(66.8 user and 1.2 system). The benches' own CPU seconds in this run were:
 
 | Bench | CPU minutes |
 |---|---|
-| lane, 3 corners (block runs, training and the deck) | 29.4 |
-| strobe sweep over 128 codes, 3 corners | 12.0 |
-| driver, 12 points | 5.7 |
-| model, 3 corners | 3.6 |
-| ripple (block runs, training and the deck) | 3.2 |
-| driver_mismatch, zq_mismatch and offsets | 6.7 |
+| lane, 3 corners (block runs, training and the deck) | 29.6 |
+| strobe sweep over 128 codes, 3 corners | 10.6 |
+| driver, 12 points | 6.5 |
+| model, 3 corners | 3.5 |
+| ripple (block runs, training and the deck) | 3.0 |
+| driver_mismatch, zq_mismatch and offsets | 5.7 |
 | logic and zq | 1.5 |
-| the faults' reruns | 3.6 |
-| the model build, the tests, lint, synthesis and the rest | 3.4 |
+| the faults' reruns | 4.1 |
+| the model build, the tests, lint, synthesis and the rest | 3.6 |
 
 The CI run of commit 2354db6 took 136 CPU minutes and 23.4 minutes on another machine of the same
 kind, and most of the difference is the machine. Its lane deck took 3.84 CPU seconds a bit at tt
-where this run's took 2.06, and on this machine the deck of that commit took 2.05 alone and about a
+where this run's took 2.00, and on this machine the deck of that commit took 2.05 alone and about a
 quarter more with eight copies side by side (doc/runs/ci_load.txt). CPU totals of CI runs on
 different machines therefore differ by up to a half for the same tree. The changes since that run
 took 8 to 9% off the lane deck and 2 to 7% off the strobe sweep and the ripple run, measured side by
@@ -178,7 +178,7 @@ start their measuring run with the channel at its operating point, which also re
 settling of the channel that had moved the first codes by up to 0.14 ps (doc/runs/strobe_power_up.txt).
 
 CI has not been run on a 2-core machine. Running two jobs at a time, it should cost about the CPU of
-this machine's lightly loaded runs, which puts 69 CPU minutes at about 35 minutes of CI's 120. The logic's flow and its
+this machine's lightly loaded runs, which puts 68 CPU minutes at about 35 minutes of CI's 120. The logic's flow and its
 layout fault are still to come, with 28 CPU minutes booked for them in the plan. The largest groups
 of devices in the lane are now the predrivers (344), dline (277, half of it the static code
 select), the four mux4 (192) and vref (138).
