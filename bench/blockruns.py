@@ -160,6 +160,16 @@ def ladder_ic(instance, code, output="vref"):
     return f".ic v({output})={{{level:.4f}*vddq}} {values}"
 
 
+def ladder_count_ic(instance, output="vref"):
+    """Initial conditions of the ladder for a count up from code 0: taps at their ratios, each tree
+    node at the tap of the first code whose path takes it in, and the output at code 0."""
+    shares = [(f"t{k}", (10.5 + k) / 210) for k in range(64)]
+    for level, name in enumerate("abcef", 1):
+        shares += [(f"{name}{k}", (10.5 + (k << level)) / 210) for k in range(64 >> level)]
+    values = " ".join(f"v({instance}.{node})={{{share:.4f}*vddq}}" for node, share in shares)
+    return f".ic v({output})={{{10.5 / 210:.4f}*vddq}} {values}"
+
+
 def fixed_taps(includes):
     """The vref cell's fixed-tap divider (vref_oh, vref_zq) as top-level elements.
 
@@ -195,15 +205,14 @@ DC_INTERVAL = 0.5e-9           # a leg code
 DC_START = 2e-9
 
 
-def ladder_holds():
-    """Start time of each ladder code, counting up. A code that turns over k tree levels shares
-    charge with k levels of floating nodes and is held (1 + k) ns; code 0 gets the power-up."""
-    starts, now = [], DC_START
-    for code in range(64):
-        starts.append(now)
-        turned = (code & -code).bit_length() if code else 3
-        now += (1 + turned) * 1e-9
-    return starts, now
+LADDER_HOLD = 25e-9
+
+
+def ladder_holds(hold=None):
+    """Start time of each ladder code, counting up, and the stop."""
+    hold = hold or LADDER_HOLD
+    starts = [DC_START + code * hold for code in range(64)]
+    return starts, DC_START + 64 * hold
 
 
 def code_lines(name, changes, resistance):
@@ -222,9 +231,10 @@ def code_lines(name, changes, resistance):
 
 
 LEG_MAXIMUM = 20e-12
-# The ladder settles as an RC network between code steps, and at 100 ps vref_v moves by
-# 11 uV at most against 20 ps.
-LADDER_MAXIMUM = 100e-12
+# The ladder settles as an RC network between code steps, and at 500 ps vref_v moves by
+# 1 uV at most against 100 ps (ff). At 2 ns it moved 15 uV and still crept at the hold's end.
+LADDER_MAXIMUM = 500e-12
+LADDER_GRID = 10e-12
 
 
 def legs_deck(includes):
@@ -243,16 +253,19 @@ def legs_deck(includes):
 def ladder_deck(includes):
     """The ladder through its codes counting up in one transient, each read at the end of its
     hold. Its operating point needs gmin stepping, because the tree nodes float between off
-    switches."""
+    switches.
+
+    vref's 1.5 pF settles a code in 25 ns at ss. Every tree node starts at the tap of the first
+    code that takes it in, so no turnover shares charge with a node far from its new level."""
     starts, stop = ladder_holds()
     lines = ["blockruns: vref ladder by code", *include_lines(includes), "",
              "vsup_vdd vdd 0 pwl(0 0 100p {vdd})", "vsup_vddq vddq 0 pwl(0 0 100p {vddq})",
-             ".ic v(vref_oh)={0.4*vddq} v(vref_zq)={4/19*vddq}", "",
+             ".ic v(vref_oh)={0.4*vddq} v(vref_zq)={4/19*vddq}", ladder_count_ic("xvref"), "",
              *code_lines("c", list(zip(starts, range(64))), 150),
              "xvref c0 c1 c2 c3 c4 c5 vref vref_oh vref_zq vddq 0 vref",
              "* rxamp gate, repamp and zqcmp inputs",
              "cld_vref vref 0 20f", "cld_oh vref_oh 0 5f", "cld_zq vref_zq 0 5f", ""]
-    lines += tran_control(stop, ["v(vref)"], 1e-12, LADDER_MAXIMUM, uic=True)
+    lines += tran_control(stop, ["v(vref)"], LADDER_GRID, LADDER_MAXIMUM, uic=True)
     return "\n".join(lines)
 
 
@@ -295,21 +308,168 @@ def parse_legs(data):
     return leg_resistance(list(current))
 
 
+LADDER_CREEP_SPAN = 2e-9
+LADDER_CREEP = 20e-6
+
+
 def parse_ladder(data, taps_text):
-    """vref_v by code, the fixed taps, and the worst creep of vref over the last 300 ps of a hold."""
+    """vref_v by code, the fixed taps, and the worst creep of vref over the last 2 ns of a hold."""
     taps = echoed(taps_text, "fixed_taps", 2)
     if len(taps) != 1:
         raise BlockRunError("the ladder's fixed taps were not printed once")
     t = data["time"]
     starts, stop = ladder_holds()
-    # At ff the ladder's output still creeps by up to about 0.1 mV in the last 300 ps of a hold;
-    # against its 2.4 mV step that is accepted, and the worst creep is logged.
+    # A creep of 20 uV in 2 ns leaves vref at most about 60 uV from its level at ss, and the
+    # worst creep is logged.
     ends = np.array(starts[1:] + [stop]) - 5e-12
-    ladder = list(sample_settled(t, data["v(vref)"], ends, 300e-12, 150e-6, "vref"))
-    creep = float(np.max(np.abs(np.array(ladder) - np.interp(ends - 300e-12, t, data["v(vref)"]))))
+    ladder = list(sample_settled(t, data["v(vref)"], ends, LADDER_CREEP_SPAN, LADDER_CREEP, "vref"))
+    creep = float(np.max(np.abs(np.array(ladder) - np.interp(ends - LADDER_CREEP_SPAN, t, data["v(vref)"]))))
     if any(later <= earlier for earlier, later in zip(ladder, ladder[1:])):
         raise BlockRunError("vref does not rise with its code")
     return {"vref_v": ladder, "vref_oh": [taps[0][0]], "vref_zq": [taps[0][1]], "vref_creep": creep}
+
+
+# vref settling
+
+VREF_START = 5e-9
+VREF_JUMP_HOLD = 60e-9
+VREF_MOVE_HOLD = 45e-9
+VREF_STEP_HOLD = 40e-9
+# Code after the start and its hold: the full-range jumps, then two-code steps across the middle,
+# where five tree levels turn over at once, and at the top of the range, where the complement
+# switches have the least gate drive and the ladder its highest resistance. A scan of every
+# two-code step at ss found 62 to 60 the slowest.
+VREF_STEPS = [(63, VREF_JUMP_HOLD), (0, VREF_JUMP_HOLD), (30, VREF_MOVE_HOLD), (32, VREF_STEP_HOLD),
+              (30, VREF_STEP_HOLD), (62, VREF_MOVE_HOLD), (60, VREF_STEP_HOLD), (62, VREF_STEP_HOLD)]
+VREF_FIRST_CODE = 0
+VREF_GRID = 10e-12
+VREF_MAXIMUM = 200e-12
+
+
+def vref_schedule(first=VREF_FIRST_CODE, steps=VREF_STEPS, start=VREF_START):
+    """(time, code) of each code write, the first code from time 0, and the run's stop."""
+    changes, now = [(0.0, first)], start
+    for code, hold in steps:
+        changes.append((now, code))
+        now += hold
+    return changes, now
+
+
+def vref_settle_deck(includes, first=VREF_FIRST_CODE, steps=VREF_STEPS):
+    """The vref cell alone through code writes from the bench (200 ohm, 20 ps edges), starting
+    settled at the first code."""
+    changes, stop = vref_schedule(first, steps)
+    lines = ["blockruns: vref settling after code writes", *include_lines(includes), "",
+             *RAMPED_SUPPLIES, ladder_ic("xvref", first), "",
+             *code_lines("c", changes, SOURCE_OHM),
+             "xvref c0 c1 c2 c3 c4 c5 vref vref_oh vref_zq vddq 0 vref",
+             "* rxamp gate, repamp and zqcmp inputs",
+             "cld_vref vref 0 20f", "cld_oh vref_oh 0 5f", "cld_zq vref_zq 0 5f", ""]
+    # a little past the last hold, so that its end is a sample
+    lines += tran_control(stop + 0.1e-9, ["v(vref)", "i(vsup_vddq)"], VREF_GRID, VREF_MAXIMUM, uic=True)
+    return "\n".join(lines)
+
+
+def settle_time(t, v, start, end, tolerance, final_span=5e-9):
+    """Time from start until v stays within tolerance of its level at end.
+
+    The level at end must have moved less than a twentieth of tolerance over final_span, and v
+    must have left the tolerance band after start."""
+    t, v = np.asarray(t, dtype=float), np.asarray(v, dtype=float)
+    if len(t) < 2 or start < t[0] or end > t[-1] or end - final_span <= start:
+        raise BlockRunError(f"the run ({t[0] if len(t) else 0:.3g} to {t[-1] if len(t) else 0:.3g} s) does not "
+                            f"hold the step from {start:.3g} to {end:.3g} s")
+    final = float(np.interp(end, t, v))
+    drift = abs(final - float(np.interp(end - final_span, t, v)))
+    if drift > tolerance / 20:
+        raise BlockRunError(f"vref still moves {drift * 1e6:.0f} uV in the last {final_span * 1e9:g} ns "
+                            f"of the hold from {start * 1e9:.1f} ns")
+    inside = (t >= start) & (t <= end)
+    outside = np.flatnonzero(inside & (np.abs(v - final) > tolerance))
+    if not len(outside):
+        raise BlockRunError(f"vref never leaves {tolerance * 1e3:.3f} mV of its level after {start * 1e9:.1f} ns")
+    last = outside[-1]
+    # where the error falls through the tolerance, between samples
+    before, after = abs(v[last] - final), abs(v[last + 1] - final)
+    crossing = t[last] + (t[last + 1] - t[last]) * (before - tolerance) / (before - after)
+    return float(crossing - start)
+
+
+def time_constant(t, v, start, end, upper=0.5, lower=0.05):
+    """The time constant of the step's tail: a line through the log of its error while the error
+    falls from upper to lower of the step, from its last time above upper."""
+    t, v = np.asarray(t, dtype=float), np.asarray(v, dtype=float)
+    inside = (t >= start) & (t <= end)
+    final = float(np.interp(end, t, v))
+    step = final - float(np.interp(start, t, v))
+    if step == 0:
+        raise BlockRunError(f"vref does not move after {start * 1e9:.1f} ns")
+    error = (final - v) / step
+    above = np.flatnonzero(inside & (error > upper))
+    if not len(above):
+        raise BlockRunError(f"vref's step at {start * 1e9:.1f} ns has no error above {upper:g} of the step")
+    tail = np.flatnonzero(inside & (t > t[above[-1]]) & (error >= lower))
+    if len(tail) < 10 or np.any(error[tail] <= 0):
+        raise BlockRunError(f"vref's step at {start * 1e9:.1f} ns has no tail from {upper:g} to {lower:g}")
+    slope, offset = np.polyfit(t[tail], np.log(error[tail]), 1)
+    rms = float(np.sqrt(np.mean((np.log(error[tail]) - (slope * t[tail] + offset)) ** 2)))
+    if slope >= 0 or rms > 0.05:
+        raise BlockRunError(f"vref's step at {start * 1e9:.1f} ns is not a single pole "
+                            f"({rms:.3f} rms in the log of the error)")
+    return float(-1 / slope)
+
+
+def parse_vref_settle(data, first=VREF_FIRST_CODE, steps=VREF_STEPS):
+    """Each code write's settling to a quarter step and, for a jump, the fitted time constant of
+    its tail; the quarter step, and the current from vddq over the last 5 ns of the first hold.
+
+    The quarter step is a quarter of the average step from the settled levels at codes 0 and 63."""
+    missing = {"time", "v(vref)", "i(vsup_vddq)"} - set(data)
+    if missing:
+        raise BlockRunError(f"the vref run wrote no {', '.join(sorted(missing))}")
+    t, v = data["time"], data["v(vref)"]
+    changes, stop = vref_schedule(first, steps)
+    ends = [time for time, _ in changes[2:]] + [stop]
+    levels = {}
+    for (time, code), end in zip(changes[1:], ends):
+        levels.setdefault(code, float(np.interp(end, t, v)))
+    if not {0, 63} <= set(levels):
+        raise BlockRunError("the vref run holds neither code 0 nor code 63")
+    if levels[63] <= levels[0]:
+        raise BlockRunError(f"vref at code 63 ({levels[63] * 1e3:.1f} mV) is not above code 0 "
+                            f"({levels[0] * 1e3:.1f} mV)")
+    quarter = (levels[63] - levels[0]) / 63 / 4
+    settled = []
+    for (before, (time, code), end) in zip(changes, changes[1:], ends):
+        rising = float(np.interp(end, t, v)) > float(np.interp(time, t, v))
+        if rising != (code > before[1]):
+            raise BlockRunError(f"vref moves the wrong way from code {before[1]} to {code}")
+        step = {"from": before[1], "to": code, "at": time, "settle": settle_time(t, v, time, end, quarter)}
+        # A small step begins with charge shared between vref and the tree nodes of its new
+        # path, so only the jumps across half the range or more give a single-pole tail.
+        if abs(code - before[1]) >= 32:
+            step["tau"] = time_constant(t, v, time, end)
+        settled.append(step)
+    window = (t >= ends[0] - 5e-9) & (t <= ends[0])
+    if not np.any(window):
+        raise BlockRunError("the vref run has no sample in the last 5 ns of its first hold")
+    current = float(-np.mean(data["i(vsup_vddq)"][window]))
+    return {"steps": settled, "quarter_step": quarter, "levels": levels, "vddq_current": current}
+
+
+def vref_time_constant(includes, folder, log=print):
+    """vref's settling time constant (s) at the corner: the slowest tail fitted over the code
+    writes of the vref settling run."""
+    folder = pathlib.Path(folder)
+    _, seconds = run_deck(folder, "vref_settle", vref_settle_deck(includes))
+    try:
+        found = parse_vref_settle(wave.load(folder / "vref_settle" / "result.txt"))
+    except ValueError as error:
+        raise BlockRunError(str(error)) from None
+    slowest = max((step for step in found["steps"] if "tau" in step), key=lambda step: step["tau"])
+    log(f"vref_settle: {seconds:.1f} CPU s, time constant {slowest['tau'] * 1e9:.2f} ns "
+        f"(code {slowest['from']} to {slowest['to']})")
+    return slowest["tau"]
 
 
 def echoed(text, name, columns):
@@ -581,7 +741,7 @@ def rx_dynamics(data, tables):
     """rx_delay and rx_tau: out(t) follows tau dy/dt = f(dq(t - delay), vref) - y.
 
     The fit takes vref as it moves in the run, because the rxamp kicks the ladder's output
-    by tens of mV on each dq step and the model holds vref still."""
+    on each dq step (under 1 mV) and the model holds vref still."""
     t = np.arange(RX_STEP_AT - 0.3e-9, RX_STEP_STOP, PULSE_DT)
     dq = np.interp(t, data["time"], data["v(dq)"])
     vref = np.interp(t, data["time"], data["v(vref)"])
@@ -1409,7 +1569,7 @@ def run_blocks(header, netlist, folder, corner_values, log=print):
         ladder = parse_ladder(wave.load(folder / "ladder" / "result.txt"), jobs["taps"].result())
         creep = ladder.pop("vref_creep")
         notes.append(f"vref_v: each code is read at the end of its hold in one transient; the worst still "
-                     f"moved {creep * 1e6:.0f} uV in the last 300 ps.")
+                     f"moved {creep * 1e6:.0f} uV in the last 2 ns.")
         log(notes[-1])
         tables.update(ladder)
         tables["leg_ohm"] = legs
@@ -1494,7 +1654,7 @@ def parameter_comments(values, netlist, made_by, seconds, read_tail, write_tail,
         "rx: rx_out is the DC transfer f(dq, vref), the mean of 15 ns ramps of dq up and down at",
         "vref levels from the bench; the output follows tau dy/dt = f(dq(t - rx_delay), vref) - y,",
         f"fitted to a 0 to 0.2 V step with vref from the ladder at code {RX_VREF_CODE}. The rxamp kicks",
-        "the ladder's output by tens of mV on each dq step; the fit follows vref as it moves.",
+        "the ladder's output by under 1 mV on each dq step; the fit follows vref as it moves.",
         "sampler_aperture and sampler_offset come from one sampler, the same for all four.",
         *notes,
         f"strobe: one burst a code in one run, re-armed each time, {STROBE_EDGES} edges a burst and the",

@@ -141,6 +141,7 @@ def main():
     # figures
     data = wave.load(folder / "lane.txt")
     figures = lanemeas.measure(data, vdd, vddq, saved["apertures"], lanedeck.Timeline())
+    figures.update(lanemeas.vref_move(data, lanedeck.Timeline()))
     figures["cpu_seconds_per_bit"] = ngrun.child_seconds(folder) / (2 * lanedeck.PERIOD)
     figures["max_step_ps"] = saved["max_step"] * 1e12
     figures["reference_step"] = int(not saved.get("tolerances"))

@@ -269,7 +269,7 @@ def sources(codes, timeline):
 
 PROBES = ["v(far_dq)", "v(dq)", "v(xs.rxp)", "v(xs.rxn)", "v(xs.ph0)", "v(xs.ph90)", "v(xs.ph180)",
           "v(xs.ph270)", "v(rclk)"] + [f"v(rd{k})" for k in range(8)] + [
-          "v(xs.arm)", "v(arm_en)", "v(xs.vpu)", "i(vsup_vdd)", "i(vsup_vddq)"]
+          "v(xs.arm)", "v(arm_en)", "v(xs.vpu)", "v(xs.vref)", "i(vsup_vdd)", "i(vsup_vddq)"]
 
 
 METHODS = {"gear": "method=gear maxord=2", "trap": "method=trap"}

@@ -210,3 +210,22 @@ def model_errors(figures, model):
         if schematic in figures and modelled in model and figures[schematic] > 0:
             compared[name] = 100 * abs(model[modelled] - figures[schematic]) / figures[schematic]
     return compared
+
+
+def vref_move(data, timeline):
+    """vref's largest move from its ladder level during the read burst, and its peak to peak (mV).
+
+    The ladder level is vref's mean over the ns before rd_en rises, while rxamp is off. rd_en
+    leads the static preamble by 6 word clocks and so overlaps the write burst, whose edges kick
+    vref too. The burst runs from the toggling preamble to 1 ns after the DRAM's last bit, which
+    covers the flight to the slice."""
+    if "v(xs.vref)" not in data:
+        raise ValueError("the lane wrote no v(xs.vref)")
+    t, vref = data["time"], data["v(xs.vref)"]
+    before = (t >= timeline.read_enable - 1e-9) & (t < timeline.read_enable)
+    burst = (t >= timeline.toggle_start) & (t <= timeline.read_end + 1e-9)
+    if not np.any(before) or not np.any(burst):
+        raise ValueError("the lane's waveforms do not cover the ns before rd_en rises and the read burst")
+    level = float(np.mean(vref[before]))
+    move = vref[burst] - level
+    return {"vref_move_mv": float(np.max(np.abs(move))) * 1e3, "vref_move_pkpk_mv": float(np.ptp(vref[burst])) * 1e3}

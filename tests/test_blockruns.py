@@ -477,7 +477,7 @@ def legs_run(leg_settle=20e-12):
 
 def ladder_run(settle=50e-12):
     """Ladder level stepping as in the ladder deck, each code settling with this constant."""
-    t = np.arange(0, blockruns.ladder_holds()[1], 2e-12)
+    t = np.arange(0, blockruns.ladder_holds()[1] + 10e-12, 10e-12)
     starts, _ = blockruns.ladder_holds()
     ladder = np.zeros_like(t)
     for code, start in enumerate(starts):
@@ -514,7 +514,7 @@ def test_parse_ladder_known_answer():
 
 def test_parse_ladder_fails_on_an_unsettled_ladder_or_missing_taps():
     with pytest.raises(blockruns.BlockRunError, match="vref"):
-        blockruns.parse_ladder(ladder_run(settle=3e-9), "fixed_taps 0.2 0.105\n")
+        blockruns.parse_ladder(ladder_run(settle=10e-9), "fixed_taps 0.2 0.105\n")
     with pytest.raises(blockruns.BlockRunError):
         blockruns.parse_ladder(ladder_run(), "")
     with pytest.raises(blockruns.BlockRunError):
@@ -536,7 +536,19 @@ def test_legs_and_ladder_decks_step_their_codes_on_breakpoints():
     assert len([line for line in ladder.splitlines() if line.startswith("vc")]) == 6
     assert "tran 1p 66000p 0 20p uic" in legs
     stop = blockruns.ladder_holds()[1]
-    assert f"tran 1p {stop * 1e12:.0f}p 0 100p uic" in ladder
+    assert f"tran 10p {stop * 1e12:.0f}p 0 500p uic" in ladder
+
+
+def test_ladder_count_ic_starts_each_tree_node_at_its_first_code():
+    line = blockruns.ladder_count_ic("xvref")
+    values = dict(word.split("=", 1) for word in line.split()[1:])
+    assert values["v(vref)"] == f"{{{10.5 / 210:.4f}*vddq}}"
+    assert values["v(xvref.t63)"] == f"{{{73.5 / 210:.4f}*vddq}}"
+    # a3 first serves code 6, b3 code 12, f1 code 32
+    assert values["v(xvref.a3)"] == f"{{{16.5 / 210:.4f}*vddq}}"
+    assert values["v(xvref.b3)"] == f"{{{22.5 / 210:.4f}*vddq}}"
+    assert values["v(xvref.f1)"] == f"{{{42.5 / 210:.4f}*vddq}}"
+    assert len(values) == 1 + 64 + 32 + 16 + 8 + 4 + 2
 
 
 def test_header_values(tmp_path):

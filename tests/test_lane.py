@@ -193,6 +193,32 @@ def test_energy_of_constant_currents():
     assert figures["write_energy_pj_per_bit"] == pytest.approx(1.7e-3 * UI * 1e12)
 
 
+def vref_lane_run(kick):
+    """vref at 100 mV, raised by kick while DQ is high in the read burst."""
+    timeline = lanedeck.Timeline()
+    t = np.arange(0, timeline.stop, 1e-12)
+    high = (t > timeline.read_data + 10 * UI) & (t < timeline.read_data + 11 * UI)
+    return {"time": t, "v(xs.vref)": 0.1 + kick * high}, timeline
+
+
+def test_vref_move_known_answer():
+    data, timeline = vref_lane_run(0.7e-3)
+    found = lanemeas.vref_move(data, timeline)
+    assert found["vref_move_mv"] == pytest.approx(0.7, abs=1e-9)
+    assert found["vref_move_pkpk_mv"] == pytest.approx(0.7, abs=1e-9)
+    data, timeline = vref_lane_run(-1.4e-3)
+    assert lanemeas.vref_move(data, timeline)["vref_move_mv"] == pytest.approx(1.4, abs=1e-9)
+
+
+def test_vref_move_without_vref_or_idle_fails():
+    data, timeline = vref_lane_run(0.7e-3)
+    with pytest.raises(ValueError, match="xs.vref"):
+        lanemeas.vref_move({"time": data["time"]}, timeline)
+    late = data["time"] > timeline.read_enable
+    with pytest.raises(ValueError, match="rd_en"):
+        lanemeas.vref_move({name: values[late] for name, values in data.items()}, timeline)
+
+
 @pytest.mark.parametrize("model, expected", [(66.0, 10.0), (54.0, 10.0), (60.0, 0.0)])
 def test_model_error_write_eye_either_side(model, expected):
     compared = lanemeas.model_errors({"write_eye_height_mv": 60.0}, {"model_write_eye_mv": model})
