@@ -25,7 +25,7 @@ KICK_BITS = 160
 KICK_AFTER = 2e-9
 KICK_GRID = 1e-12
 # The DQ corners are breakpoints, so a 10 ps maximum step only paces the flat stretches. At
-# tt it gave the same largest move as 2 ps to 3 uV.
+# tt it gave the same largest move as 2 ps to 0.3 uV.
 KICK_MAXIMUM = 10e-12
 IDLE_SPAN = 5e-9
 

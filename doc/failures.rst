@@ -332,3 +332,23 @@ Block benches and corners
   stopped on a time step too small 65 ps into the supply ramp, at wr_en. The same deck ran with
   DQS_c held low, and with a first step of 1 ps. The run now holds both strobe drivers low, which
   powers up at tt, ss and ff. The cause was not traced further.
+
+VREF, second round
+------------------
+
+- With 20 fF behind about 12 kohm, vref moved 14 to 24 mV at each DQ edge (vref bench, code 31),
+  and the lane's first bits after idle crossed it late. vref now has 1.5 pF, an 18 ohm ladder step
+  and a wider tree (doc/runs/vref_stiff.txt).
+- Sized from the soft vref's kick, 1 pF looked enough, but with vref held still rxamp's tail swings
+  further and carries 0.7 to 0.9 fC an edge. On 1 pF with the capacitors 15% low that moved 1.06 mV
+  at ff. The capacitor is 1.5 pF (0.68 mV at ff).
+- With the complement switches at 1.5 times the true side's fins, which balances the gate charge of
+  their vddq and vdd edges, one-fin resistances at ss put codes 56 to 60 at about 3.4 kohm (5.8 ns
+  on 1.7 pF), because the top codes leave those switches 0.3 V of drive. They have about twice the
+  true side's fins now, and the gate charge still moves vref 0.41 mV at most on a code write.
+- The ladder block run's holds of (1 + k) ns are far short of vref's 5 ns time constant at ss. It
+  holds every code 25 ns with the tree nodes started at their first code's tap. At a 2 ns maximum
+  step the levels still crept 15 uV in the last 2 ns at tt and ff, so the step is 500 ps.
+- A time constant fitted on every code write of the vref bench failed on the two-code steps,
+  whose first 0.5 ns is charge shared with the tree nodes of the new path. Only jumps of half the
+  range or more are fitted.
