@@ -208,11 +208,10 @@ DC_START = 2e-9
 LADDER_HOLD = 25e-9
 
 
-def ladder_holds(hold=None):
+def ladder_holds():
     """Start time of each ladder code, counting up, and the stop."""
-    hold = hold or LADDER_HOLD
-    starts = [DC_START + code * hold for code in range(64)]
-    return starts, DC_START + 64 * hold
+    starts = [DC_START + code * LADDER_HOLD for code in range(64)]
+    return starts, DC_START + 64 * LADDER_HOLD
 
 
 def code_lines(name, changes, resistance):
@@ -389,6 +388,8 @@ def settle_time(t, v, start, end, tolerance, final_span=5e-9):
     if not len(outside):
         raise BlockRunError(f"vref never leaves {tolerance * 1e3:.3f} mV of its level after {start * 1e9:.1f} ns")
     last = outside[-1]
+    if last + 1 >= len(t):
+        raise BlockRunError(f"vref is still outside {tolerance * 1e3:.3f} mV of its level at the run's end")
     # where the error falls through the tolerance, between samples
     before, after = abs(v[last] - final), abs(v[last + 1] - final)
     crossing = t[last] + (t[last + 1] - t[last]) * (before - tolerance) / (before - after)
@@ -458,8 +459,8 @@ def parse_vref_settle(data, first=VREF_FIRST_CODE, steps=VREF_STEPS):
 
 
 def vref_time_constant(includes, folder, log=print):
-    """vref's settling time constant (s) at the corner: the slowest tail fitted over the code
-    writes of the vref settling run."""
+    """vref's settling time constant (s) at the corner: the slowest tail fitted over the jumps of
+    the vref settling run."""
     folder = pathlib.Path(folder)
     _, seconds = run_deck(folder, "vref_settle", vref_settle_deck(includes))
     try:

@@ -186,3 +186,16 @@ def test_time_constant_run_returns_the_slowest_jump(tmp_path, monkeypatch):
     monkeypatch.setattr(blockruns, "run_deck", fake_run)
     tau = blockruns.vref_time_constant([ROOT / "cells" / "vref.sp"], tmp_path, log=lambda text: None)
     assert tau == pytest.approx(4e-9, rel=1e-3)
+
+
+def test_bench_without_its_cells_exits_non_zero(tmp_path):
+    import os
+    import subprocess
+    header = tmp_path / "header.sp"
+    header.write_text("* tt\n.temp 25\n.param vdd=0.7\n.param vddq=0.5\n.param rscale=1\n.param cscale=1\n"
+                      ".param cwire=1.5e-16\n")
+    environment = dict(os.environ, SIGNOFF_HEADER=str(header), SIGNOFF_NETLIST=str(tmp_path / "missing.sp"))
+    result = subprocess.run([sys.executable, str(ROOT / "bench" / "vref.py"), "--run", str(tmp_path / "run")],
+                            env=environment, capture_output=True, text=True)
+    assert result.returncode != 0 and "missing.sp" in result.stderr
+    assert "kick_mv" not in result.stdout
