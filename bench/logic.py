@@ -13,7 +13,7 @@ import blockruns  # noqa: E402
 import model  # noqa: E402
 import ngrun  # noqa: E402
 
-FIGURES = ("failures", "zq_open_timeouts")
+FIGURES = ("failures", "zq_open_timeouts", "zq_pinned_training_word_clocks")
 CASE = re.compile(r"^case (\S+): (PASS|FAIL)(?:\s+(.*))?$")
 
 
@@ -24,8 +24,9 @@ class LogicBenchError(RuntimeError):
 def parse(text):
     """Cases and figures of the model's +case=logic output.
 
-    Returns (figures, misses): figures holds failures, zq_open_timeouts and cases (the count of
-    case lines), misses the (name, reason) of every failed case. Raises LogicBenchError on a
+    Returns (figures, misses): figures holds failures, zq_open_timeouts, the training word clocks
+    of the pinned ZQ resistor case and cases (the count of case lines), misses the (name, reason)
+    of every failed case. Raises LogicBenchError on a
     missing, repeated or garbled figure, a garbled case line, a simulator error line, or an
     output without cases.
     """

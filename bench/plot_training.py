@@ -56,9 +56,8 @@ def main():
     strobe_sweep, rest = points[:split], points[split:]
     end = next((k for k, point in enumerate(rest) if point[2] != rest[0][2]), len(rest))
     vref_sweep, recentre = rest[:end], rest[end:]
-    # the word-boundary burst at the trained codes closes the byte and is no sweep point
-    recentre = recentre[:next((k for k, point in enumerate(recentre) if point[2] == vref_sweep[0][2]),
-                              len(recentre))]
+    # the re-centre is 4 points at each edge; the word-boundary burst after it is no sweep point
+    recentre = recentre[:8]
     figure, (left, right, margins) = plt.subplots(1, 3, figsize=(10, 2.8))
     left.plot([p[2] for p in strobe_sweep], [p[4] for p in strobe_sweep], "o", ms=3, color="tab:blue",
               label=f"sweep, VREF {points[0][3]}")
@@ -67,7 +66,7 @@ def main():
                   label=f"re-centre, VREF {recentre[0][3]}")
     left.legend(fontsize=7)
     left.set_xlabel("strobe code")
-    left.set_ylabel("bit errors of 137")
+    left.set_ylabel("bit errors of 160 less the offset")
     right.plot([p[3] for p in vref_sweep], [p[4] for p in vref_sweep], "o", ms=3, color="tab:red")
     right.set_xlabel(f"VREF code (strobe {vref_sweep[0][2]})")
     rows = scan(args.binary, args.params)

@@ -133,19 +133,45 @@ pumdq_logic (rtl/) runs on the 500 MHz word clock (clk, clkw from the slice), th
 clock (clk_ser, clk1g, rising with clk) and each byte's read clock (rclk). It serialises 16-bit
 words 16:8 for ser8to4, moves read bytes from rclk to clk_ser through an eight-entry FIFO whose
 pointers restart every burst, aligns them into 16-bit words with a bit-slip, and holds the PRBS7
-generator and self-synchronising checker, the registers and the training sequencer. It has two
-byte lanes (BYTES = 2), each standing for one slice of this kind with its own strobe and VREF codes.
-Yosys synthesis gives 7970 generic cells and no latches; Verilator's lint at -Wall is clean.
+generator, the training compare, the self-synchronising checker, the registers and the training
+sequencer. It has two byte lanes (BYTES = 2), each standing for one slice of this kind with its own
+strobe and VREF codes. Yosys synthesis gives 9636 generic cells and no latches; Verilator's lint at
+-Wall is clean.
 
 Training runs on a write of TRAIN to CONTROL. ZQ calibration searches twice from code 64, one step
 per compare every 4 word clocks, with the comparator's inputs swapped for the second search, and
 combines the two codes as resistances, 2 cA cB / (cA + cB). Each byte then sweeps the strobe code
-at mid VREF (32 points at step 4, then 4 fine points at each edge of the widest window closed on
-both sides), sweeps VREF at the strobe centre (32 points at step 2), re-centres the strobe (4 points
-at each edge) and finds the word boundary from a burst of KNOWN_WORD. A point waits 6 word clocks
-after a code change and checks 9 words (137 bits after the checker's seed). Every step has a
-time-out. In the worst case, with both ZQ searches at their time-out, training takes 3231 word
-clocks at the default read latency (3301 at the largest), against 4096.
+at mid VREF (32 points at step 4, then 4 fine points at each edge of the chosen window), sweeps VREF
+at the strobe centre (32 points at step 2), re-centres the strobe (4 points at each edge) and finds
+the word boundary from a burst of KNOWN_WORD. A point is one burst of 10 words. Points are requested
+every 15 word clocks, and a point's codes change while arm_en is low, about 2 word clocks ahead of
+its burst's first data bit. VREF points are requested every 20 word clocks, so that a two-code step
+has 7 word clocks to settle. After a VREF jump (to code 0 for the sweep, and to the chosen code) the
+next burst's static preamble starts 16 word clocks after the jump or later.
+
+Each point compares every data bit that its ten words hold, from data bit 0, with PRBS7 from
+TRAIN_SEED, which is the sequence that the DRAM sends for a training read. Where data bit 0 lands in
+the received stream depends on where the strobe settles, so the compare runs at stream offsets 0 to
+7 at once and keeps the offset with the fewest errors. A point passes with no error in its
+160 − offset bits. The first word is compared with the sequence directly at each offset (a wrong
+offset fails about half of it) and the later words through the PRBS7 recurrence, which comes to
+the same test. The offset is data bit 0's place, and the word-boundary step must find the known
+word at that same bit-slip, or it sets WORD_FAIL. The self-synchronising checker, which masks the
+first 7 bits of every burst, serves only reads started with CONTROL.READ.
+
+A strobe window counts as clipped when one of its edges lies within an eighth of its width of code 0
+or code 127 (about 12 ps at tt, where a window is about 55 codes of 1.7 ps). The coarse sweep's runs
+are judged by the same rule, with their edges taken 2 codes beyond the last passing points, and the
+first unclipped run is taken (a later one must be longer by more than two points to displace it).
+So where the line holds the window's copy one UI away without clipping, training uses the copy, and
+the word-boundary step moves the bit-slip by one. Where no run is unclipped, the longest one is
+centred as found. STROBE_CLIPPED of the byte is set when the window after the fine step or after the
+re-centre is clipped. It warns of lost margin, and the trained codes are kept.
+
+Each step ends after its fixed number of points, each result taken at a fixed time after its burst,
+and a step with no passing point sets its flag and ends the byte. In the worst case, with both ZQ
+searches running their 80 compares, training takes 3555 word clocks at the default read latency
+(3611 at the largest), against 4096.
 
 .. list-table::
    :header-rows: 1
@@ -165,7 +191,7 @@ clocks at the default read latency (3301 at the largest), against 4096.
    * - 0x01
      - STATUS
      - 0 BUSY, 1 DONE, 2 ZQ_TIMEOUT, 3 ZQ_RANGE, 4/7 STROBE_FAIL, 5/8 VREF_FAIL, 6/9 WORD_FAIL (byte 0/1),
-       10 RECENTRE_FAIL
+       10 RECENTRE_FAIL, 11/12 STROBE_CLIPPED (byte 0/1)
      - 0
      - ro
      - training state and flags, cleared by a start of TRAIN or ZQ
@@ -205,6 +231,12 @@ clocks at the default read latency (3301 at the largest), against 4096.
      - 16
      - rw
      - length of a burst started with CONTROL.READ
+   * - 0x09
+     - TRAIN_SEED
+     - 6:0
+     - 0x7F
+     - rw
+     - PRBS7 state from which the DRAM sends a training read; 0 is ignored
    * - 0x10 + 8b
      - STROBE_CODE(b)
      - 6:0
@@ -244,7 +276,9 @@ clocks at the default read latency (3301 at the largest), against 4096.
 
 A ZQ search that makes 80 compares without two toggles sets ZQ_TIMEOUT and keeps code 64 (an open
 resistor walks the code to 0), and one that pins at code 127 keeps 127 and sets ZQ_RANGE. During
-training, writes to the code registers are ignored. A read burst is requested with a one-clock
+training, writes to the code registers and to TRAIN_SEED are ignored. TRAIN_SEED must hold the
+state that the DRAM is set to send, and a write of 0 is ignored because PRBS7's all-zero state
+would match a line stuck low. A read burst is requested with a one-clock
 rd_req pulse and rd_words, and the DRAM starts the static preamble READ_LATENCY word clocks after
 the edge that raised rd_req.
 

@@ -198,6 +198,13 @@ Logic
 - At ss the sweep sees the same eye twice, one UI apart, with lengths that differ by a point with the
   PRBS phase, so the chosen window flipped between seeds and between the two bytes. A later inside run
   must be longer by more than two points to displace the first.
+- The first compare of whole training bursts kept eight full comparators and error counters, one an
+  offset, and took the logic from 7970 to 11405 generic cells. Only the first word differs between
+  offsets, so the offset is chosen there and the checker's recurrence counts the later words, which is
+  the same test (9636 cells).
+- An always_comb that filled an unpacked array of per-offset counts through a function call in a loop
+  hung Icarus at time 0, so the reset test never ended. The counts come from a function into a packed
+  vector now, which the always_comb only slices.
 
 Model and block runs
 --------------------

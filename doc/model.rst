@@ -52,8 +52,8 @@ about a minute. Other plusargs are ``+dqs_lag_ps=PS`` (extra DQS flight delay) a
      - the read eye at every fourth strobe code, at the mid vref code and ZQ code 64
      - 0
 
-``+seed`` sets the DRAM's PRBS7 state (1 to 127, default 127), and ``+rzq`` the off-chip ZQ
-resistor (default 240 Ω).
+``+seed`` sets the DRAM's PRBS7 state (1 to 127, default 127), which the bench also writes to the
+logic's TRAIN_SEED register, and ``+rzq`` the off-chip ZQ resistor (default 240 Ω).
 
 Equations
 ---------
@@ -142,8 +142,12 @@ DRAM
 When ``rd_req`` is high from clk edge E to E + 1, the DRAM starts its static preamble (DQS_c high,
 2 ns) at edge E + ``READ_LATENCY`` (the bench mirrors the register, default 8). It then toggles DQS
 for 4 UI (DQS_t rises first), sends ``rd_words`` × 16 data bits edge-aligned with DQS, keeps DQS and
-data running for 16 UI more and releases both lines. DQ is low during the preambles. Data is PRBS7 continuing from burst to
-burst, or the known word (bit 0 first) when ``rd_known`` is high. A new ``rd_req`` is accepted while
+data running for 16 UI more and releases both lines. DQ is low during the preambles. Data is PRBS7
+from ``dram_prbs_seed`` at data bit 0 of every burst, as the DRAM sends a training read, with the
+aggressors restarted at their offsets, or the known word (bit 0 first) when ``rd_known`` is high.
+The bench can make the DRAM invert data bits 0 to 6 of every burst while the live strobe code lies
+in a range (``first_bits_fail_low`` to ``first_bits_fail_high`` in each lane, empty by default),
+which stands for first bits after idle that fail where the later ones pass. A new ``rd_req`` is accepted while
 a burst is still running, and overlapping bursts are counted and fail the ``train`` case. On write the
 DRAM records ``ser_d`` (bit 0 first) at every ``clk_ser`` edge while ``wr_en`` is high, and decides
 each bit at the write eye's centre and threshold.
@@ -225,10 +229,13 @@ Logic bench
 -----------
 
 Case ``logic`` closes the logic's loops around the model at one corner's parameters. Every case
-starts from reset and prints ``case NAME: PASS`` or ``case NAME: FAIL`` with its reason. The last
-two lines are ``failures = N``, the number of failed checks, and ``zq_open_timeouts = N``. A read
+starts from reset and prints ``case NAME: PASS`` or ``case NAME: FAIL`` with its reason. The output
+also holds ``zq_pinned_training_word_clocks = N``, the training time of the pinned-resistor case,
+and ends with ``failures = N``, the number of failed checks, and ``zq_open_timeouts = N``. A read
 check compares every delivered 16-bit word with the words the DRAM sent, so a missing, repeated or
-shifted word fails.
+shifted word fails. Windows are the STROBE_WINDOW registers after the re-centre, and the edges that
+the fine step found at mid VREF, read from the sequencer. A window is clipped by the sequencer's
+rule, an edge within an eighth of its width of code 0 or 127.
 
 .. list-table::
    :header-rows: 1
@@ -238,13 +245,13 @@ shifted word fails.
      - Pass condition
    * - ``nominal_training``
      - none
-     - training finishes with no flag
+     - training finishes with no flag, STROBE_CLIPPED included
    * - ``zq_open``
      - ZQ resistor 1 TΩ
      - training finishes with ZQ_TIMEOUT and ZQ code 64
    * - ``zq_pinned``
      - ZQ resistor at 0.8 of the value that puts the pad 20 mV above vref_zq at code 127
-     - ZQ_RANGE and ZQ code 127
+     - ZQ_RANGE, ZQ code 127 and at most 4096 training word clocks, which are printed
    * - ``zq_offset_plus3mv``, ``zq_offset_minus3mv``
      - comparator offset +3 mV and −3 mV, ZQ calibration alone
      - code within one of the code with no added offset
@@ -253,8 +260,28 @@ shifted word fails.
      - STROBE_FAIL set for both bytes
    * - ``strobe_lag_Nps``, ``strobe_lag_crosses_ui``
      - extra DQS flight delay of 0 to 100 ps in steps of 25 ps
-     - each trains without a flag and one 16-word burst reads back word for word, and the bit-slip
-       changes at least once over the steps, so the trained strobe crossed a UI boundary
+     - each trains without a failure flag (STROBE_CLIPPED, which 50 ps sets at tt, is not one) and one
+       16-word burst reads back word for word, and the bit-slip changes at least once over the
+       steps, so the trained strobe crossed a UI boundary
+   * - ``first_bits_fail``
+     - data bits 0 to 6 inverted at strobe codes from 0 to a quarter into each byte's nominal window
+     - no flag, each window after the re-centre starts above that code and ends within 2 codes of
+       the nominal one, and one 16-word burst reads back word for word
+   * - ``strobe_edge_code2``
+     - a DQS lag that puts byte 0's left edge at mid VREF on code 1 or 2, found by trial from the
+       nominal edge (at most five trainings)
+     - no failure flag, a burst reads back, STROBE_CLIPPED set for a byte exactly when its window at
+       the fine step or after the re-centre is clipped, and where the copy one UI later would lie
+       clearly clipped (by 4 codes) the flag set, where clearly unclipped the copy taken with the
+       bit-slip one less and no flag
+   * - ``strobe_clip_code0``
+     - the lag of ``strobe_edge_code2`` plus 4 ps beyond code 0, so the window runs past code 0
+     - as ``strobe_edge_code2``
+   * - ``strobe_clip_copy``
+     - that lag with data bits 0 to 6 inverted over the later half of the copy one UI later, so
+       the copy fits in the line unclipped, which a whole window does not at tt
+     - no flag, each byte trained inside the cut copy with the bit-slip one less, and a burst reads
+       back
    * - ``model_eye_left_inside`` and ``_outside``, ``model_eye_right_inside`` and ``_outside``
      - byte 0's strobe code set two codes inside and two codes outside each edge of the eye
        measured at the trained codes, one 255-word PRBS7 burst each
@@ -267,7 +294,7 @@ shifted word fails.
      - the DRAM's timing shifted by 0 to 875 ps in steps of 125 ps, two 32-word bursts back to back
      - every word delivered once, in order
    * - ``prbs_phase_NN``
-     - training from four PRBS7 states (7f, 15, 4a, 33)
+     - training from four PRBS7 states (7f, 15, 4a, 33), each written to TRAIN_SEED
      - no flag, strobe and vref codes within 2 of the first, the same bit-slip
    * - ``reset_mid_training``
      - reset 900 word clocks into a training, then a new training

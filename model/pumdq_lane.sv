@@ -48,6 +48,11 @@ module pumdq_lane (
   bit send_known;
   logic [6:0] victim_state, aggressor1_state, aggressor2_state;
 
+  // Bench knob: data bits 0 to 6 of every burst go out inverted while the strobe code lies from
+  // first_bits_fail_low to first_bits_fail_high, and sent_bits keeps the true bits.
+  int first_bits_fail_low = 1;
+  int first_bits_fail_high = 0;
+
   // Hot arrays are fixed rings (RING steps, a power of two), because Verilator keeps dynamic
   // arrays in deques, which cost several times more per access.
   localparam int RING = 16384;
@@ -173,6 +178,8 @@ module pumdq_lane (
       value = victim_state[0];
     end
     if (index < 16 * words) sent_bits.push_back(value);
+    if (index < 7 && strobe_code >= first_bits_fail_low && strobe_code <= first_bits_fail_high)
+      value = !value;
     return value;
   endfunction
 
@@ -183,6 +190,11 @@ module pumdq_lane (
       int words = burst_words.pop_front();
       send_known = burst_known.pop_front();
       if (start < last_burst_end) overlap_errors++;
+      // Every burst sends PRBS7 from dram_prbs_seed at data bit 0, as a training read must, and
+      // the aggressors from their offsets to it.
+      victim_state = dram_prbs_seed;
+      aggressor1_state = prbs7_advance(dram_prbs_seed, AGGRESSOR1_OFFSET);
+      aggressor2_state = prbs7_advance(dram_prbs_seed, AGGRESSOR2_OFFSET);
       toggle_start = start + longint'(STATIC_PREAMBLE_PS / dt + 0.5);
       data_bits = 16 * words + POSTAMBLE_UI;
       edge_count = TOGGLE_PREAMBLE_UI + data_bits;

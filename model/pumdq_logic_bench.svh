@@ -17,18 +17,39 @@
     dram_amplitude = 1.0;
     dqs_lag_ps = 0.0;
     dram_shift_ps = 0.0;
+    lane0.first_bits_fail_low = 1;
+    lane0.first_bits_fail_high = 0;
+    lane1.first_bits_fail_low = 1;
+    lane1.first_bits_fail_high = 0;
   endtask
+
+  // edges that the fine step found at mid vref, caught as the sequencer moves on to the VREF sweep
+  int fine_left[BYTES], fine_right[BYTES];
+  always @(posedge clk)
+    for (int b = 0; b < BYTES; b++)
+      if (logic_top.strobe_write[b] && int'(logic_top.sequencer.stage) == 2) begin
+        fine_left[b] = logic_top.sequencer.edge_left;
+        fine_right[b] = logic_top.sequencer.edge_right;
+      end
 
   typedef struct {
     bit finished;
     logic [15:0] status;
-    int zq, strobe[BYTES], vref[BYTES], slip[BYTES];
+    int clocks;
+    int zq, strobe[BYTES], vref[BYTES], slip[BYTES], left[BYTES], right[BYTES];
+    int fine_left[BYTES], fine_right[BYTES];
   } training_result;
 
   task automatic train_from_reset(int seed, output training_result result);
     logic [15:0] value;
     apply_reset(seed);
+    fine_left = '{default: -1};
+    fine_right = '{default: -1};
     train(result.finished, result.status);
+    result.fine_left = fine_left;
+    result.fine_right = fine_right;
+    reg_read(TRAIN_CLOCKS, value);
+    result.clocks = value;
     reg_read(ZQ_CODE, value);
     result.zq = value[6:0];
     for (int b = 0; b < BYTES; b++) begin
@@ -38,12 +59,30 @@
       result.vref[b] = value[5:0];
       reg_read(field(b, BITSLIP), value);
       result.slip[b] = value[3:0];
+      reg_read(field(b, STROBE_WINDOW), value);
+      result.left[b] = value[6:0];
+      result.right[b] = value[14:8];
     end
   endtask
 
   function automatic string describe(training_result r);
-    return $sformatf("status 0x%h zq %0d strobe %0d/%0d vref %0d/%0d slip %0d/%0d", r.status, r.zq,
-                     r.strobe[0], r.strobe[1], r.vref[0], r.vref[1], r.slip[0], r.slip[1]);
+    return {$sformatf("status 0x%h zq %0d strobe %0d/%0d (windows %0d-%0d/%0d-%0d, ", r.status, r.zq,
+                      r.strobe[0], r.strobe[1], r.left[0], r.right[0], r.left[1], r.right[1]),
+            $sformatf("at mid vref %0d-%0d/%0d-%0d) vref %0d/%0d slip %0d/%0d", r.fine_left[0],
+                      r.fine_right[0], r.fine_left[1], r.fine_right[1], r.vref[0], r.vref[1], r.slip[0],
+                      r.slip[1])};
+  endfunction
+
+  // the sequencer's rule: an edge within an eighth of the window's width of code 0 or 127
+  function automatic bit window_clipped(int left, int right);
+    return 8 * left <= right - left || 8 * (127 - right) <= right - left;
+  endfunction
+
+  // first strobe code whose phase-0 delay reaches delay (s), or 128 past the line's end
+  function automatic int code_at_delay(real delay);
+    for (int code = 0; code < 128; code++)
+      if (params.strobe_delay_at(0, code) >= delay) return code;
+    return 128;
   endfunction
 
   task automatic zq_only(output bit finished, output logic [15:0] status, output int code);
@@ -174,7 +213,7 @@
 
     // nominal training, the reference for the cases below
     train_from_reset(dram_prbs_seed, nominal);
-    verdict("nominal_training", nominal.finished && nominal.status[10:2] == 0, describe(nominal));
+    verdict("nominal_training", nominal.finished && nominal.status[12:2] == 0, describe(nominal));
     $display("  nominal %s", describe(nominal));
 
     // open ZQ resistor
@@ -189,8 +228,9 @@
     pin_ohm = 0.8 * legs_top * (params.vddq / (params.vref_zq + 0.02) - 1.0);
     rzq_ohm = pin_ohm;
     train_from_reset(dram_prbs_seed, result);
-    verdict("zq_pinned", result.finished && result.status[ZQ_RANGE] && result.zq == 127,
-            {$sformatf("rzq %.1f ohm, ", pin_ohm), describe(result)});
+    verdict("zq_pinned", result.finished && result.status[ZQ_RANGE] && result.zq == 127 && result.clocks <= 4096,
+            {$sformatf("rzq %.1f ohm, %0d word clocks, ", pin_ohm, result.clocks), describe(result)});
+    print_int("zq_pinned_training_word_clocks", result.clocks);
     bench_defaults();
 
     // comparator offset of +3 and -3 mV
@@ -234,6 +274,113 @@
       bench_defaults();
     end
 
+    // Only data bits 0 to 6 of each burst fail, over the first quarter of each byte's window, so
+    // the window that the whole burst sees starts a quarter in and ends where it did.
+    begin
+      int fail_high[BYTES];
+      bit found = 1;
+      for (int b = 0; b < BYTES; b++)
+        fail_high[b] = nominal.left[b] + (nominal.right[b] - nominal.left[b]) / 4;
+      lane0.first_bits_fail_low = 0;
+      lane0.first_bits_fail_high = fail_high[0];
+      lane1.first_bits_fail_low = 0;
+      lane1.first_bits_fail_high = fail_high[1];
+      train_from_reset(dram_prbs_seed, result);
+      read_and_compare(1, 16, 0, bad, reason);
+      for (int b = 0; b < BYTES; b++)
+        found &= result.left[b] > fail_high[b] && result.right[b] >= nominal.right[b] - 2
+                 && result.right[b] <= nominal.right[b] + 2;
+      $display("  bits 0 to 6 fail up to codes %0d/%0d: %s", fail_high[0], fail_high[1], describe(result));
+      verdict("first_bits_fail", result.finished && result.status[12:2] == 0 && found && bad == 0,
+              {$sformatf("bits 0 to 6 fail up to codes %0d/%0d, ", fail_high[0], fail_high[1]),
+               describe(result), " ", reason});
+      bench_defaults();
+    end
+
+    // DQS lags that put byte 0's left edge at mid vref on code 1 or 2, and 4 ps past code 0. The
+    // first lag is found by trial, because the four phases' delays differ a little from phase 0's. A window is flagged exactly when it was clipped at the fine step or after
+    // the re-centre; where the line clearly holds the copy one UI later unclipped, training must
+    // take it with the bit-slip one less, and where it clearly does not, the flag must be set.
+    begin
+      real lags[2];
+      string names[2] = '{"strobe_edge_code2", "strobe_clip_code0"};
+      lags[0] = (params.strobe_delay_at(0, nominal.fine_left[0]) - params.strobe_delay_at(0, 2)) * 1e12;
+      for (int k = 0; k < 2; k++) begin
+        bit expected = 1;
+        string outcome = "";
+        dqs_lag_ps = lags[k];
+        train_from_reset(dram_prbs_seed, result);
+        for (int attempt = 0; k == 0 && attempt < 4 && !(result.fine_left[0] inside {1, 2}); attempt++) begin
+          if (result.fine_left[0] > 0)
+            lags[0] += (params.strobe_delay_at(0, result.fine_left[0]) - params.strobe_delay_at(0, 2)) * 1e12;
+          else
+            lags[0] -= (params.strobe_delay_at(0, 2) - params.strobe_delay_at(0, 0)) * 1e12;
+          dqs_lag_ps = lags[0];
+          train_from_reset(dram_prbs_seed, result);
+        end
+        if (k == 0) begin
+          if (!(result.fine_left[0] inside {1, 2})) begin
+            expected = 0;
+            outcome = $sformatf("no lag tried put byte 0's edge on code 1 or 2 (last %0d); ", result.fine_left[0]);
+          end
+          lags[1] = lags[0] + (params.strobe_delay_at(0, result.fine_left[0] > 0 ? result.fine_left[0] : 0)
+                               - params.strobe_delay_at(0, 0)) * 1e12 + 4.0;
+        end
+        read_and_compare(1, 16, 0, bad, reason);
+        for (int b = 0; b < BYTES; b++) begin
+          real shift = params.ui - lags[k] * 1e-12;
+          int copy_left = code_at_delay(params.strobe_delay_at(0, nominal.fine_left[b]) + shift);
+          int copy_right = code_at_delay(params.strobe_delay_at(0, nominal.fine_right[b]) + shift) - 1;
+          int width = copy_right - copy_left;
+          int room = 127 - copy_right;
+          bit flagged = result.status[STROBE_CLIPPED0 + b];
+          bit clipped_seen = window_clipped(result.left[b], result.right[b])
+                             || window_clipped(result.fine_left[b], result.fine_right[b]);
+          string copy = "borderline";
+          expected &= flagged == clipped_seen;
+          if (copy_left > 4 && 8 * (room - 4) > width) begin
+            copy = "unclipped";
+            expected &= !flagged && result.slip[b] == nominal.slip[b] - 1;
+          end else if (8 * (room + 4) <= width) begin
+            copy = "clipped";
+            expected &= flagged;
+          end
+          outcome = {outcome, $sformatf("byte %0d copy %0d-%0d %s, %s; ", b, copy_left, copy_right, copy,
+                                        flagged ? string'("flagged") : string'("not flagged"))};
+        end
+        $display("  lag %.1f ps: %s%s", lags[k], outcome, describe(result));
+        verdict(names[k], result.finished && result.status[10:2] == 0 && expected && bad == 0,
+                {$sformatf("lag %.1f ps, ", lags[k]), outcome, describe(result), " ", reason});
+      end
+
+      // At tt the line cannot hold a whole window beside its copy, so here bits 0 to 6 fail over
+      // the copy's later half: the clipped window must give way to the narrower unclipped copy.
+      begin
+        int copy_left[BYTES], copy_end[BYTES];
+        bit taken = 1;
+        dqs_lag_ps = lags[1];
+        for (int b = 0; b < BYTES; b++) begin
+          copy_left[b] = code_at_delay(params.strobe_delay_at(0, nominal.fine_left[b]) + params.ui
+                                       - lags[1] * 1e-12);
+          copy_end[b] = copy_left[b] + (nominal.fine_right[b] - nominal.fine_left[b]) / 2;
+        end
+        lane0.first_bits_fail_low = copy_end[0];
+        lane0.first_bits_fail_high = 127;
+        lane1.first_bits_fail_low = copy_end[1];
+        lane1.first_bits_fail_high = 127;
+        train_from_reset(dram_prbs_seed, result);
+        read_and_compare(1, 16, 0, bad, reason);
+        for (int b = 0; b < BYTES; b++)
+          taken &= result.left[b] >= copy_left[b] - 4 && result.right[b] < copy_end[b]
+                   && result.slip[b] == nominal.slip[b] - 1;
+        $display("  lag %.1f ps, copies cut at %0d/%0d: %s", lags[1], copy_end[0], copy_end[1], describe(result));
+        verdict("strobe_clip_copy", result.finished && result.status[12:2] == 0 && taken && bad == 0,
+                {$sformatf("lag %.1f ps, copies %0d-%0d/%0d-%0d, ", lags[1], copy_left[0], copy_end[0] - 1,
+                           copy_left[1], copy_end[1] - 1), describe(result), " ", reason});
+      end
+      bench_defaults();
+    end
+
     // two bursts with gaps of several lengths, then full-rate reads at several rclk phases
     train_from_reset(dram_prbs_seed, result);
     model_eye_edges(result);
@@ -262,7 +409,7 @@
                   && result.vref[b] >= first.vref[b] - 2 && result.vref[b] <= first.vref[b] + 2
                   && result.slip[b] == first.slip[b];
         $display("  seed %02h: %s", seeds[k], describe(result));
-        verdict($sformatf("prbs_phase_%02h", seeds[k]), result.finished && result.status[10:2] == 0 && same,
+        verdict($sformatf("prbs_phase_%02h", seeds[k]), result.finished && result.status[12:2] == 0 && same,
                 describe(result));
       end
     end

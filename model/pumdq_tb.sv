@@ -15,6 +15,7 @@ module pumdq_tb;
   localparam logic [5:0] READ_LATENCY = 6'h06;
   localparam logic [5:0] KNOWN_WORD = 6'h07;
   localparam logic [5:0] BURST_WORDS = 6'h08;
+  localparam logic [5:0] TRAIN_SEED = 6'h09;
   localparam logic [5:0] STROBE_CODE = 6'h10;
   localparam logic [5:0] VREF_CODE = 6'h11;
   localparam logic [5:0] BITSLIP = 6'h12;
@@ -25,6 +26,7 @@ module pumdq_tb;
   localparam logic [15:0] CONTROL_RESET = 16'h0240;
   localparam int TRAIN = 0, ZQ = 1, READ = 2, WRITE_PRBS = 7, READ_KNOWN = 8;
   localparam int BUSY = 0, DONE = 1, ZQ_TIMEOUT = 2, ZQ_RANGE = 3, STROBE_FAIL0 = 4;
+  localparam int STROBE_CLIPPED0 = 11;
 
   logic clk = 0, clk_ser = 0, rst_n = 0;
   logic reg_we = 0;
@@ -143,6 +145,7 @@ module pumdq_tb;
     @(negedge clk);
     rst_n = 1;
     clocks(4);
+    reg_write(TRAIN_SEED, 16'(seed[6:0]));
   endtask
 
   // start training and wait for DONE

@@ -77,6 +77,7 @@ module pumdq_logic #(
     logic [3:0]           read_latency;
     logic [15:0]          known_word;
     logic [7:0]           burst_words;
+    logic [6:0]           train_seed;
     logic [7*BYTES-1:0]   strobe_register;
     logic [6*BYTES-1:0]   vref_register;
     logic [4*BYTES-1:0]   bitslip;
@@ -102,12 +103,13 @@ module pumdq_logic #(
     logic [BYTES-1:0]     window_write;
     logic [13:0]          strobe_window;
     logic [11:0]          vref_window;
-    logic [8:0]           flags;
+    logic [10:0]          flags;
     logic [15:0]          train_clocks;
 
     logic [BYTES-1:0]     run_done;
     logic [16*BYTES-1:0]  run_errors;
     logic [16*BYTES-1:0]  run_checked;
+    logic [3*BYTES-1:0]   run_offset;
     logic [BYTES-1:0]     align_done;
     logic [BYTES-1:0]     align_found;
     logic [4*BYTES-1:0]   align_slip;
@@ -132,6 +134,7 @@ module pumdq_logic #(
         .read_latency        (read_latency),
         .known_word          (known_word),
         .burst_words         (burst_words),
+        .train_seed          (train_seed),
         .strobe_code         (strobe_register),
         .vref_code           (vref_register),
         .bitslip             (bitslip),
@@ -184,6 +187,7 @@ module pumdq_logic #(
         .run_done       (run_done),
         .run_errors     (run_errors),
         .run_checked    (run_checked),
+        .run_offset     (run_offset),
         .align_done     (align_done),
         .align_found    (align_found),
         .align_slip     (align_slip),
@@ -246,9 +250,6 @@ module pumdq_logic #(
         logic        word_valid;
         logic        word_first;
         logic        word_last;
-        logic        after_first;
-        logic        check_valid;
-        logic        check_first;
 
         assign use_training_codes         = training && byte_active[b];
         assign strobe_code[7*b +: 7]      = use_training_codes ? work_strobe : strobe_register[7*b +: 7];
@@ -279,29 +280,23 @@ module pumdq_logic #(
             .align_slip  (align_slip[4*b +: 4])
         );
 
-        // training checks words 1 onward, because word 0 holds preamble bits at bit-slip 0
-        always_ff @(posedge clk or negedge rst_clk_n) begin
-            if (!rst_clk_n)      after_first <= 1'b0;
-            else if (word_valid) after_first <= word_first;
-        end
-
-        assign check_valid = word_valid && !(training && word_first);
-        assign check_first = training ? after_first : word_first;
-
         pumdq_prbs prbs (
             .clk         (clk),
             .rst_n       (rst_clk_n),
             .gen_advance (write_mode && write_prbs),
             .gen_word    (prbs_word),
-            .chk_valid   (check_valid),
-            .chk_first   (check_first),
+            .chk_valid   (word_valid),
+            .chk_first   (word_first),
             .chk_last    (word_last),
             .chk_known   (!training && read_known),
+            .chk_train   (training),
+            .train_seed  (train_seed),
             .known_word  (known_word),
             .chk_word    (word),
             .run_done    (run_done[b]),
             .run_errors  (run_errors[16*b +: 16]),
-            .run_checked (run_checked[16*b +: 16])
+            .run_checked (run_checked[16*b +: 16]),
+            .run_offset  (run_offset[3*b +: 3])
         );
     end
 

@@ -23,6 +23,7 @@ module pumdq_regs #(
     output logic [3:0]            read_latency,
     output logic [15:0]           known_word,
     output logic [7:0]            burst_words,
+    output logic [6:0]            train_seed,
     output logic [7*BYTES-1:0]    strobe_code,
     output logic [6*BYTES-1:0]    vref_code,
     output logic [4*BYTES-1:0]    bitslip,
@@ -30,7 +31,7 @@ module pumdq_regs #(
     input  logic                  busy,
     input  logic                  training,
     input  logic                  train_done,
-    input  logic [8:0]            flags,
+    input  logic [10:0]           flags,
     input  logic [6:0]            zq_code_a,
     input  logic [6:0]            zq_code_b,
     input  logic [15:0]           train_clocks,
@@ -59,6 +60,7 @@ module pumdq_regs #(
     localparam logic [5:0] READ_LATENCY = 6'h06;
     localparam logic [5:0] KNOWN_WORD   = 6'h07;
     localparam logic [5:0] BURST_WORDS  = 6'h08;
+    localparam logic [5:0] TRAIN_SEED   = 6'h09;
 
     // byte b's block starts at 0x10 + 8b
     localparam logic [2:0] STROBE_CODE   = 3'd0;
@@ -98,6 +100,7 @@ module pumdq_regs #(
             read_latency <= 4'd8;
             known_word   <= 16'h0F35;
             burst_words  <= 8'd16;
+            train_seed   <= 7'h7F;
         end else begin
             start_train <= 1'b0;
             start_zq    <= 1'b0;
@@ -119,6 +122,8 @@ module pumdq_regs #(
                     READ_LATENCY: read_latency <= reg_wdata[3:0];
                     KNOWN_WORD:   known_word   <= reg_wdata;
                     BURST_WORDS:  burst_words  <= reg_wdata[7:0];
+                    // the all-zero state would lock PRBS7 at 0 and pass a line stuck low
+                    TRAIN_SEED:   if (!busy && reg_wdata[6:0] != 7'd0) train_seed <= reg_wdata[6:0];
                     default: ;
                 endcase
             end
@@ -195,7 +200,7 @@ module pumdq_regs #(
         case (reg_addr)
             CONTROL:      reg_rdata = {5'd0, slice_reset, power, read_known, write_prbs, tap,
                                        mode, 4'd0};
-            STATUS:       reg_rdata = {5'd0, flags, train_done, busy};
+            STATUS:       reg_rdata = {3'd0, flags, train_done, busy};
             ZQ_CODE:      reg_rdata = {9'd0, zq_code};
             ZQ_CODE_A:    reg_rdata = {9'd0, zq_code_a};
             ZQ_CODE_B:    reg_rdata = {9'd0, zq_code_b};
@@ -203,6 +208,7 @@ module pumdq_regs #(
             READ_LATENCY: reg_rdata = {12'd0, read_latency};
             KNOWN_WORD:   reg_rdata = known_word;
             BURST_WORDS:  reg_rdata = {8'd0, burst_words};
+            TRAIN_SEED:   reg_rdata = {9'd0, train_seed};
             default: begin
                 for (int b = 0; b < BYTES; b++) begin
                     if (byte_hit && 32'(byte_block) == b) begin

@@ -2,9 +2,12 @@
 // and single read bursts on command. ZQ is two tracking searches from code 64 (zq_swap low,
 // then high), one step a four-clock compare until the comparator has toggled twice, and a
 // serial divider combines the two codes as resistances. A byte step is a run of read bursts,
-// one a point, requested every 15 word clocks so that each burst's read latency overlaps the
-// burst before it. A point's codes change between bursts while arm_en is low, and its checker
-// result is taken at a fixed time after its arm window closes.
+// one a point, requested every 15 word clocks (20 in the VREF sweep, so that a two-code step
+// settles) so that each burst's read latency overlaps the burst before it. A point's codes
+// change between bursts while arm_en is low, and its result is taken at a fixed time after its
+// arm window closes. After a VREF jump the next burst's preamble starts 16 word clocks later.
+// A strobe window near either end of the line is replaced by its copy one UI away where the
+// coarse sweep shows one, and otherwise centred as found and flagged.
 module pumdq_seq #(
     parameter int BYTES = 2,
     parameter int BYTE_BITS = (BYTES > 1) ? $clog2(BYTES) : 1
@@ -38,6 +41,7 @@ module pumdq_seq #(
     input  logic [BYTES-1:0]      run_done,
     input  logic [16*BYTES-1:0]   run_errors,
     input  logic [16*BYTES-1:0]   run_checked,
+    input  logic [3*BYTES-1:0]    run_offset,
     input  logic [BYTES-1:0]      align_done,
     input  logic [BYTES-1:0]      align_found,
     input  logic [4*BYTES-1:0]    align_slip,
@@ -56,7 +60,7 @@ module pumdq_seq #(
     output logic [BYTES-1:0]      window_write,
     output logic [13:0]           strobe_window,
     output logic [11:0]           vref_window,
-    output logic [8:0]            flags,
+    output logic [10:0]           flags,
     output logic [15:0]           train_clocks
 );
 
@@ -64,19 +68,22 @@ module pumdq_seq #(
     localparam logic [6:0] ZQ_MAX        = 7'd127;
     localparam logic [6:0] ZQ_COMPARES   = 7'd80;
     localparam logic [5:0] VREF_MID      = 6'd32;
-    localparam logic [3:0] POINT_PERIOD  = 4'd15;
+    localparam logic [4:0] POINT_PERIOD  = 5'd15;
+    localparam logic [4:0] VREF_PERIOD   = 5'd20;
+    localparam logic [4:0] VREF_WAIT     = 5'd16;
     localparam logic [7:0] SWEEP_WORDS   = 8'd10;
     localparam logic [7:0] KNOWN_WORDS   = 8'd4;
-    localparam logic [15:0] POINT_BITS   = 16'd137;
+    localparam logic [15:0] SWEEP_BITS   = 16'd160;
     localparam logic [3:0] RD_EN_LEAD    = 4'd6;
 
-    // flag bits, STATUS[10:2]
-    localparam int ZQ_TIMEOUT    = 0;
-    localparam int ZQ_RANGE      = 1;
-    localparam int STROBE_FAIL   = 2;
-    localparam int VREF_FAIL     = 3;
-    localparam int WORD_FAIL     = 4;
-    localparam int RECENTRE_FAIL = 8;
+    // flag bits, STATUS[12:2]
+    localparam int ZQ_TIMEOUT     = 0;
+    localparam int ZQ_RANGE       = 1;
+    localparam int STROBE_FAIL    = 2;
+    localparam int VREF_FAIL      = 3;
+    localparam int WORD_FAIL      = 4;
+    localparam int RECENTRE_FAIL  = 8;
+    localparam int STROBE_CLIPPED = 9;
 
     typedef enum logic [3:0] {
         IDLE, ZQ_SEARCH, ZQ_DIVIDE, BYTE_LEAD, STAGE_RUN, STAGE_EVAL, BYTE_END, READ_RUN, FINISH
@@ -133,7 +140,8 @@ module pumdq_seq #(
     logic [5:0] issued;
     logic [5:0] armed;
     logic [5:0] sampled;
-    logic [3:0] issue_timer;
+    logic [4:0] issue_timer;
+    logic [4:0] vref_wait;
     logic [3:0] request_timer;
     logic [8:0] arm_timer;
     logic [2:0] sample_timer;
@@ -149,7 +157,7 @@ module pumdq_seq #(
 
     assign latency    = (read_latency == 4'd0) ? 4'd1 : read_latency;
     assign issue_now  = (state == STAGE_RUN || state == READ_RUN) && issued < points
-                        && issue_timer == 4'd0;
+                        && issue_timer == 5'd0 && vref_wait <= {1'b0, latency};
     assign arm_rise   = request_timer == 4'd1;
     assign arm_fall   = arm_timer == 9'd1;
     assign sample_now = sample_timer == 3'd1;
@@ -158,6 +166,8 @@ module pumdq_seq #(
     // point result of the byte in training
     logic        point_fresh;
     logic        point_pass;
+    logic [2:0]  point_offset;
+    logic [2:0]  pass_offset;
     logic        align_fresh;
     logic        align_ok;
     logic [3:0]  align_value;
@@ -171,8 +181,8 @@ module pumdq_seq #(
     logic [5:0] run_length;
     logic [4:0] best_start;
     logic [5:0] best_length;
-    logic [4:0] inside_start;
-    logic [5:0] inside_length;
+    logic [4:0] unclipped_start;
+    logic [5:0] unclipped_length;
     logic [4:0] coarse_start;
     logic [5:0] coarse_length;
     logic [7:0] edge_results;
@@ -189,6 +199,26 @@ module pumdq_seq #(
         if (value[8])              return 7'd0;
         else if (value > 9'd127)   return 7'd127;
         else                       return value[6:0];
+    endfunction
+
+    // A window is clipped when an edge lies within an eighth of its width of code 0 or 127:
+    // 8 left <= right - left, or 8 (127 - right) <= right - left.
+    function automatic logic clipped(input logic [6:0] left, input logic [6:0] right);
+        logic [10:0] left_nine;
+        logic [10:0] right_nine;
+        left_nine  = {1'b0, left, 3'b000} + {4'd0, left};
+        right_nine = {1'b0, right, 3'b000} + {4'd0, right};
+        return left_nine <= {4'd0, right} || right_nine >= 11'd1016 + {4'd0, left};
+    endfunction
+
+    // The same rule on a coarse run of points start to start + length - 1, its edges taken 2 codes
+    // out, halfway to the failing points beside it, so 8 (4 start - 2) <= 4 length on the left and
+    // 8 (125 - 4 end) <= 4 length on the right.
+    function automatic logic coarse_clipped(input logic [4:0] start, input logic [5:0] length);
+        logic [5:0] run_end;
+        run_end = {1'b0, start} + length - 6'd1;
+        return {1'b0, start, 3'b000} <= {3'd0, length} + 9'd4
+               || {3'd0, length} + {run_end, 3'b000} >= 9'd250;
     endfunction
 
     function automatic logic [2:0] passes_inward_left(input logic [3:0] results);
@@ -224,6 +254,7 @@ module pumdq_seq #(
     logic [6:0] fine_left_code;
     logic [6:0] fine_right_code;
     logic       window_closed;
+    logic       window_clipped;
     logic [6:0] strobe_centre;
     logic [5:0] vref_low;
     logic [5:0] vref_high;
@@ -235,14 +266,13 @@ module pumdq_seq #(
 
     // A window that reaches code 0 takes fine_left below zero, so the edges compare as signed.
     assign window_closed   = $signed(fine_left) > $signed(fine_right);
+    assign window_clipped  = clipped(fine_left_code, fine_right_code);
     assign strobe_centre   = 7'(({1'b0, fine_left_code} + {1'b0, fine_right_code} + 8'd1) >> 1);
     assign vref_low        = {best_start, 1'b0};
 
-    // A strobe run that touches either end of the sweep has an edge outside it, so the longest
-    // run with both edges inside wins over it, and the longest run of all serves only when no
-    // such run exists.
-    assign coarse_start    = (inside_length != 6'd0) ? inside_start : best_start;
-    assign coarse_length   = (inside_length != 6'd0) ? inside_length : best_length;
+    // The longest run of all serves only when the coarse sweep shows no unclipped run.
+    assign coarse_start    = (unclipped_length != 6'd0) ? unclipped_start : best_start;
+    assign coarse_length   = (unclipped_length != 6'd0) ? unclipped_length : best_length;
     assign vref_high       = {5'(best_start + best_length[4:0] - 5'd1), 1'b0};
 
     logic [5:0] next_point;
@@ -258,7 +288,7 @@ module pumdq_seq #(
             zq_running     <= 1'b0;
             read_busy      <= 1'b0;
             train_done     <= 1'b0;
-            flags          <= 9'd0;
+            flags          <= 11'd0;
             zq_searching   <= 1'b0;
             zq_search_code <= ZQ_MID;
             zq_swap        <= 1'b0;
@@ -285,7 +315,8 @@ module pumdq_seq #(
             issued         <= 6'd0;
             armed          <= 6'd0;
             sampled        <= 6'd0;
-            issue_timer    <= 4'd0;
+            issue_timer    <= 5'd0;
+            vref_wait      <= 5'd0;
             request_timer  <= 4'd0;
             arm_timer      <= 9'd0;
             sample_timer   <= 3'd0;
@@ -294,6 +325,8 @@ module pumdq_seq #(
             lead_count     <= 4'd0;
             point_fresh    <= 1'b0;
             point_pass     <= 1'b0;
+            point_offset   <= 3'd0;
+            pass_offset    <= 3'd0;
             align_fresh    <= 1'b0;
             align_ok       <= 1'b0;
             align_value    <= 4'd0;
@@ -301,8 +334,8 @@ module pumdq_seq #(
             run_length     <= 6'd0;
             best_start     <= 5'd0;
             best_length    <= 6'd0;
-            inside_start   <= 5'd0;
-            inside_length  <= 6'd0;
+            unclipped_start  <= 5'd0;
+            unclipped_length <= 6'd0;
             edge_results   <= 8'd0;
             inner_left     <= 8'd0;
             inner_right    <= 8'd0;
@@ -330,7 +363,10 @@ module pumdq_seq #(
             // results of the byte in training
             if (run_done[byte_index]) begin
                 point_fresh <= 1'b1;
-                point_pass  <= (byte_errors == 16'd0) && (byte_checked == POINT_BITS);
+                // every data bit of the burst's words from bit 0 at the offset
+                point_pass   <= (byte_errors == 16'd0)
+                                && (byte_checked + {13'd0, run_offset[3*byte_index +: 3]} == SWEEP_BITS);
+                point_offset <= run_offset[3*byte_index +: 3];
             end
             if (align_done[byte_index]) begin
                 align_fresh <= 1'b1;
@@ -339,7 +375,8 @@ module pumdq_seq #(
             end
 
             // burst engine
-            if (issue_timer != 4'd0) issue_timer <= issue_timer - 4'd1;
+            if (issue_timer != 5'd0) issue_timer <= issue_timer - 5'd1;
+            if (vref_wait != 5'd0) vref_wait <= vref_wait - 5'd1;
             if (request_timer != 4'd0) request_timer <= request_timer - 4'd1;
             if (arm_timer != 9'd0) arm_timer <= arm_timer - 9'd1;
             if (sample_timer != 3'd0) sample_timer <= sample_timer - 3'd1;
@@ -349,7 +386,7 @@ module pumdq_seq #(
                 rd_words      <= burst_length;
                 rd_known      <= (state == READ_RUN) ? read_known : (stage == WORD);
                 issued        <= issued + 6'd1;
-                issue_timer   <= POINT_PERIOD - 4'd1;
+                issue_timer   <= ((state == STAGE_RUN && stage == VREF) ? VREF_PERIOD : POINT_PERIOD) - 5'd1;
                 request_timer <= latency;
             end
 
@@ -369,6 +406,13 @@ module pumdq_seq #(
                     work_strobe <= point_strobe(stage, next_point, inner_left, inner_right, work_strobe);
                     if (stage == VREF) work_vref <= {next_point[4:0], 1'b0};
                 end
+
+                // The VREF sweep's first code goes out after the last fine point, so its wait
+                // overlaps the fine step's last result.
+                if (state == STAGE_RUN && stage == FINE && next_point == points) begin
+                    work_vref <= 6'd0;
+                    vref_wait <= VREF_WAIT - 5'd1;
+                end
             end
 
             if (sample_now) begin
@@ -376,6 +420,7 @@ module pumdq_seq #(
                 align_fresh <= 1'b0;
                 sampled     <= sampled + 6'd1;
                 if (state == STAGE_RUN) begin
+                    if (sample_pass && stage != WORD) pass_offset <= point_offset;
                     if (stage == COARSE || stage == VREF) begin
                         if (sample_pass) begin
                             run_length <= run_length + 6'd1;
@@ -386,13 +431,14 @@ module pumdq_seq #(
                             end
                         end else begin
                             run_length <= 6'd0;
-                            // Two inside runs one UI apart are the same eye, and their lengths
-                            // differ by a point with the PRBS phase, so a later run must be longer
-                            // by more than two points to displace the first.
-                            if (stage == COARSE && run_length != 6'd0 && run_start != 5'd0
-                                && (inside_length == 6'd0 || run_length > inside_length + 6'd2)) begin
-                                inside_length <= run_length;
-                                inside_start  <= run_start;
+                            // Two unclipped runs one UI apart are the same eye, and their lengths
+                            // can differ by a point, so a later run must be longer by more than two
+                            // points to displace the first.
+                            if (stage == COARSE && run_length != 6'd0
+                                && !coarse_clipped(run_start, run_length)
+                                && (unclipped_length == 6'd0 || run_length > unclipped_length + 6'd2)) begin
+                                unclipped_length <= run_length;
+                                unclipped_start  <= run_start;
                             end
                         end
                     end else begin
@@ -411,7 +457,7 @@ module pumdq_seq #(
                         train_all      <= start_train;
                         training       <= 1'b1;
                         zq_running     <= 1'b1;
-                        flags          <= 9'd0;
+                        flags          <= 11'd0;
                         state          <= ZQ_SEARCH;
                         zq_searching   <= 1'b1;
                         zq_search_code <= ZQ_MID;
@@ -427,7 +473,7 @@ module pumdq_seq #(
                         issued       <= 6'd0;
                         armed        <= 6'd0;
                         sampled      <= 6'd0;
-                        issue_timer  <= 4'd0;
+                        issue_timer  <= 5'd0;
                         burst_length <= (burst_words == 8'd0) ? 8'd1 : burst_words;
                         open_mask    <= '1;
                     end
@@ -517,7 +563,7 @@ module pumdq_seq #(
                         issued       <= 6'd0;
                         armed        <= 6'd0;
                         sampled      <= 6'd0;
-                        issue_timer  <= 4'd0;
+                        issue_timer  <= 5'd0;
                         burst_length <= SWEEP_WORDS;
                         open_mask    <= '0;
                         open_mask[byte_index] <= 1'b1;
@@ -526,7 +572,7 @@ module pumdq_seq #(
                         run_length   <= 6'd0;
                         best_length  <= 6'd0;
                         best_start   <= 5'd0;
-                        inside_length <= 6'd0;
+                        unclipped_length <= 6'd0;
                     end
                 end
 
@@ -537,12 +583,12 @@ module pumdq_seq #(
                     issued       <= 6'd0;
                     armed        <= 6'd0;
                     sampled      <= 6'd0;
-                    issue_timer  <= 4'd0;
+                    issue_timer  <= 5'd0;
                     burst_length <= SWEEP_WORDS;
                     run_length   <= 6'd0;
                     best_length  <= 6'd0;
                     best_start   <= 5'd0;
-                    inside_length <= 6'd0;
+                    unclipped_length <= 6'd0;
                     case (stage)
                         COARSE: begin
                             if (coarse_length == 6'd0) begin
@@ -562,6 +608,7 @@ module pumdq_seq #(
                                 flags[RECENTRE_FAIL] <= 1'b1;
                                 state <= BYTE_END;
                             end else begin
+                                if (window_clipped) flags[STROBE_CLIPPED + byte_index] <= 1'b1;
                                 edge_left   <= fine_left_code;
                                 edge_right  <= fine_right_code;
                                 work_strobe <= strobe_centre;
@@ -577,6 +624,7 @@ module pumdq_seq #(
                                 state <= BYTE_END;
                             end else begin
                                 work_vref   <= 6'((7'(vref_low) + 7'(vref_high)) >> 1);
+                                vref_wait   <= VREF_WAIT - 5'd1;
                                 vref_write[byte_index] <= 1'b1;
                                 vref_window <= {vref_high, vref_low};
                                 stage       <= RECENTRE;
@@ -592,6 +640,7 @@ module pumdq_seq #(
                                 flags[RECENTRE_FAIL] <= 1'b1;
                                 state <= BYTE_END;
                             end else begin
+                                if (window_clipped) flags[STROBE_CLIPPED + byte_index] <= 1'b1;
                                 work_strobe   <= strobe_centre;
                                 strobe_write[byte_index] <= 1'b1;
                                 strobe_window <= {fine_right_code, fine_left_code};
@@ -601,8 +650,9 @@ module pumdq_seq #(
                                 burst_length  <= KNOWN_WORDS;
                             end
                         end
+                        // the known word must sit where the PRBS compare put data bit 0
                         default: begin
-                            if (edge_results[0]) begin
+                            if (edge_results[0] && align_value == {1'b0, pass_offset}) begin
                                 slip_value <= align_value;
                                 slip_write[byte_index] <= 1'b1;
                             end else begin

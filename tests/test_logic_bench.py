@@ -18,7 +18,8 @@ def output(name):
 
 def test_good_output_gives_its_figures():
     figures, misses = logic.parse(output("good"))
-    assert figures == {"failures": 2, "zq_open_timeouts": 1, "cases": 5}
+    assert figures == {"failures": 2, "zq_open_timeouts": 1, "zq_pinned_training_word_clocks": 3218,
+                       "cases": 5}
 
 
 def test_failed_cases_are_listed_in_order():
@@ -28,7 +29,8 @@ def test_failed_cases_are_listed_in_order():
 
 
 @pytest.mark.parametrize("name", ["no_failures", "garbled", "empty", "error", "uncounted",
-                                  "no_cases", "twice", "bad_case"])
+                                  "no_cases", "twice", "bad_case", "no_pinned_count",
+                                  "pinned_count_garbled"])
 def test_bad_output_raises(name):
     with pytest.raises(logic.LogicBenchError):
         logic.parse(output(name))

@@ -117,7 +117,7 @@ rxamp kicks the VREF ladder on the first rising DQ edge after the static preambl
 crosses 8 to 12 ps late. The model holds VREF still and measures the periodic PRBS7 eye, so it does
 not see that.
 
-The logic (rtl/, `make rtl`) passes Verilator's lint at -Wall and synthesises in Yosys to 7970 generic
+The logic (rtl/, `make rtl`) passes Verilator's lint at -Wall and synthesises in Yosys to 9636 generic
 cells with no latch. The Icarus reset test gives no unknown output over 136 word clocks with rclk
 stopped, then running.
 
