@@ -15,7 +15,7 @@ sys.path.insert(0, str(ROOT / "bench"))
 import numpy as np  # noqa: E402
 
 import ngrun  # noqa: E402
-from meas import edges, wave  # noqa: E402
+from meas import edges, prbs, wave  # noqa: E402
 
 LEAVES = ["ckbuf", "ser8to4", "mux4", "pdcode", "predrv", "tapdrv", "txout", "pdleg", "esd", "repamp",
           "vref", "zqcmp", "bias", "rxamp", "sampler", "deser", "dqsrx", "dline", "div4"]
@@ -38,8 +38,9 @@ RX_VREF_SHARES = [0.05 + 0.0375 * step for step in range(9)]
 RX_DQ_START = -0.02            # the read pad dips below 0 V with crosstalk
 RX_DQ_STEP = 2.5e-3
 RX_DQ_STOP = 0.3
-RX_VREF_CODE = 31              # vref near 100 mV for the step run
+RX_VREF_CODE = 31              # vref near 100 mV for the burst run
 STROBE_CODES = [0, 32, 64, 96, 127]
+STROBE_START_ROUNDS = 3        # rounds of four edges after the static preamble that run off the table
 
 # Names, counts and order of the parameter file; None is a count set by another table.
 PARAMETERS = [
@@ -50,8 +51,11 @@ PARAMETERS = [
     ("read_xtalk1", None), ("read_xtalk2", None),
     ("leg_ohm", 128), ("vref_v", 64), ("vref_zq", 1), ("vref_oh", 1), ("zq_offset", 1),
     ("rx_dq", None), ("rx_vref", None), ("rx_out", None), ("rx_tau", 1), ("rx_delay", 1),
+    ("vref_kick", 1), ("vref_tau", 1),
     ("strobe_code", None), ("strobe_delay0", None), ("strobe_delay1", None),
     ("strobe_delay2", None), ("strobe_delay3", None),
+    ("strobe_start0", STROBE_START_ROUNDS), ("strobe_start1", STROBE_START_ROUNDS),
+    ("strobe_start2", STROBE_START_ROUNDS), ("strobe_start3", STROBE_START_ROUNDS),
     ("sampler_aperture", 4), ("sampler_offset", 4), ("arm_delay", 1),
 ]
 
@@ -479,12 +483,17 @@ def parse_rx_dc(data, vddq):
     return {"rx_dq": list(grid), "rx_vref": levels, "rx_out": outputs}
 
 
-RX_STEP_AT = 1.0e-9
-RX_STEP_WIDTH = 1.0e-9
-RX_STEP_STOP = 3.0e-9
+# The burst run sends the lane's first data bits from idle: six zeros, a lone one, then runs.
+RX_STEP_AT = 1.0e-9            # data bit 0
+RX_BURST_BITS = 40
+RX_STEP_STOP = RX_STEP_AT + RX_BURST_BITS * UI + 1.0e-9
 # At 4 ps rx_delay and rx_tau (fitted on a 0.25 ps grid) came out as at 2 ps, one grid point
 # from a Gear run at 1 ps in rx_tau.
 RX_STEP_MAXIMUM = 4e-12
+
+
+def rx_burst_bits():
+    return prbs.prbs7(RX_BURST_BITS)
 
 
 def phase_sources(period=1e-9):
@@ -500,10 +509,15 @@ def phase_sources(period=1e-9):
 
 
 def rx_step_deck(includes):
-    """rxamp with its four samplers, dq stepped 0 to 0.2 V and back from the pad's 20 ohm."""
-    dq = [(0, 0), (RX_STEP_AT - DRAM_EDGE / 2, 0), (RX_STEP_AT + DRAM_EDGE / 2, 1),
-          (RX_STEP_AT + RX_STEP_WIDTH - DRAM_EDGE / 2, 1), (RX_STEP_AT + RX_STEP_WIDTH + DRAM_EDGE / 2, 0)]
-    lines = ["blockruns: rxamp step into four samplers", *include_lines(includes), "",
+    """rxamp with its four samplers and the ladder, the burst's first bits on dq from idle, from the
+    pad's 20 ohm."""
+    dq, level = [(0.0, 0)], 0
+    for index, bit in enumerate(rx_burst_bits() + [0]):
+        if bit != level:
+            when = RX_STEP_AT + index * UI
+            dq += [(when - DRAM_EDGE / 2, level), (when + DRAM_EDGE / 2, bit)]
+            level = bit
+    lines = ["blockruns: rxamp into four samplers, a burst from idle", *include_lines(includes), "",
              *RAMPED_SUPPLIES, ladder_ic("xvref", RX_VREF_CODE),
              "ven en 0 pwl(0 0 100p {vdd})",
              "* pad side: 40 ohm of channel and 40 ohm of termination",
@@ -577,11 +591,55 @@ def transfer(rx_dq, rx_vref, rx_out):
     return evaluate
 
 
-def rx_dynamics(data, tables):
-    """rx_delay and rx_tau: out(t) follows tau dy/dt = f(dq(t - delay), vref) - y.
+def high_pass(t, v, taus):
+    """v less its low pass, tau dx/dt = v - x from x = v(t0), stepped as the model steps it.
+    Returns an array of len(taus) rows."""
+    taus = np.atleast_1d(np.asarray(taus, dtype=float))
+    decay = 1 - np.exp(-np.diff(t)[:, None] / taus[None, :])
+    low = np.empty((len(t), len(taus)))
+    low[0] = v[0]
+    for index in range(1, len(t)):
+        low[index] = low[index - 1] + decay[index - 1] * (v[index] - low[index - 1])
+    return (np.asarray(v)[:, None] - low).T
 
-    The fit takes vref as it moves in the run, because the rxamp kicks the ladder's output
-    by tens of mV on each dq step and the model holds vref still."""
+
+VREF_TAUS = np.geomspace(50e-12, 20e-9, 61)
+
+
+def vref_kick(t, dq, vref, taus=VREF_TAUS):
+    """Gain and time constant of rxamp's kick into vref: vref = v0 + g (dq - x) with
+    tau dx/dt = dq - x, the ladder's own settling from the run's start, exp(-t/tau), fitted beside it.
+    Returns (g, tau, rms error)."""
+    best = None
+    for tau, kick in zip(taus, high_pass(t, dq, taus)):
+        basis = np.stack([kick, np.ones_like(t), np.exp(-(t - t[0]) / tau)], 1)
+        solution, *_ = np.linalg.lstsq(basis, vref, rcond=None)
+        error = math.sqrt(np.mean((basis @ solution - vref) ** 2))
+        if best is None or error < best[2]:
+            best = (float(solution[0]), float(tau), error)
+    return best
+
+
+def crossing_errors(t, model, measured, edge_times):
+    """Model less measured time of the zero crossing that follows each edge within a UI."""
+    found = []
+    for edge in edge_times:
+        pair = []
+        for wave_ in (model, measured):
+            crossings = edges.crossings(t, wave_, 0.0)
+            crossings = crossings[(crossings > edge) & (crossings < edge + UI)]
+            pair.append(crossings[0] if len(crossings) else math.nan)
+        found.append(pair[0] - pair[1])
+    return np.array(found)
+
+
+def rx_dynamics(data, tables):
+    """rx_delay and rx_tau: out(t) follows tau dy/dt = f(dq(t - delay), vref) - y, over a burst
+    from idle, so that its first edges are in the fit. vref_kick and vref_tau: the ladder's output
+    moved by rxamp's input pair, vref = v0 + g (dq - x) with vref_tau dx/dt = dq - x.
+
+    The delay and pole are fitted with vref as it moves in the run, and the first rising edge's
+    crossing by that fit against the later edges' is returned as rx_first_edge."""
     t = np.arange(RX_STEP_AT - 0.3e-9, RX_STEP_STOP, PULSE_DT)
     dq = np.interp(t, data["time"], data["v(dq)"])
     vref = np.interp(t, data["time"], data["v(vref)"])
@@ -598,8 +656,20 @@ def rx_dynamics(data, tables):
     swing = float(np.ptp(out))
     if residual > 0.05 * swing:
         raise BlockRunError(f"single-pole fit leaves {residual * 1e3:.1f} mV rms of {swing * 1e3:.0f} mV")
-    kick = float(np.ptp(vref))
-    return {"rx_delay": [delay], "rx_tau": [tau], "rx_fit_rms": residual, "vref_kick": kick}
+
+    bits = rx_burst_bits()
+    changes = [RX_STEP_AT + index * UI for index in range(len(bits))
+               if bits[index] != (bits[index - 1] if index else 0)]
+    errors = crossing_errors(t, single_pole(t, drive(t - delay), [tau])[0], out, changes)
+    if np.any(np.isnan(errors)):
+        raise BlockRunError("rxamp's output misses a crossing of the burst")
+    kick, settle, kick_rms = vref_kick(t, dq, vref)
+    if kick_rms > 0.1 * max(float(np.ptp(vref)), 1e-3):
+        raise BlockRunError(f"the vref kick fit leaves {kick_rms * 1e3:.2f} mV rms of "
+                            f"{np.ptp(vref) * 1e3:.1f} mV")
+    return {"rx_delay": [delay], "rx_tau": [tau], "rx_fit_rms": residual, "vref_kick": [kick],
+            "vref_tau": [settle], "vref_fit_rms": kick_rms, "vref_move": float(np.ptp(vref)),
+            "rx_first_edge": float(errors[0] - np.median(errors[1:]))}
 
 
 # Sampler
@@ -1001,6 +1071,10 @@ def write_state(path):
 
 STROBE_PREAMBLE = 0.5e-9        # static preamble (DQS_c high) ahead of the first rising edge
 STROBE_EDGES = 8                # edges a burst; the last four are measured, one a phase
+# The first burst starts as the DRAM's do, after 2 ns of static preamble, and runs long enough
+# to give the start-up of each phase over STROBE_START_ROUNDS rounds against its last round.
+STROBE_FIRST_PREAMBLE = 2e-9
+STROBE_FIRST_EDGES = 4 * (STROBE_START_ROUNDS + 1)
 STROBE_DRAIN = 0.7e-9           # after the last edge, longer than the path's delay at code 127
 STROBE_REARM = 0.5e-9           # arm_en low, code change, arm_en high, then the next burst
 # Bias starts in up to 8.3 ns (ss, -40 C) and needs a step of 20 ps or less.
@@ -1012,7 +1086,8 @@ def strobe_schedule(codes):
 
     A code change can glitch the delay line even with its input static, so the code changes
     only while arm_en is low and the pair rests in the static preamble (DQS_c high). The first
-    burst leaves DQS_t high for the static preamble, which gives arm_delay. Returns the bursts
+    burst leaves DQS_t high for the static preamble, which gives arm_delay, and is the long one
+    that gives the start-up. Returns the bursts
     as (code, source edge times, end of the measured window), the DRAM's DQS_t level changes,
     the arm_en changes, the code changes and the end of the run."""
     preamble = 0.3e-9
@@ -1020,12 +1095,12 @@ def strobe_schedule(codes):
     arm_en = [(0.1e-9, 1)]
     changes = [(0.0, codes[0])]
     bursts = []
-    first = preamble + STROBE_PREAMBLE
+    first = preamble + STROBE_FIRST_PREAMBLE
     for index, code in enumerate(codes):
         if index:
             changes.append((first - STROBE_REARM + 0.15e-9, code))
             arm_en.append((first - STROBE_REARM + 0.25e-9, 1))
-        times = [first + k * UI for k in range(STROBE_EDGES)]
+        times = [first + k * UI for k in range(STROBE_EDGES if index else STROBE_FIRST_EDGES)]
         dqs_t += [(time, 1 - k % 2) for k, time in enumerate(times)]
         end = times[-1] + STROBE_DRAIN
         arm_en.append((end, 0))
@@ -1221,16 +1296,23 @@ def arm_delay(t, dqs_t, dqs_c, arm, vdd, after):
 
 
 def strobe_delays(bursts, phase_rising):
-    """Delay of each phase at each burst's code from the DRAM source edge that launches it.
+    """Delay of each phase at each burst's code from the DRAM source edge that launches it, and
+    the start-up of each phase in the first burst.
 
     In a burst, phase k's j-th rising crossing belongs to edge 4 j + k, counted from the burst's
     first rising edge. Each phase must rise exactly once for every four edges between the first
     edge and the end of the burst's window, so a lost or extra divider edge fails. The last four
-    edges are measured; the first ones come out of a long static state and run late."""
+    edges are measured; the first ones come out of a long static state and run off. The start-up
+    is the first STROBE_START_ROUNDS delays of the first burst less its last one. Returns the
+    table and the start-up, a list by phase of each."""
     table = [[] for _ in range(4)]
-    for code, times, end in bursts:
+    start = [[] for _ in range(4)]
+    for index, (code, times, end) in enumerate(bursts):
         if len(times) % 4 or len(times) < 8:
             raise ValueError(f"a burst needs a multiple of four edges, at least eight, not {len(times)}")
+        if not index and len(times) < 4 * (STROBE_START_ROUNDS + 1):
+            raise ValueError(f"the first burst needs {4 * (STROBE_START_ROUNDS + 1)} edges for the start-up, "
+                             f"not {len(times)}")
         for phase in range(4):
             crossings = np.asarray(phase_rising[phase])
             crossings = crossings[(crossings > times[0]) & (crossings < end)]
@@ -1242,7 +1324,9 @@ def strobe_delays(bursts, phase_rising):
             if np.any(delays <= 0):
                 raise ValueError(f"phase {phase} rises before its launching edge at code {code}")
             table[phase].append(float(delays[-1]))
-    return table
+            if not index:
+                start[phase] = [float(delay - delays[-1]) for delay in delays[:STROBE_START_ROUNDS]]
+    return table, start
 
 
 def parse_strobe(data, bursts, vdd):
@@ -1255,10 +1339,11 @@ def parse_strobe(data, bursts, vdd):
         if when > times[0]:
             raise BlockRunError(f"arm rises after the first DQS edge leaves the DRAM at code {code}")
     delay = arm_delay(t, data["v(dqs_t)"], data["v(dqs_c)"], data["v(arm)"], vdd, 0.0)
-    table = strobe_delays(bursts, rising)
+    table, start = strobe_delays(bursts, rising)
     tables = {"strobe_code": [code for code, _, _ in bursts], "arm_delay": [delay]}
     for phase in range(4):
         tables[f"strobe_delay{phase}"] = table[phase]
+        tables[f"strobe_start{phase}"] = start[phase]
     return tables
 
 
@@ -1432,10 +1517,17 @@ def run_blocks(header, netlist, folder, corner_values, log=print):
         made_by["sampler_offset"] = "sampler_offset"
         jobs["rx_step"].result()
         dynamics = rx_dynamics(wave.load(folder / "rx_step" / "result.txt"), rx)
-        tables["rx_delay"], tables["rx_tau"] = dynamics["rx_delay"], dynamics["rx_tau"]
-        made_by.update({"rx_delay": "rx_step", "rx_tau": "rx_step"})
+        for name in ("rx_delay", "rx_tau", "vref_kick", "vref_tau"):
+            tables[name] = dynamics[name]
+            made_by[name] = "rx_step"
+        notes.append(f"rx_step: the fitted rxamp puts the burst's first rising crossing "
+                     f"{dynamics['rx_first_edge'] * 1e12:+.2f} ps from the later edges' against the run; "
+                     f"vref moves {dynamics['vref_move'] * 1e3:.1f} mV pk-pk, fitted within "
+                     f"{dynamics['vref_fit_rms'] * 1e3:.2f} mV rms.")
         log(f"rx: delay {dynamics['rx_delay'][0] * 1e12:.1f} ps, tau {dynamics['rx_tau'][0] * 1e12:.1f} ps, "
-            f"fit {dynamics['rx_fit_rms'] * 1e3:.2f} mV rms, vref moves {dynamics['vref_kick'] * 1e3:.1f} mV")
+            f"fit {dynamics['rx_fit_rms'] * 1e3:.2f} mV rms; vref kick {dynamics['vref_kick'][0]:.4f}, "
+            f"tau {dynamics['vref_tau'][0] * 1e12:.0f} ps")
+        log(notes[-1])
 
         read_times = jobs["read"].result()
         read, read_tail = parse_pulses(wave.load(folder / "read" / "result.txt"), "v(dq)", read_times, "read")
@@ -1493,13 +1585,17 @@ def parameter_comments(values, netlist, made_by, seconds, read_tail, write_tail,
         "cell: with swap low a rising pad turns cmp from 0 to 1, with swap high from 1 to 0.",
         "rx: rx_out is the DC transfer f(dq, vref), the mean of 15 ns ramps of dq up and down at",
         "vref levels from the bench; the output follows tau dy/dt = f(dq(t - rx_delay), vref) - y,",
-        f"fitted to a 0 to 0.2 V step with vref from the ladder at code {RX_VREF_CODE}. The rxamp kicks",
-        "the ladder's output by tens of mV on each dq step; the fit follows vref as it moves.",
+        f"fitted to {RX_BURST_BITS} bits of 0 to 0.2 V from idle with vref from the ladder at code",
+        f"{RX_VREF_CODE}, the fit following vref as it moves. vref_kick and vref_tau fit that movement:",
+        "vref = v0 + vref_kick (dq - x) with vref_tau dx/dt = dq - x.",
         "sampler_aperture and sampler_offset come from one sampler, the same for all four.",
         *notes,
         f"strobe: one burst a code in one run, re-armed each time, {STROBE_EDGES} edges a burst and the",
         "last four measured. The phases drive the four samplers and the deser's phase buffers, the",
-        "only devices of the deser that the phases reach.",
+        "only devices of the deser that the phases reach. The first burst (code "
+        f"{STROBE_CODES[0]}) follows {STROBE_FIRST_PREAMBLE * 1e9:g} ns",
+        f"of static preamble and runs {STROBE_FIRST_EDGES} edges; strobe_startK holds phase K's first "
+        f"{STROBE_START_ROUNDS} delays less its last.",
         "arm_delay: in the first burst the pair leaves DQS_t high for the static",
         "preamble, and the delay runs from DQS_c - DQS_t at the pads crossing the middle of its swing",
         "to arm at vdd/2.",

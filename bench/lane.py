@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""The pumdq lane: one PRBS7 period written and one read through pads and channel, on transistors."""
+"""The pumdq lane: one PRBS7 period written, and 128 bits read from data bit 0, through pads and channel, on transistors."""
 import argparse
 import json
 import os
@@ -141,7 +141,7 @@ def main():
     # figures
     data = wave.load(folder / "lane.txt")
     figures = lanemeas.measure(data, vdd, vddq, saved["apertures"], lanedeck.Timeline())
-    figures["cpu_seconds_per_bit"] = ngrun.child_seconds(folder) / (2 * lanedeck.PERIOD)
+    figures["cpu_seconds_per_bit"] = ngrun.child_seconds(folder) / (lanedeck.PERIOD + lanedeck.READ_COMPARED)
     figures["max_step_ps"] = saved["max_step"] * 1e12
     figures["reference_step"] = int(not saved.get("tolerances"))
     figures["method"] = saved.get("method", "gear")
@@ -155,7 +155,8 @@ def main():
         figures[f"aperture{k}_ps"] = aperture * 1e12
     if saved["trained"]:
         for name in ("zq_code_a", "zq_code_b", "training_status", "model_write_eye_mv", "model_read_strobe_margin_ps",
-                     "model_read_margin_left_ps", "model_read_margin_right_ps"):
+                     "model_read_margin_left_ps", "model_read_margin_right_ps",
+                     *(f"model_read_{side}_ps_b0_s{k}" for k in range(4) for side in ("left", "right"))):
             if name in saved["model"]:
                 figures[name] = saved["model"][name]
         figures.update(lanemeas.model_errors(figures, saved["model"]))

@@ -3,6 +3,8 @@ import math
 import pathlib
 from dataclasses import dataclass
 
+import numpy as np
+
 import ngrun
 from meas import prbs
 
@@ -19,9 +21,12 @@ PERIOD = 127
 
 WRITE_LEAD = 16
 WRITE_WORDS = 18               # 144 bits: lead, one period, trail
-READ_LEAD = 8
-READ_WORDS = 9                 # 144 bits: lead, one period, trail
+# Data bit 0 arrives 19 bits into the deserialised stream (two bytes and the bit-slip), and the
+# strobe count holds the data bytes and two more from the first rclk edge, so the burst carries
+# 9 words for data bits 0 to 127 to be compared.
+READ_WORDS = 9
 READ_BITS = 16 * READ_WORDS
+READ_COMPARED = 128            # data bits 0 to 127
 PREAMBLE_BITS = 4
 POSTAMBLE_BITS = 16            # DQS and the pattern keep running after the burst
 
@@ -54,7 +59,10 @@ class Timeline:
     # 220 ps or more before its edge.
     word_skew: float = 280e-12
     write_latency: float = 1.5e-9          # word launch to its first bit at the pad
-    turnaround_gap: float = 0.5e-9         # wr_en low to the DRAM's static preamble
+    # The write leaves the controller's pad about 18 mV below ground at wr_en's fall, recovering
+    # over nanoseconds, and a read starts from idle. 2.5 ns put it at about -3 mV when data bit 0
+    # leaves the DRAM, against -5 mV after 0.5 ns.
+    turnaround_gap: float = 2.5e-9         # wr_en low to the DRAM's static preamble
     static_preamble: float = 2e-9
     read_lead_time: float = 6 * WORD_CLOCK  # rd_en ahead of the static preamble
     # The first rclk edge follows the DRAM's first toggling edge by the flight and the strobe
@@ -104,14 +112,9 @@ class Timeline:
     def stop(self):
         return self.read_end + self.park
 
-    @property
-    def read_first(self):
-        """Start of the compared read period at the DRAM."""
-        return self.read_data + READ_LEAD * UI
-
-    @property
-    def read_last(self):
-        return self.read_first + PERIOD * UI
+    def read_launches(self):
+        """Midpoints of the DRAM source's edges of the compared bits, data bits 0 to READ_COMPARED - 1."""
+        return self.read_data + DRAM_EDGE / 2 + UI * np.arange(READ_COMPARED)
 
     def check(self):
         """Raise ValueError when the order that the slice relies on is broken."""
@@ -161,7 +164,7 @@ def bit_changes(bits, t0, ui):
 
 
 def read_bits():
-    """DRAM read data from PRBS7 state 0x7F, the postamble included; the compared period starts at READ_LEAD."""
+    """DRAM read data from PRBS7 state 0x7F, the compared bits first and then the postamble."""
     return prbs.prbs7(READ_BITS + POSTAMBLE_BITS)
 
 
@@ -269,7 +272,7 @@ def sources(codes, timeline):
 
 PROBES = ["v(far_dq)", "v(dq)", "v(xs.rxp)", "v(xs.rxn)", "v(xs.ph0)", "v(xs.ph90)", "v(xs.ph180)",
           "v(xs.ph270)", "v(rclk)"] + [f"v(rd{k})" for k in range(8)] + [
-          "v(xs.arm)", "v(arm_en)", "v(xs.vpu)", "i(vsup_vdd)", "i(vsup_vddq)"]
+          "v(xs.arm)", "v(arm_en)", "v(xs.vpu)", "v(xs.vref)", "i(vsup_vdd)", "i(vsup_vddq)"]
 
 
 METHODS = {"gear": "method=gear maxord=2", "trap": "method=trap"}
@@ -287,7 +290,7 @@ def deck(codes, includes, state, max_step, tolerances="", timeline=None, method=
         raise ValueError(f"maximum step {max_step} s is outside 0 to 10 ps")
     if method not in METHODS:
         raise ValueError(f"no integration method {method!r}")
-    lines = ["pumdq lane: one PRBS7 period written and one read"]
+    lines = ["pumdq lane: one PRBS7 period written and 128 bits read from data bit 0"]
     lines += [f".include {path}" for path in includes]
     lines += sources(codes, timeline)
     lines += ["", "* slice", f"xs {SLICE_PORTS} slice",

@@ -5,7 +5,7 @@ import re
 import numpy as np
 
 import model
-from lanedeck import PERIOD, READ_LEAD, UI, WRITE_LEAD, read_bits, write_bits
+from lanedeck import PERIOD, READ_COMPARED, UI, WRITE_LEAD, read_bits, write_bits
 from meas import edges, energy, eye, prbs, strobe
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
@@ -99,51 +99,126 @@ def phase_spacings(rising):
     return spacings
 
 
+def dq_path_delay(t, vdiff, launches, bits, ui=UI):
+    """Delay from the DRAM's DQ edges to the zero crossings of the sampler inputs (s).
+
+    launches are the midpoints of the DRAM source's edges of bits, the line idle low before
+    them. A first guess is the delay that puts the most crossings of the right direction within
+    a quarter UI of their edges; the delay is then the median over the edges that have a
+    crossing within half a UI of that guess. Raises ValueError when fewer than three quarters
+    of the edges have one.
+    """
+    levels = np.concatenate([[0], np.asarray(bits, dtype=int)])
+    changes = np.nonzero(np.diff(levels))[0]
+    if len(changes) < 2:
+        raise ValueError("the compared bits hold fewer than two edges")
+    times = np.asarray(launches, dtype=float)[changes]
+    rising = levels[changes + 1] == 1
+    up, down = edges.crossings(t, vdiff, 0.0, +1), edges.crossings(t, vdiff, 0.0, -1)
+
+    def nearest(expected, candidates):
+        if not len(candidates):
+            return np.full(len(expected), np.inf)
+        index = np.clip(np.searchsorted(candidates, expected), 1, len(candidates) - 1)
+        below, above = candidates[index - 1], candidates[index]
+        return np.where(np.abs(below - expected) < np.abs(above - expected), below, above) - expected
+
+    def misses(delay):
+        return np.where(rising, nearest(times + delay, up), nearest(times + delay, down))
+
+    guesses = [crossing - edge for edge, direction in zip(times, rising)
+               for crossing in (up if direction else down) if 0 < crossing - edge < 16 * ui]
+    if not guesses:
+        raise ValueError("no crossing of the sampler inputs follows the DRAM's edges")
+    guess = max(guesses, key=lambda delay: (np.count_nonzero(np.abs(misses(delay)) < ui / 4), -delay))
+    error = misses(guess)
+    matched = np.abs(error) < ui / 2
+    if np.count_nonzero(matched) < 0.75 * len(times):
+        raise ValueError(f"only {np.count_nonzero(matched)} of {len(times)} DQ edges reach the sampler inputs "
+                         "within half a UI of the path delay")
+    return float(guess + np.median(error[matched]))
+
+
+def compared_window(t, vdiff, launches, bits, ui=UI):
+    """Start and end (s) of the compared bits at the sampler inputs, and the DQ path delay.
+
+    Bit k occupies launches[k] + delay to launches[k] + delay + ui there.
+    """
+    delay = dq_path_delay(t, vdiff, launches, bits, ui)
+    return launches[0] + delay, launches[-1] + delay + ui, delay
+
+
+def sampler_margins(t, vdiff, instants, window, ui=UI):
+    """Left and right margins (s) of one sampler over its strobe instants inside window."""
+    start, stop = window
+    instants = np.asarray(instants, dtype=float)
+    inside = instants[(instants >= start) & (instants < stop)]
+    if not len(inside):
+        raise ValueError("no strobe instant falls inside the compared bits")
+    return strobe.margins(t, vdiff, inside, ui)
+
+
+def vref_move(t, vref, window):
+    """Peak-to-peak of vref over window (V)."""
+    start, stop = window
+    inside = vref[(t >= start) & (t <= stop)]
+    if len(inside) < 2:
+        raise ValueError("vref has fewer than two samples inside the compared bits")
+    return float(np.ptp(inside))
+
+
+def compare_read(received):
+    """Errors and checked bits of the read: every compared bit, or all of them wrong when the
+    received bits cannot hold them."""
+    sent = read_bits()[:READ_COMPARED]
+    if len(received) < READ_COMPARED:
+        return READ_COMPARED, 0
+    errors, checked, _ = prbs.compare(sent, received, READ_COMPARED)
+    return errors, checked
+
+
 def measure(data, vdd, vddq, apertures, timeline):
     """Figures of one lane run; apertures are the four samplers' aperture delays (s)."""
     t = data["time"]
     figures = {}
-    first, last = timeline.read_first, timeline.read_last
 
     # read words
     received, words = received_bits(t, data["v(rclk)"], [data[f"v(rd{k})"] for k in range(8)], vdd,
                                     timeline.preamble, timeline.stop)
     figures["read_words_received"] = words
     figures.update(disarm(t, data["v(arm_en)"], data["v(xs.arm)"], data["v(rclk)"], vdd))
-    sent = read_bits()[READ_LEAD:READ_LEAD + PERIOD]
-    if len(received) < PERIOD:
-        # too few read clocks to hold the period: every bit is an error and none is compared
-        figures["read_bit_errors"] = PERIOD
-        figures["read_bits_checked"] = 0
-    else:
-        errors, checked, _ = prbs.compare(sent, received, PERIOD)
-        figures["read_bit_errors"] = errors
-        figures["read_bits_checked"] = checked
+    figures["read_bit_errors"], figures["read_bits_checked"] = compare_read(received)
 
-    # strobe margin of each sampler at its strobe instant
+    # compared bits at the sampler inputs
     vdiff = data["v(xs.rxp)"] - data["v(xs.rxn)"]
+    launches = timeline.read_launches()
+    start, stop, delay = compared_window(t, vdiff, launches, read_bits()[:READ_COMPARED])
+    figures["dq_path_delay_ps"] = delay * 1e12
+    figures["vref_read_move_mv"] = vref_move(t, data["v(xs.vref)"], (start, stop)) * 1e3
+
+    # strobe margin of each sampler at its strobe instants inside the compared bits
     margins = []
     for k, phase in enumerate(PHASES):
         instants = edges.crossings(t, data[f"v(xs.{phase})"], vdd / 2, +1) + apertures[k]
-        instants = instants[(instants > first) & (instants < last + 2e-9)]
-        if not len(instants):
+        if not np.any((instants >= start) & (instants < stop)):
             break
-        left, right = strobe.margins(t, vdiff, instants, UI)
+        left, right = sampler_margins(t, vdiff, instants, (start, stop))
         figures[f"sampler{k}_left_ps"] = left * 1e12
         figures[f"sampler{k}_right_ps"] = right * 1e12
         margins.append(strobe.margin(left, right))
     if len(margins) == 4:
         figures["read_strobe_margin_ps"] = min(margins) * 1e12
         rising = [edges.crossings(t, data[f"v(xs.{phase})"], vdd / 2, +1) for phase in PHASES]
-        rising = [edge[(edge > first) & (edge < last)] for edge in rising]
+        rising = [edge[(edge >= start) & (edge < stop)] for edge in rising]
         for k, spacing in enumerate(phase_spacings(rising)):
             figures[f"phase_spacing{k}_ps"] = spacing * 1e12
-        figures["read_centre_ps"] = ((centre_phase(t, vdiff, 0.0, first, last) + UI / 2) % UI) * 1e12
+        figures["read_centre_ps"] = ((centre_phase(t, vdiff, 0.0, start, stop) + UI / 2) % UI) * 1e12
     # else a sampler that is never clocked has no margin, so the row gets no figure and fails
 
     written, bit0 = measure_write(data, vdd, timeline)
     figures.update(written)
-    figures.update(measure_energy(data, vdd, vddq, first, last, bit0 - timeline.write_latency))
+    first = timeline.read_data
+    figures.update(measure_energy(data, vdd, vddq, first, first + READ_COMPARED * UI, bit0 - timeline.write_latency))
     figures["bit_errors"] = figures["read_bit_errors"] + figures["write_bit_errors"]
     figures["bits_checked"] = figures["read_bits_checked"] + figures["write_bits_checked"]
     return figures
@@ -185,14 +260,15 @@ def measure_write(data, vdd, timeline):
 
 
 def measure_energy(data, vdd, vddq, read_first, read_last, write_launch):
-    """Energy a bit from both supplies over the compared read period and the launch of the written one."""
+    """Energy a bit from both supplies while the compared read bits leave the DRAM and the written
+    period is launched."""
     t = data["time"]
 
     def supply_energy(t0, t1):
         return sum(energy.energy(t, -data[name], np.full_like(t, level), t0, t1)
                    for name, level in (("i(vsup_vdd)", vdd), ("i(vsup_vddq)", vddq)))
 
-    return {"read_energy_pj_per_bit": energy.per_bit(supply_energy(read_first, read_last), PERIOD) * 1e12,
+    return {"read_energy_pj_per_bit": energy.per_bit(supply_energy(read_first, read_last), READ_COMPARED) * 1e12,
             "write_energy_pj_per_bit": energy.per_bit(
                 supply_energy(write_launch, write_launch + PERIOD * UI), PERIOD) * 1e12}
 

@@ -41,7 +41,8 @@ def main():
     write.set_title(f"write, DRAM pad: {figures['write_eye_height_mv']:.0f} mV over 0.3 UI", fontsize=9)
     write.set_ylabel("mV")
     vdiff = data["v(xs.rxp)"] - data["v(xs.rxn)"]
-    fold(read, t, vdiff, timeline.read_first, timeline.read_end,
+    start = timeline.read_launches()[0] + figures["dq_path_delay_ps"] * 1e-12
+    fold(read, t, vdiff, start, start + lanedeck.READ_COMPARED * lanedeck.UI,
          figures["read_centre_ps"] * 1e-12, "tab:red")
     read.set_title(f"read, sampler inputs: margin {figures['read_strobe_margin_ps']:.0f} ps", fontsize=9)
     for axis in (write, read):

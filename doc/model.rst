@@ -51,6 +51,10 @@ about a minute. Other plusargs are ``+dqs_lag_ps=PS`` (extra DQS flight delay) a
    * - ``scan``
      - the read eye at every fourth strobe code, at the mid vref code and ZQ code 64
      - 0
+   * - ``eye``
+     - the read eyes at ``+zq_code``, ``+vref_code`` and ``+strobe_code``, printed as the ``train``
+       case prints them, for a transistor lane run at fixed codes
+     - 0, or non-zero when a code is missing or out of range
 
 ``+seed`` sets the DRAM's PRBS7 state (1 to 127, default 127), and ``+rzq`` the off-chip ZQ
 resistor (default 240 Ω).
@@ -85,27 +89,46 @@ follows the inverse of the previous bit, so it is linear in the bits):
 with :math:`T` the UI and :math:`c_w` the code of the write pulse's run. The pulse was measured
 with the tap as in write mode.
 
+vref at rxamp's input moves away from the level :math:`v_{ref}(k)` of its code :math:`k` in two
+ways, both through the ladder's output node with one time constant :math:`\tau_v`. After a code
+change it settles from the old level, and rxamp's input pair kicks it by a share :math:`g` of each
+DQ edge:
+
+.. math::
+
+   v_{ref}(t) = v_{ref}(k) + s(t) + g\,\big(v_{dq}(t) - x(t)\big), \qquad
+   \tau_v \frac{ds}{dt} = -s, \qquad \tau_v \frac{dx}{dt} = v_{dq} - x
+
+A code change adds the old level less the new one to :math:`s`. In idle the line rests at 0 V, so
+a burst's first edges rise from :math:`x = 0` and move vref the most.
+
 rxamp is its DC table, interpolated linearly in DQ and in vref, followed by a delay and one pole:
 
 .. math::
 
-   u(t) = F\big(v_{dq}(t), v_{ref}(k)\big), \qquad
+   u(t) = F\big(v_{dq}(t) - \Delta(t), v_{ref}(k) + \Delta_c\big), \qquad
    \tau \frac{dy}{dt} = u(t - t_d) - y(t)
 
-The pole is stepped with the input averaged over each step, so it adds no half-step skew. DQ
-inputs outside the table are held at its edge and counted (``rx_table_clamps``), and beyond 10% of
-the table's span an assertion fails.
+where :math:`\Delta = v_{ref}(t) - v_{ref}(k) - \Delta_c` is vref's move taken as an input offset,
+which holds to first order because the input pair compares the two. The table is interpolated at
+:math:`v_{ref}(k) + \Delta_c`, with :math:`\Delta_c` the settling :math:`s` when the curve was
+last taken, and taken again whenever :math:`s` has moved 2 mV from it, so that a code jump of up
+to 150 mV never goes through the offset. The pole is stepped with the input averaged over each
+step, so it adds no half-step skew. DQ inputs outside the table are held at its edge and counted
+(``rx_table_clamps``), and beyond 10% of the table's span an assertion fails.
 
 Sampler :math:`k` (0 to 3) decides 1 when :math:`y(t_s) - o_k > 0`, with the strobe instant
 
 .. math::
 
-   t_s = t_e + D_k(c_s) + a_k
+   t_s = t_e + D_k(c_s) + a_k + S_k(r)
 
 where :math:`t_e` is the DRAM's DQS source edge that launched the phase, :math:`D_k` the measured
 delay of phase :math:`k`, interpolated linearly between the measured strobe codes, and :math:`a_k`
 the sampler's aperture. Edge :math:`j` counted from the first rising edge after arm launches phase
-:math:`j \bmod 4`.
+:math:`j \bmod 4` in round :math:`r = \lfloor j/4 \rfloor`. :math:`S_k(r)` is the strobe path's
+start-up after the static preamble, phase :math:`k`'s delay in round :math:`r` less its settled
+one, taken from the block run's first burst at every code and zero from the last measured round on.
 
 The block run measures :math:`D_k` with each phase driving its sampler and the deserialiser's phase
 buffers, the only devices of the deserialiser on the phases, because the load on the phases
@@ -151,18 +174,30 @@ each bit at the write eye's centre and threshold.
 Measurements
 ------------
 
-The eyes are measured on one PRBS7 period (127 bits), extended periodically, with both aggressors.
+The write eye is measured on one PRBS7 period (127 bits), extended periodically, with both
+aggressors. The read eye is measured over the transistor lane's read burst as the DRAM sends it.
 
 The write eye height is the lowest 1 minus the highest 0 at the DRAM pad over a window of 0.3 UI,
 at the best window position within a UI either side of the write pulse's peak, searched in 1 ps
 steps. Of several equal positions the middle one is kept.
 
+The read burst starts from idle, with the line at 0 V, and runs through the static preamble
+(2 ns), the toggling preamble (4 UI), data bits 0 to 127 from PRBS7 state 7f with the aggressors
+37 and 83 bits on, and a trail of 16 UI. The pulse responses are superposed from the idle state
+and pass through vref's move, rxamp and the strobe instants as above, every instant at its own
+edge and round. The compared bits are data bits 0 to 127, located at the sampler inputs as the
+lane locates them: bit :math:`n` occupies :math:`t_n + d` to :math:`t_n + d + T`, where
+:math:`t_n` is its DRAM source edge and :math:`d` the DQ path's delay, the median over the
+burst's edges from the source edge to rxamp's zero crossing of the same direction. The crossing
+of each edge is the one nearest the edge plus a first guess, the guess that puts the most
+crossings within a quarter UI of their edges. Fewer than three quarters of the edges with a
+crossing within half a UI leaves the burst unlocated and the eye closed.
+
 The read eye is measured at each sampler's input, the rxamp output, with the threshold at the
-sampler's offset. For sampler :math:`k` the strobe instant falls at :math:`D_k(c_s) + a_k` after
-each bit's launch. If the decisions at those instants do not reproduce the pattern at some lag,
-the eye is closed there and its margins are zero. Otherwise the left and right margins are the
-smallest distances, over the period, from a strobe instant back and forward to the nearest
-threshold crossing within 1 UI.
+sampler's offset, over that sampler's own strobe instants inside the compared bits. If the
+decision at any of them differs from the bit whose interval holds it, the eye is closed there and
+its margins are zero. Otherwise the left and right margins are the smallest distances, over those
+instants, from a strobe instant back and forward to the nearest threshold crossing within 1 UI.
 
 .. list-table::
    :header-rows: 1
@@ -172,10 +207,12 @@ threshold crossing within 1 UI.
    * - ``model_write_eye_mv``
      - write eye height at the trained ZQ code (mV)
    * - ``model_read_strobe_margin_ps``
-     - the worst sampler's nearer edge, with no jitter or noise, over both bytes (ps), which is
-       what the transistor lane measures
+     - the worst sampler's nearer edge, with no jitter or noise, in byte 0, whose codes the
+       transistor lane runs (ps), which is what the lane measures
    * - ``model_read_margin_left_ps``, ``model_read_margin_right_ps``
      - that sampler's two margins (ps)
+   * - ``model_read_left_ps_bB_sK``, ``model_read_right_ps_bB_sK``
+     - the two margins of sampler K in byte B (ps)
    * - ``read_margin_ui``
      - the read margin estimate at 1e-12 (UI), below
    * - ``training_word_clocks``
@@ -192,8 +229,8 @@ The read margin estimate assumes Gaussian random jitter of 1.5 ps rms on the str
 noise of 1 mV rms at the sampler input, independent of each other and of the pattern, at
 Q = 7.03 for a bit error ratio of 1e-12. Each sampler's threshold is moved by ±Q × 1 mV and the
 smaller margin on each side is kept, then each side loses Q × 1.5 ps (10.5 ps). The estimate is
-the worst sampler's sum of its two reduced margins, in UI. It is an estimate from the model, not a
-measured error rate.
+the worst sampler's sum of its two reduced margins over the read burst, in UI, the worst of both
+bytes. It is an estimate from the model, not a measured error rate.
 
 Assertions
 ----------
@@ -256,10 +293,11 @@ shifted word fails.
      - each trains without a flag and one 16-word burst reads back word for word, and the bit-slip
        changes at least once over the steps, so the trained strobe crossed a UI boundary
    * - ``model_eye_left_inside`` and ``_outside``, ``model_eye_right_inside`` and ``_outside``
-     - byte 0's strobe code set two codes inside and two codes outside each edge of the eye
-       measured at the trained codes, one 255-word PRBS7 burst each
-     - no error inside, more than 10 outside, so the lane's own decisions and the eye measurement
-       agree
+     - byte 0's strobe code set two codes inside and two codes outside each edge of the read eye
+       at the trained codes, each probe one 8-word burst with the DRAM's pattern restarted at the
+       state that the eye was measured from
+     - every word clean inside and at least one word wrong outside, so the lane's own decisions
+       and the eye measurement agree over the same burst
    * - ``two_bursts_gap_N``
      - two 8-word bursts, N word clocks apart after the first ends (0, 1, 3, 8, 40)
      - every word of both bursts delivered once, in order
@@ -283,11 +321,14 @@ code and 193 mV at a code of half the leg resistance. The read pulse rises and f
 20 ps to 200 mV, rxamp is a gain of 1 delayed 10 ps with no pole, and the four samplers get
 thresholds of 0, +10, −20 and 0 mV and strobe instants that give unequal left and right margins in
 both orders (50/75, 80/43, 23/98 and 110/15 ps), so the worst sampler by nearer edge (the fourth)
-differs from the worst by estimate (the third). Further checks raise vref by 10 mV so that an
-offset of the wrong sign would show, scale the read pulse by the termination code, add a strobe
-lag, close the eye, and interpolate a strobe delay. Five damaged files (a garbled number, a line
-cut short, a wrong count, a missing name, strobe codes out of order) and a missing file must each
-be refused.
+differs from the worst by estimate (the third). vref is held still and the strobe path has no
+start-up. Further checks raise vref by 10 mV so that an offset of the wrong sign would show,
+scale the read pulse by the termination code, add a strobe lag, kick vref by a fifth of DQ with a
+recovery far slower than the burst (the first sampler's edges cross at 125 mV, 47.5/72.5 ps),
+delay the second sampler's third-round firing by 10 ps (it then sits 35 ps ahead of bit 6's edge),
+close the eye, and interpolate a strobe delay. Six damaged files (a garbled number, a line cut
+short, a wrong count, a missing name, strobe codes out of order, start-up tables of unequal
+length) and a missing file must each be refused.
 
 Parameter file
 --------------
@@ -321,9 +362,16 @@ comment line. Names the model does not use are ignored.
      - N, M, M × N, 1, 1
      - rxamp's DC table (row m at ``rx_vref[m]``, both axes ascending, every ``vref_v`` within
        1 mV of the ``rx_vref`` range), pole and delay
+   * - ``vref_kick``, ``vref_tau``
+     - 1, 1
+     - vref's share :math:`g` of DQ's edges (0 to 0.5) and its time constant :math:`\tau_v`
+       (``pulse_dt`` to 1 µs)
    * - ``strobe_code``, ``strobe_delay0`` to ``strobe_delay3``
      - K each
      - measured strobe codes, ascending from 0 to 127, and each phase's delay
+   * - ``strobe_start0`` to ``strobe_start3``
+     - R each
+     - each phase's start-up :math:`S_k(r)` in rounds 0 to R − 1, under a UI
    * - ``sampler_aperture``, ``sampler_offset``, ``arm_delay``
      - 4, 4, 1
      - samplers and the preamble detector

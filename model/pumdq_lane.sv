@@ -68,6 +68,13 @@ module pumdq_lane (
   int delay_whole;
   real delay_fraction, alpha, pole_state, pole_input;
 
+  // vref at rxamp's input, against the live code's level: its settling after a code change and
+  // rxamp's kick (same equations as vref_node in the package). The curve is rebuilt at the
+  // settling level once that has moved VREF_STEP from the curve's own, so that only small shifts
+  // go through the curve.
+  localparam real VREF_STEP = 2e-3;
+  real vref_decay, vref_kick, vref_settle = 0.0, vref_low = 0.0, curve_offset = 0.0;
+
   // ODT scale at the live code
   int scale_code = -1;
   bit scale_odt;
@@ -254,7 +261,8 @@ module pumdq_lane (
         end
         if (arm && running) begin
           int phase = firing_count % 4;
-          real instant = launch + (p.strobe_instant(phase, strobe_code) * 1e12 + dqs_lag_ps) / dt;
+          real instant = launch + (p.strobe_instant(phase, strobe_code, firing_count / 4) * 1e12
+                                   + dqs_lag_ps) / dt;
           fire_time.push_back(instant);
           fire_phase.push_back(phase);
           firing_count++;
@@ -381,11 +389,18 @@ module pumdq_lane (
       if (dq > dq_high) dq_high = dq;
     end
     if (curve_code != vref_code) begin
-      set_curve(p.vref_v[vref_code]);
+      if (curve_code >= 0) vref_settle += p.vref_v[curve_code] - p.vref_v[vref_code];
       curve_code = vref_code;
+      curve_offset = 1.0;
+    end
+    vref_settle -= vref_decay * vref_settle;
+    vref_low += vref_decay * (dq - vref_low);
+    if (vref_settle - curve_offset > VREF_STEP || curve_offset - vref_settle > VREF_STEP) begin
+      curve_offset = vref_settle;
+      set_curve(p.vref_v[vref_code] + curve_offset);
     end
     level = 0.0;
-    if (rd_en) level = curve_at(dq);
+    if (rd_en) level = curve_at(dq - (vref_settle - curve_offset) - vref_kick * (dq - vref_low));
     dc_history[index] = level;
     a = dc_history[(index - delay_whole) & (RING - 1)];
     b = dc_history[(index - delay_whole - 1) & (RING - 1)];
@@ -419,6 +434,8 @@ module pumdq_lane (
     delay_whole = int'($floor(p.rx_delay / p.pulse_dt));
     delay_fraction = p.rx_delay / p.pulse_dt - delay_whole;
     alpha = p.rx_tau > 0 ? $exp(-p.pulse_dt / p.rx_tau) : 0.0;
+    vref_decay = 1.0 - $exp(-p.pulse_dt / p.vref_tau);
+    vref_kick = p.vref_kick;
     victim_state = dram_prbs_seed;
     aggressor1_state = prbs7_advance(dram_prbs_seed, AGGRESSOR1_OFFSET);
     aggressor2_state = prbs7_advance(dram_prbs_seed, AGGRESSOR2_OFFSET);
@@ -431,7 +448,11 @@ module pumdq_lane (
         continue;
       end
       if (last >= 0 && i != last + 1) begin
-        // back from idle: the line is quiet and the pole has settled
+        // back from idle: the line is quiet, the pole has settled and vref has moved on
+        real gone;
+        gone = $exp(-(i - last - 1) * p.pulse_dt / p.vref_tau);
+        vref_settle *= gone;
+        vref_low *= gone;
         pole_state = 0.0;
         pole_input = 0.0;
         foreach (rx_history[k]) rx_history[k] = 0.0;

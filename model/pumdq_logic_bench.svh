@@ -122,11 +122,13 @@
     end
   endtask
 
-  // The lane's decisions must fail where the eye measurement closes: two codes inside each
-  // edge a long burst reads clean, two codes outside it fails.
+  // The lane's decisions must fail where the eye measurement closes: over the burst that the eye
+  // measures, two codes inside each edge read every word clean and two codes outside do not.
   task automatic model_eye_edges(training_result trained);
     eye_result eye = new;
-    int edge_code[2], probe[4], checked, errors;
+    int edge_code[2], probe[4], bad;
+    string reason;
+    logic [6:0] seed = lane0.victim_state;
     bit expect_clean[4] = '{1, 0, 1, 0};
     string names[4] = '{"model_eye_left_inside", "model_eye_left_outside",
                         "model_eye_right_inside", "model_eye_right_outside"};
@@ -135,7 +137,7 @@
       int step = side == 0 ? -1 : 1;
       edge_code[side] = -1;
       while (code >= 0 && code <= 127) begin
-        read_eye(params, trained.zq, trained.vref[0], code, dqs_lag_ps * 1e-12, eye, dram_amplitude);
+        read_eye(params, trained.zq, trained.vref[0], code, dqs_lag_ps * 1e-12, eye, dram_amplitude, seed);
         if (!(eye.open[0] && eye.open[1] && eye.open[2] && eye.open[3])) begin
           edge_code[side] = code;
           break;
@@ -144,22 +146,22 @@
       end
     end
     probe = '{edge_code[0] + 2, edge_code[0] - 2, edge_code[1] - 2, edge_code[1] + 2};
-    reg_write(BURST_WORDS, 255);
     for (int k = 0; k < 4; k++) begin
       if (edge_code[k / 2] < 0 || probe[k] < 0 || probe[k] > 127) begin
         verdict(names[k], 0, $sformatf("the eye's edge (code %0d) leaves no code to probe", edge_code[k / 2]));
         continue;
       end
       reg_write(field(0, STROBE_CODE), probe[k]);
-      read_burst(0, 0, checked, errors);
-      $display("  strobe code %0d, the eye closing at %0d: %0d errors in %0d bits", probe[k],
-               edge_code[k / 2], errors, checked);
-      verdict(names[k], expect_clean[k] ? errors == 0 && checked > 4000 : errors > 10,
-              $sformatf("code %0d (eye closes at %0d): %0d errors in %0d bits", probe[k],
-                        edge_code[k / 2], errors, checked));
+      lane0.restart(seed);
+      lane1.restart(seed);
+      read_and_compare(1, READ_BURST_BITS / 16, 0, bad, reason);
+      $display("  strobe code %0d, the eye closing at %0d: %0d words wrong of %0d", probe[k],
+               edge_code[k / 2], bad, READ_BURST_BITS / 8);
+      verdict(names[k], expect_clean[k] ? bad == 0 : bad > 0,
+              $sformatf("code %0d (eye closes at %0d): %0d words wrong, %s", probe[k], edge_code[k / 2],
+                        bad, reason));
     end
     reg_write(field(0, STROBE_CODE), trained.strobe[0]);
-    reg_write(BURST_WORDS, 16);
   endtask
 
   task automatic run_logic();

@@ -88,8 +88,10 @@ package pumdq_model_pkg;
     real rzq;
     real rx_dq[], rx_vref[], rx_out[];
     real rx_tau, rx_delay;
+    real vref_kick, vref_tau;
     int strobe_code[];
     real strobe_delay[4][$];
+    real strobe_start[4][$];
     real sampler_aperture[4], sampler_offset[4];
     real arm_delay;
 
@@ -233,6 +235,8 @@ package pumdq_model_pkg;
       vector("rx_out", rx_dq.size() * rx_vref.size(), rx_out);
       rx_tau = scalar("rx_tau");
       rx_delay = scalar("rx_delay");
+      vref_kick = scalar("vref_kick");
+      vref_tau = scalar("vref_tau");
       vector("strobe_code", 0, dynamic);
       strobe_code = new[dynamic.size()];
       foreach (dynamic[k]) begin
@@ -242,6 +246,10 @@ package pumdq_model_pkg;
       for (int phase = 0; phase < 4; phase++) begin
         void'(fetch($sformatf("strobe_delay%0d", phase), strobe_code.size(), values));
         strobe_delay[phase] = values;
+      end
+      for (int phase = 0; phase < 4; phase++) begin
+        void'(fetch($sformatf("strobe_start%0d", phase), phase == 0 ? 0 : strobe_start[0].size(), values));
+        strobe_start[phase] = values;
       end
       vector("sampler_aperture", 4, dynamic);
       foreach (dynamic[k]) sampler_aperture[k] = dynamic[k];
@@ -270,6 +278,11 @@ package pumdq_model_pkg;
         check(vref_v[k] >= rx_vref[0] - 1e-3 && vref_v[k] <= rx_vref[rx_vref.size()-1] + 1e-3,
               $sformatf("vref_v[%0d] lies more than 1 mV outside rx_vref", k));
       check(rx_tau >= 0 && rx_delay >= 0, "rx_tau and rx_delay must not be negative");
+      check(vref_kick >= 0 && vref_kick < 0.5, "vref_kick must lie from 0 to 0.5");
+      check(vref_tau >= pulse_dt && vref_tau <= 1e-6, "vref_tau must lie from pulse_dt to 1 us");
+      for (int phase = 0; phase < 4; phase++)
+        foreach (strobe_start[phase][k])
+          check(magnitude(strobe_start[phase][k]) < ui, "a strobe start-up is a UI or more");
       check(strobe_code.size() >= 2 && strobe_code[0] == 0 && strobe_code[strobe_code.size()-1] == 127,
             "strobe_code must run from 0 to 127");
       for (int k = 1; k < strobe_code.size(); k++)
@@ -342,9 +355,11 @@ package pumdq_model_pkg;
       return strobe_delay[phase][k-1] + fraction * (strobe_delay[phase][k] - strobe_delay[phase][k-1]);
     endfunction
 
-    // strobe instant of a sampler from its launching DQS edge (s)
-    function automatic real strobe_instant(int phase, int code);
-      return strobe_delay_at(phase, code) + sampler_aperture[phase];
+    // Strobe instant of a sampler from its launching DQS edge (s), in the given round of four
+    // edges after the burst's first rising one.
+    function automatic real strobe_instant(int phase, int code, int round);
+      real start = round < strobe_start[phase].size() ? strobe_start[phase][round] : 0.0;
+      return strobe_delay_at(phase, code) + sampler_aperture[phase] + start;
     endfunction
 
     function automatic real read_scale(int code, bit terminated);
@@ -443,6 +458,31 @@ package pumdq_model_pkg;
     endfunction
   endclass
 
+  // vref at rxamp's input against the code's settled level: settling after a code change and
+  // rxamp's kick, stepped on the pulse grid
+  class vref_node;
+    real decay, kick, settle, low;
+
+    function new(pumdq_params p);
+      decay = 1.0 - $exp(-p.pulse_dt / p.vref_tau);
+      kick = p.vref_kick;
+      reset(0.0, 0.0);
+    endfunction
+
+    // settled at offset from the code's level with dq at rest
+    function void reset(real offset, real dq);
+      settle = offset;
+      low = dq;
+    endfunction
+
+    // returns vref less the code's level
+    function real step(real dq);
+      settle -= decay * settle;
+      low += decay * (dq - low);
+      return settle + kick * (dq - low);
+    endfunction
+  endclass
+
   // eye measurements
 
   class eye_result;
@@ -535,16 +575,157 @@ package pumdq_model_pkg;
     result.write_threshold = 0.5 * (best_low + best_high);
   endfunction
 
-  // Distance from position to the first crossing of threshold, looking forward (+1) or back (-1)
-  // within limit steps, or -1 when there is none.
+  // The lane bench's read burst: the static and toggling preambles, data bits 0 to
+  // READ_BURST_BITS - 1, every one compared, and the trail.
+  localparam int READ_BURST_BITS = 128;
+  localparam int TOGGLE_PREAMBLE_BITS = 4;
+  localparam int READ_TRAIL_BITS = 16;
+
+  // rxamp output over one read burst sent from idle, on the pulse grid. Data bit k leaves the DRAM
+  // at step first + k ui_steps and DQS edge j, counted from the first toggling one, at
+  // first + (j - TOGGLE_PREAMBLE_BITS) ui_steps. The victim's bits follow PRBS7 from seed and the
+  // aggressors the same sequence 37 and 83 bits on.
+  function automatic void read_burst(pumdq_params p, int zq_code, int vref_code, real amplitude,
+                                     logic [6:0] seed, int count, ref real out[], ref bit bits[],
+                                     output int first);
+    int sent = count + READ_TRAIL_BITS;
+    int pulse = p.read_pulse.size();
+    int length;
+    real dq[];
+    real scale = p.read_scale(zq_code, 1);
+    logic [6:0] victim = seed;
+    logic [6:0] aggressor1 = prbs7_advance(seed, AGGRESSOR1_OFFSET);
+    logic [6:0] aggressor2 = prbs7_advance(seed, AGGRESSOR2_OFFSET);
+    rx_filter filter = new(p);
+    rx_curve curve = new(p, p.vref_v[vref_code]);
+    vref_node vref = new(p);
+    first = int'(1e-9 / p.pulse_dt);
+    length = first + (count + 8) * p.ui_steps + int'(2e-9 / p.pulse_dt);
+    dq = new[length];
+    bits = new[count];
+    foreach (dq[k]) dq[k] = p.read_base;
+    for (int b = 0; b < sent; b++) begin
+      int start = first + b * p.ui_steps;
+      victim = prbs7_step(victim);
+      aggressor1 = prbs7_step(aggressor1);
+      aggressor2 = prbs7_step(aggressor2);
+      if (b < count) bits[b] = victim[0];
+      for (int k = 0; k < pulse && start + k < length; k++) begin
+        if (victim[0]) dq[start + k] += amplitude * p.read_pulse[k];
+        if (aggressor1[0] && k < p.read_xtalk1.size()) dq[start + k] += p.read_xtalk1[k];
+        if (aggressor2[0] && k < p.read_xtalk2.size()) dq[start + k] += p.read_xtalk2[k];
+      end
+    end
+    out = new[length];
+    vref.reset(0.0, scale * dq[0]);
+    filter.reset(curve.at(scale * dq[0]));
+    for (int k = 0; k < length; k++) begin
+      real level = scale * dq[k];
+      out[k] = filter.step(curve.at(level - vref.step(level)));
+    end
+  endfunction
+
+  function automatic real value_at(ref real wave[], input real position);
+    int low = int'($floor(position));
+    real fraction = position - low;
+    if (low < 0) return wave[0];
+    if (low >= wave.size() - 1) return wave[wave.size() - 1];
+    return wave[low] + fraction * (wave[low + 1] - wave[low]);
+  endfunction
+
+  // Crossings of level (grid positions, interpolated) by direction, as meas.edges finds them: a
+  // sample on the level counts as below it.
+  function automatic void crossings(ref real wave[], input real level, output real rising[$],
+                                    output real falling[$]);
+    rising.delete();
+    falling.delete();
+    for (int k = 0; k + 1 < wave.size(); k++) begin
+      bit above = wave[k] > level, next_above = wave[k + 1] > level;
+      if (above != next_above) begin
+        real where = k + (wave[k] - level) / (wave[k] - wave[k + 1]);
+        if (next_above) rising.push_back(where);
+        else falling.push_back(where);
+      end
+    end
+  endfunction
+
+  // offset from expected to the nearest of the ascending times, or 1e30 when there is none
+  function automatic real nearest_offset(ref real times[$], input real expected);
+    int low = 0, high = times.size() - 1;
+    if (times.size() == 0) return 1e30;
+    while (high - low > 1) begin
+      int middle = (low + high) / 2;
+      if (times[middle] <= expected) low = middle;
+      else high = middle;
+    end
+    return magnitude(times[low] - expected) < magnitude(times[high] - expected)
+           ? times[low] - expected : times[high] - expected;
+  endfunction
+
+  // DQ path delay (steps) from the DRAM's edges of bits to the zero crossings of wave, as the lane
+  // measures it: the guess that puts the most crossings of the right direction within a quarter UI
+  // of their edges, then the median offset over the edges with a crossing within half a UI.
+  // Returns 0 when fewer than three quarters of the edges have one.
+  function automatic bit path_delay(ref real wave[], ref bit bits[], input int first, input int ui_steps,
+                                    output real delay);
+    real rising[$], falling[$], edge_time[$], guesses[$], matched[$];
+    bit edge_up[$];
+    real guess = 0;
+    int best = -1;
+    bit previous = 0;
+    delay = 0;
+    crossings(wave, 0.0, rising, falling);
+    foreach (bits[k]) begin
+      if (bits[k] != previous) begin
+        edge_time.push_back(first + k * ui_steps);
+        edge_up.push_back(bits[k]);
+      end
+      previous = bits[k];
+    end
+    if (edge_time.size() < 2) return 0;
+    foreach (edge_time[e]) begin
+      if (edge_up[e]) begin
+        foreach (rising[c])
+          if (rising[c] > edge_time[e] && rising[c] < edge_time[e] + 16 * ui_steps)
+            guesses.push_back(rising[c] - edge_time[e]);
+      end else
+        foreach (falling[c])
+          if (falling[c] > edge_time[e] && falling[c] < edge_time[e] + 16 * ui_steps)
+            guesses.push_back(falling[c] - edge_time[e]);
+    end
+    foreach (guesses[g]) begin
+      int hits = 0;
+      foreach (edge_time[e]) begin
+        real miss = edge_up[e] ? nearest_offset(rising, edge_time[e] + guesses[g])
+                               : nearest_offset(falling, edge_time[e] + guesses[g]);
+        if (magnitude(miss) < ui_steps / 4.0) hits++;
+      end
+      if (hits > best || (hits == best && guesses[g] < guess)) begin
+        best = hits;
+        guess = guesses[g];
+      end
+    end
+    foreach (edge_time[e]) begin
+      real miss = edge_up[e] ? nearest_offset(rising, edge_time[e] + guess)
+                             : nearest_offset(falling, edge_time[e] + guess);
+      if (magnitude(miss) < ui_steps / 2.0) matched.push_back(miss);
+    end
+    if (matched.size() < 0.75 * edge_time.size()) return 0;
+    matched.sort();
+    delay = guess + (matched.size() % 2 ? matched[matched.size() / 2]
+                     : 0.5 * (matched[matched.size() / 2 - 1] + matched[matched.size() / 2]));
+    return 1;
+  endfunction
+
+  // Distance from position to the first crossing of threshold within limit steps, looking forward
+  // (+1) or back (-1), or -1 when there is none.
   function automatic real crossing_distance(ref real wave[], input real position, input int direction,
                                             input real threshold, input real limit);
     real previous_position = position;
-    real previous = periodic_at(wave, position) - threshold;
+    real previous = value_at(wave, position) - threshold;
     int k = direction > 0 ? int'($floor(position)) + 1 : int'($ceil(position)) - 1;
-    if (direction < 0 && $ceil(position) == position) k = int'(position) - 1;
-    while (magnitude(k - position) <= limit) begin
-      real value = periodic_at(wave, k) - threshold;
+    while (magnitude(k - position) <= limit && k >= 0 && k < wave.size()) begin
+      real value = wave[k] - threshold;
       if ((value > 0) != (previous > 0)) begin
         real where = previous_position + (k - previous_position) * previous / (previous - value);
         return magnitude(where - position);
@@ -556,88 +737,77 @@ package pumdq_model_pkg;
     return -1.0;
   endfunction
 
-  // Margins of one sampler at one threshold over the period. Returns 0 when the decisions do
-  // not reproduce the pattern at any lag (closed eye at this strobe).
-  function automatic bit sampler_margins(ref real wave[], ref bit bits[PRBS_PERIOD], input int ui_steps,
-                                         input real offset_steps, input real threshold,
+  // Margins (steps) of one sampler over its strobe instants inside the compared bits at the
+  // slice, window_start to window_stop. Returns 0 (closed) when a decision there differs from the
+  // bit sent or no instant has a crossing on one side.
+  function automatic bit sampler_margins(ref real wave[], ref bit bits[], input real instants[$],
+                                         input real window_start, input real window_stop,
+                                         input int ui_steps, input real threshold,
                                          output real left, output real right);
-    bit decisions[PRBS_PERIOD];
-    bit found = 0;
     left = 1e9;
     right = 1e9;
-    for (int b = 0; b < PRBS_PERIOD; b++)
-      decisions[b] = periodic_at(wave, b * ui_steps + offset_steps) - threshold > 0;
-    for (int lag = 0; lag < PRBS_PERIOD && !found; lag++) begin
-      bit same = 1;
-      for (int b = 0; b < PRBS_PERIOD && same; b++)
-        same = decisions[b] == bits[(b - lag + PRBS_PERIOD) % PRBS_PERIOD];
-      found = same;
+    foreach (instants[k]) begin
+      real position = instants[k];
+      int index = int'($floor((position - window_start) / ui_steps));
+      real back, ahead;
+      if (position < window_start || position >= window_stop) continue;
+      if ((value_at(wave, position) - threshold > 0) != bits[index]) begin
+        left = 0;
+        right = 0;
+        return 0;
+      end
+      back = crossing_distance(wave, position, -1, threshold, ui_steps);
+      ahead = crossing_distance(wave, position, 1, threshold, ui_steps);
+      if (back >= 0 && back < left) left = back;
+      if (ahead >= 0 && ahead < right) right = ahead;
     end
-    if (!found) begin
+    if (left > 1e8 || right > 1e8) begin
       left = 0;
       right = 0;
       return 0;
     end
-    for (int b = 0; b < PRBS_PERIOD; b++) begin
-      real position = b * ui_steps + offset_steps;
-      real back = crossing_distance(wave, position, -1, threshold, ui_steps);
-      real ahead = crossing_distance(wave, position, 1, threshold, ui_steps);
-      if (back >= 0 && back < left) left = back;
-      if (ahead >= 0 && ahead < right) right = ahead;
-    end
     return 1;
   endfunction
 
-  // rxamp output over one period, settled
-  function automatic void read_wave(pumdq_params p, int zq_code, int vref_code, real amplitude,
-                                    ref real out[]);
-    bit bits[PRBS_PERIOD];
-    int n = PRBS_PERIOD * p.ui_steps;
-    real dq[];
-    real scale = p.read_scale(zq_code, 1);
-    rx_filter filter = new(p);
-    rx_curve curve = new(p, p.vref_v[vref_code]);
-    prbs7_period(bits);
-    dq = new[n];
-    foreach (dq[k]) dq[k] = p.read_base;
-    for (int b = 0; b < PRBS_PERIOD; b++) begin
-      int start = b * p.ui_steps;
-      if (bits[b]) add_periodic(dq, p.read_pulse, start, amplitude);
-      if (bits[(b + AGGRESSOR1_OFFSET) % PRBS_PERIOD]) add_periodic(dq, p.read_xtalk1, start, 1.0);
-      if (bits[(b + AGGRESSOR2_OFFSET) % PRBS_PERIOD]) add_periodic(dq, p.read_xtalk2, start, 1.0);
-    end
-    out = new[n];
-    filter.reset(curve.at(scale * dq[0]));
-    for (int pass = 0; pass < 3; pass++)
-      for (int k = 0; k < n; k++) begin
-        real level = curve.at(scale * dq[k]);
-        out[k] = filter.step(level);
-      end
-  endfunction
-
-  // Read eye at each sampler around its strobe instant. lag (s) adds to every strobe instant.
+  // Read eye of each sampler over the lane bench's read burst from seed, sent from idle: every
+  // strobe instant inside the compared bits at the slice, each sampler its own. lag (s) adds to
+  // every strobe instant.
   function automatic void read_eye(pumdq_params p, int zq_code, int vref_code, int strobe_code,
-                                   real lag, eye_result result, real amplitude = 1.0);
-    bit bits[PRBS_PERIOD];
+                                   real lag, eye_result result, real amplitude = 1.0,
+                                   logic [6:0] seed = 7'h7f, int count = READ_BURST_BITS);
     real wave[];
+    bit bits[];
+    int first;
+    real delay, window_start, window_stop;
     real jitter_steps = Q_BER * SIGMA_RJ / p.pulse_dt;
-    prbs7_period(bits);
-    read_wave(p, zq_code, vref_code, amplitude, wave);
+    bit located;
+    read_burst(p, zq_code, vref_code, amplitude, seed, count, wave, bits, first);
+    located = path_delay(wave, bits, first, p.ui_steps, delay);
+    window_start = first + delay;
+    window_stop = first + delay + count * p.ui_steps;
     result.worst_sampler = 0;
     result.worst_estimate = 0;
     for (int s = 0; s < 4; s++) begin
-      real offset_steps = (p.strobe_instant(s, strobe_code) + lag) / p.pulse_dt;
+      real instants[$];
       real left, right, left_high, right_high, left_low, right_low;
       bit open_high, open_low;
       real threshold = p.sampler_offset[s];
       real noise = Q_BER * SIGMA_NOISE;
-      result.open[s] = sampler_margins(wave, bits, p.ui_steps, offset_steps, threshold, left, right);
+      for (int j = s; j < TOGGLE_PREAMBLE_BITS + count + READ_TRAIL_BITS; j += 4)
+        instants.push_back(first + (j - TOGGLE_PREAMBLE_BITS) * p.ui_steps
+                           + (p.strobe_instant(s, strobe_code, j / 4) + lag) / p.pulse_dt);
+      result.open[s] = located && sampler_margins(wave, bits, instants, window_start, window_stop,
+                                                  p.ui_steps, threshold, left, right);
+      if (!located) begin
+        left = 0;
+        right = 0;
+      end
       result.left[s] = left * p.pulse_dt;
       result.right[s] = right * p.pulse_dt;
-      open_high = sampler_margins(wave, bits, p.ui_steps, offset_steps, threshold + noise,
-                                  left_high, right_high);
-      open_low = sampler_margins(wave, bits, p.ui_steps, offset_steps, threshold - noise,
-                                 left_low, right_low);
+      open_high = located && sampler_margins(wave, bits, instants, window_start, window_stop, p.ui_steps,
+                                             threshold + noise, left_high, right_high);
+      open_low = located && sampler_margins(wave, bits, instants, window_start, window_stop, p.ui_steps,
+                                            threshold - noise, left_low, right_low);
       if (open_high && open_low && result.open[s]) begin
         result.left_estimate[s] = ((left_high < left_low ? left_high : left_low) - jitter_steps) * p.pulse_dt;
         result.right_estimate[s] = ((right_high < right_low ? right_high : right_low) - jitter_steps) * p.pulse_dt;

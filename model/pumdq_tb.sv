@@ -202,7 +202,6 @@ module pumdq_tb;
     int zq_live, clocks_used, checked, errors, write_checked, write_mismatches;
     eye_result eyes[BYTES];
     eye_result write = new;
-    int worst_byte = 0;
     bit decided[$];
 
     apply_reset(dram_prbs_seed);
@@ -260,32 +259,14 @@ module pumdq_tb;
       print_int($sformatf("read_bit_mismatches%0d", b), errors);
     end
 
-    // eyes at the trained codes
+    // eyes at the trained codes, over the lane bench's read burst
     for (int b = 0; b < BYTES; b++) begin
       eyes[b] = new;
       read_eye(params, zq_live, vrefs[b], codes[b], dqs_lag_ps * 1e-12, eyes[b], dram_amplitude);
-      if (eyes[b].strobe_margin < eyes[worst_byte].strobe_margin) worst_byte = b;
     end
     print_real("model_write_eye_mv", write.write_height * 1e3);
     print_real("model_write_eye_position_ps", write.write_position * 1e12);
-    print_real("model_read_strobe_margin_ps", eyes[worst_byte].strobe_margin * 1e12);
-    print_real("model_read_margin_left_ps", eyes[worst_byte].margin_left * 1e12);
-    print_real("model_read_margin_right_ps", eyes[worst_byte].margin_right * 1e12);
-    print_int("model_read_worst_byte", worst_byte);
-    print_int("model_read_worst_sampler", eyes[worst_byte].worst_sampler);
-    for (int b = 0; b < BYTES; b++)
-      for (int s = 0; s < 4; s++) begin
-        print_real($sformatf("model_read_left_ps_b%0d_s%0d", b, s), eyes[b].left[s] * 1e12);
-        print_real($sformatf("model_read_right_ps_b%0d_s%0d", b, s), eyes[b].right[s] * 1e12);
-      end
-    begin
-      real estimate = eyes[0].read_margin_ui;
-      for (int b = 1; b < BYTES; b++) if (eyes[b].read_margin_ui < estimate) estimate = eyes[b].read_margin_ui;
-      print_real("read_margin_ui", estimate);
-      print_real("read_margin_estimate_q", Q_BER);
-      print_real("read_margin_estimate_rj_ps", SIGMA_RJ * 1e12);
-      print_real("read_margin_estimate_noise_mv", SIGMA_NOISE * 1e3);
-    end
+    print_eyes(eyes);
     print_real("read_dq_min_mv", (lane0.dq_low < lane1.dq_low ? lane0.dq_low : lane1.dq_low) * 1e3);
     print_real("read_dq_max_mv", (lane0.dq_high > lane1.dq_high ? lane0.dq_high : lane1.dq_high) * 1e3);
     print_int("rx_table_clamps", params.rx_clamps);
@@ -295,6 +276,45 @@ module pumdq_tb;
 
     if (!finished) $fatal(1, "training did not finish within %0d word clocks", TRAIN_LIMIT_CLOCKS);
     if (lane0.overlap_errors + lane1.overlap_errors > 0) $fatal(1, "DRAM read bursts overlapped");
+  endtask
+
+  // Byte 0's read margins, the byte whose codes the transistor lane runs, each byte's samplers,
+  // and the estimate over both bytes.
+  function automatic void print_eyes(eye_result eyes[BYTES]);
+    real estimate = eyes[0].read_margin_ui;
+    print_real("model_read_strobe_margin_ps", eyes[0].strobe_margin * 1e12);
+    print_real("model_read_margin_left_ps", eyes[0].margin_left * 1e12);
+    print_real("model_read_margin_right_ps", eyes[0].margin_right * 1e12);
+    print_int("model_read_worst_sampler", eyes[0].worst_sampler);
+    for (int b = 0; b < BYTES; b++)
+      for (int s = 0; s < 4; s++) begin
+        print_real($sformatf("model_read_left_ps_b%0d_s%0d", b, s), eyes[b].left[s] * 1e12);
+        print_real($sformatf("model_read_right_ps_b%0d_s%0d", b, s), eyes[b].right[s] * 1e12);
+      end
+    for (int b = 1; b < BYTES; b++) if (eyes[b].read_margin_ui < estimate) estimate = eyes[b].read_margin_ui;
+    print_real("read_margin_ui", estimate);
+    print_real("read_margin_estimate_q", Q_BER);
+    print_real("read_margin_estimate_rj_ps", SIGMA_RJ * 1e12);
+    print_real("read_margin_estimate_noise_mv", SIGMA_NOISE * 1e3);
+  endfunction
+
+  // eye case: both bytes' eyes at codes from the command line, as the lane runs them
+  task automatic run_eye();
+    eye_result eyes[BYTES];
+    int zq, vref, strobe;
+    if (!$value$plusargs("zq_code=%d", zq) || !$value$plusargs("vref_code=%d", vref)
+        || !$value$plusargs("strobe_code=%d", strobe))
+      $fatal(1, "the eye case needs +zq_code, +vref_code and +strobe_code");
+    if (zq < 0 || zq > 127 || vref < 0 || vref > 63 || strobe < 0 || strobe > 127)
+      $fatal(1, "a code lies outside its range");
+    for (int b = 0; b < BYTES; b++) begin
+      eyes[b] = new;
+      read_eye(params, zq, vref, strobe, dqs_lag_ps * 1e-12, eyes[b], dram_amplitude);
+    end
+    print_int("zq_code", zq);
+    print_int("vref_code0", vref);
+    print_int("strobe_code0", strobe);
+    print_eyes(eyes);
   endtask
 
   // read eye against strobe code at the mid vref code and the reset ZQ code
@@ -354,9 +374,9 @@ module pumdq_tb;
     pumdq_params bad;
     eye_result eye = new;
     string folder, message;
-    string bad_files[5] = '{"model_bad_garbled.params", "model_bad_truncated.params",
+    string bad_files[6] = '{"model_bad_garbled.params", "model_bad_truncated.params",
                            "model_bad_count.params", "model_bad_missing.params",
-                           "model_bad_order.params"};
+                           "model_bad_order.params", "model_bad_start.params"};
     string zq_files[4] = '{"zq_bad_garbled.params", "zq_bad_missing.params", "zq_bad_count.params",
                           "zq_bad_extra.params"};
     real jitter = Q_BER * SIGMA_RJ * 1e12;
@@ -404,6 +424,24 @@ module pumdq_tb;
     // a lag moves every strobe instant
     read_eye(params, 64, 32, 64, 5e-12, eye);
     expect_real("read_left_lag", eye.left[0] * 1e12, 55.0, 0.01);
+
+    // rxamp's kick on vref with a recovery far slower than the burst: vref rises by a fifth of DQ,
+    // so the first sampler's edges cross 125 mV and move 2.5 ps inward
+    params.vref_kick = 0.2;
+    params.vref_tau = 1e-6;
+    read_eye(params, 64, 32, 64, 0.0, eye);
+    expect_real("read_left_s0_vref_kick", eye.left[0] * 1e12, 47.5, 0.05);
+    expect_real("read_right_s0_vref_kick", eye.right[0] * 1e12, 72.5, 0.05);
+    params.vref_kick = 0.0;
+    params.vref_tau = 1e-9;
+
+    // the second sampler's firing in the third round samples data bit 5, the last 0 before the
+    // lone 1 of bit 6; 10 ps late it sits 35 ps ahead of that edge
+    params.strobe_start[1][2] = 10e-12;
+    read_eye(params, 64, 32, 64, 0.0, eye);
+    expect_real("read_right_s1_strobe_start", eye.right[1] * 1e12, 35.0, 0.01);
+    expect_real("read_left_s1_strobe_start", eye.left[1] * 1e12, 80.0, 0.01);
+    params.strobe_start[1][2] = 0.0;
 
     // a closed eye has no margin
     read_eye(params, 64, 32, 64, 0.0, eye, 0.02);
@@ -475,6 +513,7 @@ module pumdq_tb;
         print_int("zq_open_timeouts", zq_open_timeouts);
       end
       "scan": run_scan();
+      "eye": run_eye();
       "zq": run_zq();
       default: $fatal(1, "unknown case %s", name);
     endcase

@@ -1,6 +1,7 @@
 """Measurements and file handling of the block runs, on made-up waveforms."""
 import math
 import pathlib
+import re
 import sys
 
 import numpy as np
@@ -190,17 +191,44 @@ def phase_crossings(bursts, delays, extra=None):
 def test_strobe_delays_known_answer():
     bursts, _, _, _, _ = blockruns.strobe_schedule([0, 64, 127])
     delays = [300e-12, 320e-12, 305e-12, 318e-12]
-    table = blockruns.strobe_delays(bursts, phase_crossings(bursts, delays))
+    table, start = blockruns.strobe_delays(bursts, phase_crossings(bursts, delays))
     for phase in range(4):
         assert table[phase] == pytest.approx([delays[phase]] * 3, abs=1e-15)
+        assert start[phase] == pytest.approx([0.0] * blockruns.STROBE_START_ROUNDS, abs=1e-15)
 
 
 def test_strobe_delays_longer_than_four_edges():
     bursts, _, _, _, _ = blockruns.strobe_schedule([0, 127])
     delays = [560e-12, 570e-12, 565e-12, 575e-12]
-    table = blockruns.strobe_delays(bursts, phase_crossings(bursts, delays))
+    table, _ = blockruns.strobe_delays(bursts, phase_crossings(bursts, delays))
     assert table[0] == pytest.approx([560e-12, 560e-12], abs=1e-15)
     assert table[3] == pytest.approx([575e-12, 575e-12], abs=1e-15)
+
+
+def test_strobe_start_up_from_the_first_burst():
+    bursts, _, _, _, _ = blockruns.strobe_schedule([0, 64, 127])
+    rising = phase_crossings(bursts, [400e-12] * 4)
+    # in the first burst ph0 runs 20, 4 and 1 ps late in its first rounds and ph90 10 ps early in
+    # its first; a later burst's first edge is left as it is
+    times = bursts[0][1]
+    for round_, late in enumerate([20e-12, 4e-12, 1e-12]):
+        rising[0][rising[0] == times[4 * round_] + 400e-12] += late
+    rising[1][rising[1] == times[1] + 400e-12] -= 10e-12
+    rising[2][rising[2] == bursts[1][1][2] + 400e-12] += 7e-12
+    table, start = blockruns.strobe_delays(bursts, [np.sort(values) for values in rising])
+    assert start[0] == pytest.approx([20e-12, 4e-12, 1e-12], abs=1e-15)
+    assert start[1] == pytest.approx([-10e-12, 0.0, 0.0], abs=1e-15)
+    assert start[2] == pytest.approx([0.0] * 3, abs=1e-15)
+    assert start[3] == pytest.approx([0.0] * 3, abs=1e-15)
+    assert table[0] == table[2] == pytest.approx([400e-12] * 3, abs=1e-15)
+
+
+def test_strobe_first_burst_too_short_fails():
+    bursts, _, _, _, _ = blockruns.strobe_schedule([0, 64])
+    code, times, end = bursts[0]
+    short = [(code, times[:8], end)] + bursts[1:]
+    with pytest.raises(ValueError, match="start-up"):
+        blockruns.strobe_delays(short, phase_crossings(short, [300e-12] * 4))
 
 
 def test_strobe_delays_extra_edge_fails():
@@ -225,8 +253,8 @@ def test_strobe_schedule_changes_codes_only_while_disarmed():
     armed = [(start, end) for (start, level), (end, _) in zip(arm_en, arm_en[1:]) if level == 1]
     for time, _ in changes:
         assert not any(start <= time <= end for start, end in armed)
-    for code, times, end in bursts:
-        assert len(times) == blockruns.STROBE_EDGES
+    for index, (code, times, end) in enumerate(bursts):
+        assert len(times) == (blockruns.STROBE_EDGES if index else blockruns.STROBE_FIRST_EDGES)
         levels = [level for time, level in dqs_t if times[0] <= time <= times[-1]]
         assert levels[0] == 1 and levels[-1] == 0
         assert end < stop
@@ -406,13 +434,23 @@ def test_single_pole_matches_the_exponential():
     assert np.max(np.abs(out[t > 11e-12] - exact)) < 0.03
 
 
+def burst_dq(t):
+    """The rx_step run's dq: the burst's bits from idle with 30 ps edges, 0 to 0.2 V."""
+    times, levels, level = [0.0], [0.0], 0
+    for index, bit in enumerate(blockruns.rx_burst_bits() + [0]):
+        if bit != level:
+            when = blockruns.RX_STEP_AT + index * blockruns.UI
+            times += [when - 15e-12, when + 15e-12]
+            levels += [0.2 * level, 0.2 * bit]
+            level = bit
+    return np.interp(t, times, levels)
+
+
 @pytest.mark.parametrize("delay,tau", [(6e-12, 12e-12), (0.0, 20e-12)])
 def test_rx_dynamics_recovers_delay_and_tau(delay, tau):
     tables = rx_tables()
     t = np.arange(0, blockruns.RX_STEP_STOP, 0.5e-12)
-    at, width = blockruns.RX_STEP_AT, blockruns.RX_STEP_WIDTH
-    dq = np.interp(t, [0, at - 15e-12, at + 15e-12, at + width - 15e-12, at + width + 15e-12],
-                   [0, 0, 0.2, 0.2, 0])
+    dq = burst_dq(t)
     vref = np.full_like(t, 0.1)
     static = blockruns.transfer(tables["rx_dq"], tables["rx_vref"], tables["rx_out"])(dq, vref)
     out = blockruns.single_pole(t, np.interp(t - delay, t, static), [tau])[0]
@@ -420,6 +458,29 @@ def test_rx_dynamics_recovers_delay_and_tau(delay, tau):
     result = blockruns.rx_dynamics(data, tables)
     assert result["rx_delay"][0] == pytest.approx(delay, abs=0.6e-12)
     assert result["rx_tau"][0] == pytest.approx(tau, abs=0.6e-12)
+    assert result["rx_first_edge"] == pytest.approx(0.0, abs=0.3e-12)
+    assert result["vref_kick"][0] == pytest.approx(0.0, abs=1e-6)
+
+
+@pytest.mark.parametrize("kick,settle", [(0.1, 450e-12), (0.005, 4e-9)])
+def test_vref_kick_known_answer(kick, settle):
+    t = np.arange(0, blockruns.RX_STEP_STOP, 1e-12)
+    dq = burst_dq(t)
+    # the ladder still settles by 3 mV from the run's start beside the kick
+    vref = 0.1 + kick * blockruns.high_pass(t, dq, [settle])[0] - 3e-3 * np.exp(-t / settle)
+    found, tau, rms = blockruns.vref_kick(t, dq, vref)
+    assert found == pytest.approx(kick, rel=0.02)
+    assert tau == pytest.approx(settle, rel=0.06)
+    assert rms < 0.05e-3
+
+
+def test_high_pass_steps_as_the_model():
+    t = np.arange(0, 1e-9, 1e-12)
+    v = np.where(t >= 100e-12, 0.2, 0.0)
+    out = blockruns.high_pass(t, v, [50e-12])[0]
+    decay = 1 - math.exp(-1e-12 / 50e-12)
+    assert out[100] == pytest.approx(0.2 * (1 - decay))
+    assert out[150] == pytest.approx(0.2 * (1 - decay) ** 51)
 
 
 def test_rx_dynamics_rejects_a_poor_fit():
@@ -585,10 +646,12 @@ def full_tables():
               "leg_ohm": list(np.linspace(1e7, 438, 128)), "vref_v": list(np.linspace(0.025, 0.175, 64)),
               "vref_zq": [0.105], "vref_oh": [0.2], "zq_offset": [-3e-5],
               "rx_dq": [0.0, 0.1, 0.2], "rx_vref": [0.05, 0.1], "rx_out": [-0.2, 0.2, 0.3, -0.25, -0.1, 0.3],
-              "rx_tau": [10.7e-12], "rx_delay": [0.0], "strobe_code": [0, 64, 127],
+              "rx_tau": [10.7e-12], "rx_delay": [0.0], "vref_kick": [0.1], "vref_tau": [450e-12],
+              "strobe_code": [0, 64, 127],
               "sampler_aperture": [13.9e-12] * 4, "sampler_offset": [0.0] * 4, "arm_delay": [160e-12]}
     for phase in range(4):
         tables[f"strobe_delay{phase}"] = [306e-12, 417e-12, 527e-12]
+        tables[f"strobe_start{phase}"] = [15e-12, 2e-12, 0.5e-12]
     return tables
 
 
@@ -614,6 +677,8 @@ def test_parameter_file_round_trip(tmp_path):
     lambda tables: tables.update(rx_vref=[0.1, 0.05]),
     lambda tables: tables.update(rx_tau=[math.nan]),
     lambda tables: tables.update(arm_delay=[]),
+    lambda tables: tables.update(strobe_start1=[15e-12, 2e-12]),
+    lambda tables: tables.pop("vref_kick"),
     lambda tables: tables.update(extra=[1.0]),
 ])
 def test_parameter_file_refuses_a_broken_table(tmp_path, change):
@@ -713,9 +778,19 @@ def test_zq_deck_step():
     assert swap_time == pytest.approx(2e-9 + blockruns.ZQ_CLOCKS * blockruns.ZQ_CLOCK + 1e-9)
 
 
-def test_rx_step_deck_step():
+def test_rx_step_deck_step_and_burst():
     deck = blockruns.rx_step_deck([ROOT / "cells" / "vref.sp"])
-    assert tran_line(deck) == ["tran 1p 3000p 0 4p uic"]
+    assert tran_line(deck) == [f"tran 1p {blockruns.RX_STEP_STOP * 1e12:.0f}p 0 4p uic"]
+    source = next(line for line in deck.splitlines() if line.startswith("vdq "))
+    corners = re.findall(r"([\d.]+)p \{(\d+)\*", source.split("pwl(")[1])
+    times = [float(time) * 1e-12 for time, _ in corners]
+    levels = [round(float(level)) for _, level in corners]
+    bits = blockruns.rx_burst_bits()
+    assert bits[:7] == [0, 0, 0, 0, 0, 0, 1]
+    for index, bit in enumerate(bits):
+        middle = blockruns.RX_STEP_AT + (index + 0.5) * blockruns.UI
+        assert np.interp(middle, times, levels) == bit
+    assert np.interp(blockruns.RX_STEP_AT - 1e-12, times, levels) == 0
 
 
 @pytest.mark.parametrize("workers", [1, 2])

@@ -187,7 +187,7 @@ def test_phase_spacings_without_a_later_edge_fails():
 def test_energy_of_constant_currents():
     t = np.linspace(0, 40e-9, 4001)
     data = {"time": t, "i(vsup_vdd)": np.full_like(t, -1e-3), "i(vsup_vddq)": np.full_like(t, -2e-3)}
-    figures = lanemeas.measure_energy(data, 0.7, 0.5, 1e-9, 1e-9 + 127 * UI, 20e-9)
+    figures = lanemeas.measure_energy(data, 0.7, 0.5, 1e-9, 1e-9 + lanedeck.READ_COMPARED * UI, 20e-9)
     # 0.7 mW + 1.0 mW over one UI a bit
     assert figures["read_energy_pj_per_bit"] == pytest.approx(1.7e-3 * UI * 1e12)
     assert figures["write_energy_pj_per_bit"] == pytest.approx(1.7e-3 * UI * 1e12)
@@ -219,7 +219,19 @@ def test_strobe_count_known_answer():
     # 8 words fill 17 bytes with the preamble, and a bit-slip of up to 7 bits needs one more
     assert lanedeck.strobe_bytes(8) == 18
     assert lanedeck.strobe_bytes(lanedeck.READ_WORDS) == 20
-    assert lanedeck.strobe_bytes(lanedeck.READ_WORDS) * 8 >= lanedeck.PREAMBLE_BITS + lanedeck.READ_BITS + 7
+    # data bit 0 comes 19 bits into the deserialised stream
+    assert lanedeck.strobe_bytes(lanedeck.READ_WORDS) * 8 >= 19 + lanedeck.READ_COMPARED
+
+
+def test_read_compares_every_data_bit_from_bit_0():
+    timeline = lanedeck.Timeline()
+    launches = timeline.read_launches()
+    assert len(launches) == lanedeck.READ_COMPARED == 128
+    assert launches[0] == pytest.approx(timeline.read_data + lanedeck.DRAM_EDGE / 2)
+    assert np.diff(launches) == pytest.approx(np.full(127, UI))
+    # DQS and data run on for 16 UI or more after the last compared bit
+    last_end = launches[-1] - lanedeck.DRAM_EDGE / 2 + UI
+    assert timeline.read_end - last_end >= lanedeck.POSTAMBLE_BITS * UI
 
 
 def test_timeline_write_first_and_read_enabled_during_it():
@@ -233,7 +245,7 @@ def test_timeline_arm_falls_after_the_count_and_before_the_strobe_stops():
     timeline = lanedeck.Timeline()
     count_end = timeline.toggle_start + lanedeck.strobe_bytes(lanedeck.READ_WORDS) * 1e-9
     assert count_end <= timeline.arm_end < timeline.stop
-    assert timeline.read_last < count_end < timeline.read_end
+    assert timeline.read_launches()[-1] + UI < count_end < timeline.read_end
     assert timeline.stop - timeline.arm_end >= 0.2e-9
 
 
@@ -467,3 +479,132 @@ def test_training_without_a_figure_fails(monkeypatch, name):
     fake_training(monkeypatch, {key: value for key, value in TRAINED.items() if key != name})
     with pytest.raises(ValueError, match=name):
         lane.trained_codes("tt", "header.sp", None, pathlib.Path("train"))
+
+
+# compared bits at the slice
+
+BITS = lanedeck.read_bits()[:lanedeck.READ_COMPARED]
+LAUNCH = 10e-9 + lanedeck.DRAM_EDGE / 2 + UI * np.arange(lanedeck.READ_COMPARED)
+PATH = 250e-12
+
+
+def read_stream(late_rise=0.0, early_fall=0.0, first=8, glitches=()):
+    """Sampler inputs for the compared bits, +-0.2 V with 10 ps edges PATH after their DRAM edges.
+
+    Among the first bits the rising edges come late_rise late and the falling ones early_fall
+    early. The line is low before bit 0 and after the last bit; each glitch is a pulse of 20 ps
+    through zero centred at the given time."""
+    t = np.arange(9e-9, LAUNCH[-1] + 3e-9, 1e-12)
+    v = np.full_like(t, -0.2)
+    level = 0
+    for k, bit in enumerate(list(BITS) + [0]):
+        if bit == level:
+            continue
+        when = (LAUNCH[k] if k < len(BITS) else LAUNCH[-1] + UI) + PATH
+        if k < first:
+            when += late_rise if bit else -early_fall
+        ramp = np.clip((t - when) / 10e-12 + 0.5, 0, 1)
+        v += 0.4 * ramp if bit else -0.4 * ramp
+        level = bit
+    for centre in glitches:
+        v += 0.4 * ((t > centre - 10e-12) & (t < centre + 10e-12))
+    return t, v
+
+
+def mid_bit_instants(sampler, lead=4, trail=16):
+    """Instants of one sampler in the middle of every fourth bit at the slice, the lead and trail
+    firings included."""
+    bits = np.arange(sampler - lead, lanedeck.READ_COMPARED + trail, 4)
+    return LAUNCH[0] + PATH + (bits + 0.5) * UI
+
+
+def margins_ps(t, v):
+    start, stop, delay = lanemeas.compared_window(t, v, LAUNCH, BITS)
+    assert delay == pytest.approx(PATH, abs=0.5e-12)
+    return [tuple(np.array(lanemeas.sampler_margins(t, v, mid_bit_instants(k), (start, stop))) * 1e12)
+            for k in range(4)]
+
+
+def test_compared_window_starts_at_bit_0_at_the_slice():
+    t, v = read_stream()
+    start, stop, delay = lanemeas.compared_window(t, v, LAUNCH, BITS)
+    assert start == pytest.approx(LAUNCH[0] + PATH, abs=0.5e-12)
+    assert stop == pytest.approx(LAUNCH[-1] + PATH + UI, abs=0.5e-12)
+    assert margins_ps(t, v) == [pytest.approx((62.5, 62.5), abs=0.1)] * 4
+
+
+# A glitch between the DRAM's bit 0 and the slice's, and one in the trail, sit beside lead and
+# trail instants, which the compared bits leave out.
+GLITCHES = (LAUNCH[0] + PATH - 1.5 * UI + 15e-12, LAUNCH[-1] + PATH + 2.5 * UI - 15e-12)
+
+
+def test_late_first_rising_edge_sets_the_left_margin():
+    t, v = read_stream(late_rise=20e-12, glitches=GLITCHES)
+    # bit 6 is the burst's first 1, sampled by the third sampler
+    assert BITS[:7] == [0, 0, 0, 0, 0, 0, 1]
+    margins = margins_ps(t, v)
+    assert margins[2] == pytest.approx((42.5, 62.5), abs=0.1)
+    assert margins[0] == margins[1] == margins[3] == pytest.approx((62.5, 62.5), abs=0.1)
+    # the instants from the DRAM's bit 0 on, as the margin took them before, meet the glitches
+    for sampler in (1, 2):
+        later = mid_bit_instants(sampler)
+        assert min(lanemeas.strobe.margins(t, v, later[later > LAUNCH[0]], UI)) < 10e-12
+
+
+def test_early_first_falling_edge_sets_the_right_margin():
+    t, v = read_stream(early_fall=20e-12, glitches=GLITCHES)
+    margins = margins_ps(t, v)
+    assert margins[2] == pytest.approx((62.5, 42.5), abs=0.1)
+    assert margins[0] == margins[1] == margins[3] == pytest.approx((62.5, 62.5), abs=0.1)
+
+
+def test_path_delay_follows_the_median_edge():
+    t, v = read_stream(late_rise=10e-12, first=lanedeck.READ_COMPARED)
+    # every rising edge 10 ps late and none of the falling ones
+    levels = np.diff([0] + BITS)
+    expected = np.median(np.where(levels[levels != 0] > 0, PATH + 10e-12, PATH))
+    assert lanemeas.dq_path_delay(t, v, LAUNCH, BITS) == pytest.approx(expected, abs=0.5e-12)
+
+
+@pytest.mark.parametrize("garble", ["flat", "unrelated", "nan", "short"])
+def test_garbled_sampler_inputs_fail(garble):
+    t, v = read_stream()
+    if garble == "flat":
+        v = np.full_like(t, -0.2)
+    elif garble == "unrelated":
+        v = np.sin(2 * np.pi * t / (3.3 * UI))
+    elif garble == "nan":
+        v[len(v) // 2] = np.nan
+    else:
+        t, v = t[t < LAUNCH[20]], v[t < LAUNCH[20]]
+    with pytest.raises(ValueError):
+        lanemeas.compared_window(t, v, LAUNCH, BITS)
+
+
+def test_no_instant_inside_the_compared_bits_fails():
+    t, v = read_stream()
+    start, stop, _ = lanemeas.compared_window(t, v, LAUNCH, BITS)
+    with pytest.raises(ValueError, match="no strobe instant"):
+        lanemeas.sampler_margins(t, v, [start - 10e-12, stop + 10e-12], (start, stop))
+
+
+def test_read_compare_counts_every_compared_bit():
+    sent = lanedeck.read_bits()
+    preamble = [0, 0, 0, 0]
+    assert lanemeas.compare_read(preamble + sent) == (0, lanedeck.READ_COMPARED)
+    flipped = list(sent)
+    flipped[6] ^= 1
+    assert lanemeas.compare_read(preamble + flipped) == (1, lanedeck.READ_COMPARED)
+
+
+def test_read_compare_with_bits_missing_counts_all_wrong():
+    sent = lanedeck.read_bits()[:lanedeck.READ_COMPARED - 1]
+    assert lanemeas.compare_read(sent) == (lanedeck.READ_COMPARED, 0)
+
+
+def test_vref_move_over_the_compared_bits():
+    t = np.arange(0, 10e-9, 1e-12)
+    vref = 0.1 + 0.004 * (t > 5e-9) - 0.02 * (t < 1e-9)
+    assert lanemeas.vref_move(t, vref, (2e-9, 8e-9)) == pytest.approx(0.004)
+    with pytest.raises(ValueError):
+        lanemeas.vref_move(t, vref, (11e-9, 12e-9))
