@@ -158,13 +158,16 @@ def sampler_margins(t, vdiff, instants, window, ui=UI):
     return strobe.margins(t, vdiff, inside, ui)
 
 
-def vref_move(t, vref, window):
-    """Peak-to-peak of vref over window (V)."""
-    start, stop = window
-    inside = vref[(t >= start) & (t <= stop)]
-    if len(inside) < 2:
-        raise ValueError("vref has fewer than two samples inside the compared bits")
-    return float(np.ptp(inside))
+def vref_move(t, vref, window, idle):
+    """vref's largest move from its idle level over window, and its peak to peak there (V).
+
+    The idle level is vref's mean over idle, which ends as rd_en rises: the ladder's level with
+    rxamp off. rd_en leads the static preamble by 6 word clocks and so overlaps the write burst."""
+    inside = vref[(t >= window[0]) & (t <= window[1])]
+    before = vref[(t >= idle[0]) & (t < idle[1])]
+    if len(inside) < 2 or not len(before):
+        raise ValueError("vref has no samples in the ns before rd_en rises or inside the compared bits")
+    return float(np.max(np.abs(inside - np.mean(before)))), float(np.ptp(inside))
 
 
 def compare_read(received):
@@ -194,7 +197,9 @@ def measure(data, vdd, vddq, apertures, timeline):
     launches = timeline.read_launches()
     start, stop, delay = compared_window(t, vdiff, launches, read_bits()[:READ_COMPARED])
     figures["dq_path_delay_ps"] = delay * 1e12
-    figures["vref_read_move_mv"] = vref_move(t, data["v(xs.vref)"], (start, stop)) * 1e3
+    move, swing = vref_move(t, data["v(xs.vref)"], (start, stop), (timeline.read_enable - 1e-9, timeline.read_enable))
+    figures["vref_read_move_mv"] = move * 1e3
+    figures["vref_read_move_pkpk_mv"] = swing * 1e3
 
     # strobe margin of each sampler at its strobe instants inside the compared bits
     margins = []

@@ -282,10 +282,8 @@ After the logic and the model
 -----------------------------
 
 The lane with its logic and model was run again from a clean clone and read once more, and the
-changed plan was read against the specification. The findings below are those on CI's cost. The
-read-path findings of the same reading (vref's stiffness, the model and training over bursts as
-sent, and the compared bits) are on signoff/pending under model_read_margin until their parts are
-built.
+changed plan was read against the specification. The findings below are those on the read eye's
+model and compared bits and on CI's cost.
 
 .. list-table::
    :header-rows: 1
@@ -296,6 +294,23 @@ built.
      - Severity
      - Fix
      - Test or run
+   * - L12
+     - The model measured a periodic eye, while the lane's margin is set by the first bits after
+       idle, which rise from 0 V and cross vref late.
+     - serious
+     - The model's read eye is taken over the lane's burst as sent from idle, with vref's kick and
+       settling and the strobe path's start-up from the block runs, and the time-domain lane that
+       training runs on carries the same vref and start-up.
+     - model_read_margin at tt, ss and ff (doc/runs/model_read_margin.txt); the logic bench.
+   * - L13
+     - The lane's margin window began at the first compared bit's time at the DRAM, about 250 ps
+       ahead of the slice, so it took in lead bits that the comparison did not check.
+     - serious
+     - One definition of the compared bits, data bits 0 to 127 located at the sampler inputs by the
+       DQ path's delay measured in the same run, for the comparison and every sampler's margin in
+       the lane and in the model.
+     - tests/test_lane.py (late first edges on either side, glitches in the lead and the trail,
+       garbled inputs); prbs_bits and read_strobe_margin.
    * - L14
      - CI cost 205 CPU minutes (234 in the next CI run), so a 2-core machine would need well over an
        hour and a half of simulation against CI's two hours, before the logic's flow is added.

@@ -100,7 +100,9 @@ DQ edge:
    \tau_v \frac{ds}{dt} = -s, \qquad \tau_v \frac{dx}{dt} = v_{dq} - x
 
 A code change adds the old level less the new one to :math:`s`. In idle the line rests at 0 V, so
-a burst's first edges rise from :math:`x = 0` and move vref the most.
+a burst's first edges rise from :math:`x = 0` and move vref the most. :math:`\tau_v` is the slowest
+tail of the vref settling block run's jumps, and :math:`g` is fitted with it to vref in the rx_step
+block run, where the lane's first 40 data bits reach rxamp on the ladder from idle.
 
 rxamp is its DC table, interpolated linearly in DQ and in vref, followed by a delay and one pole:
 
@@ -128,7 +130,8 @@ delay of phase :math:`k`, interpolated linearly between the measured strobe code
 the sampler's aperture. Edge :math:`j` counted from the first rising edge after arm launches phase
 :math:`j \bmod 4` in round :math:`r = \lfloor j/4 \rfloor`. :math:`S_k(r)` is the strobe path's
 start-up after the static preamble, phase :math:`k`'s delay in round :math:`r` less its settled
-one, taken from the block run's first burst at every code and zero from the last measured round on.
+one, taken at every code from the strobe block run's first burst, which follows 2 ns of static
+preamble as the DRAM's bursts do, and zero from the last measured round on.
 
 The block run measures :math:`D_k` with each phase driving its sampler and the deserialiser's phase
 buffers, the only devices of the deserialiser on the phases, because the load on the phases

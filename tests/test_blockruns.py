@@ -455,23 +455,24 @@ def test_rx_dynamics_recovers_delay_and_tau(delay, tau):
     static = blockruns.transfer(tables["rx_dq"], tables["rx_vref"], tables["rx_out"])(dq, vref)
     out = blockruns.single_pole(t, np.interp(t - delay, t, static), [tau])[0]
     data = {"time": t, "v(dq)": dq, "v(vref)": vref, "v(rxp)": out / 2, "v(rxn)": -out / 2}
-    result = blockruns.rx_dynamics(data, tables)
+    result = blockruns.rx_dynamics(data, tables, 3e-9)
     assert result["rx_delay"][0] == pytest.approx(delay, abs=0.6e-12)
     assert result["rx_tau"][0] == pytest.approx(tau, abs=0.6e-12)
     assert result["rx_first_edge"] == pytest.approx(0.0, abs=0.3e-12)
     assert result["vref_kick"][0] == pytest.approx(0.0, abs=1e-6)
 
 
-@pytest.mark.parametrize("kick,settle", [(0.1, 450e-12), (0.005, 4e-9)])
+@pytest.mark.parametrize("kick,settle", [(0.1, 450e-12), (0.004, 3.4e-9)])
 def test_vref_kick_known_answer(kick, settle):
     t = np.arange(0, blockruns.RX_STEP_STOP, 1e-12)
     dq = burst_dq(t)
     # the ladder still settles by 3 mV from the run's start beside the kick
     vref = 0.1 + kick * blockruns.high_pass(t, dq, [settle])[0] - 3e-3 * np.exp(-t / settle)
-    found, tau, rms = blockruns.vref_kick(t, dq, vref)
-    assert found == pytest.approx(kick, rel=0.02)
-    assert tau == pytest.approx(settle, rel=0.06)
-    assert rms < 0.05e-3
+    found, rms = blockruns.vref_kick(t, dq, vref, settle)
+    assert found == pytest.approx(kick, rel=1e-6)
+    assert rms < 1e-9
+    # the wrong time constant leaves a residue
+    assert blockruns.vref_kick(t, dq, vref, 2 * settle)[1] > 1e-6
 
 
 def test_high_pass_steps_as_the_model():
@@ -489,7 +490,7 @@ def test_rx_dynamics_rejects_a_poor_fit():
     data = {"time": t, "v(dq)": np.full_like(t, 0.1), "v(vref)": np.full_like(t, 0.1),
             "v(rxp)": 0.1 * np.sin(2 * np.pi * t / 100e-12), "v(rxn)": np.zeros_like(t)}
     with pytest.raises((blockruns.BlockRunError, ValueError)):
-        blockruns.rx_dynamics(data, tables)
+        blockruns.rx_dynamics(data, tables, 3e-9)
 
 
 # Codes and tables from the logs
@@ -538,7 +539,7 @@ def legs_run(leg_settle=20e-12):
 
 def ladder_run(settle=50e-12):
     """Ladder level stepping as in the ladder deck, each code settling with this constant."""
-    t = np.arange(0, blockruns.ladder_holds()[1], 2e-12)
+    t = np.arange(0, blockruns.ladder_holds()[1] + 10e-12, 10e-12)
     starts, _ = blockruns.ladder_holds()
     ladder = np.zeros_like(t)
     for code, start in enumerate(starts):
@@ -575,7 +576,7 @@ def test_parse_ladder_known_answer():
 
 def test_parse_ladder_fails_on_an_unsettled_ladder_or_missing_taps():
     with pytest.raises(blockruns.BlockRunError, match="vref"):
-        blockruns.parse_ladder(ladder_run(settle=3e-9), "fixed_taps 0.2 0.105\n")
+        blockruns.parse_ladder(ladder_run(settle=10e-9), "fixed_taps 0.2 0.105\n")
     with pytest.raises(blockruns.BlockRunError):
         blockruns.parse_ladder(ladder_run(), "")
     with pytest.raises(blockruns.BlockRunError):
@@ -597,7 +598,19 @@ def test_legs_and_ladder_decks_step_their_codes_on_breakpoints():
     assert len([line for line in ladder.splitlines() if line.startswith("vc")]) == 6
     assert "tran 1p 66000p 0 20p uic" in legs
     stop = blockruns.ladder_holds()[1]
-    assert f"tran 1p {stop * 1e12:.0f}p 0 100p uic" in ladder
+    assert f"tran 10p {stop * 1e12:.0f}p 0 500p uic" in ladder
+
+
+def test_ladder_count_ic_starts_each_tree_node_at_its_first_code():
+    line = blockruns.ladder_count_ic("xvref")
+    values = dict(word.split("=", 1) for word in line.split()[1:])
+    assert values["v(vref)"] == f"{{{10.5 / 210:.4f}*vddq}}"
+    assert values["v(xvref.t63)"] == f"{{{73.5 / 210:.4f}*vddq}}"
+    # a3 first serves code 6, b3 code 12, f1 code 32
+    assert values["v(xvref.a3)"] == f"{{{16.5 / 210:.4f}*vddq}}"
+    assert values["v(xvref.b3)"] == f"{{{22.5 / 210:.4f}*vddq}}"
+    assert values["v(xvref.f1)"] == f"{{{42.5 / 210:.4f}*vddq}}"
+    assert len(values) == 1 + 64 + 32 + 16 + 8 + 4 + 2
 
 
 def test_header_values(tmp_path):

@@ -604,7 +604,17 @@ def test_read_compare_with_bits_missing_counts_all_wrong():
 
 def test_vref_move_over_the_compared_bits():
     t = np.arange(0, 10e-9, 1e-12)
-    vref = 0.1 + 0.004 * (t > 5e-9) - 0.02 * (t < 1e-9)
-    assert lanemeas.vref_move(t, vref, (2e-9, 8e-9)) == pytest.approx(0.004)
+    # idle at 100 mV, 20 mV lower before it and 4 mV up then 1.4 mV down inside the window
+    vref = 0.1 - 0.02 * (t < 1e-9) + 0.004 * ((t > 5e-9) & (t < 6e-9)) - 0.0014 * (t > 7e-9)
+    move, swing = lanemeas.vref_move(t, vref, (4e-9, 8e-9), (2e-9, 3e-9))
+    assert move == pytest.approx(0.004)
+    assert swing == pytest.approx(0.0054)
+    move, _ = lanemeas.vref_move(t, 0.1 - 0.0014 * (t > 7e-9), (4e-9, 8e-9), (2e-9, 3e-9))
+    assert move == pytest.approx(0.0014)
+
+
+@pytest.mark.parametrize("window, idle", [((11e-9, 12e-9), (2e-9, 3e-9)), ((4e-9, 8e-9), (-2e-9, -1e-9))])
+def test_vref_move_without_samples_fails(window, idle):
+    t = np.arange(0, 10e-9, 1e-12)
     with pytest.raises(ValueError):
-        lanemeas.vref_move(t, vref, (11e-9, 12e-9))
+        lanemeas.vref_move(t, np.full_like(t, 0.1), window, idle)

@@ -33,8 +33,9 @@ Every figure below is from the CI run of this release (2026-12-22 18:26, commit 
 marked schematic (transistor decks in ngspice with the kit's BSIM-CMG models, junction areas from one
 rule and 0.15 fF of wire on every local net) or model (the real-number model under Verilator, with its
 parameters from block runs at the same corner). At each corner the lane bench runs the block runs,
-builds the model with the logic, trains, and then runs one PRBS7 period written and one read through
-pads and channel in one ngspice run at the codes that training found for byte 0. The other benches
+builds the model with the logic, trains, and then runs one PRBS7 period written and a read burst
+whose data bits 0 to 127 are compared, through pads and channel in one ngspice run at the codes that
+training found for byte 0. The other benches
 make their own block runs and training where they need a code. Nothing is extracted from a layout: on
 ASAP7 no analog block is drawn, and the wire-load shifts below stand in for layout.
 
@@ -126,7 +127,7 @@ stopped, then running.
 A fresh machine needs ngspice 45 with the BSIM-CMG OSDI model, the ASAP7 kit under PDK_ROOT, Python 3
 with numpy, matplotlib and pytest, Verilator 5, Icarus Verilog, Yosys with read_slang, and `signoff`,
 the project's sign-off tool. The lane at the typical corner (block runs, the model and training, then
-one PRBS7 period read and one written through pads and channel on transistors):
+one PRBS7 period written and 128 bits read through pads and channel on transistors):
 
     make lane
 
