@@ -359,3 +359,25 @@ VREF, second round
 - A time constant fitted on every code write of the vref bench failed on the two-code steps,
   whose first 0.5 ns is charge shared with the tree nodes of the new path. Only jumps of half the
   range or more are fitted.
+
+Read burst in the lane and the model
+------------------------------------
+
+- A read burst of 8 words lost data bits 125 to 127 in the lane. Data bit 0 arrives 19 bits into
+  the deserialised stream (two bytes and the bit-slip of 3), and the strobe count ends two bytes
+  after the data bytes from the first rclk edge, so 128 bits deliver 125. The lane sends 9 words
+  and compares data bits 0 to 127. In the model data bit 0 arrives 3 bits into the stream, so the
+  transistor deserialiser delivers two bytes more ahead of the data than the model's, and a burst
+  of N words on silicon would lose its last 3 bits to the logic's count. This is open.
+- At ff the lane's div4 puts out one ph0 and one ph90 edge when arm rises, 1.7 ns ahead of the
+  toggling preamble, and then starts on the first toggling edge with ph180, two edges out of the
+  order that the model and the strobe block run have. The old vref's lanes show it too. This is
+  open.
+- With vref's settling after a code write taken as an offset on DQ, a jump of the vref sweep put
+  the model's rxamp input 76 mV below its table and stopped training on the table's assertion. The
+  model takes the table again at the settling level every 2 mV, so only rxamp's kick, under 1 mV on
+  the stiff vref, goes through the offset.
+- The strobe block run's first burst, after 2 ns of static preamble from DQS_t parked high, gives
+  phase 1 a start-up of -5.6, -1.2 and -0.3 ps over three rounds at tt, while the lane's, after the
+  write and 2.5 ns of idle, is -9.5, -3.3, -2.7 and -1.5 ps. Sampler 1's instant at data bit 6 sits
+  in the third round, so the model reads its left margin about 2 ps high. This is open.
