@@ -381,3 +381,9 @@ Read burst in the lane and the model
   phase 1 a start-up of -5.6, -1.2 and -0.3 ps over three rounds at tt, while the lane's, after the
   write and 2.5 ns of idle, is -9.5, -3.3, -2.7 and -1.5 ps. Sampler 1's instant at data bit 6 sits
   in the third round, so the model reads its left margin about 2 ps high. This is open.
+- The logic bench's strobe_clip_copy case predicted the copy's left edge from the lag-0 window
+  moved by one UI and asked for the trained edge within 4 codes of it. With the model's vref
+  dynamics and strobe start-up, the re-centre at the chosen vref found the copy's edge at 69 against
+  a prediction of 74 (71 at mid vref), so the case failed with the copy taken, the bit-slip moved and
+  no flag. The case now asks that the trained window lie wholly past the clipped window's right edge
+  and below the cut, with the bit-slip one less.

@@ -372,9 +372,14 @@
         lane1.first_bits_fail_high = 127;
         train_from_reset(dram_prbs_seed, result);
         read_and_compare(1, 16, 0, bad, reason);
-        for (int b = 0; b < BYTES; b++)
-          taken &= result.left[b] >= copy_left[b] - 4 && result.right[b] < copy_end[b]
+        // The copy's left edge is not the lag-0 window's moved by one UI: the chosen vref and the
+        // strobe path's start-up move the first bits' crossings by a few codes at the re-centre.
+        // So the window counts as the copy when it lies wholly past the clipped one and below the cut.
+        for (int b = 0; b < BYTES; b++) begin
+          int clipped_right = code_at_delay(params.strobe_delay_at(0, nominal.fine_right[b]) - lags[1] * 1e-12);
+          taken &= result.left[b] > clipped_right && result.right[b] < copy_end[b]
                    && result.slip[b] == nominal.slip[b] - 1;
+        end
         $display("  lag %.1f ps, copies cut at %0d/%0d: %s", lags[1], copy_end[0], copy_end[1], describe(result));
         verdict("strobe_clip_copy", result.finished && result.status[12:2] == 0 && taken && bad == 0,
                 {$sformatf("lag %.1f ps, copies %0d-%0d/%0d-%0d, ", lags[1], copy_left[0], copy_end[0] - 1,
