@@ -745,13 +745,25 @@ READ_MAXIMUM = 3e-12
 XTALK_MAXIMUM = 6e-12
 
 
+# The supply ramp kicks the pad, and the channel's loss branches give the kick back slowly. With
+# the victim at 1 ns the base read 14 uV off the operating point, at 2 ns 3.5 uV.
+READ_VICTIM = 2e-9
+
+
 def read_deck(includes, code):
     """DRAM read driver through the channel into the controller DQ pad, a lone 1 on the victim,
-    then on each aggressor."""
-    victim, first, second = 1e-9, 1e-9 + EVENT_SPACING, 1e-9 + 2 * EVENT_SPACING
+    then on each aggressor.
+
+    With rxamp on the pad the operating point needs gmin stepping at some ZQ codes and not at
+    their neighbours, so the run starts from zero (uic) with the supplies, the code, rxamp's
+    enable and its vref ramped together."""
+    victim = READ_VICTIM
+    first, second = victim + EVENT_SPACING, victim + 2 * EVENT_SPACING
     stop = second + PULSE_LENGTH + 0.1e-9
+    ramp = f"{SUPPLY_RAMP * 1e12:g}p"
     lines = ["blockruns: read pulse responses through the channel", *include_lines(includes), "",
-             "vsup_vdd vdd 0 {vdd}", "vsup_vddq vddq 0 {vddq}", "", "* DRAM end"]
+             f"vsup_vdd vdd 0 pwl(0 0 {ramp} {{vdd}})", f"vsup_vddq vddq 0 pwl(0 0 {ramp} {{vddq}})", "",
+             "* DRAM end"]
     for name, when in (("dq", victim), ("a1", first), ("a2", second)):
         lines.append(f"vdram_{name} src_{name} 0 {pwl(lone_one(when, DRAM_HIGH, DRAM_EDGE))}")
         lines.append(f"xdram_{name} src_{name} far_{name} 0 dram_drive")
@@ -764,15 +776,15 @@ def read_deck(includes, code):
               "xchan near_a1 dq near_a2 near_dqst near_dqsc far_a1 far_dq far_a2 far_dqst far_dqsc 0 channel",
               "", "* controller DQ pad: pad and clamps, the 16 legs on the code, rxamp",
               "xesd dq vddq 0 esd",
-              *static_bits("zq", code, 7, CLOCK_OHM),
+              *static_bits("zq", code, 7, CLOCK_OHM, ramped=True),
               "vgpu gpu 0 0", "vgtu gtu 0 0", "vgtd gtd 0 0",
               "xdrv gpu gtu gtd zq0 zq1 zq2 zq3 zq4 zq5 zq6 dq vddq 0 txdrv",
               "* rxamp as the pad's load, its vref held at the middle of the ladder",
-              "vvref vref_s 0 {0.2*vddq}", "rvref vref_s vref 2k", "cvref vref 0 20f",
-              "ven en 0 {vdd}",
+              f"vvref vref_s 0 pwl(0 0 {ramp} {{0.2*vddq}})", "rvref vref_s vref 2k", "cvref vref 0 20f",
+              f"ven en 0 pwl(0 0 {ramp} {{vdd}})",
               "xrx dq vref en rxp rxn vdd 0 rxamp",
               "crxp rxp 0 20f", "crxn rxn 0 20f", ""]
-    lines += tran_control(stop, ["v(dq)", "v(far_dq)"], PULSE_DT, READ_MAXIMUM)
+    lines += tran_control(stop, ["v(dq)", "v(far_dq)"], PULSE_DT, READ_MAXIMUM, uic=True)
     return "\n".join(lines), (victim, first, second)
 
 
@@ -1003,8 +1015,9 @@ STROBE_PREAMBLE = 0.5e-9        # static preamble (DQS_c high) ahead of the firs
 STROBE_EDGES = 8                # edges a burst; the last four are measured, one a phase
 STROBE_DRAIN = 0.7e-9           # after the last edge, longer than the path's delay at code 127
 STROBE_REARM = 0.5e-9           # arm_en low, code change, arm_en high, then the next burst
-# Bias starts in up to 8.3 ns (ss, -40 C) and needs a step of 20 ps or less.
+# Bias starts in up to 8.3 ns (ss, -40 C).
 STROBE_POWER_UP = 12e-9
+STROBE_POWER_UP_STEP = 5e-12
 
 
 def strobe_schedule(codes):
@@ -1050,6 +1063,8 @@ def strobe_deck(includes, code, codes, state=None):
     c_points = [(time, 1.0 - level) for time, level in t_points]
 
     def logic(name, points):
+        if not state:
+            points = with_supply_ramp(points)
         return [ngrun.pwl_source(f"lg_{name}", f"{name}_s", "0", points, "vdd"),
                 f"rlg_{name} {name}_s {name} {SOURCE_OHM}"]
 
@@ -1072,14 +1087,16 @@ def strobe_deck(includes, code, codes, state=None):
                                          [(time, (value >> bit) & 1) for time, value in changes]))
     lines += strobe_path_lines(includes, [(t, round(DRAM_HIGH * v, 9)) for t, v in t_points],
                                [(t, round(DRAM_HIGH * v, 9)) for t, v in c_points],
-                               static_bits("zq", code, 7, CLOCK_OHM))
+                               static_bits("zq", code, 7, CLOCK_OHM, ramped=not state))
     method = STROBE_METHOD if state else "method=gear maxord=2"
     lines += ["", f".options {method}", ".options klu", ""]
     if not state:
-        # Steps of 10 ps and more ended in a time step too small while whole samplers loaded the
-        # phases. Without their latches 20 ps steps power up at tt, ss, ff and ff 105 C, but 40 ps
-        # steps stop at tt and ff. At ss -40 C the 20 ps power-up has stopped at rd_en as well.
-        return "\n".join(lines + settle_control(STROBE_POWER_UP, 20e-12)), None
+        # ph0 and ph90 rise with the supplies while div4's converters have no current, and fall
+        # once when the bias reaches them. At 20 ps steps the run stopped there on a time step
+        # too small at 24 to 46 of the ZQ codes 32 to 96 at -40 C and at up to 9 at 25 and
+        # 105 C, and at 10 ps at one code in 455. trtol 1, backward Euler and a larger gmin did
+        # not help.
+        return "\n".join(lines + settle_control(STROBE_POWER_UP, STROBE_POWER_UP_STEP)), None
     lines += strobe_start_lines(state)
     lines += tran_control(stop, ["v(dqs_t)", "v(dqs_c)", "v(arm)", "v(arm_en)", "v(ph0)", "v(ph90)",
                                  "v(ph180)", "v(ph270)"], PULSE_DT, STROBE_STEP)

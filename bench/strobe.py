@@ -52,7 +52,7 @@ COARSE_SETTLE = COARSE_SLOT - 2 * UI
 SWEEP_METHOD = "method=trap"
 SWEEP_STEP = 3.5e-12
 POWER_UP = br.STROBE_POWER_UP
-POWER_UP_STEP = 20e-12
+POWER_UP_STEP = br.STROBE_POWER_UP_STEP
 SETTLED_DRIFT = 1e-3
 
 # Ripple
@@ -129,9 +129,10 @@ def source_corners(levels, high, invert=False):
     return [(time, round(value, 9)) for time, value in points]
 
 
-def logic_source(name, changes, supply="vdd"):
-    """A CMOS logic input through LOGIC_OHM, from its (time, level) changes."""
-    points = br.edge_points(changes, LOGIC_EDGE)
+def logic_source(name, changes, supply="vdd", power_up=False):
+    """A CMOS logic input through LOGIC_OHM, from its (time, level) changes. In a power-up the
+    input holds one level, which rises with the supplies."""
+    points = br.with_supply_ramp(changes) if power_up else br.edge_points(changes, LOGIC_EDGE)
     return [ngrun.pwl_source(f"lg_{name}", f"{name}_s", "0", points, supply),
             f"rlg_{name} {name}_s {name} {LOGIC_OHM}"]
 
@@ -171,15 +172,16 @@ def path_deck(includes, zq_code, plan, ripple=False, step=SWEEP_STEP, method=SWE
     # under ripple the static inputs come from the rippling vdd node, as the logic's would
     changes = plan.changes if state else plan.changes[:1]
     lines += ["", "* enables and the strobe code"]
-    lines += logic_source("arm_en", [(0, 0), (ARM_EN, 1)] if state else [(0, 0)])
+    lines += logic_source("arm_en", [(0, 0), (ARM_EN, 1)] if state else [(0, 0)], power_up=not state)
     if ripple:
         lines += tied("rd_en", 1)
         for bit in range(7):
             lines += tied(f"sc{bit}", (plan.codes[0] >> bit) & 1)
     else:
-        lines += logic_source("rd_en", [(0, 1)])
+        lines += logic_source("rd_en", [(0, 1)], power_up=not state)
         for bit in range(7):
-            lines += logic_source(f"sc{bit}", [(time, (code >> bit) & 1) for time, code in changes])
+            lines += logic_source(f"sc{bit}", [(time, (code >> bit) & 1) for time, code in changes],
+                                  power_up=not state)
 
     levels = plan.dqs_levels() if state else []
     zq_lines = [line for bit in range(7) for line in tied(f"zq{bit}", (zq_code >> bit) & 1, GATE_OHM)]

@@ -354,8 +354,18 @@ def test_strobe_deck_sources_set_breakpoints_only_on_the_pair():
     dqst = next(line for line in deck.splitlines() if line.startswith("vdram_dqst"))
     assert f"{(first - 15e-12) * 1e12:.4f}p 0 {(first + 15e-12) * 1e12:.4f}p 0.4" in dqst
     power_up, _ = blockruns.strobe_deck(includes, 63, [0, 127])
-    ramps = [line.split()[0] for line in power_up.splitlines() if "pwl(" in line.lower()]
-    assert ramps == ["vsup_vdd", "vsup_vddq", "vdram_dqst", "vdram_dqsc"]
+    ramps = [line.split()[0] for line in power_up.splitlines() if "pwl(" in line.lower() and line[0] not in "b"]
+    assert ramps == ["vsup_vdd", "vsup_vddq", "vdram_dqst", "vdram_dqsc", *(f"vb_zq{bit}" for bit in range(7))]
+
+
+def test_strobe_power_up_raises_its_inputs_with_the_supplies():
+    power_up, _ = blockruns.strobe_deck([ROOT / "cells" / "slice.sp", *CELLS], 63, [0, 127])
+    lines = power_up.splitlines()
+    rd_en = next(line for line in lines if line.startswith("blg_rd_en "))
+    assert "0.0000p, {0*vdd}, 100.0000p, {1*vdd}" in rd_en
+    assert "vb_zq0 zq0_s 0 pwl(0 0 100p {1*vdd})" in lines and "vb_zq6 zq6_s 0 pwl(0 0 100p {0*vdd})" in lines
+    run, _ = blockruns.strobe_deck([ROOT / "cells" / "slice.sp", *CELLS], 63, [0, 127], {"ibias": 0.3})
+    assert "vb_zq0 zq0_s 0 {1*vdd}" in run.splitlines()
 
 
 def test_strobe_deck_holds_the_path_and_guesses_the_line():
@@ -672,8 +682,9 @@ def test_aperture_deck_searches_and_records_at_one_step():
 
 def test_pulse_decks_steps():
     includes = [ROOT / "cells" / "vref.sp"]
-    read, _ = blockruns.read_deck(includes, 63)
-    assert tran_line(read) == ["tran 1p 16500p 0 3p"]
+    read, times = blockruns.read_deck(includes, 63)
+    assert tran_line(read) == ["tran 1p 17500p 0 3p uic"]
+    assert times == (2e-9, 2e-9 + blockruns.EVENT_SPACING, 2e-9 + 2 * blockruns.EVENT_SPACING)
     xtalk, _ = blockruns.write_xtalk_deck(includes, 63, 0.58)
     assert tran_line(xtalk) == ["tran 1p 11300p 0 6p"]
     write, times = blockruns.write_deck(includes, 63, {"vpu": 0.58, "dq": 0.1})
@@ -738,11 +749,21 @@ def test_run_blocks_starts_with_the_legs_and_stops_on_their_failure(tmp_path, mo
     assert not (tmp_path / "run" / "params.txt").exists()
 
 
-def test_strobe_power_up_steps_20_ps_and_records_the_last_ns():
+def test_strobe_power_up_steps_5_ps_and_records_the_last_ns():
     includes = [ROOT / "cells" / "slice.sp", *CELLS]
     deck, bursts = blockruns.strobe_deck(includes, 63, [0, 127])
     assert bursts is None
-    assert [line for line in deck.splitlines() if line.startswith("tran ")] == ["tran 10p 12n 11n 20p uic"]
+    assert [line for line in deck.splitlines() if line.startswith("tran ")] == ["tran 10p 12n 11n 5p uic"]
+
+
+def test_read_deck_starts_from_ramped_supplies():
+    """No operating point: supplies, code, enable and vref rise together from zero."""
+    deck, _ = blockruns.read_deck([ROOT / "cells" / "vref.sp"], 62)
+    lines = deck.splitlines()
+    assert "vsup_vdd vdd 0 pwl(0 0 100p {vdd})" in lines and "vsup_vddq vddq 0 pwl(0 0 100p {vddq})" in lines
+    assert "vb_zq0 zq0_s 0 pwl(0 0 100p {0*vdd})" in lines and "vb_zq1 zq1_s 0 pwl(0 0 100p {1*vdd})" in lines
+    assert "ven en 0 pwl(0 0 100p {vdd})" in lines and "vvref vref_s 0 pwl(0 0 100p {0.2*vddq})" in lines
+    assert not any(line.startswith((".nodeset", ".ic")) for line in lines)
 
 
 def test_strobe_run_integrates_by_trap_and_its_power_up_by_gear():

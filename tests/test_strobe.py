@@ -394,13 +394,15 @@ def test_the_power_up_parks_the_pair_at_the_first_code_without_ripple():
         assert not any(" sin(" in line for line in lines)
         assert "vdram_dqst src_dqst 0 pwl(0.0000p 0.18)" in lines
         assert "vdram_dqsc src_dqsc 0 pwl(0.0000p 0.22)" in lines
-        assert "vlg_arm_en arm_en_s 0 {0*vdd}" in lines
+        assert any(line.startswith("blg_arm_en arm_en_s 0 v = pwl(time, ") for line in lines)
         assert ".options method=gear maxord=2" in lines
-        assert "tran 10p 12n 11n 20p uic" in lines
+        assert "tran 10p 12n 11n 5p uic" in lines
         assert not any(line.startswith((".ic", ".nodeset")) for line in lines)
+    # the inputs rise with the supplies
     lines = strobe.path_deck(INCLUDES, 80, plan).splitlines()
-    assert [line for line in lines if line.startswith("vlg_sc")] == \
-        [f"vlg_sc{bit} sc{bit}_s 0 {{{(5 >> bit) & 1}*vdd}}" for bit in range(7)]
+    for name, level in [("rd_en", 1)] + [(f"sc{bit}", (5 >> bit) & 1) for bit in range(7)]:
+        source = next(line for line in lines if line.startswith(f"blg_{name} "))
+        assert f"0.0000p, {{0*vdd}}, 100.0000p, {{{level}*vdd}}" in source
 
 
 def test_the_plan_starts_from_the_power_up_state():
