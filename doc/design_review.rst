@@ -294,6 +294,16 @@ model and compared bits and on CI's cost.
      - Severity
      - Fix
      - Test or run
+   * - L11
+     - vref had 20 fF and about 12 kohm of source, so rxamp's input pair moved it 12 mV at DQ edges
+       and 24 mV pk-pk over a read burst at tt, and the first ones after the static preamble crossed a
+       raised threshold late.
+     - serious
+     - An 18 ohm ladder step, a select tree sized for about 2 kohm at ss and 1.5 pF on vref (rxamp's
+       kick is 0.7 to 0.9 fC an edge with vref held, not 0.25 fC), 2.9 kohm at most and a time constant
+       of 5.05 ns at ss with the passives' spread, 0.17 mA at most.
+     - The vref bench's own rows (two-code step, full-range jumps both ways, current, kick) at tt, ss
+       and ff, and the lane's vref_read_move row (doc/runs/vref_stiff.txt); model_read_margin.
    * - L12
      - The model measured a periodic eye, while the lane's margin is set by the first bits after
        idle, which rise from 0 V and cross vref late.
@@ -311,6 +321,34 @@ model and compared bits and on CI's cost.
        the lane and in the model.
      - tests/test_lane.py (late first edges on either side, glitches in the lead and the trail,
        garbled inputs); prbs_bits and read_strobe_margin.
+   * - L15, L19
+     - A strobe window clipped at code 0 was centred as found, and a window whose edge the chosen vref
+       pushes to code 0 at the re-centre escaped the rule.
+     - minor
+     - A window with an edge within an eighth of its width of code 0 or 127 is clipped. The coarse
+       sweep takes the first run that is not, which is the copy one UI away where the line holds one,
+       and the bit-slip moves with it. Otherwise the window is centred and STROBE_CLIPPED is set.
+     - The logic bench's strobe_clip_code0, strobe_edge_code2 and strobe_clip_copy cases
+       (doc/runs/training_burst.txt); each fails on the logic before the change.
+   * - L16
+     - The self-synchronising checker masked data bits 0 to 6 of every training burst, which are the
+       bits that set the margin.
+     - serious
+     - Training compares every data bit of the burst from data bit 0 with PRBS7 from the TRAIN_SEED
+       register at eight bit offsets and keeps the best, which gives the bit-slip. The checker serves
+       the PRBS test mode only.
+     - The logic bench's first_bits_fail case (bits 0 to 6 inverted over part of the window); the
+       model bench at tt, ss and ff.
+   * - L17, L18
+     - The training table counted a continuous stream and a ZQ search that stops short of its
+       time-out, and vref's settling was asked over 12 ns for a one-code step.
+     - serious
+     - A vref point is requested every 20 word clocks (7.1 word clocks from a two-code step to the
+       first compared bit), and the next burst starts 16 word clocks or more after a vref jump. The
+       worst case of the sequencer as built is 3555 word clocks (3611 at the largest read latency),
+       65 above the plan's table, which leaves out each step's last result.
+     - training_time at tt, ss and ff (2947 to 3075 word clocks in the model); the logic bench's
+       zq_pinned case prints 3218; the vref bench's settling rows.
    * - L14
      - CI cost 205 CPU minutes (234 in the next CI run), so a 2-core machine would need well over an
        hour and a half of simulation against CI's two hours, before the logic's flow is added.
