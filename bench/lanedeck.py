@@ -22,7 +22,7 @@ PERIOD = 127
 WRITE_LEAD = 16
 WRITE_WORDS = 18               # 144 bits: lead, one period, trail
 # Data bit 0 arrives 19 bits into the deserialised stream (two bytes and the bit-slip), and the
-# strobe count holds the data bytes and two more from the first rclk edge, so the burst carries
+# strobe count holds the data bytes and three more from the first rclk edge, so the burst carries
 # 9 words for data bits 0 to 127 to be compared.
 READ_WORDS = 9
 READ_BITS = 16 * READ_WORDS
@@ -43,8 +43,8 @@ SLICE_PORTS = ("d0 d1 d2 d3 d4 d5 d6 d7 ck0 ck90 ck180 ck270 rst_n wr_en odt_en 
 
 
 def strobe_bytes(words):
-    """Bytes in a read burst's strobe count, from the first rclk edge: the data, the preamble and a bit-slip."""
-    return 2 * words + 2
+    """rclk edges in a read burst's strobe count, from the first: two before the first byte, the data and a bit-slip."""
+    return 2 * words + 3
 
 
 @dataclass(frozen=True)
@@ -67,8 +67,8 @@ class Timeline:
     read_lead_time: float = 6 * WORD_CLOCK  # rd_en ahead of the static preamble
     # The first rclk edge follows the DRAM's first toggling edge by the flight and the strobe
     # path (0.5 ns at tt), and edge k about k - 0.5 ns after it. arm_en falls arm_lag after the
-    # strobe count's byte time, so between the count's last rclk edge and the next one for a
-    # path of 0 to 0.9 ns, as the logic drops it on that edge.
+    # strobe count's byte time, so after the count's last rclk edge for a path of 0 to 0.9 ns,
+    # as the logic drops it on that edge. That edge is the burst's last, as DQS stops 4 UI later.
     arm_lag: float = 0.0
     park: float = 1.25e-9                  # the pair settles at 0 V after the DRAM releases it
 

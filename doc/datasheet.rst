@@ -122,9 +122,13 @@ which the termination parks at 0 V. arm_en rises as the DRAM starts the static p
 preamble detector then sets arm once DQS_c is driven more than about 30 mV above DQS_t, and div4
 starts on the first rising DQS edge, 4 UI ahead of data bit 0, so 128 data bits fill 17 bytes. The
 deserialiser's divider is held while arm is low, so every burst starts div4 and rclk in the same
-state. arm_en falls on the rclk edge that delivers the burst's data bytes plus two (an even number
-of div4 cycles), and stays low until the pair is parked, about 1.5 ns after the DRAM releases it, so
-the postamble and any noise between bursts never clock the samplers.
+state. rclk rises on the burst's first ph0 edge and every eighth sampler firing after it, and a
+byte reaches rd0..rd7 at the rclk fall 5.5 UI after its last sample, so the first two rclk edges
+of a burst carry no sampled byte and data bit 0 is stream bit 19 from the first edge at a bit-slip
+of 3. The logic writes nothing on those two edges. arm_en falls on the rclk edge that delivers the
+burst's data bytes plus three, counted from the first rclk edge, and stays low until the pair is
+parked, about 1.5 ns after the DRAM releases it, so the postamble and any noise between bursts never
+clock the samplers.
 
 Logic
 -----

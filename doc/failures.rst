@@ -366,9 +366,16 @@ Read burst in the lane and the model
 - A read burst of 8 words lost data bits 125 to 127 in the lane. Data bit 0 arrives 19 bits into
   the deserialised stream (two bytes and the bit-slip of 3), and the strobe count ends two bytes
   after the data bytes from the first rclk edge, so 128 bits deliver 125. The lane sends 9 words
-  and compares data bits 0 to 127. In the model data bit 0 arrives 3 bits into the stream, so the
+  and compares data bits 0 to 127. In the model data bit 0 arrived 3 bits into the stream, so the
   transistor deserialiser delivers two bytes more ahead of the data than the model's, and a burst
-  of N words on silicon would lose its last 3 bits to the logic's count. This is open.
+  of N words on silicon would lose its last 3 bits to the logic's count.
+- The cause is the deserialiser's framing. rclk rises on the burst's first ph0 edge, before any
+  sample, and a byte reaches rd0..rd7 at the rclk fall 5.5 UI after its last sample, so the first
+  two rclk edges carry stale latch contents. Training looks for data bit 0 at stream bits 0 to 7
+  and would fail at every strobe code on the slice, which the model hid. The model's deserialiser
+  now frames bytes as the slice does, and with it alone the logic bench failed 32 of 39 cases. The
+  gear writes nothing on a burst's first two rclk edges, arm_en falls on the rclk edge of the data
+  bytes plus three, and the logic bench passes again.
 - At ff the lane's div4 puts out one ph0 and one ph90 edge when arm rises, 1.7 ns ahead of the
   toggling preamble, and then starts on the first toggling edge with ph180, two edges out of the
   order that the model and the strobe block run have. The old vref's lanes show it too. This is

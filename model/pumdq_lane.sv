@@ -21,10 +21,6 @@ module pumdq_lane (
 );
   import pumdq_model_pkg::*;
 
-  // deserialiser output timing after a byte's last decision, in UI
-  localparam real DES_DATA_UI = 1.0;
-  localparam real DES_RCLK_UI = 3.0;
-  localparam real DES_RCLK_LOW_UI = 7.0;
   // write bits leave the pad this long after the clk_ser edge that carries them (UI)
   localparam int WRITE_LATENCY_UI = 8;
   localparam int STATIC_PREAMBLE_PS = 2000;
@@ -101,7 +97,9 @@ module pumdq_lane (
   real fire_time[$];
   int fire_phase[$];
   logic [7:0] byte_bits;
+  logic [7:0] byte_done;
   int byte_fill;
+  int sample_count;
   longint out_step[$];
   int out_kind[$];           // 0 data, 1 rclk high, 2 rclk low
   logic [7:0] out_data[$];
@@ -253,6 +251,7 @@ module pumdq_lane (
     out_kind.delete();
     out_data.delete();
     byte_fill = 0;
+    sample_count = 0;
     rclk = 0;
   endfunction
 
@@ -270,6 +269,7 @@ module pumdq_lane (
           running = 1;
           firing_count = 0;
           byte_fill = 0;
+          sample_count = 0;
         end
         if (arm && running) begin
           int phase = firing_count % 4;
@@ -311,19 +311,31 @@ module pumdq_lane (
       real instant = fire_time.pop_front();
       int phase = fire_phase.pop_front();
       bit decision = rx_at(instant) - p.sampler_offset[phase] > 0;
+      // rclk framing as in the slice
+      // rclk rises on firing 8m and falls on firing 8m + 4, and the fall hands over the byte of
+      // firings 8m - 8 to 8m - 1. The first two rising edges of a burst therefore carry the
+      // latches' earlier contents, and the last byte gets a clock only while DQS toggles.
+      if (sample_count % 8 == 0) begin
+        out_step.push_back(longint'($ceil(instant)));
+        out_kind.push_back(1);
+        out_data.push_back(0);
+      end else if (sample_count % 8 == 4) begin
+        if (sample_count >= 8) begin
+          out_step.push_back(longint'($ceil(instant)));
+          out_kind.push_back(0);
+          out_data.push_back(byte_done);
+        end
+        out_step.push_back(longint'($ceil(instant)));
+        out_kind.push_back(2);
+        out_data.push_back(0);
+      end
+      sample_count++;
+
       byte_bits[byte_fill] = decision;
       byte_fill++;
       if (byte_fill == 8) begin
         byte_fill = 0;
-        out_step.push_back(longint'($ceil(instant + DES_DATA_UI * ui)));
-        out_kind.push_back(0);
-        out_data.push_back(byte_bits);
-        out_step.push_back(longint'($ceil(instant + DES_RCLK_UI * ui)));
-        out_kind.push_back(1);
-        out_data.push_back(0);
-        out_step.push_back(longint'($ceil(instant + DES_RCLK_LOW_UI * ui)));
-        out_kind.push_back(2);
-        out_data.push_back(0);
+        byte_done = byte_bits;
       end
     end
   endfunction

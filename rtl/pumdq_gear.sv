@@ -58,35 +58,45 @@ module pumdq_gear (
     end
 
     // rclk side, reset between bursts
+    // The deserialiser's first two rclk edges of a burst come before its first byte is in the
+    // latches, so they write nothing. The last of the burst_bytes entries is never written,
+    // because DQS stops before its rclk edge, and the reader packs it only into bits above
+    // bit-slip 8.
     logic       rclk_rst_n;
     logic [7:0] fifo [8];
+    logic [1:0] skipped;
+    logic       writing;
     logic [2:0] write_pointer;
     logic [9:0] write_count;
     logic       written;
     logic       write_done;
 
     assign rclk_rst_n = burst_open;
+    assign writing    = (skipped == 2'd2) && !write_done;
 
     always_ff @(posedge rclk or negedge rclk_rst_n) begin
         if (!rclk_rst_n) begin
+            skipped       <= 2'd0;
             write_pointer <= 3'd0;
             write_count   <= 10'd0;
             written       <= 1'b0;
             write_done    <= 1'b0;
+        end else if (skipped != 2'd2) begin
+            skipped <= skipped + 2'd1;
         end else if (!write_done) begin
             write_pointer <= write_pointer + 3'd1;
             write_count   <= write_count + 10'd1;
             written       <= 1'b1;
-            write_done    <= (write_count + 10'd1 == burst_bytes);
+            write_done    <= (write_count + 10'd2 == burst_bytes);
         end
     end
 
     always_ff @(posedge rclk) begin
-        if (!write_done) fifo[write_pointer] <= des_d;
+        if (writing) fifo[write_pointer] <= des_d;
     end
 
-    // arm_en falls on the rclk edge that writes the burst's last byte, and burst_open keeps it
-    // low until the pair is parked.
+    // arm_en falls on the rclk edge that writes the burst's last byte, edge burst_bytes + 1 from
+    // the first, and burst_open keeps it low until the pair is parked.
     assign arm_en = burst_open & ~write_done;
 
     // clk_ser side
@@ -157,7 +167,7 @@ module pumdq_gear (
         else if (draining) bytes_taken <= bytes_taken + 10'd1;
     end
     always @(posedge rclk) begin
-        if (!write_done && write_count >= bytes_taken + 10'd8)
+        if (writing && write_count >= bytes_taken + 10'd8)
             $error("pumdq_gear: read FIFO overflow, %0d bytes written, %0d read",
                    write_count, bytes_taken);
     end

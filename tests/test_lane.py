@@ -216,9 +216,10 @@ def test_model_error_missing_or_closed_gives_no_figure():
 # timeline and deck
 
 def test_strobe_count_known_answer():
-    # 8 words fill 17 bytes with the preamble, and a bit-slip of up to 7 bits needs one more
-    assert lanedeck.strobe_bytes(8) == 18
-    assert lanedeck.strobe_bytes(lanedeck.READ_WORDS) == 20
+    # 8 words fill 16 bytes, a bit-slip of up to 7 bits needs one more, and the deserialiser's
+    # first two rclk edges come before its first byte
+    assert lanedeck.strobe_bytes(8) == 19
+    assert lanedeck.strobe_bytes(lanedeck.READ_WORDS) == 21
     # data bit 0 comes 19 bits into the deserialised stream
     assert lanedeck.strobe_bytes(lanedeck.READ_WORDS) * 8 >= 19 + lanedeck.READ_COMPARED
 
@@ -245,7 +246,10 @@ def test_timeline_arm_falls_after_the_count_and_before_the_strobe_stops():
     timeline = lanedeck.Timeline()
     count_end = timeline.toggle_start + lanedeck.strobe_bytes(lanedeck.READ_WORDS) * 1e-9
     assert count_end <= timeline.arm_end < timeline.stop
-    assert timeline.read_launches()[-1] + UI < count_end < timeline.read_end
+    assert timeline.read_launches()[-1] + UI < count_end
+    # the count's last rclk edge rises on toggle edge 8 (count - 1), which DQS still sends
+    toggle_edges = lanedeck.PREAMBLE_BITS + lanedeck.READ_BITS + lanedeck.POSTAMBLE_BITS
+    assert 8 * (lanedeck.strobe_bytes(lanedeck.READ_WORDS) - 1) < toggle_edges
     assert timeline.stop - timeline.arm_end >= 0.2e-9
 
 
