@@ -124,11 +124,11 @@ starts on the first rising DQS edge, 4 UI ahead of data bit 0, so 128 data bits 
 deserialiser's divider is held while arm is low, so every burst starts div4 and rclk in the same
 state. rclk rises on the burst's first ph0 edge and every eighth sampler firing after it, and a
 byte reaches rd0..rd7 at the rclk fall 5.5 UI after its last sample, so the first two rclk edges
-of a burst carry no sampled byte and data bit 0 is stream bit 19 from the first edge at a bit-slip
-of 3. The logic writes nothing on those two edges. arm_en falls on the rclk edge that delivers the
-burst's data bytes plus three, counted from the first rclk edge, and stays low until the pair is
-parked, about 1.5 ns after the DRAM releases it, so the postamble and any noise between bursts never
-clock the samplers.
+of a burst carry the latches' earlier contents and data bit 0 is stream bit 19 from the first edge
+at a bit-slip of 3. The logic writes nothing on those two edges. arm_en falls on the rclk edge
+that delivers the burst's data bytes plus three, counted from the first rclk edge, and stays low
+until the pair is parked, about 1.5 ns after the DRAM releases it, so the postamble and any noise
+between bursts never clock the samplers.
 
 Logic
 -----
@@ -289,12 +289,21 @@ the edge that raised rd_req.
 Results
 -------
 
-Figures from the CI run of 2026-12-22 18:26 (``.ci/run`` at commit 124c712, signoff's lane and model
-benches at each corner). At each corner the lane bench runs the block runs, builds the model with the
-logic, trains on it, and then runs one PRBS7 period written and one read through the channel in one
-ngspice run with every leaf block as transistors, at the codes that training found for byte 0. The
-model bench runs the same steps up to training on its own. The logic bench (35 cases around the model
-at tt) had 0 failures and 1 open-resistor time-out, and the Icarus reset test 0 unknown outputs.
+Figures from the CI run of 2026-12-22 22:41 (``.ci/run`` at commit 36e7fa0, signoff's lane, model
+and vref benches at each corner). At each corner the lane bench runs the block runs, builds the model
+with the logic, trains on it, and then runs one PRBS7 period written and one read burst through the
+channel in one ngspice run with every leaf block as transistors, at the codes that training found for
+byte 0. The read check compares data bits 0 to 127 of the burst, located at the sampler inputs. Bit n
+spans t_n + d to t_n + d + UI, where t_n is the midpoint of the DRAM's edge of bit n and d the DQ
+path's delay measured in the same run (225.4, 226.7 and 223.6 ps at tt, ss and ff), and each
+sampler's margin takes only its strobe instants inside that span. The model bench runs the same
+steps up to training on its own. The model takes its read eye over the same burst as sent from idle,
+with vref's kick and settling and the strobe path's start-up (doc/model.rst), and locates the same
+bits on its own rxamp output. Its read strobe margin is within 0.69%, 4.43% and 0.56% of the
+lane's at tt, ss and ff, so model_read_margin is met. The logic bench (39 cases around the model at
+tt) had 0 failures and 1 open-resistor time-out, and the Icarus reset test 0 unknown outputs. Of the
+run's 29 sign-off rows 26 are met and the three flow rows are not measured, so sign-off is open (see
+Known limits). The three faults of the run were all caught.
 
 .. list-table::
    :header-rows: 1
@@ -309,16 +318,21 @@ at tt) had 0 failures and 1 open-resistor time-out, and the Icarus reset test 0 
      - 0
      - 0
      - 0
-   * - bits compared with those sent, schematic (prbs_bits)
+   * - bits compared with those sent, write plus read, schematic (prbs_bits)
      - 254 or more
-     - 254
-     - 254
-     - 254
+     - 127 + 128
+     - 127 + 128
+     - 127 + 128
    * - read strobe margin, worst of four samplers, schematic (read_strobe_margin)
      - 20 ps or more at ss
-     - 35.3 ps
-     - 42.5 ps
-     - 37.1 ps
+     - 50.6 ps
+     - 50.2 ps
+     - 49.1 ps
+   * - read strobe margin, samplers 0 / 1 / 2 / 3, schematic (ps)
+     -
+     - 51.5 / 50.7 / 50.6 / 51.0
+     - 52.9 / 50.2 / 52.0 / 52.7
+     - 49.1 / 49.6 / 50.1 / 49.2
    * - write eye height at the DRAM pad, central 0.3 UI, schematic (write_eye_height)
      - 70 mV or more at ss
      - 101.1 mV
@@ -336,44 +350,90 @@ at tt) had 0 failures and 1 open-resistor time-out, and the Icarus reset test 0 
      - 0.4%
    * - read strobe margin, worst sampler, model
      -
-     - 52.0 ps
-     - 52.1 ps
-     - 51.6 ps
+     - 51.0 ps
+     - 52.5 ps
+     - 49.4 ps
+   * - read strobe margin, samplers 0 / 1 / 2 / 3, model (ps)
+     -
+     - 51.0 / 52.5 / 51.0 / 53.1
+     - 52.7 / 53.3 / 52.5 / 53.9
+     - 49.6 / 51.5 / 49.4 / 51.9
    * - model against schematic, read strobe margin (model_read_margin)
      - 20% or less
-     - 47.2%
-     - 22.5%
-     - 39.3%
+     - 0.69%
+     - 4.43%
+     - 0.56%
    * - read margin estimate at 1e-12, 1.5 ps rms jitter, 1 mV rms noise, model (read_margin_estimate)
      - 0.2 UI or more
-     - 0.658 UI
-     - 0.660 UI
-     - 0.684 UI
+     - 0.661 UI
+     - 0.648 UI
+     - 0.670 UI
    * - training, ZQ and both bytes, model (training_time)
      - 4096 word clocks or less
-     - 2623
-     - 2751
-     - 2735
-   * - codes trained on the model: ZQ (search A, B), VREF, strobe, byte 0
+     - 2947
+     - 3075
+     - 3059
+   * - codes trained on the model: ZQ (search A, B), VREF, strobe, bit-slip, byte 0
      -
-     - 62 (62, 62), 29, 59
-     - 82 (82, 82), 30, 39
-     - 48 (48, 48), 26, 84
+     - 62 (62, 62), 27, 61, 3
+     - 82 (82, 82), 29, 39, 3
+     - 48 (48, 48), 25, 86, 3
+   * - vref two-code step to a quarter step, slowest place in the range (ns, vref_step_settle)
+     - 13 or less
+     - 7.65
+     - 11.42
+     - 5.01
+   * - vref jump from code 0 to 63 to a quarter step (ns, vref_jump_settle_up)
+     - 32 or less
+     - 17.96
+     - 26.62
+     - 12.09
+   * - vref jump from code 63 to 0 to a quarter step (ns, vref_jump_settle_down)
+     - 32 or less
+     - 8.32
+     - 13.13
+     - 5.25
+   * - vref cell's current from VDDQ (mA, vref_current)
+     - 0.2 or less
+     - 0.138
+     - 0.114
+     - 0.170
+   * - vref's largest move under rxamp's kick, read burst from idle (mV, vref_kick)
+     - 1 or less
+     - 0.48
+     - 0.33
+     - 0.68
+   * - vref's largest move over the compared read bits in the lane (mV, vref_read_move)
+     - 1 or less
+     - 0.48
+     - 0.72
+     - 0.51
    * - write energy, controller supplies, schematic (stretch)
      - 0.6 pJ/bit or less at tt
-     - 1.13 pJ/bit
-     - 0.97 pJ/bit
-     - 1.33 pJ/bit
+     - 1.11 pJ/bit
+     - 0.96 pJ/bit
+     - 1.31 pJ/bit
    * - read energy, controller supplies, schematic (stretch)
      - 0.6 pJ/bit or less at tt
-     - 0.46 pJ/bit
+     - 0.47 pJ/bit
      - 0.38 pJ/bit
-     - 0.58 pJ/bit
+     - 0.59 pJ/bit
    * - CPU seconds a bit of the lane deck, schematic
      - 3 or less (goal)
-     - 2.00
-     - 1.93
-     - 2.05
+     - 2.15
+     - 2.02
+     - 2.16
+
+The run took 16.7 minutes on 8 cores and 79.8 CPU minutes (78.7 user, 1.2 system), with the machine
+shared with another simulation for part of it, so the lane deck's CPU figures are somewhat high.
+
+vref is stiff enough that rxamp's input pair no longer moves it. Its main ladder has 18 ohm a step
+(3.78 kohm in all), its select tree comes to about 2 kohm at ss, and it holds 1.5 pF at the output.
+With the passives' spread its source resistance is 2.93 kohm at worst (ss), and its time constant
+5.05 ns, which the sequencer's waits of 20 word clocks a VREF point and 16 word clocks after a jump
+cover. The cell draws 0.17 mA at most. Its rows are in the table above. The vref bench gives the
+settling, current and kick rows, stepping the cell through code writes and running rxamp on it
+with a read burst from idle, and the lane gives vref's move over the compared bits.
 
 doc/plots/training_ss.png shows byte 0's training on the model at ss (the strobe sweep at mid VREF,
 the VREF sweep and the re-centre, from the model bench's block runs in an earlier CI run) and the
@@ -523,7 +583,7 @@ The driver, zq and mismatch benches are command benches of the sign-off configur
 (``signoff sim signoff/pumdq.toml BENCH --corner C``). Each first calibrates ZQ the way the slice
 does: zqcal's ten legs by code at 100 mV, its comparator on two pad ramps and the vref_zq tap at
 the corner and temperature, then the logic's ZQ command on the model (``+case=zq``). The figures
-below are schematic, from the CI run of 2026-12-22 18:26 (commit 124c712; bench/driver.py and
+below are schematic, from the CI run of 2026-12-22 22:41 (commit 36e7fa0; bench/driver.py and
 bench/zq.py, which also take ``--corner``, ``--temp`` and ``--cload`` outside sign-off).
 
 The high level is the settled level of repeated ones at the DRAM termination, taken at the end of a
@@ -587,7 +647,7 @@ measuring run from the end of that run with the channel at its operating point (
 "Strobe sweep and ripple run powered up apart"). The measuring runs integrate by the trapezoidal
 rule at 3.5 ps (sweep) and 4 ps (ripple), which holds the largest step within 0.2 ps of Gear at
 2 ps (doc/runs/strobe_step.txt). Figures are from the CI run of 2026-12-22
-18:26 (commit 124c712, schematic).
+22:41 (commit 36e7fa0, schematic).
 
 .. list-table::
    :header-rows: 1
@@ -668,43 +728,49 @@ figure beside the CI run's (doc/runs/wireload.txt, with the commands).
      - ss
      - ff
    * - write eye height, schematic (mV)
-     - +1.29
-     - -0.15
-     - +0.19
+     - +1.02
+     - not run
+     - -0.48
    * - read strobe margin, schematic (ps)
-     - +2.01
-     - -0.67
-     - +0.72
+     - +0.30
+     - not run
+     - -0.65
    * - write eye height, model (mV)
-     - -0.11
-     - -0.08
-     - +0.27
+     - -0.04
+     - not run
+     - +0.13
    * - read strobe margin, model (ps)
-     - -1.04
-     - -2.06
-     - +0.07
+     - -0.04
+     - not run
+     - -0.28
    * - strobe code trained on the model
-     - -12
-     - -11
+     - -13
+     - -16 (training failed)
      - -15
 
-Every corner writes and reads all 254 bits with the doubled load. At ss, one written bit of 127 used
-to take the previous half word's bit in the mux4 slot of ser8to4's q0, because the half select
-reached q0's flop only 33 ps before the phase step that closes it. q0's mux is now switched by clk1g
-itself, which gave it 169 ps there (doc/runs/ser8to4_wireload.txt). ser8to4 has since been rebuilt
-with latches and pass-gate muxes (246 devices instead of 432), and its testbench at ss and 0.3 fF
-gives q0's flop 281 ps of setup margin, with q3's hold margin the smallest at every condition
-(41.6 ps at ff and 0.3 fF, doc/runs/ser8to4_devices.txt). The 0.3 fF lane runs are of commit
-da3180f, beside the CI run of the same commit, and were not run again after the benches' sources and
-step limits changed or with the rebuilt ser8to4.
+The runs are of commit 36e7fa0 (2026-12-22 23:08), beside the CI run of the same commit. At tt and
+ff the lane writes and reads all 255 bits with the doubled load. At ss training on the model ends
+with RECENTRE_FAIL and byte 1's WORD_FAIL, on a window at strobe codes 5 to 51 whose left edge lies
+within an eighth of its width of code 0, so the lane's deck does not run there. The cause is not
+found yet (signoff/pending, wireload_ss_training). An earlier round at ss (commit da3180f) wrote one
+bit of 127 wrong in the mux4 slot of ser8to4's q0, because the half select reached q0's flop only
+33 ps before the phase step that closes it. q0's mux is now switched by clk1g itself, which gave it
+169 ps there (doc/runs/ser8to4_wireload.txt), and the rebuilt ser8to4 (246 devices) gives q0's flop
+281 ps of setup margin in its testbench at ss and 0.3 fF (doc/runs/ser8to4_devices.txt).
 
 Known limits
 ------------
 
-- The model reads the trained strobe's margin high against the transistors (model_read_margin in
-  signoff/pending). The worst samplers in the lane are set in the first 2 ns of a burst, where rxamp
-  kicks the vref ladder by about 19 mV on the first rising DQ edge after the static preamble and its
-  output crosses 8 to 12 ps late. The model holds vref still and measures the periodic PRBS7 eye.
+- The logic's OpenROAD flow is not built, so the routed slack at the slow and fast corners and the
+  detailed-route violations are not measured, and the layout fault waits for the routed block.
+- At ff, div4 can start with a stray ph0 and ph90 when arm rises before div4's clock falls. Before
+  the static preamble the parked pads sit a fraction of a millivolt apart, which holds that clock
+  high, and at strobe code 83 arm comes about 11 ps ahead of its fall. The bit-slip absorbs it (5
+  instead of 3), but nothing yet holds arm's rise back.
+- With every local net's wire load doubled, training at ss ends with RECENTRE_FAIL and byte 1's
+  WORD_FAIL on a strobe window whose left edge lies near code 0. The cause is not found yet.
+- The known-word search does not refuse a bit-slip above 7, where it would read the read FIFO's last
+  entry, which the gear never writes. Training does not go there.
 - rxamp's gain falls to 1.51 at ss and 1.07 at ff and 105 °C when vref is at its lowest code (25 mV),
   because the input pair runs out of headroom there. It is 2.18 or more at vref 100 mV and above, where
   the read eye is centred.
@@ -721,9 +787,9 @@ Known limits
   supply pins stopped at 123 ps at tt, so energy by block, and with the DQS pair shared over a byte,
   is not measured yet.
 - At the crossing of ss transistors with the passives 15% low the strobe path runs from the channel's
-  own swing but not from 60 mV a line, and bias, rxamp and dline miss their budgets there
-  (doc/runs/crossed_corners.txt). rxamp's gain at the lowest VREF code is 1.44 at ff and 105 °C with
-  both supplies 5% low.
+  own swing but not from 60 mV a line, and bias, rxamp (gain 1.93 at vref 100 mV) and dline miss
+  their budgets there (doc/runs/crossed_corners.txt). rxamp's gain at the lowest VREF code is 1.44 at
+  ff and 105 °C with both supplies 5% low, against 2. Both crossed corners are open.
 - zqcmp's offset over the 16 mismatch seeds is 2.5 mV sigma at tt and ff and 6.5 mV at ss, above
   the 2 mV of its sizing rule. Combining the two swapped searches as resistances keeps the
   pull-down within 39 to 41 ohm even so.

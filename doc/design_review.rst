@@ -282,8 +282,8 @@ After the logic and the model
 -----------------------------
 
 The lane with its logic and model was run again from a clean clone and read once more, and the
-changed plan was read against the specification. The findings below are those on the read eye's
-model and compared bits and on CI's cost.
+changed plan was read against the specification. The findings below are those on vref, the read
+eye's model and compared bits, training, the block runs' start and CI's cost.
 
 .. list-table::
    :header-rows: 1
@@ -358,14 +358,24 @@ model and compared bits and on CI's cost.
        Icarus reset test, and the small decks checked against Gear runs at 1 ps. Then one mode and
        ZQ decode shared by the three predrivers and no tap logic on the DQS pair (1,793 devices), and
        the strobe sweep and ripple run powered up in runs of their own.
-     - ``.ci/run`` prints its CPU total: 68.0 CPU minutes and 12.5 minutes in the CI run of commit
-       124c712 (136 and 23.4 in that of commit 2354db6, on a slower machine; the CPU of one deck under
-       load is in doc/runs/ci_load.txt).
+     - ``.ci/run`` prints its CPU total: 79.8 CPU minutes and 16.7 minutes in the CI run of commit
+       36e7fa0, which has the stiff vref, the new block runs and the 5 ps strobe power-ups (68.0 and
+       12.5 in that of commit 124c712, and 136 and 23.4 in that of commit 2354db6 on a slower machine;
+       the CPU of one deck under load is in doc/runs/ci_load.txt).
    * - L20
      - The plan's CI table left out the lane at 256 compared bits, the vref bench and the faults' reruns.
      - minor
      - The table was redone, 140 CPU minutes with the flow and 150 at most.
      - As L14. The README gives each bench's CPU minutes in the CI run.
+   * - L21
+     - The read block run's operating point needed gmin stepping at some ZQ codes (at ss and -40 C at
+       every code from 32 to 96), and the strobe power-up stopped on a time step too small at others,
+       so the lane bench stopped at ss and -40 C.
+     - serious
+     - The read run ramps its supplies, ZQ code, rxamp's enable and vref from 0 V with uic. The strobe
+       power-ups raise their inputs with the supplies and step 5 ps. The runner stays strict.
+     - Both runs at every ZQ code from 32 to 96 at tt, ss and ff and both temperatures, none refused
+       (doc/runs/block_startup.txt); the lane bench at ss and -40 C (doc/runs/crossed_corners.txt).
    * - L22
      - The kit's stock flow on the logic took 90 CPU minutes outside the project, and a layout fault
        that reruns it would take as much again.
@@ -412,6 +422,57 @@ benches did not load the shared nets as the slice does.
 Two cases were left open because no run settles them yet. pdcode's pden6 edge is about three times
 slower than before (105 ps at ss), so a ZQ code written while the termination is on leaves the large
 segments switching later than the small ones for that long. No row covers this, and predrv_tb with a
-code step under ODT would show its size. The doubled wire-load run has not been repeated since the
-split.
+code step under ODT would show its size. The doubled wire-load run was repeated on commit 36e7fa0
+(R4 below).
 
+Building the read path repairs
+------------------------------
+
+Once the lane compared every data bit from the first, its deserialised stream and its strobe
+phases were read against the model at tt, ss and ff, from the lane bench's waveforms and from copies
+of its decks stopped after the burst's start with the strobe path probed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - The transistor deserialiser raises rclk on a burst's first ph0 edge and hands a byte over
+       5.5 UI after its last sample, so the first two rclk edges carry stale bytes and data bit 0
+       is at stream bit 19. The model had it at bit 3, so training, which looks for data bit 0 at
+       stream bits 0 to 7, would have failed at every strobe code on the slice.
+     - serious
+     - The model frames bytes as the slice does. The gear writes nothing on a burst's first two rclk
+       edges and drops arm_en one rclk edge later. The lane deck's arm_en moves with it.
+     - The logic bench on the new model fails 32 of 39 cases with the old gear and none with the
+       new one (doc/runs/read_framing.txt); the lane's prbs_bits at tt, ss and ff.
+   * - R2
+     - Before the static preamble the parked DQS pads sit 0.1 to 0.3 mV apart, which holds div4's
+       clock high. The preamble reaches the detector directly but div4's clock through dqsrx and
+       dline, so at ff and strobe code 83 arm releases div4 11 ps before its clock falls, and div4
+       puts out a stray ph0 and ph90 and starts on ph180. The bit-slip absorbs it (5 instead of 3),
+       but at tt and ss the margin is 40 and 126 ps and shrinks as the code rises.
+     - serious
+     - Open. Delay arm's rising edge into div4 and the deserialiser by about 0.5 ns and keep its
+       fall fast.
+     - Open: the strobe path with the pads parked 0.2 mV apart either way at codes 0, 64 and 127
+       at every corner, no phase edge before the first toggling edge and that edge giving ph0.
+   * - R3
+     - The known-word search reports bit-slips up to 15, and above 8 it reads the read FIFO's last
+       entry, which the gear no longer writes. Training never goes there, but nothing refuses it.
+     - minor
+     - Open. Refuse a bit-slip above 7 with a status flag.
+     - Open.
+   * - R4
+     - With every local net's wire load doubled, training at ss on the model ends with RECENTRE_FAIL
+       and byte 1's WORD_FAIL. Its window at mid vref is at strobe codes 5 to 51, 12 codes lower than
+       at 0.15 fF, with the left edge within an eighth of its width of code 0. tt and ff train and
+       run with no error.
+     - serious
+     - Open: the cause is not found yet.
+     - make wireload (doc/runs/wireload.txt); signoff/pending wireload_ss_training.

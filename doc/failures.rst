@@ -227,6 +227,17 @@ Model and block runs
 - Stepping the strobe code while the DQS pair was parked glitched the delay line and the divider ran two
   edges out of step. The code changes only while arm_en is low, and each code gets its own burst.
 - A 4 ps maximum step moved the strobe run's phase edges by 2 to 4 ps, so those runs keep 2 ps.
+- The read run solved its operating point with rxamp on the pad, which needs gmin stepping at some ZQ
+  codes and not at their neighbours (62 and 64 at tt but not 63, every code from 32 to 96 at ss and
+  -40 C, most codes at ff and 105 C). CI passed only because its codes fell between them. The run now
+  starts from zero with its supplies, code, rxamp's enable and vref ramped and uic, and the victim
+  comes at 2 ns, when the pad is within 3.5 uV of its operating point.
+- The strobe path's power-ups (the block runs' and the strobe bench's) stopped on a time step too
+  small at a third to two thirds of the ZQ codes at -40 C, and at a few at 25 and 105 C, including
+  code 79 at ss and -40 C, so the lane bench could not run there. ph0 and ph90 rise while div4's
+  converters have no current and fall once when the bias reaches them, and a 20 ps step took that
+  edge in one step. The inputs now rise with the supplies and the power-ups step 5 ps; at 10 ps one
+  code in 455 still stopped.
 
 Lane, second round
 ------------------
@@ -394,3 +405,7 @@ Read burst in the lane and the model
   a prediction of 74 (71 at mid vref), so the case failed with the copy taken, the bit-slip moved and
   no flag. The case now asks that the trained window lie wholly past the clipped window's right edge
   and below the cut, with the bit-slip one less.
+- With every local net's wire load doubled (make wireload on commit 36e7fa0), training at ss ended
+  with RECENTRE_FAIL and byte 1's WORD_FAIL, on a window at strobe codes 5 to 51 whose left edge lies
+  within an eighth of its width of code 0, so the lane's deck did not run there. tt and ff held. The
+  cause is not found yet (signoff/pending, wireload_ss_training).

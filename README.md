@@ -29,7 +29,7 @@ the DRAM are the project's own bench models. It is a pre-layout design.
 
 ## Results
 
-Every figure below is from the CI run of this release (2026-12-22 18:26, commit 124c712, 8 cores),
+Every figure below is from the CI run of this release (2026-12-22 22:41, commit 36e7fa0, 8 cores),
 marked schematic (transistor decks in ngspice with the kit's BSIM-CMG models, junction areas from one
 rule and 0.15 fF of wire on every local net) or model (the real-number model under Verilator, with its
 parameters from block runs at the same corner). At each corner the lane bench runs the block runs,
@@ -44,19 +44,20 @@ ASAP7 no analog block is drawn, and the wire-load shifts below stand in for layo
 | Figure | Limit | tt | ss | ff |
 |---|---|---|---|---|
 | bit errors, write and read, schematic (prbs_typical, prbs_corners) | 0 | 0 | 0 | 0 |
-| bits compared with those sent, schematic (prbs_bits) | 254 or more | 254 | 254 | 254 |
-| read strobe margin, worst of four samplers, schematic (read_strobe_margin) | 20 ps or more at ss | 35.3 ps | 42.5 ps | 37.1 ps |
+| bits compared with those sent, 127 written and 128 read, schematic (prbs_bits) | 254 or more | 255 | 255 | 255 |
+| read strobe margin, worst of four samplers, schematic (read_strobe_margin) | 20 ps or more at ss | 50.6 ps | 50.2 ps | 49.1 ps |
+| vref's largest move over the compared read bits, schematic (own row) | 1 mV or less | 0.48 mV | 0.72 mV | 0.51 mV |
 | write eye height at the DRAM pad, central 0.3 UI, schematic (write_eye_height) | 70 mV or more at ss | 101.1 mV | 98.5 mV | 108.4 mV |
 | write eye height, model |  | 104.6 mV | 97.5 mV | 108.0 mV |
 | model against schematic, write eye (model_write_eye) | 20% or less | 3.5% | 1.1% | 0.4% |
-| read strobe margin, worst sampler, model |  | 52.0 ps | 52.1 ps | 51.6 ps |
-| model against schematic, read strobe margin (model_read_margin) | 20% or less | 47.2% | 22.5% | 39.3% |
-| read margin estimate at 1e-12, 1.5 ps rms jitter, 1 mV rms noise, model (read_margin_estimate) | 0.2 UI or more | 0.658 UI | 0.660 UI | 0.684 UI |
-| training, ZQ and both bytes, model (training_time) | 4096 word clocks or less | 2623 | 2751 | 2735 |
-| codes trained on the model: ZQ (search A, B), VREF, strobe, byte 0 |  | 62 (62, 62), 29, 59 | 82 (82, 82), 30, 39 | 48 (48, 48), 26, 84 |
-| write energy, controller supplies, schematic (stretch) | 0.6 pJ/bit or less at tt | 1.13 pJ/bit | 0.97 pJ/bit | 1.33 pJ/bit |
-| read energy, controller supplies, schematic (stretch) | 0.6 pJ/bit or less at tt | 0.46 pJ/bit | 0.38 pJ/bit | 0.58 pJ/bit |
-| CPU seconds a bit of the lane deck, schematic | 3 or less (goal) | 2.00 | 1.93 | 2.05 |
+| read strobe margin, worst sampler, model |  | 51.0 ps | 52.5 ps | 49.4 ps |
+| model against schematic, read strobe margin (model_read_margin) | 20% or less | 0.7% | 4.4% | 0.6% |
+| read margin estimate at 1e-12, 1.5 ps rms jitter, 1 mV rms noise, model (read_margin_estimate) | 0.2 UI or more | 0.661 UI | 0.648 UI | 0.670 UI |
+| training, ZQ and both bytes, model (training_time) | 4096 word clocks or less | 2947 | 3075 | 3059 |
+| codes trained on the model: ZQ (search A, B), VREF, strobe, byte 0 |  | 62 (62, 62), 27, 61 | 82 (82, 82), 29, 39 | 48 (48, 48), 25, 86 |
+| write energy, controller supplies, schematic (stretch) | 0.6 pJ/bit or less at tt | 1.11 pJ/bit | 0.96 pJ/bit | 1.31 pJ/bit |
+| read energy, controller supplies, schematic (stretch) | 0.6 pJ/bit or less at tt | 0.47 pJ/bit | 0.38 pJ/bit | 0.59 pJ/bit |
+| CPU seconds a bit of the lane deck, schematic | 3 or less (goal) | 2.15 | 2.02 | 2.16 |
 
 ### Blocks
 
@@ -81,19 +82,21 @@ fingers, 1% between like resistors) over seeds 1 to 16 at tt.
 | high level over 16 mismatch seeds, 250 fF, schematic (high_level_mismatch) | 180 to 220 mV | 191.1 to 203.4 mV |  |  |
 | pull-down over 16 mismatch seeds, schematic (zq_pulldown_mismatch) | 36 to 44 ohm | 38.83 to 40.96 ohm |  |  |
 | sampler offset before trim, sigma of 64 over 16 seeds, schematic (stretch) | reported | 9.43 mV |  |  |
+| vref two-code step to a quarter step, slowest place, schematic (own row) | 13 ns or less | 7.65 ns | 11.42 ns | 5.01 ns |
+| vref jump from code 0 to 63 / 63 to 0, to a quarter step, schematic (own rows) | 32 ns or less | 17.96 / 8.32 ns | 26.62 / 13.13 ns | 12.09 / 5.25 ns |
+| vref current from VDDQ, schematic (own row) | 0.2 mA or less | 0.138 mA | 0.114 mA | 0.170 mA |
+| vref's move under rxamp's kick, read burst from idle, schematic (own row) | 1 mV or less | 0.48 mV | 0.33 mV | 0.68 mV |
 
 ### Wire loads doubled
 
 `make wireload` reruns the lane bench at every corner with 0.3 fF on every local net and writes each
-eye and margin figure beside its 0.15 fF value (doc/runs/wireload.txt, schematic and model). At every
-corner the lane writes and reads all 254 bits with the doubled load. The write eye moves by 1.3 mV at
-most and the read strobe margin by 2.0 ps at most, with training picking strobe codes 11 to 15 lower,
-and the model's own figures move by less than 2.1 ps and 0.3 mV (record of commit da3180f, made before
-the benches' sources and step limits changed, and not run again since). At ss, ser8to4's q0 slot used
-to write one bit of 127 wrong with the doubled load, because its half select settled only 33 ps before
-q0's flop closed. q0's mux is now switched by clk1g itself, with 169 ps of setup margin there
-(doc/runs/ser8to4_wireload.txt), and 281 ps in its testbench since the cell was rebuilt with 246
-devices (doc/runs/ser8to4_devices.txt).
+eye and margin figure beside its 0.15 fF value (doc/runs/wireload.txt, schematic and model, run on
+commit 36e7fa0 against this release's CI run). At tt and ff the lane writes and reads all 255 bits
+with the doubled load, the write eye moves by 1.0 mV at most and the read strobe margin by 0.65 ps
+at most, and training picks strobe codes 13 and 15 lower. At ss training on the model ends with
+RECENTRE_FAIL and byte 1's WORD_FAIL on a window at strobe codes 5 to 51, whose left edge lies within
+an eighth of its width of code 0, so the lane bench does not run the deck there. The cause is not
+found yet, and it is on signoff/pending (wireload_ss_training).
 
 ### Crossed corners
 
@@ -107,18 +110,26 @@ falls to 1.44 at the hot fast crossing. These stay on signoff/pending. After the
 into three cells, its testbench ran again at the four crossings with the same figures as the single
 cell's, within 0.04 ps.
 
-The CI run's sign-off ended SIGNOFF OPEN. Its spec group passed 19 of 23 items, and the other four are
-on signoff/pending (model_read_margin and the three flow rows). Its faults group passed 3 of 3
-(logic_rclk_sync_reset, rxamp_output_order, zqcal_leg_count).
+The CI run's sign-off ended SIGNOFF OPEN. Its spec group passed 26 of 29 items, and the other three
+are the flow rows on signoff/pending. Its faults group passed 3 of 3 (logic_rclk_sync_reset,
+rxamp_output_order, zqcal_leg_count).
 
-The read strobe margin of the model is higher than the lane's (model_read_margin). After the strobe
-delays were measured with the phases' own loads, the model places the strobe instants within about 1
-ps of the transistors, but the lane's worst samplers are set in the first 2 ns of the burst, where
-rxamp kicks the VREF ladder on the first rising DQ edge after the static preamble and its output
-crosses 8 to 12 ps late. The model holds VREF still and measures the periodic PRBS7 eye, so it does
-not see that.
+Every read burst starts from idle, where the termination holds DQ at 0 V, so the first ones after
+the preamble rise from below PRBS7's periodic low. vref is stiff enough that rxamp's input pair no
+longer moves it (1.5 pF, an 18 ohm ladder step and a select tree of about 2 kohm, 0.72 mV at most
+over a read burst against 24 mV pk-pk before, doc/runs/vref_stiff.txt). The lane compares every
+data bit of the burst from the first after the preamble (data bits 0 to 127), located at the
+sampler inputs by the DQ path's delay measured in the same run, and takes each sampler's margin
+over exactly those bits. The model takes its read eye over the same burst as sent, with vref's kick
+and settling and the strobe path's start-up from the block runs (doc/model.rst), and training
+compares every data bit of each point's burst from data bit 0 at eight bit offsets. The model now
+agrees with the lane within 4.4% (doc/runs/model_read_margin.txt, doc/runs/read_burst_model.txt).
+The deserialiser's first two rclk edges of a burst carry stale bytes, which the model now shows
+and the gear skips (doc/runs/read_framing.txt). At ff, div4 can start with a stray ph0 and ph90
+when arm rises 11 ps before its clock falls; the bit-slip absorbs it, and the fix is open
+(doc/design_review.rst, R2).
 
-The logic (rtl/, `make rtl`) passes Verilator's lint at -Wall and synthesises in Yosys to 9636 generic
+The logic (rtl/, `make rtl`) passes Verilator's lint at -Wall and synthesises in Yosys to 9677 generic
 cells with no latch. The Icarus reset test gives no unknown output over 136 word clocks with rclk
 stopped, then running.
 
@@ -146,43 +157,37 @@ signoff/pending, runs `make test` and prints the CPU time of the whole run. The 
 run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that
 failed is on signoff/pending.
 
-The CI run of this release (commit 124c712, a clean clone with an empty HOME on 8 cores,
-2026-12-22 18:26 to 18:38) took 12.5 minutes from start to verdict, with 619 s for the spec group
-and 80 s for the faults. `make test` runs the tests, the logic's checks and sign-off side by side
-once the model is built. Its CPU total, printed at the end of `.ci/run`, was 68.0 CPU minutes
-(66.8 user and 1.2 system). The benches' own CPU seconds in this run were:
+The CI run of this release (commit 36e7fa0, a clean clone with an empty HOME on 8 cores,
+2026-12-22 22:41 to 22:58) took 16.7 minutes from start to verdict, with 833 s for the spec group
+and 112 s for the faults, while another lane simulation shared the machine for part of it. `make
+test` runs the tests, the logic's checks and sign-off side by side once the model is built. Its CPU
+total, printed at the end of `.ci/run`, was 79.8 CPU minutes (78.7 user and 1.2 system). The
+benches' own CPU minutes in this run were:
 
 | Bench | CPU minutes |
 |---|---|
-| lane, 3 corners (block runs, training and the deck) | 29.6 |
-| strobe sweep over 128 codes, 3 corners | 10.6 |
-| driver, 12 points | 6.5 |
-| model, 3 corners | 3.5 |
-| ripple (block runs, training and the deck) | 3.0 |
-| driver_mismatch, zq_mismatch and offsets | 5.7 |
-| logic and zq | 1.5 |
-| the faults' reruns | 4.1 |
-| the model build, the tests, lint, synthesis and the rest | 3.6 |
+| lane, 3 corners (block runs, training and the deck) | 32.4 |
+| strobe sweep over 128 codes, 3 corners | 12.8 |
+| driver, 12 points | 7.2 |
+| model, 3 corners | 5.1 |
+| ripple (block runs, training and the deck) | 3.9 |
+| driver_mismatch, zq_mismatch and offsets | 6.0 |
+| logic, zq and vref | 2.9 |
+| the faults' reruns | 5.5 |
+| the model build, the tests, lint, synthesis and the rest | 4.2 |
 
-The CI run of commit 2354db6 took 136 CPU minutes and 23.4 minutes on another machine of the same
-kind, and most of the difference is the machine. Its lane deck took 3.84 CPU seconds a bit at tt
-where this run's took 2.00, and on this machine the deck of that commit took 2.05 alone and about a
-quarter more with eight copies side by side (doc/runs/ci_load.txt). CPU totals of CI runs on
-different machines therefore differ by up to a half for the same tree. The changes since that run
-took 8 to 9% off the lane deck and 2 to 7% off the strobe sweep and the ripple run, measured side by
-side on one machine. The three predrivers share one mode and ZQ decode (pdcode), and the DQS pair's
-predrivers carry no tap logic, so the lane evaluates 1,793 devices instead of 1,965, with every lane
-figure within 0.22 mV and 0.05 ps (doc/runs/predrv_split.txt). The benches that build the write
-path load the shared decode with all three predrivers as the slice does (doc/runs/pdcode_loads.txt).
-The strobe sweep and the ripple run power the path up in a run of their own at a 20 ps step, and
-start their measuring run with the channel at its operating point, which also removes a slow
-settling of the channel that had moved the first codes by up to 0.14 ps (doc/runs/strobe_power_up.txt).
+The previous release's CI run (commit 124c712) took 68.0 CPU minutes and 12.5 minutes alone on this
+machine. Most of the rise is the strobe power-ups, which now step 5 ps from inputs that rise with
+the supplies so that they start at every ZQ code and temperature (doc/runs/block_startup.txt), the
+ladder's longer holds for the stiff vref, the model's new block runs (vref settling, rxamp's burst
+from idle, the strobe path's first burst), and the load of the other simulation. CPU totals of CI
+runs on different machines differ by up to a half for the same tree (doc/runs/ci_load.txt): the
+CI run of commit 2354db6 took 136 CPU minutes on a slower machine, where its lane deck took 3.84 CPU
+seconds a bit against 2.05 here.
 
 CI has not been run on a 2-core machine. Running two jobs at a time, it should cost about the CPU of
-this machine's lightly loaded runs, which puts 68 CPU minutes at about 35 minutes of CI's 120. The logic's flow and its
-layout fault are still to come, with 28 CPU minutes booked for them in the plan. The largest groups
-of devices in the lane are now the predrivers (344), dline (277, half of it the static code
-select), the four mux4 (192) and vref (138).
+this machine's lightly loaded runs, which puts 80 CPU minutes at about 40 minutes of CI's 120. The
+logic's flow and its layout fault are still to come, with 28 CPU minutes booked for them in the plan.
 
 ## Layout of the repository
 
