@@ -106,7 +106,10 @@ against the transistors'), recorded with their commands in doc/runs/crossed_corn
 dividing at ss with the passives 15% low, and its latch loads were raised to 7.5 kohm, which mends it.
 At that crossing the strobe path runs from the channel's own swing but not from the 60 mV a line of its
 design margin, and bias, rxamp and dline miss their budgets; rxamp's gain at the lowest VREF code also
-falls to 1.44 at the hot fast crossing. These stay on signoff/pending. After the predriver was split
+falls to 1.44 at the hot fast crossing. These stay on signoff/pending. The whole lane bench at ss and -40 °C, outside CI on commit
+36e7fa0, trains and writes and reads all 255 bits with no error, with 49.5 ps of read strobe margin
+(doc/runs/crossed_corners.txt), now that the read and strobe power-up block runs start from a
+defined state at every ZQ code from 32 to 96 (doc/runs/block_startup.txt). After the predriver was split
 into three cells, its testbench ran again at the four crossings with the same figures as the single
 cell's, within 0.04 ps.
 
