@@ -233,8 +233,8 @@ Model and block runs
   starts from zero with its supplies, code, rxamp's enable and vref ramped and uic, and the victim
   comes at 2 ns, when the pad is within 3.5 uV of its operating point.
 - The strobe path's power-ups (the block runs' and the strobe bench's) stopped on a time step too
-  small at a third to two thirds of the ZQ codes at -40 C, and at a few at 25 and 105 C, including
-  code 79 at ss and -40 C, so the lane bench could not run there. ph0 and ph90 rise while div4's
+  small at 24 to 49 of the 65 ZQ codes from 32 to 96 at -40 C, and at up to 9 at 25 and 105 C,
+  among them code 79 at ss and -40 C, so the lane bench could not run there. ph0 and ph90 rise while div4's
   converters have no current and fall once when the bias reaches them, and a 20 ps step took that
   edge in one step. The inputs now rise with the supplies and the power-ups step 5 ps; at 10 ps one
   code in 455 still stopped.
