@@ -13,6 +13,7 @@ sys.path.insert(0, str(ROOT / "bench"))
 import lanedeck  # noqa: E402
 import lanemeas  # noqa: E402
 import ngrun  # noqa: E402
+import status  # noqa: E402
 from meas import wave  # noqa: E402
 
 # Largest transient step, integration and looser Newton tolerances. Against a run with gear
@@ -58,6 +59,19 @@ def trained_codes(corner, header, netlist, folder):
     codes = {"zq": int(result["zq_code"]), "vref": int(result["vref_code0"]), "strobe": int(result["strobe_code0"])}
     return codes, {name: str(value) if isinstance(value, pathlib.PurePath) else value
                    for name, value in result.items()}
+
+
+def training_status(trained):
+    """Flag names of the trained STATUS word and the strobe_clipped figure. A failure flag or DONE
+    clear fails, as it would have in training."""
+    if "training_status" not in trained:
+        raise ValueError("the trained figures hold no training_status")
+    flags = status.names(trained["training_status"])
+    # A codes.json written before STATUS was printed whole holds 0 here, and fails on DONE clear.
+    failures, _ = status.split(flags, finished=True)
+    if failures:
+        raise ValueError(f"the trained codes carry {status.text(failures)}")
+    return flags, status.clipped(flags)
 
 
 def lane_run(codes, includes, folder, max_step, tolerances, method, log):
@@ -153,7 +167,13 @@ def main():
     figures["codes_trained"] = int(saved["trained"])
     for k, aperture in enumerate(saved["apertures"]):
         figures[f"aperture{k}_ps"] = aperture * 1e12
+    summary = "codes fixed, not trained"
     if saved["trained"]:
+        try:
+            flags, figures["strobe_clipped"] = training_status(saved["model"])
+        except ValueError as error:
+            raise SystemExit(f"lane: {error}") from None
+        summary = status.text(flags)
         for name in ("zq_code_a", "zq_code_b", "training_status", "model_write_eye_mv", "model_read_strobe_margin_ps",
                      "model_read_margin_left_ps", "model_read_margin_right_ps",
                      *(f"model_read_{side}_ps_b0_s{k}" for k in range(4) for side in ("left", "right"))):
@@ -163,6 +183,7 @@ def main():
     figures["corner"] = args.corner
     figures["netlist"] = "transistor schematic"
     (folder / "figures.json").write_text(json.dumps(figures, indent=1))
+    print(f"training status: {summary}")
     for name, value in figures.items():
         if isinstance(value, str):
             continue

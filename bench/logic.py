@@ -14,6 +14,7 @@ import model  # noqa: E402
 import ngrun  # noqa: E402
 
 FIGURES = ("failures", "zq_open_timeouts", "zq_pinned_training_word_clocks")
+LAG_FIGURES = ("failures",)
 CASE = re.compile(r"^case (\S+): (PASS|FAIL)(?:\s+(.*))?$")
 
 
@@ -21,14 +22,14 @@ class LogicBenchError(RuntimeError):
     pass
 
 
-def parse(text):
-    """Cases and figures of the model's +case=logic output.
+def parse(text, expected=FIGURES):
+    """Cases and figures of the model's +case=logic output (or +case=lags, with LAG_FIGURES).
 
-    Returns (figures, misses): figures holds failures, zq_open_timeouts, the training word clocks
-    of the pinned ZQ resistor case and cases (the count of case lines), misses the (name, reason)
-    of every failed case. Raises LogicBenchError on a
-    missing, repeated or garbled figure, a garbled case line, a simulator error line, or an
-    output without cases.
+    Returns (figures, misses): figures holds the expected figures (failures, zq_open_timeouts,
+    the training word clocks of the pinned ZQ resistor case) and cases (the count of case
+    lines), misses the (name, reason) of every failed case. Raises LogicBenchError on a missing,
+    repeated or garbled figure, a garbled case line, a simulator error line, or an output
+    without cases.
     """
     figures = {}
     cases = 0
@@ -49,10 +50,10 @@ def parse(text):
             misses.append((found.group(1), found.group(3) or ""))
 
     try:
-        printed = model.parse("\n".join(others), FIGURES)
+        printed = model.parse("\n".join(others), expected)
     except model.ModelError as error:
         raise LogicBenchError(str(error)) from None
-    for name in FIGURES:
+    for name in expected:
         if printed[name] != int(printed[name]) or printed[name] < 0:
             raise LogicBenchError(f"{name} = {printed[name]:g} is not a count")
         figures[name] = int(printed[name])
@@ -62,6 +63,13 @@ def parse(text):
         raise LogicBenchError(f"failures = {figures['failures']}, but {len(misses)} cases printed FAIL")
     figures["cases"] = cases
     return figures, misses
+
+
+def lag_cases(binary, params, folder, corner, rzq):
+    """The strobe lag cases alone, with the clipped-window rule after every training, on a
+    corner's parameter file; returns (figures, misses) as parse() does."""
+    text = model.run(binary, params, "lags", folder, [f"+corner={corner}", f"+rzq={rzq:g}"])
+    return parse(text, LAG_FIGURES)
 
 
 def run(corner, header, netlist, folder, log):

@@ -14,6 +14,7 @@ sys.path.insert(0, str(ROOT / "bench"))
 
 import blockruns  # noqa: E402
 import ngrun  # noqa: E402
+import status  # noqa: E402
 
 EXECUTABLE = "pumdq_model"
 EXPECTED = ["training_word_clocks", "read_margin_ui", "zq_code", "zq_code_a", "zq_code_b",
@@ -115,20 +116,45 @@ def parse(text, expected=EXPECTED, log=False):
     return figures
 
 
+def stderr_log(text):
+    print(text, file=sys.stderr)
+
+
+def training_flags(figures):
+    """Flag names of the training_status figure, the whole STATUS word."""
+    try:
+        return status.names(figures["training_status"])
+    except ValueError as error:
+        raise ModelError(f"training_status: {error}") from None
+
+
 def train(corner, header, netlist, folder, log=None):
     """Block runs at the corner, the model built and trained on them; returns its figures and
-    the parameter file's path under "params". Raises on any failure or a training flag."""
+    the parameter file's path under "params". Raises on any failure or a failure flag; a
+    clipped strobe window is logged and its codes kept."""
+    log = log or stderr_log
     figures = trained_figures(corner, header, netlist, folder, log)
-    if figures["training_status"] != 0:
-        raise ModelError(f"training ended with status {figures['training_status']:.0f}")
+    flags = training_flags(figures)
+    failures, warnings = status.split(flags, finished=True)
+    if failures:
+        raise ModelError(f"training failed: {status.text(failures)} "
+                         f"(STATUS {int(figures['training_status']):#06x})")
+    if warnings:
+        log(f"model: training warning: {status.text(warnings)}, codes kept")
     return figures
 
 
 def trained_figures(corner, header, netlist, folder, log=None):
     """As train(), but a training flag is a result: the figures come back with training_status
-    set, as the model measured them at the codes the logic left."""
+    holding the STATUS word, as the model measured them at the codes the logic left."""
+    figures, _, _ = trained_run(corner, header, netlist, folder, log)
+    return figures
+
+
+def trained_run(corner, header, netlist, folder, log=None):
+    """trained_figures(), with the model executable and the corner's rzq."""
     folder = pathlib.Path(folder).resolve()
-    log = log or (lambda text: print(text, file=sys.stderr))
+    log = log or stderr_log
     params = blockruns.run_blocks(header, netlist, folder / "blocks", {"corner": corner}, log=log)
     binary = build(folder / "model")
     extra = [f"+corner={corner}"] if corner else []
@@ -142,7 +168,7 @@ def trained_figures(corner, header, netlist, folder, log=None):
                   for path in (folder / "blocks").glob("*/deck.sp"))
     figures["blockruns_cpu_seconds"] = seconds
     figures["params"] = str(params)
-    return figures
+    return figures, binary, rzq
 
 
 def main():
@@ -155,13 +181,24 @@ def main():
         print(source_hash())
         return
     folder, header, netlist = ngrun.bench_setup(args.run, ROOT / "build" / "model-bench" / args.corner, args.corner)
+    import logic
     try:
-        figures = trained_figures(args.corner, header, netlist, folder)
-    except (ModelError, blockruns.BlockRunError, ValueError, ngrun.SimulationError, OSError) as error:
+        figures, binary, rzq = trained_run(args.corner, header, netlist, folder)
+        flags = training_flags(figures)
+        lags, misses = logic.lag_cases(binary, figures["params"], folder / "lags", args.corner, rzq)
+    except (ModelError, logic.model.ModelError, logic.LogicBenchError, blockruns.BlockRunError, ValueError,
+            ngrun.SimulationError, OSError) as error:
         sys.exit(f"model: {error}")
+    print(f"training status: {status.text(flags)}")
     for name, value in figures.items():
         if name != "params":
             print(f"{name} = {value:.6g}")
+
+    # strobe lag cases on this corner's block runs, failed ones listed
+    for name, reason in misses:
+        print(f"miss: case {name}: {reason}")
+    print(f"lag_cases = {lags['cases']}")
+    print(f"lag_case_failures = {lags['failures']}")
 
 
 if __name__ == "__main__":

@@ -8,6 +8,10 @@ import subprocess
 import sys
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "bench"))
+
+import status  # noqa: E402
+
 CORNERS = ["tt", "ss", "ff"]
 DOUBLED = 0.3e-15
 FIGURES = [
@@ -58,8 +62,14 @@ def figures(path):
         raise WireloadError(f"{path}: {error}") from None
     missing = [name for name, _, _ in FIGURES
                if name not in COMPARISONS and not isinstance(values.get(name), (int, float))]
+    if not isinstance(values.get("training_status"), (int, float)):
+        missing.append("training_status")
     if missing:
         raise WireloadError(f"{path}: no {', '.join(missing)}")
+    try:
+        status.names(values["training_status"])
+    except ValueError as error:
+        raise WireloadError(f"{path}: training_status: {error}") from None
     return values
 
 
@@ -79,6 +89,10 @@ def record(base, doubled, base_name, command):
                 lines.append(f"{title} {shown[0]} {shown[1]} {'':>9}  (eye or margin not positive)")
                 continue
             lines.append(f"{title} {old:>10.4g} {new:>10.4g} {new - old:>+9.3g}")
+    lines += ["", "training status on the model, by flag name"]
+    for corner in CORNERS:
+        for load, values in (("0.15 fF", base[corner]), ("0.3 fF", doubled[corner])):
+            lines.append(f"  {corner}  {load:<8} {status.text(status.names(values['training_status']))}")
     return "\n".join(lines) + "\n"
 
 

@@ -16,6 +16,7 @@ import blockruns  # noqa: E402
 import mismatch  # noqa: E402
 import model  # noqa: E402
 import ngrun  # noqa: E402
+import status  # noqa: E402
 from meas import wave  # noqa: E402
 
 # The model's ZQ pad divides leg_ohm by ten, so the file holds ten times the resistance of
@@ -209,7 +210,7 @@ def write_zq_params(path, tables, comments=()):
 
 
 def zq_figures(text):
-    """The zq case's figures; a flag, an unfinished search or a code out of range fails."""
+    """The zq case's figures; a flag, DONE clear, an unfinished search or a code out of range fails."""
     figures = model.parse(text, FIGURES)
     for name in ("zq_code", "zq_code_a", "zq_code_b"):
         value = figures[name]
@@ -217,9 +218,16 @@ def zq_figures(text):
             raise ZqError(f"{name} = {value:g} is not a code")
     if figures["zq_finished"] != 1:
         raise ZqError("the ZQ command did not finish")
-    if figures["zq_timeout"] or figures["zq_range"] or figures["zq_status"]:
+    try:
+        flags = status.names(figures["zq_status"])
+    except ValueError as error:
+        raise ZqError(f"zq_status: {error}") from None
+
+    # A ZQ command clears STATUS and trains no strobe, so a clipped window here fails as well.
+    failures, warnings = status.split(flags, finished=True)
+    if figures["zq_timeout"] or figures["zq_range"] or failures or warnings:
         raise ZqError(f"the ZQ command ended with flags: timeout {figures['zq_timeout']:.0f}, "
-                      f"range {figures['zq_range']:.0f}, status {figures['zq_status']:.0f}")
+                      f"range {figures['zq_range']:.0f}, status {status.text(failures + warnings)}")
     return figures
 
 
@@ -335,6 +343,7 @@ def main():
     except (ZqError, model.ModelError, blockruns.BlockRunError, mismatch.MismatchError,
             ngrun.SimulationError, ValueError, OSError) as error:
         sys.exit(f"zqcode: {error}")
+    print(f"zq status: {status.text(status.names(figures['zq_status']))}")
     for name, value in figures.items():
         if name != "params":
             print(f"{name} = {value:.6g}")

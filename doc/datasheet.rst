@@ -139,8 +139,17 @@ words 16:8 for ser8to4, moves read bytes from rclk to clk_ser through an eight-e
 pointers restart every burst, aligns them into 16-bit words with a bit-slip, and holds the PRBS7
 generator, the training compare, the self-synchronising checker, the registers and the training
 sequencer. It has two byte lanes (BYTES = 2), each standing for one slice of this kind with its own
-strobe and VREF codes. Yosys synthesis gives 9636 generic cells and no latches; Verilator's lint at
--Wall is clean.
+strobe and VREF codes. Yosys synthesis gives 8177 generic cells and no latches, and Verilator's lint
+at -Wall is clean (doc/runs/logic_cells.txt).
+
+clk and clk_ser come from the slice's divider, which stops while the slice is in reset, and rclk runs
+only inside a read burst. Each clock has its own reset synchroniser, asserted with rst_n and
+released after two edges. The rclk side of the read FIFO resets asynchronously from burst_open, and
+every other flop resets synchronously on the first edges after its clock starts. Until the
+synchronised reset is released, every output is held at its reset value by the reset itself (ser_d
+by clk_ser's), and slice_rst_n follows rst_n alone, so that a SLICE_RESET bit left at 1 from
+power-up cannot hold the slice and its clocks. Note that SLICE_RESET stops clkw and clk1g while it
+is set, so it can be cleared only by rst_n when the logic runs on those clocks.
 
 Training runs on a write of TRAIN to CONTROL. ZQ calibration searches twice from code 64, one step
 per compare every 4 word clocks, with the comparator's inputs swapped for the second search, and
@@ -160,22 +169,33 @@ the received stream depends on where the strobe settles, so the compare runs at 
 160 − offset bits. The first word is compared with the sequence directly at each offset (a wrong
 offset fails about half of it) and the later words through the PRBS7 recurrence, which comes to
 the same test. The offset is data bit 0's place, and the word-boundary step must find the known
-word at that same bit-slip, or it sets WORD_FAIL. The self-synchronising checker, which masks the
-first 7 bits of every burst, serves only reads started with CONTROL.READ.
+word at that same bit-slip, or it sets WORD_FAIL. The search looks at bit-slips 0 to 7 only,
+because above 7 the gear would pack the burst's last byte, which the FIFO never holds. The
+self-synchronising checker, which masks the first 7 bits of every burst, serves only reads started
+with CONTROL.READ. The compare takes two word clocks a word: the first registers each offset's count
+and the checker's, the second takes their minimum and adds into the point's count. The bytes train
+one after the other, so one offset compare serves both, and a point's result is taken 7 word clocks
+after its arm window closes.
 
 A strobe window counts as clipped when one of its edges lies within an eighth of its width of code 0
-or code 127 (about 12 ps at tt, where a window is about 55 codes of 1.7 ps). The coarse sweep's runs
-are judged by the same rule, with their edges taken 2 codes beyond the last passing points, and the
-first unclipped run is taken (a later one must be longer by more than two points to displace it).
-So where the line holds the window's copy one UI away without clipping, training uses the copy, and
-the word-boundary step moves the bit-slip by one. Where no run is unclipped, the longest one is
-centred as found. STROBE_CLIPPED of the byte is set when the window after the fine step or after the
-re-centre is clipped. It warns of lost margin, and the trained codes are kept.
+or code 127 (about 12 ps at tt, where a window is about 55 codes of 1.7 ps). STROBE_CLIPPED of the
+byte is set when the window after the fine step or after the re-centre is clipped. The fine step
+and the re-centre together can move each edge up to 5 codes beyond the coarse run's last passing
+points, so the coarse sweep's runs are judged by the same rule with their edges taken 5 codes out,
+and the first run that stays unclipped is taken. Where there is none, the first run that stays
+unclipped with its edges 2 codes out (halfway to the failing points) is taken, and where there is
+none of those either, the longest. Within each choice a later run must be longer by more than two
+points to displace the first. So where the line holds the window's copy one UI away without
+clipping, training uses the copy, the word-boundary step moves the bit-slip by one, and the flag is
+never set while the sweep held a run that could not become clipped. STROBE_CLIPPED warns of lost
+margin, and the trained codes are kept.
 
 Each step ends after its fixed number of points, each result taken at a fixed time after its burst,
 and a step with no passing point sets its flag and ends the byte. In the worst case, with both ZQ
-searches running their 80 compares, training takes 3555 word clocks at the default read latency
-(3611 at the largest), against 4096.
+searches running their 80 compares, training takes 3566 word clocks at the default read latency
+(3622 at the largest), against 4096: the 3555 and 3611 counted for the sequencer of commit
+36e7fa0 (doc/runs/training_burst.txt) and 11 word clocks that the pipelined compare and the ZQ
+divider add (doc/runs/logic_cells.txt).
 
 .. list-table::
    :header-rows: 1
@@ -255,10 +275,10 @@ searches running their 80 compares, training takes 3555 word clocks at the defau
      - VREF code of byte b
    * - 0x12 + 8b
      - BITSLIP(b)
-     - 3:0
+     - 2:0
      - 0
      - rw
-     - word alignment of byte b
+     - word alignment of byte b, 0 to 7
    * - 0x13 + 8b
      - STROBE_WINDOW(b)
      - 6:0 left, 14:8 right

@@ -466,13 +466,91 @@ of its decks stopped after the burst's start with the strobe path probed.
      - The known-word search reports bit-slips up to 15, and above 8 it reads the read FIFO's last
        entry, which the gear no longer writes. Training never goes there, but nothing refuses it.
      - minor
-     - Open. Refuse a bit-slip above 7 with a status flag.
-     - Open.
+     - The search looks at bit-slips 0 to 7 only, so a word found only higher ends the byte's
+       training with WORD_FAIL. The bit-slip is 3 bits wide in the gear, the sequencer and the
+       BITSLIP register.
+     - Logic bench case known_word_slip_above_7 (the DRAM's known word a byte out of turn, so the
+       word lies at bit-slip 11): the search refuses it, WORD_FAIL on both bytes, and BITSLIP
+       written with 11 reads 3. It fails on the RTL of commit d874739, whose search finds bit-slip
+       11 and whose BITSLIP reads 11.
    * - R4
-     - With every local net's wire load doubled, training at ss on the model ends with RECENTRE_FAIL
-       and byte 1's WORD_FAIL. Its window at mid vref is at strobe codes 5 to 51, 12 codes lower than
-       at 0.15 fF, with the left edge within an eighth of its width of code 0. tt and ff train and
-       run with no error.
+     - With every local net's wire load doubled, training at ss on the model ends with its window
+       at strobe codes 5 to 51, 12 codes lower than at 0.15 fF, with the left edge within an eighth
+       of its width of code 0. The record read the status as RECENTRE_FAIL and byte 1's WORD_FAIL;
+       it was STROBE_CLIPPED on both bytes (L25 below), and the cause is L24.
      - serious
-     - Open: the cause is not found yet.
-     - make wireload (doc/runs/wireload.txt); signoff/pending wireload_ss_training.
+     - L24's choice of the coarse run: at ss the sweep now trains on the copy one UI later.
+     - make wireload at tt, ss and ff (doc/runs/wireload.txt): every corner trains with no flag and
+       writes and reads 255 bits with no error.
+
+After the read-path repairs
+---------------------------
+
+The release with the stiff vref was run again from a clean clone, its lane was read as a designer
+would, the model was traced through training, and the kit's stock flow was run once on the logic
+outside the project. L24 to L37 are the findings. Those on the logic and its records are below;
+L26 to L34, on the slice's div4 start, the lane's read check and start and the README's commands,
+are open and come with the slice repairs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - L24
+     - The coarse sweep judged a run clipped with its edges 2 codes past the outer passing points,
+       but the flag is raised on the edges after the fine step and the re-centre, up to 5 codes
+       further out. At ss with the wire loads doubled the run 8..48 passed by one code, became
+       5..51 and was flagged, while the copy at 64..100 was ignored.
+     - serious
+     - The sequencer takes the first coarse run that stays unclipped with its edges 5 codes out,
+       else the first that passes the rule with 2 codes, else the longest. STROBE_CLIPPED is a
+       warning: the model, lane and ripple benches keep the codes, and the lane prints
+       strobe_clipped.
+     - Logic bench case strobe_firm_copy (a DQS lag that puts byte 0's first run at code 12, inside
+       the 2-code rule, with the copy one UI later unclipped) at tt, and with the other lag cases on
+       every corner's block runs in the model bench (row strobe_lag_cases); it fails on the RTL of
+       commit d874739 at tt and ss. A clip-rule check after every lag case's training (no flag
+       while the coarse sweep held a run unclipped with its edges 5 codes out). make wireload at
+       tt, ss and ff (doc/runs/wireload.txt).
+   * - L25
+     - The model's testbench printed training_status as STATUS shifted right by 2, and the records
+       read 1536 as RECENTRE_FAIL and byte 1's WORD_FAIL. It was STROBE_CLIPPED on both bytes.
+     - serious
+     - The testbench prints the whole STATUS word, and bench/status.py names its flags for the
+       model, lane, ZQ and wire-load benches. The records are corrected.
+     - tests/test_status.py: known words as STATUS and as the flags word, each bit's place, both
+       bytes, and garbled words refused. The wire-load record names each corner's status.
+   * - L35
+     - The stricter rule with a plain fall-back to the longest run trains on a clipped window at ss
+       (runs at codes 2..55 and 65..118) where the 2-code rule trains on the second with no flag.
+     - minor
+     - The tiered choice of L24.
+     - The lag cases at tt in the logic bench and at tt, ss and ff in the model bench, with the
+       clip-rule check.
+   * - L36
+     - The whole-burst training compare needs about 2.65 ns against the 2 ns word clock at the slow
+       corner (-650 ps after the flow's repair).
+     - serious
+     - The eight offset counts are registered, and the next clock takes their minimum as a tree and
+       loads the run's count. One compare serves both bytes. A point's result is taken one word
+       clock later. The ZQ divider's operands come from registers, which takes its product off the
+       search's last step.
+     - doc/runs/logic_cells.txt: slack at slow with ideal clocks from -817 to +661 ps (compare
+       +706 ps). The PRBS known-answer bench checks the latency and the shared compare on both
+       bytes. The logic bench gives the same codes in every case. flow_slack_slow comes with the
+       flow.
+   * - L37
+     - ASAP7's only flop with an asynchronous reset has a set pin, so each reset flop brings a tie
+       cell (1,085 at finish), and the flow's cost follows the instance count.
+     - minor
+     - Synchronous resets where the clock runs, asynchronous on the rclk side and the reset
+       synchronisers. clk and clk_ser come from the slice's divider, which stops in reset, so the
+       top holds every output at its reset value while the synchronised reset is low, and
+       slice_rst_n ignores SLICE_RESET until then.
+     - The reset test; doc/runs/logic_cells.txt (generic cells 9677 to 8177, ASAP7 cells 10605 to
+       10228, reset and set flops 1083 to 38).

@@ -406,6 +406,36 @@ Read burst in the lane and the model
   no flag. The case now asks that the trained window lie wholly past the clipped window's right edge
   and below the cut, with the bit-slip one less.
 - With every local net's wire load doubled (make wireload on commit 36e7fa0), training at ss ended
-  with RECENTRE_FAIL and byte 1's WORD_FAIL, on a window at strobe codes 5 to 51 whose left edge lies
-  within an eighth of its width of code 0, so the lane's deck did not run there. tt and ff held. The
-  cause is not found yet (signoff/pending, wireload_ss_training).
+  on a window at strobe codes 5 to 51 whose left edge lies within an eighth of its width of code 0,
+  and the lane's deck did not run there. tt and ff held. The record read the status as
+  RECENTRE_FAIL and byte 1's WORD_FAIL, but it was STROBE_CLIPPED on both bytes, and the cause was
+  the coarse choice (see the next section).
+
+Training logic repairs
+----------------------
+
+- The model's testbench printed training_status as STATUS shifted right by 2, the flags word, and
+  the wire-load record decoded 1536 against the STATUS bit positions, as RECENTRE_FAIL and byte 1's
+  WORD_FAIL. It was STROBE_CLIPPED on both bytes (STATUS 0x1802). The testbench now prints the whole
+  STATUS word and every bench names its flags through bench/status.py.
+- The coarse sweep kept the first run that passed the clipped rule with its edges 2 codes out. At
+  ss with doubled wire loads the run at codes 8 to 48 passed by one code, the fine step and the
+  re-centre moved its edges to 5 and 51, and the window was flagged, while the sweep had also seen
+  the copy at 64 to 100. The first choice is now a run that stays unclipped with its edges 5 codes
+  out, the reach of the fine step and the re-centre together. A plain fall-back to the longest run
+  would have trained on a clipped window at ss where the old rule did not, so the 2-code rule
+  stays as the second choice.
+- The lag cases of the logic bench were built at tt, where the line cannot hold a whole window
+  beside its copy. Run on ss block runs, strobe_edge_code2 looked for byte 0's left edge in the
+  trained window, which there was already the copy one UI later, so its search moved the lag by
+  whole windows to 399 ps and strobe_clip_copy failed on a window at codes 0 to 24. The search now
+  moves a copy's edge back by one UI before it adjusts the lag, and every lag case passes at tt, ss
+  and ff.
+- With the compare pipelined, the ZQ divider's start became the slowest path at the slow corner
+  (+241 ps with ideal clocks): its product followed the search's last code step in one clock. Its
+  operands now come from the code registers a clock later (+661 ps).
+- With every reset synchronous, SLICE_RESET would hold the slice, and with it clk, in reset from a
+  power-up at 1 with no edge to clear it. slice_rst_n now ignores SLICE_RESET until the logic's
+  synchronised reset has been released, and the logic's outputs are held at their reset values by
+  the reset itself until then, because the clocks that would apply the synchronous resets stop
+  while the slice is in reset.

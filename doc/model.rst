@@ -225,7 +225,8 @@ instants, from a strobe instant back and forward to the nearest threshold crossi
    * - ``training_word_clocks``
      - the logic's TRAIN_CLOCKS register
    * - ``training_status``
-     - STATUS shifted right by 2, 0 when no flag is set
+     - the STATUS word as read, 2 (DONE alone) when training ends without a flag; the benches print
+       it by flag name as well, and pass STROBE_CLIPPED as a warning
    * - ``zq_code``, ``zq_code_a``, ``zq_code_b``, ``strobe_codeB``, ``vref_codeB``, ``bitslipB``
      - the trained codes read from the registers
    * - ``write_bit_mismatches``, ``read_bit_mismatchesB``
@@ -277,6 +278,14 @@ shifted word fails. Windows are the STROBE_WINDOW registers after the re-centre,
 the fine step found at mid VREF, read from the sequencer. A window is clipped by the sequencer's
 rule, an edge within an eighth of its width of code 0 or 127.
 
+The strobe lag cases (``strobe_lag_Nps`` to ``strobe_firm_copy`` below) also run alone as case
+``lags``, after a nominal training, and the model bench runs them on its own block runs at every
+corner (row strobe_lag_cases, ``lag_case_failures = N``). After each of their trainings a check
+named after the case with ``_clip_rule`` follows the coarse points as the sequencer sampled them
+and fails if STROBE_CLIPPED is set for a byte whose coarse sweep held a run that stays unclipped
+with its edges 5 codes beyond its last passing points, the reach of the fine step and the
+re-centre together.
+
 .. list-table::
    :header-rows: 1
 
@@ -309,7 +318,8 @@ rule, an edge within an eighth of its width of code 0 or 127.
        the nominal one, and one 16-word burst reads back word for word
    * - ``strobe_edge_code2``
      - a DQS lag that puts byte 0's left edge at mid VREF on code 1 or 2, found by trial from the
-       nominal edge (at most five trainings)
+       nominal edge (at most five trainings), the edge of a copy taken one UI later moved back by
+       one UI
      - no failure flag, a burst reads back, STROBE_CLIPPED set for a byte exactly when its window at
        the fine step or after the re-centre is clipped, and where the copy one UI later would lie
        clearly clipped (by 4 codes) the flag set, where clearly unclipped the copy taken with the
@@ -322,6 +332,13 @@ rule, an edge within an eighth of its width of code 0 or 127.
        the copy fits in the line unclipped, which a whole window does not at tt
      - no flag, each byte trained inside the cut copy with the bit-slip one less, and a burst reads
        back
+   * - ``strobe_firm_copy``
+     - a DQS lag that puts byte 0's first coarse run at code 8 or 12, inside the clipped rule with
+       its edges 2 codes out but not with 5, found by trial (at most four trainings), and data bits
+       0 to 6 inverted over the later half of the copy one UI later, or more where the line is
+       short, until the copy's coarse run stays unclipped with its edges 5 codes out
+     - no flag, each byte trained wholly past the first run and inside the cut copy with the
+       bit-slip one less, and a burst reads back
    * - ``model_eye_left_inside`` and ``_outside``, ``model_eye_right_inside`` and ``_outside``
      - byte 0's strobe code set two codes inside and two codes outside each edge of the read eye
        at the trained codes, each probe one 8-word burst with the DRAM's pattern restarted at the
@@ -337,6 +354,11 @@ rule, an edge within an eighth of its width of code 0 or 127.
    * - ``prbs_phase_NN``
      - training from four PRBS7 states (7f, 15, 4a, 33), each written to TRAIN_SEED
      - no flag, strobe and vref codes within 2 of the first, the same bit-slip
+   * - ``known_word_slip_above_7``
+     - the DRAM sends the known word with its bytes swapped, so the logic's KNOWN_WORD lies only at
+       bit-slip 11, then BITSLIP of byte 0 written with 11
+     - training finishes, each byte's known-word search ran and found no word, WORD_FAIL is set for
+       both bytes, and BITSLIP reads 3
    * - ``reset_mid_training``
      - reset 900 word clocks into a training, then a new training
      - no flag, byte 0's strobe code within 2 of the nominal one and the same bit-slip

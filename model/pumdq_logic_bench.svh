@@ -32,6 +32,25 @@
         fine_right[b] = logic_top.sequencer.edge_right;
       end
 
+  // the known-word search's last result of each byte
+  bit align_seen[BYTES], align_found_seen[BYTES];
+  int align_slip_seen[BYTES];
+  always @(posedge clk)
+    for (int b = 0; b < BYTES; b++)
+      if (logic_top.align_done[b]) begin
+        align_seen[b] = 1;
+        align_found_seen[b] = logic_top.align_found[b];
+        align_slip_seen[b] = int'(logic_top.align_slip >> (b * $bits(logic_top.align_slip) / BYTES))
+                             % (1 << ($bits(logic_top.align_slip) / BYTES));
+      end
+
+  // coarse points of each byte as the sequencer samples them (STAGE_RUN in COARSE)
+  bit coarse_pass[BYTES][32];
+  always @(posedge clk)
+    if (logic_top.sequencer.sample_now && int'(logic_top.sequencer.state) == 4
+        && int'(logic_top.sequencer.stage) == 0)
+      coarse_pass[logic_top.sequencer.byte_index][logic_top.sequencer.sampled[4:0]] = logic_top.sequencer.sample_pass;
+
   typedef struct {
     bit finished;
     logic [15:0] status;
@@ -43,6 +62,7 @@
   task automatic train_from_reset(int seed, output training_result result);
     logic [15:0] value;
     apply_reset(seed);
+    foreach (coarse_pass[b, k]) coarse_pass[b][k] = 0;
     fine_left = '{default: -1};
     fine_right = '{default: -1};
     train(result.finished, result.status);
@@ -203,6 +223,245 @@
     reg_write(field(0, STROBE_CODE), trained.strobe[0]);
   endtask
 
+  // a coarse run of points start to stop, its edges taken reach codes out
+  function automatic bit run_clipped(int start, int stop, int reach);
+    int left = 4 * start - reach;
+    int right = 4 * stop + reach;
+    if (left < 0) left = 0;
+    if (right > 127) right = 127;
+    return window_clipped(left, right);
+  endfunction
+
+  // first and last point of a byte's first coarse run, -1 for none
+  function automatic void first_coarse_run(int b, output int run[2]);
+    run = '{-1, -1};
+    for (int k = 0; k < 32; k++)
+      if (coarse_pass[b][k]) begin
+        if (run[0] < 0) run[0] = k;
+        run[1] = k;
+      end else if (run[0] >= 0) break;
+  endfunction
+
+  // byte 0's left edge at mid vref as the fine step found it, moved back one UI where training
+  // took the copy one UI later (bit-slip one less than nominal)
+  function automatic int first_window_left(training_result r, training_result nominal);
+    if (r.fine_left[0] < 0 || r.slip[0] == nominal.slip[0]) return r.fine_left[0];
+    return code_at_delay(params.strobe_delay_at(0, r.fine_left[0]) - params.ui);
+  endfunction
+
+  // The flag must never be set while the coarse sweep held a run that stays unclipped with its
+  // edges 5 codes out, the reach of the fine step and the re-centre.
+  function automatic void check_clip_rule(string name, training_result r);
+    bit held = 1;
+    string runs = "";
+    for (int b = 0; b < BYTES; b++) begin
+      bit firm = 0;
+      int start = -1;
+      runs = {runs, $sformatf("byte %0d runs", b)};
+      for (int k = 0; k <= 32; k++) begin
+        bit pass = k < 32 && coarse_pass[b][k];
+        if (pass && start < 0) start = k;
+        if (!pass && start >= 0) begin
+          bit unclipped = !run_clipped(start, k - 1, 5);
+          runs = {runs, $sformatf(" %0d-%0d%s", 4 * start, 4 * (k - 1), unclipped ? " firm" : "")};
+          firm |= unclipped;
+          start = -1;
+        end
+      end
+      runs = {runs, r.status[STROBE_CLIPPED0 + b] ? " flagged; " : "; "};
+      held &= !(r.status[STROBE_CLIPPED0 + b] && firm);
+    end
+    verdict({name, "_clip_rule"}, held, runs);
+  endfunction
+
+  // strobe lags on both sides of a UI boundary and near the ends of the line, with the
+  // clipped-window rule checked after every training
+  task automatic run_lag_cases(training_result nominal);
+    training_result result;
+    int bad;
+    string reason;
+
+    // strobe lags across one UI, whole words compared after each training
+    begin
+      int slips[$];
+      bit changed = 0;
+      for (int lag = 0; lag < 125; lag += 25) begin
+        dqs_lag_ps = lag;
+        train_from_reset(dram_prbs_seed, result);
+        check_clip_rule($sformatf("strobe_lag_%0dps", lag), result);
+        read_and_compare(1, 16, 0, bad, reason);
+        verdict($sformatf("strobe_lag_%0dps", lag), result.finished && result.status[10:2] == 0 && bad == 0,
+                {describe(result), " ", reason});
+        $display("  lag %0d ps: %s", lag, describe(result));
+        slips.push_back(result.slip[0]);
+        if (slips.size() > 1 && slips[slips.size()-1] != slips[0]) changed = 1;
+      end
+      verdict("strobe_lag_crosses_ui", changed, $sformatf("bit-slip stayed %0d at every lag", slips[0]));
+      bench_defaults();
+    end
+
+    // DQS lags that put byte 0's left edge at mid vref on code 1 or 2, and 4 ps past code 0. The
+    // first lag is found by trial, because the four phases' delays differ a little from phase
+    // 0's. A window is flagged exactly when it was clipped at the fine step or after the
+    // re-centre; where the line clearly holds the copy one UI later unclipped, training must take
+    // it with the bit-slip one less, and where it clearly does not, the flag must be set.
+    begin
+      real lags[2];
+      string names[2] = '{"strobe_edge_code2", "strobe_clip_code0"};
+      lags[0] = (params.strobe_delay_at(0, nominal.fine_left[0]) - params.strobe_delay_at(0, 2)) * 1e12;
+      for (int k = 0; k < 2; k++) begin
+        bit expected = 1;
+        string outcome = "";
+        int left_edge;
+        dqs_lag_ps = lags[k];
+        train_from_reset(dram_prbs_seed, result);
+        left_edge = first_window_left(result, nominal);
+        for (int attempt = 0; k == 0 && attempt < 4 && !(left_edge inside {1, 2}); attempt++) begin
+          if (left_edge > 0)
+            lags[0] += (params.strobe_delay_at(0, left_edge) - params.strobe_delay_at(0, 2)) * 1e12;
+          else
+            lags[0] -= (params.strobe_delay_at(0, 2) - params.strobe_delay_at(0, 0)) * 1e12;
+          dqs_lag_ps = lags[0];
+          train_from_reset(dram_prbs_seed, result);
+          left_edge = first_window_left(result, nominal);
+        end
+        if (k == 0) begin
+          if (!(left_edge inside {1, 2})) begin
+            expected = 0;
+            outcome = $sformatf("no lag tried put byte 0's left_edge on code 1 or 2 (last %0d); ", left_edge);
+          end
+          lags[1] = lags[0] + (params.strobe_delay_at(0, left_edge > 0 ? left_edge : 0)
+                               - params.strobe_delay_at(0, 0)) * 1e12 + 4.0;
+        end
+        check_clip_rule(names[k], result);
+        read_and_compare(1, 16, 0, bad, reason);
+        for (int b = 0; b < BYTES; b++) begin
+          real shift = params.ui - lags[k] * 1e-12;
+          int copy_left = code_at_delay(params.strobe_delay_at(0, nominal.fine_left[b]) + shift);
+          int copy_right = code_at_delay(params.strobe_delay_at(0, nominal.fine_right[b]) + shift) - 1;
+          int width = copy_right - copy_left;
+          int room = 127 - copy_right;
+          bit flagged = result.status[STROBE_CLIPPED0 + b];
+          bit clipped_seen = window_clipped(result.left[b], result.right[b])
+                             || window_clipped(result.fine_left[b], result.fine_right[b]);
+          string copy = "borderline";
+          expected &= flagged == clipped_seen;
+          if (copy_left > 4 && 8 * (room - 4) > width) begin
+            copy = "unclipped";
+            expected &= !flagged && result.slip[b] == nominal.slip[b] - 1;
+          end else if (8 * (room + 4) <= width) begin
+            copy = "clipped";
+            expected &= flagged;
+          end
+          outcome = {outcome, $sformatf("byte %0d copy %0d-%0d %s, %s; ", b, copy_left, copy_right, copy,
+                                        flagged ? string'("flagged") : string'("not flagged"))};
+        end
+        $display("  lag %.1f ps: %s%s", lags[k], outcome, describe(result));
+        verdict(names[k], result.finished && result.status[10:2] == 0 && expected && bad == 0,
+                {$sformatf("lag %.1f ps, ", lags[k]), outcome, describe(result), " ", reason});
+      end
+
+      // At tt the line cannot hold a whole window beside its copy, so here bits 0 to 6 fail over
+      // the copy's later half: the clipped window must give way to the narrower unclipped copy.
+      begin
+        int copy_left[BYTES], copy_end[BYTES];
+        bit taken = 1;
+        dqs_lag_ps = lags[1];
+        for (int b = 0; b < BYTES; b++) begin
+          copy_left[b] = code_at_delay(params.strobe_delay_at(0, nominal.fine_left[b]) + params.ui
+                                       - lags[1] * 1e-12);
+          copy_end[b] = copy_left[b] + (nominal.fine_right[b] - nominal.fine_left[b]) / 2;
+        end
+        lane0.first_bits_fail_low = copy_end[0];
+        lane0.first_bits_fail_high = 127;
+        lane1.first_bits_fail_low = copy_end[1];
+        lane1.first_bits_fail_high = 127;
+        train_from_reset(dram_prbs_seed, result);
+        check_clip_rule("strobe_clip_copy", result);
+        read_and_compare(1, 16, 0, bad, reason);
+        // The copy's left edge is not the lag-0 window's moved by one UI: the chosen vref and the
+        // strobe path's start-up move the first bits' crossings by a few codes at the re-centre.
+        // So the window counts as the copy when it lies wholly past the clipped one and below the cut.
+        for (int b = 0; b < BYTES; b++) begin
+          int clipped_right = code_at_delay(params.strobe_delay_at(0, nominal.fine_right[b]) - lags[1] * 1e-12);
+          taken &= result.left[b] > clipped_right && result.right[b] < copy_end[b]
+                   && result.slip[b] == nominal.slip[b] - 1;
+        end
+        $display("  lag %.1f ps, copies cut at %0d/%0d: %s", lags[1], copy_end[0], copy_end[1], describe(result));
+        verdict("strobe_clip_copy", result.finished && result.status[12:2] == 0 && taken && bad == 0,
+                {$sformatf("lag %.1f ps, copies %0d-%0d/%0d-%0d, ", lags[1], copy_left[0], copy_end[0] - 1,
+                           copy_left[1], copy_end[1] - 1), describe(result), " ", reason});
+      end
+      bench_defaults();
+    end
+
+    // A DQS lag that puts byte 0's first passing coarse point on code 8 or 12, where the run
+    // passes the coarse rule with its edges 2 codes out but becomes clipped with the 5 codes that
+    // the fine step and the re-centre can add. Bits 0 to 6 fail over the later half of the copy
+    // one UI later, and further where the line is short (ff), until the copy's coarse run stays
+    // unclipped with its edges 5 codes out, so training must take the copy.
+    begin
+      real lag = (params.strobe_delay_at(0, nominal.fine_left[0]) - params.strobe_delay_at(0, 10)) * 1e12;
+      int copy_left[BYTES], copy_end[BYTES], first[2];
+      bit taken = 1;
+      string outcome = "";
+      for (int attempt = 0; attempt < 4; attempt++) begin
+        dqs_lag_ps = lag;
+        for (int b = 0; b < BYTES; b++) begin
+          copy_left[b] = code_at_delay(params.strobe_delay_at(0, nominal.fine_left[b]) + params.ui
+                                       - lag * 1e-12);
+          copy_end[b] = copy_left[b] + (nominal.fine_right[b] - nominal.fine_left[b]) / 2;
+          while (copy_end[b] > copy_left[b] + 8 && run_clipped((copy_left[b] + 3) / 4, (copy_end[b] - 1) / 4, 5))
+            copy_end[b]--;
+        end
+        lane0.first_bits_fail_low = copy_end[0];
+        lane0.first_bits_fail_high = 127;
+        lane1.first_bits_fail_low = copy_end[1];
+        lane1.first_bits_fail_high = 127;
+        train_from_reset(dram_prbs_seed, result);
+        first_coarse_run(0, first);
+        if (first[0] < 0 || (first[0] inside {2, 3} && !run_clipped(first[0], first[1], 2)
+                             && run_clipped(first[0], first[1], 5)))
+          break;
+        lag += (params.strobe_delay_at(0, 4 * first[0]) - params.strobe_delay_at(0, 12)) * 1e12;
+      end
+      check_clip_rule("strobe_firm_copy", result);
+      read_and_compare(1, 16, 0, bad, reason);
+      if (!(first[0] inside {2, 3} && !run_clipped(first[0], first[1], 2) && run_clipped(first[0], first[1], 5))) begin
+        taken = 0;
+        outcome = $sformatf("no lag tried put byte 0's first run at code 8 or 12 inside the coarse rule (last %0d-%0d); ",
+                            4 * first[0], 4 * first[1]);
+      end
+      for (int b = 0; b < BYTES; b++)
+        if (run_clipped((copy_left[b] + 3) / 4, (copy_end[b] - 1) / 4, 5)) begin
+          taken = 0;
+          outcome = {outcome, $sformatf("byte %0d's copy %0d-%0d does not fit the line unclipped; ", b,
+                                        copy_left[b], copy_end[b] - 1)};
+        end
+      for (int b = 0; b < BYTES; b++)
+        taken &= !result.status[STROBE_CLIPPED0 + b] && result.left[b] > 4 * first[1]
+                 && result.right[b] < copy_end[b] && result.slip[b] == nominal.slip[b] - 1;
+      $display("  lag %.1f ps, first run %0d-%0d, copies cut at %0d/%0d: %s", lag, 4 * first[0], 4 * first[1],
+               copy_end[0], copy_end[1], describe(result));
+      verdict("strobe_firm_copy", result.finished && result.status[12:2] == 0 && taken && bad == 0,
+              {$sformatf("lag %.1f ps, first run %0d-%0d, copies %0d-%0d/%0d-%0d, ", lag, 4 * first[0],
+                         4 * first[1], copy_left[0], copy_end[0] - 1, copy_left[1], copy_end[1] - 1),
+               outcome, describe(result), " ", reason});
+      bench_defaults();
+    end
+
+  endtask
+
+  // nominal training and the lag cases alone, for another corner's parameters
+  task automatic run_lags();
+    training_result nominal;
+    bench_defaults();
+    train_from_reset(dram_prbs_seed, nominal);
+    verdict("nominal_training", nominal.finished && nominal.status[12:2] == 0, describe(nominal));
+    $display("  nominal %s", describe(nominal));
+    run_lag_cases(nominal);
+  endtask
+
   task automatic run_logic();
     training_result nominal, result;
     bit finished;
@@ -258,24 +517,6 @@
             describe(result));
     bench_defaults();
 
-    // strobe lags across one UI, whole words compared after each training
-    begin
-      int slips[$];
-      bit changed = 0;
-      for (int lag = 0; lag < 125; lag += 25) begin
-        dqs_lag_ps = lag;
-        train_from_reset(dram_prbs_seed, result);
-        read_and_compare(1, 16, 0, bad, reason);
-        verdict($sformatf("strobe_lag_%0dps", lag), result.finished && result.status[10:2] == 0 && bad == 0,
-                {describe(result), " ", reason});
-        $display("  lag %0d ps: %s", lag, describe(result));
-        slips.push_back(result.slip[0]);
-        if (slips.size() > 1 && slips[slips.size()-1] != slips[0]) changed = 1;
-      end
-      verdict("strobe_lag_crosses_ui", changed, $sformatf("bit-slip stayed %0d at every lag", slips[0]));
-      bench_defaults();
-    end
-
     // Only data bits 0 to 6 of each burst fail, over the first quarter of each byte's window, so
     // the window that the whole burst sees starts a quarter in and ends where it did.
     begin
@@ -299,94 +540,7 @@
       bench_defaults();
     end
 
-    // DQS lags that put byte 0's left edge at mid vref on code 1 or 2, and 4 ps past code 0. The
-    // first lag is found by trial, because the four phases' delays differ a little from phase 0's. A window is flagged exactly when it was clipped at the fine step or after
-    // the re-centre; where the line clearly holds the copy one UI later unclipped, training must
-    // take it with the bit-slip one less, and where it clearly does not, the flag must be set.
-    begin
-      real lags[2];
-      string names[2] = '{"strobe_edge_code2", "strobe_clip_code0"};
-      lags[0] = (params.strobe_delay_at(0, nominal.fine_left[0]) - params.strobe_delay_at(0, 2)) * 1e12;
-      for (int k = 0; k < 2; k++) begin
-        bit expected = 1;
-        string outcome = "";
-        dqs_lag_ps = lags[k];
-        train_from_reset(dram_prbs_seed, result);
-        for (int attempt = 0; k == 0 && attempt < 4 && !(result.fine_left[0] inside {1, 2}); attempt++) begin
-          if (result.fine_left[0] > 0)
-            lags[0] += (params.strobe_delay_at(0, result.fine_left[0]) - params.strobe_delay_at(0, 2)) * 1e12;
-          else
-            lags[0] -= (params.strobe_delay_at(0, 2) - params.strobe_delay_at(0, 0)) * 1e12;
-          dqs_lag_ps = lags[0];
-          train_from_reset(dram_prbs_seed, result);
-        end
-        if (k == 0) begin
-          if (!(result.fine_left[0] inside {1, 2})) begin
-            expected = 0;
-            outcome = $sformatf("no lag tried put byte 0's edge on code 1 or 2 (last %0d); ", result.fine_left[0]);
-          end
-          lags[1] = lags[0] + (params.strobe_delay_at(0, result.fine_left[0] > 0 ? result.fine_left[0] : 0)
-                               - params.strobe_delay_at(0, 0)) * 1e12 + 4.0;
-        end
-        read_and_compare(1, 16, 0, bad, reason);
-        for (int b = 0; b < BYTES; b++) begin
-          real shift = params.ui - lags[k] * 1e-12;
-          int copy_left = code_at_delay(params.strobe_delay_at(0, nominal.fine_left[b]) + shift);
-          int copy_right = code_at_delay(params.strobe_delay_at(0, nominal.fine_right[b]) + shift) - 1;
-          int width = copy_right - copy_left;
-          int room = 127 - copy_right;
-          bit flagged = result.status[STROBE_CLIPPED0 + b];
-          bit clipped_seen = window_clipped(result.left[b], result.right[b])
-                             || window_clipped(result.fine_left[b], result.fine_right[b]);
-          string copy = "borderline";
-          expected &= flagged == clipped_seen;
-          if (copy_left > 4 && 8 * (room - 4) > width) begin
-            copy = "unclipped";
-            expected &= !flagged && result.slip[b] == nominal.slip[b] - 1;
-          end else if (8 * (room + 4) <= width) begin
-            copy = "clipped";
-            expected &= flagged;
-          end
-          outcome = {outcome, $sformatf("byte %0d copy %0d-%0d %s, %s; ", b, copy_left, copy_right, copy,
-                                        flagged ? string'("flagged") : string'("not flagged"))};
-        end
-        $display("  lag %.1f ps: %s%s", lags[k], outcome, describe(result));
-        verdict(names[k], result.finished && result.status[10:2] == 0 && expected && bad == 0,
-                {$sformatf("lag %.1f ps, ", lags[k]), outcome, describe(result), " ", reason});
-      end
-
-      // At tt the line cannot hold a whole window beside its copy, so here bits 0 to 6 fail over
-      // the copy's later half: the clipped window must give way to the narrower unclipped copy.
-      begin
-        int copy_left[BYTES], copy_end[BYTES];
-        bit taken = 1;
-        dqs_lag_ps = lags[1];
-        for (int b = 0; b < BYTES; b++) begin
-          copy_left[b] = code_at_delay(params.strobe_delay_at(0, nominal.fine_left[b]) + params.ui
-                                       - lags[1] * 1e-12);
-          copy_end[b] = copy_left[b] + (nominal.fine_right[b] - nominal.fine_left[b]) / 2;
-        end
-        lane0.first_bits_fail_low = copy_end[0];
-        lane0.first_bits_fail_high = 127;
-        lane1.first_bits_fail_low = copy_end[1];
-        lane1.first_bits_fail_high = 127;
-        train_from_reset(dram_prbs_seed, result);
-        read_and_compare(1, 16, 0, bad, reason);
-        // The copy's left edge is not the lag-0 window's moved by one UI: the chosen vref and the
-        // strobe path's start-up move the first bits' crossings by a few codes at the re-centre.
-        // So the window counts as the copy when it lies wholly past the clipped one and below the cut.
-        for (int b = 0; b < BYTES; b++) begin
-          int clipped_right = code_at_delay(params.strobe_delay_at(0, nominal.fine_right[b]) - lags[1] * 1e-12);
-          taken &= result.left[b] > clipped_right && result.right[b] < copy_end[b]
-                   && result.slip[b] == nominal.slip[b] - 1;
-        end
-        $display("  lag %.1f ps, copies cut at %0d/%0d: %s", lags[1], copy_end[0], copy_end[1], describe(result));
-        verdict("strobe_clip_copy", result.finished && result.status[12:2] == 0 && taken && bad == 0,
-                {$sformatf("lag %.1f ps, copies %0d-%0d/%0d-%0d, ", lags[1], copy_left[0], copy_end[0] - 1,
-                           copy_left[1], copy_end[1] - 1), describe(result), " ", reason});
-      end
-      bench_defaults();
-    end
+    run_lag_cases(nominal);
 
     // two bursts with gaps of several lengths, then full-rate reads at several rclk phases
     train_from_reset(dram_prbs_seed, result);
@@ -419,6 +573,33 @@
         verdict($sformatf("prbs_phase_%02h", seeds[k]), result.finished && result.status[12:2] == 0 && same,
                 describe(result));
       end
+    end
+
+    // The DRAM sends the known word a byte out of turn, so the logic's word lies only at bit-slip
+    // 8 or more. The search must refuse it (it would read the FIFO entry that the gear never
+    // writes) and training must set WORD_FAIL. BITSLIP holds 3 bits.
+    begin
+      logic [15:0] value;
+      bit refused = 1;
+      string seen = "";
+      apply_reset(dram_prbs_seed);
+      foreach (coarse_pass[b, k]) coarse_pass[b][k] = 0;
+      known_word = {known_word[7:0], known_word[15:8]};
+      align_seen = '{default: 0};
+      train(result.finished, result.status);
+      for (int b = 0; b < BYTES; b++) begin
+        refused &= align_seen[b] && !align_found_seen[b] && result.status[WORD_FAIL0 + 3 * b];
+        seen = {seen, $sformatf("byte %0d search %s%s; ", b, !align_seen[b] ? "not run"
+                                : align_found_seen[b] ? $sformatf("found at bit-slip %0d", align_slip_seen[b])
+                                : "refused", result.status[WORD_FAIL0 + 3 * b] ? ", WORD_FAIL" : "")};
+      end
+      reg_write(field(0, BITSLIP), 16'd11);
+      reg_read(field(0, BITSLIP), value);
+      $display("  known word 0x%h sent, 0x%h expected: %sBITSLIP written 11 reads %0d", known_word,
+               {known_word[7:0], known_word[15:8]}, seen, value);
+      verdict("known_word_slip_above_7", result.finished && refused && value == 16'd3,
+              $sformatf("%sstatus 0x%h, BITSLIP written 11 reads %0d", seen, result.status, value));
+      known_word = 16'h0f35;
     end
 
     // reset in the middle of byte 0's sweeps, then a whole training

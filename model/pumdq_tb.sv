@@ -26,7 +26,7 @@ module pumdq_tb;
   localparam logic [15:0] CONTROL_RESET = 16'h0240;
   localparam int TRAIN = 0, ZQ = 1, READ = 2, WRITE_PRBS = 7, READ_KNOWN = 8;
   localparam int BUSY = 0, DONE = 1, ZQ_TIMEOUT = 2, ZQ_RANGE = 3, STROBE_FAIL0 = 4;
-  localparam int STROBE_CLIPPED0 = 11;
+  localparam int WORD_FAIL0 = 6, STROBE_CLIPPED0 = 11;
 
   logic clk = 0, clk_ser = 0, rst_n = 0;
   logic reg_we = 0;
@@ -215,7 +215,7 @@ module pumdq_tb;
     reg_read(ZQ_CODE, value);
     zq_live = value[6:0];
     print_int("training_word_clocks", clocks_used);
-    print_int("training_status", status >> 2);
+    print_int("training_status", status);
     print_int("training_finished", finished);
     print_int("zq_code", zq_live);
     reg_read(ZQ_CODE_A, value);
@@ -346,7 +346,7 @@ module pumdq_tb;
     print_int("zq_code_b", value[6:0]);
     print_int("zq_timeout", status[ZQ_TIMEOUT]);
     print_int("zq_range", status[ZQ_RANGE]);
-    print_int("zq_status", status >> 2);
+    print_int("zq_status", status);
     reg_read(TRAIN_CLOCKS, value);
     print_int("zq_word_clocks", value);
     print_int("zq_compares", zq_pad.compares);
@@ -509,6 +509,10 @@ module pumdq_tb;
         run_selftest(params.path);
         print_int("failures", failures);
         if (failures > 0) $fatal(1, "%0d selftest failures", failures);
+      end
+      "lags": begin
+        run_lags();
+        print_int("failures", failures);
       end
       "logic": begin
         run_logic();

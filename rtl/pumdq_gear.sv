@@ -15,7 +15,7 @@ module pumdq_gear (
 
     input  logic        burst_open,
     input  logic [9:0]  burst_bytes,
-    input  logic [3:0]  slip,
+    input  logic [2:0]  slip,
     output logic        arm_en,
     input  logic        rclk,
     input  logic [7:0]  des_d,
@@ -28,7 +28,7 @@ module pumdq_gear (
     input  logic [15:0] known_word,
     output logic        align_done,
     output logic        align_found,
-    output logic [3:0]  align_slip
+    output logic [2:0]  align_slip
 );
 
     // clk phase seen from clk_ser
@@ -38,12 +38,12 @@ module pumdq_gear (
     logic phase_seen;
     logic shared_edge;
 
-    always_ff @(posedge clk or negedge rst_clk_n) begin
+    always_ff @(posedge clk) begin
         if (!rst_clk_n) phase <= 1'b0;
         else            phase <= ~phase;
     end
 
-    always_ff @(posedge clk_ser or negedge rst_ser_n) begin
+    always_ff @(posedge clk_ser) begin
         if (!rst_ser_n) phase_seen <= 1'b0;
         else            phase_seen <= phase;
     end
@@ -51,7 +51,7 @@ module pumdq_gear (
     assign shared_edge = (phase == phase_seen);
 
     // write 16:8, low byte first
-    always_ff @(posedge clk_ser or negedge rst_ser_n) begin
+    always_ff @(posedge clk_ser) begin
         if (!rst_ser_n)       ser_d <= 8'd0;
         else if (shared_edge) ser_d <= wr_word[15:8];
         else                  ser_d <= wr_word[7:0];
@@ -117,7 +117,7 @@ module pumdq_gear (
     assign history_next = {fifo[read_pointer], history};
     assign slipped      = 16'(history_next >> slip);
 
-    always_ff @(posedge clk_ser or negedge rst_ser_n) begin
+    always_ff @(posedge clk_ser) begin
         if (!rst_ser_n) begin
             written_meta  <= 1'b0;
             written_sync  <= 1'b0;
@@ -179,7 +179,7 @@ module pumdq_gear (
     logic toggle_seen;
     logic [15:0] previous_word;
 
-    always_ff @(posedge clk or negedge rst_clk_n) begin
+    always_ff @(posedge clk) begin
         if (!rst_clk_n) begin
             toggle_seen <= 1'b0;
             word        <= 16'd0;
@@ -195,30 +195,32 @@ module pumdq_gear (
         end
     end
 
-    // known-word search over the first three words at bit-slip 0
+    // known-word search over the first three words at bit-slips 0 to 7
     // The word must match at the same slip in two neighbouring words, which no rotation of a
-    // word without rotational symmetry can do, so preamble bits never give a false match.
+    // word without rotational symmetry can do, so preamble bits never give a false match. A
+    // word found only above bit-slip 7 is refused, because the reader packs the burst's last
+    // byte, which the FIFO never holds, into those bits.
     logic [1:0]  align_index;
     logic [47:0] align_bits;
     logic [15:0] align_saved;
-    logic        align_match [16];
+    logic        align_match [8];
 
     assign align_bits = {word, previous_word, align_saved};
 
     always_comb begin
-        for (int s = 0; s < 16; s++)
+        for (int s = 0; s < 8; s++)
             align_match[s] = (align_bits[s +: 16] == known_word)
                           && (align_bits[s + 16 +: 16] == known_word);
     end
 
-    always_ff @(posedge clk or negedge rst_clk_n) begin
+    always_ff @(posedge clk) begin
         if (!rst_clk_n) begin
             align_index   <= 2'd0;
             previous_word <= 16'd0;
             align_saved   <= 16'd0;
             align_done    <= 1'b0;
             align_found   <= 1'b0;
-            align_slip    <= 4'd0;
+            align_slip    <= 3'd0;
         end else begin
             align_done <= 1'b0;
             if (word_valid) begin
@@ -232,11 +234,11 @@ module pumdq_gear (
                     align_index <= 2'd0;
                     align_done  <= 1'b1;
                     align_found <= 1'b0;
-                    align_slip  <= 4'd0;
-                    for (int s = 15; s >= 0; s--)
+                    align_slip  <= 3'd0;
+                    for (int s = 7; s >= 0; s--)
                         if (align_match[s]) begin
                             align_found <= 1'b1;
-                            align_slip  <= 4'(s);
+                            align_slip  <= 3'(s);
                         end
                 end
             end

@@ -80,8 +80,23 @@ module pumdq_logic #(
     logic [6:0]           train_seed;
     logic [7*BYTES-1:0]   strobe_register;
     logic [6*BYTES-1:0]   vref_register;
-    logic [4*BYTES-1:0]   bitslip;
+    logic [3*BYTES-1:0]   bitslip;
 
+    logic [15:0]          register_data;
+    logic                 request;
+    logic [7:0]           request_words;
+    logic                 request_known;
+    logic                 compare_swap;
+    logic                 compare_clock;
+    logic                 trained;
+    logic [6:0]           zq_slice_code;
+    logic [6*BYTES-1:0]   vref_codes;
+    logic [7*BYTES-1:0]   strobe_codes;
+    logic [BYTES-1:0]     write_enable;
+    logic [BYTES-1:0]     tap_enable;
+    logic [BYTES-1:0]     odt_enable;
+    logic [BYTES-1:0]     read_enable;
+    logic                 power_enable;
     logic                 zq_searching;
     logic [6:0]           zq_search_code;
     logic                 zq_write;
@@ -99,7 +114,7 @@ module pumdq_logic #(
     logic [BYTES-1:0]     strobe_write;
     logic [BYTES-1:0]     vref_write;
     logic [BYTES-1:0]     slip_write;
-    logic [3:0]           slip_value;
+    logic [2:0]           slip_value;
     logic [BYTES-1:0]     window_write;
     logic [13:0]          strobe_window;
     logic [11:0]          vref_window;
@@ -112,7 +127,7 @@ module pumdq_logic #(
     logic [3*BYTES-1:0]   run_offset;
     logic [BYTES-1:0]     align_done;
     logic [BYTES-1:0]     align_found;
-    logic [4*BYTES-1:0]   align_slip;
+    logic [3*BYTES-1:0]   align_slip;
 
     pumdq_regs #(.BYTES(BYTES)) registers (
         .clk                 (clk),
@@ -120,7 +135,7 @@ module pumdq_logic #(
         .reg_we              (reg_we),
         .reg_addr            (reg_addr),
         .reg_wdata           (reg_wdata),
-        .reg_rdata           (reg_rdata),
+        .reg_rdata           (register_data),
         .start_train         (start_train),
         .start_zq            (start_zq),
         .start_read          (start_read),
@@ -140,7 +155,7 @@ module pumdq_logic #(
         .bitslip             (bitslip),
         .busy                (training || read_busy),
         .training            (training),
-        .train_done          (train_done),
+        .train_done          (trained),
         .flags               (flags),
         .zq_code_a           (zq_code_a),
         .zq_code_b           (zq_code_b),
@@ -172,16 +187,16 @@ module pumdq_logic #(
         .read_known     (read_known),
         .zq_searching   (zq_searching),
         .zq_search_code (zq_search_code),
-        .zq_swap        (zq_swap),
-        .zq_clk         (zq_clk),
+        .zq_swap        (compare_swap),
+        .zq_clk         (compare_clock),
         .zq_cmp         (zq_cmp),
         .zq_write       (zq_write),
         .zq_value       (zq_value),
         .zq_code_a      (zq_code_a),
         .zq_code_b      (zq_code_b),
-        .rd_req         (rd_req),
-        .rd_words       (rd_words),
-        .rd_known       (rd_known),
+        .rd_req         (request),
+        .rd_words       (request_words),
+        .rd_known       (request_known),
         .burst_open     (burst_open),
         .burst_bytes    (burst_bytes),
         .run_done       (run_done),
@@ -194,7 +209,7 @@ module pumdq_logic #(
         .training       (training),
         .zq_running     (zq_running),
         .read_busy      (read_busy),
-        .train_done     (train_done),
+        .train_done     (trained),
         .byte_active    (byte_active),
         .work_strobe    (work_strobe),
         .work_vref      (work_vref),
@@ -209,9 +224,9 @@ module pumdq_logic #(
         .train_clocks   (train_clocks)
     );
 
-    assign train_busy  = training;
-    assign slice_rst_n = rst_n & ~slice_reset;
-    assign zq_code     = zq_searching ? zq_search_code : zq_code_register;
+    // slice_reset is unknown until the clocks run, and they run only once the slice leaves reset
+    assign slice_rst_n   = rst_n & ~(slice_reset & rst_clk_n);
+    assign zq_slice_code = zq_searching ? zq_search_code : zq_code_register;
 
     // slice modes
     logic write_mode;
@@ -219,43 +234,43 @@ module pumdq_logic #(
     assign write_mode = !training && mode == 2'd1;
     assign read_mode  = !training && mode == 2'd2;
 
-    always_ff @(posedge clk or negedge rst_clk_n) begin
+    always_ff @(posedge clk) begin
         if (!rst_clk_n) begin
-            wr_en  <= '0;
-            tap_en <= '0;
-            odt_en <= '0;
-            rd_en  <= '0;
-            pwr_en <= 1'b1;
+            write_enable <= '0;
+            tap_enable   <= '0;
+            odt_enable   <= '0;
+            read_enable  <= '0;
+            power_enable <= 1'b1;
         end else begin
-            wr_en  <= {BYTES{write_mode}};
-            tap_en <= {BYTES{write_mode && tap}};
-            odt_en <= {BYTES{read_mode || (training && !zq_running)}};
-            rd_en  <= training ? byte_active : {BYTES{read_mode}};
-            pwr_en <= power;
+            write_enable <= {BYTES{write_mode}};
+            tap_enable   <= {BYTES{write_mode && tap}};
+            odt_enable   <= {BYTES{read_mode || (training && !zq_running)}};
+            read_enable  <= training ? byte_active : {BYTES{read_mode}};
+            power_enable <= power;
         end
     end
 
-    // one gear and one PRBS block a byte
+    // one gear a byte, one PRBS block for both
+    logic [8*BYTES-1:0]  serial_data;
+    logic [BYTES-1:0]    arm_enable;
     logic [16*BYTES-1:0] write_data;
+    logic [15:0]         prbs_word;
+    logic [16*BYTES-1:0] words;
+    logic [BYTES-1:0]    words_valid;
+    logic [BYTES-1:0]    words_first;
+    logic [BYTES-1:0]    words_last;
 
-    always_ff @(posedge clk or negedge rst_clk_n) begin
+    always_ff @(posedge clk) begin
         if (!rst_clk_n) write_data <= '0;
         else            write_data <= write_mode ? wr_data : '0;
     end
 
     for (genvar b = 0; b < BYTES; b++) begin : byte_path
-        logic        use_training_codes;
-        logic [15:0] prbs_word;
-        logic [15:0] word;
-        logic        word_valid;
-        logic        word_first;
-        logic        word_last;
+        logic use_training_codes;
 
-        assign use_training_codes         = training && byte_active[b];
-        assign strobe_code[7*b +: 7]      = use_training_codes ? work_strobe : strobe_register[7*b +: 7];
-        assign vref_code[6*b +: 6]        = use_training_codes ? work_vref : vref_register[6*b +: 6];
-        assign rd_data[16*b +: 16]        = word;
-        assign rd_valid[b]                = word_valid && !training;
+        assign use_training_codes     = training && byte_active[b];
+        assign strobe_codes[7*b +: 7] = use_training_codes ? work_strobe : strobe_register[7*b +: 7];
+        assign vref_codes[6*b +: 6]   = use_training_codes ? work_vref : vref_register[6*b +: 6];
 
         pumdq_gear gear (
             .clk         (clk),
@@ -263,41 +278,70 @@ module pumdq_logic #(
             .rst_clk_n   (rst_clk_n),
             .rst_ser_n   (rst_ser_n),
             .wr_word     ((write_mode && write_prbs) ? prbs_word : write_data[16*b +: 16]),
-            .ser_d       (ser_d[8*b +: 8]),
+            .ser_d       (serial_data[8*b +: 8]),
             .burst_open  (burst_open[b]),
             .burst_bytes (burst_bytes),
-            .slip        (training ? 4'd0 : bitslip[4*b +: 4]),
-            .arm_en      (arm_en[b]),
+            .slip        (training ? 3'd0 : bitslip[3*b +: 3]),
+            .arm_en      (arm_enable[b]),
             .rclk        (rclk[b]),
             .des_d       (des_d[8*b +: 8]),
-            .word        (word),
-            .word_valid  (word_valid),
-            .word_first  (word_first),
-            .word_last   (word_last),
+            .word        (words[16*b +: 16]),
+            .word_valid  (words_valid[b]),
+            .word_first  (words_first[b]),
+            .word_last   (words_last[b]),
             .known_word  (known_word),
             .align_done  (align_done[b]),
             .align_found (align_found[b]),
-            .align_slip  (align_slip[4*b +: 4])
-        );
-
-        pumdq_prbs prbs (
-            .clk         (clk),
-            .rst_n       (rst_clk_n),
-            .gen_advance (write_mode && write_prbs),
-            .gen_word    (prbs_word),
-            .chk_valid   (word_valid),
-            .chk_first   (word_first),
-            .chk_last    (word_last),
-            .chk_known   (!training && read_known),
-            .chk_train   (training),
-            .train_seed  (train_seed),
-            .known_word  (known_word),
-            .chk_word    (word),
-            .run_done    (run_done[b]),
-            .run_errors  (run_errors[16*b +: 16]),
-            .run_checked (run_checked[16*b +: 16]),
-            .run_offset  (run_offset[3*b +: 3])
+            .align_slip  (align_slip[3*b +: 3])
         );
     end
+
+    pumdq_prbs #(.BYTES(BYTES)) prbs (
+        .clk          (clk),
+        .rst_n        (rst_clk_n),
+        .gen_advance  (write_mode && write_prbs),
+        .gen_word     (prbs_word),
+        .chk_valid    (words_valid),
+        .chk_first    (words_first),
+        .chk_last     (words_last),
+        .chk_word     (words),
+        .chk_known    (!training && read_known),
+        .chk_train    (training),
+        .train_select (byte_active),
+        .train_seed   (train_seed),
+        .known_word   (known_word),
+        .run_done     (run_done),
+        .run_errors   (run_errors),
+        .run_checked  (run_checked),
+        .run_offset   (run_offset)
+    );
+
+    // outputs
+    // clk and clk_ser come from the slice's divider, which stops while the slice is in reset, so
+    // the synchronous resets act on the first edges after the clocks start. Until then the reset
+    // itself holds every output at its reset value.
+    logic hold;
+    assign hold = !rst_clk_n;
+
+    assign reg_rdata   = hold ? 16'd0 : register_data;
+    assign rd_data     = hold ? '0 : words;
+    assign rd_valid    = hold ? '0 : words_valid & {BYTES{!training}};
+    assign rd_req      = !hold && request;
+    assign rd_words    = hold ? 8'd0 : request_words;
+    assign rd_known    = !hold && request_known;
+    assign wr_en       = hold ? '0 : write_enable;
+    assign tap_en      = hold ? '0 : tap_enable;
+    assign odt_en      = hold ? '0 : odt_enable;
+    assign rd_en       = hold ? '0 : read_enable;
+    assign arm_en      = hold ? '0 : arm_enable;
+    assign pwr_en      = hold || power_enable;
+    assign zq_code     = hold ? 7'd64 : zq_slice_code;
+    assign zq_swap     = !hold && compare_swap;
+    assign zq_clk      = !hold && compare_clock;
+    assign vref_code   = hold ? {BYTES{6'd32}} : vref_codes;
+    assign strobe_code = hold ? '0 : strobe_codes;
+    assign ser_d       = rst_ser_n ? serial_data : '0;
+    assign train_busy  = !hold && training;
+    assign train_done  = !hold && trained;
 
 endmodule

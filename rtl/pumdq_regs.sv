@@ -26,7 +26,7 @@ module pumdq_regs #(
     output logic [6:0]            train_seed,
     output logic [7*BYTES-1:0]    strobe_code,
     output logic [6*BYTES-1:0]    vref_code,
-    output logic [4*BYTES-1:0]    bitslip,
+    output logic [3*BYTES-1:0]    bitslip,
 
     input  logic                  busy,
     input  logic                  training,
@@ -42,7 +42,7 @@ module pumdq_regs #(
     input  logic [BYTES-1:0]      vref_write,
     input  logic [5:0]            vref_value,
     input  logic [BYTES-1:0]      slip_write,
-    input  logic [3:0]            slip_value,
+    input  logic [2:0]            slip_value,
     input  logic [BYTES-1:0]      window_write,
     input  logic [13:0]           strobe_window_value,
     input  logic [11:0]           vref_window_value,
@@ -85,7 +85,7 @@ module pumdq_regs #(
     endfunction
 
     // shared registers
-    always_ff @(posedge clk or negedge rst_n) begin
+    always_ff @(posedge clk) begin
         if (!rst_n) begin
             start_train  <= 1'b0;
             start_zq     <= 1'b0;
@@ -141,7 +141,7 @@ module pumdq_regs #(
         logic        software_write;
         logic [6:0]  strobe;
         logic [5:0]  vref;
-        logic [3:0]  slip;
+        logic [2:0]  slip;
         logic [13:0] strobe_span;
         logic [11:0] vref_span;
         logic [15:0] error_count;
@@ -150,17 +150,17 @@ module pumdq_regs #(
         assign software_write        = reg_we && byte_hit && 32'(byte_block) == b;
         assign strobe_code[7*b +: 7] = strobe;
         assign vref_code[6*b +: 6]   = vref;
-        assign bitslip[4*b +: 4]     = slip;
+        assign bitslip[3*b +: 3]     = slip;
         assign strobe_window[14*b +: 14] = strobe_span;
         assign vref_window[12*b +: 12]   = vref_span;
         assign errors[16*b +: 16]        = error_count;
         assign checked[16*b +: 16]       = checked_count;
 
-        always_ff @(posedge clk or negedge rst_n) begin
+        always_ff @(posedge clk) begin
             if (!rst_n) begin
                 strobe        <= 7'd0;
                 vref          <= 6'd32;
-                slip          <= 4'd0;
+                slip          <= 3'd0;
                 strobe_span   <= 14'd0;
                 vref_span     <= 12'd0;
                 error_count   <= 16'd0;
@@ -170,7 +170,7 @@ module pumdq_regs #(
                     case (byte_offset)
                         STROBE_CODE: strobe <= reg_wdata[6:0];
                         VREF_CODE:   vref   <= reg_wdata[5:0];
-                        BITSLIP:     slip   <= reg_wdata[3:0];
+                        BITSLIP:     slip   <= reg_wdata[2:0];
                         default: ;
                     endcase
                 end
@@ -215,7 +215,7 @@ module pumdq_regs #(
                         case (byte_offset)
                             STROBE_CODE:   reg_rdata = {9'd0, strobe_code[7*b +: 7]};
                             VREF_CODE:     reg_rdata = {10'd0, vref_code[6*b +: 6]};
-                            BITSLIP:       reg_rdata = {12'd0, bitslip[4*b +: 4]};
+                            BITSLIP:       reg_rdata = {13'd0, bitslip[3*b +: 3]};
                             STROBE_WINDOW: reg_rdata = {1'b0, strobe_window[14*b+7 +: 7], 1'b0,
                                                         strobe_window[14*b +: 7]};
                             VREF_WINDOW:   reg_rdata = {2'd0, vref_window[12*b+6 +: 6], 2'd0,

@@ -7,7 +7,9 @@
 // change between bursts while arm_en is low, and its result is taken at a fixed time after its
 // arm window closes. After a VREF jump the next burst's preamble starts 16 word clocks later.
 // A strobe window near either end of the line is replaced by its copy one UI away where the
-// coarse sweep shows one, and otherwise centred as found and flagged.
+// coarse sweep shows one, and otherwise centred as found and flagged. The choice is made on the
+// coarse runs but must hold after the fine step and the re-centre, which can move each edge up
+// to 5 codes further out.
 module pumdq_seq #(
     parameter int BYTES = 2,
     parameter int BYTE_BITS = (BYTES > 1) ? $clog2(BYTES) : 1
@@ -44,7 +46,7 @@ module pumdq_seq #(
     input  logic [3*BYTES-1:0]    run_offset,
     input  logic [BYTES-1:0]      align_done,
     input  logic [BYTES-1:0]      align_found,
-    input  logic [4*BYTES-1:0]    align_slip,
+    input  logic [3*BYTES-1:0]    align_slip,
 
     output logic                  training,
     output logic                  zq_running,
@@ -56,7 +58,7 @@ module pumdq_seq #(
     output logic [BYTES-1:0]      strobe_write,
     output logic [BYTES-1:0]      vref_write,
     output logic [BYTES-1:0]      slip_write,
-    output logic [3:0]            slip_value,
+    output logic [2:0]            slip_value,
     output logic [BYTES-1:0]      window_write,
     output logic [13:0]           strobe_window,
     output logic [11:0]           vref_window,
@@ -97,7 +99,7 @@ module pumdq_seq #(
     logic [BYTE_BITS-1:0] byte_index;
 
     // training clock count
-    always_ff @(posedge clk or negedge rst_n) begin
+    always_ff @(posedge clk) begin
         if (!rst_n)
             train_clocks <= 16'd0;
         else if ((start_train || start_zq) && state == IDLE)
@@ -170,7 +172,7 @@ module pumdq_seq #(
     logic [2:0]  pass_offset;
     logic        align_fresh;
     logic        align_ok;
-    logic [3:0]  align_value;
+    logic [2:0]  align_value;
     logic [15:0] byte_errors;
     logic [15:0] byte_checked;
     assign byte_errors  = run_errors[16*byte_index +: 16];
@@ -181,6 +183,8 @@ module pumdq_seq #(
     logic [5:0] run_length;
     logic [4:0] best_start;
     logic [5:0] best_length;
+    logic [4:0] firm_start;
+    logic [5:0] firm_length;
     logic [4:0] unclipped_start;
     logic [5:0] unclipped_length;
     logic [4:0] coarse_start;
@@ -211,14 +215,17 @@ module pumdq_seq #(
         return left_nine <= {4'd0, right} || right_nine >= 11'd1016 + {4'd0, left};
     endfunction
 
-    // The same rule on a coarse run of points start to start + length - 1, its edges taken 2 codes
-    // out, halfway to the failing points beside it, so 8 (4 start - 2) <= 4 length on the left and
-    // 8 (125 - 4 end) <= 4 length on the right.
-    function automatic logic coarse_clipped(input logic [4:0] start, input logic [5:0] length);
-        logic [5:0] run_end;
+    // The same rule on a coarse run of points start to end, its edges taken reach codes out:
+    // left 4 start - reach, right 4 end + reach, so 32 start <= 4 length - 4 + 10 reach on the
+    // left and 1020 <= 4 length + 32 end + 10 reach on the right.
+    function automatic logic coarse_clipped(input logic [4:0] start, input logic [5:0] length,
+                                            input logic [2:0] reach);
+        logic [5:0]  run_end;
+        logic [11:0] slack;
         run_end = {1'b0, start} + length - 6'd1;
-        return {1'b0, start, 3'b000} <= {3'd0, length} + 9'd4
-               || {3'd0, length} + {run_end, 3'b000} >= 9'd250;
+        slack   = 12'(reach) * 12'd10;
+        return {2'd0, start, 5'b00000} + 12'd4 <= {4'd0, length, 2'b00} + slack
+               || {4'd0, length, 2'b00} + {1'b0, run_end, 5'b00000} + slack >= 12'd1020;
     endfunction
 
     function automatic logic [2:0] passes_inward_left(input logic [3:0] results);
@@ -270,15 +277,19 @@ module pumdq_seq #(
     assign strobe_centre   = 7'(({1'b0, fine_left_code} + {1'b0, fine_right_code} + 8'd1) >> 1);
     assign vref_low        = {best_start, 1'b0};
 
-    // The longest run of all serves only when the coarse sweep shows no unclipped run.
-    assign coarse_start    = (unclipped_length != 6'd0) ? unclipped_start : best_start;
-    assign coarse_length   = (unclipped_length != 6'd0) ? unclipped_length : best_length;
+    // A run that stays unclipped with its edges 5 codes out cannot be flagged later. Failing
+    // that, a run unclipped with its edges 2 codes out, halfway to the failing points, and the
+    // longest run of all only when the coarse sweep shows neither.
+    assign coarse_start    = (firm_length != 6'd0)      ? firm_start
+                           : (unclipped_length != 6'd0) ? unclipped_start : best_start;
+    assign coarse_length   = (firm_length != 6'd0)      ? firm_length
+                           : (unclipped_length != 6'd0) ? unclipped_length : best_length;
     assign vref_high       = {5'(best_start + best_length[4:0] - 5'd1), 1'b0};
 
     logic [5:0] next_point;
     assign next_point = armed;
 
-    always_ff @(posedge clk or negedge rst_n) begin
+    always_ff @(posedge clk) begin
         if (!rst_n) begin
             state          <= IDLE;
             stage          <= COARSE;
@@ -329,11 +340,13 @@ module pumdq_seq #(
             pass_offset    <= 3'd0;
             align_fresh    <= 1'b0;
             align_ok       <= 1'b0;
-            align_value    <= 4'd0;
+            align_value    <= 3'd0;
             run_start      <= 5'd0;
             run_length     <= 6'd0;
             best_start     <= 5'd0;
             best_length    <= 6'd0;
+            firm_start       <= 5'd0;
+            firm_length      <= 6'd0;
             unclipped_start  <= 5'd0;
             unclipped_length <= 6'd0;
             edge_results   <= 8'd0;
@@ -347,7 +360,7 @@ module pumdq_seq #(
             strobe_write   <= '0;
             vref_write     <= '0;
             slip_write     <= '0;
-            slip_value     <= 4'd0;
+            slip_value     <= 3'd0;
             window_write   <= '0;
             strobe_window  <= 14'd0;
             vref_window    <= 12'd0;
@@ -371,7 +384,7 @@ module pumdq_seq #(
             if (align_done[byte_index]) begin
                 align_fresh <= 1'b1;
                 align_ok    <= align_found[byte_index];
-                align_value <= align_slip[4*byte_index +: 4];
+                align_value <= align_slip[3*byte_index +: 3];
             end
 
             // burst engine
@@ -397,11 +410,11 @@ module pumdq_seq #(
             end
 
             // the next point's codes go out while the pair is parked
-            // The result is taken six clocks after the window closes, because a burst whose last
-            // byte lands just inside the window brings its checker result about four clocks later.
+            // The result is taken seven clocks after the window closes, because a burst whose last
+            // byte lands just inside the window brings its compare result about five clocks later.
             if (arm_fall) begin
                 burst_open   <= '0;
-                sample_timer <= 3'd6;
+                sample_timer <= 3'd7;
                 if (state == STAGE_RUN && next_point < points) begin
                     work_strobe <= point_strobe(stage, next_point, inner_left, inner_right, work_strobe);
                     if (stage == VREF) work_vref <= {next_point[4:0], 1'b0};
@@ -435,7 +448,13 @@ module pumdq_seq #(
                             // can differ by a point, so a later run must be longer by more than two
                             // points to displace the first.
                             if (stage == COARSE && run_length != 6'd0
-                                && !coarse_clipped(run_start, run_length)
+                                && !coarse_clipped(run_start, run_length, 3'd5)
+                                && (firm_length == 6'd0 || run_length > firm_length + 6'd2)) begin
+                                firm_length <= run_length;
+                                firm_start  <= run_start;
+                            end
+                            if (stage == COARSE && run_length != 6'd0
+                                && !coarse_clipped(run_start, run_length, 3'd2)
                                 && (unclipped_length == 6'd0 || run_length > unclipped_length + 6'd2)) begin
                                 unclipped_length <= run_length;
                                 unclipped_start  <= run_start;
@@ -517,21 +536,25 @@ module pumdq_seq #(
                                 zq_toggles     <= 2'd0;
                                 zq_previous    <= 2'd0;
                             end else begin
-                                zq_searching       <= 1'b0;
-                                state              <= ZQ_DIVIDE;
-                                divide_count       <= 5'd16;
-                                divide_numerator   <= {zq_code_a, 2'b00} * {2'b00, zq_next_code}
-                                                      + {9'd0, zq_code_a} + {9'd0, zq_next_code};
-                                divide_denominator <= {2'b00, zq_code_a, 1'b0} + {2'b00, zq_next_code, 1'b0};
-                                divide_remainder   <= 9'd0;
-                                divide_quotient    <= 7'd0;
+                                zq_searching <= 1'b0;
+                                state        <= ZQ_DIVIDE;
+                                divide_count <= 5'd17;
                             end
                         end
                     end
                 end
 
+                // The operands are taken from the code registers a clock after the search, so that
+                // the product does not follow the search's last step in the same clock.
                 ZQ_DIVIDE: begin
-                    if (divide_count != 5'd0) begin
+                    if (divide_count == 5'd17) begin
+                        divide_count       <= 5'd16;
+                        divide_numerator   <= {zq_code_a, 2'b00} * {2'b00, zq_code_b}
+                                              + {9'd0, zq_code_a} + {9'd0, zq_code_b};
+                        divide_denominator <= {2'b00, zq_code_a, 1'b0} + {2'b00, zq_code_b, 1'b0};
+                        divide_remainder   <= 9'd0;
+                        divide_quotient    <= 7'd0;
+                    end else if (divide_count != 5'd0) begin
                         divide_count     <= divide_count - 5'd1;
                         divide_numerator <= {divide_numerator[14:0], 1'b0};
                         if (divide_trial >= divide_denominator) begin
@@ -572,6 +595,7 @@ module pumdq_seq #(
                         run_length   <= 6'd0;
                         best_length  <= 6'd0;
                         best_start   <= 5'd0;
+                        firm_length      <= 6'd0;
                         unclipped_length <= 6'd0;
                     end
                 end
@@ -588,6 +612,7 @@ module pumdq_seq #(
                     run_length   <= 6'd0;
                     best_length  <= 6'd0;
                     best_start   <= 5'd0;
+                    firm_length      <= 6'd0;
                     unclipped_length <= 6'd0;
                     case (stage)
                         COARSE: begin
@@ -652,7 +677,7 @@ module pumdq_seq #(
                         end
                         // the known word must sit where the PRBS compare put data bit 0
                         default: begin
-                            if (edge_results[0] && align_value == {1'b0, pass_offset}) begin
+                            if (edge_results[0] && align_value == pass_offset) begin
                                 slip_value <= align_value;
                                 slip_write[byte_index] <= 1'b1;
                             end else begin

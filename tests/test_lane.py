@@ -464,7 +464,7 @@ def fake_training(monkeypatch, figures):
 
 TRAINED = {"zq_code": 62.0, "zq_code_a": 62.0, "zq_code_b": 62.0, "vref_code0": 29.0, "strobe_code0": 53.0,
            "vref_code1": 28.0, "strobe_code1": 53.0, "model_write_eye_mv": 103.75,
-           "model_read_strobe_margin_ps": 51.9, "training_status": 0.0, "params": pathlib.Path("/x/params.txt")}
+           "model_read_strobe_margin_ps": 51.9, "training_status": 2.0, "params": pathlib.Path("/x/params.txt")}
 
 
 def test_trained_codes_take_byte_0(monkeypatch):
@@ -483,6 +483,29 @@ def test_training_without_a_figure_fails(monkeypatch, name):
     fake_training(monkeypatch, {key: value for key, value in TRAINED.items() if key != name})
     with pytest.raises(ValueError, match=name):
         lane.trained_codes("tt", "header.sp", None, pathlib.Path("train"))
+
+
+@pytest.mark.parametrize("word, flags, clipped", [
+    (0x2, ["DONE"], 0),
+    (0x802, ["DONE", "STROBE_CLIPPED byte 0"], 1),
+    (0x1002, ["DONE", "STROBE_CLIPPED byte 1"], 1),
+    (0x1802, ["DONE", "STROBE_CLIPPED byte 0", "STROBE_CLIPPED byte 1"], 1),
+])
+def test_training_status_names_and_clipped(word, flags, clipped):
+    import lane
+    assert lane.training_status(dict(TRAINED, training_status=float(word))) == (flags, clipped)
+
+
+@pytest.mark.parametrize("word, message", [(0.0, "DONE clear"), (0x402, "RECENTRE_FAIL"), (0x3, "BUSY"),
+                                           (0x102, "VREF_FAIL byte 1"), (0x4002, "unused bit 14"),
+                                           (2.5, "whole number"), (None, "no training_status")])
+def test_training_status_refuses_failures_and_garble(word, message):
+    import lane
+    trained = {key: value for key, value in TRAINED.items() if key != "training_status"}
+    if word is not None:
+        trained["training_status"] = word
+    with pytest.raises(ValueError, match=message):
+        lane.training_status(trained)
 
 
 # compared bits at the slice

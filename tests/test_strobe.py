@@ -483,3 +483,36 @@ def test_a_missing_power_up_state_stops_the_run(tmp_path, monkeypatch):
     with pytest.raises(FileNotFoundError):
         strobe.run_path(tmp_path, INCLUDES, 80, strobe.Plan([40]), ripple=True, name="ripple")
     assert list(decks) == ["ripple_power_up"]
+
+
+# Ripple on trained codes
+
+def fake_ripple(monkeypatch, tmp_path, word):
+    """Training that ends with STATUS word, and a ripple run that records its codes."""
+    figures = {"strobe_code0": 53.0, "zq_code": 62.0, "training_status": float(word), "blockruns_cpu_seconds": 7.0}
+    monkeypatch.setattr(strobe.model, "trained_figures", lambda corner, header, netlist, folder, log=None: dict(figures))
+    monkeypatch.setattr(strobe, "setup", lambda folder, header, netlist: (tmp_path, {}, []))
+    ran = {}
+
+    def run_path(folder, includes, zq_code, plan, **options):
+        ran.update(zq_code=zq_code, codes=list(plan.codes))
+        return {}, 30.0
+    monkeypatch.setattr(strobe, "run_path", run_path)
+    monkeypatch.setattr(strobe, "ripple_figures", lambda data, plan, start: {"strobe_delay_pkpk_ps": 1.0})
+    return ran
+
+
+def test_ripple_runs_on_codes_trained_with_a_clipped_strobe(monkeypatch, tmp_path):
+    ran = fake_ripple(monkeypatch, tmp_path, 0x802)
+    lines = []
+    figures = strobe.ripple(tmp_path, "header.sp", None, "tt", lines.append)
+    assert ran == {"zq_code": 62, "codes": [53]}
+    assert figures["strobe_code"] == 53 and figures["trained"] == 1 and figures["training_cpu_seconds"] == 7.0
+    assert "model: training warning: STROBE_CLIPPED byte 0, codes kept" in lines
+
+
+def test_ripple_stops_on_a_failed_training(monkeypatch, tmp_path):
+    ran = fake_ripple(monkeypatch, tmp_path, 0x22)
+    with pytest.raises(strobe.model.ModelError, match="VREF_FAIL byte 0"):
+        strobe.ripple(tmp_path, "header.sp", None, "tt", lambda text: None)
+    assert ran == {}

@@ -11,6 +11,7 @@ import wireload  # noqa: E402
 
 def lane_figures(**changes):
     values = {name: 1.0 for name, _, _ in wireload.FIGURES}
+    values["training_status"] = 2
     values.update(changes)
     return values
 
@@ -58,3 +59,24 @@ def test_missing_comparison_is_shown_not_invented(tmp_path):
     text = wireload.record(base, {corner: doubled for corner in wireload.CORNERS}, "base", "command")
     rows = [line for line in text.splitlines() if line.startswith("model against schematic, write eye")]
     assert len(rows) == 3 and all("none" in row and "not positive" in row for row in rows)
+
+
+def test_status_is_named_at_each_load():
+    base = {corner: lane_figures() for corner in wireload.CORNERS}
+    doubled = {corner: lane_figures(training_status=0x1002 if corner == "ss" else 2) for corner in wireload.CORNERS}
+    lines = wireload.record(base, doubled, "base", "command").splitlines()
+    assert "  ss  0.15 fF  DONE" in lines
+    assert "  ss  0.3 fF   DONE, STROBE_CLIPPED byte 1" in lines
+
+
+@pytest.mark.parametrize("word", [None, 0x8002, 2.5])
+def test_missing_or_garbled_status_fails(tmp_path, word):
+    path = tmp_path / "figures.json"
+    values = lane_figures()
+    if word is None:
+        del values["training_status"]
+    else:
+        values["training_status"] = word
+    path.write_text(json.dumps(values))
+    with pytest.raises(wireload.WireloadError, match="training_status"):
+        wireload.figures(path)

@@ -188,7 +188,7 @@ def test_parameter_file_refuses_bad_tables(tmp_path, change):
 # The model's zq case
 
 GOOD = "\n".join(["zq_finished = 1", "zq_code = 61", "zq_code_a = 58", "zq_code_b = 65", "zq_timeout = 0",
-                  "zq_range = 0", "zq_status = 0", "zq_word_clocks = 59", "zq_compares = 10",
+                  "zq_range = 0", "zq_status = 2", "zq_word_clocks = 59", "zq_compares = 10",
                   "zq_rzq_ohm = 240"])
 
 
@@ -196,10 +196,26 @@ def test_figures_read():
     assert zqcode.zq_figures(GOOD)["zq_code_b"] == 65
 
 
+@pytest.mark.parametrize("word, named", [(6, "status ZQ_TIMEOUT$"), (10, "status ZQ_RANGE$"),
+                                         (0, "status DONE clear$"), (2050, "status STROBE_CLIPPED byte 0$")])
+def test_flags_are_named(word, named):
+    with pytest.raises(zqcode.ZqError, match=named):
+        zqcode.zq_figures(GOOD.replace("zq_status = 2", f"zq_status = {word}"))
+
+
 @pytest.mark.parametrize("text", [
     GOOD.replace("zq_timeout = 0", "zq_timeout = 1"),
     GOOD.replace("zq_range = 0", "zq_range = 1"),
-    GOOD.replace("zq_status = 0", "zq_status = 2"),
+    GOOD.replace("zq_status = 2", "zq_status = 0"),
+    GOOD.replace("zq_status = 2", "zq_status = 6"),
+    GOOD.replace("zq_status = 2", "zq_status = 10"),
+    GOOD.replace("zq_status = 2", "zq_status = 3"),
+    GOOD.replace("zq_status = 2", "zq_status = 1026"),
+    GOOD.replace("zq_status = 2", "zq_status = 2050"),
+    GOOD.replace("zq_status = 2", "zq_status = 8194"),
+    GOOD.replace("zq_status = 2", "zq_status = 2.5"),
+    GOOD.replace("zq_status = 2", "zq_status = -2"),
+    GOOD.replace("zq_status = 2", "zq_status = nan"),
     GOOD.replace("zq_finished = 1", "zq_finished = 0"),
     GOOD.replace("zq_code = 61", "zq_code = 61.5"),
     GOOD.replace("zq_code = 61", "zq_code = 130"),
@@ -232,6 +248,7 @@ def run_zq(binary, folder, offset):
 
 def test_model_zq_known_answer(binary, tmp_path):
     figures = run_zq(binary, tmp_path, 0.0)
+    assert figures["zq_status"] == 2
     code = expected_code(0.5 * 4 / 19, 0.0)
     assert abs(figures["zq_code"] - code) <= 1
     assert figures["zq_rzq_ohm"] == 250
@@ -290,5 +307,5 @@ def test_model_zq_open_resistor_is_a_flag(binary, tmp_path):
     text = model.run(binary, CASES / "zq_good.params", "zq", tmp_path, ["+rzq=1e12"])
     figures = model.parse(text, zqcode.FIGURES)
     assert figures["zq_timeout"] == 1 and figures["zq_code"] == 64
-    with pytest.raises(zqcode.ZqError, match="timeout 1"):
+    with pytest.raises(zqcode.ZqError, match="timeout 1, range 0, status ZQ_TIMEOUT"):
         zqcode.zq_figures(text)

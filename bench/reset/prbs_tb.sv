@@ -6,20 +6,31 @@ module prbs_tb;
     logic        rst_n;
     logic        gen_advance = 1'b0;
     logic [15:0] gen_word;
-    logic        chk_valid = 1'b0;
-    logic        chk_first = 1'b0;
-    logic        chk_last = 1'b0;
+    logic [1:0]  chk_valid = 2'b00;
+    logic [1:0]  chk_first = 2'b00;
+    logic [1:0]  chk_last = 2'b00;
     logic        chk_known = 1'b0;
     logic        chk_train = 1'b0;
+    logic [1:0]  train_select = 2'b01;
     logic [6:0]  train_seed = 7'h7F;
     logic [15:0] known_word = 16'h0F35;
-    logic [15:0] chk_word = 16'd0;
-    logic        run_done;
+    logic [31:0] chk_word = 32'd0;
+    logic [1:0]  run_done;
+    logic [31:0] run_all_errors;
+    logic [31:0] run_all_checked;
+    logic [5:0]  run_all_offset;
+
+    // the byte under test, and its results
+    int          byte_index = 0;
     logic [15:0] run_errors;
     logic [15:0] run_checked;
     logic [2:0]  run_offset;
+    assign run_errors  = run_all_errors[16*byte_index +: 16];
+    assign run_checked = run_all_checked[16*byte_index +: 16];
+    assign run_offset  = run_all_offset[3*byte_index +: 3];
 
-    pumdq_prbs dut (.*);
+    pumdq_prbs #(.BYTES(2)) dut (.*, .run_errors(run_all_errors), .run_checked(run_all_checked),
+                                 .run_offset(run_all_offset));
 
     always #1000 clk = ~clk;
 
@@ -36,25 +47,38 @@ module prbs_tb;
         end
     endtask
 
-    // one run of ten words, with an optional flipped bit
+    // one run of ten words on the byte under test, with an optional flipped bit; the other byte
+    // carries all ones, which fails every offset
     task automatic run(input int flip_word, input int flip_bit, input logic known);
+        int done = 0;
         for (int w = 0; w < 10; w++) begin
             @(negedge clk);
-            chk_valid = 1'b1;
-            chk_first = (w == 0);
-            chk_last  = (w == 9);
+            chk_valid = 2'b11;
+            chk_first = {2{w == 0}};
+            chk_last  = {2{w == 9}};
             chk_known = known;
-            chk_word  = known ? known_word : words[w];
-            if (w == flip_word) chk_word[flip_bit] = ~chk_word[flip_bit];
+            chk_word  = '1;
+            chk_word[16*byte_index +: 16] = known ? known_word : words[w];
+            if (w == flip_word) chk_word[16*byte_index + flip_bit] = ~chk_word[16*byte_index + flip_bit];
         end
         @(negedge clk);
-        chk_valid = 1'b0;
-        chk_last  = 1'b0;
+        chk_valid = 2'b00;
+        chk_last  = 2'b00;
+        for (int k = 0; k < 4 && !done; k++) begin
+            @(posedge clk) #1;
+            if (run_done[byte_index]) done = k + 1;
+        end
+        if (done != 1) begin
+            $display("FAIL run_done of byte %0d %0d clocks after the last word's first clock", byte_index, done);
+            failures++;
+        end
+        @(negedge clk);
     endtask
 
     // a training burst: zeros before data bit 0 at stream bit offset, then PRBS7 from seed,
     // x^7 + x^6 + 1 stepped here bit by bit; data bit k of 0 to 6 goes out inverted where flips[k]
-    task automatic train_run(input logic [6:0] seed, input int offset, input logic [6:0] flips);
+    task automatic train_run_on(input logic [6:0] seed, input int offset, input logic [6:0] flips,
+                                input logic [1:0] select);
         logic [6:0] state;
         logic [159:0] bits;
         state = seed;
@@ -63,11 +87,17 @@ module prbs_tb;
             state = {state[5:0], state[6] ^ state[5]};
             bits[offset + k] = state[0] ^ (k < 7 && flips[k]);
         end
-        train_seed = seed;
-        chk_train  = 1'b1;
+        train_seed   = seed;
+        chk_train    = 1'b1;
+        train_select = select;
+        @(negedge clk);
         for (int w = 0; w < 10; w++) words[w] = bits[16*w +: 16];
         run(-1, 0, 1'b0);
         chk_train = 1'b0;
+    endtask
+
+    task automatic train_run(input logic [6:0] seed, input int offset, input logic [6:0] flips);
+        train_run_on(seed, offset, flips, 2'(1 << byte_index));
     endtask
 
     initial begin
@@ -139,6 +169,20 @@ module prbs_tb;
         train_run(7'h7F, 3, 7'h04);
         check("train one first bit errors", run_errors, 1);
         check("train one first bit offset", run_offset, 3);
+
+        // one offset compare serves the byte that train_select names
+        byte_index = 1;
+        train_run(7'h4A, 5, 7'h00);
+        check("byte 1 train errors", run_errors, 0);
+        check("byte 1 train checked", run_checked, 155);
+        check("byte 1 train offset", run_offset, 5);
+        train_run_on(7'h4A, 5, 7'h00, 2'b01);
+        check("byte 1 unselected offset", run_offset, 0);
+        if (run_errors == 0) begin
+            $display("FAIL byte 1 unselected: no errors");
+            failures++;
+        end
+        byte_index = 0;
 
         // a line stuck at 0 fails in training too
         for (int w = 0; w < 10; w++) words[w] = 16'h0000;
