@@ -132,9 +132,17 @@ and the gear skips (doc/runs/read_framing.txt). At ff, div4 can start with a str
 when arm rises 11 ps before its clock falls; the bit-slip absorbs it, and the fix is open
 (doc/design_review.rst, R2).
 
-The logic (rtl/, `make rtl`) passes Verilator's lint at -Wall and synthesises in Yosys to 9677 generic
-cells with no latch. The Icarus reset test gives no unknown output over 136 word clocks with rclk
-stopped, then running.
+The logic (rtl/, `make rtl`) passes Verilator's lint at -Wall and synthesises in Yosys to 8177 generic
+cells with no latch (9677 before its training compare was pipelined and shared by the bytes and its
+resets were made synchronous where the clock runs, doc/runs/logic_cells.txt). Only the reset
+synchronisers and the rclk side of the read FIFO keep an asynchronous reset, and the outputs are
+held at their reset values until the clocks, which the slice's divider stops in reset, have applied
+the synchronous resets. The kit's stock synthesis for ASAP7, run outside the project, gives 10228
+cells with 38 reset-and-set flops where it gave 10605 with 1083, and the slowest path at the slow
+corner with ideal clocks has +661 ps of slack where the training compare had -817 ps. The Icarus
+reset test gives no unknown output over 136 word clocks with rclk stopped, then running. Training
+reports its status by flag name in every bench (bench/status.py), and STROBE_CLIPPED, which warns
+of a strobe window near either end of the line, keeps the trained codes.
 
 ## Use
 
