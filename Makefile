@@ -82,8 +82,13 @@ synth:
 meas-test: model-bin
 	$(PYTHON) -m pytest -q tests
 
+# Benches run three quarters of the cores' worth at once (two at least). Each bench runs up to two
+# ngspice decks of its own, and a machine full of decks costs every deck about a quarter more CPU
+# (doc/runs/ci_load.txt).
+SIGNOFF_JOBS ?= $(shell n=$$(nproc); j=$$((n * 3 / 4)); [ $$j -ge 2 ] || j=2; echo $$j)
+
 signoff: model-bin
-	signoff run $(CONFIG)
+	signoff run -j $(SIGNOFF_JOBS) $(CONFIG)
 
 # Every check runs side by side once the model is built (about two minutes), sign-off included.
 # Each one's output is printed whole when it ends, and make fails if any of them fails.

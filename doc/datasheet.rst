@@ -749,32 +749,34 @@ figure beside the CI run's (doc/runs/wireload.txt, with the commands).
      - ff
    * - write eye height, schematic (mV)
      - +1.02
-     - not run
+     - -0.21
      - -0.48
    * - read strobe margin, schematic (ps)
      - +0.30
-     - not run
+     - -2.25
      - -0.65
    * - write eye height, model (mV)
      - -0.04
-     - not run
+     - -0.28
      - +0.13
    * - read strobe margin, model (ps)
      - -0.04
-     - not run
+     - -3.46
      - -0.28
    * - strobe code trained on the model
      - -13
-     - -16 (training failed)
+     - +42 (the copy one UI later)
      - -15
 
-The runs are of commit 36e7fa0 (2026-12-22 23:08), beside the CI run of the same commit. At tt and
-ff the lane writes and reads all 255 bits with the doubled load. At ss training on the model ends
-with RECENTRE_FAIL and byte 1's WORD_FAIL, on a window at strobe codes 5 to 51 whose left edge lies
-within an eighth of its width of code 0, so the lane's deck does not run there. The cause is not
-found yet (signoff/pending, wireload_ss_training). An earlier round at ss (commit da3180f) wrote one
-bit of 127 wrong in the mux4 slot of ser8to4's q0, because the half select reached q0's flop only
-33 ps before the phase step that closes it. q0's mux is now switched by clk1g itself, which gave it
+The 0.3 fF runs are of commit 2712405 (2026-12-23 04:06), beside the CI run of commit 2ad8bf8, whose
+logic and cells are the same. Every corner trains with no flag and writes and reads all 255 bits
+with the doubled load. At ss the window near code 0 (codes 8 to 48 at mid VREF) could become
+clipped after the fine step and the re-centre, so training takes its copy one UI later, at codes 60
+to 101 with bit-slip 2. The release before trained on the window near code 0 and flagged it, and
+its records misread the flag (doc/design_review.rst, L24 and L25).
+
+An earlier round at ss (commit da3180f) wrote one bit of 127 wrong in the mux4 slot of ser8to4's
+q0, because the half select reached q0's flop only 33 ps before the phase step that closes it. q0's mux is now switched by clk1g itself, which gave it
 169 ps there (doc/runs/ser8to4_wireload.txt), and the rebuilt ser8to4 (246 devices) gives q0's flop
 281 ps of setup margin in its testbench at ss and 0.3 fF (doc/runs/ser8to4_devices.txt).
 
@@ -787,10 +789,6 @@ Known limits
   the static preamble the parked pads sit a fraction of a millivolt apart, which holds that clock
   high, and at strobe code 83 arm comes about 11 ps ahead of its fall. The bit-slip absorbs it (5
   instead of 3), but nothing yet holds arm's rise back.
-- With every local net's wire load doubled, training at ss ends with RECENTRE_FAIL and byte 1's
-  WORD_FAIL on a strobe window whose left edge lies near code 0. The cause is not found yet.
-- The known-word search does not refuse a bit-slip above 7, where it would read the read FIFO's last
-  entry, which the gear never writes. Training does not go there.
 - rxamp's gain falls to 1.51 at ss and 1.07 at ff and 105 °C when vref is at its lowest code (25 mV),
   because the input pair runs out of headroom there. It is 2.18 or more at vref 100 mV and above, where
   the read eye is centred.

@@ -53,7 +53,8 @@ ASAP7 no analog block is drawn, and the wire-load shifts below stand in for layo
 | read strobe margin, worst sampler, model |  | 51.0 ps | 52.5 ps | 49.4 ps |
 | model against schematic, read strobe margin (model_read_margin) | 20% or less | 0.7% | 4.4% | 0.6% |
 | read margin estimate at 1e-12, 1.5 ps rms jitter, 1 mV rms noise, model (read_margin_estimate) | 0.2 UI or more | 0.661 UI | 0.648 UI | 0.670 UI |
-| training, ZQ and both bytes, model (training_time) | 4096 word clocks or less | 2947 | 3075 | 3059 |
+| training, ZQ and both bytes, model (training_time) | 4096 word clocks or less | 2958 | 3086 | 3070 |
+| strobe lag cases of the logic on the corner's block runs, failed of 20, model (own row strobe_lag_cases) | 0 | 0 | 0 | 0 |
 | codes trained on the model: ZQ (search A, B), VREF, strobe, byte 0 |  | 62 (62, 62), 27, 61 | 82 (82, 82), 29, 39 | 48 (48, 48), 25, 86 |
 | write energy, controller supplies, schematic (stretch) | 0.6 pJ/bit or less at tt | 1.11 pJ/bit | 0.96 pJ/bit | 1.31 pJ/bit |
 | read energy, controller supplies, schematic (stretch) | 0.6 pJ/bit or less at tt | 0.47 pJ/bit | 0.38 pJ/bit | 0.59 pJ/bit |
@@ -91,12 +92,14 @@ fingers, 1% between like resistors) over seeds 1 to 16 at tt.
 
 `make wireload` reruns the lane bench at every corner with 0.3 fF on every local net and writes each
 eye and margin figure beside its 0.15 fF value (doc/runs/wireload.txt, schematic and model, run on
-commit 36e7fa0 against this release's CI run). At tt and ff the lane writes and reads all 255 bits
-with the doubled load, the write eye moves by 1.0 mV at most and the read strobe margin by 0.65 ps
-at most, and training picks strobe codes 13 and 15 lower. At ss training on the model ends with
-RECENTRE_FAIL and byte 1's WORD_FAIL on a window at strobe codes 5 to 51, whose left edge lies within
-an eighth of its width of code 0, so the lane bench does not run the deck there. The cause is not
-found yet, and it is on signoff/pending (wireload_ss_training).
+commit 2712405 against this release's CI run). Every corner trains with no flag and writes and reads
+all 255 bits with the doubled load. The write eye moves by 1.0 mV at most. At tt and ff the read
+strobe margin moves by 0.65 ps at most and training picks strobe codes 13 and 15 lower. At ss the
+window near code 0 could become clipped after the fine step and the re-centre, so training takes
+its copy one UI later (strobe code 81, bit-slip 2), where the read strobe margin is 48.0 ps, 2.2 ps
+below its 0.15 fF value. The release before trained on the window near code 0 and flagged it
+clipped. Its records read that flag as RECENTRE_FAIL and byte 1's WORD_FAIL, because the model's
+testbench printed STATUS shifted by two bits (doc/design_review.rst, L24 and L25).
 
 ### Crossed corners
 
@@ -127,8 +130,8 @@ over exactly those bits. The model takes its read eye over the same burst as sen
 and settling and the strobe path's start-up from the block runs (doc/model.rst), and training
 compares every data bit of each point's burst from data bit 0 at eight bit offsets. The model now
 agrees with the lane within 4.4% (doc/runs/model_read_margin.txt, doc/runs/read_burst_model.txt).
-The deserialiser's first two rclk edges of a burst carry stale bytes, which the model now shows
-and the gear skips (doc/runs/read_framing.txt). At ff, div4 can start with a stray ph0 and ph90
+The deserialiser's first two rclk edges of a burst carry stale bytes, which the model shows and the
+gear skips (doc/runs/read_framing.txt). At ff, div4 can start with a stray ph0 and ph90
 when arm rises 11 ps before its clock falls; the bit-slip absorbs it, and the fix is open
 (doc/design_review.rst, R2).
 
