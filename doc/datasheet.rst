@@ -309,7 +309,7 @@ the edge that raised rd_req.
 Results
 -------
 
-Figures from the CI run of 2026-12-22 22:41 (``.ci/run`` at commit 36e7fa0, signoff's lane, model
+Figures from the CI run of 2026-12-23 05:20 (``.ci/run`` at commit 8274086, signoff's lane, model
 and vref benches at each corner). At each corner the lane bench runs the block runs, builds the model
 with the logic, trains on it, and then runs one PRBS7 period written and one read burst through the
 channel in one ngspice run with every leaf block as transistors, at the codes that training found for
@@ -320,10 +320,11 @@ sampler's margin takes only its strobe instants inside that span. The model benc
 steps up to training on its own. The model takes its read eye over the same burst as sent from idle,
 with vref's kick and settling and the strobe path's start-up (doc/model.rst), and locates the same
 bits on its own rxamp output. Its read strobe margin is within 0.69%, 4.43% and 0.56% of the
-lane's at tt, ss and ff, so model_read_margin is met. The logic bench (39 cases around the model at
-tt) had 0 failures and 1 open-resistor time-out, and the Icarus reset test 0 unknown outputs. Of the
-run's 29 sign-off rows 26 are met and the three flow rows are not measured, so sign-off is open (see
-Known limits). The three faults of the run were all caught.
+lane's at tt, ss and ff, so model_read_margin is met. The logic bench (50 cases around the model at
+tt) had 0 failures and 1 open-resistor time-out, the model bench's 20 strobe lag cases had 0 failures
+at each corner, and the Icarus reset test gave 0 unknown outputs. Training ended with DONE and no
+flag at every corner. Of the run's 30 sign-off rows 27 are met and the three flow rows are not
+measured, so sign-off is open (see Known limits). The three faults of the run were all caught.
 
 .. list-table::
    :header-rows: 1
@@ -390,9 +391,14 @@ Known limits). The three faults of the run were all caught.
      - 0.670 UI
    * - training, ZQ and both bytes, model (training_time)
      - 4096 word clocks or less
-     - 2947
-     - 3075
-     - 3059
+     - 2958
+     - 3086
+     - 3070
+   * - strobe lag cases failed of 20 on the corner's block runs, model (strobe_lag_cases, own row)
+     - 0
+     - 0
+     - 0
+     - 0
    * - codes trained on the model: ZQ (search A, B), VREF, strobe, bit-slip, byte 0
      -
      - 62 (62, 62), 27, 61, 3
@@ -440,12 +446,12 @@ Known limits). The three faults of the run were all caught.
      - 0.59 pJ/bit
    * - CPU seconds a bit of the lane deck, schematic
      - 3 or less (goal)
-     - 2.15
-     - 2.02
-     - 2.16
+     - 2.20
+     - 2.06
+     - 2.26
 
-The run took 16.7 minutes on 8 cores and 79.8 CPU minutes (78.7 user, 1.2 system), with the machine
-shared with another simulation for part of it, so the lane deck's CPU figures are somewhat high.
+The run took 16.3 minutes on 8 cores, alone on the machine, and 83.5 CPU minutes (82.2 user,
+1.3 system).
 
 vref is stiff enough that rxamp's input pair no longer moves it. Its main ladder has 18 ohm a step
 (3.78 kohm in all), its select tree comes to about 2 kohm at ss, and it holds 1.5 pF at the output.
@@ -603,7 +609,7 @@ The driver, zq and mismatch benches are command benches of the sign-off configur
 (``signoff sim signoff/pumdq.toml BENCH --corner C``). Each first calibrates ZQ the way the slice
 does: zqcal's ten legs by code at 100 mV, its comparator on two pad ramps and the vref_zq tap at
 the corner and temperature, then the logic's ZQ command on the model (``+case=zq``). The figures
-below are schematic, from the CI run of 2026-12-22 22:41 (commit 36e7fa0; bench/driver.py and
+below are schematic, from the CI run of 2026-12-23 05:20 (commit 8274086; bench/driver.py and
 bench/zq.py, which also take ``--corner``, ``--temp`` and ``--cload`` outside sign-off).
 
 The high level is the settled level of repeated ones at the DRAM termination, taken at the end of a
@@ -666,8 +672,8 @@ bench powers the path up in a run of its own at a 20 ps step with the pair parke
 measuring run from the end of that run with the channel at its operating point (run record
 "Strobe sweep and ripple run powered up apart"). The measuring runs integrate by the trapezoidal
 rule at 3.5 ps (sweep) and 4 ps (ripple), which holds the largest step within 0.2 ps of Gear at
-2 ps (doc/runs/strobe_step.txt). Figures are from the CI run of 2026-12-22
-22:41 (commit 36e7fa0, schematic).
+2 ps (doc/runs/strobe_step.txt). Figures are from the CI run of 2026-12-23
+05:20 (commit 8274086, schematic).
 
 .. list-table::
    :header-rows: 1
