@@ -378,7 +378,8 @@ start-up. Further checks raise vref by 10 mV so that an offset of the wrong sign
 scale the read pulse by the termination code, add a strobe lag, kick vref by a fifth of DQ with a
 recovery far slower than the burst (the first sampler's edges cross at 125 mV, 47.5/72.5 ps),
 delay the second sampler's third-round firing by 10 ps (it then sits 35 ps ahead of bit 6's edge),
-close the eye, and interpolate a strobe delay. Six damaged files (a garbled number, a line cut
+close the eye, and interpolate a strobe delay. Three STATUS words (0x1802, 0x0242 and 0x8001) must
+read by their flag names, with the two bytes apart and an unused bit named as such. Six damaged files (a garbled number, a line cut
 short, a wrong count, a missing name, strobe codes out of order, start-up tables of unequal
 length) and a missing file must each be refused.
 

@@ -86,7 +86,8 @@
   endtask
 
   function automatic string describe(training_result r);
-    return {$sformatf("status 0x%h zq %0d strobe %0d/%0d (windows %0d-%0d/%0d-%0d, ", r.status, r.zq,
+    return {$sformatf("status 0x%h (%s) zq %0d strobe %0d/%0d (windows %0d-%0d/%0d-%0d, ", r.status,
+                      status_names(r.status), r.zq,
                       r.strobe[0], r.strobe[1], r.left[0], r.right[0], r.left[1], r.right[1]),
             $sformatf("at mid vref %0d-%0d/%0d-%0d) vref %0d/%0d slip %0d/%0d", r.fine_left[0],
                       r.fine_right[0], r.fine_left[1], r.fine_right[1], r.vref[0], r.vref[1], r.slip[0],

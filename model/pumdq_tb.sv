@@ -187,6 +187,18 @@ module pumdq_tb;
     reg_write(CONTROL, CONTROL_RESET);
   endtask
 
+  // STATUS by flag name, lowest bit first
+  function automatic string status_names(logic [15:0] status);
+    string names[13] = '{"BUSY", "DONE", "ZQ_TIMEOUT", "ZQ_RANGE", "STROBE_FAIL byte 0", "VREF_FAIL byte 0",
+                         "WORD_FAIL byte 0", "STROBE_FAIL byte 1", "VREF_FAIL byte 1", "WORD_FAIL byte 1",
+                         "RECENTRE_FAIL", "STROBE_CLIPPED byte 0", "STROBE_CLIPPED byte 1"};
+    string text = "";
+    for (int bit_index = 0; bit_index < 16; bit_index++)
+      if (status[bit_index])
+        text = {text, text == "" ? "" : ", ", bit_index < 13 ? names[bit_index] : $sformatf("unused bit %0d", bit_index)};
+    return text == "" ? "none" : text;
+  endfunction
+
   // printed figures
 
   function automatic void print_real(string name, real value);
@@ -216,6 +228,7 @@ module pumdq_tb;
     zq_live = value[6:0];
     print_int("training_word_clocks", clocks_used);
     print_int("training_status", status);
+    $display("training status: %s", status_names(status));
     print_int("training_finished", finished);
     print_int("zq_code", zq_live);
     reg_read(ZQ_CODE_A, value);
@@ -450,6 +463,13 @@ module pumdq_tb;
     read_eye(params, 64, 32, 64, 0.0, eye, 0.02);
     verdict("read_closed_eye", !eye.open[0] && eye.strobe_margin == 0.0 && eye.read_margin_ui <= 0.0,
             $sformatf("margin %.3g ps, estimate %.3g UI", eye.strobe_margin * 1e12, eye.read_margin_ui));
+
+    // status by name, both bytes apart
+    verdict("status_names_clipped", status_names(16'h1802) == "DONE, STROBE_CLIPPED byte 0, STROBE_CLIPPED byte 1",
+            status_names(16'h1802));
+    verdict("status_names_word_fail", status_names(16'h0242) == "DONE, WORD_FAIL byte 0, WORD_FAIL byte 1",
+            status_names(16'h0242));
+    verdict("status_names_unused", status_names(16'h8001) == "BUSY, unused bit 15", status_names(16'h8001));
 
     // strobe delay by code, linear between measured codes
     expect_real("strobe_delay_interpolated", params.strobe_delay_at(1, 64) * 1e12, 95.0, 1e-6);
