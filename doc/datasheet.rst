@@ -309,7 +309,7 @@ the edge that raised rd_req.
 Results
 -------
 
-Figures from the CI run of 2026-12-23 05:20 (``.ci/run`` at commit 8274086, signoff's lane, model
+Figures from the CI run of 2026-12-23 05:50 (``.ci/run`` at commit 7ce7191, signoff's lane, model
 and vref benches at each corner). At each corner the lane bench runs the block runs, builds the model
 with the logic, trains on it, and then runs one PRBS7 period written and one read burst through the
 channel in one ngspice run with every leaf block as transistors, at the codes that training found for
@@ -446,12 +446,13 @@ measured, so sign-off is open (see Known limits). The three faults of the run we
      - 0.59 pJ/bit
    * - CPU seconds a bit of the lane deck, schematic
      - 3 or less (goal)
-     - 2.20
-     - 2.06
-     - 2.26
+     - 2.57
+     - 2.53
+     - 2.69
 
-The run took 16.3 minutes on 8 cores, alone on the machine, and 83.5 CPU minutes (82.2 user,
-1.3 system).
+The run took 18.6 minutes on 8 cores and 97.6 CPU minutes (96.2 user, 1.4 system), on a machine
+that had slowed by about a sixth since the run of commit 8274086 an hour before, which printed 83.5
+CPU minutes for the same benches (doc/runs/ci_load.txt).
 
 vref is stiff enough that rxamp's input pair no longer moves it. Its main ladder has 18 ohm a step
 (3.78 kohm in all), its select tree comes to about 2 kohm at ss, and it holds 1.5 pF at the output.
@@ -609,7 +610,7 @@ The driver, zq and mismatch benches are command benches of the sign-off configur
 (``signoff sim signoff/pumdq.toml BENCH --corner C``). Each first calibrates ZQ the way the slice
 does: zqcal's ten legs by code at 100 mV, its comparator on two pad ramps and the vref_zq tap at
 the corner and temperature, then the logic's ZQ command on the model (``+case=zq``). The figures
-below are schematic, from the CI run of 2026-12-23 05:20 (commit 8274086; bench/driver.py and
+below are schematic, from the CI run of 2026-12-23 05:50 (commit 7ce7191; bench/driver.py and
 bench/zq.py, which also take ``--corner``, ``--temp`` and ``--cload`` outside sign-off).
 
 The high level is the settled level of repeated ones at the DRAM termination, taken at the end of a
@@ -673,7 +674,7 @@ measuring run from the end of that run with the channel at its operating point (
 "Strobe sweep and ripple run powered up apart"). The measuring runs integrate by the trapezoidal
 rule at 3.5 ps (sweep) and 4 ps (ripple), which holds the largest step within 0.2 ps of Gear at
 2 ps (doc/runs/strobe_step.txt). Figures are from the CI run of 2026-12-23
-05:20 (commit 8274086, schematic).
+05:50 (commit 7ce7191, schematic).
 
 .. list-table::
    :header-rows: 1

@@ -29,7 +29,7 @@ the DRAM are the project's own bench models. It is a pre-layout design.
 
 ## Results
 
-Every figure below is from the CI run of this release (2026-12-23 05:20, commit 8274086, 8 cores),
+Every figure below is from the CI run of this release (2026-12-23 05:50, commit 7ce7191, 8 cores),
 marked schematic (transistor decks in ngspice with the kit's BSIM-CMG models, junction areas from one
 rule and 0.15 fF of wire on every local net) or model (the real-number model under Verilator, with its
 parameters from block runs at the same corner). At each corner the lane bench runs the block runs,
@@ -58,7 +58,7 @@ ASAP7 no analog block is drawn, and the wire-load shifts below stand in for layo
 | codes trained on the model: ZQ (search A, B), VREF, strobe, byte 0 |  | 62 (62, 62), 27, 61 | 82 (82, 82), 29, 39 | 48 (48, 48), 25, 86 |
 | write energy, controller supplies, schematic (stretch) | 0.6 pJ/bit or less at tt | 1.11 pJ/bit | 0.96 pJ/bit | 1.31 pJ/bit |
 | read energy, controller supplies, schematic (stretch) | 0.6 pJ/bit or less at tt | 0.47 pJ/bit | 0.38 pJ/bit | 0.59 pJ/bit |
-| CPU seconds a bit of the lane deck, schematic | 3 or less (goal) | 2.20 | 2.06 | 2.26 |
+| CPU seconds a bit of the lane deck, schematic | 3 or less (goal) | 2.57 | 2.53 | 2.69 |
 
 ### Blocks
 
@@ -171,37 +171,38 @@ signoff/pending, runs `make test` and prints the CPU time of the whole run. The 
 run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that
 failed is on signoff/pending.
 
-The CI run of this release (commit 8274086, a clean clone with an empty HOME on 8 cores, alone on
-the machine, 2026-12-23 05:20 to 05:36) took 16.3 minutes from start to verdict, with 702 s for the
-spec group and 131 s for the faults. `make test` runs the tests, the logic's checks and sign-off
-side by side once the model is built, and sign-off runs three quarters of the cores' worth of bench
-corners at once (two at least). Its CPU total, printed at the end of `.ci/run`, was 83.5 CPU minutes
-(82.2 user and 1.3 system). The benches' own ngspice CPU minutes in this run were:
+The CI run of this release (commit 7ce7191, a clean clone with an empty HOME on 8 cores, with
+nothing else of ours running, 2026-12-23 05:50 to 06:09) took 18.6 minutes from start to verdict,
+with 822 s for the spec group and 132 s for the faults. `make test` runs the tests, the logic's
+checks and sign-off side by side once the model is built, and sign-off runs three quarters of the
+cores' worth of bench corners at once (two at least). Its CPU total, printed at the end of
+`.ci/run`, was 97.6 CPU minutes (96.2 user and 1.4 system). The run of commit 8274086 just before
+it, whose benches differ only in the testbench's status text, printed 83.5 CPU minutes in 16.3
+minutes. The machine itself slowed between the two: one strobe block deck, run alone, took 35.9 CPU
+seconds at 04:50 and 47.8 at 06:11, and the lane deck took 2.57 to 2.69 CPU seconds a bit against
+2.06 to 2.26 (doc/runs/ci_load.txt). The benches' own ngspice CPU minutes were:
 
-| Bench | CPU minutes |
-|---|---|
-| lane, 3 corners (block runs, training and the deck) | 32.9 |
-| strobe sweep over 128 codes, 3 corners | 12.7 |
-| driver, 12 points | 6.6 |
-| model, 3 corners | 4.8 |
-| ripple (block runs, training and the deck) | 4.0 |
-| driver_mismatch, zq_mismatch and offsets | 6.6 |
-| logic, zq and vref | 2.9 |
-| the faults' reruns | 5.8 |
-| the model build and the model's runs (2.3), the tests, lint, synthesis and the rest | 7.2 |
+| Bench | 7ce7191, CPU minutes | 8274086, CPU minutes |
+|---|---|---|
+| lane, 3 corners (block runs, training and the deck) | 38.8 | 32.9 |
+| strobe sweep over 128 codes, 3 corners | 15.4 | 12.7 |
+| driver, 12 points | 7.9 | 6.6 |
+| model, 3 corners | 6.7 | 4.8 |
+| ripple (block runs, training and the deck) | 4.9 | 4.0 |
+| driver_mismatch, zq_mismatch and offsets | 7.0 | 6.6 |
+| logic, zq and vref | 3.3 | 2.9 |
+| the faults' reruns | 5.6 | 5.8 |
+| the model build and the model's runs, the tests, lint, synthesis and the rest | 7.9 | 7.2 |
 
-The same tree with sign-off at its default of one bench corner a core took 90.8 CPU minutes and
-17.6 minutes on the same machine, with every figure the same, because each deck runs slower on a
-machine carrying more decks than cores (its lane deck took 2.37 to 2.50 CPU seconds a bit,
-doc/runs/ci_load.txt). The previous release's CI run (commit 36e7fa0)
-printed 79.8 CPU minutes on another machine. This release adds about 2 CPU minutes of Verilator
-runs: the strobe lag cases at every corner in the model bench and under its fault, and the logic
-bench's new cases. CPU totals of CI runs on different machines differ by up to a half for the same
-tree (doc/runs/ci_load.txt).
+This release adds about 2 CPU minutes of Verilator runs: the strobe lag cases at every corner in
+the model bench and under its fault, and the logic bench's new cases. The same tree as 8274086's
+with sign-off at its default of one bench corner a core took 90.8 CPU minutes and 17.6 minutes on
+the same machine, with every figure the same. CPU totals of the same tree therefore differ by a
+sixth from one hour to the next here, and by up to a half between machines (doc/runs/ci_load.txt).
 
 CI has not been run on a 2-core machine. With two bench corners at a time it should cost about the
-CPU of this machine's lightly loaded runs, which puts 84 CPU minutes at about 42 minutes of CI's
-120. The logic's flow and its layout fault are still to come.
+CPU of this machine's lightly loaded runs, which puts 84 to 98 CPU minutes at about 42 to 49 minutes
+of CI's 120. The logic's flow and its layout fault are still to come.
 
 ## Layout of the repository
 
