@@ -429,8 +429,12 @@ Training logic repairs
   beside its copy. Run on ss block runs, strobe_edge_code2 looked for byte 0's left edge in the
   trained window, which there was already the copy one UI later, so its search moved the lag by
   whole windows to 399 ps and strobe_clip_copy failed on a window at codes 0 to 24. The search now
-  moves a copy's edge back by one UI before it adjusts the lag, and every lag case passes at tt, ss
-  and ff.
+  moves a copy's edge back by one UI before it adjusts the lag.
+- strobe_firm_copy, built at tt and ss, failed on ff block runs. The line spans only 178 ps there,
+  so the copy one UI later, cut at half the window's width, still ran to code 127 and was clipped,
+  and training rightly kept the first run. The case now cuts the copy further until its coarse run
+  stays unclipped with its edges 5 codes out, and reports a line too short for any such copy. Every
+  lag case passes at tt, ss and ff.
 - With the compare pipelined, the ZQ divider's start became the slowest path at the slow corner
   (+241 ps with ideal clocks): its product followed the search's last code step in one clock. Its
   operands now come from the code registers a clock later (+661 ps).

@@ -92,7 +92,8 @@ fingers, 1% between like resistors) over seeds 1 to 16 at tt.
 
 `make wireload` reruns the lane bench at every corner with 0.3 fF on every local net and writes each
 eye and margin figure beside its 0.15 fF value (doc/runs/wireload.txt, schematic and model, run on
-commit 2712405 against this release's CI run). Every corner trains with no flag and writes and reads
+commit 2712405 against the CI run of commit 2ad8bf8, whose lane figures this release's CI run
+repeats). Every corner trains with no flag and writes and reads
 all 255 bits with the doubled load. The write eye moves by 1.0 mV at most. At tt and ff the read
 strobe margin moves by 0.65 ps at most and training picks strobe codes 13 and 15 lower. At ss the
 window near code 0 could become clipped after the fine step and the re-centre, so training takes
