@@ -49,14 +49,15 @@ def idle_state(codes, includes, folder):
 
 
 def trained_codes(corner, header, netlist, folder):
-    """Codes for byte 0 and the model's figures, from the logic trained on the model at this corner."""
+    """Codes and bit-slip for byte 0 and the model's figures, from the logic trained on the model at this corner."""
     import model
     result = model.train(corner, header, netlist, folder)
-    missing = [name for name in ("zq_code", "vref_code0", "strobe_code0", "model_write_eye_mv",
+    missing = [name for name in ("zq_code", "vref_code0", "strobe_code0", "bitslip0", "model_write_eye_mv",
                                  "model_read_strobe_margin_ps") if name not in result]
     if missing:
         raise ValueError(f"training at {corner} gave no {', '.join(missing)}")
-    codes = {"zq": int(result["zq_code"]), "vref": int(result["vref_code0"]), "strobe": int(result["strobe_code0"])}
+    codes = {"zq": int(result["zq_code"]), "vref": int(result["vref_code0"]), "strobe": int(result["strobe_code0"]),
+             "bitslip": int(result["bitslip0"])}
     return codes, {name: str(value) if isinstance(value, pathlib.PurePath) else value
                    for name, value in result.items()}
 
@@ -102,6 +103,7 @@ def main():
     parser.add_argument("--zq", type=int)
     parser.add_argument("--vref", type=int)
     parser.add_argument("--strobe", type=int)
+    parser.add_argument("--bitslip", type=int)
     parser.add_argument("--params", help="development only: model parameter file that gives sampler_aperture")
     parser.add_argument("--aperture-ps", type=float, help="development only: one aperture delay for all samplers")
     args = parser.parse_args()
@@ -111,8 +113,8 @@ def main():
 
     if args.reference and (args.max_step_ps or args.method or args.tolerances):
         parser.error("--reference sets its own step and method")
-    if args.fixed_codes and None in (args.zq, args.vref, args.strobe):
-        parser.error("--fixed-codes needs --zq, --vref and --strobe")
+    if args.fixed_codes and None in (args.zq, args.vref, args.strobe, args.bitslip):
+        parser.error("--fixed-codes needs --zq, --vref, --strobe and --bitslip")
     if not args.fixed_codes and (args.params or args.aperture_ps is not None):
         parser.error("trained codes take the aperture delays from training's own parameter file")
     if os.environ.get("SIGNOFF_HEADER") and args.cwire is not None:
@@ -129,13 +131,14 @@ def main():
         saved = json.loads((folder / "codes.json").read_text())
     else:
         if args.fixed_codes:
-            codes, model = {"zq": args.zq, "vref": args.vref, "strobe": args.strobe}, {}
-            log(f"codes: fixed on the command line (zq {args.zq}, vref {args.vref}, strobe {args.strobe}), "
-                "for development only; no comparison with the model")
+            codes = {"zq": args.zq, "vref": args.vref, "strobe": args.strobe, "bitslip": args.bitslip}
+            model = {}
+            log(f"codes: fixed on the command line (zq {args.zq}, vref {args.vref}, strobe {args.strobe}, "
+                f"bit-slip {args.bitslip}), for development only; no comparison with the model")
         else:
             codes, model = trained_codes(args.corner, header, netlist, folder / "train")
             log(f"codes: trained on the model at {args.corner} (zq {codes['zq']}, vref {codes['vref']}, "
-                f"strobe {codes['strobe']}, byte 0)")
+                f"strobe {codes['strobe']}, bit-slip {codes['bitslip']}, byte 0)")
         # strobe instants are placed as in the model, with each sampler's own aperture delay
         params = model.get("params") or args.params
         if args.aperture_ps is not None:
@@ -154,7 +157,9 @@ def main():
 
     # figures
     data = wave.load(folder / "lane.txt")
-    figures = lanemeas.measure(data, vdd, vddq, saved["apertures"], lanedeck.Timeline())
+    if "bitslip" not in saved["codes"]:
+        raise SystemExit(f"lane: {folder / 'codes.json'} holds no bit-slip to frame the read")
+    figures = lanemeas.measure(data, vdd, vddq, saved["apertures"], lanedeck.Timeline(), saved["codes"]["bitslip"])
     figures["cpu_seconds_per_bit"] = ngrun.child_seconds(folder) / (lanedeck.PERIOD + lanedeck.READ_COMPARED)
     figures["max_step_ps"] = saved["max_step"] * 1e12
     figures["reference_step"] = int(not saved.get("tolerances"))

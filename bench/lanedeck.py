@@ -42,6 +42,17 @@ SLICE_PORTS = ("d0 d1 d2 d3 d4 d5 d6 d7 ck0 ck90 ck180 ck270 rst_n wr_en odt_en 
                "vdd vddq 0")
 
 
+SKIPPED_BYTES = 2              # rclk edges of a burst that the gear drops ahead of data bit 0
+MAX_BITSLIP = 7
+
+
+def data_bit0(bitslip):
+    """Stream bit of data bit 0, from the burst's first rclk edge, where the gear reads it at bitslip."""
+    if isinstance(bitslip, bool) or not isinstance(bitslip, (int, np.integer)) or not 0 <= bitslip <= MAX_BITSLIP:
+        raise ValueError(f"bit-slip must be an integer from 0 to {MAX_BITSLIP}, not {bitslip!r}")
+    return 8 * SKIPPED_BYTES + int(bitslip)
+
+
 def strobe_bytes(words):
     """rclk edges in a read burst's strobe count, from the first: two before the first byte, the data and a bit-slip."""
     return 2 * words + 3

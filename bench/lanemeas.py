@@ -5,7 +5,7 @@ import re
 import numpy as np
 
 import model
-from lanedeck import PERIOD, READ_COMPARED, UI, WRITE_LEAD, read_bits, write_bits
+from lanedeck import PERIOD, READ_COMPARED, UI, WRITE_LEAD, data_bit0, read_bits, write_bits
 from meas import edges, energy, eye, prbs, strobe
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
@@ -170,18 +170,28 @@ def vref_move(t, vref, window, idle):
     return float(np.max(np.abs(inside - np.mean(before)))), float(np.ptp(inside))
 
 
-def compare_read(received):
-    """Errors and checked bits of the read: every compared bit, or all of them wrong when the
-    received bits cannot hold them."""
+def compare_read(received, bitslip):
+    """Errors and checked bits of the read where the logic frames it: data bit 0 at the stream bit
+    that the trained bit-slip gives, and every compared bit from there. Bits that the stream
+    does not hold count as wrong and unchecked. Also returns the lag, in bits, of the best
+    alignment from the trained one (0 when the read is framed as trained), or None when fewer
+    than the compared bits were received."""
     sent = read_bits()[:READ_COMPARED]
+    first = data_bit0(bitslip)
+    if not all(bit in (0, 1) for bit in received):
+        raise ValueError("the received stream holds values other than 0 and 1")
+    got = np.asarray(received[first:first + READ_COMPARED], dtype=int)
+    checked = len(got)
+    errors = int(np.count_nonzero(got != np.asarray(sent[:checked]))) + READ_COMPARED - checked
     if len(received) < READ_COMPARED:
-        return READ_COMPARED, 0
-    errors, checked, _ = prbs.compare(sent, received, READ_COMPARED)
-    return errors, checked
+        return errors, checked, None
+    _, _, lag = prbs.compare(sent, received, READ_COMPARED)
+    return errors, checked, lag - first
 
 
-def measure(data, vdd, vddq, apertures, timeline):
-    """Figures of one lane run; apertures are the four samplers' aperture delays (s)."""
+def measure(data, vdd, vddq, apertures, timeline, bitslip):
+    """Figures of one lane run; apertures are the four samplers' aperture delays (s), and bitslip
+    the trained bit-slip that frames the read."""
     t = data["time"]
     figures = {}
 
@@ -190,7 +200,10 @@ def measure(data, vdd, vddq, apertures, timeline):
                                     timeline.preamble, timeline.stop)
     figures["read_words_received"] = words
     figures.update(disarm(t, data["v(arm_en)"], data["v(xs.arm)"], data["v(rclk)"], vdd))
-    figures["read_bit_errors"], figures["read_bits_checked"] = compare_read(received)
+    figures["read_bit_errors"], figures["read_bits_checked"], lag = compare_read(received, bitslip)
+    figures["read_data_bit0"] = data_bit0(bitslip)
+    if lag is not None:
+        figures["read_best_lag_from_trained"] = lag
 
     # compared bits at the sampler inputs
     vdiff = data["v(xs.rxp)"] - data["v(xs.rxn)"]

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Strobe benches: the strobe path over every code, the path under VDD ripple, and the sampler offsets."""
 import argparse
+import concurrent.futures
 import os
 import pathlib
 import sys
@@ -371,6 +372,138 @@ def ripple_figures(data, plan, start):
     return figures
 
 
+# div4's start
+
+# A read burst from idle as in the lane: the pads parked at 0 V by the termination with the
+# DRAM's source PARK_APART off on DQS_t (half of it at the pads, either way), arm_en rising with
+# the static preamble at the source, and the toggling preamble 2 ns later. The codes are the
+# line's ends and ff's trained code, where div4 was once released beside its clock's edge.
+# Each park sign powers up once at code 0, and each run sets its code at the start and gives
+# the line START_ARM to settle in the park before arm_en rises.
+START_CODES = (0, 86, 127)
+PARK_APART = 0.4e-3
+START_ARM = 0.6e-9
+START_TOGGLE = START_ARM + 2e-9
+START_EDGES = 6
+START_STOP = START_TOGGLE + START_EDGES * UI + 0.6e-9
+
+
+def start_sources(apart):
+    """Corners of the DRAM's DQS_t and DQS_c sources for one burst from the parked pair."""
+    t_points, c_points = [(0.0, apart)], [(0.0, 0.0)]
+    changes = [(START_ARM, 0.0, DRAM_HIGH)]
+    changes += [(START_TOGGLE + k * UI, DRAM_HIGH * (1 - k % 2), DRAM_HIGH * (k % 2)) for k in range(START_EDGES)]
+    for time, t_level, c_level in changes:
+        for points, level in ((t_points, t_level), (c_points, c_level)):
+            points += [(time - DRAM_EDGE / 2, points[-1][1]), (time + DRAM_EDGE / 2, level)]
+    return t_points, c_points
+
+
+def start_deck(includes, zq_code, code, apart, state=None):
+    """The strobe path parked, then one burst's preambles. Without state the deck powers up
+    with the pair parked and arm_en low, and writes every node at its end."""
+    lines = ["strobe: div4's start from the parked pair", *br.include_lines(includes), ""]
+    if state:
+        lines += ["vsup_vddq vddq 0 {vddq}", "vsup_vdd vdd 0 {vdd}"]
+    else:
+        lines += ["vsup_vddq vddq 0 pwl(0 0 100p {vddq})", "vsup_vdd vdd 0 pwl(0 0 100p {vdd})"]
+    lines += ["", "* enables and the strobe code"]
+    lines += logic_source("arm_en", [(0, 0), (START_ARM, 1)] if state else [(0, 0)], power_up=not state)
+    lines += logic_source("rd_en", [(0, 1)], power_up=not state)
+    for bit in range(7):
+        lines += logic_source(f"sc{bit}", [(0, (code >> bit) & 1)], power_up=not state)
+    dqs_t, dqs_c = start_sources(apart) if state else ([(0.0, apart)], [(0.0, 0.0)])
+    zq_lines = [line for bit in range(7) for line in tied(f"zq{bit}", (zq_code >> bit) & 1, GATE_OHM)]
+    lines += br.strobe_path_lines(includes, dqs_t, dqs_c, zq_lines)
+    if not state:
+        lines += ["", ".options method=gear maxord=2", ".options klu", ""]
+        return "\n".join(lines + br.settle_control(POWER_UP, POWER_UP_STEP))
+    lines += ["", f".options {SWEEP_METHOD}", ".options klu", ""]
+    lines += br.strobe_start_lines(state)
+    lines += br.tran_control(START_STOP, PROBES, 1e-12, SWEEP_STEP)
+    return "\n".join(lines)
+
+
+def start_figures(t, line, arm, phases, vdd, toggle):
+    """div4's start in one burst: the phase edges (either way) from arm's rise to the first
+    toggling rise at div4's input, which is the first rise of the line after toggle (the DRAM's
+    first toggling edge), and whether the first phase to rise after it is ph0 within a UI.
+
+    phases maps each phase's name to its waveform."""
+    armed = edges.crossings(t, arm, vdd / 2, +1)
+    if not armed.size:
+        raise StrobeError("arm never rises")
+    rises = edges.crossings(t, line, 0.0, +1)
+    rises = rises[rises > toggle]
+    if not rises.size:
+        raise StrobeError("div4's input never rises after the DRAM starts toggling")
+    first = rises[0]
+    if armed[0] >= first:
+        raise StrobeError("arm rises after the first toggling rise at div4's input")
+    stray = 0
+    after = {}
+    for name in PHASES:
+        crossings = edges.crossings(t, phases[name], vdd / 2)
+        stray += int(np.count_nonzero((crossings > armed[0]) & (crossings <= first)))
+        rising = edges.crossings(t, phases[name], vdd / 2, +1)
+        rising = rising[rising > first]
+        if rising.size:
+            after[name] = rising[0]
+    if not after:
+        raise StrobeError("no phase rises after the first toggling rise")
+    leader = min(after, key=after.get)
+    delay = after[leader] - first
+    return {"stray_edges": stray, "starts_on_ph0": int(leader == "ph0" and delay < UI),
+            "start_delay_ps": 1e12 * delay, "arm_lead_ps": 1e12 * (first - armed[0])}
+
+
+def park_name(apart):
+    return "high" if apart > 0 else "low"
+
+
+def start_power_up(folder, includes, zq_code, apart):
+    """The path powered up at code 0 with the pair parked apart; returns its state and CPU seconds."""
+    name = f"start_{park_name(apart)}_power_up"
+    _, seconds = br.run_deck(folder, name, start_deck(includes, zq_code, 0, apart))
+    return br.strobe_state(folder / name / "state.txt", SETTLED_DRIFT), seconds
+
+
+def start_case(folder, includes, zq_code, code, apart, state):
+    """One burst start at code from the parked state; returns its name, figures and CPU seconds."""
+    name = f"start_code{code}_{park_name(apart)}"
+    _, seconds = br.run_deck(folder, name, start_deck(includes, zq_code, code, apart, state))
+    data = wave.load(folder / name / "result.txt")
+    vdd = float(np.median(data["v(vdd)"]))
+    figures = start_figures(data["time"], data["v(dlp)"] - data["v(dln)"], data["v(arm)"],
+                            {phase: data[f"v({phase})"] for phase in PHASES}, vdd, START_TOGGLE)
+    return name, figures, seconds
+
+
+def starts(folder, includes, zq_code, pool, codes=START_CODES):
+    """div4's start at every code of codes with the pads parked apart each way."""
+    aparts = (PARK_APART, -PARK_APART)
+    powered = {apart: pool.submit(start_power_up, folder, includes, zq_code, apart) for apart in aparts}
+    seconds = 0.0
+    for apart in aparts:
+        state, cpu = powered[apart].result()
+        powered[apart] = state
+        seconds += cpu
+    jobs = [pool.submit(start_case, folder, includes, zq_code, code, apart, powered[apart])
+            for code in codes for apart in aparts]
+    figures, stray, started = {}, 0, 0
+    for job in jobs:
+        name, found, cpu = job.result()
+        for key, value in found.items():
+            figures[f"{name}_{key}"] = value
+        stray += found["stray_edges"]
+        started += found["starts_on_ph0"]
+        seconds += cpu
+    figures["start_stray_edges"] = stray
+    figures["start_cases_on_ph0"] = started
+    figures["start_cases"] = len(jobs)
+    return figures, seconds
+
+
 # Sampler offsets
 
 OFFSET_SEEDS = range(1, 17)
@@ -491,7 +624,10 @@ def sweep(folder, header, netlist, log):
     folder, values, includes = setup(folder, header, netlist)
     zq_code = leg_code(folder, includes)
     plan = Plan(range(CODES))
-    data, seconds = run_path(folder, includes, zq_code, plan)
+    with concurrent.futures.ThreadPoolExecutor(2) as pool:
+        swept = pool.submit(run_path, folder, includes, zq_code, plan)
+        started, start_seconds = starts(folder, includes, zq_code, pool)
+        data, seconds = swept.result()
     tables = code_tables(data, plan)
     tables.update(phase_code_delays(tables, plan.windows))
     write_tables(folder / "delays.txt", plan.codes, tables)
@@ -522,8 +658,9 @@ def sweep(folder, header, netlist, log):
         pair = [figures[f"spacing_{a}_{b}_{where}_ps"] for where in ("first", "last")]
         figures[f"spacing_{a}_{b}_ps"] = max(pair, key=lambda value: abs(value - UI * 1e12))
     figures["duty_error_ps"] = max((figures[f"duty_error_{where}_ps"] for where in ("first", "last")), key=abs)
+    figures.update(started)
     figures["odt_code"] = zq_code
-    figures["cpu_seconds"] = seconds + ngrun.child_seconds(folder / "leg")
+    figures["cpu_seconds"] = seconds + start_seconds + ngrun.child_seconds(folder / "leg")
     return figures
 
 
@@ -641,8 +778,9 @@ def offsets(folder, header, netlist, log):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
-    parser.add_argument("--mode", choices=["sweep", "ripple", "offsets", "reference"], default="sweep")
-    parser.add_argument("--codes", default="38,39,40,63,64", help="reference: codes to hold, in order")
+    parser.add_argument("--mode", choices=["sweep", "ripple", "offsets", "reference", "start"], default="sweep")
+    parser.add_argument("--codes", help="reference: codes to hold, in order (38,39,40,63,64); "
+                                        "start: codes to start at (those of the sweep)")
     parser.add_argument("--sweep", help="reference: the delays.txt of a sweep at the same corner")
     parser.add_argument("--given", help="ripple: STROBE,ZQ codes to use instead of training (design runs)")
     parser.add_argument("--run", help="run folder (default build/strobe/MODE-CORNER)")
@@ -656,8 +794,14 @@ def main():
         if args.mode == "sweep":
             figures = sweep(folder, header, netlist, log)
         elif args.mode == "reference":
-            codes = [int(word) for word in args.codes.split(",")]
+            codes = [int(word) for word in (args.codes or "38,39,40,63,64").split(",")]
             figures = reference(folder, header, netlist, codes, args.sweep, log)
+        elif args.mode == "start":
+            codes = [int(word) for word in args.codes.split(",")] if args.codes else START_CODES
+            folder, _, includes = setup(folder, header, netlist)
+            with concurrent.futures.ThreadPoolExecutor(2) as pool:
+                figures, seconds = starts(folder, includes, leg_code(folder, includes), pool, codes)
+            figures["cpu_seconds"] = seconds
         elif args.mode == "ripple":
             given = [int(word) for word in args.given.split(",")] if args.given else None
             figures = ripple(folder, header, netlist, args.corner, log, given)

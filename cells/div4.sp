@@ -51,12 +51,50 @@ Cw_bp bp vss {cwire}
 Cw_bn bn vss {cwire}
 
 * hold until armed
-* While arm is low, ap is pulled far below the CML low level, so latch a reads 0 and
+* While armed_b is high, ap is pulled far below the CML low level, so latch a reads 0 and
 * latch b copies it on every low clock phase whatever the clock does.
-Narm_b_n arm_b arm vss vss nmos_lvt l=20n nfin=2 nf=1 asej={2*fa} adej={2*fa} psej={2*fp} pdej={2*fp} $ minimum inverter
-Narm_b_p arm_b arm vdd vdd pmos_lvt l=20n nfin=2 nf=1 asej={2*fa} adej={2*fa} psej={2*fp} pdej={2*fp} $ minimum inverter
-Na_reset ap arm_b vss vss nmos_lvt l=20n nfin=2 nf=1 asej={2*fa} adej={2*fa} psej={2*fp} pdej={2*fp} $ overrides either pair
-Cw_arm_b arm_b vss {cwire}
+Na_reset ap armed_b vss vss nmos_lvt l=20n nfin=2 nf=1 asej={2*fa} adej={2*fa} psej={2*fp} pdej={2*fp} $ overrides either pair
+
+* arm retimed to the delayed strobe
+* The detector sets arm from the undelayed pair, up to 250 ps before the line brings the
+* static preamble's edge, and a parked pair can leave the clock high until then. A release
+* while the clock is high lets latch a track at once and starts div4 in the wrong state, so
+* arm's rise is passed only while the clock is low. arm's fall clears at once, because no
+* delayed edge follows the DRAM's last.
+Nk_tail k_tail ibias vss vss nmos_lvt l=20n nfin=4 nf=1 asej={4*fa} adej={4*fa} psej={4*fp} pdej={4*fp} $ 50 uA, as a phase converter
+Nk_plus k_m ckn k_tail vss nmos_lvt l=20n nfin=4 nf=1 asej={4*fa} adej={4*fa} psej={4*fp} pdej={4*fp} $ full switching at 0.3 V
+Nk_minus k_x ckp k_tail vss nmos_lvt l=20n nfin=4 nf=1 asej={4*fa} adej={4*fa} psej={4*fp} pdej={4*fp} $ full switching at 0.3 V
+Nk_diode k_m k_m vdd vdd pmos_lvt l=20n nfin=4 nf=1 asej={4*fa} adej={4*fa} psej={4*fp} pdej={4*fp} $ mirror load
+Nk_mirror k_x k_m vdd vdd pmos_lvt l=20n nfin=4 nf=1 asej={4*fa} adej={4*fa} psej={4*fp} pdej={4*fp} $ mirror load
+Nk_inv_n k_y k_x vss vss nmos_lvt l=20n nfin=2 nf=1 asej={2*fa} adej={2*fa} psej={2*fp} pdej={2*fp} $ minimum inverter
+Nk_inv_p k_y k_x vdd vdd pmos_lvt l=20n nfin=2 nf=1 asej={2*fa} adej={2*fa} psej={2*fp} pdej={2*fp} $ minimum inverter
+Nlow_n ck_low k_y vss vss nmos_lvt l=20n nfin=2 nf=1 asej={2*fa} adej={2*fa} psej={2*fp} pdej={2*fp} $ minimum inverter, high while the clock is low
+Nlow_p ck_low k_y vdd vdd pmos_lvt l=20n nfin=2 nf=1 asej={2*fa} adej={2*fa} psej={2*fp} pdej={2*fp} $ minimum inverter, high while the clock is low
+Cw_k_tail k_tail vss {cwire}
+Cw_k_m k_m vss {cwire}
+Cw_k_x k_x vss {cwire}
+Cw_k_y k_y vss {cwire}
+Cw_ck_low ck_low vss {cwire}
+
+* set by arm while the clock is low, held until arm falls
+Nset_arm set_b arm set_stack vss nmos_lvt l=20n nfin=2 nf=1 asej={2*fa} adej={2*fa} psej={2*fp} pdej={2*fp} $ minimum NAND
+Nset_low set_stack ck_low vss vss nmos_lvt l=20n nfin=2 nf=1 asej={2*fa} adej={2*fa} psej={2*fp} pdej={2*fp} $ minimum NAND
+Npset_arm set_b arm vdd vdd pmos_lvt l=20n nfin=2 nf=1 asej={2*fa} adej={2*fa} psej={2*fp} pdej={2*fp} $ minimum NAND
+Npset_low set_b ck_low vdd vdd pmos_lvt l=20n nfin=2 nf=1 asej={2*fa} adej={2*fa} psej={2*fp} pdej={2*fp} $ minimum NAND
+Narmed_set armed set_b armed_stack vss nmos_lvt l=20n nfin=2 nf=1 asej={2*fa} adej={2*fa} psej={2*fp} pdej={2*fp} $ minimum NAND
+Narmed_hold armed_stack armed_b vss vss nmos_lvt l=20n nfin=2 nf=1 asej={2*fa} adej={2*fa} psej={2*fp} pdej={2*fp} $ minimum NAND
+Nparmed_set armed set_b vdd vdd pmos_lvt l=20n nfin=2 nf=1 asej={2*fa} adej={2*fa} psej={2*fp} pdej={2*fp} $ minimum NAND
+Nparmed_hold armed armed_b vdd vdd pmos_lvt l=20n nfin=2 nf=1 asej={2*fa} adej={2*fa} psej={2*fp} pdej={2*fp} $ minimum NAND
+Narmedb_arm armed_b arm armedb_stack vss nmos_lvt l=20n nfin=2 nf=1 asej={2*fa} adej={2*fa} psej={2*fp} pdej={2*fp} $ minimum NAND
+Narmedb_hold armedb_stack armed vss vss nmos_lvt l=20n nfin=2 nf=1 asej={2*fa} adej={2*fa} psej={2*fp} pdej={2*fp} $ minimum NAND
+Nparmedb_arm armed_b arm vdd vdd pmos_lvt l=20n nfin=2 nf=1 asej={2*fa} adej={2*fa} psej={2*fp} pdej={2*fp} $ minimum NAND
+Nparmedb_hold armed_b armed vdd vdd pmos_lvt l=20n nfin=2 nf=1 asej={2*fa} adej={2*fa} psej={2*fp} pdej={2*fp} $ minimum NAND
+Cw_set_b set_b vss {cwire}
+Cw_set_stack set_stack vss {cwire}
+Cw_armed armed vss {cwire}
+Cw_armed_b armed_b vss {cwire}
+Cw_armed_stack armed_stack vss {cwire}
+Cw_armedb_stack armedb_stack vss {cwire}
 
 * CML to CMOS, one converter a phase, each output high when its + input is above its - input
 Nc0_tail c0_tail ibias vss vss nmos_lvt l=20n nfin=4 nf=1 asej={4*fa} adej={4*fa} psej={4*fp} pdej={4*fp} $ 50 uA

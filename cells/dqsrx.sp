@@ -37,6 +37,17 @@ Ncas_t outn vcas fold_t vss nmos_lvt l=20n nfin=4 nf=2 asej={8*fa} adej={8*fa} p
 Ncas_c outp vcas fold_c vss nmos_lvt l=20n nfin=4 nf=2 asej={8*fa} adej={8*fa} psej={8*fp} pdej={8*fp} $ 12 to 75 uA
 Rload_n vdd outn {6k*rscale}
 Rload_p vdd outp {6k*rscale}
+
+* output held in the static preamble's state while disarmed
+* A parked pair leaves dline's first stages in their linear range, where the multiplexers'
+* gate-drain capacitance closes a loop around the chain and the line rings or oscillates
+* (ss, high codes). Until arm sets, a sink pulls outp 150 mV below outn, far beyond the
+* receiver's offset, so the line rests with div4's clock low. arm sets only once the static
+* preamble has taken the output the same way, so the release makes no edge.
+Nhold_src outp nb hold_x vss nmos_lvt l=20n nfin=2 nf=1 asej={2*fa} adej={2*fa} psej={2*fp} pdej={2*fp} $ 25 uA, 150 mV into 6k
+Nhold_sw hold_x arm_b vss vss nmos_lvt l=20n nfin=2 nf=1 asej={2*fa} adej={2*fa} psej={2*fp} pdej={2*fp} $ on while arm is low
+Nhold_match outn vss vss vss nmos_lvt l=20n nfin=2 nf=1 asej={2*fa} adej={2*fa} psej={2*fp} pdej={2*fp} $ off, gives outn the sink's drain load
+Cw_hold_x hold_x vss {cwire}
 Cw_tail tail vss {cwire}
 Cw_fold_t fold_t vss {cwire}
 Cw_fold_c fold_c vss {cwire}

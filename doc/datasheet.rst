@@ -122,7 +122,15 @@ which the termination parks at 0 V. arm_en rises as the DRAM starts the static p
 preamble detector then sets arm once DQS_c is driven more than about 30 mV above DQS_t, and div4
 starts on the first rising DQS edge, 4 UI ahead of data bit 0, so 128 data bits fill 17 bytes. The
 deserialiser's divider is held while arm is low, so every burst starts div4 and rclk in the same
-state. rclk rises on the burst's first ph0 edge and every eighth sampler firing after it, and a
+state.
+
+A parked pair sits only a fraction of a millivolt apart, which on its own would leave the strobe
+path's state to chance. While arm is low, dqsrx holds its output 150 mV in the static preamble's
+direction, so dline rests and div4's clock stays low. The detector sees the preamble on the
+undelayed pair, up to 250 ps before the line brings it to div4, so arm's rise enters div4 through a
+latch that passes it only while div4's clock is low. A pair that the DRAM parks high therefore
+still starts div4 on the first toggling rise. arm's fall clears div4 and the deserialiser's divider
+at once, without waiting for a strobe edge. rclk rises on the burst's first ph0 edge and every eighth sampler firing after it, and a
 byte reaches rd0..rd7 at the rclk fall 5.5 UI after its last sample, so the first two rclk edges
 of a burst carry the latches' earlier contents and data bit 0 is stream bit 19 from the first edge
 at a bit-slip of 3. The logic writes nothing on those two edges. arm_en falls on the rclk edge
@@ -792,10 +800,6 @@ Known limits
 
 - The logic's OpenROAD flow is not built, so the routed slack at the slow and fast corners and the
   detailed-route violations are not measured, and the layout fault waits for the routed block.
-- At ff, div4 can start with a stray ph0 and ph90 when arm rises before div4's clock falls. Before
-  the static preamble the parked pads sit a fraction of a millivolt apart, which holds that clock
-  high, and at strobe code 83 arm comes about 11 ps ahead of its fall. The bit-slip absorbs it (5
-  instead of 3), but nothing yet holds arm's rise back.
 - rxamp's gain falls to 1.51 at ss and 1.07 at ff and 105 °C when vref is at its lowest code (25 mV),
   because the input pair runs out of headroom there. It is 2.18 or more at vref 100 mV and above, where
   the read eye is centred.

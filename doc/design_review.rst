@@ -458,10 +458,9 @@ of its decks stopped after the burst's start with the strobe path probed.
        puts out a stray ph0 and ph90 and starts on ph180. The bit-slip absorbs it (5 instead of 3),
        but at tt and ss the margin is 40 and 126 ps and shrinks as the code rises.
      - serious
-     - Open. Delay arm's rising edge into div4 and the deserialiser by about 0.5 ns and keep its
-       fall fast.
-     - Open: the strobe path with the pads parked 0.2 mV apart either way at codes 0, 64 and 127
-       at every corner, no phase edge before the first toggling edge and that edge giving ph0.
+     - arm's rise enters div4 only while its clock is low. dqsrx holds its output low while
+       disarmed, as dline oscillated when parked.
+     - Strobe bench start runs and the lane's read at the trained bit-slip.
    * - R3
      - The known-word search reports bit-slips up to 15, and above 8 it reads the read FIFO's last
        entry, which the gear no longer writes. Training never goes there, but nothing refuses it.
@@ -488,9 +487,10 @@ After the read-path repairs
 
 The release with the stiff vref was run again from a clean clone, its lane was read as a designer
 would, the model was traced through training, and the kit's stock flow was run once on the logic
-outside the project. L24 to L37 are the findings. Those on the logic and its records are below;
-L26 to L34, on the slice's div4 start, the lane's read check and start and the README's commands,
-are open and come with the slice repairs.
+outside the project. L24 to L37 are the findings. Those on the logic and its records are below.
+L26 and L31, on div4's start and the lane's read check, are closed with R2 above. L32's direct
+clear is built but its two-burst run is not, and L27 to L30, L33 and L34, on the lane's start, its
+first read bits, the README's commands and CI's cost, are open and come with the slice repairs.
 
 .. list-table::
    :header-rows: 1

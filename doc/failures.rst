@@ -443,3 +443,31 @@ Training logic repairs
   synchronised reset has been released, and the logic's outputs are held at their reset values by
   the reset itself until then, because the clocks that would apply the synchronous resets stop
   while the slice is in reset.
+
+Strobe start
+------------
+
+- At ff and the trained strobe code 86, the lane read 63 of its 128 bits wrong at the trained
+  bit-slip of 3, while its own check passed with 0 errors. The parked DQS pads sit a fraction of a
+  millivolt apart, which can hold div4's clock high until the static preamble's edge comes through
+  dline. The preamble detector works on the undelayed pair, so at high codes arm released div4
+  while its clock was still high. Latch a tracked at once, a stray ph0 and ph90 followed, and div4
+  ran in the other state, which put data bit 0 at stream bit 21 instead of 19. The strobe bench's
+  start runs at ff show 4 stray phase edges at codes 86 and 127 with the pads parked high, and none
+  parked low or at code 0. arm's rise now passes into div4 only while div4's clock is low (a
+  CML-to-CMOS copy of the clock gates the set of a NAND latch), and arm's fall still clears div4 at
+  once.
+- With that latch, the start runs at every code from 0 to 127 still showed stray edges at ss at
+  codes 116 to 119 with the pads parked high. With the pair parked, dline's first stages sit in
+  their linear range, and the multiplexers' gate-drain capacitance from their outputs to the
+  unselected tap pairs closes a loop around the chain. At ss the line still crossed zero 0.45 to
+  0.9 ns after a code change at most codes above 40, and at code 117 it oscillated at about
+  2.6 GHz with no code change at all, so div4's clock could rise just after arm was let through. The old div4 gives the
+  same oscillation. dqsrx now holds its output 150 mV in the static preamble's direction while arm
+  is low (a 25 uA sink on outp, switched by the arm latch, with a matching off device on outn),
+  so the line rests with div4's clock low until the preamble has set arm. The start runs then
+  show no stray edge at any code from 0 to 127 at tt, ss and ff, parked either way.
+- The lane's read check took the best of every lag between the bits sent and the deserialised
+  stream, so the misframed read above counted 0 errors. It now compares the read bits where the
+  gear puts data bit 0 at the trained bit-slip (16 bits plus the bit-slip) and prints the best lag
+  beside it.

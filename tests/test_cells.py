@@ -88,7 +88,7 @@ def test_device_counts():
     assert devices("pdcode") == 54
     assert devices("predrv") == 86
     assert devices("tapdrv") == 32
-    assert devices("slice") == 1793
+    assert devices("slice") == 1815
 
 
 def test_driver_lanes_have_their_own_code_decode():

@@ -463,7 +463,7 @@ def fake_training(monkeypatch, figures):
 
 
 TRAINED = {"zq_code": 62.0, "zq_code_a": 62.0, "zq_code_b": 62.0, "vref_code0": 29.0, "strobe_code0": 53.0,
-           "vref_code1": 28.0, "strobe_code1": 53.0, "model_write_eye_mv": 103.75,
+           "vref_code1": 28.0, "strobe_code1": 53.0, "bitslip0": 5.0, "bitslip1": 2.0, "model_write_eye_mv": 103.75,
            "model_read_strobe_margin_ps": 51.9, "training_status": 2.0, "params": pathlib.Path("/x/params.txt")}
 
 
@@ -471,12 +471,12 @@ def test_trained_codes_take_byte_0(monkeypatch):
     import lane
     fake_training(monkeypatch, TRAINED)
     codes, model = lane.trained_codes("tt", "header.sp", None, pathlib.Path("train"))
-    assert codes == {"zq": 62, "vref": 29, "strobe": 53}
+    assert codes == {"zq": 62, "vref": 29, "strobe": 53, "bitslip": 5}
     assert model["params"] == "/x/params.txt"
     assert model["model_write_eye_mv"] == 103.75
 
 
-@pytest.mark.parametrize("name", ["zq_code", "vref_code0", "strobe_code0", "model_write_eye_mv",
+@pytest.mark.parametrize("name", ["zq_code", "vref_code0", "strobe_code0", "bitslip0", "model_write_eye_mv",
                                   "model_read_strobe_margin_ps"])
 def test_training_without_a_figure_fails(monkeypatch, name):
     import lane
@@ -615,18 +615,59 @@ def test_no_instant_inside_the_compared_bits_fails():
         lanemeas.sampler_margins(t, v, [start - 10e-12, stop + 10e-12], (start, stop))
 
 
+def stream(bitslip, bits=None, length=lanedeck.strobe_bytes(lanedeck.READ_WORDS) * 8):
+    """A deserialised stream with the read bits placed as the gear frames them at bitslip, stale
+    bytes of ones ahead of them."""
+    bits = lanedeck.read_bits() if bits is None else bits
+    head = [1] * (16 + bitslip)
+    return (head + list(bits))[:length]
+
+
+def test_data_bit0_known_answer():
+    assert lanedeck.data_bit0(3) == 19
+    assert lanedeck.data_bit0(0) == 16
+    assert lanedeck.data_bit0(7) == 23
+
+
+@pytest.mark.parametrize("bitslip", [-1, 8, 3.0, True, None])
+def test_data_bit0_outside_the_gear_fails(bitslip):
+    with pytest.raises(ValueError, match="bit-slip"):
+        lanedeck.data_bit0(bitslip)
+
+
 def test_read_compare_counts_every_compared_bit():
-    sent = lanedeck.read_bits()
-    preamble = [0, 0, 0, 0]
-    assert lanemeas.compare_read(preamble + sent) == (0, lanedeck.READ_COMPARED)
-    flipped = list(sent)
+    assert lanemeas.compare_read(stream(3), 3) == (0, lanedeck.READ_COMPARED, 0)
+    flipped = list(lanedeck.read_bits())
     flipped[6] ^= 1
-    assert lanemeas.compare_read(preamble + flipped) == (1, lanedeck.READ_COMPARED)
+    assert lanemeas.compare_read(stream(3, flipped), 3) == (1, lanedeck.READ_COMPARED, 0)
 
 
-def test_read_compare_with_bits_missing_counts_all_wrong():
-    sent = lanedeck.read_bits()[:lanedeck.READ_COMPARED - 1]
-    assert lanemeas.compare_read(sent) == (lanedeck.READ_COMPARED, 0)
+@pytest.mark.parametrize("shift", [2, -2, 1, -1])
+def test_read_at_another_lag_fails(shift):
+    # framed two bits late (as a stray div4 start) or early: the trained bit-slip reads about
+    # half the bits wrong, while the best alignment alone would count none
+    received = stream(3 + shift)
+    errors, checked, lag = lanemeas.compare_read(received, 3)
+    assert checked == lanedeck.READ_COMPARED
+    assert errors > 40
+    assert lag == shift
+    assert lanemeas.compare_read(received, 3 + shift) == (0, lanedeck.READ_COMPARED, 0)
+
+
+def test_read_compare_with_bits_missing_counts_them_wrong():
+    received = stream(3)[:19 + lanedeck.READ_COMPARED - 5]
+    errors, checked, lag = lanemeas.compare_read(received, 3)
+    assert (errors, checked) == (5, lanedeck.READ_COMPARED - 5)
+    assert lanemeas.compare_read([], 3) == (lanedeck.READ_COMPARED, 0, None)
+
+
+def test_read_compare_garbled_stream_fails():
+    received = stream(3)
+    received[30] = 2
+    with pytest.raises(ValueError, match="other than 0 and 1"):
+        lanemeas.compare_read(received, 3)
+    with pytest.raises(ValueError, match="other than 0 and 1"):
+        lanemeas.compare_read(received[:40], 3)
 
 
 def test_vref_move_over_the_compared_bits():

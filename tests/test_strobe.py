@@ -516,3 +516,123 @@ def test_ripple_stops_on_a_failed_training(monkeypatch, tmp_path):
     with pytest.raises(strobe.model.ModelError, match="VREF_FAIL byte 0"):
         strobe.ripple(tmp_path, "header.sp", None, "tt", lambda text: None)
     assert ran == {}
+
+
+# div4's start
+
+TOGGLE = 3e-9
+FIRST_RISE = TOGGLE + 400 * PS     # the first toggling rise at div4's input
+ARM = 1.5e-9
+
+
+def start_waves(ph0_rises=(), ph90_rises=(), ph180_rises=(), ph270_rises=(), arm_at=ARM, line_offset=0.0):
+    """Line, arm and the four phases of a burst start: the line low from the static preamble
+    and toggling from FIRST_RISE, the phases held (ph0 and ph90 low, ph180 and ph270 high) until
+    each rises at its given times, falling 2 UI after each rise."""
+    t = np.arange(0, 6e-9, 1 * PS)
+    rises = FIRST_RISE + line_offset + 2 * UI * np.arange(8)
+    line = ramp_wave(t, rises, rises + UI, -0.3, 0.3)
+    arm = ramp_wave(t, [arm_at], [], 0, VDD)
+    phases = {}
+    for name, times, held_high in (("ph0", ph0_rises, False), ("ph90", ph90_rises, False),
+                                   ("ph180", ph180_rises, True), ("ph270", ph270_rises, True)):
+        times = np.asarray(times, dtype=float)
+        if held_high:
+            # a held-high phase falls 2 UI before each rise once it runs
+            phases[name] = ramp_wave(t, times, times - 2 * UI, 0, VDD) if times.size else np.full_like(t, VDD)
+            if times.size:
+                phases[name][t < times[0] - 2 * UI - EDGE] = VDD
+        else:
+            phases[name] = ramp_wave(t, times, times + 2 * UI, 0, VDD)
+    return t, line, arm, phases
+
+
+def running(first_ph0):
+    return {"ph0_rises": first_ph0 + 4 * UI * np.arange(4), "ph90_rises": first_ph0 + UI + 4 * UI * np.arange(4),
+            "ph180_rises": first_ph0 + 2 * UI + 4 * UI * np.arange(4),
+            "ph270_rises": first_ph0 + 3 * UI + 4 * UI * np.arange(4)}
+
+
+def test_clean_start_on_the_first_toggling_rise():
+    t, line, arm, phases = start_waves(**running(FIRST_RISE + DIVIDER))
+    found = strobe.start_figures(t, line, arm, phases, VDD, TOGGLE)
+    assert found["stray_edges"] == 0
+    assert found["starts_on_ph0"] == 1
+    assert found["start_delay_ps"] == pytest.approx(45, abs=0.5)
+    assert found["arm_lead_ps"] == pytest.approx(1900, abs=0.5)
+
+
+def test_stray_ph0_and_ph90_after_arm_are_counted():
+    # released beside the clock's edge: ph0 and ph90 rise just after arm, so div4 runs in the
+    # other state and ph180 leads at the first toggling rise
+    stray = {"ph0_rises": [ARM + 30 * PS], "ph90_rises": [ARM + 45 * PS]}
+    waves = running(FIRST_RISE + DIVIDER)
+    waves = {"ph0_rises": [*stray["ph0_rises"], *(waves["ph180_rises"])],
+             "ph90_rises": [*stray["ph90_rises"], *(waves["ph270_rises"])],
+             "ph180_rises": waves["ph0_rises"], "ph270_rises": waves["ph90_rises"]}
+    t, line, arm, phases = start_waves(**waves)
+    found = strobe.start_figures(t, line, arm, phases, VDD, TOGGLE)
+    # ph0 and ph90 rise, ph180 and ph270 fall (the held-high phases leave their level), and ph0
+    # falls again before the toggling rise
+    assert found["stray_edges"] >= 4
+    assert found["starts_on_ph0"] == 0
+
+
+def test_edges_before_arm_are_not_counted():
+    waves = running(FIRST_RISE + DIVIDER)
+    t, line, arm, phases = start_waves(**waves, arm_at=2.5e-9)
+    phases["ph0"] = phases["ph0"] + VDD * ((t > 1.0e-9) & (t < 1.2e-9))
+    assert strobe.start_figures(t, line, arm, phases, VDD, TOGGLE)["stray_edges"] == 0
+
+
+def test_start_one_cycle_late_is_not_on_the_first_rise():
+    t, line, arm, phases = start_waves(**running(FIRST_RISE + 2 * UI + DIVIDER))
+    found = strobe.start_figures(t, line, arm, phases, VDD, TOGGLE)
+    assert found["stray_edges"] == 0
+    assert found["starts_on_ph0"] == 0
+    assert found["start_delay_ps"] == pytest.approx(295, abs=0.5)
+
+
+def test_start_on_ph180_is_not_on_ph0():
+    # ph180 rises first on the toggling rise, ph0 two UI later
+    waves = running(FIRST_RISE + DIVIDER - 2 * UI)
+    waves = {"ph0_rises": waves["ph0_rises"][1:], "ph90_rises": waves["ph90_rises"][1:],
+             "ph180_rises": waves["ph180_rises"], "ph270_rises": waves["ph270_rises"]}
+    t, line, arm, phases = start_waves(**waves)
+    found = strobe.start_figures(t, line, arm, phases, VDD, TOGGLE)
+    assert found["starts_on_ph0"] == 0
+    assert found["start_delay_ps"] == pytest.approx(45, abs=0.5)
+
+
+def test_start_without_arm_or_toggles_fails():
+    t, line, arm, phases = start_waves(**running(FIRST_RISE + DIVIDER))
+    with pytest.raises(strobe.StrobeError, match="arm never rises"):
+        strobe.start_figures(t, line, np.zeros_like(t), phases, VDD, TOGGLE)
+    with pytest.raises(strobe.StrobeError, match="never rises after"):
+        strobe.start_figures(t, np.full_like(t, -0.3), arm, phases, VDD, TOGGLE)
+    with pytest.raises(strobe.StrobeError, match="after the first toggling rise"):
+        strobe.start_figures(t, line, ramp_wave(t, [FIRST_RISE + UI], [], 0, VDD), phases, VDD, TOGGLE)
+    still = {name: np.zeros_like(t) for name in phases}
+    with pytest.raises(strobe.StrobeError, match="no phase rises"):
+        strobe.start_figures(t, line, arm, still, VDD, TOGGLE)
+
+
+def test_start_on_garbled_waves_fails():
+    t, line, arm, phases = start_waves(**running(FIRST_RISE + DIVIDER))
+    line[100] = np.nan
+    with pytest.raises(ValueError):
+        strobe.start_figures(t, line, arm, phases, VDD, TOGGLE)
+
+
+def test_start_sources_park_apart_then_preambles():
+    t_points, c_points = strobe.start_sources(-0.4e-3)
+    assert t_points[0] == (0.0, -0.4e-3) and c_points[0] == (0.0, 0.0)
+    t = np.array([p[0] for p in t_points])
+    assert np.all(np.diff(t) >= 0)
+    dqs_t = lambda x: np.interp(x, t, [p[1] for p in t_points])  # noqa: E731
+    dqs_c = lambda x: np.interp(x, [p[0] for p in c_points], [p[1] for p in c_points])  # noqa: E731
+    static = strobe.START_ARM + 0.5e-9
+    assert dqs_t(static) == 0 and dqs_c(static) == strobe.DRAM_HIGH
+    # DQS_t rises first at the toggling preamble, one UI a half period
+    assert dqs_t(strobe.START_TOGGLE + UI / 2) == strobe.DRAM_HIGH and dqs_c(strobe.START_TOGGLE + UI / 2) == 0
+    assert dqs_t(strobe.START_TOGGLE + 1.5 * UI) == 0

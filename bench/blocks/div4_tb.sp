@@ -18,11 +18,22 @@ Rarm arm_src arm 200
 
 X1 inp inn arm ibias ph0 ph90 ph180 ph270 vdd vss div4
 
+* a second divider on the same clock, armed at 2.40 ns while the clock is high: it must hold
+* until the clock falls and then start on the rising edge at 2.60 ns
+Varm2 arm2_src 0 PWL(0 0 2.39n 0 2.41n {vdd})
+Rarm2 arm2_src arm2 200
+Vvdd2 vdd2 0 {vdd}
+X2 inp inn arm2 ibias qh0 qh90 qh180 qh270 vdd2 vss div4
+
 * loads: sampler clock 3 fF plus deser input 2 fF on every phase
 C0 ph0 0 5f
 C90 ph90 0 5f
 C180 ph180 0 5f
 C270 ph270 0 5f
+Cq0 qh0 0 5f
+Cq90 qh90 0 5f
+Cq180 qh180 0 5f
+Cq270 qh270 0 5f
 
 .control
 * uic: the latches have no operating point that ngspice finds without gmin stepping
@@ -43,6 +54,19 @@ meas tran first_edge when vin=0 rise=1 from=2.27n
 meas tran first_ph0 when v(ph0)=half rise=1 from=2.27n
 let div4_start_delay_ps = (first_ph0 - first_edge)*1e12
 print div4_start_delay_ps
+
+* armed while the clock is high: no phase edge before the next rising input edge, then qh0 first
+meas tran late_edge when vin=0 rise=1 from=2.41n
+meas tran qh0_held_max_v max v(qh0) from=0.3n to=late_edge
+meas tran qh90_held_max_v max v(qh90) from=0.3n to=late_edge
+meas tran qh180_held_min_v min v(qh180) from=0.3n to=late_edge
+meas tran qh270_held_min_v min v(qh270) from=0.3n to=late_edge
+meas tran first_qh0 when v(qh0)=half rise=1 from=2.41n
+meas tran first_qh180 when v(qh180)=half rise=1 from=2.41n
+let div4_late_arm_delay_ps = (first_qh0 - late_edge)*1e12
+let div4_late_arm_qh180_after_qh0_ps = (first_qh180 - first_qh0)*1e12
+print qh0_held_max_v qh90_held_max_v qh180_held_min_v qh270_held_min_v
+print div4_late_arm_delay_ps div4_late_arm_qh180_after_qh0_ps
 
 * steady state: the ph0 rise after 4 ns and the input edges that made each phase
 meas tran t0 when v(ph0)=half rise=1 from=4n

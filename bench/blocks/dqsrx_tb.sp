@@ -53,14 +53,14 @@ let dqsrx_low_ps = (out_next - out_fall)*1e12
 let dqsrx_duty_error_ps = (dqsrx_high_ps - dqsrx_low_ps)/2
 print dqsrx_delay_rise_ps dqsrx_delay_fall_ps dqsrx_high_ps dqsrx_low_ps dqsrx_duty_error_ps
 
-* output levels while toggling
-meas tran outp_max max v(outp) from=5n to=7n
-meas tran outp_min min v(outp) from=5n to=7n
-meas tran outn_max max v(outn) from=5n to=7n
-meas tran outn_min min v(outn) from=5n to=7n
+* output levels while armed and toggling, before arm_en falls and the output hold returns
+meas tran outp_max max v(outp) from=5n to=6.4n
+meas tran outp_min min v(outp) from=5n to=6.4n
+meas tran outn_max max v(outn) from=5n to=6.4n
+meas tran outn_min min v(outn) from=5n to=6.4n
 let dqsrx_swing_p_mv = (outp_max - outp_min)*1e3
 let dqsrx_swing_n_mv = (outn_max - outn_min)*1e3
-meas tran vdd_avg avg v(vdd) from=5n to=7n
+meas tran vdd_avg avg v(vdd) from=5n to=6.4n
 let dqsrx_high_below_vdd_mv = (vdd_avg - outp_max)*1e3
 print dqsrx_swing_p_mv dqsrx_swing_n_mv dqsrx_high_below_vdd_mv
 
@@ -76,8 +76,8 @@ meas tran arm_cleared_max_v max v(arm) from=6.6n to=7.2n
 meas tran arm_after_en_max_v max v(arm) from=7.4n to=8n
 print arm_undriven_max_v arm_delay_ps arm_burst_min_v arm_cleared_max_v arm_after_en_max_v
 
-* supply current while toggling
-meas tran idd avg i(Vvdd) from=5n to=7n
+* supply current while armed and toggling
+meas tran idd avg i(Vvdd) from=5n to=6.4n
 let dqsrx_idd_ua = -idd*1e6
 print dqsrx_idd_ua
 .endc

@@ -132,9 +132,12 @@ and settling and the strobe path's start-up from the block runs (doc/model.rst),
 compares every data bit of each point's burst from data bit 0 at eight bit offsets. The model now
 agrees with the lane within 4.4% (doc/runs/model_read_margin.txt, doc/runs/read_burst_model.txt).
 The deserialiser's first two rclk edges of a burst carry stale bytes, which the model shows and the
-gear skips (doc/runs/read_framing.txt). At ff, div4 can start with a stray ph0 and ph90
-when arm rises 11 ps before its clock falls; the bit-slip absorbs it, and the fix is open
-(doc/design_review.rst, R2).
+gear skips (doc/runs/read_framing.txt). The lane reads the data bits where the gear puts data
+bit 0 at the bit-slip that training found (stream bit 16 plus the bit-slip), so a read framed
+at any other lag fails. arm's rise reaches div4 only while div4's clock is low, so div4 starts on
+the first toggling rise whatever the parked pads hold its clock at, and the strobe bench counts the
+phase edges before that rise at codes 0, 86 and 127 with the pads parked 0.2 mV apart each way
+(doc/runs/div4_start.txt).
 
 The logic (rtl/, `make rtl`) passes Verilator's lint at -Wall and synthesises in Yosys to 8177 generic
 cells with no latch (9677 before its training compare was pipelined and shared by the bytes and its
