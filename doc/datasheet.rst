@@ -317,21 +317,23 @@ the edge that raised rd_req.
 Results
 -------
 
-Figures from the CI run of 2026-12-23 05:50 (``.ci/run`` at commit 7ce7191, signoff's lane, model
+Figures from the CI run of 2026-12-23 19:41 (``.ci/run`` at commit 2e324b1, signoff's lane, model
 and vref benches at each corner). At each corner the lane bench runs the block runs, builds the model
 with the logic, trains on it, and then runs one PRBS7 period written and one read burst through the
 channel in one ngspice run with every leaf block as transistors, at the codes that training found for
-byte 0. The read check compares data bits 0 to 127 of the burst, located at the sampler inputs. Bit n
+byte 0. The read check compares data bits 0 to 127 of the burst where the gear takes them at the
+bit-slip that training found (stream bit 16 plus the bit-slip, so a read framed at another lag
+fails), and the margins are taken at the sampler inputs. Bit n
 spans t_n + d to t_n + d + UI, where t_n is the midpoint of the DRAM's edge of bit n and d the DQ
 path's delay measured in the same run (225.4, 226.7 and 223.6 ps at tt, ss and ff), and each
 sampler's margin takes only its strobe instants inside that span. The model bench runs the same
 steps up to training on its own. The model takes its read eye over the same burst as sent from idle,
 with vref's kick and settling and the strobe path's start-up (doc/model.rst), and locates the same
-bits on its own rxamp output. Its read strobe margin is within 0.69%, 4.43% and 0.56% of the
+bits on its own rxamp output. Its read strobe margin is within 0.95%, 0.89% and 0.73% of the
 lane's at tt, ss and ff, so model_read_margin is met. The logic bench (50 cases around the model at
 tt) had 0 failures and 1 open-resistor time-out, the model bench's 20 strobe lag cases had 0 failures
 at each corner, and the Icarus reset test gave 0 unknown outputs. Training ended with DONE and no
-flag at every corner. Of the run's 30 sign-off rows 27 are met and the three flow rows are not
+flag at every corner, with bit-slip 3. Of the run's 33 sign-off rows 30 are met and the three flow rows are not
 measured, so sign-off is open (see Known limits). The three faults of the run were all caught.
 
 .. list-table::
@@ -342,7 +344,12 @@ measured, so sign-off is open (see Known limits). The three faults of the run we
      - tt
      - ss
      - ff
-   * - bit errors, write and read, schematic (prbs_typical, prbs_corners)
+   * - bit errors, write and read at the trained bit-slip, schematic (prbs_typical, prbs_corners)
+     - 0
+     - 0
+     - 0
+     - 0
+   * - read bit errors at the trained bit-slip, schematic (read_at_trained_bitslip, own row)
      - 0
      - 0
      - 0
@@ -354,14 +361,14 @@ measured, so sign-off is open (see Known limits). The three faults of the run we
      - 127 + 128
    * - read strobe margin, worst of four samplers, schematic (read_strobe_margin)
      - 20 ps or more at ss
-     - 50.6 ps
-     - 50.2 ps
-     - 49.1 ps
+     - 51.2 ps
+     - 50.9 ps
+     - 48.3 ps
    * - read strobe margin, samplers 0 / 1 / 2 / 3, schematic (ps)
      -
-     - 51.5 / 50.7 / 50.6 / 51.0
-     - 52.9 / 50.2 / 52.0 / 52.7
-     - 49.1 / 49.6 / 50.1 / 49.2
+     - 52.1 / 51.2 / 51.3 / 51.5
+     - 51.8 / 51.4 / 50.9 / 51.3
+     - 49.3 / 48.3 / 48.5 / 48.6
    * - write eye height at the DRAM pad, central 0.3 UI, schematic (write_eye_height)
      - 70 mV or more at ss
      - 101.1 mV
@@ -379,19 +386,19 @@ measured, so sign-off is open (see Known limits). The three faults of the run we
      - 0.4%
    * - read strobe margin, worst sampler, model
      -
-     - 51.0 ps
-     - 52.5 ps
-     - 49.4 ps
+     - 51.7 ps
+     - 51.4 ps
+     - 48.7 ps
    * - read strobe margin, samplers 0 / 1 / 2 / 3, model (ps)
      -
-     - 51.0 / 52.5 / 51.0 / 53.1
-     - 52.7 / 53.3 / 52.5 / 53.9
-     - 49.6 / 51.5 / 49.4 / 51.9
+     - 51.7 / 53.0 / 51.7 / 53.6
+     - 51.5 / 52.0 / 51.4 / 52.6
+     - 48.7 / 50.6 / 48.7 / 51.1
    * - model against schematic, read strobe margin (model_read_margin)
      - 20% or less
-     - 0.69%
-     - 4.43%
-     - 0.56%
+     - 0.95%
+     - 0.89%
+     - 0.73%
    * - read margin estimate at 1e-12, 1.5 ps rms jitter, 1 mV rms noise, model (read_margin_estimate)
      - 0.2 UI or more
      - 0.661 UI
@@ -409,7 +416,7 @@ measured, so sign-off is open (see Known limits). The three faults of the run we
      - 0
    * - codes trained on the model: ZQ (search A, B), VREF, strobe, bit-slip, byte 0
      -
-     - 62 (62, 62), 27, 61, 3
+     - 62 (62, 62), 27, 60, 3
      - 82 (82, 82), 29, 39, 3
      - 48 (48, 48), 25, 86, 3
    * - vref two-code step to a quarter step, slowest place in the range (ns, vref_step_settle)
@@ -444,23 +451,23 @@ measured, so sign-off is open (see Known limits). The three faults of the run we
      - 0.51
    * - write energy, controller supplies, schematic (stretch)
      - 0.6 pJ/bit or less at tt
-     - 1.11 pJ/bit
+     - 1.12 pJ/bit
      - 0.96 pJ/bit
      - 1.31 pJ/bit
    * - read energy, controller supplies, schematic (stretch)
      - 0.6 pJ/bit or less at tt
      - 0.47 pJ/bit
-     - 0.38 pJ/bit
-     - 0.59 pJ/bit
+     - 0.39 pJ/bit
+     - 0.60 pJ/bit
    * - CPU seconds a bit of the lane deck, schematic
      - 3 or less (goal)
-     - 2.57
-     - 2.53
-     - 2.69
+     - 2.97
+     - 2.96
+     - 3.17
 
-The run took 18.6 minutes on 8 cores and 97.6 CPU minutes (96.2 user, 1.4 system), on a machine
-that had slowed by about a sixth since the run of commit 8274086 an hour before, which printed 83.5
-CPU minutes for the same benches (doc/runs/ci_load.txt).
+The run took 22.9 minutes on 8 cores and 122.9 CPU minutes (121.1 user, 1.8 system), on a machine
+that ran the same strobe deck 1.6 to 1.8 times slower than it did alone 40 minutes later
+(doc/runs/ci_load.txt).
 
 vref is stiff enough that rxamp's input pair no longer moves it. Its main ladder has 18 ohm a step
 (3.78 kohm in all), its select tree comes to about 2 kohm at ss, and it holds 1.5 pF at the output.
@@ -580,10 +587,10 @@ Each figure is from the block's own testbench (bench/blocks/BLOCK_tb.sp) run wit
      - 180.2, 133.1
      - 175.0, 129.4
    * - dqsrx
-     - duty error (ps)
-     - 0.006
-     - 0.004
-     - 0.015
+     - duty error (ps), with the output hold's devices, doc/runs/div4_start.txt
+     - 0.127
+     - 0.082
+     - 0.122
    * - dline
      - largest step, span (ps), ±0.1 V input
      -
@@ -600,10 +607,15 @@ Each figure is from the block's own testbench (bench/blocks/BLOCK_tb.sp) run wit
      - 0.327
      - 0.468
    * - div4
-     - phase spacings (ps)
+     - phase spacings (ps), with the retiming latch, doc/runs/div4_start.txt
+     - 124.5 to 125.4
+     - 124.5 to 125.5
      - 124.6 to 125.4
-     - 124.6 to 125.4
-     - 124.6 to 125.4
+   * - div4
+     - armed while its clock is high: first ph0 after the next rising input edge (ps), no phase edge before it
+     - 44.5
+     - 59.4
+     - 33.5
 
 The predrv, tapdrv and pdcode rows are from predrv_tb, which runs the three cells as the DQ lane
 has them, with the DQS pair's two predrivers on the same write and pden nets (doc/runs/predrv_split.txt).
@@ -681,8 +693,16 @@ bench powers the path up in a run of its own at a 20 ps step with the pair parke
 measuring run from the end of that run with the channel at its operating point (run record
 "Strobe sweep and ripple run powered up apart"). The measuring runs integrate by the trapezoidal
 rule at 3.5 ps (sweep) and 4 ps (ripple), which holds the largest step within 0.2 ps of Gear at
-2 ps (doc/runs/strobe_step.txt). Figures are from the CI run of 2026-12-23
-05:50 (commit 7ce7191, schematic).
+2 ps (doc/runs/strobe_step.txt).
+
+The strobe bench also starts six read bursts as the lane does from idle, at codes 0, 86 and 127
+with the pads parked by the termination and the DRAM's DQS_t source 0.4 mV off either way (0.2 mV
+at the pads). Each park sign powers up once at code 0, and each burst sets its code, waits
+0.6 ns, raises arm_en with the static preamble at the DRAM and toggles 2 ns later. The bench counts
+every phase edge from arm's rise to the first rise of div4's input after the DRAM starts toggling,
+and checks that ph0 is the first phase to rise after it, within a UI. The same runs at every code
+from 0 to 127 are in doc/runs/div4_start.txt. Figures are from the CI run of 2026-12-23 19:41
+(commit 2e324b1, schematic).
 
 .. list-table::
    :header-rows: 1
@@ -694,9 +714,9 @@ rule at 3.5 ps (sweep) and 4 ps (ripple), which holds the largest step within 0.
      - ff
    * - largest step over every code (ps, strobe_step)
      - 5 or less at ss
-     - 2.29
-     - 3.11
-     - 2.23
+     - 2.26
+     - 3.14
+     - 2.12
    * - steps that go backwards (strobe_monotonic)
      - 0
      - 0
@@ -704,14 +724,24 @@ rule at 3.5 ps (sweep) and 4 ps (ripple), which holds the largest step within 0.
      - 0
    * - span from code 0 to 127 (ps, strobe_span)
      - 125 or more at ff
-     - 213.5
-     - 253.1
-     - 178.1
+     - 213.4
+     - 253.0
+     - 178.3
    * - delay pk-pk under 35 mV pk-pk, 50 MHz VDD ripple (ps, strobe_ripple)
      - 12 or less at ss
      -
-     - 3.30
+     - 3.25
      -
+   * - phase edges from arm's rise to the first toggling rise, six burst starts (div4_start_stray_edges, own row)
+     - 0
+     - 0
+     - 0
+     - 0
+   * - burst starts on ph0 within a UI of the first toggling rise, of six (div4_start_on_ph0, own row)
+     - 6
+     - 6
+     - 6
+     - 6
 
 The smallest step at ff is the step into coarse segment 10 (code 79 to 80), 0.29 ps when the code is
 held at a 1 ps step (``bench/strobe.py --mode reference``, before div4's loads changed), so the line

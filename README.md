@@ -29,13 +29,13 @@ the DRAM are the project's own bench models. It is a pre-layout design.
 
 ## Results
 
-Every figure below is from the CI run of this release (2026-12-23 05:50, commit 7ce7191, 8 cores),
+Every figure below is from the CI run of this release (2026-12-23 19:41, commit 2e324b1, 8 cores),
 marked schematic (transistor decks in ngspice with the kit's BSIM-CMG models, junction areas from one
 rule and 0.15 fF of wire on every local net) or model (the real-number model under Verilator, with its
 parameters from block runs at the same corner). At each corner the lane bench runs the block runs,
 builds the model with the logic, trains, and then runs one PRBS7 period written and a read burst
 whose data bits 0 to 127 are compared, through pads and channel in one ngspice run at the codes that
-training found for byte 0. The other benches
+training found for byte 0, and reads the data at byte 0's trained bit-slip. The other benches
 make their own block runs and training where they need a code. Nothing is extracted from a layout: on
 ASAP7 no analog block is drawn, and the wire-load shifts below stand in for layout.
 
@@ -43,22 +43,23 @@ ASAP7 no analog block is drawn, and the wire-load shifts below stand in for layo
 
 | Figure | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| bit errors, write and read, schematic (prbs_typical, prbs_corners) | 0 | 0 | 0 | 0 |
+| bit errors, write and read at the trained bit-slip, schematic (prbs_typical, prbs_corners) | 0 | 0 | 0 | 0 |
+| read bit errors at the trained bit-slip, schematic (own row read_at_trained_bitslip) | 0 | 0 | 0 | 0 |
 | bits compared with those sent, 127 written and 128 read, schematic (prbs_bits) | 254 or more | 255 | 255 | 255 |
-| read strobe margin, worst of four samplers, schematic (read_strobe_margin) | 20 ps or more at ss | 50.6 ps | 50.2 ps | 49.1 ps |
+| read strobe margin, worst of four samplers, schematic (read_strobe_margin) | 20 ps or more at ss | 51.2 ps | 50.9 ps | 48.3 ps |
 | vref's largest move over the compared read bits, schematic (own row) | 1 mV or less | 0.48 mV | 0.72 mV | 0.51 mV |
 | write eye height at the DRAM pad, central 0.3 UI, schematic (write_eye_height) | 70 mV or more at ss | 101.1 mV | 98.5 mV | 108.4 mV |
 | write eye height, model |  | 104.6 mV | 97.5 mV | 108.0 mV |
 | model against schematic, write eye (model_write_eye) | 20% or less | 3.5% | 1.1% | 0.4% |
-| read strobe margin, worst sampler, model |  | 51.0 ps | 52.5 ps | 49.4 ps |
-| model against schematic, read strobe margin (model_read_margin) | 20% or less | 0.7% | 4.4% | 0.6% |
+| read strobe margin, worst sampler, model |  | 51.7 ps | 51.4 ps | 48.7 ps |
+| model against schematic, read strobe margin (model_read_margin) | 20% or less | 1.0% | 0.9% | 0.7% |
 | read margin estimate at 1e-12, 1.5 ps rms jitter, 1 mV rms noise, model (read_margin_estimate) | 0.2 UI or more | 0.661 UI | 0.648 UI | 0.670 UI |
 | training, ZQ and both bytes, model (training_time) | 4096 word clocks or less | 2958 | 3086 | 3070 |
 | strobe lag cases of the logic on the corner's block runs, failed of 20, model (own row strobe_lag_cases) | 0 | 0 | 0 | 0 |
-| codes trained on the model: ZQ (search A, B), VREF, strobe, byte 0 |  | 62 (62, 62), 27, 61 | 82 (82, 82), 29, 39 | 48 (48, 48), 25, 86 |
-| write energy, controller supplies, schematic (stretch) | 0.6 pJ/bit or less at tt | 1.11 pJ/bit | 0.96 pJ/bit | 1.31 pJ/bit |
-| read energy, controller supplies, schematic (stretch) | 0.6 pJ/bit or less at tt | 0.47 pJ/bit | 0.38 pJ/bit | 0.59 pJ/bit |
-| CPU seconds a bit of the lane deck, schematic | 3 or less (goal) | 2.57 | 2.53 | 2.69 |
+| codes trained on the model: ZQ (search A, B), VREF, strobe, bit-slip, byte 0 |  | 62 (62, 62), 27, 60, 3 | 82 (82, 82), 29, 39, 3 | 48 (48, 48), 25, 86, 3 |
+| write energy, controller supplies, schematic (stretch) | 0.6 pJ/bit or less at tt | 1.12 pJ/bit | 0.96 pJ/bit | 1.31 pJ/bit |
+| read energy, controller supplies, schematic (stretch) | 0.6 pJ/bit or less at tt | 0.47 pJ/bit | 0.39 pJ/bit | 0.60 pJ/bit |
+| CPU seconds a bit of the lane deck, schematic | 3 or less (goal) | 2.97 | 2.96 | 3.17 |
 
 ### Blocks
 
@@ -67,7 +68,8 @@ level of repeated ones at the DRAM termination from a 400 ns power-up with the d
 runs a 16-bit burst from idle beside the same burst on a VPU held still. The strobe bench sweeps every
 code from 0 to 127 with DQS toggling through the channel, each phase loaded by the clock side of its
 sampler and the deserialiser's phase buffers (the devices that a phase reaches, taken from the cells).
-Mismatch is drawn by the benches (20 mV of delvtrand for one fin over the square root of fins times
+It also starts six bursts from a parked pair, at codes 0, 86 and 127 with the pads 0.2 mV apart each
+way, as a read burst from idle starts in the lane. Mismatch is drawn by the benches (20 mV of delvtrand for one fin over the square root of fins times
 fingers, 1% between like resistors) over seeds 1 to 16 at tt.
 
 | Figure | Limit | tt | ss | ff |
@@ -76,10 +78,12 @@ fingers, 1% between like resistors) over seeds 1 to 16 at tt.
 | VPU headroom under VDD, -40 / 105 °C, schematic | 40 mV or more (plan) | 108.1 / 136.2 mV | 67.4 / 93.7 mV | 146.6 / 176.8 mV |
 | first 16 bits from idle below a still VPU, worst bit, schematic |  | 0.58 mV | 0.59 mV | 0.57 mV |
 | pull-down of the 16 legs at 100 mV after ZQ calibration, schematic (zq_pulldown) | 36 to 44 ohm | 40.38 ohm | 40.21 ohm | 39.97 ohm |
-| largest strobe delay step over every code, schematic (strobe_step) | 5 ps or less at ss | 2.29 ps | 3.11 ps | 2.23 ps |
+| largest strobe delay step over every code, schematic (strobe_step) | 5 ps or less at ss | 2.26 ps | 3.14 ps | 2.12 ps |
 | strobe steps that go backwards, schematic (strobe_monotonic) | 0 | 0 | 0 | 0 |
-| strobe span, code 0 to 127, schematic (strobe_span) | 125 ps or more at ff | 213.5 ps | 253.1 ps | 178.1 ps |
-| strobe delay pk-pk, 35 mV pk-pk 50 MHz on VDD, trained code, schematic (strobe_ripple) | 12 ps or less at ss |  | 3.30 ps |  |
+| strobe span, code 0 to 127, schematic (strobe_span) | 125 ps or more at ff | 213.4 ps | 253.0 ps | 178.3 ps |
+| phase edges from arm's rise to the first toggling rise, codes 0, 86, 127, pads parked 0.2 mV apart each way, schematic (own row div4_start_stray_edges) | 0 | 0 | 0 | 0 |
+| of those six burst starts, those that start on ph0 within a UI of the first toggling rise, schematic (own row div4_start_on_ph0) | 6 | 6 | 6 | 6 |
+| strobe delay pk-pk, 35 mV pk-pk 50 MHz on VDD, trained code, schematic (strobe_ripple) | 12 ps or less at ss |  | 3.25 ps |  |
 | high level over 16 mismatch seeds, 250 fF, schematic (high_level_mismatch) | 180 to 220 mV | 191.1 to 203.4 mV |  |  |
 | pull-down over 16 mismatch seeds, schematic (zq_pulldown_mismatch) | 36 to 44 ohm | 38.83 to 40.96 ohm |  |  |
 | sampler offset before trim, sigma of 64 over 16 seeds, schematic (stretch) | reported | 9.43 mV |  |  |
@@ -117,7 +121,7 @@ defined state at every ZQ code from 32 to 96 (doc/runs/block_startup.txt). After
 into three cells, its testbench ran again at the four crossings with the same figures as the single
 cell's, within 0.04 ps.
 
-The CI run's sign-off ended SIGNOFF OPEN. Its spec group passed 27 of 30 items, and the other three
+The CI run's sign-off ended SIGNOFF OPEN. Its spec group passed 30 of 33 items, and the other three
 are the flow rows on signoff/pending. Its faults group passed 3 of 3 (logic_rclk_sync_reset,
 rxamp_output_order, zqcal_leg_count).
 
@@ -129,8 +133,8 @@ data bit of the burst from the first after the preamble (data bits 0 to 127), lo
 sampler inputs by the DQ path's delay measured in the same run, and takes each sampler's margin
 over exactly those bits. The model takes its read eye over the same burst as sent, with vref's kick
 and settling and the strobe path's start-up from the block runs (doc/model.rst), and training
-compares every data bit of each point's burst from data bit 0 at eight bit offsets. The model now
-agrees with the lane within 4.4% (doc/runs/model_read_margin.txt, doc/runs/read_burst_model.txt).
+compares every data bit of each point's burst from data bit 0 at eight bit offsets. The model
+agrees with the lane within 1.0% in this run (doc/runs/model_read_margin.txt, doc/runs/read_burst_model.txt).
 The deserialiser's first two rclk edges of a burst carry stale bytes, which the model shows and the
 gear skips (doc/runs/read_framing.txt). The lane reads the data bits where the gear puts data
 bit 0 at the bit-slip that training found (stream bit 16 plus the bit-slip), so a read framed
@@ -175,38 +179,37 @@ signoff/pending, runs `make test` and prints the CPU time of the whole run. The 
 run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that
 failed is on signoff/pending.
 
-The CI run of this release (commit 7ce7191, a clean clone with an empty HOME on 8 cores, with
-nothing else of ours running, 2026-12-23 05:50 to 06:09) took 18.6 minutes from start to verdict,
-with 822 s for the spec group and 132 s for the faults. `make test` runs the tests, the logic's
+The CI run of this release (commit 2e324b1, a clean clone with an empty HOME on 8 cores, with
+nothing else of ours running, 2026-12-23 19:41 to 20:04) took 22.9 minutes from start to verdict,
+with 998 s for the spec group and 173 s for the faults. `make test` runs the tests, the logic's
 checks and sign-off side by side once the model is built, and sign-off runs three quarters of the
 cores' worth of bench corners at once (two at least). Its CPU total, printed at the end of
-`.ci/run`, was 97.6 CPU minutes (96.2 user and 1.4 system). The run of commit 8274086 just before
-it, whose benches differ only in the testbench's status text, printed 83.5 CPU minutes in 16.3
-minutes. The machine itself slowed between the two: one strobe block deck, run alone, took 35.9 CPU
-seconds at 04:50 and 47.8 at 06:11, and the lane deck took 2.57 to 2.69 CPU seconds a bit against
-2.06 to 2.26 (doc/runs/ci_load.txt). The benches' own ngspice CPU minutes were:
+`.ci/run`, was 122.9 CPU minutes (121.1 user and 1.8 system), above the 90 that we aim at before
+the logic's flow. Most of the rise from the 97.6 of commit 7ce7191 is the machine's speed during the
+run. The strobe block deck of this run's tt lane took 54.4 CPU seconds in CI and 29.5 to 30.8 when
+run alone on the same machine about 40 minutes later, and the lane deck took 2.96 to 3.17 CPU
+seconds a bit against 2.53 to 2.69. The strobe bench at tt, run alone with `signoff sim` after CI,
+spent 212.6 CPU seconds on its sweep (359.7 in CI) and 73 on the six burst starts (116 in CI), so
+the burst starts add about 3.7 CPU minutes a CI run on a quiet machine (doc/runs/ci_load.txt). The
+benches' own ngspice CPU minutes were:
 
-| Bench | 7ce7191, CPU minutes | 8274086, CPU minutes |
+| Bench | 2e324b1, CPU minutes | 7ce7191, CPU minutes |
 |---|---|---|
-| lane, 3 corners (block runs, training and the deck) | 38.8 | 32.9 |
-| strobe sweep over 128 codes, 3 corners | 15.4 | 12.7 |
-| driver, 12 points | 7.9 | 6.6 |
-| model, 3 corners | 6.7 | 4.8 |
-| ripple (block runs, training and the deck) | 4.9 | 4.0 |
-| driver_mismatch, zq_mismatch and offsets | 7.0 | 6.6 |
-| logic, zq and vref | 3.3 | 2.9 |
-| the faults' reruns | 5.6 | 5.8 |
-| the model build and the model's runs, the tests, lint, synthesis and the rest | 7.9 | 7.2 |
+| lane, 3 corners (block runs, training and the deck) | 46.1 | 38.8 |
+| strobe sweep over 128 codes and, from 2e324b1, six burst starts, 3 corners | 25.4 (6.2 of them the starts) | 15.4 |
+| driver, 12 points | 9.2 | 7.9 |
+| model, 3 corners | 7.4 | 6.7 |
+| ripple (block runs, training and the deck) | 5.9 | 4.9 |
+| driver_mismatch, zq_mismatch and offsets | 8.3 | 7.0 |
+| logic, zq and vref | 4.0 | 3.3 |
+| the faults' reruns | 7.5 | 5.6 |
+| the model build and the model's runs, the tests, lint, synthesis and the rest | 9.1 | 7.9 |
 
-This release adds about 2 CPU minutes of Verilator runs: the strobe lag cases at every corner in
-the model bench and under its fault, and the logic bench's new cases. The same tree as 8274086's
-with sign-off at its default of one bench corner a core took 90.8 CPU minutes and 17.6 minutes on
-the same machine, with every figure the same. CPU totals of the same tree therefore differ by a
-sixth from one hour to the next here, and by up to a half between machines (doc/runs/ci_load.txt).
-
-CI has not been run on a 2-core machine. With two bench corners at a time it should cost about the
-CPU of this machine's lightly loaded runs, which puts 84 to 98 CPU minutes at about 42 to 49 minutes
-of CI's 120. The logic's flow and its layout fault are still to come.
+CPU totals of the same tree differ by a third or more from one hour to the next here, and by up to
+a half between machines (doc/runs/ci_load.txt). CI has not been run on a 2-core machine. With two
+bench corners at a time it should cost about the CPU of this machine's lightly loaded runs, about
+90 to 100 CPU minutes with the burst starts, which is 45 to 50 minutes of CI's 120. The logic's
+flow and its layout fault are still to come.
 
 ## Layout of the repository
 
