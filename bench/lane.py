@@ -156,9 +156,9 @@ def main():
         (folder / "codes.json").write_text(json.dumps(saved, indent=1))
 
     # figures
-    data = wave.load(folder / "lane.txt")
     if "bitslip" not in saved["codes"]:
         raise SystemExit(f"lane: {folder / 'codes.json'} holds no bit-slip to frame the read")
+    data = wave.load(folder / "lane.txt")
     figures = lanemeas.measure(data, vdd, vddq, saved["apertures"], lanedeck.Timeline(), saved["codes"]["bitslip"])
     figures["cpu_seconds_per_bit"] = ngrun.child_seconds(folder) / (lanedeck.PERIOD + lanedeck.READ_COMPARED)
     figures["max_step_ps"] = saved["max_step"] * 1e12

@@ -55,7 +55,7 @@ def data_bit0(bitslip):
 
 def strobe_bytes(words):
     """rclk edges in a read burst's strobe count, from the first: two before the first byte, the data and a bit-slip."""
-    return 2 * words + 3
+    return SKIPPED_BYTES + 2 * words + 1
 
 
 @dataclass(frozen=True)

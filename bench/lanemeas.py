@@ -178,9 +178,7 @@ def compare_read(received, bitslip):
     than the compared bits were received."""
     sent = read_bits()[:READ_COMPARED]
     first = data_bit0(bitslip)
-    if not all(bit in (0, 1) for bit in received):
-        raise ValueError("the received stream holds values other than 0 and 1")
-    got = np.asarray(received[first:first + READ_COMPARED], dtype=int)
+    got = prbs._bit_array(received, "received")[first:first + READ_COMPARED]
     checked = len(got)
     errors = int(np.count_nonzero(got != np.asarray(sent[:checked]))) + READ_COMPARED - checked
     if len(received) < READ_COMPARED:

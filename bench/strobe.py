@@ -482,13 +482,12 @@ def start_case(folder, includes, zq_code, code, apart, state):
 def starts(folder, includes, zq_code, pool, codes=START_CODES):
     """div4's start at every code of codes with the pads parked apart each way."""
     aparts = (PARK_APART, -PARK_APART)
-    powered = {apart: pool.submit(start_power_up, folder, includes, zq_code, apart) for apart in aparts}
-    seconds = 0.0
-    for apart in aparts:
-        state, cpu = powered[apart].result()
-        powered[apart] = state
+    powering = {apart: pool.submit(start_power_up, folder, includes, zq_code, apart) for apart in aparts}
+    states, seconds = {}, 0.0
+    for apart, job in powering.items():
+        states[apart], cpu = job.result()
         seconds += cpu
-    jobs = [pool.submit(start_case, folder, includes, zq_code, code, apart, powered[apart])
+    jobs = [pool.submit(start_case, folder, includes, zq_code, code, apart, states[apart])
             for code in codes for apart in aparts]
     figures, stray, started = {}, 0, 0
     for job in jobs:
